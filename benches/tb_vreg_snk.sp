@@ -1,0 +1,71 @@
+vreg_snk testbench
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vdut vdd vdd_dut 0
+vref ref_ideal 0 pwl(0 {vdd/6} 10u {vdd/6} 10.01u {vdd/6+1m})
+rref ref_ideal ref 1
+iref vdd iref 10u
+xbias iref ib_mid ib_src ib vdd 0 bias
+rmid_load vdd ib_mid 10k
+rsrc_load vdd ib_src 10k
+
+* LOAD
+* 1.5 mA sunk plus alternating 0.5 mA pulses of 100 ps, one at each symbol edge of a 2 GBd lane
+iload 0 vr2 1.5m
+iplus 0 vr2 pulse(0 0.5m 10n 20p 20p 80p 1n)
+iminus 0 vr2 pulse(0 -0.5m 10.5n 20p 20p 80p 1n)
+iprobe 0 vr2 dc 0 ac 1
+cw_vr2 vr2 0 5f
+
+xdut ref vr2 ib vdd_dut 0 vreg_snk
+
+.control
+* OFFSET AGAINST LOAD
+op
+let vr2_offset_mv = (v(vr2) - v(ref)) * 1000
+let iq_ua = i(vdut) * 1e6
+print vr2_offset_mv iq_ua
+alter iload dc=0.25m
+op
+let vr2_offset_low_load_mv = (v(vr2) - v(ref)) * 1000
+print vr2_offset_low_load_mv
+alter iload dc=2m
+op
+let vr2_offset_high_load_mv = (v(vr2) - v(ref)) * 1000
+print vr2_offset_high_load_mv
+
+* OUTPUT IMPEDANCE
+alter iload dc=1.5m
+ac dec 20 1k 10g
+let zout = mag(v(vr2))
+meas ac zout_peak_ohm max zout
+meas ac zout_dc_ohm find zout at=1k
+print zout_peak_ohm zout_dc_ohm
+
+* PULSE TRAIN RIPPLE
+tran 2p 40n
+let early = time lt 20n
+let ripple_mvpp = (vecmax(v(vr2) - early) - vecmin(v(vr2) + early)) * 1000
+print ripple_mvpp
+
+* REFERENCE STEP
+alter @iplus[pulse] = [ 0 0 1 1p 1p 1p 1 ]
+alter @iminus[pulse] = [ 0 0 1 1p 1p 1p 1 ]
+alter iload dc=0.25m
+tran 1n 14u
+let before = time lt 10u
+let vbase = vecmax(v(vr2) - 10 * (1 - before) - 10 * (time lt 9u))
+let vfinal = vecmin(v(vr2) + 10 * (time lt 13.5u))
+let vpeak = vecmax(v(vr2) - 10 * before)
+let step_overshoot_low_load_pct = 100 * (vpeak - vfinal) / (vfinal - vbase)
+print step_overshoot_low_load_pct
+alter iload dc=2m
+tran 1n 14u
+let before = time lt 10u
+let vbase = vecmax(v(vr2) - 10 * (1 - before) - 10 * (time lt 9u))
+let vfinal = vecmin(v(vr2) + 10 * (time lt 13.5u))
+let vpeak = vecmax(v(vr2) - 10 * before)
+let step_overshoot_high_load_pct = 100 * (vpeak - vfinal) / (vfinal - vbase)
+print step_overshoot_high_load_pct
+.endc
+.end

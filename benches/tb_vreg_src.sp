@@ -1,0 +1,73 @@
+vreg_src testbench
+* SUPPLIES AND REFERENCES
+vdd vdd 0 {vdd}
+vdut vdd vdd_dut 0
+vmid vm_ideal 0 {vdd/2}
+rmid vm_ideal vm 1
+vref ref_ideal 0 pwl(0 {vdd/3} 10u {vdd/3} 10.01u {vdd/3+1m})
+rref ref_ideal ref 1
+iref vdd iref 10u
+xbias iref ib_mid ib ib_snk vdd 0 bias
+rmid_load vdd ib_mid 10k
+rsnk_load vdd ib_snk 10k
+
+* LOAD
+* 1.5 mA plus alternating 0.5 mA pulses of 100 ps, one at each symbol edge of a 2 GBd lane
+iload vr1 0 1.5m
+iplus vr1 0 pulse(0 0.5m 10n 20p 20p 80p 1n)
+iminus vr1 0 pulse(0 -0.5m 10.5n 20p 20p 80p 1n)
+iprobe 0 vr1 dc 0 ac 1
+cw_vr1 vr1 0 5f
+
+xdut ref vm vr1 ib vdd_dut 0 vreg_src
+
+.control
+* OFFSET AGAINST LOAD
+op
+let vr1_offset_mv = (v(vr1) - v(ref)) * 1000
+let iq_ua = i(vdut) * 1e6
+print vr1_offset_mv iq_ua
+alter iload dc=0.25m
+op
+let vr1_offset_low_load_mv = (v(vr1) - v(ref)) * 1000
+print vr1_offset_low_load_mv
+alter iload dc=2m
+op
+let vr1_offset_high_load_mv = (v(vr1) - v(ref)) * 1000
+print vr1_offset_high_load_mv
+
+* OUTPUT IMPEDANCE
+alter iload dc=1.5m
+ac dec 20 1k 10g
+let zout = mag(v(vr1))
+meas ac zout_peak_ohm max zout
+meas ac zout_dc_ohm find zout at=1k
+print zout_peak_ohm zout_dc_ohm
+
+* PULSE TRAIN RIPPLE
+tran 2p 40n
+let early = time lt 20n
+let ripple_mvpp = (vecmax(v(vr1) - early) - vecmin(v(vr1) + early)) * 1000
+print ripple_mvpp
+
+* REFERENCE STEP
+alter @iplus[pulse] = [ 0 0 1 1p 1p 1p 1 ]
+alter @iminus[pulse] = [ 0 0 1 1p 1p 1p 1 ]
+alter iload dc=0.25m
+tran 1n 14u
+let before = time lt 10u
+let vbase = vecmax(v(vr1) - 10 * (1 - before) - 10 * (time lt 9u))
+let vfinal = vecmin(v(vr1) + 10 * (time lt 13.5u))
+let vpeak = vecmax(v(vr1) - 10 * before)
+let step_overshoot_low_load_pct = 100 * (vpeak - vfinal) / (vfinal - vbase)
+print step_overshoot_low_load_pct
+alter iload dc=2m
+tran 1n 14u
+let before = time lt 10u
+let vbase = vecmax(v(vr1) - 10 * (1 - before) - 10 * (time lt 9u))
+let vfinal = vecmin(v(vr1) + 10 * (time lt 13.5u))
+let vpeak = vecmax(v(vr1) - 10 * before)
+let step_overshoot_high_load_pct = 100 * (vpeak - vfinal) / (vfinal - vbase)
+print step_overshoot_high_load_pct
+.endc
+.end
