@@ -84,6 +84,31 @@ def stage_probes():
     return stages
 
 
+# RESET STATE
+# The regulators' loops are far slower than the run, so they must start at the load of a real symbol. Every latch
+# holds through clocked feedback, so each has two states at the operating point. Its node pair is held at the state
+# that the logic's reset output (NRZ 0, PAM4 -3) gives, which agrees with what drives it. The regulator outputs get
+# their stated start values as nodesets only, because holding them during the operating point would open their loops.
+LATCH_NODES = {"a": 0, "an": 1, "b": 0, "bn": 1, "c": 0, "cn": 1}
+LATCH_MUX_NODES = LATCH_NODES
+RESET_LINES = {"h3": 0, "h2": 0, "h1": 0, "h0": 1, "s1": 1, "s2": 0}
+
+
+def reset_state(vdd):
+    cells = [(f"xtx.xnrz.xq{k}", 0, LATCH_MUX_NODES) for k in range(4)]
+    cells += [(f"xtx.xnrz.xh{k}", 0, LATCH_MUX_NODES) for k in range(2)]
+    cells += [("xtx.xnrz.xfd", 0, LATCH_NODES), ("xtx.xnrz.xfdb", 1, LATCH_NODES)]
+    cells += [(f"xtx.xpam.xq{bit}{k}", 0, LATCH_MUX_NODES) for bit in "ml" for k in range(4)]
+    for line, value in RESET_LINES.items():
+        cells += [(f"xtx.xpam.xh{k}_{line}", value, LATCH_MUX_NODES) for k in range(2)]
+        cells.append((f"xtx.xpam.xf_{line}", value, LATCH_NODES))
+    conditions = []
+    for instance, value, nodes in cells:
+        for node, inverted in nodes.items():
+            conditions.append(f"v({instance}.{node})={vdd if value ^ inverted else 0}")
+    return [".ic " + " ".join(conditions[k:k + 6]) for k in range(0, len(conditions), 6)]
+
+
 def lane_deck(env, stop):
     vdd = env["vdd"]
     delay = LOGIC_DELAY_NS[env["process"]] * 1e-9
@@ -132,7 +157,8 @@ def lane_deck(env, stop):
         "xterm_pam rxp_p rxp_n rx_term",
         "",
         "* REGULATOR START",
-        f".ic v(xtx.vm)={vdd / 2:.6f} v(xtx.vr1)={vdd / 3:.6f} v(xtx.vr2)={vdd / 6:.6f}",
+        f".nodeset v(xtx.vm)={vdd / 2:.6f} v(xtx.vr1)={vdd / 3:.6f} v(xtx.vr2)={vdd / 6:.6f}",
+        *reset_state(vdd),
         "",
         f".save {saves}",
         "* KLU runs this deck about three times faster than the default solver",
@@ -178,15 +204,18 @@ def lane():
     figures["pam4_symbols"] = pam_result.compared
 
     # eyes
-    nrz_sent = np.roll(nrz_reference, -nrz_result.latency)[:COMPARED]
-    pam_sent = np.roll(pam_reference, -pam_result.latency)[:COMPARED]
-    nrz_eye = measure.eye(time, nrz, UI, start, nrz_sent, 2)
-    pam_eye = measure.eye(time, pam, UI, start, pam_sent, 4)
-    figures["nrz_eye_height_mv"] = 1e3 * nrz_eye.height
-    figures["nrz_eye_width_ui"] = nrz_eye.width
-    figures["pam4_eye_height_mv"] = 1e3 * pam_eye.height
-    figures["pam4_eye_width_ui"] = pam_eye.width
-    figures["rlm"] = measure.rlm(measure.level_means(time, pam, UI, start, pam_sent, 4))
+    if nrz_result.latency is None or pam_result.latency is None:
+        print("no alignment with the PRBS7 reference, so eyes and level means were not measured", file=sys.stderr)
+    else:
+        nrz_sent = np.roll(nrz_reference, -nrz_result.latency)[:COMPARED]
+        pam_sent = np.roll(pam_reference, -pam_result.latency)[:COMPARED]
+        nrz_eye = measure.eye(time, nrz, UI, start, nrz_sent, 2)
+        pam_eye = measure.eye(time, pam, UI, start, pam_sent, 4)
+        figures["nrz_eye_height_mv"] = 1e3 * nrz_eye.height
+        figures["nrz_eye_width_ui"] = nrz_eye.width
+        figures["pam4_eye_height_mv"] = 1e3 * pam_eye.height
+        figures["pam4_eye_width_ui"] = pam_eye.width
+        figures["rlm"] = measure.rlm(measure.level_means(time, pam, UI, start, pam_sent, 4, pam_eye.phase))
 
     # supplies
     stop_window = start + COMPARED * UI

@@ -15,27 +15,36 @@ module gearbox #(
 
   logic              toggle_word;
   logic              toggle_ser;
+  logic              second_half;
   logic              take;
   logic [HALF-1:0]   upper;
 
   // WORD PHASE
-  always_ff @(posedge clk_word or negedge rst_word_n) begin
+  // Reset is synchronous, like that of the word register on the same rst_word_n.
+  always_ff @(posedge clk_word) begin
     if (!rst_word_n)
       toggle_word <= 1'b0;
     else
       toggle_word <= ~toggle_word;
   end
 
-  always_ff @(posedge clk_ser or negedge rst_ser_n) begin
-    if (!rst_ser_n)
-      toggle_ser <= 1'b0;
-    else
-      toggle_ser <= toggle_word;
-  end
+  // TAKE
+  // The word held through reset is taken on the first clk_ser edge after release and each later word on
+  // every second edge, 2 ns or 6 ns after its word edge depending on the clk_word phase at release.
+  // Either way it has at least 2 ns of setup and of hold, so the crossing is timed as a plain
+  // single-cycle 2 ns path.
+  assign take = !second_half && toggle_ser == toggle_word;
 
-  // The word is taken at the second serial edge after its word edge (toggles equal), which
-  // gives the word to serial crossing 6 ns of setup and 2 ns of hold.
-  assign take = toggle_word == toggle_ser;
+  always_ff @(posedge clk_ser or negedge rst_ser_n) begin
+    if (!rst_ser_n) begin
+      toggle_ser  <= 1'b0;
+      second_half <= 1'b0;
+    end else begin
+      second_half <= take;
+      if (take)
+        toggle_ser <= ~toggle_ser;
+    end
+  end
 
   // HALVES
   always_ff @(posedge clk_ser or negedge rst_ser_n) begin

@@ -35,15 +35,20 @@ module prbs_gen #(
 
   assign {state_next, bits} = advance(state, prbs31);
 
+  // FIRST WORD
+  localparam logic [WIDTH+30:0] START_PRBS7  = advance(SEED, 1'b0);
+  localparam logic [WIDTH+30:0] START_PRBS31 = advance(SEED, 1'b1);
+
   // A change of polynomial can leave the active taps all zero, so the seed is reloaded then.
   assign stuck = prbs31 ? (state == '0) : (state[6:0] == '0);
 
   // REGISTERS
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state <= SEED;
-      word  <= '0;
-    end else begin
+  // The reset is synchronous because the first word depends on prbs31, and an asynchronous reset
+  // can only load a constant. The word is therefore ready for the gearbox while reset is still held.
+  always_ff @(posedge clk) begin
+    if (!rst_n)
+      {state, word} <= prbs31 ? START_PRBS31 : START_PRBS7;
+    else begin
       state <= stuck ? SEED : state_next;
       word  <= bits;
     end

@@ -15,8 +15,6 @@ module tx_logic #(
   output logic [7:0] pam_lsb
 );
   logic [1:0]  rst_ser_sync;
-  logic [2:0]  ser_running;    // separate from rst_ser_sync so no net is both a reset and data
-  logic [1:0]  rst_word_sync;
   logic        rst_ser_n;
   logic        rst_word_n;
   logic [1:0]  park_nrz_sync;
@@ -27,26 +25,22 @@ module tx_logic #(
 
   // RESET RELEASE
   always_ff @(posedge clk_ser or negedge rst_n) begin
-    if (!rst_n) begin
+    if (!rst_n)
       rst_ser_sync <= '0;
-      ser_running  <= '0;
-    end else begin
+    else
       rst_ser_sync <= {rst_ser_sync[0], 1'b1};
-      ser_running  <= {ser_running[1:0], 1'b1};
-    end
   end
 
   assign rst_ser_n = rst_ser_sync[1];
 
-  // The word domain is released after the serial domain, so the gearbox toggles start in step.
-  always_ff @(posedge clk_word or negedge rst_n) begin
-    if (!rst_n)
-      rst_word_sync <= '0;
+  // The word domain is released on the clk_ser edge that takes the first word, so a word edge just
+  // before it cannot replace that word. The release is a 2 ns path into clk_word.
+  always_ff @(posedge clk_ser or negedge rst_ser_n) begin
+    if (!rst_ser_n)
+      rst_word_n <= 1'b0;
     else
-      rst_word_sync <= {rst_word_sync[0], ser_running[2]};
+      rst_word_n <= 1'b1;
   end
-
-  assign rst_word_n = rst_word_sync[1];
 
   // PARK SYNCHRONISERS
   always_ff @(posedge clk_ser or negedge rst_ser_n) begin

@@ -4,7 +4,7 @@ module tb_tx_logic;
   localparam int DEPTH = 4096;
   localparam int NRZ_CHECKED = 300;
   localparam int PAM_CHECKED = 200;
-  localparam int MAX_START_CYCLES = 16;
+  localparam int LAST_START_EDGE = 3;                     // clk_ser edges after rst_n rises
   localparam int PARK_LATENCY = 3;                        // park input to output, clk_ser cycles
   localparam bit [0:15] PRBS7_FIRST = 16'b0000_0010_0000_1100;   // first 16 PRBS7 bits, in time order
 
@@ -79,10 +79,13 @@ module tb_tx_logic;
   bit clocked = 1'b0;
   int cycles = 0;
   int unknown_cycles = 0;
+  int reset_nonzero_cycles = 0;
+  int edges = 0;                  // clk_ser edges since rst_n rose
   bit nrz_seen [DEPTH];
   bit msb_seen [DEPTH];
   bit lsb_seen [DEPTH];
   bit word_low_seen [DEPTH/8];    // clk_word was low at the launching clk_ser edge
+  int launch_edge [DEPTH/8];      // clk_ser edge that launched the cycle, 0 before the first
   bit word_level;
 
   // The reduction stands in for $isunknown, whose result Icarus misreads inside an if.
@@ -93,11 +96,15 @@ module tb_tx_logic;
   always @(posedge clk_ser) begin
     clocked <= 1'b1;
     word_level = clk_word;
+    if (recording)
+      edges++;
   end
 
   always @(negedge clk_ser) begin
     if (clocked && !outputs_known())
       unknown_cycles++;
+    if (clocked && !rst_n && {nrz, pam_msb, pam_lsb} !== '0)
+      reset_nonzero_cycles++;
     if (recording && cycles < DEPTH / 8) begin
       for (int k = 0; k < 8; k++) begin
         nrz_seen[8*cycles+k] = nrz[k];
@@ -105,6 +112,7 @@ module tb_tx_logic;
         lsb_seen[8*cycles+k] = pam_lsb[k];
       end
       word_low_seen[cycles] = !word_level;
+      launch_edge[cycles] = edges;
       cycles++;
     end
   end
@@ -190,6 +198,14 @@ module tb_tx_logic;
     return found;
   endfunction
 
+  function automatic bit zero_before(input int start);
+    bit ok;
+    ok = 1'b1;
+    for (int i = 0; i < start; i++)
+      ok &= nrz_seen[i] == 1'b0 && msb_seen[i] == 1'b0 && lsb_seen[i] == 1'b0;
+    return ok;
+  endfunction
+
   // RESET AND RELEASE
   // Reset is released a chosen time after a rising edge of clk_word.
   task automatic restart(input bit long_nrz, input bit long_pam, input real release_ns);
@@ -201,14 +217,19 @@ module tb_tx_logic;
     repeat (4) @(posedge clk_word);
     #(release_ns);
     cycles = 0;
+    edges = 0;
     recording = 1'b1;
     rst_n = 1'b1;
   endtask
+
+  int word_high_starts = 0;
+  int word_low_starts = 0;
 
   task automatic run_stream(input string name, input bit long_nrz, input bit long_pam,
                             input real release_ns);
     int nrz_at;
     int pam_at;
+    int start_edge;
     bit first_ok;
 
     restart(long_nrz, long_pam, release_ns);
@@ -226,12 +247,22 @@ module tb_tx_logic;
     check({name, " nrz starts on symbol 0 of a cycle"}, nrz_at >= 0 && nrz_at % 8 == 0);
     check({name, " pam starts on symbol 0 of a cycle"}, pam_at >= 0 && pam_at % 8 == 0);
     check({name, " lanes start together"}, nrz_at == pam_at);
-    check({name, " start latency"}, nrz_at >= 0 && nrz_at / 8 <= MAX_START_CYCLES);
+    check({name, " outputs zero before the stream starts"}, nrz_at >= 0 && zero_before(nrz_at));
 
-    // Either edge would keep the order in a zero-delay run, so the edge itself is checked.
-    // The first half must leave on the clk_ser edge 2 ns before the next word edge.
-    check({name, " first half launched 2 ns before a word edge"},
-          nrz_at >= 0 && word_low_seen[nrz_at/8] && !word_low_seen[nrz_at/8+1]);
+    // A late start would still match the sequence, so the launching edge itself is checked.
+    start_edge = nrz_at >= 0 ? launch_edge[nrz_at/8] : 0;
+    check({name, $sformatf(" first symbols launched by clk_ser edge %0d", LAST_START_EDGE)},
+          start_edge >= 1 && start_edge <= LAST_START_EDGE);
+    check({name, " nrz continuous to the end of the record"},
+          nrz_at >= 0 && nrz_matches(nrz_at, 8 * cycles - nrz_at));
+    check({name, " pam continuous to the end of the record"},
+          pam_at >= 0 && pam_matches(pam_at, 8 * cycles - pam_at));
+    if (nrz_at >= 0) begin
+      if (word_low_seen[nrz_at/8])
+        word_low_starts++;
+      else
+        word_high_starts++;
+    end
 
     if (!long_nrz) begin
       first_ok = nrz_at >= 0;
@@ -271,12 +302,14 @@ module tb_tx_logic;
     end
 
     // RELEASE PHASE SWEEP
-    // Offsets 0.5 to 3.5 ns release reset while clk_word is high, 4.5 to 7.5 ns while it is low.
-    for (int step = 0; step < 8; step++) begin
+    // Offsets below 2 ns or above 6 ns put the first take on a clk_ser edge with clk_word high,
+    // the others on one with clk_word low.
+    for (int step = 0; step < 16; step++) begin
       string name;
-      name = $sformatf("prbs7 release %.1f ns", 0.5 + step);
-      run_stream(name, 1'b0, 1'b0, 0.5 + step);
+      name = $sformatf("prbs7 release %.2f ns", 0.25 + 0.5 * step);
+      run_stream(name, 1'b0, 1'b0, 0.25 + 0.5 * step);
     end
+    check("sweep starts at both clk_word levels", word_high_starts > 0 && word_low_starts > 0);
 
     // POLYNOMIALS
     run_stream("prbs31 release 1.0 ns", 1'b1, 1'b1, 1.0);
@@ -360,6 +393,7 @@ module tb_tx_logic;
 
     // RESET IN FLIGHT
     check("outputs never unknown after the first clock", unknown_cycles == 0);
+    check("outputs zero whenever reset is asserted", reset_nonzero_cycles == 0);
     #1.3 rst_n = 1'b0;
     #0.1;
     check("reset clears outputs at once", {nrz, pam_msb, pam_lsb} == '0);

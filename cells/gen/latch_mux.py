@@ -9,6 +9,8 @@ MASTER_P = (0.84, 'W 0.84: drives the slave input only')
 SLAVE_DATA_N = (0.42, 'W 0.42: slave input, half a cycle to settle')
 SLAVE_DATA_P = (0.84, 'W 0.84: slave input, half a cycle to settle')
 SLAVE_CLOCK_N = (0.42, 'W 0.42: small ckb load')
+HOLD_N = (0.42, 'W 0.42: hold only, off while the latch is open')
+HOLD_P = (0.42, 'W 0.42: hold only, off while the latch is open')
 
 SIZES = {
     'latch_mux': {
@@ -38,17 +40,21 @@ s = Sheet('cells/gen/latch_mux.py')
 outputs = [('out', 'q')] if final else [('out', 'q'), ('out', 'qb')]
 s.ports([('in', 'd0'), ('in', 'd1'), ('in', 'ck'), ('in', 'ckb')] + outputs + [('io', 'vdd'), ('io', 'vss')])
 
-s.section('D0 LATCH', 'open while ck is high')
+s.section('D0 LATCH', 'open while ck is high',
+          'Each latch holds through clocked feedback, so its node never floats when the clock stops.')
 s.transmission_gate('d0', 'a', 'ck', 'ckb', PASS_N, PASS_P)
 s.inverter('a', 'an', size['latch_n'], size['latch_p'])
+s.clocked_inverter('an', 'a', 'ckb', 'ck', 'xa', HOLD_N, HOLD_P, HOLD_N, HOLD_P)
 
 s.section('D1 MASTER', 'open while ck is high')
 s.transmission_gate('d1', 'b', 'ck', 'ckb', PASS_N, PASS_P)
 s.inverter('b', 'bn', MASTER_N, MASTER_P)
+s.clocked_inverter('bn', 'b', 'ckb', 'ck', 'xb', HOLD_N, HOLD_P, HOLD_N, HOLD_P)
 
 s.section('D1 SLAVE', 'open while ck is low')
 s.clocked_inverter('bn', 'c', 'ckb', 'ck', 'xc', SLAVE_DATA_N, SLAVE_DATA_P, SLAVE_CLOCK_N, size['slave_clock_p'])
 s.inverter('c', 'cn', size['latch_n'], size['latch_p'])
+s.clocked_inverter('cn', 'c', 'ck', 'ckb', 'xk', HOLD_N, HOLD_P, HOLD_N, HOLD_P)
 
 if not final:
     s.section('COMPLEMENT')
