@@ -112,7 +112,8 @@ Second review
        flop and output buffer. At the slow corner those take about 1.6 ns.
      - high
      - The logic launches on the inverted 250 MHz clock and the 8:4 stage captures a full cycle (4 ns) later. The lane
-       bench delays the logic's outputs by a routed clock-to-output budget (1.0 ns tt, 1.6 ns ss, 0.7 ns ff).
+       bench delays the logic's outputs by a routed clock-to-output budget (1.0 ns tt, 1.6 ns ss, 0.7 ns ff). Inside
+       the logic the word-to-serial crossing is a plain 2 ns path, which the flow must time without a multicycle.
      - Bench ``lane`` prints ``settle_84_pct``. The flow's output constraints against that capture edge are pending
        with the flow.
    * - R2-3

@@ -39,8 +39,10 @@ Serialiser and clocks
 ---------------------
 
 Latch keepers fought the transmission gates
-   A 0.42 by 0.5 um keeper held a latch node at 0.66 V against a minimum transmission gate. The latches are now
-   dynamic, because no node holds for more than 2 ns.
+   A 0.42 by 0.5 um keeper held a latch node at 0.66 V against a minimum transmission gate, so the latches were made
+   dynamic. That left their storage nodes undefined whenever the clock stops (see the regulator start below). Each
+   latch now holds through a minimum clocked inverter that is off while the latch is open, so it never fights the
+   write. It costs about 5 ps of clock to q.
 
 Latch-mux clock to q
    With a clocked-inverter selection the clock to q was 226 ps at tt. Transmission-gate selection brought it to
@@ -121,6 +123,36 @@ Latency off by one with errors present
 Truncated raw file read as good
    An ASCII raw file cut inside its last number still parsed. The reader now requires the data to end with a line.
 
-Lane run time
+Regulators started at the wrong load
+   With dynamic latches the operating point put every serialiser line high, so every leg and both load switches
+   conducted together. The regulators solved their operating point for that load, and a few nanoseconds later the
+   first real symbol took it away. Their loops cross over near 1 MHz, so VR2 rose 0.36 V during the run and the PAM4
+   inner levels collapsed. The latches are now static, the lane holds each latch's node pair at the state of the
+   logic's reset output (NRZ 0, PAM4 -3) during the operating point, and VM, VR1 and VR2 start within 1 mV of their
+   stated values.
+
+Regulator outputs held during the operating point
+   Holding VM, VR1 and VR2 with initial conditions left the forcing source to carry the load, so each regulator's
+   loop was open at DC and its pass device started at an arbitrary point. The outputs now get their stated values as
+   nodesets, which the operating point is free to move.
+
+Logic start-up
+   The logic sent its first PRBS symbol about 12 cycles of the 250 MHz clock after reset, through a three-flop chain,
+   two word-clock flops and a gearbox that took each word on the second edge. The lane allows 40 UI before the compared
+   symbols. The word domain now leaves reset one 250 MHz cycle after the serial domain, the generator resets to its
+   first word, and the gearbox takes the word held through reset on the third edge. PRBS now leaves on the third
+   250 MHz edge after reset for either phase of the word clock.
+
+Package resonance on the die supplies (open)
+   The 1 nH and 0.1 ohm of package on each rail resonate with the on-die decoupling near 220 MHz with a Q of about 14,
+   so the whole die moves by about 125 mV peak to peak against board ground under PRBS7. Measured against board
+   ground, VM, VR1 and VR2 showed 124 to 137 mV of ripple, while the differences between them stayed near 20 mV. The
+   regulators hold their outputs against the die's own VSS, so bench ``lane`` now takes their ripple and VM's mean
+   against it, and prints the die's own supply ripple (``die_supply_ripple_mvpp``) beside them. A damping branch
+   (decoupling with about 3 ohm of series resistance) is the fix to try for the bounce itself.
+
+Lane run time (open)
    The lane took about 36 CPU seconds per simulated nanosecond with ngspice's default matrix solver. KLU runs it
-   about three times faster.
+   about three times faster. The operating point with the latches held needs ngspice's gmin stepping and takes about
+   six CPU minutes, because the direct solution does not converge even with nodesets on every known net and 1000
+   iterations. A lane at tt therefore takes about 20 CPU minutes against the 8 minutes planned.

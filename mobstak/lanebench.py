@@ -113,7 +113,7 @@ def lane_deck(env, stop):
     vdd = env["vdd"]
     delay = LOGIC_DELAY_NS[env["process"]] * 1e-9
     logic_pins = " ".join([f"nrz{k}" for k in range(8)] + [f"msb{k}" for k in range(8)] + [f"lsb{k}" for k in range(8)])
-    probes = {"rxn_p", "rxn_n", "rxp_p", "rxp_n", "xtx.vm", "xtx.vr1", "xtx.vr2", "vdd_board"}
+    probes = {"rxn_p", "rxn_n", "rxp_p", "rxp_n", "xtx.vm", "xtx.vr1", "xtx.vr2", "vdd_board", "vdd", "vss"}
     for clock, _, data in stage_probes().values():
         probes.add(clock)
         probes.update(data)
@@ -218,11 +218,15 @@ def lane():
         figures["rlm"] = measure.rlm(measure.level_means(time, pam, UI, start, pam_sent, 4, pam_eye.phase))
 
     # supplies
+    # The regulators hold their outputs against the die's own VSS, which moves with the package, so their ripple
+    # and VM's mean are taken against it.
     stop_window = start + COMPARED * UI
-    figures["vm_ripple_mvpp"] = 1e3 * measure.ripple(time, data["v(xtx.vm)"], start, stop_window)
-    figures["source_ripple_mvpp"] = 1e3 * measure.ripple(time, data["v(xtx.vr1)"], start, stop_window)
-    figures["sink_ripple_mvpp"] = 1e3 * measure.ripple(time, data["v(xtx.vr2)"], start, stop_window)
-    figures["vm_offset_mv"] = 1e3 * measure.mean_offset(time, data["v(xtx.vm)"], start, stop_window, env["vdd"] / 2)
+    die_vss = data["v(vss)"]
+    for name, net in (("vm_ripple_mvpp", "xtx.vm"), ("source_ripple_mvpp", "xtx.vr1"), ("sink_ripple_mvpp", "xtx.vr2")):
+        figures[name] = 1e3 * measure.ripple(time, data[f"v({net})"] - die_vss, start, stop_window)
+    figures["vm_offset_mv"] = 1e3 * measure.mean_offset(time, data["v(xtx.vm)"] - die_vss, start, stop_window,
+                                                        env["vdd"] / 2)
+    figures["die_supply_ripple_mvpp"] = 1e3 * measure.ripple(time, data["v(vdd)"] - die_vss, start, stop_window)
     figures["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(
         time, data["v(vdd_board)"], data["i(vsupply)"], start, stop_window, 3 * COMPARED)
 

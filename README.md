@@ -19,7 +19,67 @@ taken from VM the same for every PAM4 symbol.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the whole sign-off run of 2026-12-19 (`signoff run signoff/mobstak.toml`), simulated on
+the schematic netlists with estimated wire loads. No layout is drawn yet and no figure comes from the model, which is
+not built yet. Rows marked pending stand in `signoff/pending` with their reasons. The lane ran 127 symbols per lane per
+corner (381 bits at each corner, both lanes at once), and three mismatch samples at tt for the rows with samples.
+
+| row | limit | tt | worst (corner) | status |
+|---|---|---|---|---|
+| prbs_typical | <= 0 bits | 0 | 0 (tt) | met |
+| prbs_corners | <= 0 bits | 0 | 0 (tt) | met |
+| nrz_symbols | >= 127 symbols | 127 | 127 (tt) | met |
+| pam4_symbols | >= 127 symbols | 127 | 127 (tt) | met |
+| nrz_eye_height | >= 280 mV | 622 | 531 (ss_cold) | met |
+| nrz_eye_width | >= 0.6 UI | 0.844 | 0.562 (ss_cold) | not met, pending |
+| pam4_eye_height | >= 40 mV | 156 | 120 (ss_cold) | met |
+| pam4_eye_width | >= 0.3 UI | 0.719 | 0.375 (ss_hot) | met |
+| rlm | >= 0.9 | 0.969 | 0.935 (ss_cold) | met |
+| rlm_mismatch | >= 0.9 |  | 0.948 (tt sample 1) | met |
+| rlm_stretch | >= 0.96 | 0.969 | 0.935 (ss_cold) | stretch, printed only |
+| vm_ripple | <= 25 mV | 20.3 | 29.1 (ff_cold) | not met, pending |
+| source_ripple | <= 25 mV | 16 | 22.3 (ff_cold) | met |
+| sink_ripple | <= 25 mV | 17.1 | 23.6 (ff_cold) | met |
+| vm_mean | -30 to 30 mV | -5.31 | -7.89 (ff_cold) | met |
+| vm_mean_mismatch | -30 to 30 mV |  | -6.64 (tt sample 2) | met |
+| energy | <= 22 pJ/bit | 5.56 | 5.56 (tt) | met |
+| model_agreement | <= 20 % | | | not built yet |
+| impedance | <= 10 % | | | not built yet |
+| channel_loss | 2.85 to 3.15 dB | 3 | 3 (tt) | met |
+| model_nrz_eye_height | >= 280 mV | | | not built yet |
+| model_pam4_eye_height | >= 40 mV | | | not built yet |
+| model_rlm | >= 0.9 | | | not built yet |
+| model_ber_stretch | <= -12 | | | stretch, not built yet |
+| logic_bench | <= 0 checks | | | not built yet |
+| logic_reset | <= 0 outputs | | | not built yet |
+| setup_slack | >= 0 ns | | | not built yet |
+| hold_slack | >= 0 ns | | | not built yet |
+| route_violations | <= 0 violations | | | not built yet |
+| parked_vm_offset | -30 to 30 mV | 19.8 | 28.3 (ff_cold) | met |
+| settle_84 | >= 25 % | 76.3 | 60.8 (ss_cold) | met |
+| settle_42 | >= 25 % | 28.1 | 20.9 (ss_cold) | not met, pending |
+| settle_final | >= 25 % | 25.9 | 17.7 (ss_cold) | not met, pending |
+
+The smallest PAM4 eye is 156 mV at tt, 124 mV at ss_hot, 120 mV at ss_cold and 175 mV at ff_cold, so no corner is
+below 80 mV and no post-cursor tap is added before layout. Bench `blocks` gives the peak-distortion budget from the
+channel's own pulse response (cursor 0.84, ISI 0.16) and the legs at each corner: 109 mV at tt, 95 mV at ss_hot,
+98 mV at ss_cold and 125 mV at ff_cold. The channel loses 3.00 dB at 1 GHz.
+
+![NRZ eye at the far end, tt](doc/img/eye_nrz_tt.png) ![PAM4 eye at the far end, tt](doc/img/eye_pam4_tt.png)
+
+The eyes are bench `lane` at tt in the run above (schematic). The channel plots (`doc/img/channel_loss.png`,
+`doc/img/channel_pulse.png`) are made by `python3 -m mobstak.channel` from the channel model.
+
+Notes on the measurements:
+
+- Ripple and VM's mean are taken against the die's own VSS, which the regulators hold their outputs against. The whole
+  die moves by about 200 mV peak to peak against board ground at the package resonance (see the design failure notes).
+- Energy is the VDD energy over the compared window per aggregate bit (three bits per UI), with serialisers, clocks,
+  regulators, references and the logic's output buffers included. The logic itself runs in the cosimulation.
+- The logic's outputs reach the 8:4 stage through a routed clock-to-output budget of 1.0 ns at tt, 1.6 ns at ss and
+  0.7 ns at ff, which the flow must meet.
+- A lane run at tt takes about 20 CPU minutes, of which the operating point is about 6.
+
 
 ## Design
 
