@@ -90,17 +90,16 @@ def stage_probes():
 # that the logic's reset output (NRZ 0, PAM4 -3) gives, which agrees with what drives it. The regulator outputs get
 # their stated start values as nodesets only, because holding them during the operating point would open their loops.
 LATCH_NODES = {"a": 0, "an": 1, "b": 0, "bn": 1, "c": 0, "cn": 1}
-LATCH_MUX_NODES = LATCH_NODES
 RESET_LINES = {"h3": 0, "h2": 0, "h1": 0, "h0": 1, "s1": 1, "s2": 0}
 
 
 def reset_state(vdd):
-    cells = [(f"xtx.xnrz.xq{k}", 0, LATCH_MUX_NODES) for k in range(4)]
-    cells += [(f"xtx.xnrz.xh{k}", 0, LATCH_MUX_NODES) for k in range(2)]
+    cells = [(f"xtx.xnrz.xq{k}", 0, LATCH_NODES) for k in range(4)]
+    cells += [(f"xtx.xnrz.xh{k}", 0, LATCH_NODES) for k in range(2)]
     cells += [("xtx.xnrz.xfd", 0, LATCH_NODES), ("xtx.xnrz.xfdb", 1, LATCH_NODES)]
-    cells += [(f"xtx.xpam.xq{bit}{k}", 0, LATCH_MUX_NODES) for bit in "ml" for k in range(4)]
+    cells += [(f"xtx.xpam.xq{bit}{k}", 0, LATCH_NODES) for bit in "ml" for k in range(4)]
     for line, value in RESET_LINES.items():
-        cells += [(f"xtx.xpam.xh{k}_{line}", value, LATCH_MUX_NODES) for k in range(2)]
+        cells += [(f"xtx.xpam.xh{k}_{line}", value, LATCH_NODES) for k in range(2)]
         cells.append((f"xtx.xpam.xf_{line}", value, LATCH_NODES))
     conditions = []
     for instance, value, nodes in cells:
