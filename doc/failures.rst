@@ -143,6 +143,12 @@ Logic start-up
    first word, and the gearbox takes the word held through reset on the third edge. PRBS now leaves on the third
    250 MHz edge after reset for either phase of the word clock.
 
+NRZ eye width at ss and ff_cold (open)
+   The NRZ eye is 0.84 UI wide at tt but 0.56 to 0.59 UI at ss_cold, ss_hot and ff_cold, against 0.6. A lane run at
+   ff_cold with the codes that give 50 ohm there (3 on every leg) still gave 0.594 UI and 30 mV of VM ripple, so the
+   uncalibrated legs do not explain it at ff_cold. Late final-stage inputs at ss, the final mux's duty error and the
+   die supply bounce are the causes still to separate.
+
 Package resonance on the die supplies (open)
    The 1 nH and 0.1 ohm of package on each rail resonate with the on-die decoupling near 220 MHz with a Q of about 14,
    so the whole die moves by about 125 mV peak to peak against board ground under PRBS7. Measured against board
