@@ -7,9 +7,17 @@ COSIM_RTL := rtl/tx_logic_cosim.v rtl/tx_logic.sv rtl/gearbox.sv rtl/prbs_gen.sv
 LOGIC_RTL := rtl/prbs_gen.sv rtl/prbs_check.sv rtl/gearbox.sv rtl/tx_logic.sv
 GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk
 
-.PHONY: all sch logic kitcells test test-python test-logic test-generated lint lane check clean
+.PHONY: all deps sch logic kitcells test test-python test-logic test-generated lint lane check clean
 
-all: sch logic kitcells
+all: deps sch logic kitcells
+
+# PYTHON PACKAGES
+deps: build/.deps
+
+build/.deps: requirements.txt
+	@mkdir -p build
+	$(PYTHON) -m pip install -q -r requirements.txt
+	touch $@
 
 # SCHEMATICS
 sch: $(NETLISTS)
@@ -40,7 +48,7 @@ build/lib/sc_hd.spice: mobstak/kitcells.py
 	$(PYTHON) -m mobstak.kitcells
 
 # TESTS
-test: test-python test-logic test-generated lint
+test: deps test-python test-logic test-generated lint
 
 test-python:
 	$(PYTHON) -m pytest -q tests

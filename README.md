@@ -80,7 +80,6 @@ Notes on the measurements:
   0.7 ns at ff, which the flow must meet.
 - A lane run at tt takes about 20 CPU minutes, of which the operating point is about 6.
 
-
 ## Design
 
 The logic (`rtl/`) runs on the word clock and hands eight symbols per lane to the transistors on each 250 MHz cycle.
@@ -112,8 +111,8 @@ code 4.
 
 The project needs the tools of this machine: ngspice, xschem, Icarus Verilog, Verilator, Yosys and the SKY130 PDK
 under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
-A run that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`. Python packages are listed in
-`requirements.txt`.
+A run that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`. The Makefile installs the Python
+packages of `requirements.txt` itself.
 
 | command | what it does |
 |---|---|
