@@ -105,8 +105,10 @@ Second review
      - high
      - A disabled lane is parked on a constant symbol (NRZ 1, PAM4 +3) with its legs and load switches still
        conducting. The stack is turned off only when both lanes are disabled.
-     - The park inputs of ``tx_logic`` and the logic testbench's park check. The mode register that drives them
-       belongs to ``regs``, not built yet. A lane run with one lane parked is pending.
+     - Bench ``tb_park`` and the project's row ``parked_vm_offset``: with the NRZ lane parked VM stays within 30 mV
+       of VDD/2 at every corner, and with the NRZ legs switched off it drops by 98 mV at tt. The park inputs of
+       ``tx_logic`` are checked by the logic testbench. The mode register that drives them belongs to ``regs``, not
+       built yet, and a whole lane run with one lane parked is pending.
    * - R2-2
      - The 8:4 stage captured the logic's outputs 2 ns after launch, which leaves 1 ns for the routed clock tree,
        flop and output buffer. At the slow corner those take about 1.6 ns.
@@ -114,8 +116,8 @@ Second review
      - The logic launches on the inverted 250 MHz clock and the 8:4 stage captures a full cycle (4 ns) later. The lane
        bench delays the logic's outputs by a routed clock-to-output budget (1.0 ns tt, 1.6 ns ss, 0.7 ns ff). Inside
        the logic the word-to-serial crossing is a plain 2 ns path, which the flow must time without a multicycle.
-     - Bench ``lane`` prints ``settle_84_pct``. The flow's output constraints against that capture edge are pending
-       with the flow.
+     - The project's row ``settle_84`` on bench ``lane`` (25% or more at every corner, 61% at ss_cold). The flow's
+       output constraints against that capture edge are pending with the flow.
    * - R2-3
      - The reference check compares the regulated zq pin voltage, so a 260 ohm resistor passes and calibration ends
        30% off with no flag.
