@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and its fix. Items still open are marked as such and stand in
-``signoff/pending`` where a row or part depends on them.
+``signoff/pending`` where a row or part depends on them. Every figure comes from schematic simulation: a block's
+figures from its own bench (``tb_<block>`` in ``signoff/mobstak.toml``, run with ``signoff sim`` at the corner named)
+and lane figures from bench ``lane`` of the whole sign-off run of 2026-12-19.
 
 Output stage
 ------------
