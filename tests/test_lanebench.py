@@ -97,3 +97,27 @@ def test_leg_resistance_fails_on_a_garbled_value(monkeypatch, tmp_path):
     lines = [f"leg nrz_up {code} nan-ish" for code in range(16)]
     with pytest.raises((SystemExit, ValueError)):
         lanebench.leg_resistance(fake_log(monkeypatch, tmp_path, lines))
+
+
+def test_reset_state_names_instances_of_the_serialisers():
+    instances = set()
+    for level, prefix in (("spice/ser_nrz.sp", "xtx.xnrz."), ("spice/ser_pam.sp", "xtx.xpam.")):
+        for line in (lanebench.ROOT / level).read_text().splitlines():
+            if line.startswith("x"):
+                instances.add(prefix + line.split()[0])
+    named = {node.rsplit(".", 1)[0] for node in reset_values(1.8)}
+    assert named <= instances
+    latch_cells = {name for name in instances if not name.split(".")[-1].startswith("xoh")}
+    assert named == latch_cells
+
+
+def test_missing_initial_condition_node_fails(tmp_path, monkeypatch):
+    class Result:
+        returncode = 0
+        stdout = "Warning : IC on non-existent node - xtx.xnrz.xq9.a, ignored\n"
+        stderr = ""
+    monkeypatch.setattr(lanebench.subprocess, "run", lambda *args, **kwargs: Result())
+    deck = tmp_path / "lane.sp"
+    deck.write_text("* deck\n")
+    with pytest.raises(SystemExit):
+        lanebench.run_ngspice(deck)
