@@ -1,14 +1,10 @@
-import os
-import resource
-import subprocess
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from mobstak import measure, prbs, rawfile
+from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
-ROOT = Path(__file__).resolve().parent.parent
 UI = 500e-12
 PREAMBLE_UI = 40
 COMPARED = 127
@@ -26,25 +22,6 @@ LOGIC_DELAY_NS = {"tt": 1.0, "ss": 1.6, "ff": 0.7}
 SPICE_LEVELS = ["spice/clocks.sp", "spice/ser_nrz.sp", "spice/ser_pam.sp", "spice/driver.sp",
                 "spice/regulators.sp", "spice/tx.sp"]
 
-SPICEINIT = """set num_threads=1
-set ng_nomodcheck
-set norefvalue
-set numdgt=10
-set ngbehavior=hsa
-"""
-
-
-def corner():
-    return {
-        "name": os.environ["SIGNOFF_CORNER"],
-        "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
-        "vdd": float(os.environ["SIGNOFF_VDD"]),
-        "header": os.environ["SIGNOFF_HEADER"],
-        "netlist": os.environ["SIGNOFF_NETLIST"],
-        "folder": Path(os.environ["SIGNOFF_DIR"]),
-    }
-
-
 def code_nets():
     nets = []
     for prefix in ["zu", "zd", "hu", "hd", "ls", "lk"]:
@@ -52,23 +29,6 @@ def code_nets():
     nets += ["vdd" if LOAD_CODE >> bit & 1 else "vss" for bit in range(3)]
     nets += ["vdd" if MIDPOINT_CODE >> bit & 1 else "vss" for bit in range(3)]
     return nets
-
-
-def run_ngspice(deck_path):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
-                            capture_output=True, text=True)
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = deck_path.with_suffix(".log")
-    log.write_text(result.stdout + result.stderr)
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    # ngspice only warns when an initial condition names a missing node, which would silently drop the start state
-    lines = [line.lower() for line in (result.stdout + result.stderr).splitlines()]
-    failed = result.returncode != 0 or any(
-        line.startswith(("error", "fatal")) or "non-existent node" in line for line in lines)
-    if failed:
-        sys.exit(f"ngspice failed on {deck_path.name}, see {log}")
-    return cpu
 
 
 # STAGE PROBES
@@ -245,117 +205,5 @@ def lane():
     measure.plot_eye(time, pam, UI, start, COMPARED, folder / "eye_pam4.png", f"PAM4 far end, {env['name']}")
 
 
-# LEG RESISTANCE AGAINST CODE
-# Each leg is held at its service point: rail and pin as shares of VDD, the pin at its level at tt.
-LEGS = {
-    "nrz_up": ("txn_p", "vdd", 1, 7 / 8),
-    "nrz_dn": ("txn_n", "vm", 1 / 2, 5 / 8),
-    "hsd_up": ("txp_p", "vm", 1 / 2, 3 / 8),
-    "hsd_dn": ("txp_n", "vss", 0, 1 / 8),
-    "lsd_src": ("txp_p", "vr1", 1 / 3, 7 / 24),
-    "lsd_snk": ("txp_n", "vr2", 1 / 6, 5 / 24),
-}
-PMOS_GROUPS = ("nrz_up", "nrz_dn")
-STACK_GROUPS = ["nrz_up_p", "nrz_dn_p", "nrz_up_n", "nrz_dn_n", "hsd_up_p", "hsd_dn_p", "lsd_src_p", "lsd_snk_p",
-                "hsd_up_n", "hsd_dn_n", "lsd_src_n", "lsd_snk_n", "s1", "s2"]
-LEG_SETS = [("nrz_up", "nrz_dn", "hsd_up", "hsd_dn"), ("lsd_src", "lsd_snk")]
-
-
-def leg_deck(env):
-    vdd = env["vdd"]
-    lines = [f"* leg resistance at {env['name']}", f".include {env['header']}", f".include {env['netlist']}",
-             f"vdd vdd 0 {vdd}", f"vvm vm 0 {vdd / 2}", f"vvr1 vr1 0 {vdd / 3}", f"vvr2 vr2 0 {vdd / 6}",
-             "vvss vss 0 0", f"vgon_n on_n 0 {vdd}", "vgoff_n off_n 0 0",
-             "vgon_p on_p 0 0", f"vgoff_p off_p 0 {vdd}"]
-    probes = []
-    for index, legs in enumerate(LEG_SETS):
-        for code in range(16):
-            tag = f"s{index}c{code}"
-            pins = {}
-            for leg in legs:
-                pin, _, _, share = LEGS[leg]
-                pins[pin] = share
-            gates = []
-            for group in STACK_GROUPS:
-                leg, side = group.rsplit("_", 1) if group not in ("s1", "s2") else (group, "")
-                kind = "p" if leg in PMOS_GROUPS else "n"
-                pin = ("txn_" if leg in PMOS_GROUPS else "txp_") + side
-                active = leg in legs and LEGS[leg][0] == pin
-                for bit in range(5):
-                    on = active and (bit == 0 or code >> (bit - 1) & 1)
-                    gates.append(f"{'on' if on else 'off'}_{kind}")
-            for pin in ("txn_p", "txn_n", "txp_p", "txp_n"):
-                share = pins.get(pin, 0.5)
-                lines.append(f"v{pin}_{tag} {pin}_{tag} 0 {share * vdd:.6f}")
-            lines.append(f"x{tag} vdd vm vr1 vr2 vss " + " ".join(f"{pin}_{tag}" for pin in ("txn_p", "txn_n", "txp_p", "txp_n")))
-            lines.append("+ " + " ".join(gates) + " stack")
-            for leg in legs:
-                probes.append((leg, code, f"v{LEGS[leg][0]}_{tag}"))
-    lines += [".control", "op"]
-    lines += [f"echo leg {leg} {code} $&i({source})" for leg, code, source in probes]
-    lines += [".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def leg_resistance(env):
-    folder = env["folder"] / "legs"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
-    deck = folder / "legs.sp"
-    deck.write_text(leg_deck(env))
-    run_ngspice(deck)
-    table = {}
-    for line in deck.with_suffix(".log").read_text().splitlines():
-        words = line.split()
-        if len(words) == 4 and words[0] == "leg":
-            leg, code, current = words[1], int(words[2]), abs(float(words[3]))
-            _, _, rail, share = LEGS[leg]
-            table[leg, code] = abs(rail - share) * env["vdd"] / current
-    if len(table) != 16 * len(LEGS):
-        sys.exit(f"leg resistance: {len(table)} of {16 * len(LEGS)} values read, see {deck.with_suffix('.log')}")
-    return table
-
-
-def dc_levels(table, env, channel_series):
-    """Far-end DC levels of both lanes at the nominal codes, in mV."""
-    def level(high, low, swing):
-        return 1e3 * swing * 100 / (table[high, IMPEDANCE_CODES[CODE_OF[high]]]
-                                    + table[low, IMPEDANCE_CODES[CODE_OF[low]]] + channel_series + 100)
-    vdd = env["vdd"]
-    nrz = level("nrz_up", "nrz_dn", vdd / 2)
-    outer = level("hsd_up", "hsd_dn", vdd / 2)
-    inner = level("lsd_src", "lsd_snk", vdd / 6)
-    return [-nrz, nrz], [-outer, -inner, inner, outer]
-
-
-CODE_OF = {"nrz_up": "zu", "nrz_dn": "zd", "hsd_up": "hu", "hsd_dn": "hd", "lsd_src": "ls", "lsd_snk": "lk"}
-
-
-def blocks():
-    from mobstak import channel
-
-    env = corner()
-    env["folder"].mkdir(parents=True, exist_ok=True)
-    figures = {"channel_loss_db": channel.insertion_loss_db(env["header"], folder=env["folder"] / "channel")}
-
-    table = leg_resistance(env)
-    for (leg, code), ohms in sorted(table.items()):
-        figures[f"r_{leg}_code{code}_ohm"] = ohms
-
-    # eye budget by peak distortion
-    response = channel.pulse_response(header=env["header"], folder=env["folder"] / "pulse")
-    channel_series = 100 / response.step - 200
-    nrz_levels, pam_levels = dc_levels(table, env, channel_series)
-    figures["budget_nrz_eye_mv"] = channel.peak_distortion_eye(nrz_levels, response.samples)
-    figures["budget_pam4_eye_mv"] = channel.peak_distortion_eye(pam_levels, response.samples)
-    figures["pulse_cursor"] = response.cursor
-    figures["pulse_isi"] = response.isi
-
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("lane", "blocks"):
-        sys.exit("usage: python3 -m mobstak.lanebench lane|blocks")
-    {"lane": lane, "blocks": blocks}[sys.argv[1]]()
+    lane()

@@ -2,7 +2,7 @@ import re
 
 import pytest
 
-from mobstak import lanebench
+from mobstak import lanebench, legs, sim
 
 
 def test_code_nets_put_bit_zero_first():
@@ -39,7 +39,7 @@ def test_reset_state_is_nrz_zero_and_pam4_minus_three():
 
 def legs_at(ohms):
     table = {}
-    for leg in lanebench.LEGS:
+    for leg in legs.LEGS:
         for code in range(16):
             table[leg, code] = ohms.get(leg, 50.0)
     return table
@@ -47,20 +47,20 @@ def legs_at(ohms):
 
 def test_dc_levels_of_matched_legs():
     env = {"vdd": 1.8}
-    nrz, pam = lanebench.dc_levels(legs_at({}), env, 0)
+    nrz, pam = legs.dc_levels(legs_at({}), env, 0, lanebench.IMPEDANCE_CODES)
     assert nrz == pytest.approx([-450, 450])
     assert pam == pytest.approx([-450, -150, 150, 450])
 
     # series resistance of the channel lowers every level in proportion
-    nrz, pam = lanebench.dc_levels(legs_at({}), env, 100)
+    nrz, pam = legs.dc_levels(legs_at({}), env, 100, lanebench.IMPEDANCE_CODES)
     assert nrz == pytest.approx([-300, 300])
     assert pam[2] == pytest.approx(100)
 
 
 def test_dc_levels_follow_each_leg():
     env = {"vdd": 1.8}
-    _, low = lanebench.dc_levels(legs_at({"hsd_up": 100.0}), env, 0)
-    _, high = lanebench.dc_levels(legs_at({"lsd_snk": 100.0}), env, 0)
+    _, low = legs.dc_levels(legs_at({"hsd_up": 100.0}), env, 0, lanebench.IMPEDANCE_CODES)
+    _, high = legs.dc_levels(legs_at({"lsd_snk": 100.0}), env, 0, lanebench.IMPEDANCE_CODES)
     assert low[3] == pytest.approx(900 * 100 / 250)
     assert low[2] == pytest.approx(150)
     assert high[2] == pytest.approx(300 * 100 / 250)
@@ -71,17 +71,17 @@ def fake_log(monkeypatch, tmp_path, lines):
     def run(deck):
         deck.with_suffix(".log").write_text("\n".join(lines) + "\n")
         return 0.0
-    monkeypatch.setattr(lanebench, "run_ngspice", run)
+    monkeypatch.setattr(legs, "run_ngspice", run)
     return {"name": "tt", "vdd": 1.8, "header": "h", "netlist": "n", "folder": tmp_path}
 
 
 def test_leg_resistance_reads_every_leg(monkeypatch, tmp_path):
     lines = []
-    for leg, (_, _, rail, share) in lanebench.LEGS.items():
+    for leg, (_, _, rail, share) in legs.LEGS.items():
         for code in range(16):
             ohms = 70 - code
             lines.append(f"leg {leg} {code} {-abs(rail - share) * 1.8 / ohms:.9e}")
-    table = lanebench.leg_resistance(fake_log(monkeypatch, tmp_path, lines))
+    table = legs.leg_resistance(fake_log(monkeypatch, tmp_path, lines))
     assert table["nrz_up", 0] == pytest.approx(70)
     assert table["lsd_snk", 15] == pytest.approx(55)
     assert table["hsd_dn", 7] == pytest.approx(63)
@@ -90,13 +90,13 @@ def test_leg_resistance_reads_every_leg(monkeypatch, tmp_path):
 def test_leg_resistance_fails_on_a_short_log(monkeypatch, tmp_path):
     lines = [f"leg nrz_up {code} -1e-3" for code in range(16)]
     with pytest.raises(SystemExit):
-        lanebench.leg_resistance(fake_log(monkeypatch, tmp_path, lines))
+        legs.leg_resistance(fake_log(monkeypatch, tmp_path, lines))
 
 
 def test_leg_resistance_fails_on_a_garbled_value(monkeypatch, tmp_path):
     lines = [f"leg nrz_up {code} nan-ish" for code in range(16)]
     with pytest.raises((SystemExit, ValueError)):
-        lanebench.leg_resistance(fake_log(monkeypatch, tmp_path, lines))
+        legs.leg_resistance(fake_log(monkeypatch, tmp_path, lines))
 
 
 def test_reset_state_names_instances_of_the_serialisers():
@@ -116,8 +116,8 @@ def test_missing_initial_condition_node_fails(tmp_path, monkeypatch):
         returncode = 0
         stdout = "Warning : IC on non-existent node - xtx.xnrz.xq9.a, ignored\n"
         stderr = ""
-    monkeypatch.setattr(lanebench.subprocess, "run", lambda *args, **kwargs: Result())
+    monkeypatch.setattr(sim.subprocess, "run", lambda *args, **kwargs: Result())
     deck = tmp_path / "lane.sp"
     deck.write_text("* deck\n")
     with pytest.raises(SystemExit):
-        lanebench.run_ngspice(deck)
+        sim.run_ngspice(deck)

@@ -1,0 +1,42 @@
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def corner():
+    return {
+        "name": os.environ["SIGNOFF_CORNER"],
+        "process": os.environ.get("SIGNOFF_PROCESS", "tt"),
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "folder": Path(os.environ["SIGNOFF_DIR"]),
+    }
+
+
+def run_ngspice(deck_path):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=deck_path.parent,
+                            capture_output=True, text=True)
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = deck_path.with_suffix(".log")
+    log.write_text(result.stdout + result.stderr)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    # ngspice only warns when an initial condition names a missing node, which would silently drop the start state
+    lines = [line.lower() for line in (result.stdout + result.stderr).splitlines()]
+    failed = result.returncode != 0 or any(
+        line.startswith(("error", "fatal")) or "non-existent node" in line for line in lines)
+    if failed:
+        sys.exit(f"ngspice failed on {deck_path.name}, see {log}")
+    return cpu
