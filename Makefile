@@ -3,9 +3,9 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/sch/%.spice)
-COSIM_RTL := rtl/tx_logic_cosim.v rtl/tx_logic.sv rtl/gearbox.sv rtl/prbs_gen.sv
-LOGIC_RTL := rtl/prbs_gen.sv rtl/prbs_check.sv rtl/gearbox.sv rtl/tx_logic.sv
-SEQ_RTL := rtl/regs.sv rtl/zq_seq.sv
+PRODUCT_RTL := rtl/prbs_gen.sv rtl/gearbox.sv rtl/regs.sv rtl/zq_seq.sv rtl/tx_logic.sv
+COSIM_RTL := rtl/tx_logic_cosim.v $(PRODUCT_RTL)
+LOGIC_RTL := rtl/prbs_check.sv $(PRODUCT_RTL)
 GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk
 
 .PHONY: all deps sch logic kitcells test test-python test-logic test-generated lint lane check clean
@@ -56,9 +56,9 @@ test-python:
 
 test-logic:
 	@mkdir -p build/logic
-	iverilog -g2012 -o build/logic/tb_tx_logic.vvp -s tb_tx_logic tb/tb_tx_logic.sv $(LOGIC_RTL)
+	iverilog -g2012 -o build/logic/tb_tx_logic.vvp -s tb_tx_logic tb/tb_tx_logic.sv tb/comparator_model.sv $(LOGIC_RTL)
 	vvp -n build/logic/tb_tx_logic.vvp
-	iverilog -g2012 -o build/logic/tb_zq_seq.vvp -s tb_zq_seq tb/tb_zq_seq.sv rtl/zq_seq.sv
+	iverilog -g2012 -o build/logic/tb_zq_seq.vvp -s tb_zq_seq tb/tb_zq_seq.sv tb/comparator_model.sv rtl/zq_seq.sv
 	vvp -n build/logic/tb_zq_seq.vvp
 
 test-generated:
@@ -71,10 +71,8 @@ test-generated:
 	done
 
 lint:
-	verilator --lint-only -Wall --top-module tx_logic rtl/prbs_gen.sv rtl/gearbox.sv rtl/tx_logic.sv
+	verilator --lint-only -Wall --top-module tx_logic $(PRODUCT_RTL)
 	verilator --lint-only -Wall --top-module prbs_check rtl/prbs_check.sv
-	verilator --lint-only -Wall --top-module regs rtl/regs.sv
-	verilator --lint-only -Wall --top-module zq_seq rtl/zq_seq.sv
 	verilator --lint-only -Wall --top-module tx_logic_cosim $(COSIM_RTL)
 
 # BENCHES

@@ -48,8 +48,10 @@ module regs #(
   logic       auto_cal;
   logic       after_reset;   // high on the first clock after reset release
   logic       unused_wdata;
+  logic       busy;          // a start that the sequencer has not yet taken counts as busy
 
   assign unused_wdata = ^reg_wdata[7:6];
+  assign busy = cal_busy || cal_start;
 
   assign {pam_prbs31, nrz_prbs31, pam_user, nrz_user, pam_en, nrz_en} = mode;
 
@@ -78,14 +80,14 @@ module regs #(
           ADDR_MIDPOINT: mid_code  <= reg_wdata[2:0];
           ADDR_ZQ_CTRL: begin
             auto_cal  <= reg_wdata[1];
-            cal_start <= reg_wdata[0] && !cal_busy;
+            cal_start <= reg_wdata[0] && !busy;
           end
           default: ;
         endcase
 
         // Software writes to the codes are dropped while calibration owns them.
         for (int k = 0; k < 6; k++)
-          if (reg_addr == ADDR_CODE + 4'(k) && !cal_busy)
+          if (reg_addr == ADDR_CODE + 4'(k) && !busy)
             codes[k] <= reg_wdata[3:0];
       end
 
@@ -105,7 +107,7 @@ module regs #(
       ADDR_LOAD:      reg_rdata = {5'b0, load_code};
       ADDR_MIDPOINT:  reg_rdata = {5'b0, mid_code};
       ADDR_ZQ_CTRL:   reg_rdata = {6'b0, auto_cal, cal_start};
-      ADDR_ZQ_STATUS: reg_rdata = {3'b0, cal_timeout, cal_ref_high, cal_ref_low, cal_busy, cal_done};
+      ADDR_ZQ_STATUS: reg_rdata = {3'b0, cal_timeout, cal_ref_high, cal_ref_low, busy, cal_done};
       ADDR_ZQ_END:    reg_rdata = {2'b00, cal_end};
       default:
         for (int k = 0; k < 6; k++)

@@ -1,27 +1,77 @@
-// PRBS sources and gearboxes of the NRZ and PAM4 lanes.
+// Word-clock logic of both lanes: data sources, gearboxes, registers and impedance calibration.
 module tx_logic #(
-  parameter logic [30:0] SEED_NRZ = '1,
-  parameter logic [30:0] SEED_PAM = '1
+  parameter logic [30:0] SEED_NRZ        = '1,
+  parameter logic [30:0] SEED_PAM        = '1,
+  parameter bit          AUTO_CAL        = 1'b1,   // reset value of zq_ctrl.auto
+  parameter int          SETTLE_CYCLES   = 4,
+  parameter int          STEP_TIMEOUT    = 16,
+  parameter int          OVERALL_TIMEOUT = 4096
 ) (
-  input  logic       clk_word,     // 125 MHz
-  input  logic       clk_ser,      // 250 MHz, rises 2 ns before clk_word
-  input  logic       rst_n,
-  input  logic       prbs31_nrz,
-  input  logic       prbs31_pam,
-  input  logic       park_nrz,     // holds NRZ on 1
-  input  logic       park_pam,     // holds PAM4 on +3
-  output logic [7:0] nrz,
-  output logic [7:0] pam_msb,
-  output logic [7:0] pam_lsb
+  input  logic        clk_word,       // 125 MHz
+  input  logic        clk_ser,        // 250 MHz, rises 2 ns before clk_word
+  input  logic        rst_n,
+
+  input  logic [15:0] nrz_word,
+  input  logic [31:0] pam_word,       // symbol k is (bit 2k, bit 2k+1)
+
+  input  logic [3:0]  reg_addr,
+  input  logic [7:0]  reg_wdata,
+  input  logic        reg_we,
+  output logic [7:0]  reg_rdata,
+
+  output logic [2:0]  zq_sel,
+  output logic [3:0]  zq_code,
+  output logic        zq_swap,
+  output logic        zq_strobe,
+  input  logic        zq_out,
+  input  logic        zq_ready,
+
+  output logic [7:0]  nrz,
+  output logic [7:0]  pam_msb,
+  output logic [7:0]  pam_lsb,
+
+  output logic [3:0]  code_nrz_up,
+  output logic [3:0]  code_nrz_dn,
+  output logic [3:0]  code_hsd_up,
+  output logic [3:0]  code_hsd_dn,
+  output logic [3:0]  code_lsd_src,
+  output logic [3:0]  code_lsd_snk,
+  output logic [2:0]  load_code,
+  output logic [2:0]  mid_code,
+  output logic        stack_en
 );
-  logic [1:0]  rst_ser_sync;
-  logic        rst_ser_n;
-  logic        rst_word_n;
-  logic [1:0]  park_nrz_sync;
-  logic [1:0]  park_pam_sync;
-  logic [15:0] nrz_word;
-  logic [31:0] pam_word;
-  logic [15:0] pam_symbols;
+  logic [1:0]      rst_ser_sync;
+  logic            rst_ser_n;
+  logic            rst_word_n;
+  logic            rst_control_n;
+  logic [1:0]      park_nrz_sync;
+  logic [1:0]      park_pam_sync;
+  logic            park_nrz;
+  logic            park_pam;
+
+  logic            nrz_en;
+  logic            pam_en;
+  logic            nrz_user;
+  logic            pam_user;
+  logic            nrz_prbs31;
+  logic            pam_prbs31;
+  logic [5:0][3:0] codes;
+
+  logic            cal_start;
+  logic            cal_busy;
+  logic            cal_done;
+  logic            cal_ref_low;
+  logic            cal_ref_high;
+  logic            cal_timeout;
+  logic [5:0]      cal_end;
+  logic            cal_write;
+  logic [5:0][3:0] cal_codes;
+
+  logic [15:0]     nrz_prbs_word;
+  logic [31:0]     pam_prbs_word;
+  logic [15:0]     nrz_user_word;
+  logic [31:0]     pam_user_word;
+  logic [15:0]     pam_symbols;
 
   // RESET RELEASE
   always_ff @(posedge clk_ser or negedge rst_n) begin
@@ -35,14 +85,81 @@ module tx_logic #(
 
   // The word domain is released on the clk_ser edge that takes the first word, so a word edge just
   // before it cannot replace that word. The release is a 2 ns path into clk_word.
+  // The registers and the sequencer take a twin of it as an asynchronous reset, so their outputs
+  // to the analog side are defined before the clocks run.
   always_ff @(posedge clk_ser or negedge rst_ser_n) begin
-    if (!rst_ser_n)
-      rst_word_n <= 1'b0;
-    else
-      rst_word_n <= 1'b1;
+    if (!rst_ser_n) begin
+      rst_word_n    <= 1'b0;
+      rst_control_n <= 1'b0;
+    end else begin
+      rst_word_n    <= 1'b1;
+      rst_control_n <= 1'b1;
+    end
   end
 
+  // REGISTERS
+  regs #(.AUTO_CAL(AUTO_CAL)) registers (
+    .clk          (clk_word),
+    .rst_n        (rst_control_n),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_we       (reg_we),
+    .reg_rdata    (reg_rdata),
+    .nrz_en       (nrz_en),
+    .pam_en       (pam_en),
+    .nrz_user     (nrz_user),
+    .pam_user     (pam_user),
+    .nrz_prbs31   (nrz_prbs31),
+    .pam_prbs31   (pam_prbs31),
+    .stack_en     (stack_en),
+    .load_code    (load_code),
+    .mid_code     (mid_code),
+    .codes        (codes),
+    .cal_start    (cal_start),
+    .cal_busy     (cal_busy),
+    .cal_done     (cal_done),
+    .cal_ref_low  (cal_ref_low),
+    .cal_ref_high (cal_ref_high),
+    .cal_timeout  (cal_timeout),
+    .cal_end      (cal_end),
+    .cal_write    (cal_write),
+    .cal_codes    (cal_codes)
+  );
+
+  assign {code_lsd_snk, code_lsd_src, code_hsd_dn, code_hsd_up, code_nrz_dn, code_nrz_up} = codes;
+
+  // CALIBRATION
+  zq_seq #(
+    .SETTLE_CYCLES   (SETTLE_CYCLES),
+    .STEP_TIMEOUT    (STEP_TIMEOUT),
+    .OVERALL_TIMEOUT (OVERALL_TIMEOUT)
+  ) sequencer (
+    .clk         (clk_word),
+    .rst_n       (rst_control_n),
+    .start       (cal_start),
+    .codes_in    (codes),
+    .zq_sel      (zq_sel),
+    .zq_code     (zq_code),
+    .zq_swap     (zq_swap),
+    .zq_strobe   (zq_strobe),
+    .zq_out      (zq_out),
+    .zq_ready    (zq_ready),
+    .codes_write (cal_write),
+    .codes_out   (cal_codes),
+    .busy        (cal_busy),
+    .done        (cal_done),
+    .ref_low     (cal_ref_low),
+    .ref_high    (cal_ref_high),
+    .timeout     (cal_timeout),
+    .zq_end      (cal_end)
+  );
+
   // PARK SYNCHRONISERS
+  // The requests are gates of clk_word flops. They settle 2 ns before the next clk_ser edge, so a
+  // glitch at a clk_word edge is never captured.
+  assign park_nrz = !nrz_en || cal_busy;
+  assign park_pam = !pam_en || cal_busy;
+
   always_ff @(posedge clk_ser or negedge rst_ser_n) begin
     if (!rst_ser_n) begin
       park_nrz_sync <= '0;
@@ -53,18 +170,30 @@ module tx_logic #(
     end
   end
 
+  // USER WORDS
+  // Registered like the PRBS words, so both sources reach the gearbox with the same latency.
+  always_ff @(posedge clk_word) begin
+    if (!rst_word_n) begin
+      nrz_user_word <= '0;
+      pam_user_word <= '0;
+    end else begin
+      nrz_user_word <= nrz_word;
+      pam_user_word <= pam_word;
+    end
+  end
+
   // NRZ LANE
   prbs_gen #(.SYMBOLS(16), .BITS(1), .SEED(SEED_NRZ)) nrz_prbs (
     .clk    (clk_word),
     .rst_n  (rst_word_n),
-    .prbs31 (prbs31_nrz),
-    .word   (nrz_word)
+    .prbs31 (nrz_prbs31),
+    .word   (nrz_prbs_word)
   );
 
   gearbox #(.BITS(1), .PARK_SYMBOL(1'b1)) nrz_gearbox (
     .clk_word   (clk_word),
     .rst_word_n (rst_word_n),
-    .word       (nrz_word),
+    .word       (nrz_user ? nrz_user_word : nrz_prbs_word),
     .clk_ser    (clk_ser),
     .rst_ser_n  (rst_ser_n),
     .park       (park_nrz_sync[1]),
@@ -76,14 +205,14 @@ module tx_logic #(
   prbs_gen #(.SYMBOLS(16), .BITS(2), .SEED(SEED_PAM)) pam_prbs (
     .clk    (clk_word),
     .rst_n  (rst_word_n),
-    .prbs31 (prbs31_pam),
-    .word   (pam_word)
+    .prbs31 (pam_prbs31),
+    .word   (pam_prbs_word)
   );
 
   gearbox #(.BITS(2), .PARK_SYMBOL(2'b01)) pam_gearbox (
     .clk_word   (clk_word),
     .rst_word_n (rst_word_n),
-    .word       (pam_word),
+    .word       (pam_user ? pam_user_word : pam_prbs_word),
     .clk_ser    (clk_ser),
     .rst_ser_n  (rst_ser_n),
     .park       (park_pam_sync[1]),

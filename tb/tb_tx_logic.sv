@@ -5,41 +5,84 @@ module tb_tx_logic;
   localparam int NRZ_CHECKED = 300;
   localparam int PAM_CHECKED = 200;
   localparam int LAST_START_EDGE = 3;                     // clk_ser edges after rst_n rises
-  localparam int PARK_LATENCY = 3;                        // park input to output, clk_ser cycles
+  localparam int USER_LATENCY = 5;                        // clk_ser cycles, release 3 ns after clk_word
   localparam bit [0:15] PRBS7_FIRST = 16'b0000_0010_0000_1100;   // first 16 PRBS7 bits, in time order
 
-  logic       clk_ser = 1'b0;
-  logic       clk_word = 1'b0;
-  logic       rst_n = 1'b0;
-  logic       prbs31_nrz = 1'b0;
-  logic       prbs31_pam = 1'b0;
-  logic       park_nrz = 1'b0;
-  logic       park_pam = 1'b0;
-  logic [7:0] nrz;
-  logic [7:0] pam_msb;
-  logic [7:0] pam_lsb;
+  localparam logic [3:0] ADDR_MODE      = 4'd0;
+  localparam logic [3:0] ADDR_LOAD      = 4'd1;
+  localparam logic [3:0] ADDR_MIDPOINT  = 4'd2;
+  localparam logic [3:0] ADDR_CODE      = 4'd3;
+  localparam logic [3:0] ADDR_ZQ_CTRL   = 4'd9;
+  localparam logic [3:0] ADDR_ZQ_STATUS = 4'd10;
+  localparam logic [3:0] ADDR_ZQ_END    = 4'd11;
+
+  logic        clk_ser = 1'b0;
+  logic        clk_word = 1'b0;
+  logic        rst_n = 1'b0;
+  logic [15:0] nrz_word = '0;
+  logic [31:0] pam_word = '0;
+  logic [3:0]  reg_addr = '0;
+  logic [7:0]  reg_wdata = '0;
+  logic        reg_we = 1'b0;
+  logic [7:0]  reg_rdata;
+  logic [7:0]  nrz;
+  logic [7:0]  pam_msb;
+  logic [7:0]  pam_lsb;
+  logic [2:0]  zq_sel;
+  logic [3:0]  zq_code;
+  logic        zq_swap;
+  logic        zq_strobe;
+  logic [3:0]  code_nrz_up;
+  logic [3:0]  code_nrz_dn;
+  logic [3:0]  code_hsd_up;
+  logic [3:0]  code_hsd_dn;
+  logic [3:0]  code_lsd_src;
+  logic [3:0]  code_lsd_snk;
+  logic [2:0]  load_code;
+  logic [2:0]  mid_code;
+  logic        stack_en;
 
   int passed = 0;
   int failed = 0;
 
-  // DUT
-  tx_logic dut (
-    .clk_word   (clk_word),
-    .clk_ser    (clk_ser),
-    .rst_n      (rst_n),
-    .prbs31_nrz (prbs31_nrz),
-    .prbs31_pam (prbs31_pam),
-    .park_nrz   (park_nrz),
-    .park_pam   (park_pam),
-    .nrz        (nrz),
-    .pam_msb    (pam_msb),
-    .pam_lsb    (pam_lsb)
+  // LANE LOGIC
+  // Calibration is off after reset, as in the lane's cosimulation, and the comparator never answers.
+  tx_logic #(.AUTO_CAL(1'b0)) dut (
+    .clk_word     (clk_word),
+    .clk_ser      (clk_ser),
+    .rst_n        (rst_n),
+    .nrz_word     (nrz_word),
+    .pam_word     (pam_word),
+    .reg_addr     (reg_addr),
+    .reg_wdata    (reg_wdata),
+    .reg_we       (reg_we),
+    .reg_rdata    (reg_rdata),
+    .zq_sel       (zq_sel),
+    .zq_code      (zq_code),
+    .zq_swap      (zq_swap),
+    .zq_strobe    (zq_strobe),
+    .zq_out       (1'b0),
+    .zq_ready     (1'b0),
+    .nrz          (nrz),
+    .pam_msb      (pam_msb),
+    .pam_lsb      (pam_lsb),
+    .code_nrz_up  (code_nrz_up),
+    .code_nrz_dn  (code_nrz_dn),
+    .code_hsd_up  (code_hsd_up),
+    .code_hsd_dn  (code_hsd_dn),
+    .code_lsd_src (code_lsd_src),
+    .code_lsd_snk (code_lsd_snk),
+    .load_code    (load_code),
+    .mid_code     (mid_code),
+    .stack_en     (stack_en)
   );
 
   // CHECKERS
   logic [7:0]  nrz_flip = '0;
   logic [15:0] pam_line;
   logic        check_clear = 1'b0;
+  logic        nrz_check_prbs31 = 1'b0;
+  logic        pam_check_prbs31 = 1'b0;
   logic        nrz_locked;
   logic        pam_locked;
   logic [31:0] nrz_errors;
@@ -52,12 +95,12 @@ module tb_tx_logic;
     end
 
   prbs_check #(.SYMBOLS(8), .BITS(1)) nrz_check (
-    .clk (clk_ser), .rst_n (rst_n), .prbs31 (prbs31_nrz), .clear (check_clear),
+    .clk (clk_ser), .rst_n (rst_n), .prbs31 (nrz_check_prbs31), .clear (check_clear),
     .word (nrz ^ nrz_flip), .locked (nrz_locked), .errors (nrz_errors)
   );
 
   prbs_check #(.SYMBOLS(8), .BITS(2)) pam_check (
-    .clk (clk_ser), .rst_n (rst_n), .prbs31 (prbs31_pam), .clear (check_clear),
+    .clk (clk_ser), .rst_n (rst_n), .prbs31 (pam_check_prbs31), .clear (check_clear),
     .word (pam_line), .locked (pam_locked), .errors (pam_errors)
   );
 
@@ -74,6 +117,30 @@ module tb_tx_logic;
     end
   end
 
+  // USER WORDS
+  // A fresh random word after every clk_word edge, kept by word count for the reference.
+  int          word_count = 0;
+  logic [15:0] nrz_sent [DEPTH];
+  logic [31:0] pam_sent [DEPTH];
+  int          sent_at_cycle [DEPTH];   // recorded clk_ser cycles when the word was driven
+
+  // REGISTER PORT
+  task automatic write_reg(input logic [3:0] addr, input logic [7:0] data);
+    @(negedge clk_word);
+    reg_addr = addr;
+    reg_wdata = data;
+    reg_we = 1'b1;
+    @(posedge clk_word);
+    #0.5;
+    reg_we = 1'b0;
+  endtask
+
+  task automatic read_reg(input logic [3:0] addr, output logic [7:0] data);
+    reg_addr = addr;
+    #0.1;
+    data = reg_rdata;
+  endtask
+
   // RECORDER
   bit recording = 1'b0;
   bit clocked = 1'b0;
@@ -86,11 +153,26 @@ module tb_tx_logic;
   bit lsb_seen [DEPTH];
   bit word_low_seen [DEPTH/8];    // clk_word was low at the launching clk_ser edge
   int launch_edge [DEPTH/8];      // clk_ser edge that launched the cycle, 0 before the first
+  bit stack_seen [DEPTH/8];
   bit word_level;
+
+  always @(posedge clk_word) begin
+    #0.5;
+    nrz_word = 16'($urandom);
+    pam_word = $urandom;
+    if (word_count < DEPTH) begin
+      nrz_sent[word_count] = nrz_word;
+      pam_sent[word_count] = pam_word;
+      sent_at_cycle[word_count] = cycles;
+    end
+    word_count++;
+  end
 
   // The reduction stands in for $isunknown, whose result Icarus misreads inside an if.
   function automatic bit outputs_known();
-    return (^{nrz, pam_msb, pam_lsb}) !== 1'bx;
+    return (^{nrz, pam_msb, pam_lsb, code_nrz_up, code_nrz_dn, code_hsd_up, code_hsd_dn, code_lsd_src,
+              code_lsd_snk, load_code, mid_code, stack_en, zq_sel, zq_code, zq_swap, zq_strobe,
+              reg_rdata}) !== 1'bx;
   endfunction
 
   always @(posedge clk_ser) begin
@@ -113,6 +195,7 @@ module tb_tx_logic;
       end
       word_low_seen[cycles] = !word_level;
       launch_edge[cycles] = edges;
+      stack_seen[cycles] = stack_en;
       cycles++;
     end
   end
@@ -208,35 +291,40 @@ module tb_tx_logic;
 
   // RESET AND RELEASE
   // Reset is released a chosen time after a rising edge of clk_word.
-  task automatic restart(input bit long_nrz, input bit long_pam, input real release_ns);
+  task automatic restart(input real release_ns);
     rst_n = 1'b0;
     recording = 1'b0;
-    prbs31_nrz = long_nrz;
-    prbs31_pam = long_pam;
-    make_references(long_nrz, long_pam);
+    nrz_check_prbs31 = 1'b0;
+    pam_check_prbs31 = 1'b0;
+    make_references(1'b0, 1'b0);
     repeat (4) @(posedge clk_word);
     #(release_ns);
     cycles = 0;
     edges = 0;
+    word_count = 0;
     recording = 1'b1;
     rst_n = 1'b1;
+  endtask
+
+  task automatic clear_checkers();
+    @(posedge clk_ser);
+    #0.5 check_clear = 1'b1;
+    @(posedge clk_ser);
+    #0.5 check_clear = 1'b0;
   endtask
 
   int word_high_starts = 0;
   int word_low_starts = 0;
 
-  task automatic run_stream(input string name, input bit long_nrz, input bit long_pam,
-                            input real release_ns);
+  task automatic run_stream(input string name, input real release_ns);
     int nrz_at;
     int pam_at;
     int start_edge;
     bit first_ok;
 
-    restart(long_nrz, long_pam, release_ns);
+    restart(release_ns);
     repeat (60) @(posedge clk_ser);
-    check_clear = 1'b1;
-    @(posedge clk_ser);
-    check_clear = 1'b0;
+    clear_checkers();
     repeat (40) @(posedge clk_ser);
     recording = 1'b0;
 
@@ -264,27 +352,190 @@ module tb_tx_logic;
         word_high_starts++;
     end
 
-    if (!long_nrz) begin
-      first_ok = nrz_at >= 0;
-      for (int i = 0; i < 16 && first_ok; i++)
-        first_ok = nrz_seen[nrz_at+i] == PRBS7_FIRST[i];
-      check({name, " nrz first 16 bits typed in"}, first_ok);
-    end
-    if (!long_pam) begin
-      first_ok = pam_at >= 0;
-      for (int i = 0; i < 8 && first_ok; i++)
-        first_ok = msb_seen[pam_at+i] == PRBS7_FIRST[2*i]
-                && lsb_seen[pam_at+i] == PRBS7_FIRST[2*i+1];
-      check({name, " pam first 8 symbols typed in"}, first_ok);
-    end
+    first_ok = nrz_at >= 0;
+    for (int i = 0; i < 16 && first_ok; i++)
+      first_ok = nrz_seen[nrz_at+i] == PRBS7_FIRST[i];
+    check({name, " nrz first 16 bits typed in"}, first_ok);
+    first_ok = pam_at >= 0;
+    for (int i = 0; i < 8 && first_ok; i++)
+      first_ok = msb_seen[pam_at+i] == PRBS7_FIRST[2*i]
+              && lsb_seen[pam_at+i] == PRBS7_FIRST[2*i+1];
+    check({name, " pam first 8 symbols typed in"}, first_ok);
 
     check({name, " nrz checker locked without errors"}, nrz_locked && nrz_errors == 0);
     check({name, " pam checker locked without errors"}, pam_locked && pam_errors == 0);
   endtask
 
-  // INITIAL STATE
+  // POLYNOMIAL SWITCH
+  // A running lane is switched by a mode write, and the self-synchronising checkers relock on it.
+  task automatic run_polynomials(input string name, input bit long_nrz, input bit long_pam);
+    restart(1.0);
+    repeat (20) @(posedge clk_ser);
+    write_reg(ADDR_MODE, {2'b00, long_pam, long_nrz, 4'b0011});
+    nrz_check_prbs31 = long_nrz;
+    pam_check_prbs31 = long_pam;
+    repeat (10) @(posedge clk_ser);
+    clear_checkers();
+    repeat (60) @(posedge clk_ser);
+    check({name, " nrz checker locked without errors"}, nrz_locked && nrz_errors == 0);
+    check({name, " pam checker locked without errors"}, pam_locked && pam_errors == 0);
+  endtask
+
+  // USER WORD MATCH
+  // Word w, driven in clk_word cycle w, must appear as the two clk_ser cycles from start + 2 w,
+  // low half first.
+  function automatic bit user_cycle_matches(input bit pam, input int start, input int c);
+    int w;
+    int half;
+    bit ok;
+    w = (c - start) / 2;
+    half = (c - start) % 2;
+    ok = 1'b1;
+    for (int k = 0; k < 8; k++)
+      if (pam)
+        ok &= msb_seen[8*c+k] == pam_sent[w][16*half+2*k] && lsb_seen[8*c+k] == pam_sent[w][16*half+2*k+1];
+      else
+        ok &= nrz_seen[8*c+k] == nrz_sent[w][8*half+k];
+    return ok;
+  endfunction
+
+  function automatic int user_start(input bit pam, input int first, input int last);
+    int found;
+    bit ok;
+    found = -1;
+    for (int start = 0; start < 40 && found < 0; start++) begin
+      ok = 1'b1;
+      for (int c = first; c < last; c++)
+        ok &= c >= start && user_cycle_matches(pam, start, c);
+      if (ok)
+        found = start;
+    end
+    return found;
+  endfunction
+
+  // CALIBRATING LOGIC
+  // The product's reset value of zq_ctrl.auto, with a behavioural comparator and replicas.
+  logic        product_rst_n = 1'b0;
+  logic [3:0]  product_addr = '0;
+  logic [7:0]  product_wdata = '0;
+  logic        product_we = 1'b0;
+  logic [7:0]  product_rdata;
+  logic [2:0]  product_sel;
+  logic [3:0]  product_code;
+  logic        product_swap;
+  logic        product_strobe;
+  logic        product_out;
+  logic        product_ready;
+  logic [7:0]  product_nrz;
+  logic [7:0]  product_msb;
+  logic [7:0]  product_lsb;
+  logic [5:0][3:0] product_codes;
+  logic [2:0]  product_load;
+  logic [2:0]  product_mid;
+  logic        product_stack_en;
+
+  tx_logic product (
+    .clk_word     (clk_word),
+    .clk_ser      (clk_ser),
+    .rst_n        (product_rst_n),
+    .nrz_word     (nrz_word),
+    .pam_word     (pam_word),
+    .reg_addr     (product_addr),
+    .reg_wdata    (product_wdata),
+    .reg_we       (product_we),
+    .reg_rdata    (product_rdata),
+    .zq_sel       (product_sel),
+    .zq_code      (product_code),
+    .zq_swap      (product_swap),
+    .zq_strobe    (product_strobe),
+    .zq_out       (product_out),
+    .zq_ready     (product_ready),
+    .nrz          (product_nrz),
+    .pam_msb      (product_msb),
+    .pam_lsb      (product_lsb),
+    .code_nrz_up  (product_codes[0]),
+    .code_nrz_dn  (product_codes[1]),
+    .code_hsd_up  (product_codes[2]),
+    .code_hsd_dn  (product_codes[3]),
+    .code_lsd_src (product_codes[4]),
+    .code_lsd_snk (product_codes[5]),
+    .load_code    (product_load),
+    .mid_code     (product_mid),
+    .stack_en     (product_stack_en)
+  );
+
+  comparator_model comparator (
+    .sel (product_sel), .code (product_code), .swap (product_swap), .strobe (product_strobe),
+    .out (product_out), .ready (product_ready)
+  );
+
+  task automatic product_write(input logic [3:0] addr, input logic [7:0] data);
+    @(negedge clk_word);
+    product_addr = addr;
+    product_wdata = data;
+    product_we = 1'b1;
+    @(posedge clk_word);
+    #0.5;
+    product_we = 1'b0;
+  endtask
+
+  task automatic product_read(input logic [3:0] addr, output logic [7:0] data);
+    product_addr = addr;
+    #0.1;
+    data = product_rdata;
+  endtask
+
+  // Waits for done in zq_status and counts the clk_ser cycles that were not parked while busy.
+  int unparked_while_busy = 0;
+  int parked_cycles = 0;
+
+  bit park_taken = 1'b0;
+
+  always @(negedge clk_ser) begin
+    if (product.cal_busy && park_taken) begin
+      parked_cycles++;
+      if (product_nrz !== 8'hff || product_msb !== 8'hff || product_lsb !== 8'h00)
+        unparked_while_busy++;
+    end
+    park_taken = product.park_nrz_sync[1] && product.park_pam_sync[1];
+  end
+
+  task automatic wait_calibration(output logic [7:0] status, output int waited);
+    waited = 0;
+    do begin
+      @(posedge clk_word);
+      #1 product_read(ADDR_ZQ_STATUS, status);
+      waited++;
+    end while (!status[0] && waited < 5000);
+  endtask
+
+  // PRODUCT CHECKERS
+  logic [15:0] product_line;
+  logic        product_clear = 1'b0;
+  logic        product_nrz_locked;
+  logic        product_pam_locked;
+  logic [31:0] product_nrz_errors;
+  logic [31:0] product_pam_errors;
+
+  always_comb
+    for (int k = 0; k < 8; k++) begin
+      product_line[2*k]   = product_msb[k];
+      product_line[2*k+1] = product_lsb[k];
+    end
+
+  prbs_check #(.SYMBOLS(8), .BITS(1)) product_nrz_check (
+    .clk (clk_ser), .rst_n (product_rst_n), .prbs31 (1'b0), .clear (product_clear),
+    .word (product_nrz), .locked (product_nrz_locked), .errors (product_nrz_errors)
+  );
+
+  prbs_check #(.SYMBOLS(8), .BITS(2)) product_pam_check (
+    .clk (clk_ser), .rst_n (product_rst_n), .prbs31 (1'b0), .clear (product_clear),
+    .word (product_line), .locked (product_pam_locked), .errors (product_pam_errors)
+  );
+
   initial begin
     int errors_before;
+    logic [7:0] value;
 
     @(posedge clk_ser);
     #0.5;
@@ -301,25 +552,70 @@ module tb_tx_logic;
       check("reference matches typed PRBS7 bits", typed_ok);
     end
 
+    // RESET VALUES
+    check("codes 8 in reset", {code_nrz_up, code_nrz_dn, code_hsd_up, code_hsd_dn, code_lsd_src, code_lsd_snk}
+                               == {6{4'd8}});
+    check("load code 5, midpoint code 4, stack on in reset", load_code == 3'd5 && mid_code == 3'd4 && stack_en);
+    check("comparator strobe low in reset", !zq_strobe);
+
     // RELEASE PHASE SWEEP
     // Offsets below 2 ns or above 6 ns put the first take on a clk_ser edge with clk_word high,
     // the others on one with clk_word low.
-    for (int step = 0; step < 16; step++) begin
-      string name;
-      name = $sformatf("prbs7 release %.2f ns", 0.25 + 0.5 * step);
-      run_stream(name, 1'b0, 1'b0, 0.25 + 0.5 * step);
-    end
+    for (int step = 0; step < 16; step++)
+      run_stream($sformatf("prbs7 release %.2f ns", 0.25 + 0.5 * step), 0.25 + 0.5 * step);
     check("sweep starts at both clk_word levels", word_high_starts > 0 && word_low_starts > 0);
 
+    // REGISTER MAP
+    restart(1.0);
+    repeat (4) @(posedge clk_word);
+    begin
+      logic [7:0] expected [16];
+      expected = '{8'h03, 8'h05, 8'h04, 8'h08, 8'h08, 8'h08, 8'h08, 8'h08, 8'h08, 8'h00, 8'h00, 8'h00,
+                   8'h00, 8'h00, 8'h00, 8'h00};
+      for (int addr = 0; addr < 16; addr++) begin
+        read_reg(4'(addr), value);
+        check($sformatf("register %0d reads %02h after reset, expected %02h", addr, value, expected[addr]),
+              value === expected[addr]);
+      end
+    end
+
+    // Unequal codes show a swapped order of registers or outputs.
+    for (int k = 0; k < 6; k++)
+      write_reg(ADDR_CODE + 4'(k), 8'(k + 2));
+    write_reg(ADDR_LOAD, 8'hfa);
+    write_reg(ADDR_MIDPOINT, 8'h03);
+    check("code outputs in register order",
+          {code_nrz_up, code_nrz_dn, code_hsd_up, code_hsd_dn, code_lsd_src, code_lsd_snk}
+          == {4'd2, 4'd3, 4'd4, 4'd5, 4'd6, 4'd7});
+    check("load and midpoint codes", load_code == 3'd2 && mid_code == 3'd3);
+    for (int k = 0; k < 6; k++) begin
+      read_reg(ADDR_CODE + 4'(k), value);
+      check($sformatf("code register %0d reads back", k), value == 8'(k + 2));
+    end
+    read_reg(ADDR_LOAD, value);
+    check("load register keeps three bits", value == 8'h02);
+    write_reg(ADDR_MODE, 8'hff);
+    read_reg(ADDR_MODE, value);
+    check("mode register keeps six bits", value == 8'h3f);
+    write_reg(ADDR_ZQ_STATUS, 8'hff);
+    write_reg(ADDR_ZQ_END, 8'hff);
+    read_reg(ADDR_ZQ_STATUS, value);
+    check("zq_status ignores writes", value == 8'h00);
+    read_reg(ADDR_ZQ_END, value);
+    check("zq_end ignores writes", value == 8'h00);
+    write_reg(ADDR_ZQ_CTRL, 8'h02);
+    read_reg(ADDR_ZQ_CTRL, value);
+    check("zq_ctrl keeps auto", value == 8'h02);
+
     // POLYNOMIALS
-    run_stream("prbs31 release 1.0 ns", 1'b1, 1'b1, 1.0);
-    run_stream("prbs31 release 5.0 ns", 1'b1, 1'b1, 5.0);
-    run_stream("nrz prbs31 pam prbs7", 1'b1, 1'b0, 3.0);
-    run_stream("nrz prbs7 pam prbs31", 1'b0, 1'b1, 6.0);
+    run_polynomials("prbs31 both lanes", 1'b1, 1'b1);
+    run_polynomials("nrz prbs31 pam prbs7", 1'b1, 1'b0);
+    run_polynomials("nrz prbs7 pam prbs31", 1'b0, 1'b1);
+    run_polynomials("back to prbs7", 1'b0, 1'b0);
 
     // CHECKER ERROR COUNT
     // One flipped bit must count exactly three errors.
-    run_stream("checker run", 1'b0, 1'b0, 2.0);
+    run_stream("checker run", 2.0);
     errors_before = nrz_errors;
     @(posedge clk_ser);
     #1 nrz_flip = 8'b0000_1000;
@@ -329,66 +625,169 @@ module tb_tx_logic;
     check("checker counts one flip as three errors", nrz_errors == errors_before + 3);
     check("checker stays locked after one flip", nrz_locked);
 
-    // PARK
+    // USER WORDS
+    begin
+      int switched;
+      int nrz_at;
+      int pam_at;
+
+      restart(3.0);
+      repeat (20) @(posedge clk_ser);
+      write_reg(ADDR_MODE, 8'h0f);
+      switched = cycles;
+      repeat (120) @(posedge clk_ser);
+      recording = 1'b0;
+      nrz_at = user_start(1'b0, switched + 8, cycles);
+      pam_at = user_start(1'b1, switched + 8, cycles);
+      check("nrz sends the user words", nrz_at >= 0);
+      check("pam sends the user words", pam_at >= 0);
+      check("user words reach both lanes together", nrz_at == pam_at);
+      check($sformatf("user word latency %0d cycles", nrz_at), nrz_at == USER_LATENCY);
+    end
+
     begin
       int nrz_at;
-      int park_nrz_on;
-      int park_pam_on;
-      int park_nrz_off;
-      int park_pam_off;
-      int parked_cycles;
-      int mismatches;
-      int i;
+      restart(5.0);
+      repeat (20) @(posedge clk_ser);
+      write_reg(ADDR_MODE, 8'h07);
+      repeat (10) @(posedge clk_ser);
+      clear_checkers();
+      repeat (100) @(posedge clk_ser);
+      recording = 1'b0;
+      nrz_at = user_start(1'b0, cycles - 80, cycles);
+      check("nrz user words beside pam prbs7", nrz_at >= 0);
+      check("pam prbs7 beside nrz user words", pam_locked && pam_errors == 0);
+    end
 
-      restart(1'b0, 1'b0, 1.0);
+    // PARK AND STACK ENABLE
+    // NRZ off, both off, PAM off, both on. A disabled lane parks on NRZ 1 or PAM4 +3 (msb 1, lsb 0).
+    begin
+      int nrz_at;
+      int change [5];
+      logic [1:0] lanes [5];
+      int mismatches;
+      int parked;
+      int off_cycles;
+      int i;
+      int first;
+      int last;
+
+      lanes = '{2'b11, 2'b10, 2'b00, 2'b01, 2'b11};
+      restart(1.0);
       repeat (60) @(posedge clk_ser);
-      #1 park_nrz = 1'b1;
-      park_nrz_on = cycles;
-      repeat (24) @(posedge clk_ser);
-      #1 park_pam = 1'b1;
-      park_pam_on = cycles;
-      repeat (24) @(posedge clk_ser);
-      #1 park_nrz = 1'b0;
-      park_nrz_off = cycles;
-      repeat (24) @(posedge clk_ser);
-      #1 park_pam = 1'b0;
-      park_pam_off = cycles;
-      repeat (40) @(posedge clk_ser);
+      change[0] = 0;
+      for (int s = 1; s < 5; s++) begin
+        write_reg(ADDR_MODE, {6'b0, lanes[s]});
+        change[s] = cycles;
+        check($sformatf("stack_en with lanes %b", lanes[s]), stack_en == (lanes[s] != 2'b00));
+        repeat (48) @(posedge clk_ser);
+      end
       recording = 1'b0;
 
       nrz_at = nrz_start(NRZ_CHECKED);
       check("park run start", nrz_at >= 0 && nrz_at == pam_start(PAM_CHECKED));
 
-      // NRZ lane parked on 1, then back on its own sequence
-      parked_cycles = 0;
+      // The mode moves 2 ns after the recorded cycle and the first parked cycle is the third after.
       mismatches = 0;
-      for (int c = nrz_at / 8; c < cycles; c++)
-        for (int k = 0; k < 8; k++) begin
-          i = 8 * c + k;
-          if (c >= park_nrz_on + PARK_LATENCY && c < park_nrz_off) begin
-            mismatches += nrz_seen[i] != 1'b1;
-            parked_cycles += k == 0;
-          end else if (c < park_nrz_on || c >= park_nrz_off + PARK_LATENCY) begin
-            mismatches += nrz_seen[i] != nrz_ref[i-nrz_at];
+      parked = 0;
+      off_cycles = 0;
+      for (int s = 0; s < 5; s++) begin
+        first = s == 0 ? nrz_at / 8 : change[s] + 2;
+        last = s == 4 ? cycles : change[s+1] + 2;
+        for (int c = first; c < last; c++) begin
+          for (int k = 0; k < 8; k++) begin
+            i = 8 * c + k;
+            if (!lanes[s][0])
+              mismatches += nrz_seen[i] != 1'b1;
+            else
+              mismatches += nrz_seen[i] != nrz_ref[i-nrz_at];
+            if (!lanes[s][1])
+              mismatches += msb_seen[i] != 1'b1 || lsb_seen[i] != 1'b0;
+            else
+              mismatches += msb_seen[i] != pam_ref[2*(i-nrz_at)] || lsb_seen[i] != pam_ref[2*(i-nrz_at)+1];
           end
+          parked += lanes[s] != 2'b11;
+          off_cycles += !stack_seen[c];
         end
-      check("nrz park holds 1 and the sequence runs on", mismatches == 0 && parked_cycles > 40);
+      end
+      check($sformatf("parked lanes hold their symbols from the third cycle, %0d mismatches", mismatches),
+            mismatches == 0 && parked > 120);
+      check("stack off only with both lanes disabled", off_cycles >= 40 && off_cycles <= 50);
+    end
 
-      // PAM4 lane parked on +3 (msb 1, lsb 0)
-      parked_cycles = 0;
-      mismatches = 0;
-      for (int c = nrz_at / 8; c < cycles; c++)
-        for (int k = 0; k < 8; k++) begin
-          i = 8 * c + k;
-          if (c >= park_pam_on + PARK_LATENCY && c < park_pam_off) begin
-            mismatches += msb_seen[i] != 1'b1 || lsb_seen[i] != 1'b0;
-            parked_cycles += k == 0;
-          end else if (c < park_pam_on || c >= park_pam_off + PARK_LATENCY) begin
-            mismatches += msb_seen[i] != pam_ref[2*(i-nrz_at)]
-                       || lsb_seen[i] != pam_ref[2*(i-nrz_at)+1];
-          end
-        end
-      check("pam park holds +3 and the sequence runs on", mismatches == 0 && parked_cycles > 40);
+    // CALIBRATION AFTER RESET
+    comparator.set_trips(6.4, 9.3, 3.7, 12.2, 7.6, 10.1);
+    comparator.offset = 0.25;
+    begin
+      int waited;
+      logic [7:0] status;
+
+      product_rst_n = 1'b1;
+      repeat (4) @(posedge clk_word);
+      #1 product_read(ADDR_ZQ_STATUS, status);
+      check("calibration starts after reset", status == 8'h02);
+      wait_calibration(status, waited);
+      check($sformatf("calibration done in %0d cycles, status %02h", waited, status), status == 8'h01);
+      check("calibrated codes on the outputs", product_codes == {4'd10, 4'd8, 4'd12, 4'd4, 4'd10, 4'd7});
+      product_read(ADDR_CODE + 4'd3, value);
+      check("calibrated code in its register", value == 8'd12);
+      product_read(ADDR_ZQ_END, value);
+      check("no search at an end", value == 8'h00);
+      check($sformatf("lanes parked while busy, %0d cycles", parked_cycles),
+            unparked_while_busy == 0 && parked_cycles > 300);
+      check("stack on while calibrating", product_stack_en);
+      repeat (20) @(posedge clk_ser);
+      @(posedge clk_ser);
+      #0.5 product_clear = 1'b1;
+      @(posedge clk_ser);
+      #0.5 product_clear = 1'b0;
+      repeat (60) @(posedge clk_ser);
+      check("lanes run prbs7 after calibration",
+            product_nrz_locked && product_pam_locked && product_nrz_errors == 0 && product_pam_errors == 0);
+
+      // Code writes are dropped while busy and taken after.
+      product_write(ADDR_ZQ_CTRL, 8'h03);
+      product_write(ADDR_CODE, 8'h02);
+      product_read(ADDR_ZQ_STATUS, status);
+      check("busy after a start write", status[1]);
+      product_write(ADDR_ZQ_CTRL, 8'h03);
+      wait_calibration(status, waited);
+      check("code write dropped while busy", product_codes[0] == 4'd7 && status == 8'h01);
+      check("second calibration from the found codes is short", waited < 400);
+      product_write(ADDR_CODE, 8'h02);
+      check("code write taken when idle", product_codes[0] == 4'd2);
+
+      // A stuck comparator, an open reference and a missing ready, each with its status bits.
+      comparator.mode = 1;
+      product_write(ADDR_ZQ_CTRL, 8'h01);
+      wait_calibration(status, waited);
+      product_read(ADDR_ZQ_END, value);
+      check($sformatf("stuck comparator status %02h end %02h", status, value), status == 8'h01 && value == 8'h3f);
+      check("stuck comparator leaves the reset codes", product_codes == {6{4'd8}});
+
+      comparator.mode = 0;
+      comparator.low_error = 4.0;
+      product_write(ADDR_CODE + 4'd5, 8'h0b);
+      product_write(ADDR_ZQ_CTRL, 8'h01);
+      wait_calibration(status, waited);
+      product_read(ADDR_ZQ_END, value);
+      check($sformatf("open reference status %02h", status), status == 8'h05 && value == 8'h00);
+      check("open reference restores the reset codes", product_codes == {6{4'd8}});
+
+      comparator.low_error = -5.0;
+      comparator.high_error = 4.0;
+      product_write(ADDR_ZQ_CTRL, 8'h01);
+      wait_calibration(status, waited);
+      check($sformatf("shorted reference status %02h", status), status == 8'h09);
+
+      comparator.high_error = -5.0;
+      comparator.mode = 3;
+      product_write(ADDR_CODE + 4'd1, 8'h03);
+      product_write(ADDR_ZQ_CTRL, 8'h01);
+      wait_calibration(status, waited);
+      check($sformatf("no ready status %02h", status), status == 8'h11);
+      check("no ready restores the reset codes", product_codes == {6{4'd8}});
+      check("strobe low after the time-out", !product_strobe);
     end
 
     // RESET IN FLIGHT
@@ -397,6 +796,8 @@ module tb_tx_logic;
     #1.3 rst_n = 1'b0;
     #0.1;
     check("reset clears outputs at once", {nrz, pam_msb, pam_lsb} == '0);
+    check("reset restores the codes at once",
+          {code_nrz_up, code_nrz_dn, code_hsd_up, code_hsd_dn, code_lsd_src, code_lsd_snk} == {6{4'd8}});
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);
