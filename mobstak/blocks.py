@@ -1,4 +1,4 @@
-from mobstak import legs
+from mobstak import legs, model
 from mobstak.lanebench import IMPEDANCE_CODES
 from mobstak.sim import corner
 
@@ -22,6 +22,9 @@ def blocks():
     figures["budget_pam4_eye_mv"] = channel.peak_distortion_eye(pam_levels, response.samples)
     figures["pulse_cursor"] = response.cursor
     figures["pulse_isi"] = response.isi
+
+    # real-number model
+    figures.update(model.model_figures(env, table, response))
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
