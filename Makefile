@@ -6,9 +6,10 @@ NETLISTS := $(CELLS:%=build/sch/%.spice)
 PRODUCT_RTL := rtl/prbs_gen.sv rtl/gearbox.sv rtl/regs.sv rtl/zq_seq.sv rtl/tx_logic.sv
 COSIM_RTL := rtl/tx_logic_cosim.v $(PRODUCT_RTL)
 LOGIC_RTL := rtl/prbs_check.sv $(PRODUCT_RTL)
+NO_LATCHES := select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
 GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk
 
-.PHONY: all deps sch logic kitcells test test-python test-logic test-generated lint lane check clean
+.PHONY: all deps sch logic kitcells test test-python test-logic logic-reset logic-synth test-generated lint lane check clean
 
 all: deps sch logic kitcells
 
@@ -49,7 +50,7 @@ build/lib/sc_hd.spice: mobstak/kitcells.py
 	$(PYTHON) -m mobstak.kitcells
 
 # TESTS
-test: deps test-python test-logic test-generated lint
+test: deps test-python test-logic logic-reset logic-synth test-generated lint
 
 test-python:
 	$(PYTHON) -m pytest -q tests
@@ -60,6 +61,19 @@ test-logic:
 	vvp -n build/logic/tb_tx_logic.vvp
 	iverilog -g2012 -o build/logic/tb_zq_seq.vvp -s tb_zq_seq tb/tb_zq_seq.sv tb/comparator_model.sv rtl/zq_seq.sv
 	vvp -n build/logic/tb_zq_seq.vvp
+	iverilog -g2012 -o build/logic/tb_cosim_start.vvp -s tb_cosim_start tb/tb_cosim_start.sv $(COSIM_RTL)
+	vvp -n build/logic/tb_cosim_start.vvp
+
+# prints unknown_outputs = N and fails when N > 0
+logic-reset:
+	@mkdir -p build/logic
+	iverilog -g2012 -o build/logic/tb_reset.vvp -s tb_reset tb/tb_reset.sv $(PRODUCT_RTL)
+	vvp -n build/logic/tb_reset.vvp
+
+# read_slang because the Verilog frontend of Yosys cannot parse the functions of prbs_gen
+logic-synth:
+	@mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -p 'read_slang $(PRODUCT_RTL) --top tx_logic; synth -top tx_logic; $(NO_LATCHES); check -assert'
 
 test-generated:
 	@mkdir -p build/generated
