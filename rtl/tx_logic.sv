@@ -1,4 +1,4 @@
-// Word-clock logic of both lanes: data sources, gearboxes, registers and impedance calibration.
+// Word-clock logic of both lanes, with data sources, gearboxes, registers and impedance calibration.
 module tx_logic #(
   parameter logic [30:0] SEED_NRZ        = '1,
   parameter logic [30:0] SEED_PAM        = '1,

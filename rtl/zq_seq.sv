@@ -1,4 +1,4 @@
-// Impedance calibration sequencer: reference check, then a swapped-pair search on each leg type.
+// Impedance calibration sequencer with a reference check and a swapped-pair search per leg type.
 module zq_seq #(
   parameter int SETTLE_CYCLES   = 4,
   parameter int STEP_TIMEOUT    = 16,
@@ -165,14 +165,14 @@ module zq_seq #(
             step       <= SETTLE;
             wait_count <= '0;
             busy       <= 1'b1;
-            done     <= 1'b0;
-            ref_low  <= 1'b0;
-            ref_high <= 1'b0;
-            timeout  <= 1'b0;
-            zq_end   <= '0;
-            zq_sel   <= CHECK_LOW;
-            zq_code  <= RESET_CODE;
-            zq_swap  <= 1'b0;
+            done       <= 1'b0;
+            ref_low    <= 1'b0;
+            ref_high   <= 1'b0;
+            timeout    <= 1'b0;
+            zq_end     <= '0;
+            zq_sel     <= CHECK_LOW;
+            zq_code    <= RESET_CODE;
+            zq_swap    <= 1'b0;
           end
 
         // Comparator inputs settle with the strobe low, and the strobe waits for the
