@@ -182,6 +182,7 @@ module tb_zq_seq;
   // Checks the status, the written codes and the end of one finished run.
   task automatic check_result(input string name, input logic [5:0][3:0] codes, input bit low, input bit high,
                               input bit timed_out, input logic [5:0] ends, input int cycles, input int limit);
+    $display("%s: %0d decisions in %0d cycles", name, main.decisions, cycles);
     check({name, ": done and idle"}, main.done && !main.busy && !main.zq_strobe);
     check({name, $sformatf(": codes %s, expected %s", codes_text(main.codes), codes_text(codes))},
           main.codes == codes);
@@ -193,7 +194,6 @@ module tb_zq_seq;
 
   int cycles;
   int short_cycles;
-  int first_decisions;
 
   initial begin
     repeat (3) @(posedge clk);
@@ -209,8 +209,6 @@ module tb_zq_seq;
     expect_from_trips(0.25);
     check_result("small offset", expected, 0, 0, 0, '0, cycles, OVERALL);
     check("small offset: typed codes", main.codes == {4'd10, 4'd8, 4'd12, 4'd4, 4'd10, 4'd7});
-    first_decisions = main.decisions;
-    $display("small offset: %0d decisions in %0d cycles", main.decisions, cycles);
 
     // Each code is visited once, two decisions a code and four for the reference.
     check("small offset: decision count", main.decisions == 4 + 2 * (3 + 3 + 6 + 6 + 2 + 4));
