@@ -2,7 +2,7 @@ import sys
 
 import numpy as np
 
-from mobstak import measure, prbs, rawfile
+from mobstak import legs, measure, model, prbs, rawfile
 from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
 UI = 500e-12
@@ -144,6 +144,11 @@ def lane():
     folder = env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
+
+    # codes that the logic finds on the model at this corner
+    codes, model_result = model.calibrate(env)
+    IMPEDANCE_CODES.update({legs.CODE_OF[leg]: code for leg, code in codes.items()})
+
     start = PREAMBLE_UI * UI
     stop = start + (COMPARED + 2) * UI
     deck = folder / "lane.sp"
@@ -177,6 +182,11 @@ def lane():
         figures["pam4_eye_height_mv"] = 1e3 * pam_eye.height
         figures["pam4_eye_width_ui"] = pam_eye.width
         figures["rlm"] = measure.rlm(measure.level_means(time, pam, UI, start, pam_sent, 4, pam_eye.phase))
+        figures["model_eye_error_pct"] = 100 * max(
+            abs(model_result["model_nrz_eye_height_mv"] - figures["nrz_eye_height_mv"]) / figures["nrz_eye_height_mv"],
+            abs(model_result["model_pam4_eye_height_mv"] - figures["pam4_eye_height_mv"]) / figures["pam4_eye_height_mv"])
+        figures["model_nrz_eye_height_mv"] = model_result["model_nrz_eye_height_mv"]
+        figures["model_pam4_eye_height_mv"] = model_result["model_pam4_eye_height_mv"]
 
     # supplies
     # The regulators hold their outputs against the die's own VSS, which moves with the package, so their ripple
@@ -197,6 +207,7 @@ def lane():
         figures[f"{name}_pct"] = 100 * measure.settling_margin(
             time, signals, data[f"v({clock})"], "fall", period, env["vdd"] / 2)
 
+    figures.update({f"code_{leg}": code for leg, code in codes.items()})
     figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
