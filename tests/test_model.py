@@ -1,0 +1,282 @@
+import math
+
+import numpy as np
+import pytest
+
+from mobstak import model, prbs
+
+STEP = 1e-12
+PER_UI = 500
+PERIOD = 100 * PER_UI
+
+
+def q(x):
+    return 0.5 * math.erfc(x / math.sqrt(2))
+
+
+def rectangle(taps=None):
+    """Periodic pulse of one UI at height 1, plus optional later UIs at the given heights."""
+    pulse = np.zeros(PERIOD)
+    pulse[1000:1000 + PER_UI] = 1.0
+    for index, height in enumerate(taps or [], start=1):
+        pulse[1000 + index * PER_UI:1000 + (index + 1) * PER_UI] = height
+    return pulse
+
+
+# PULSE TABLE
+
+def triangle(peak):
+    distance = np.abs(np.arange(PERIOD) - peak)
+    return np.clip(1 - np.minimum(distance, PERIOD - distance) / 300, 0, None)
+
+
+def test_pulse_table_puts_the_peak_at_its_tap_and_middle_step():
+    table = model.pulse_table(triangle(20000), STEP)
+    assert table.shape == (model.TAPS, model.STEPS)
+    assert table[model.PRE_CURSOR_UI, model.STEPS // 2] == pytest.approx(1.0)
+    assert table.max() == pytest.approx(1.0)
+    # one step (10 ps) either side of the peak
+    assert table[model.PRE_CURSOR_UI, model.STEPS // 2 - 1] == pytest.approx(1 - 10 / 300)
+    assert table[model.PRE_CURSOR_UI, model.STEPS // 2 + 1] == pytest.approx(1 - 10 / 300)
+
+
+@pytest.mark.parametrize("peak", [400, 20000, PERIOD - 100])
+def test_pulse_table_does_not_depend_on_where_the_pulse_sits(peak):
+    assert np.allclose(model.pulse_table(triangle(peak), STEP), model.pulse_table(triangle(20000), STEP))
+
+
+def test_pulse_table_rejects_bad_input():
+    bad = triangle(20000)
+    bad[5] = np.nan
+    with pytest.raises(ValueError):
+        model.pulse_table(bad, STEP)
+    with pytest.raises(ValueError):
+        model.pulse_table(triangle(20000)[:1000], STEP)
+    with pytest.raises(ValueError):
+        model.pulse_table(triangle(20000), 3e-12)
+
+
+# REGULATOR PARAMETERS
+
+LOG = """Circuit: regulator output impedance
+rail_dc 0.9 0.6 0.3
+zout vm 0.8 50 0.5
+zout vr1 0.4 120 1.0
+zout vr2 0.2 40 2.0
+"""
+
+
+def test_regulator_log_known_answer():
+    rail_dc, peaks, taus = model.read_regulator_log(LOG)
+    assert rail_dc == (0.9, 0.6, 0.3)
+    assert peaks == (50, 120, 40)
+    # decoupling from the impedance at 2 GHz: 0.5 ohm is 159 pF, times the 50 ohm peak
+    assert taus[0] == pytest.approx(50 / (2 * math.pi * 2e9 * 0.5))
+    assert taus[1] == pytest.approx(120 / (2 * math.pi * 2e9 * 1.0))
+
+
+def test_regulator_log_missing_or_garbled_fails():
+    with pytest.raises(model.ModelError):
+        model.read_regulator_log(LOG.replace("zout vr2 0.2 40 2.0\n", ""))
+    with pytest.raises(model.ModelError):
+        model.read_regulator_log(LOG.replace("rail_dc 0.9 0.6 0.3\n", ""))
+    with pytest.raises(model.ModelError):
+        model.read_regulator_log(LOG.replace("zout vm 0.8 50 0.5", "zout vm 80 50 0.5"))
+    with pytest.raises(ValueError):
+        model.read_regulator_log(LOG.replace("0.8 50", "0.8 fifty"))
+
+
+# BER ESTIMATE
+
+def test_log_q_matches_erfc_and_stays_finite_far_out():
+    for x in (-3, -0.5, 0, 0.7, 2, 5, 9):
+        assert math.exp(model.log_q(x)) == pytest.approx(q(x), rel=1e-6)
+    # Q(40) underflows a double, its log does not
+    assert model.log_q(40.0) == pytest.approx(-800 - math.log(40 * math.sqrt(2 * math.pi)), rel=1e-4)
+
+
+def test_isi_distribution_enumerates_every_pattern():
+    values, probability = model.isi_distribution([0.2, -0.1], [-1, 1], 0.01)
+    found = {round(value, 6): p for value, p in zip(values, probability) if p > 0}
+    assert found == {-0.1: 0.25, -0.3: 0.25, 0.3: 0.25, 0.1: 0.25}
+    assert probability.sum() == pytest.approx(1.0)
+
+
+def test_ber_of_a_clean_nrz_pulse_is_the_gaussian_tail():
+    estimate = model.ber_estimate(rectangle(), [-0.01, 0.01], STEP, noise_rms=2e-3, jitter_rms=0)
+    assert estimate == pytest.approx(math.log10(q(5)), abs=1e-3)
+    half = model.ber_estimate(rectangle(), [-0.005, 0.005], STEP, noise_rms=2e-3, jitter_rms=0)
+    assert half == pytest.approx(math.log10(q(2.5)), abs=1e-3)
+
+
+def test_ber_of_a_clean_pam4_pulse_counts_inner_levels_twice():
+    levels = [-0.03, -0.01, 0.01, 0.03]
+    estimate = model.ber_estimate(rectangle(), levels, STEP, noise_rms=2e-3, jitter_rms=0)
+    assert estimate == pytest.approx(math.log10(0.75 * q(5)), abs=1e-3)
+
+
+@pytest.mark.parametrize("tap", [0.2, -0.2])
+def test_ber_with_one_post_cursor_either_sign(tap):
+    estimate = model.ber_estimate(rectangle([tap]), [-0.01, 0.01], STEP, noise_rms=2e-3, jitter_rms=0)
+    assert estimate == pytest.approx(math.log10(0.5 * (q(4) + q(6))), abs=2e-3)
+
+
+def test_jitter_costs_nothing_on_a_flat_top_and_something_on_a_slope():
+    flat = model.ber_estimate(rectangle(), [-0.01, 0.01], STEP, noise_rms=2e-3, jitter_rms=10e-12)
+    assert flat == pytest.approx(math.log10(q(5)), abs=1e-3)
+    sloped = triangle(20000)
+    still = model.ber_estimate(sloped, [-0.01, 0.01], STEP, noise_rms=2e-3, jitter_rms=0)
+    shaken = model.ber_estimate(sloped, [-0.01, 0.01], STEP, noise_rms=2e-3, jitter_rms=20e-12)
+    assert shaken > still + 0.1
+
+
+def test_ber_rejects_bad_input():
+    with pytest.raises(ValueError):
+        model.ber_estimate(rectangle(), [-0.01, 0.0, 0.01], STEP)
+    with pytest.raises(ValueError):
+        model.ber_estimate(rectangle(), [0.01, 0.01], STEP)
+    with pytest.raises(ValueError):
+        model.ber_estimate(rectangle(), [-0.01, 0.01], STEP, noise_rms=0)
+    bad = rectangle()
+    bad[3] = np.inf
+    with pytest.raises(ValueError):
+        model.ber_estimate(bad, [-0.01, 0.01], STEP)
+
+
+# WAVEFORM FILE
+
+def write_wave(path, rows, header="time nrz_far pam_far"):
+    path.write_text(header + "\n" + "\n".join(" ".join(str(value) for value in row) for row in rows) + "\n")
+    return path
+
+
+def test_read_wave_known_file(tmp_path):
+    path = write_wave(tmp_path / "wave.txt", [(1e-9, 0.1, -0.2), (1.01e-9, 0.2, -0.1), (1.02e-9, 0.3, 0.0)])
+    time, nrz, pam = model.read_wave(path)
+    assert np.allclose(time, [1e-9, 1.01e-9, 1.02e-9])
+    assert np.allclose(nrz, [0.1, 0.2, 0.3])
+    assert np.allclose(pam, [-0.2, -0.1, 0.0])
+
+
+@pytest.mark.parametrize("rows, header", [
+    ([(1e-9, 0.1, -0.2), (1.01e-9, "x", -0.1)], "time nrz_far pam_far"),
+    ([(1e-9, 0.1, -0.2), (1.01e-9, "nan", -0.1)], "time nrz_far pam_far"),
+    ([(1e-9, 0.1, -0.2), (1.01e-9, 0.1)], "time nrz_far pam_far"),
+    ([(1e-9, 0.1, -0.2)], "time nrz_far pam_far"),
+    ([(1e-9, 0.1, -0.2), (1e-9, 0.1, -0.2)], "time nrz_far pam_far"),
+    ([(1e-9, 0.1, -0.2), (1.01e-9, 0.1, -0.2)], "time pam_far nrz_far"),
+])
+def test_read_wave_garbled_fails(tmp_path, rows, header):
+    path = write_wave(tmp_path / "wave.txt", rows, header)
+    with pytest.raises(model.ModelError):
+        model.read_wave(path)
+
+
+def test_read_wave_missing_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_wave(tmp_path / "none.txt")
+
+
+def test_read_figures():
+    text = "calibration_words = 372\nnoise line\nzq_status = 1\nname = word\n"
+    assert model.read_figures(text) == {"calibration_words": 372.0, "zq_status": 1.0}
+
+
+# EYES OF A KNOWN FAR END
+
+def far_end(nrz_levels, pam_levels, offset):
+    count = model.COMPARED + 8
+    nrz_symbols = np.resize(prbs.prbs7_bits(127), count)
+    pam_symbols = np.resize(prbs.prbs7_pam4_levels(127), count)
+    per_ui = 50
+    time = offset + np.arange(count * per_ui) * model.UI / per_ui
+    nrz = np.repeat(np.where(nrz_symbols == 1, nrz_levels[1], nrz_levels[0]), per_ui)
+    pam = np.repeat(np.select([pam_symbols == level for level in (-3, -1, 1, 3)], pam_levels), per_ui)
+    return time, nrz, pam
+
+
+@pytest.mark.parametrize("offset", [0.0, 3e-12, 250e-12])
+def test_far_end_figures_known_eyes(offset):
+    time, nrz, pam = far_end([-0.3, 0.3], [-0.3, -0.1, 0.1, 0.3], offset)
+    figures = model.far_end_figures(time, nrz, pam, time[0] + 2 * model.UI)
+    assert figures["model_nrz_eye_height_mv"] == pytest.approx(600, abs=1)
+    assert figures["model_pam4_eye_height_mv"] == pytest.approx(200, abs=1)
+    assert figures["model_rlm"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["model_bit_errors"] == 0
+
+
+@pytest.mark.parametrize("inner", [0.12, 0.08])
+def test_far_end_figures_rlm_with_inner_levels_moved(inner):
+    time, nrz, pam = far_end([-0.3, 0.3], [-0.3, -inner, inner, 0.3], 0.0)
+    figures = model.far_end_figures(time, nrz, pam, time[0])
+    assert figures["model_rlm"] == pytest.approx(0.8, abs=1e-3)
+    assert figures["model_pam4_eye_height_mv"] == pytest.approx(1e3 * min(2 * inner, 0.3 - inner), abs=1)
+
+
+def test_far_end_figures_reject_a_stream_that_is_not_prbs7():
+    time, nrz, pam = far_end([-0.3, 0.3], [-0.3, -0.1, 0.1, 0.3], 0.0)
+    with pytest.raises(model.ModelError):
+        model.far_end_figures(time, -nrz[::-1].copy(), pam, time[0])
+
+
+# PARAMETER FILE
+
+def test_parameter_file_holds_every_key_the_model_reads(tmp_path):
+    table = np.zeros((model.TAPS, model.STEPS))
+    table[model.PRE_CURSOR_UI] = 1.0
+    parameters = model.nominal_parameters(table)
+    model.write_parameters(tmp_path / "params.txt", parameters)
+    lines = (tmp_path / "params.txt").read_text().splitlines()
+    keys = {line.split()[0] for line in lines}
+    assert keys == {"vdd", "channel_series", "steps", "taps", "sample_step", "zq_low_amp", "zq_high_amp",
+                    "zq_short_amp", "comparator_offset", "rail_dc", "rail_ohm", "rail_tau", "leg", "pulse"}
+    assert len(lines) == 9 + 9 + 6 * 16 + model.TAPS * model.STEPS
+    assert all(len(line.split()) == 4 for line in lines)
+    # nominal legs: 50 ohm at code 7, falling with code
+    legs = [float(line.split()[3]) for line in lines if line.startswith("leg 0 ")]
+    assert legs[7] == pytest.approx(50.0)
+    assert all(a > b for a, b in zip(legs, legs[1:]))
+
+
+# THE MODEL ITSELF
+# A pulse that is one whole UI of height 1 puts each symbol's DC level at the far end, so the eyes are known.
+
+@pytest.fixture(scope="module")
+def model_run(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("model")
+    table = np.zeros((model.TAPS, model.STEPS))
+    table[model.PRE_CURSOR_UI] = 1.0
+    parameters = model.nominal_parameters(table)
+    model.write_parameters(folder / "model_params.txt", parameters)
+    binary = model.compile_model(folder, "tb_model", ["model/tb_model.sv"])
+    figures = model.run_model(folder, binary, ["wave"])
+    return folder, binary, parameters, figures
+
+
+def test_model_calibrates_to_the_50_ohm_code(model_run):
+    _, _, _, figures = model_run
+    assert figures["zq_status"] == 1
+    assert figures["zq_end"] == 0
+    assert figures["assertion_failures"] == 0
+    for leg in model.LEG_ORDER:
+        assert figures[f"code_{leg}"] == 7
+
+
+def test_model_far_end_carries_the_dc_levels(model_run):
+    folder, _, parameters, _ = model_run
+    time, nrz, pam = model.read_wave(folder / "model_wave.txt")
+    figures = model.far_end_figures(time, nrz, pam, time[0])
+    nrz_levels, pam_levels = model.dc_levels(parameters, {leg: 7 for leg in model.LEG_ORDER})
+    assert figures["model_nrz_eye_height_mv"] == pytest.approx(2e3 * nrz_levels[1], abs=0.5)
+    smallest = min(2 * pam_levels[2], pam_levels[3] - pam_levels[2])
+    assert figures["model_pam4_eye_height_mv"] == pytest.approx(1e3 * smallest, abs=0.5)
+    assert figures["model_bit_errors"] == 0
+
+
+def test_model_fails_on_a_garbled_parameter_file(model_run):
+    folder, binary, _, _ = model_run
+    (folder / "garbled.txt").write_text("vdd 0 0 1.8\nleg seven 0 50\n")
+    with pytest.raises(model.ModelError):
+        model.run_model(folder, binary, ["params=garbled.txt"])
+    with pytest.raises(model.ModelError):
+        model.run_model(folder, binary, ["params=missing.txt"])
