@@ -328,9 +328,16 @@ module tx_model #(
     endcase
   endfunction
 
+  int trace_file;
+
   initial begin
     zq_out = 1'b0;
     zq_ready = 1'b0;
+    trace_file = 0;
+    if ($test$plusargs("trace")) begin
+      trace_file = $fopen("model_trace.txt", "w");
+      $fwrite(trace_file, "time sel code swap out\n");
+    end
   end
 
   // The decision takes 300 ps after the strobe rises, and precharge clears both outputs.
@@ -344,6 +351,8 @@ module tx_model #(
         default: zq_out = (zq_swap ? -zq_signal : zq_signal) + comparator_offset > 0.0;
       endcase
       zq_ready = comparator_fault != 2'd3;
+      if (trace_file != 0)
+        $fwrite(trace_file, "%.6e %0d %0d %0d %0d\n", $realtime * 1e-12, zq_sel, zq_code, zq_swap, zq_out);
     end
   end
 

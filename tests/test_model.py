@@ -280,3 +280,23 @@ def test_model_fails_on_a_garbled_parameter_file(model_run):
         model.run_model(folder, binary, ["params=garbled.txt"])
     with pytest.raises(model.ModelError):
         model.run_model(folder, binary, ["params=missing.txt"])
+
+
+# CALIBRATION TRACE
+
+def test_read_trace_known_and_garbled(tmp_path):
+    from mobstak import training
+
+    path = tmp_path / "trace.txt"
+    path.write_text("time sel code swap out\n1e-6 6 8 0 0\n1.1e-6 0 8 1 1\n")
+    rows = training.read_trace(path)
+    assert rows.shape == (2, 5)
+    assert list(rows[1, 1:]) == [0, 8, 1, 1]
+    path.write_text("time sel code swap out\n1e-6 6 8 zero 0\n")
+    with pytest.raises(model.ModelError):
+        training.read_trace(path)
+    path.write_text("time sel code out\n1e-6 6 8 0\n")
+    with pytest.raises(model.ModelError):
+        training.read_trace(path)
+    with pytest.raises(model.ModelError):
+        training.read_trace(tmp_path / "none.txt")
