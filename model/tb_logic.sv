@@ -9,14 +9,12 @@ module tb_logic;
   localparam int MAX_SYMBOLS     = 4096;
 
   localparam logic [3:0] MODE      = 4'd0;
-  localparam logic [3:0] LOAD      = 4'd1;
   localparam logic [3:0] CODE      = 4'd3;
   localparam logic [3:0] ZQ_CTRL   = 4'd9;
   localparam logic [3:0] ZQ_STATUS = 4'd10;
   localparam logic [3:0] ZQ_END    = 4'd11;
 
   localparam logic [7:0] DONE     = 8'h01;
-  localparam logic [7:0] BUSY     = 8'h02;
   localparam logic [7:0] REF_LOW  = 8'h04;
   localparam logic [7:0] REF_HIGH = 8'h08;
   localparam logic [7:0] TIMEOUT  = 8'h10;
@@ -300,7 +298,6 @@ module tb_logic;
 
   // SEQUENCE
   logic [7:0] status;
-  int         cycles;
 
   initial begin
     #20000 rst_n = 1'b1;

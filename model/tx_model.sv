@@ -147,7 +147,7 @@ module tx_model #(
     i_hsd = outer_amp / 100.0;
     i_lsd = inner_amp / 100.0;
     i_add = 0.25e-3 * (load_code + 1);
-    i_s2  = divider(rail_dc[0], leg_ohm[2][code_hsd_up], leg_ohm[3][code_hsd_dn]) / 100.0 + i_add
+    i_s2  = divider(rail_set(0), leg_ohm[2][code_hsd_up], leg_ohm[3][code_hsd_dn]) / 100.0 + i_add
             - divider(rail_dc[1] - rail_dc[2], leg_ohm[4][code_lsd_src], leg_ohm[5][code_lsd_snk]) / 100.0;
 
     // loads of VM, VR1 and VR2, positive when the regulator sources (VR2 sinks the VR1 current)
@@ -184,11 +184,16 @@ module tx_model #(
   // Each regulator is its peak output impedance in parallel with its decoupling, driven by the load's change
   // from its mean. The loop's recovery is left out, so a long run droops by the whole peak impedance.
 
+  // The midpoint code moves VM by one ladder unit, VDD/96, per step from code 4.
+  function automatic real rail_set(input int k);
+    return k == 0 ? rail_dc[0] + vdd * (real'(mid_code) - 4.0) / 96.0 : rail_dc[k];
+  endfunction
+
   task automatic update_rails;
     real alpha, target;
     for (int k = 0; k < 3; k++) begin
       alpha = 1.0 - $exp(-UI_PS * 1e-12 / rail_tau[k]);
-      target = rail_dc[k] - (k == 2 ? -1.0 : 1.0) * rail_ohm[k] * (rail_load[k] - rail_mean[k]);
+      target = rail_set(k) - (k == 2 ? -1.0 : 1.0) * rail_ohm[k] * (rail_load[k] - rail_mean[k]);
       rail[k] = rail[k] + alpha * (target - rail[k]);
     end
     check(vdd > rail[0] && rail[0] > rail[1] && rail[1] > rail[2] && rail[2] > 0.0, "rails out of order");
@@ -276,7 +281,7 @@ module tx_model #(
   task automatic strobe_receiver;
     real inner_mean, outer_mean, cursor;
     inner_mean = divider(rail_dc[1] - rail_dc[2], leg_ohm[4][code_lsd_src], leg_ohm[5][code_lsd_snk]);
-    outer_mean = divider(rail_dc[0], leg_ohm[2][code_hsd_up], leg_ohm[3][code_hsd_dn]);
+    outer_mean = divider(rail_set(0), leg_ohm[2][code_hsd_up], leg_ohm[3][code_hsd_dn]);
     cursor = 0.0;
     for (int m = 0; m < taps; m++)
       if (pulse[m * steps + sample_step] > cursor)
@@ -316,8 +321,8 @@ module tx_model #(
     if (zq_amp > zq_short_amp)
       zq_amp = zq_short_amp;
     case (sel)
-      3'd0, 3'd1: span = vdd - rail_dc[0];
-      3'd2, 3'd3: span = rail_dc[0];
+      3'd0, 3'd1: span = vdd - rail_set(0);
+      3'd2, 3'd3: span = rail_set(0);
       default:    span = rail_dc[1] - rail_dc[2];
     endcase
     share = sel == 3'd4 || sel == 3'd5 ? 1.0 / 3.0 : 1.0;
