@@ -101,3 +101,12 @@ check: all test
 
 clean:
 	rm -rf build
+
+# MODEL
+.PHONY: budget logic-bench
+
+budget: sch
+	$(PYTHON) -m mobstak.budget
+
+logic-bench: deps
+	$(PYTHON) -m mobstak.logicbench
