@@ -1,0 +1,109 @@
+# Real-number model
+
+The model (`tx_model.sv`) wraps the product logic, `tx_logic` with its registers and sequencer, and stands in
+for everything between the logic's symbol lines and the far-end termination. It is plain SystemVerilog with
+`real` variables and runs in Verilator (`--binary --timing`). We tried Icarus first. It compiles in a second
+but runs the channel's convolution at about 0.3 million multiply-adds per second, so 6 us of model time took
+141 s. Verilator compiles the same bench in about 22 s and runs it in 0.4 s, and the logic bench's PRBS31 run
+of 64000 symbols per lane takes about a second.
+
+## Design
+
+Each clk_ser edge takes the eight symbols that the logic launched on the edge before and sends them over
+the next 4 ns, first symbol first. Every symbol is mapped to a far-end DC level from the leg resistances at
+the present codes:
+
+| lane, symbol | level at the termination |
+|---|---|
+| NRZ 1, 0 | plus or minus (VDD - VM) x 100 / (R_nrz_up + R_nrz_dn + R_channel + 100) |
+| PAM4 +3, -3 | plus or minus VM x 100 / (R_hsd_up + R_hsd_dn + R_channel + 100) |
+| PAM4 +1, -1 | plus or minus (VR1 - VR2) x 100 / (R_lsd_src + R_lsd_snk + R_channel + 100) |
+
+R_channel is the DC resistance of package and trace, from the pulse response's own DC step. The far end is
+the sum of the channel's pulse response over the last 64 symbols, at 50 points per UI.
+
+VM, VR1 and VR2 droop with their load. Each symbol sets the current that each regulator supplies (the HSD
+or LSD current, S1's I_ADD, S2 and the NRZ current into VM), and each rail moves towards its DC value less
+its peak output impedance times the load's departure from the mean of inner and outer symbols, with the
+time constant of that impedance and the regulator's decoupling. The loop's own recovery is left out, so a
+long run of outer or inner symbols droops by the whole peak impedance, which overstates the droop. S2 follows
+the codes at the rails' DC values, as the stack's S2 does. The midpoint code moves VM by VDD/96 per step.
+When stack_en is low every level and load is zero.
+
+The replicas and the comparator are modelled as the calibration design has them. The mirrored zq current,
+VDD/8 over the zq resistor (a third of it for the LSD legs), flows through four times the selected leg's
+resistance, and the drop is compared with a quarter of that leg's own rails. A drop above the tap means the
+leg is above 50 ohm. The comparator adds a fixed offset of +3 mV (2 sigma of the 1.5 mV budget), swaps its
+inputs when zq_swap is high, decides 300 ps after zq_strobe rises and clears zq_out and zq_ready when it
+falls. The reference check compares the zq current with a window of 0.85 to 1.15 times 1.125 mA, and a
+shorted pin is limited to 5 mA. These window and offset values stand for the transistor circuits until the
+calibration bench measures them.
+
+## Parameters
+
+Bench blocks writes `model_params.txt` in its own run folder at each corner, and the model reads it at time
+zero (`+params=FILE` names another). Every line is `key index code value`.
+
+| key | source |
+|---|---|
+| leg | V/I of every leg type at every code at its service point, from `mobstak.legs.leg_resistance` |
+| pulse, steps, taps, sample_step | the channel's pulse response over its DC step (`mobstak.channel.pulse_response`), 64 UI from 2 UI before the peak |
+| channel_series | 100 / step - 200 from the same pulse response |
+| rail_dc | operating point of the three regulators with S1's 1.5 mA from VR1 to VR2 |
+| rail_ohm, rail_tau | peak output impedance from a 1 kHz to 2 GHz AC sweep, and that impedance over the one at 2 GHz times 2 pi 2 GHz |
+| zq_low_amp, zq_high_amp, zq_short_amp, comparator_offset | the calibration assumptions above |
+
+The logic bench runs at no corner. Its legs are ideal conductances with 50 ohm at code 7 and an LSB of 4.2%,
+its rails sit at VDD/2, VDD/3 and VDD/6 with 2 ohm and 1 ns, and its pulse is the channel model's own.
+
+## Assertions
+
+The model counts its assertion failures and the benches fail on any:
+
+- driver levels ordered (NRZ above zero, PAM4 outer above inner above zero) at every symbol
+- VDD > VM > VR1 > VR2 > 0 at every symbol
+- both far ends inside plus and minus VDD/2 at every point
+- no unknown symbol line or stack_en after reset
+- zq_sel, zq_code and zq_swap held while the comparator evaluates
+
+## BER estimate
+
+`model_ber_log10` is a statistical estimate, not a count. It takes the pulse response at the calibrated
+codes' DC levels and builds the exact distribution of ISI over every pattern of the other 99 symbols, each
+level equally likely. It adds Gaussian noise of 2 mV rms and Gaussian sampling jitter of 10 ps rms, sets the
+thresholds midway between the levels times the cursor, and keeps the best phase within a quarter UI of the
+peak. A symbol error costs one bit (Gray code). The printed figure is the worse of the two lanes. Bench blocks
+compares 508 symbols per lane on the model and bench lane 127 per lane on the transistors, so neither count
+shows a low error rate by itself.
+
+## Logic bench
+
+`tb_logic.sv` closes its loops through the model. A bench receiver samples each lane once per UI at the
+pulse's peak phase and feeds `prbs_check` or a comparison with the user words sent. Every check counts, and
+the bench prints `failures = N` (row logic_bench) beside `unknown_outputs = N` from the logic's own Icarus
+reset test (row logic_reset).
+
+| case | expected |
+|---|---|
+| calibration after reset | done alone, codes 6 to 8 |
+| PRBS7 both lanes, then one flipped NRZ decision | no errors, then exactly 3 misses counted |
+| PRBS31 both lanes while running, 64000 symbols per lane | lock and no errors |
+| NRZ disabled, then PAM4 disabled | parked lane on its park symbol, the other without errors |
+| both lanes disabled, then enabled | stack_en low and far ends at zero, then lock and no errors |
+| user words on both lanes | every symbol equal to the word sent |
+| zq resistor open, shorted, 260 ohm | ref_low, ref_high, ref_low, reset codes, within the overall time-out |
+| comparator stuck at 1, stuck at 0 | every zq_end bit set, codes 8, within the overall time-out |
+| comparator never ready | timeout, reset codes |
+| recalibration after the failures | done alone, codes 6 to 8, then PRBS7 without errors |
+
+## Use
+
+| command | what it does |
+|---|---|
+| `signoff sim signoff/mobstak.toml blocks --corner tt` | block simulations, calibration on the model and the model's rows |
+| `signoff sim signoff/mobstak.toml logic` | the logic bench and the reset test |
+| `make budget` | power and DC swing budget from the netlists' device sizes |
+| `python3 -m mobstak.training PARAMS --corner NAME` | calibration trace on the model, to `doc/img/training_trace.png` |
+
+`mobstak.model.calibrate(env)` gives bench lane the codes that the logic finds on the model at the corner and
+the model's eye heights, and bench lane runs the transistors at those codes.
