@@ -46,6 +46,8 @@ class Parameters:
     rail_tau: tuple  # s, that impedance times the regulator's decoupling
     pulse: np.ndarray  # TAPS x STEPS, far-end pulse as a share of the DC step
     sample_step: int
+    symbol_loads: dict = None  # PAM4 symbol -> (VM, VR1, VR2) load in A, from the stack's DC deck
+    symbol_load_code: int = -1  # load_code of those loads
 
 
 # PULSE
@@ -143,6 +145,12 @@ def write_parameters(path, parameters):
         lines += [f"rail_dc {index} 0 {dc:.9g}", f"rail_ohm {index} 0 {ohm:.9g}", f"rail_tau {index} 0 {tau:.9g}"]
     for index, leg in enumerate(LEG_ORDER):
         lines += [f"leg {index} {code} {parameters.legs[leg, code]:.9g}" for code in range(16)]
+    # symbols indexed by their {msb, lsb}
+    if parameters.symbol_loads:
+        lines.append(f"symbol_load_code 0 0 {parameters.symbol_load_code}")
+        for symbol, gray in (("-3", 0), ("-1", 1), ("+1", 3), ("+3", 2)):
+            lines += [f"symbol_load {rail} {gray} {load:.9g}"
+                      for rail, load in enumerate(parameters.symbol_loads[symbol])]
     flat = np.asarray(parameters.pulse, dtype=float).ravel()
     lines += [f"pulse {index} 0 {value:.9g}" for index, value in enumerate(flat)]
     Path(path).write_text("\n".join(lines) + "\n")
@@ -342,17 +350,25 @@ def corner_parameters(env, table, response):
                       pulse=pulse_table(response.normalized, channel.TIME_STEP), sample_step=STEPS // 2)
 
 
-def run_corner(folder, parameters, normalized, time_step):
-    """Calibrate on the model and measure its far end: codes, status and eye figures."""
+def run_corner(folder, parameters, normalized, time_step, symbol_loads=None):
+    """Calibrate on the model and measure its far end: codes, status and eye figures.
+
+    symbol_loads(codes) gives the stack's rail loads per PAM4 symbol at the codes found. When it is given, the
+    model runs again with those loads, and the second run's far end is measured.
+    """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_parameters(folder / "model_params.txt", parameters)
     binary = compile_model(folder, "tb_model", ["model/tb_model.sv"])
-    figures = run_model(folder, binary, ["wave"])
-    needed = ["zq_status", "assertion_failures", "wave_start_s"] + [f"code_{leg}" for leg in LEG_ORDER]
-    missing = [name for name in needed if name not in figures]
-    if missing:
-        raise ModelError(f"the model printed no {', '.join(missing)}")
+    figures = _checked_run(folder, binary)
+    if symbol_loads is not None:
+        codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}
+        parameters.symbol_loads, parameters.symbol_load_code = symbol_loads(codes)
+        write_parameters(folder / "model_params.txt", parameters)
+        first = figures
+        figures = _checked_run(folder, binary)
+        if any(figures[f"code_{leg}"] != first[f"code_{leg}"] for leg in LEG_ORDER):
+            raise ModelError("the codes found with the stack's symbol currents differ from the first run's")
     time, nrz, pam = read_wave(folder / "model_wave.txt")
     figures.update(far_end_figures(time, nrz, pam, time[0]))
 
@@ -362,6 +378,28 @@ def run_corner(folder, parameters, normalized, time_step):
     figures["model_ber_log10"] = max(ber_estimate(normalized, nrz_levels, time_step),
                                      ber_estimate(normalized, pam_levels, time_step))
     return figures
+
+
+def _checked_run(folder, binary):
+    figures = run_model(folder, binary, ["wave"])
+    needed = ["zq_status", "assertion_failures", "wave_start_s"] + [f"code_{leg}" for leg in LEG_ORDER]
+    missing = [name for name in needed if name not in figures]
+    if missing:
+        raise ModelError(f"the model printed no {', '.join(missing)}")
+    return figures
+
+
+def stack_symbol_loads(env, symbol_currents, load_code=5):
+    """Rail loads per PAM4 symbol in A from the stack's symbol currents, keyed by the lane's code names."""
+    from mobstak.legs import CODE_OF
+
+    def loads(codes):
+        keyed = {CODE_OF[leg]: code for leg, code in codes.items()}
+        keyed["ld"] = load_code
+        currents = symbol_currents(env, keyed)
+        return ({symbol: tuple(1e-3 * currents[symbol][name] for name in ("vm_ma", "vr1_ma", "vr2_ma"))
+                 for symbol in ("-3", "-1", "+1", "+3")}, load_code)
+    return loads
 
 
 def dc_levels(parameters, codes):
@@ -390,7 +428,11 @@ def calibrate(env, table=None, response=None):
     if response is None:
         response = channel.pulse_response(header=env["header"], folder=env["folder"] / "pulse")
     parameters = corner_parameters(env, table, response)
-    figures = run_corner(env["folder"] / "model", parameters, response.normalized, channel.TIME_STEP)
+
+    # The stack's symbol currents set the droop where the legs module has them, else the estimate in the model.
+    symbol_currents = getattr(legs, "symbol_currents", None)
+    loads = stack_symbol_loads(env, symbol_currents) if symbol_currents else None
+    figures = run_corner(env["folder"] / "model", parameters, response.normalized, channel.TIME_STEP, loads)
     codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}
     return codes, figures
 

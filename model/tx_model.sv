@@ -34,6 +34,8 @@ module tx_model #(
   real rail_dc [0:2];                    // VM, VR1, VR2 at their DC load
   real rail_ohm [0:2];                   // peak output impedance of each regulator
   real rail_tau [0:2];                   // s
+  real symbol_load [0:2][0:3];           // load of each rail by PAM4 symbol {msb, lsb}, from the stack's DC deck
+  int  symbol_load_code;                 // load_code of that deck, -1 when there is none
   real pulse [0:MAX_TAPS*MAX_STEPS-1];   // far-end pulse per volt of DC level
   real zq_low_amp, zq_high_amp, zq_short_amp, comparator_offset;
   int  steps, taps, sample_step;
@@ -55,6 +57,7 @@ module tx_model #(
     end
     steps = 0;
     taps = 0;
+    symbol_load_code = -1;
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %d %d %f\n", key, index, code, value);
       if (count != 4) begin
@@ -68,6 +71,8 @@ module tx_model #(
         "rail_dc":           rail_dc[index] = value;
         "rail_ohm":          rail_ohm[index] = value;
         "rail_tau":          rail_tau[index] = value;
+        "symbol_load":       symbol_load[index][code] = value;
+        "symbol_load_code":  symbol_load_code = int'(value);
         "steps":             steps = int'(value);
         "taps":              taps = int'(value);
         "sample_step":       sample_step = int'(value);
@@ -169,6 +174,13 @@ module tx_model #(
       rail_load[k] = msb == lsb ? inner_load[k] : outer_load[k];
       rail_mean[k] = (outer_load[k] + inner_load[k]) / 2.0;
     end
+
+    // The stack's own symbol currents replace the estimate above while I_ADD stays at their code.
+    if (symbol_load_code == int'(load_code))
+      for (int k = 0; k < 3; k++) begin
+        rail_load[k] = symbol_load[k][{msb, lsb}];
+        rail_mean[k] = (symbol_load[k][0] + symbol_load[k][1] + symbol_load[k][2] + symbol_load[k][3]) / 4.0;
+      end
 
     if (!on) begin
       nrz_level = 0.0;

@@ -300,3 +300,41 @@ def test_read_trace_known_and_garbled(tmp_path):
         training.read_trace(path)
     with pytest.raises(model.ModelError):
         training.read_trace(tmp_path / "none.txt")
+
+
+# STACK SYMBOL CURRENTS
+
+def test_stack_symbol_loads_convert_units_and_keys():
+    seen = {}
+
+    def symbol_currents(env, codes):
+        seen.update(codes)
+        return {symbol: {"vm_ma": 1.5 + index, "vr1_ma": 1.4, "vr2_ma": 1.3, "vdd_ma": 6.0, "level_mv": 0.0}
+                for index, symbol in enumerate(["+3", "+1", "-1", "-3"])}
+
+    loads, code = model.stack_symbol_loads({}, symbol_currents)({leg: 9 for leg in model.LEG_ORDER})
+    assert seen == {"zu": 9, "zd": 9, "hu": 9, "hd": 9, "ls": 9, "lk": 9, "ld": 5}
+    assert code == 5
+    assert loads["+3"] == pytest.approx((1.5e-3, 1.4e-3, 1.3e-3))
+    assert loads["-3"] == pytest.approx((4.5e-3, 1.4e-3, 1.3e-3))
+
+
+def test_droop_of_the_source_and_sink_rails_closes_only_the_pam4_eye(model_run, tmp_path):
+    folder, binary, parameters, _ = model_run
+    drooping = model.Parameters(**{**parameters.__dict__, "rail_ohm": (2.0, 50.0, 50.0), "rail_tau": (1e-9, 2e-9, 2e-9)})
+    # VR1 and VR2 carry 1 mA more on outer symbols than on inner ones, VM the same on all four
+    drooping.symbol_loads = {"-3": (1.5e-3, 2e-3, 2e-3), "+3": (1.5e-3, 2e-3, 2e-3),
+                             "-1": (1.5e-3, 1e-3, 1e-3), "+1": (1.5e-3, 1e-3, 1e-3)}
+    drooping.symbol_load_code = 5
+    model.write_parameters(tmp_path / "model_params.txt", drooping)
+    figures = model.run_model(tmp_path, binary, ["wave"])
+    assert figures["assertion_failures"] == 0
+    time, nrz, pam = model.read_wave(tmp_path / "model_wave.txt")
+    droop = model.far_end_figures(time, nrz, pam, time[0])
+
+    time, nrz, pam = model.read_wave(folder / "model_wave.txt")
+    flat = model.far_end_figures(time, nrz, pam, time[0])
+    assert droop["model_nrz_eye_height_mv"] == pytest.approx(flat["model_nrz_eye_height_mv"], abs=0.5)
+    # VR1 - VR2 moves by up to 50 mV, about 24 mV on each inner level at the far end, so the middle eye
+    # closes by up to 49 mV
+    assert 5 < flat["model_pam4_eye_height_mv"] - droop["model_pam4_eye_height_mv"] < 49
