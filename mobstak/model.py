@@ -223,7 +223,11 @@ def read_wave(path):
 
 # EYES OF THE MODEL
 def far_end_figures(time, nrz, pam, start, count=COMPARED):
-    """Eye heights and RLM of the model's far end, measured as the transistor lane's."""
+    """Eye heights and RLM of the model's far end, measured as the transistor lane's.
+
+    The waveform must reach a UI beyond both ends of the count UIs from start, because the eye's own window
+    may sit up to half a UI outside them.
+    """
     nrz_reference = prbs.prbs7_bits(127)
     pam_reference = prbs.prbs7_pam4_levels(127)
     nrz_result = measure.compare_bits(time, nrz, UI, start, count, nrz_reference, 2)
@@ -370,7 +374,7 @@ def run_corner(folder, parameters, normalized, time_step, symbol_loads=None):
         if any(figures[f"code_{leg}"] != first[f"code_{leg}"] for leg in LEG_ORDER):
             raise ModelError("the codes found with the stack's symbol currents differ from the first run's")
     time, nrz, pam = read_wave(folder / "model_wave.txt")
-    figures.update(far_end_figures(time, nrz, pam, time[0]))
+    figures.update(far_end_figures(time, nrz, pam, time[0] + 2 * UI))
 
     # BER from the pulse at the calibrated codes
     codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}

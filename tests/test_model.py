@@ -208,7 +208,7 @@ def test_far_end_figures_known_eyes(offset):
 @pytest.mark.parametrize("inner", [0.12, 0.08])
 def test_far_end_figures_rlm_with_inner_levels_moved(inner):
     time, nrz, pam = far_end([-0.3, 0.3], [-0.3, -inner, inner, 0.3], 0.0)
-    figures = model.far_end_figures(time, nrz, pam, time[0])
+    figures = model.far_end_figures(time, nrz, pam, time[0] + 2 * model.UI)
     assert figures["model_rlm"] == pytest.approx(0.8, abs=1e-3)
     assert figures["model_pam4_eye_height_mv"] == pytest.approx(1e3 * min(2 * inner, 0.3 - inner), abs=1)
 
@@ -216,7 +216,7 @@ def test_far_end_figures_rlm_with_inner_levels_moved(inner):
 def test_far_end_figures_reject_a_stream_that_is_not_prbs7():
     time, nrz, pam = far_end([-0.3, 0.3], [-0.3, -0.1, 0.1, 0.3], 0.0)
     with pytest.raises(model.ModelError):
-        model.far_end_figures(time, -nrz[::-1].copy(), pam, time[0])
+        model.far_end_figures(time, -nrz[::-1].copy(), pam, time[0] + 2 * model.UI)
 
 
 # PARAMETER FILE
@@ -265,7 +265,7 @@ def test_model_calibrates_to_the_50_ohm_code(model_run):
 def test_model_far_end_carries_the_dc_levels(model_run):
     folder, _, parameters, _ = model_run
     time, nrz, pam = model.read_wave(folder / "model_wave.txt")
-    figures = model.far_end_figures(time, nrz, pam, time[0])
+    figures = model.far_end_figures(time, nrz, pam, time[0] + 2 * model.UI)
     nrz_levels, pam_levels = model.dc_levels(parameters, {leg: 7 for leg in model.LEG_ORDER})
     assert figures["model_nrz_eye_height_mv"] == pytest.approx(2e3 * nrz_levels[1], abs=0.5)
     smallest = min(2 * pam_levels[2], pam_levels[3] - pam_levels[2])
@@ -330,10 +330,10 @@ def test_droop_of_the_source_and_sink_rails_closes_only_the_pam4_eye(model_run, 
     figures = model.run_model(tmp_path, binary, ["wave"])
     assert figures["assertion_failures"] == 0
     time, nrz, pam = model.read_wave(tmp_path / "model_wave.txt")
-    droop = model.far_end_figures(time, nrz, pam, time[0])
+    droop = model.far_end_figures(time, nrz, pam, time[0] + 2 * model.UI)
 
     time, nrz, pam = model.read_wave(folder / "model_wave.txt")
-    flat = model.far_end_figures(time, nrz, pam, time[0])
+    flat = model.far_end_figures(time, nrz, pam, time[0] + 2 * model.UI)
     assert droop["model_nrz_eye_height_mv"] == pytest.approx(flat["model_nrz_eye_height_mv"], abs=0.5)
     # VR1 - VR2 moves by up to 50 mV, about 24 mV on each inner level at the far end, so the middle eye
     # closes by up to 49 mV
