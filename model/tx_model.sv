@@ -1,4 +1,4 @@
-// Real-number model of the transmitter around the product logic, from pads to the far-end termination.
+// Real-number model of the transmitter around the product logic, from its symbol lines to the far-end termination.
 `timescale 1ps/1fs
 
 module tx_model #(
@@ -195,7 +195,6 @@ module tx_model #(
   // REGULATOR DROOP
   // Each regulator is its peak output impedance in parallel with its decoupling, driven by the load's change
   // from its mean. The loop's recovery is left out, so a long run droops by the whole peak impedance.
-
   // The midpoint code moves VM by one ladder unit, VDD/96, per step from code 4.
   function automatic real rail_set(input int k);
     return k == 0 ? rail_dc[0] + vdd * (real'(mid_code) - 4.0) / 96.0 : rail_dc[k];
@@ -271,6 +270,7 @@ module tx_model #(
         #(sample_step * UI_PS / steps);
         nrz_far = far_end(sample_step, 0);
         pam_far = far_end(sample_step, 1);
+        check_far_end();
         strobe_receiver();
         #(UI_PS - sample_step * UI_PS / steps);
       end else begin
