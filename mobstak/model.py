@@ -1,6 +1,5 @@
 import math
 import subprocess
-import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -84,7 +83,7 @@ def regulator_deck(env):
              "echo rail_dc $&v(vm) $&v(vr1) $&v(vr2)"]
     for rail in RAILS:
         lines += [f"alter i{rail} ac=1", "ac dec 20 1k 2g", f"let zout = mag(v({rail}))",
-                  "let zpeak = vecmax(zout)", "let zlow = zout[0]", f"let zhigh = zout[length(zout) - 1]",
+                  "let zpeak = vecmax(zout)", "let zlow = zout[0]", "let zhigh = zout[length(zout) - 1]",
                   f"echo zout {rail} $&zlow $&zpeak $&zhigh", f"alter i{rail} ac=0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -109,7 +108,7 @@ def read_regulator_log(text):
             rail_dc = tuple(float(word) for word in words[1:])
         elif words[:1] == ["zout"] and len(words) == 5 and words[1] in RAILS:
             low, peak, high = (float(word) for word in words[2:])
-            if not 0 < low <= peak and high > 0:
+            if not (0 < low <= peak and high > 0):
                 raise ModelError(f"impedance of {words[1]} is not physical: {low}, {peak}, {high} ohm")
             peaks[words[1]] = peak
             taus[words[1]] = peak / (2 * math.pi * 2e9 * high)
