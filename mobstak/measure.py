@@ -3,7 +3,8 @@ from typing import NamedTuple
 
 import numpy as np
 
-PHASES = 32
+PHASES = 128  # samples per UI across the eye's own window
+SEARCH_STEPS = 32  # sampling instants tried per UI while looking for the latency
 LATENCY_WINDOW = 16
 ALPHABETS = {2: (0, 1), 4: (-3, -1, 1, 3)}
 
@@ -12,11 +13,12 @@ ALPHABETS = {2: (0, 1), 4: (-3, -1, 1, 3)}
 class Eye:
     heights: tuple  # volts, per eye from the bottom, each at its own best phase
     widths: tuple  # UI, per eye
-    best_phases: tuple  # phase index 0..31, per eye
+    best_phases: tuple  # UI after the start of the UI, per eye
     height: float  # smallest eye
     width: float
-    phase: int  # phase of the largest smallest-eye height, where PAM4 levels are sampled
-    profile: np.ndarray  # height against phase, one row per eye
+    phase: float  # UI after the start of the UI where the smallest eye is highest, where PAM4 levels are sampled
+    window: float  # UI from the start of the UI to the start of the eye's own window
+    profile: np.ndarray  # height at each of the window's phases, one row per eye
 
 
 BITS = {2: 1, 4: 2}
@@ -32,27 +34,60 @@ class Comparison(NamedTuple):
 # EYE
 
 def eye(time, volts, ui, start, symbols, levels):
-    """Eye heights and widths from 32 phases per UI.
+    """Eye heights and widths from 128 phases per UI in a window centred on the eye.
 
     UI k starts at start + k * ui and carries symbols[k]. levels is 2 (NRZ, symbols 0 and 1)
-    or 4 (PAM4, symbols -3, -1, 1, 3).
+    or 4 (PAM4, symbols -3, -1, 1, 3). The window runs from one mean crossing of the middle
+    threshold to the next, and the eye of UI k may sit up to half a UI outside that UI.
     """
     alphabet = _alphabet(levels)
     symbols = _symbols(symbols, alphabet)
-    table = _phase_table(time, volts, ui, start, len(symbols))
-    return _eye_from_table(table, symbols, alphabet)
+    time, volts = _waveform(time, volts)
+    ui, start = _ui_start(ui, start)
+    centre = eye_centre(time, volts, ui, start, len(symbols))
+
+    # The crossings fix the window only to a whole UI, so the UI either side is tried as well
+    best = None
+    for shift in (0, -1, 1):
+        window = centre - 0.5 + shift
+        if not -1 <= window < 1:
+            continue
+        offsets = window + np.arange(PHASES) / PHASES
+        if shift and not _covers(time, ui, start, len(symbols), offsets):
+            continue
+        table = _phase_table(time, volts, ui, start, len(symbols), offsets)
+        result = _eye_from_table(table, symbols, alphabet, window)
+        if best is None or result.height > best.height:
+            best = result
+    return best
+
+
+def eye_centre(time, volts, ui, start, count):
+    """Mean middle-threshold crossing of count UIs from start plus half a UI, in UI after the start of a UI.
+
+    The threshold is the waveform's mean over those UIs, and the mean is taken around the circle of one UI.
+    """
+    time, volts = _waveform(time, volts)
+    ui, start = _ui_start(ui, start)
+    count = _count(count)
+    window_time, window = _window(time, volts, start, start + count * ui)
+    threshold = np.trapezoid(window, window_time) / (count * ui)
+    crossings = _crossings(window_time, window, threshold, None)
+    if len(crossings) < 2:
+        raise ValueError("the waveform does not cross its middle threshold twice")
+    phasors = np.exp(2j * np.pi * (crossings - start) / ui)
+    return float((np.angle(phasors.mean()) / (2 * np.pi) + 0.5) % 1.0)
 
 
 def level_means(time, volts, ui, start, symbols, levels, phase=None):
-    """Mean of each level, lowest symbol first, at the given phase (the eye's own phase unless told)."""
+    """Mean of each level, lowest symbol first, at phase UI after the start of each UI (the eye's own unless told)."""
     alphabet = _alphabet(levels)
     symbols = _symbols(symbols, alphabet)
-    table = _phase_table(time, volts, ui, start, len(symbols))
     if phase is None:
-        phase = _eye_from_table(table, symbols, alphabet).phase
-    if not 0 <= phase < PHASES or int(phase) != phase:
-        raise ValueError(f"phase must be an integer from 0 to {PHASES - 1}")
-    samples = table[:, int(phase)]
+        phase = eye(time, volts, ui, start, symbols, levels).phase
+    if not np.isfinite(phase) or not -1 <= phase < 2:
+        raise ValueError("phase must lie within a UI of the symbol's own UI")
+    samples = _phase_table(time, volts, ui, start, len(symbols), np.array([float(phase)]))[:, 0]
     return np.array([samples[symbols == level].mean() for level in alphabet])
 
 
@@ -70,7 +105,7 @@ def rlm(means):
     return float(min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2))
 
 
-def _eye_from_table(table, symbols, alphabet):
+def _profile(table, symbols, alphabet):
     rows = []
     for lower, upper in zip(alphabet[:-1], alphabet[1:]):
         upper_samples = table[symbols == upper]
@@ -78,27 +113,38 @@ def _eye_from_table(table, symbols, alphabet):
         if not len(upper_samples) or not len(lower_samples):
             raise ValueError(f"symbols {lower} and {upper} must both be sent to measure their eye")
         rows.append(upper_samples.min(axis=0) - lower_samples.max(axis=0))
-    profile = np.array(rows)
+    return np.array(rows)
 
-    best_phases = tuple(int(np.argmax(row)) for row in profile)
-    heights = tuple(float(row[phase]) for row, phase in zip(profile, best_phases))
-    widths = tuple(_open_span(row, phase) / PHASES for row, phase in zip(profile, best_phases))
-    return Eye(heights=heights, widths=widths, best_phases=best_phases, height=min(heights),
-               width=min(widths), phase=int(np.argmax(profile.min(axis=0))), profile=profile)
+
+def _eye_from_table(table, symbols, alphabet, window):
+    profile = _profile(table, symbols, alphabet)
+    best = [_peak(row) for row in profile]
+    heights = tuple(float(row[index]) for row, index in zip(profile, best))
+    widths = tuple(_open_span(row, index) / PHASES for row, index in zip(profile, best))
+    phase = _peak(profile.min(axis=0))
+    return Eye(heights=heights, widths=widths, best_phases=tuple(window + index / PHASES for index in best),
+               height=min(heights), width=min(widths), phase=window + phase / PHASES, window=window,
+               profile=profile)
+
+
+def _peak(row):
+    # A flat top is sampled at its middle rather than at its first phase
+    first = last = int(np.argmax(row))
+    while last < len(row) - 1 and row[last + 1] == row[first]:
+        last += 1
+    return (first + last) // 2
 
 
 def _open_span(row, best):
+    # The window holds one eye between two crossings, so the span stops at its edges and never wraps
     if row[best] <= 0:
         return 0
-    if (row > 0).all():
-        return PHASES
-    span = 1
-    for step in (1, -1):
-        phase = (best + step) % PHASES
-        while row[phase] > 0:
-            span += 1
-            phase = (phase + step) % PHASES
-    return span
+    first = last = best
+    while first > 0 and row[first - 1] > 0:
+        first -= 1
+    while last < len(row) - 1 and row[last + 1] > 0:
+        last += 1
+    return last - first + 1
 
 
 # BIT ERRORS
@@ -114,27 +160,30 @@ def compare_bits(time, volts, ui, start, count, reference, levels):
     count = _count(count)
     if count < LATENCY_WINDOW:
         raise ValueError(f"at least {LATENCY_WINDOW} symbols are needed to find the latency")
-    if len(np.unique(_windows(reference), axis=0)) < len(reference):
+    if len(np.unique(_reference_windows(reference), axis=0)) < len(reference):
         raise ValueError(f"the reference repeats within {LATENCY_WINDOW} symbols, so latency is ambiguous")
-    table = _phase_table(time, volts, ui, start, count)
+    time, volts = _waveform(time, volts)
+    centre = eye_centre(time, volts, ui, start, count)
+    window = centre - 0.5
+    table = _phase_table(time, volts, ui, start, count, window + np.arange(PHASES) / PHASES)
 
-    # Latency at mid-UI first, then at phases further out
-    order = sorted(range(PHASES), key=lambda phase: (abs(phase - PHASES // 2), phase))
-    for phase in order:
-        decided = _decide(table[:, phase], alphabet)
+    # Latency at the crossings' centre first, then at instants further out
+    steps = np.arange(SEARCH_STEPS) * PHASES // SEARCH_STEPS
+    for index in sorted(steps, key=lambda step: (abs(step - PHASES // 2), step)):
+        decided = _decide(table[:, index], alphabet)
         latency = _latency(decided, reference)
         if latency is not None:
             break
     else:
         return Comparison(count, count, None, count * BITS[len(alphabet)])
 
-    # Resample at the centre of the eye seen with that alignment. Only the UIs decided right
+    # Resample at the best phase of the eye seen with that alignment. Only the UIs decided right
     # are used, because one wrong symbol closes the eye at every phase and moves its centre.
     agree = decided == _rotation(reference, latency, count)
-    centre = phase
+    best = index
     if set(decided[agree]) == set(alphabet):
-        centre = _eye_from_table(table[agree], decided[agree], alphabet).phase
-    decided = _decide(table[:, centre], alphabet)
+        best = _peak(_profile(table[agree], decided[agree], alphabet).min(axis=0))
+    decided = _decide(table[:, best], alphabet)
     latency = _latency(decided, reference)
     if latency is None:
         return Comparison(count, count, None, count * BITS[len(alphabet)])
@@ -166,13 +215,13 @@ def _decide(samples, alphabet):
     return np.asarray(alphabet)[decisions]
 
 
-def _windows(reference):
+def _reference_windows(reference):
     extended = np.resize(reference, len(reference) + LATENCY_WINDOW - 1)
     return np.lib.stride_tricks.sliding_window_view(extended, LATENCY_WINDOW)
 
 
 def _latency(decided, reference):
-    matches = np.flatnonzero((_windows(reference) == decided[:LATENCY_WINDOW]).all(axis=1))
+    matches = np.flatnonzero((_reference_windows(reference) == decided[:LATENCY_WINDOW]).all(axis=1))
     return int(matches[0]) if len(matches) else None
 
 
@@ -252,15 +301,16 @@ def _crossings(time, volts, threshold, edge):
 # PLOT
 
 def plot_eye(time, volts, ui, start, count, path, title):
-    """Eye diagram two UI wide, UI k and k + 1 for each k up to count, saved as a small PNG."""
+    """Eye diagram two UI wide and centred on the eye, one trace per UI up to count, saved as a small PNG."""
     from matplotlib.collections import LineCollection
     from matplotlib.figure import Figure
 
     time, volts = _waveform(time, volts)
     ui, start = _ui_start(ui, start)
     count = _count(count)
-    offsets = np.linspace(0, 2, 129)
-    traces = [start + (k + offsets) * ui for k in range(count)]
+    centre = eye_centre(time, volts, ui, start, count)
+    offsets = np.linspace(-1, 1, 2 * PHASES + 1)
+    traces = [start + (k + centre + offsets) * ui for k in range(count)]
     traces = [instants for instants in traces if instants[0] >= time[0] and instants[-1] <= time[-1]]
     if not traces:
         raise ValueError("the waveform covers no two-UI trace")
@@ -270,8 +320,8 @@ def plot_eye(time, volts, ui, start, count, path, title):
     lines = [np.column_stack([offsets, np.interp(instants, time, volts)]) for instants in traces]
     axes.add_collection(LineCollection(lines, linewidths=0.6, colors="tab:blue", alpha=0.25))
     axes.autoscale()
-    axes.set_xlim(0, 2)
-    axes.set_xlabel("time (UI)")
+    axes.set_xlim(-1, 1)
+    axes.set_xlabel("time from the eye centre (UI)")
     axes.set_ylabel("differential voltage (V)")
     axes.set_title(title)
     axes.grid(alpha=0.3)
@@ -338,13 +388,22 @@ def _symbols(symbols, alphabet):
     return symbols.astype(int)
 
 
-def _phase_table(time, volts, ui, start, count):
+def _instants(ui, start, count, offsets):
+    return start + (np.arange(count)[:, None] + np.asarray(offsets)[None, :]) * ui
+
+
+def _covers(time, ui, start, count, offsets):
+    # Allow a rounding error at the ends, as a run often stops exactly on the last sample
+    instants = _instants(ui, start, count, offsets)
+    slack = 1e-6 * ui
+    return instants.min() >= time[0] - slack and instants.max() <= time[-1] + slack
+
+
+def _phase_table(time, volts, ui, start, count, offsets):
     time, volts = _waveform(time, volts)
     ui, start = _ui_start(ui, start)
-    instants = start + (np.arange(count)[:, None] + np.arange(PHASES)[None, :] / PHASES) * ui
-
-    # Allow a rounding error at the ends, as a run often stops exactly on the last sample
-    slack = 1e-6 * ui
-    if instants[0, 0] < time[0] - slack or instants[-1, -1] > time[-1] + slack:
-        raise ValueError(f"the waveform, {time[0]} to {time[-1]}, does not cover {count} UIs from {start}")
+    if not _covers(time, ui, start, count, offsets):
+        raise ValueError(f"the waveform, {time[0]} to {time[-1]}, does not cover {count} UIs from {start} "
+                         f"with the eye's window from {min(offsets):.3f} to {max(offsets):.3f} UI")
+    instants = _instants(ui, start, count, offsets)
     return np.interp(np.clip(instants, time[0], time[-1]), time, volts)

@@ -4,22 +4,33 @@ import pytest
 from mobstak import measure, prbs
 
 UI = 500e-12
-RISE = 100e-12
-PREAMBLE = 2
+RISE = 0.2  # UI
+PREAMBLE = 4
+COUNT = 127
 NRZ_SWING = 0.45
 PAM4_LEVELS = {-3: -0.45, -1: -0.15, 1: 0.15, 3: 0.45}
+STEP = 1 / 128
 
 
 # SYNTHETIC WAVEFORMS
 
-def ramp_waveform(values, start=0.0):
-    # Each UI ramps linearly from the previous UI's value over RISE, then holds.
-    # Breakpoints only, so the time step is far from uniform.
-    time, volts = [start], [values[0]]
+def edge_waveform(values, delay=0.0, rise=RISE, jitter=None):
+    # The edge into UI k starts at (k + delay + jitter[k]) UI and ramps linearly from the previous value over
+    # rise UI, then holds. Breakpoints only, so the time step is far from uniform.
+    jitter = np.zeros(len(values)) if jitter is None else jitter
+    time, volts = [], []
+    previous = values[0]
     for k, value in enumerate(values):
-        time += [start + k * UI + RISE, start + (k + 1) * UI]
-        volts += [value, value]
+        edge = (k + delay + jitter[k]) * UI
+        time += [edge, edge + rise * UI]
+        volts += [previous, value]
+        previous = value
     return np.array(time), np.array(volts)
+
+
+def periodic_jitter(count, late):
+    # Edge k is late by 0, late or late / 2.5 UI, repeating within the PRBS7 period so every UI sees each
+    return np.array([(0, late, late / 2.5)[(k % 127) % 3] for k in range(count)])
 
 
 def with_isi(amplitudes, cursor, post_cursor):
@@ -36,70 +47,119 @@ def pam4_amplitudes(symbols, levels=PAM4_LEVELS):
     return np.array([levels[symbol] for symbol in symbols])
 
 
-def pulse_waveform(symbols, shape):
-    # Each UI carries its amplitude times shape(offset in UI), with a step at every UI boundary
-    offsets = np.linspace(0, 1, 129)[:-1]
-    time = (np.arange(len(symbols))[:, None] + offsets[None, :]).ravel() * UI
-    volts = (nrz_amplitudes(symbols)[:, None] * shape(offsets)[None, :]).ravel()
-    return np.append(time, len(symbols) * UI), np.append(volts, volts[-1])
+def sent(levels, count=COUNT + 2 * PREAMBLE):
+    return prbs.prbs7_bits(count) if levels == 2 else prbs.prbs7_pam4_levels(count)
 
 
-def ramp_height(fraction, spacing, swing, cursor, post_cursor):
-    # Worst upper and lower samples at a ramp fraction, from a run of outer levels on the far side
-    return fraction * (cursor * spacing - 2 * post_cursor * swing) - 2 * (1 - fraction) * (cursor + post_cursor) * swing
+def amplitudes_of(symbols, levels):
+    return nrz_amplitudes(symbols) if levels == 2 else pam4_amplitudes(symbols)
 
 
-def expected_width(spacing, swing, cursor, post_cursor):
-    fractions = np.minimum(np.arange(32) * UI / 32 / RISE, 1)
-    return np.count_nonzero(ramp_height(fractions, spacing, swing, cursor, post_cursor) > 0) / 32
+def measured(symbols, time, volts, levels, start=PREAMBLE * UI):
+    return measure.eye(time, volts, UI, start, symbols[PREAMBLE:PREAMBLE + COUNT], levels)
+
+
+def resampled(time, volts, points_per_ui=64):
+    fine = np.arange(int(time[0] / UI * points_per_ui) + 1, int(time[-1] / UI * points_per_ui)) * UI / points_per_ui
+    return fine, np.interp(fine, time, volts)
 
 
 # NRZ EYE
 
-def test_nrz_eye_with_isi():
-    symbols = prbs.prbs7_bits(127 + PREAMBLE)
-    time, volts = ramp_waveform(with_isi(nrz_amplitudes(symbols), 0.8, 0.1))
-    result = measure.eye(time, volts, UI, PREAMBLE * UI, symbols[PREAMBLE:], 2)
+def test_nrz_eye_known_answer():
+    # Worst pairs open at 0.5625 of the latest ramp and close at 0.5 of the earliest next ramp
+    late = 0.25
+    symbols = sent(2)
+    time, volts = edge_waveform(with_isi(nrz_amplitudes(symbols), 0.8, 0.1), jitter=periodic_jitter(len(symbols), late))
+    result = measured(symbols, time, volts, 2)
 
     assert result.height == pytest.approx(2 * NRZ_SWING * (0.8 - 0.1), abs=1e-12)
     assert result.heights == (result.height,)
+    opens, closes = late + 0.5625 * RISE, 1 + 0.5 * RISE
+    assert result.width == pytest.approx(closes - opens, abs=STEP)
+    assert result.profile.shape == (1, measure.PHASES)
 
-    # Open once the ramp passes (1 + 0.1 / 0.8) / 2, which is phase 3.6
-    assert expected_width(2 * NRZ_SWING, NRZ_SWING, 0.8, 0.1) == 28 / 32
-    assert result.width == 28 / 32
-    assert result.profile[0, 4] == pytest.approx(2 * NRZ_SWING * (0.8 * 0.25 - 0.1), abs=1e-12)
-    assert result.profile[0, 3] < 0
-    assert 7 <= result.best_phases[0] <= 31
-
-
-def test_nrz_best_phase_and_width():
-    symbols = prbs.prbs7_bits(127)
-    triangle = lambda offset: np.maximum(0, 1 - np.abs(offset - 12 / 32) * 4)
-    time, volts = pulse_waveform(symbols, triangle)
-    result = measure.eye(time, volts, UI, 0.0, symbols, 2)
-
-    assert result.best_phases == (12,)
-    assert result.phase == 12
-    assert result.height == pytest.approx(2 * NRZ_SWING)
-    assert result.width == 15 / 32  # phases 5 to 19
-    assert result.profile[0, 8] == pytest.approx(NRZ_SWING)
+    # The best phase is the middle of the flat top, from the latest ramp's end to the next earliest edge
+    assert result.phase == pytest.approx((late + RISE + 1) / 2, abs=STEP)
+    assert result.best_phases == (result.phase,)
+    assert result.window <= opens and result.window + 1 >= closes
 
 
-@pytest.mark.parametrize("middle, best, width", [
-    (0.5, 0, 15 / 32),  # phases 25 to 31 and 0 to 7
-    (0.45, 31, 16 / 32),  # phases 23 to 31 and 0 to 6
-])
-def test_nrz_width_wraps_around_the_ui(middle, best, width):
-    symbols = prbs.prbs7_bits(127)
-    valley = lambda offset: np.maximum(0, np.abs(offset - middle) - 0.25) * 4
-    time, volts = pulse_waveform(symbols, valley)
-    result = measure.eye(time, volts, UI, 0.0, symbols, 2)
+@pytest.mark.parametrize("late", [0.2, 0.2 + 1 / 256, 0.2 + 1 / 128, 0.3, 0.5])
+def test_nrz_eye_width_resolution(late):
+    symbols = sent(2)
+    time, volts = edge_waveform(nrz_amplitudes(symbols), jitter=periodic_jitter(len(symbols), late))
+    result = measured(symbols, time, volts, 2)
+    assert result.width == pytest.approx(1 - late, abs=STEP)
+    assert result.height == pytest.approx(2 * NRZ_SWING, abs=1e-12)
 
-    assert result.best_phases == (best,)
-    assert result.width == width
+
+def test_nrz_eye_closed_by_a_swapped_symbol():
+    symbols = sent(2)
+    time, volts = edge_waveform(with_isi(nrz_amplitudes(symbols), 0.8, 0.1))
+    labels = symbols.copy()
+    labels[PREAMBLE + 50] ^= 1
+    result = measured(labels, time, volts, 2)
+    assert result.height <= 0 and result.width == 0
+
+
+# EYE ACROSS THE GRID EDGE
+# The eye's centre sits near 0.73 UI at delay 0, so these delays move it past both ends of the UI
+
+DELAYS = [-1.15, -0.95, -0.75, -0.6, -0.4, -0.25, -0.1, 0.1, 0.2, 0.3, 0.45, 0.6, 0.7]
+
+
+@pytest.fixture(scope="module", params=[2, 4])
+def jittered(request):
+    levels = request.param
+    symbols = sent(levels)
+    values = with_isi(amplitudes_of(symbols, levels), 0.8, 0.05)
+    jitter = periodic_jitter(len(symbols), 0.25)
+    reference = measured(symbols, *edge_waveform(values, jitter=jitter), levels)
+    return levels, symbols, values, jitter, reference
+
+
+@pytest.mark.parametrize("delay", DELAYS)
+def test_eye_is_the_same_across_the_grid_edge(jittered, delay):
+    levels, symbols, values, jitter, reference = jittered
+    result = measured(symbols, *edge_waveform(values, delay=delay, jitter=jitter), levels)
+    assert result.heights == pytest.approx(reference.heights, abs=1e-12)
+    assert result.widths == reference.widths
+    assert result.phase == pytest.approx(reference.phase + delay, abs=1e-9)
+    assert result.window == pytest.approx(reference.window + delay, abs=1e-9)
+
+
+def test_eye_across_the_grid_edge_has_its_full_width(jittered):
+    levels, symbols, values, jitter, reference = jittered
+    assert 0.6 < reference.width < 0.75
+    assert reference.height > 0.1
+
+
+def test_eye_centre_moves_with_the_waveform():
+    symbols = sent(2)
+    values = nrz_amplitudes(symbols)
+    for delay in (0.0, 0.2, 0.45):
+        centre = measure.eye_centre(*edge_waveform(values, delay=delay), UI, PREAMBLE * UI, COUNT)
+        assert centre == pytest.approx((0.5 * RISE + 0.5 + delay) % 1, abs=1e-9)
+    centre = measure.eye_centre(*edge_waveform(values, delay=0.45), UI, (PREAMBLE + 0.5) * UI, COUNT)
+    assert centre == pytest.approx(0.1 + 0.45, abs=1e-9)
 
 
 # PAM4 EYE
+
+def test_pam4_eyes_known_answer():
+    # Each worst pair opens at 0.75 of its ramp and closes at 0.25 of the next ramp
+    rise = 0.6
+    symbols = sent(4)
+    time, volts = edge_waveform(pam4_amplitudes(symbols), rise=rise)
+    result = measured(symbols, time, volts, 4)
+
+    assert result.heights == pytest.approx((0.3, 0.3, 0.3), abs=1e-12)
+    width = 1 - 0.5 * rise
+    assert result.widths == pytest.approx((width, width, width), abs=STEP)
+    assert result.profile.shape == (3, measure.PHASES)
+    assert result.phase == pytest.approx((rise + 1) / 2, abs=STEP)
+
 
 @pytest.mark.parametrize("levels, smallest", [
     ({-3: -0.45, -1: -0.2, 1: 0.1, 3: 0.45}, 0),
@@ -107,35 +167,36 @@ def test_nrz_width_wraps_around_the_ui(middle, best, width):
 ])
 def test_pam4_eyes_with_isi(levels, smallest):
     cursor, post_cursor, swing = 0.8, 0.05, 0.45
-    symbols = prbs.prbs7_pam4_levels(127 + PREAMBLE)
-    time, volts = ramp_waveform(with_isi(pam4_amplitudes(symbols, levels), cursor, post_cursor))
-    result = measure.eye(time, volts, UI, PREAMBLE * UI, symbols[PREAMBLE:], 4)
+    symbols = sent(4)
+    time, volts = edge_waveform(with_isi(pam4_amplitudes(symbols, levels), cursor, post_cursor))
+    result = measured(symbols, time, volts, 4)
 
     spacings = np.diff([levels[symbol] for symbol in (-3, -1, 1, 3)])
     heights = cursor * spacings - 2 * post_cursor * swing
     assert result.heights == pytest.approx(tuple(heights), abs=1e-12)
     assert result.height == pytest.approx(0.155, abs=1e-12)
     assert int(np.argmin(result.heights)) == smallest
-
-    widths = tuple(expected_width(spacing, swing, cursor, post_cursor) for spacing in spacings)
-    assert result.widths == widths
-    assert sorted(widths) == [26 / 32, 26 / 32, 27 / 32]
-    assert result.width == 26 / 32
-    assert all(phase >= 7 for phase in result.best_phases)
+    assert int(np.argmin(result.widths)) == smallest
+    assert result.width == min(result.widths)
+    assert 0.7 < result.width < max(result.widths) < 1
 
 
 def test_pam4_level_means_and_rlm():
     outer, inner = 0.45 * 200 / 210, 0.15 * 200 / 190
     levels = {-3: -outer, -1: -inner, 1: inner, 3: outer}
-    symbols = prbs.prbs7_pam4_levels(127)
-    time, volts = ramp_waveform(0.9 + pam4_amplitudes(symbols, levels))
-    means = measure.level_means(time, volts, UI, 0.0, symbols, 4)
+    symbols = sent(4)
+    time, volts = edge_waveform(0.9 + pam4_amplitudes(symbols, levels))
+    labels = symbols[PREAMBLE:PREAMBLE + COUNT]
+    means = measure.level_means(time, volts, UI, PREAMBLE * UI, labels, 4)
 
     assert means == pytest.approx([0.9 - outer, 0.9 - inner, 0.9 + inner, 0.9 + outer], abs=1e-12)
     assert measure.rlm(means) == pytest.approx(17 / 19, abs=1e-12)
+    assert measured(symbols, time, volts, 4).phase == pytest.approx(0.6, abs=STEP)
 
-    # Inside the first ramp the means are pulled towards the previous symbols
-    assert not np.allclose(measure.level_means(time, volts, UI, 0.0, symbols, 4, phase=1), means)
+    # Inside the ramp the means are pulled towards the previous symbols
+    assert not np.allclose(measure.level_means(time, volts, UI, PREAMBLE * UI, labels, 4, phase=0.05), means)
+    with pytest.raises(ValueError):
+        measure.level_means(time, volts, UI, PREAMBLE * UI, labels, 4, phase=np.nan)
 
 
 # RLM
@@ -185,7 +246,7 @@ def test_rlm_ideal_levels():
 
 # BIT ERRORS
 
-def sent_waveform(reference, latency, count, flips=(), shift=None):
+def sent_waveform(reference, latency, count, flips=(), shift=None, delay=0.0):
     period = len(reference)
     symbols = reference[(latency - PREAMBLE + np.arange(count + PREAMBLE + 2)) % period].copy()
     for index in flips:
@@ -194,7 +255,7 @@ def sent_waveform(reference, latency, count, flips=(), shift=None):
         amplitudes = nrz_amplitudes(symbols)
     else:
         amplitudes = pam4_amplitudes(symbols)
-    return ramp_waveform(with_isi(amplitudes, 0.8, 0.05))
+    return edge_waveform(with_isi(amplitudes, 0.8, 0.05), delay=delay)
 
 
 def test_compare_nrz_errors_and_latency():
@@ -207,27 +268,25 @@ def test_compare_nrz_errors_and_latency():
     assert measure.compare_bits(time, volts, UI, (PREAMBLE + 1) * UI, 127, reference, 2) == (3, 127, 38, 3)
 
 
-def test_compare_finds_an_eye_away_from_mid_ui():
-    # Pulses open at phases 5 to 19 only, with UI 1 carrying reference symbol 37
+@pytest.mark.parametrize("offset, latency", [
+    (0.0, 37), (0.3, 37), (0.55, 37), (0.7, 38), (-0.3, 37), (-0.5, 36), (-0.7, 36)])
+def test_compare_latency_follows_the_eye_centre(offset, latency):
+    # The eye sits at 0.6 UI, so UI k is the one whose eye centre lies inside it
     reference = prbs.prbs7_bits(127)
-    symbols = reference[(36 + np.arange(130)) % 127]
-    triangle = lambda offset: np.maximum(0, 1 - np.abs(offset - 12 / 32) * 4)
-    time, volts = pulse_waveform(symbols, triangle)
-    assert measure.compare_bits(time, volts, UI, UI, 127, reference, 2) == (0, 127, 37, 0)
-
-    # Started 19/32 UI late, mid-UI sees no signal and the eye sits at phase 25 of the UI before
-    assert measure.compare_bits(time, volts, UI, (1 + 19 / 32) * UI, 127, reference, 2) == (0, 127, 38, 0)
+    time, volts = sent_waveform(reference, 37, 127)
+    start = (PREAMBLE + offset) * UI
+    assert measure.compare_bits(time, volts, UI, start, 120, reference, 2) == (0, 120, latency, 0)
 
 
 def test_compare_samples_at_the_eye_centre():
-    # A glitch across mid-UI of UI 61 flips the sample at phase 16 but not at the peak, phase 12
+    # The eye sits at 0.85 UI. A glitch at mid-UI is inside the eye but away from its centre.
     reference = prbs.prbs7_bits(127)
-    symbols = reference[(36 + np.arange(130)) % 127]
-    triangle = lambda offset: np.maximum(0, 1 - np.abs(offset - 12 / 32) * 4)
-    time, volts = pulse_waveform(symbols, triangle)
-    glitch = (time >= 61.4375 * UI) & (time <= 61.5625 * UI)
-    volts[glitch] = -volts[glitch]
-    assert measure.compare_bits(time, volts, UI, UI, 127, reference, 2) == (0, 127, 37, 0)
+    time, volts = resampled(*sent_waveform(reference, 37, 127, delay=0.25))
+    for middle, errors in ((0.5, 0), (0.85, 1)):
+        glitch = np.abs(time / UI - (PREAMBLE + 61 + middle)) <= 0.06
+        flipped = np.where(glitch, -volts, volts)
+        result = measure.compare_bits(time, flipped, UI, PREAMBLE * UI, 127, reference, 2)
+        assert result == (errors, 127, 37, errors)
 
 
 def test_compare_nrz_clean():
@@ -277,25 +336,38 @@ def test_compare_bad_input():
         measure.compare_bits(time, volts, UI, PREAMBLE * UI, 127, reference * 2, 2)
     with pytest.raises(ValueError):
         measure.compare_bits(time, volts, UI, PREAMBLE * UI, 127, np.tile([0, 1], 64), 2)
+    with pytest.raises(ValueError, match="cross"):
+        measure.compare_bits(time, np.full(len(time), 0.3), UI, PREAMBLE * UI, 127, reference, 2)
 
 
 # EYE BAD INPUT
 
 def test_eye_bad_input():
-    symbols = prbs.prbs7_bits(127)
-    time, volts = ramp_waveform(nrz_amplitudes(symbols))
+    symbols = sent(2)
+    labels = symbols[PREAMBLE:PREAMBLE + COUNT]
+    time, volts = edge_waveform(nrz_amplitudes(symbols))
+    with pytest.raises(ValueError, match="inside the waveform"):
+        measure.eye(time, volts, UI, (PREAMBLE + 8) * UI, labels, 2)
+    # The last eye ends 0.1 UI after the last compared UI, past the end of the waveform
+    fine_time, fine_volts = resampled(time, volts)
+    short = fine_time <= (PREAMBLE + COUNT + 0.05) * UI
     with pytest.raises(ValueError, match="cover"):
-        measure.eye(time, volts, UI, UI, symbols, 2)
+        measure.eye(fine_time[short], fine_volts[short], UI, PREAMBLE * UI, labels, 2)
+    assert measure.eye(fine_time, fine_volts, UI, PREAMBLE * UI, labels, 2).width > 0.9
     with pytest.raises(ValueError):
-        measure.eye(time[:-1], volts, UI, 0.0, symbols, 2)
+        measure.eye(time[:-1], volts, UI, PREAMBLE * UI, labels, 2)
     with pytest.raises(ValueError):
-        measure.eye(time, np.where(time > 1e-9, np.nan, volts), UI, 0.0, symbols, 2)
+        measure.eye(time, np.where(time > 10e-9, np.nan, volts), UI, PREAMBLE * UI, labels, 2)
+    with pytest.raises(ValueError, match="cross"):
+        measure.eye(time, np.full(len(time), 0.3), UI, PREAMBLE * UI, labels, 2)
     with pytest.raises(ValueError, match="unknown symbol"):
-        measure.eye(time, volts, UI, 0.0, symbols * 3 - 1, 2)
+        measure.eye(time, volts, UI, PREAMBLE * UI, labels * 3 - 1, 2)
     with pytest.raises(ValueError):
-        measure.eye(time, volts, UI, 0.0, symbols, 3)
+        measure.eye(time, volts, UI, PREAMBLE * UI, labels, 3)
     with pytest.raises(ValueError):
-        measure.eye(time, volts, UI, 0.0, np.ones(127, dtype=int), 2)
+        measure.eye(time, volts, UI, PREAMBLE * UI, np.ones(COUNT, dtype=int), 2)
+    with pytest.raises(ValueError):
+        measure.eye(time, volts, -UI, PREAMBLE * UI, labels, 2)
     with pytest.raises(ValueError):
         measure.rlm([-0.45, -0.15, 0.45])
     with pytest.raises(ValueError):
@@ -391,8 +463,8 @@ def test_settling_margin_bad_input():
 
 def test_plot_eye(tmp_path):
     symbols = prbs.prbs7_pam4_levels(130)
-    time, volts = ramp_waveform(with_isi(pam4_amplitudes(symbols), 0.8, 0.05))
-    path = measure.plot_eye(time, volts, UI, PREAMBLE * UI, 127, tmp_path / "eye.png", "PAM4 test eye")
+    time, volts = edge_waveform(with_isi(pam4_amplitudes(symbols), 0.8, 0.05))
+    path = measure.plot_eye(time, volts, UI, 2 * UI, 127, tmp_path / "eye.png", "PAM4 test eye")
     data = path.read_bytes()
     assert data.startswith(b"\x89PNG")
     assert 1000 < len(data) < 100_000
