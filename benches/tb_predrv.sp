@@ -22,29 +22,29 @@ vdm dq0 dq 0
 cw_dq dq0 0 2f
 
 * PRE-DRIVERS, CODE 8
-xpp dq 0 0 0 vddp gp0 gp1 gp2 gp3 gp4 vddp 0 predrv_p
-xpn dq 0 0 0 vddn gn0 gn1 gn2 gn3 gn4 vddn 0 predrv_n
+xpp dq 0 0 0 vddp vddp gp0 gp1 gp2 gp3 gp4 vddp 0 predrv_p
+xpn dq 0 0 0 vddn vddn gn0 gn1 gn2 gn3 gn4 vddn 0 predrv_n
 cw_gp0 gp0 0 20f
 cw_gp4 gp4 0 10f
 cw_gn0 gn0 0 20f
 cw_gn4 gn4 0 10f
 
-* STACK, NRZ_DN_P AND HSD_UP_P DRIVEN, NRZ_UP_N AND HSD_DN_N HELD ON AT CODE 8
-vnrz_up_p_g0 nrz_up_p_g0 0 {vdd}
-vnrz_up_p_g1 nrz_up_p_g1 0 {vdd}
-vnrz_up_p_g2 nrz_up_p_g2 0 {vdd}
-vnrz_up_p_g3 nrz_up_p_g3 0 {vdd}
-vnrz_up_p_g4 nrz_up_p_g4 0 {vdd}
-vnrz_up_n_g0 nrz_up_n_g0 0 0
+* STACK, NRZ_UP_P AND NRZ_DN_N DRIVEN AS BY ONE BIT, EVERY OTHER LEG OFF
+vnrz_dn_p_g0 nrz_dn_p_g0 0 0
+vnrz_dn_p_g1 nrz_dn_p_g1 0 0
+vnrz_dn_p_g2 nrz_dn_p_g2 0 0
+vnrz_dn_p_g3 nrz_dn_p_g3 0 0
+vnrz_dn_p_g4 nrz_dn_p_g4 0 0
+vnrz_up_n_g0 nrz_up_n_g0 0 {vdd}
 vnrz_up_n_g1 nrz_up_n_g1 0 {vdd}
 vnrz_up_n_g2 nrz_up_n_g2 0 {vdd}
 vnrz_up_n_g3 nrz_up_n_g3 0 {vdd}
-vnrz_up_n_g4 nrz_up_n_g4 0 0
-vnrz_dn_n_g0 nrz_dn_n_g0 0 {vdd}
-vnrz_dn_n_g1 nrz_dn_n_g1 0 {vdd}
-vnrz_dn_n_g2 nrz_dn_n_g2 0 {vdd}
-vnrz_dn_n_g3 nrz_dn_n_g3 0 {vdd}
-vnrz_dn_n_g4 nrz_dn_n_g4 0 {vdd}
+vnrz_up_n_g4 nrz_up_n_g4 0 {vdd}
+vhsd_up_p_g0 hsd_up_p_g0 0 0
+vhsd_up_p_g1 hsd_up_p_g1 0 0
+vhsd_up_p_g2 hsd_up_p_g2 0 0
+vhsd_up_p_g3 hsd_up_p_g3 0 0
+vhsd_up_p_g4 hsd_up_p_g4 0 0
 vhsd_dn_p_g0 hsd_dn_p_g0 0 0
 vhsd_dn_p_g1 hsd_dn_p_g1 0 0
 vhsd_dn_p_g2 hsd_dn_p_g2 0 0
@@ -65,11 +65,11 @@ vhsd_up_n_g1 hsd_up_n_g1 0 0
 vhsd_up_n_g2 hsd_up_n_g2 0 0
 vhsd_up_n_g3 hsd_up_n_g3 0 0
 vhsd_up_n_g4 hsd_up_n_g4 0 0
-vhsd_dn_n_g0 hsd_dn_n_g0 0 {vdd}
+vhsd_dn_n_g0 hsd_dn_n_g0 0 0
 vhsd_dn_n_g1 hsd_dn_n_g1 0 0
 vhsd_dn_n_g2 hsd_dn_n_g2 0 0
 vhsd_dn_n_g3 hsd_dn_n_g3 0 0
-vhsd_dn_n_g4 hsd_dn_n_g4 0 {vdd}
+vhsd_dn_n_g4 hsd_dn_n_g4 0 0
 vlsd_src_n_g0 lsd_src_n_g0 0 0
 vlsd_src_n_g1 lsd_src_n_g1 0 0
 vlsd_src_n_g2 lsd_src_n_g2 0 0
@@ -90,16 +90,22 @@ vs2_g1 s2_g1 0 0
 vs2_g2 s2_g2 0 0
 vs2_g3 s2_g3 0 0
 vs2_g4 s2_g4 0 0
+vs2_hsd_g0 s2_hsd_g0 0 0
+vs2_hsd_g1 s2_hsd_g1 0 0
+vs2_hsd_g2 s2_hsd_g2 0 0
+vs2_hsd_g3 s2_hsd_g3 0 0
+vs2_hsd_g4 s2_hsd_g4 0 0
 rtn txn_p txn_n 100
 rtp txp_p txp_n 100
 xs vdd vm vr1 vr2 0 txn_p txn_n txp_p txp_n
-+ nrz_up_p_g0 nrz_up_p_g1 nrz_up_p_g2 nrz_up_p_g3 nrz_up_p_g4 gp0 gp1 gp2 gp3 gp4 nrz_up_n_g0 nrz_up_n_g1
-+ nrz_up_n_g2 nrz_up_n_g3 nrz_up_n_g4 nrz_dn_n_g0 nrz_dn_n_g1 nrz_dn_n_g2 nrz_dn_n_g3 nrz_dn_n_g4 gn0 gn1 gn2
-+ gn3 gn4 hsd_dn_p_g0 hsd_dn_p_g1 hsd_dn_p_g2 hsd_dn_p_g3 hsd_dn_p_g4 lsd_src_p_g0 lsd_src_p_g1 lsd_src_p_g2
-+ lsd_src_p_g3 lsd_src_p_g4 lsd_snk_p_g0 lsd_snk_p_g1 lsd_snk_p_g2 lsd_snk_p_g3 lsd_snk_p_g4 hsd_up_n_g0
-+ hsd_up_n_g1 hsd_up_n_g2 hsd_up_n_g3 hsd_up_n_g4 hsd_dn_n_g0 hsd_dn_n_g1 hsd_dn_n_g2 hsd_dn_n_g3 hsd_dn_n_g4
-+ lsd_src_n_g0 lsd_src_n_g1 lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2
-+ lsd_snk_n_g3 lsd_snk_n_g4 s1_g0 s1_g1 s1_g2 s1_g3 s1_g4 s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
++ gp0 gp1 gp2 gp3 gp4 nrz_dn_p_g0 nrz_dn_p_g1 nrz_dn_p_g2 nrz_dn_p_g3 nrz_dn_p_g4
++ nrz_up_n_g0 nrz_up_n_g1 nrz_up_n_g2 nrz_up_n_g3 nrz_up_n_g4 gn0 gn1 gn2 gn3 gn4
++ hsd_up_p_g0 hsd_up_p_g1 hsd_up_p_g2 hsd_up_p_g3 hsd_up_p_g4 hsd_dn_p_g0 hsd_dn_p_g1 hsd_dn_p_g2 hsd_dn_p_g3 hsd_dn_p_g4
++ lsd_src_p_g0 lsd_src_p_g1 lsd_src_p_g2 lsd_src_p_g3 lsd_src_p_g4 lsd_snk_p_g0 lsd_snk_p_g1 lsd_snk_p_g2 lsd_snk_p_g3 lsd_snk_p_g4
++ hsd_up_n_g0 hsd_up_n_g1 hsd_up_n_g2 hsd_up_n_g3 hsd_up_n_g4 hsd_dn_n_g0 hsd_dn_n_g1 hsd_dn_n_g2 hsd_dn_n_g3 hsd_dn_n_g4
++ lsd_src_n_g0 lsd_src_n_g1 lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4
++ s1_g0 s1_g1 s1_g2 s1_g3 s1_g4 s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
++ s2_hsd_g0 s2_hsd_g1 s2_hsd_g2 s2_hsd_g3 s2_hsd_g4
 + stack
 
 .csparam vh={vdd/2}

@@ -4,22 +4,23 @@ from sheet import Sheet
 
 WEIGHT = [None, 1, 2, 4, 8]
 
-# (n, p) widths: input inverters, then the base path (NOR and inverters) and the base unit count it drives
+# (n, p) widths: input NAND with on, then the base path (NOR and inverters) and the base unit count it drives
 CELLS = {
     'predrv_p': {
-        'front': [(1, 2)],
-        'base': [(1.2, 3.6), (4, 11), (16, 48), (60, 200)],
-        'units': 17,
-        'front_reason': 'd input W 1u/2u, about 4 fF on the mux_final output',
-        'base_reason': 'base: NOR 1.2u/3.6u, then 4u/11u, 16u/48u, 60u/200u into 17 nrz_dn units (0.66 pF), '
-                       '80 ps edge at ss_cold',
+        'front': [(2, 2)],
+        'base': [(0.8, 2.4), (1.5, 4.5), (5, 15), (20, 60)],
+        'units': 18,
+        'front_reason': 'd input NAND 2u/2u with on, about 3 fF on the mux_final output',
+        'base_reason': 'base: NOR 0.8u/2.4u, then 1.5u/4.5u, 5u/15u, 20u/60u into 18 nrz_up units (0.25 pF), '
+                       'kept small so its delay equals predrv_n on nrz_dn',
     },
     'predrv_n': {
-        'front': [(1, 2), (1, 2), (1.5, 3)],
-        'base': [(1.5, 4.5), (5, 14), (20, 65)],
-        'units': 16,
-        'front_reason': 'd input W 1u/2u (about 4 fF), three inverters here against one in predrv_p to match its delay',
-        'base_reason': 'base: NOR 1.5u/4.5u, then 5u/14u, 20u/65u into 16 hsd_up units (0.2 pF), 80 ps edge at ss_cold',
+        'front': [(4, 4)],
+        'base': [(5, 15), (14, 42), (45, 135)],
+        'units': 18,
+        'front_reason': 'd input NAND 4u/4u with on (about 5 fF), one stage less than predrv_p for the same delay',
+        'base_reason': 'base: NOR 5u/15u, then 14u/42u, 45u/135u into 18 nrz_dn units (0.6 pF), '
+                       'the heaviest NMOS leg; lighter legs get faster edges',
     },
 }
 BOOST = 1.25
@@ -35,13 +36,14 @@ cell = sys.argv[2]
 size = CELLS[cell]
 units = size['units']
 s = Sheet('cells/gen/predrv.py', finger_width=4.0)
-s.ports([('in', net) for net in ('d', 'en0', 'en1', 'en2', 'en3')] + [('out', 'g%d' % k) for k in range(5)] +
+s.ports([('in', net) for net in ('d', 'en0', 'en1', 'en2', 'en3', 'on')] + [('out', 'g%d' % k) for k in range(5)] +
         [('io', 'vdd'), ('io', 'vss')])
 
-s.section('INPUT STAGE', size['front_reason'])
+s.section('INPUT STAGE', size['front_reason'], 'on low holds db high, so every segment and the base are off')
 front = size['front']
 nets = ['d'] + ['d%d' % j for j in range(1, len(front))] + ['db']
-for j, (n, p) in enumerate(front):
+s.nand2('d', 'on', nets[1], 'xon', *front[0])
+for j, (n, p) in enumerate(front[1:], 1):
     s.inverter(nets[j], nets[j + 1], n, p)
 
 s.section('SEGMENT ENABLES', 'static enables, minimum size')

@@ -5,18 +5,18 @@ from sheet import Sheet
 # switch type, switch W, nf, resistor L (W 1), base mult, rail, switch end, n-well or body
 LEG = {
     'nrz_up': ('pfet', 16, 4, 1.89, 18, 'vdd', 'rail', 'vdd'),
-    'nrz_dn': ('pfet', 65, 130, 1.94, 17, 'vm', 'pin', 'pin'),
-    'hsd_up': ('nfet', 14, 2, 1.89, 16, 'vm', 'pin', 'vss'),
-    'hsd_dn': ('nfet', 5.5, 2, 2.16, 18, 'vss', 'rail', 'vss'),
-    'lsd_src': ('nfet', 9, 2, 2.04, 17, 'vr1', 'pin', 'vss'),
+    'nrz_dn': ('nfet', 48, 12, 2.39, 18, 'vm', 'rail', 'vm'),
+    'hsd_up': ('nfet', 20, 4, 1.74, 16, 'vm', 'rail', 'pin'),
+    'hsd_dn': ('nfet', 12, 12, 2.33, 18, 'vss', 'rail', 'vss'),
+    'lsd_src': ('nfet', 9, 2, 1.99, 17, 'vr1', 'rail', 'pin'),
     'lsd_snk': ('nfet', 8, 2, 2.24, 18, 'vr2', 'rail', 'vss'),
 }
 REASON = {
     'nrz_up': 'resistor 80% of the leg, switch Vds 5% of its overdrive at ss_cold',
-    'nrz_dn': 'n-well on its own pin (0.1 V of Vt saved), 0.5u fingers for the lower narrow-width Vt, Vds 19% of overdrive at ss_cold',
-    'hsd_up': 'source on the pin side for gate drive, Vds 17% of overdrive at ss_cold',
-    'hsd_dn': 'resistor 87% of the leg, Vds 3% of overdrive at ss_cold',
-    'lsd_src': 'source on the pin side for gate drive, resistor 86% of the leg',
+    'nrz_dn': 'NMOS with source and isolated p-well on vm, so the pin never moves its Vgs; resistor 90% at ss_cold',
+    'hsd_up': 'switch on vm, resistor on the pin; isolated p-well on the pin cancels the source movement to 1%',
+    'hsd_dn': 'resistor 93% of the leg, 1u fingers so that S2 and the quarter replica use whole fingers',
+    'lsd_src': 'switch on vr1, resistor on the pin, isolated p-well on the pin shared with hsd_up',
     'lsd_snk': 'resistor 89% of the leg, Vds 1% of overdrive at ss_cold',
 }
 GROUPS = ['nrz_up_p', 'nrz_dn_p', 'nrz_up_n', 'nrz_dn_n',
@@ -24,21 +24,33 @@ GROUPS = ['nrz_up_p', 'nrz_dn_p', 'nrz_up_n', 'nrz_dn_n',
 PIN = {('nrz', 'p'): 'txn_p', ('nrz', 'n'): 'txn_n', ('pam', 'p'): 'txp_p', ('pam', 'n'): 'txp_n'}
 WEIGHT = [None, 1, 2, 4, 8]
 
-# top, bottom, switch W, nf, resistor L, base mult, reason
+# top, bottom, switch W, nf, resistor L, resistors in series, base mult, segments, reason
 LOAD = {
-    's1': ('vr1', 'vr2', 4, 2, 1.58, 1, 'I_ADD 0.25 mA per unit across VR1-VR2, base is the 0.25 mA floor'),
-    's2': ('vm', 'vss', 2, 1, 8.38, 13, '0.25 mA per unit across VM-VSS, base 13 units is 3 mA + 0.25 mA'),
+    's1': ('vr1', 'vr2', 6, 6, 2.0, 1, 1, 3,
+           'I_ADD in 0.25 mA units across VR1-VR2, base is the 0.25 mA floor, resistor 92% of the unit'),
+    's2': ('vm', 'vss', 1.5, 1, 2.0, 3, 1, 3,
+           'the S1 unit at three times its voltage: a third of its switch and three of its resistors'),
+    's2_hsd': ('vm', 'vss', 2, 2, 2.33, 6, 18, 4,
+               'hsd_dn units at two thirds of their current across VM-VSS: a sixth of the switch, six resistors'),
+}
+LOAD_NOTE = {
+    's1': 'segments follow the load-current code, g4 drives a dummy of eight unit switches with drain and source on vss',
+    's2': 'segments follow the load-current code, g4 drives a dummy of eight unit switches with drain and source on vss',
+    's2_hsd': 'segments follow the hsd_dn code, so this part carries I_HSD - I_LSD at every calibrated corner',
 }
 
 s = Sheet('cells/gen/stack.py', columns=10)
-gates = ['%s_g%d' % (group, k) for group in GROUPS + ['s1', 's2'] for k in range(5)]
+gates = ['%s_g%d' % (group, k) for group in GROUPS + list(LOAD) for k in range(5)]
 s.ports([('io', net) for net in ('vdd', 'vm', 'vr1', 'vr2', 'vss', 'txn_p', 'txn_n', 'txp_p', 'txp_n')] +
         [('in', gate) for gate in gates])
 
 
-def segment(kind, width, fingers, mult, gate, source, mid, body, top, bottom, length, note):
+def segment(kind, width, fingers, mult, gate, source, mid, body, top, bottom, length, note, series=1):
     s.fet(kind, mid, gate, source, width, note, fingers=fingers, mult=mult, body=body)
-    s.place('res', s.name('R'), [top, bottom, 'vss'], {'model': 'res_high_po', 'W': 1, 'L': length, 'mult': mult})
+    nets = [top] + ['%s_r%d' % (mid, k) for k in range(1, series)] + [bottom]
+    for k in range(series):
+        s.place('res', s.name('R'), [nets[k], nets[k + 1], 'vss'],
+                {'model': 'res_high_po', 'W': 1, 'L': length, 'mult': mult})
 
 
 s.section('LEG GROUPS')
@@ -63,13 +75,14 @@ for group in GROUPS:
         segment(kind, width, fingers, mult, '%s_g%d' % (group, k), source, mid, body, top, bottom, length, note)
 
 s.section('LOAD SWITCHES')
-for switch, (top, bottom, width, fingers, length, base, reason) in LOAD.items():
-    s.caption('%s: switch W=%su, res_high_po W=1u L=%su; %s' % (switch, width, length, reason),
-              'g4 drives a dummy of eight unit switches with drain and source on vss, to match the leg groups')
-    for k in range(4):
+for switch, (top, bottom, width, fingers, length, series, base, segments, reason) in LOAD.items():
+    s.caption('%s: switch W=%su nf=%d, %d res_high_po W=1u L=%su in series; %s'
+              % (switch, width, fingers, series, length, reason), LOAD_NOTE[switch])
+    for k in range(segments + 1):
         mult = base if k == 0 else WEIGHT[k]
         mid = '%s_m%d' % (switch, k)
         segment('nfet', width, fingers, mult, '%s_g%d' % (switch, k), bottom, mid, 'vss', top, mid, length,
-                '%d x 0.25 mA' % mult)
-    s.fet('nfet', 'vss', switch + '_g4', 'vss', width, 'dummy gate load', fingers=fingers, mult=8)
+                'base, mult %d' % mult if k == 0 else 'weight %d' % mult, series)
+    if segments == 3:
+        s.fet('nfet', 'vss', switch + '_g4', 'vss', width, 'dummy gate load', fingers=fingers, mult=8)
 s.write(sys.argv[1])
