@@ -6,6 +6,7 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 vpmos_on pmos_on 0 0
 vpmos_off pmos_off 0 {vdd}
+vnmos_on nmos_on 0 {vdd}
 vnmos_off nmos_off 0 0
 
 * PAM4 SYMBOLS +3 +1 -1 -3, 1 NS EACH
@@ -18,13 +19,14 @@ vinner inner 0 pulse(0 {vdd} 1n 50p 50p 1950p 4n)
 
 * NRZ LANE PARKED ON 1
 xstack_parked vdd vm_parked vr1_parked vr2_parked vss txn_p_parked txn_n_parked txp_p_parked txp_n_parked
-+ pmos_on pmos_on pmos_on pmos_on pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off
-+ pmos_off pmos_off pmos_off pmos_off pmos_off pmos_on pmos_off pmos_on pmos_on pmos_off
++ pmos_on pmos_on pmos_on pmos_on pmos_off nmos_off nmos_off nmos_off nmos_off nmos_off
++ pmos_off pmos_off pmos_off pmos_off pmos_off nmos_on nmos_off nmos_on nmos_on nmos_off
 + h3 h3 h3 h3 nmos_off h0 h0 h0 h0 nmos_off
 + h2 h2 h2 h2 nmos_off h1 h1 h1 h1 nmos_off
 + h0 h0 h0 h0 nmos_off h3 h3 h3 h3 nmos_off
 + h1 h1 h1 h1 nmos_off h2 h2 h2 h2 nmos_off
 + outer outer nmos_off outer nmos_off inner inner nmos_off inner nmos_off
++ inner inner inner inner nmos_off
 + stack
 xregulators_parked iref_parked vss vss vdd vm_parked vr1_parked vr2_parked vdd vss regulators
 iref_parked vdd iref_parked 10u
@@ -33,13 +35,14 @@ rload_pam_parked txp_p_parked txp_n_parked 100
 
 * NRZ LANE SWITCHED OFF
 xstack_off vdd vm_off vr1_off vr2_off vss txn_p_off txn_n_off txp_p_off txp_n_off
-+ pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off
-+ pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off pmos_off
++ pmos_off pmos_off pmos_off pmos_off pmos_off nmos_off nmos_off nmos_off nmos_off nmos_off
++ pmos_off pmos_off pmos_off pmos_off pmos_off nmos_off nmos_off nmos_off nmos_off nmos_off
 + h3 h3 h3 h3 nmos_off h0 h0 h0 h0 nmos_off
 + h2 h2 h2 h2 nmos_off h1 h1 h1 h1 nmos_off
 + h0 h0 h0 h0 nmos_off h3 h3 h3 h3 nmos_off
 + h1 h1 h1 h1 nmos_off h2 h2 h2 h2 nmos_off
 + outer outer nmos_off outer nmos_off inner inner nmos_off inner nmos_off
++ inner inner inner inner nmos_off
 + stack
 xregulators_off iref_off vss vss vdd vm_off vr1_off vr2_off vdd vss regulators
 iref_off vdd iref_off 10u

@@ -37,21 +37,21 @@ vg_nrz_up_p_g1 nrz_up_p_g1 0 {vdd*(1-on_nrz_up_p*(floor(c_nrz_up/1)-2*floor(c_nr
 vg_nrz_up_p_g2 nrz_up_p_g2 0 {vdd*(1-on_nrz_up_p*(floor(c_nrz_up/2)-2*floor(c_nrz_up/4)))}
 vg_nrz_up_p_g3 nrz_up_p_g3 0 {vdd*(1-on_nrz_up_p*(floor(c_nrz_up/4)-2*floor(c_nrz_up/8)))}
 vg_nrz_up_p_g4 nrz_up_p_g4 0 {vdd*(1-on_nrz_up_p*(floor(c_nrz_up/8)-2*floor(c_nrz_up/16)))}
-vg_nrz_dn_p_g0 nrz_dn_p_g0 0 {vdd*(1-on_nrz_dn_p)}
-vg_nrz_dn_p_g1 nrz_dn_p_g1 0 {vdd*(1-on_nrz_dn_p*(floor(c_nrz_dn/1)-2*floor(c_nrz_dn/2)))}
-vg_nrz_dn_p_g2 nrz_dn_p_g2 0 {vdd*(1-on_nrz_dn_p*(floor(c_nrz_dn/2)-2*floor(c_nrz_dn/4)))}
-vg_nrz_dn_p_g3 nrz_dn_p_g3 0 {vdd*(1-on_nrz_dn_p*(floor(c_nrz_dn/4)-2*floor(c_nrz_dn/8)))}
-vg_nrz_dn_p_g4 nrz_dn_p_g4 0 {vdd*(1-on_nrz_dn_p*(floor(c_nrz_dn/8)-2*floor(c_nrz_dn/16)))}
+vg_nrz_dn_p_g0 nrz_dn_p_g0 0 {vdd*on_nrz_dn_p}
+vg_nrz_dn_p_g1 nrz_dn_p_g1 0 {vdd*on_nrz_dn_p*(floor(c_nrz_dn/1)-2*floor(c_nrz_dn/2))}
+vg_nrz_dn_p_g2 nrz_dn_p_g2 0 {vdd*on_nrz_dn_p*(floor(c_nrz_dn/2)-2*floor(c_nrz_dn/4))}
+vg_nrz_dn_p_g3 nrz_dn_p_g3 0 {vdd*on_nrz_dn_p*(floor(c_nrz_dn/4)-2*floor(c_nrz_dn/8))}
+vg_nrz_dn_p_g4 nrz_dn_p_g4 0 {vdd*on_nrz_dn_p*(floor(c_nrz_dn/8)-2*floor(c_nrz_dn/16))}
 vg_nrz_up_n_g0 nrz_up_n_g0 0 {vdd*(1-on_nrz_up_n)}
 vg_nrz_up_n_g1 nrz_up_n_g1 0 {vdd*(1-on_nrz_up_n*(floor(c_nrz_up/1)-2*floor(c_nrz_up/2)))}
 vg_nrz_up_n_g2 nrz_up_n_g2 0 {vdd*(1-on_nrz_up_n*(floor(c_nrz_up/2)-2*floor(c_nrz_up/4)))}
 vg_nrz_up_n_g3 nrz_up_n_g3 0 {vdd*(1-on_nrz_up_n*(floor(c_nrz_up/4)-2*floor(c_nrz_up/8)))}
 vg_nrz_up_n_g4 nrz_up_n_g4 0 {vdd*(1-on_nrz_up_n*(floor(c_nrz_up/8)-2*floor(c_nrz_up/16)))}
-vg_nrz_dn_n_g0 nrz_dn_n_g0 0 {vdd*(1-on_nrz_dn_n)}
-vg_nrz_dn_n_g1 nrz_dn_n_g1 0 {vdd*(1-on_nrz_dn_n*(floor(c_nrz_dn/1)-2*floor(c_nrz_dn/2)))}
-vg_nrz_dn_n_g2 nrz_dn_n_g2 0 {vdd*(1-on_nrz_dn_n*(floor(c_nrz_dn/2)-2*floor(c_nrz_dn/4)))}
-vg_nrz_dn_n_g3 nrz_dn_n_g3 0 {vdd*(1-on_nrz_dn_n*(floor(c_nrz_dn/4)-2*floor(c_nrz_dn/8)))}
-vg_nrz_dn_n_g4 nrz_dn_n_g4 0 {vdd*(1-on_nrz_dn_n*(floor(c_nrz_dn/8)-2*floor(c_nrz_dn/16)))}
+vg_nrz_dn_n_g0 nrz_dn_n_g0 0 {vdd*on_nrz_dn_n}
+vg_nrz_dn_n_g1 nrz_dn_n_g1 0 {vdd*on_nrz_dn_n*(floor(c_nrz_dn/1)-2*floor(c_nrz_dn/2))}
+vg_nrz_dn_n_g2 nrz_dn_n_g2 0 {vdd*on_nrz_dn_n*(floor(c_nrz_dn/2)-2*floor(c_nrz_dn/4))}
+vg_nrz_dn_n_g3 nrz_dn_n_g3 0 {vdd*on_nrz_dn_n*(floor(c_nrz_dn/4)-2*floor(c_nrz_dn/8))}
+vg_nrz_dn_n_g4 nrz_dn_n_g4 0 {vdd*on_nrz_dn_n*(floor(c_nrz_dn/8)-2*floor(c_nrz_dn/16))}
 vg_hsd_up_p_g0 hsd_up_p_g0 0 {vdd*on_hsd_up_p}
 vg_hsd_up_p_g1 hsd_up_p_g1 0 {vdd*on_hsd_up_p*(floor(c_hsd_up/1)-2*floor(c_hsd_up/2))}
 vg_hsd_up_p_g2 hsd_up_p_g2 0 {vdd*on_hsd_up_p*(floor(c_hsd_up/2)-2*floor(c_hsd_up/4))}
@@ -102,6 +102,11 @@ vg_s2_g1 s2_g1 0 {vdd*on_s2*(floor(c_load/1)-2*floor(c_load/2))}
 vg_s2_g2 s2_g2 0 {vdd*on_s2*(floor(c_load/2)-2*floor(c_load/4))}
 vg_s2_g3 s2_g3 0 {vdd*on_s2*(floor(c_load/4)-2*floor(c_load/8))}
 vg_s2_g4 s2_g4 0 {vdd*on_s2*(floor(c_load/8)-2*floor(c_load/16))}
+vg_s2_hsd_g0 s2_hsd_g0 0 {vdd*on_s2}
+vg_s2_hsd_g1 s2_hsd_g1 0 {vdd*on_s2*(floor(c_hsd_dn/1)-2*floor(c_hsd_dn/2))}
+vg_s2_hsd_g2 s2_hsd_g2 0 {vdd*on_s2*(floor(c_hsd_dn/2)-2*floor(c_hsd_dn/4))}
+vg_s2_hsd_g3 s2_hsd_g3 0 {vdd*on_s2*(floor(c_hsd_dn/4)-2*floor(c_hsd_dn/8))}
+vg_s2_hsd_g4 s2_hsd_g4 0 {vdd*on_s2*(floor(c_hsd_dn/8)-2*floor(c_hsd_dn/16))}
 
 * LEGS WITH PINS FORCED TO THEIR SERVICE POINTS
 vf_txn_p txn_p 0 {vdd*0.875+dv}
@@ -116,7 +121,7 @@ xm vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n
 + lsd_snk_p_g0 lsd_snk_p_g1 lsd_snk_p_g2 lsd_snk_p_g3 lsd_snk_p_g4 hsd_up_n_g0 hsd_up_n_g1 hsd_up_n_g2
 + hsd_up_n_g3 hsd_up_n_g4 hsd_dn_n_g0 hsd_dn_n_g1 hsd_dn_n_g2 hsd_dn_n_g3 hsd_dn_n_g4 lsd_src_n_g0 lsd_src_n_g1
 + lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4 s1_g0
-+ s1_g1 s1_g2 s1_g3 s1_g4 s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
++ s1_g1 s1_g2 s1_g3 s1_g4 s2_g0 s2_g1 s2_g2 s2_g3 s2_g4 s2_hsd_g0 s2_hsd_g1 s2_hsd_g2 s2_hsd_g3 s2_hsd_g4
 + stack
 
 * BOTH LANES INTO 100 OHM
@@ -130,7 +135,7 @@ xs vdds vms vr1s vr2s vss txnps txnns txps txns
 + lsd_snk_p_g0 lsd_snk_p_g1 lsd_snk_p_g2 lsd_snk_p_g3 lsd_snk_p_g4 hsd_up_n_g0 hsd_up_n_g1 hsd_up_n_g2
 + hsd_up_n_g3 hsd_up_n_g4 hsd_dn_n_g0 hsd_dn_n_g1 hsd_dn_n_g2 hsd_dn_n_g3 hsd_dn_n_g4 lsd_src_n_g0 lsd_src_n_g1
 + lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4 s1_g0
-+ s1_g1 s1_g2 s1_g3 s1_g4 s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
++ s1_g1 s1_g2 s1_g3 s1_g4 s2_g0 s2_g1 s2_g2 s2_g3 s2_g4 s2_hsd_g0 s2_hsd_g1 s2_hsd_g2 s2_hsd_g3 s2_hsd_g4
 + stack
 
 .control
@@ -188,10 +193,10 @@ while k < 16
   let s_nrz_up[$&k] = 1-abs(v(vdd)-v(xm.nrz_up_p_m0))/vleg
   let vleg = abs(v(txn_n)-v(vm))
   let r_nrz_dn[$&k] = vleg/abs(i(vf_txn_n))
-  let s_nrz_dn[$&k] = 1-abs(v(txn_n)-v(xm.nrz_dn_n_m0))/vleg
+  let s_nrz_dn[$&k] = 1-abs(v(vm)-v(xm.nrz_dn_n_m0))/vleg
   let vleg = abs(v(txp_p)-v(vm))
   let r_hsd_up[$&k] = vleg/abs(i(vf_txp_p))
-  let s_hsd_up[$&k] = 1-abs(v(txp_p)-v(xm.hsd_up_p_m0))/vleg
+  let s_hsd_up[$&k] = 1-abs(v(vm)-v(xm.hsd_up_p_m0))/vleg
   let vleg = abs(v(txp_n)-v(vss))
   let r_hsd_dn[$&k] = vleg/abs(i(vf_txp_n))
   let s_hsd_dn[$&k] = 1-abs(v(vss)-v(xm.hsd_dn_n_m0))/vleg
@@ -200,7 +205,7 @@ while k < 16
   op
   let vleg = abs(v(txp_p)-v(vr1))
   let r_lsd_src[$&k] = vleg/abs(i(vf_txp_p))
-  let s_lsd_src[$&k] = 1-abs(v(txp_p)-v(xm.lsd_src_p_m0))/vleg
+  let s_lsd_src[$&k] = 1-abs(v(vr1)-v(xm.lsd_src_p_m0))/vleg
   let vleg = abs(v(txp_n)-v(vr2))
   let r_lsd_snk[$&k] = vleg/abs(i(vf_txp_n))
   let s_lsd_snk[$&k] = 1-abs(v(vr2)-v(xm.lsd_snk_n_m0))/vleg

@@ -10,9 +10,8 @@ def blocks():
     env["folder"].mkdir(parents=True, exist_ok=True)
     figures = {"channel_loss_db": channel.insertion_loss_db(env["header"], folder=env["folder"] / "channel")}
 
-    table = legs.leg_resistance(env)
-    for (leg, code), ohms in sorted(table.items()):
-        figures[f"r_{leg}_code{code}_ohm"] = ohms
+    leg_figures, table = legs.block_figures(env)
+    figures.update(leg_figures)
 
     # eye budget by peak distortion
     response = channel.pulse_response(header=env["header"], folder=env["folder"] / "pulse")

@@ -39,13 +39,7 @@ LOAD_NOTE = {
     's2_hsd': 'segments follow the hsd_dn code, so this part carries I_HSD - I_LSD at every calibrated corner',
 }
 
-s = Sheet('cells/gen/stack.py', columns=10)
-gates = ['%s_g%d' % (group, k) for group in GROUPS + list(LOAD) for k in range(5)]
-s.ports([('io', net) for net in ('vdd', 'vm', 'vr1', 'vr2', 'vss', 'txn_p', 'txn_n', 'txp_p', 'txp_n')] +
-        [('in', gate) for gate in gates])
-
-
-def segment(kind, width, fingers, mult, gate, source, mid, body, top, bottom, length, note, series=1):
+def segment(s, kind, width, fingers, mult, gate, source, mid, body, top, bottom, length, note, series=1):
     s.fet(kind, mid, gate, source, width, note, fingers=fingers, mult=mult, body=body)
     nets = [top] + ['%s_r%d' % (mid, k) for k in range(1, series)] + [bottom]
     for k in range(series):
@@ -53,36 +47,47 @@ def segment(kind, width, fingers, mult, gate, source, mid, body, top, bottom, le
                 {'model': 'res_high_po', 'W': 1, 'L': length, 'mult': mult})
 
 
-s.section('LEG GROUPS')
-for group in GROUPS:
-    leg, side = group.rsplit('_', 1)
-    kind, width, fingers, length, base, rail, end, body = LEG[leg]
-    pin = PIN[('nrz' if leg.startswith('nrz') else 'pam', side)]
-    if body == 'pin':
-        body = pin
-    s.caption('%s: switch W=%su nf=%d, res_high_po W=1u L=%su, base mult %d for 57 ohm at ff_cold, '
-              'code 15 under 45 ohm at ss' % (group, width, fingers, length, base), REASON[leg])
-    for k in range(5):
-        mult = base if k == 0 else WEIGHT[k]
-        mid = '%s_m%d' % (group, k)
-        source = rail if end == 'rail' else pin
-        far = pin if end == 'rail' else rail
-        if kind == 'pfet':
-            top, bottom = mid, far
-        else:
-            top, bottom = far, mid
-        note = 'always on, mult %d' % mult if k == 0 else 'weight %d, mult %d of the unit' % (mult, mult)
-        segment(kind, width, fingers, mult, '%s_g%d' % (group, k), source, mid, body, top, bottom, length, note)
+def draw():
+    s = Sheet('cells/gen/stack.py', columns=10)
+    gates = ['%s_g%d' % (group, k) for group in GROUPS + list(LOAD) for k in range(5)]
+    s.ports([('io', net) for net in ('vdd', 'vm', 'vr1', 'vr2', 'vss', 'txn_p', 'txn_n', 'txp_p', 'txp_n')] +
+            [('in', gate) for gate in gates])
 
-s.section('LOAD SWITCHES')
-for switch, (top, bottom, width, fingers, length, series, base, segments, reason) in LOAD.items():
-    s.caption('%s: switch W=%su nf=%d, %d res_high_po W=1u L=%su in series; %s'
-              % (switch, width, fingers, series, length, reason), LOAD_NOTE[switch])
-    for k in range(segments + 1):
-        mult = base if k == 0 else WEIGHT[k]
-        mid = '%s_m%d' % (switch, k)
-        segment('nfet', width, fingers, mult, '%s_g%d' % (switch, k), bottom, mid, 'vss', top, mid, length,
-                'base, mult %d' % mult if k == 0 else 'weight %d' % mult, series)
-    if segments == 3:
-        s.fet('nfet', 'vss', switch + '_g4', 'vss', width, 'dummy gate load', fingers=fingers, mult=8)
-s.write(sys.argv[1])
+    s.section('LEG GROUPS')
+    for group in GROUPS:
+        leg, side = group.rsplit('_', 1)
+        kind, width, fingers, length, base, rail, end, body = LEG[leg]
+        pin = PIN[('nrz' if leg.startswith('nrz') else 'pam', side)]
+        if body == 'pin':
+            body = pin
+        s.caption('%s: switch W=%su nf=%d, res_high_po W=1u L=%su, base mult %d for 57 ohm at ff_cold, '
+                  'code 15 under 45 ohm at ss' % (group, width, fingers, length, base), REASON[leg])
+        for k in range(5):
+            mult = base if k == 0 else WEIGHT[k]
+            mid = '%s_m%d' % (group, k)
+            source = rail if end == 'rail' else pin
+            far = pin if end == 'rail' else rail
+            if kind == 'pfet':
+                top, bottom = mid, far
+            else:
+                top, bottom = far, mid
+            note = 'always on, mult %d' % mult if k == 0 else 'weight %d, mult %d of the unit' % (mult, mult)
+            segment(s, kind, width, fingers, mult, '%s_g%d' % (group, k), source, mid, body, top, bottom, length,
+                    note)
+
+    s.section('LOAD SWITCHES')
+    for switch, (top, bottom, width, fingers, length, series, base, segments, reason) in LOAD.items():
+        s.caption('%s: switch W=%su nf=%d, %d res_high_po W=1u L=%su in series; %s'
+                  % (switch, width, fingers, series, length, reason), LOAD_NOTE[switch])
+        for k in range(segments + 1):
+            mult = base if k == 0 else WEIGHT[k]
+            mid = '%s_m%d' % (switch, k)
+            segment(s, 'nfet', width, fingers, mult, '%s_g%d' % (switch, k), bottom, mid, 'vss', top, mid, length,
+                    'base, mult %d' % mult if k == 0 else 'weight %d' % mult, series)
+        if segments == 3:
+            s.fet('nfet', 'vss', switch + '_g4', 'vss', width, 'dummy gate load', fingers=fingers, mult=8)
+    s.write(sys.argv[1])
+
+
+if __name__ == '__main__':
+    draw()
