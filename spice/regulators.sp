@@ -4,7 +4,7 @@ xladder mid0 mid1 mid2 ref_mid ref_src ref_snk vdd vss ladder
 xbias iref ib_mid ib_src ib_snk vdd vss bias
 
 xmid ref_mid vm ib_mid vdd vss vreg_mid
-xsrc ref_src vm vr1 ib_src vdd vss vreg_src
+xsrc ref_src vm vr1 vr1 ib_src vdd vss vreg_src
 xsnk ref_snk vr2 ib_snk vdd vss vreg_snk
 
 * wire load estimates
