@@ -7,7 +7,7 @@ COSIM_RTL := rtl/tx_logic_cosim.v rtl/tx_logic.sv rtl/gearbox.sv rtl/prbs_gen.sv
 LOGIC_RTL := rtl/prbs_gen.sv rtl/prbs_check.sv rtl/gearbox.sv rtl/tx_logic.sv
 GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk
 
-.PHONY: all deps sch logic kitcells test test-python test-logic test-generated lint lane check clean
+.PHONY: all deps sch logic kitcells test test-python test-logic test-generated lint lane corners check clean
 
 all: deps sch logic kitcells
 
@@ -78,6 +78,26 @@ lane: all
 	@mkdir -p build/lane
 	cp build/signoff/mobstak.sim.lane/spec/lane/tt/eye_*.png build/lane/
 	cp build/signoff/mobstak.sim.lane/spec/table.md build/lane/results.md
+
+# CROSSED CORNERS
+# Each block's shortest bench, once at each crossed corner. Add a bench by appending it to CORNER_BENCHES.
+CORNER_BENCHES := serialiser
+CROSSED_CORNERS := ss_hot_passives_low ff_hot_passives_high ss_cold_high_supply ff_cold_low_supply
+
+corners: all
+	@mkdir -p build/corners
+	@rm -f build/corners/figures.txt
+	@status=0; \
+	for bench in $(CORNER_BENCHES); do \
+	  for corner in $(CROSSED_CORNERS); do \
+	    log=build/corners/$$bench.$$corner.log; \
+	    echo "$$bench at $$corner"; \
+	    signoff sim corners/crossed.toml $$bench --corner $$corner --out build/signoff/crossed.$$bench.$$corner \
+	      > $$log 2>&1 || { echo "$$bench failed at $$corner, see $$log"; status=1; }; \
+	    grep -E '^ *[A-Za-z0-9_.]+ = ' $$log | sed "s/^ */$$bench $$corner /" >> build/corners/figures.txt; \
+	  done; \
+	done; \
+	cat build/corners/figures.txt; exit $$status
 
 check: all test
 	signoff run signoff/mobstak.toml | tee build/signoff.log; exit $${PIPESTATUS[0]}
