@@ -7,7 +7,7 @@ PRODUCT_RTL := rtl/prbs_gen.sv rtl/gearbox.sv rtl/regs.sv rtl/zq_seq.sv rtl/tx_l
 COSIM_RTL := rtl/tx_logic_cosim.v $(PRODUCT_RTL)
 LOGIC_RTL := rtl/prbs_check.sv $(PRODUCT_RTL)
 NO_LATCHES := select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
-GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk
+GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk comparator zq_bias
 
 .PHONY: all deps sch logic kitcells test test-python test-logic logic-reset logic-synth test-generated lint lane corners check clean
 
