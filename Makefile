@@ -7,7 +7,7 @@ COSIM_RTL := rtl/tx_logic_cosim.v rtl/tx_logic.sv rtl/gearbox.sv rtl/prbs_gen.sv
 LOGIC_RTL := rtl/prbs_gen.sv rtl/prbs_check.sv rtl/gearbox.sv rtl/tx_logic.sv
 GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk
 
-.PHONY: all deps sch logic kitcells test test-python test-logic test-generated lint lane check clean
+.PHONY: all deps sch logic kitcells test test-python test-logic test-generated lint lane lane-corners check clean
 
 all: deps sch logic kitcells
 
@@ -78,6 +78,11 @@ lane: all
 	@mkdir -p build/lane
 	cp build/signoff/mobstak.sim.lane/spec/lane/tt/eye_*.png build/lane/
 	cp build/signoff/mobstak.sim.lane/spec/table.md build/lane/results.md
+
+# Two lanes at a time, without the mismatch samples
+lane-corners: all
+	signoff sim signoff/mobstak.toml lane --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 \
+	  | tee build/lane-corners.log
 
 check: all test
 	signoff run signoff/mobstak.toml | tee build/signoff.log; exit $${PIPESTATUS[0]}

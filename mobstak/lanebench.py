@@ -6,9 +6,11 @@ from mobstak import measure, prbs, rawfile
 from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
 UI = 500e-12
-PREAMBLE_UI = 40
+PREAMBLE_UI = 40  # the first PRBS symbol reaches the far end about 38 UI after reset at tt
 COMPARED = 127
 RESET_RELEASE = 1e-9
+STEP = 2e-12
+MAX_STEP = 20e-12  # the truncation error sets the step almost everywhere
 
 # NOMINAL CODES
 # Impedance codes stand at the design's nominal values until calibration exists.
@@ -21,6 +23,7 @@ LOGIC_DELAY_NS = {"tt": 1.0, "ss": 1.6, "ff": 0.7}
 
 SPICE_LEVELS = ["spice/clocks.sp", "spice/ser_nrz.sp", "spice/ser_pam.sp", "spice/driver.sp",
                 "spice/regulators.sp", "spice/tx.sp"]
+
 
 def code_nets():
     nets = []
@@ -48,32 +51,191 @@ def stage_probes():
 
 # RESET STATE
 # The regulators' loops are far slower than the run, so they must start at the load of a real symbol. Every latch
-# holds through clocked feedback, so each has two states at the operating point. Its node pair is held at the state
-# that the logic's reset output (NRZ 0, PAM4 -3) gives, which agrees with what drives it. The regulator outputs get
-# their stated start values as nodesets only, because holding them during the operating point would open their loops.
+# holds through clocked feedback, so each has two states. Its node pair starts at the state that the logic's reset
+# output (NRZ 0, PAM4 -3) gives, which agrees with what drives it. The regulator outputs get their stated start
+# values as nodesets only, because holding them during the operating point would open their loops.
 LATCH_NODES = {"a": 0, "an": 1, "b": 0, "bn": 1, "c": 0, "cn": 1}
 RESET_LINES = {"h3": 0, "h2": 0, "h1": 0, "h0": 1, "s1": 1, "s2": 0}
 
 
-def reset_state(vdd):
-    cells = [(f"xtx.xnrz.xq{k}", 0, LATCH_NODES) for k in range(4)]
-    cells += [(f"xtx.xnrz.xh{k}", 0, LATCH_NODES) for k in range(2)]
-    cells += [("xtx.xnrz.xfd", 0, LATCH_NODES), ("xtx.xnrz.xfdb", 1, LATCH_NODES)]
-    cells += [(f"xtx.xpam.xq{bit}{k}", 0, LATCH_NODES) for bit in "ml" for k in range(4)]
+def reset_cells():
+    cells = [(f"xtx.xnrz.xq{k}", 0) for k in range(4)]
+    cells += [(f"xtx.xnrz.xh{k}", 0) for k in range(2)]
+    cells += [("xtx.xnrz.xfd", 0), ("xtx.xnrz.xfdb", 1)]
+    cells += [(f"xtx.xpam.xq{bit}{k}", 0) for bit in "ml" for k in range(4)]
     for line, value in RESET_LINES.items():
-        cells += [(f"xtx.xpam.xh{k}_{line}", value, LATCH_NODES) for k in range(2)]
-        cells.append((f"xtx.xpam.xf_{line}", value, LATCH_NODES))
+        cells += [(f"xtx.xpam.xh{k}_{line}", value) for k in range(2)]
+        cells.append((f"xtx.xpam.xf_{line}", value))
+    return cells
+
+
+def reset_state(vdd):
     conditions = []
-    for instance, value, nodes in cells:
-        for node, inverted in nodes.items():
+    for instance, value in reset_cells():
+        for node, inverted in LATCH_NODES.items():
             conditions.append(f"v({instance}.{node})={vdd if value ^ inverted else 0}")
     return [".ic " + " ".join(conditions[k:k + 6]) for k in range(0, len(conditions), 6)]
 
 
-def lane_deck(env, stop):
+# START STATE
+# The whole lane's operating point takes minutes of dynamic gmin stepping. Two smaller decks are solved first
+# instead: the analog part's operating point with the serialiser outputs held at the reset symbol, then the clocks
+# and serialisers settling from their reset state on the die's DC supply. The lane starts from their node voltages
+# with uic, and the package inductors from the analog deck's supply current. The logic's buffers and the channels'
+# inductors start from zero and settle within 2 ns, long before the compared window.
+DIGITAL_PART = ("xclocks", "xnrz", "xpam")  # instances of mobstak_tx that the analog deck leaves out
+FINAL_LINES = {"d": "xtx.xnrz.xfd", "db": "xtx.xnrz.xfdb", **{line: f"xtx.xpam.xf_{line}" for line in RESET_LINES}}
+SETTLE_TIME = 2e-9  # serialiser settling on a static clock
+PACKAGE_INDUCTORS = ("lpkg_vdd", "lpkg_vss")
+
+
+def final_line_levels(vdd):
+    values = dict(reset_cells())
+    return {line: vdd * values[cell] for line, cell in FINAL_LINES.items()}
+
+
+def partial_tx(keep, name, sources=()):
+    """mobstak_tx of spice/tx.sp as subcircuit name with only the element cards that keep() accepts, plus sources."""
+    cards, inside = [], False
+    for line in (ROOT / "spice/tx.sp").read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "mobstak_tx"]:
+            inside = True
+            cards.append([f".subckt {name} " + " ".join(words[2:])])
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and line.startswith("+"):
+            cards[-1].append(line)
+        elif inside:
+            cards.append([line])
+    if not inside:
+        sys.exit("spice/tx.sp holds no subcircuit mobstak_tx")
+
+    kept = [cards[0]]
+    for card in cards[1:]:
+        words = card[0].split()
+        if not words or words[0].startswith("*") or keep(words[0].lower()):
+            kept.append(card)
+    if not any(card[0].split()[:1] == [part] for card in kept for part in DIGITAL_PART) and keep(DIGITAL_PART[0]):
+        sys.exit("spice/tx.sp no longer holds the clock and serialiser instances")
+    lines = [line for card in kept for line in card]
+    lines += list(sources) + [f".ends {name}"]
+    return "\n".join(lines) + "\n"
+
+
+def supply_lines(vdd, currents=None):
+    start = {name: f" ic={currents[name]:.6g}" if currents else "" for name in PACKAGE_INDUCTORS}
+    return [
+        "* SUPPLIES THROUGH THE PACKAGE",
+        f"vsupply vdd_board 0 {vdd}",
+        "rpkg_vdd vdd_board vdd_pkg 0.1",
+        f"lpkg_vdd vdd_pkg vdd 1n{start['lpkg_vdd']}",
+        "rpkg_vss vss vss_pkg 0.1",
+        f"lpkg_vss vss_pkg 0 1n{start['lpkg_vss']}",
+        "iref vdd_board iref 10u",
+    ]
+
+
+def channel_lines():
+    return [
+        "* CHANNELS",
+        "xpad_nrz_near txn_p txn_n pads",
+        "xchannel_nrz txn_p txn_n rxn_p rxn_n channel",
+        "xpad_nrz_far rxn_p rxn_n pads",
+        "xterm_nrz rxn_p rxn_n rx_term",
+        "xpad_pam_near txp_p txp_n pads",
+        "xchannel_pam txp_p txp_n rxp_p rxp_n channel",
+        "xpad_pam_far rxp_p rxp_n pads",
+        "xterm_pam rxp_p rxp_n rx_term",
+    ]
+
+
+def logic_pins():
+    return [f"nrz{k}" for k in range(8)] + [f"msb{k}" for k in range(8)] + [f"lsb{k}" for k in range(8)]
+
+
+def tx_line(subckt):
+    return ["xtx vdd vss ck_p ck_n iref txn_p txn_n txp_p txp_n clk_ser clk_word " + " ".join(logic_pins()),
+            "+ " + " ".join(code_nets()) + f" {subckt}"]
+
+
+def analog_deck(env):
+    vdd = env["vdd"]
+    sources = [f"vreset_{line} {line} vss {level}" for line, level in final_line_levels(vdd).items()]
+    (env["folder"] / "tx_analog.sp").write_text(
+        partial_tx(lambda instance: instance not in DIGITAL_PART, "mobstak_tx_analog", sources))
+    includes = [env["header"], env["netlist"], ROOT / "benches/channel.sp"]
+    includes += [ROOT / level for level in SPICE_LEVELS] + [env["folder"] / "tx_analog.sp"]
+    lines = [f"* mobstak lane, operating point of the analog part at {env['name']}"]
+    lines += [f".include {path}" for path in includes]
+    lines += ["", *supply_lines(vdd), "", "* TRANSMITTER, SERIALISER OUTPUTS AT THE RESET SYMBOL",
+              *tx_line("mobstak_tx_analog"), "", *channel_lines(), "",
+              f".nodeset v(xtx.vm)={vdd / 2:.6f} v(xtx.vr1)={vdd / 3:.6f} v(xtx.vr2)={vdd / 6:.6f}",
+              ".options klu", ".control", "set filetype=binary", "op", "write analog.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def digital_deck(env, die_vdd, die_vss):
+    vdd = env["vdd"]
+    (env["folder"] / "tx_digital.sp").write_text(
+        partial_tx(lambda instance: instance in DIGITAL_PART, "mobstak_tx_digital"))
+    includes = [env["header"], env["netlist"]] + [ROOT / level for level in SPICE_LEVELS]
+    includes.append(env["folder"] / "tx_digital.sp")
+    lines = [f"* mobstak lane, clocks and serialisers settling at {env['name']}"]
+    lines += [f".include {path}" for path in includes]
+    lines += ["", "* DIE SUPPLY, CLOCK AT ITS START LEVELS, LOGIC AT RESET",
+              f"vdie_vdd vdd 0 {die_vdd:.6f}", f"vdie_vss vss 0 {die_vss:.6f}",
+              "vck_p ck_p 0 0", f"vck_n ck_n 0 {vdd}"]
+    lines += [f"vlogic_{pin} {pin} vss 0" for pin in logic_pins()]
+    lines += ["", *tx_line("mobstak_tx_digital"), "", *reset_state(vdd), "",
+              ".options klu", f".tran 10p {SETTLE_TIME:.3e} 0 20p uic", ".control", "set filetype=binary", "run",
+              "write digital.raw", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def node_voltages(plot, final=False):
+    """Node voltages of a raw file's plot by node name, at its last point if final, skipping device-internal nodes."""
+    voltages = {}
+    for name, values in plot.items():
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            voltages[name[2:-1]] = float(values[-1] if final else values[0])
+    return voltages
+
+
+def start_state(env):
+    """Initial conditions on every node of the lane and the CPU time taken to find them."""
+    folder = env["folder"]
+    deck = folder / "analog.sp"
+    deck.write_text(analog_deck(env))
+    cpu = run_ngspice(deck)
+    analog_plot = rawfile.read(folder / "analog.raw")
+    analog = node_voltages(analog_plot)
+
+    deck = folder / "digital.sp"
+    deck.write_text(digital_deck(env, analog["vdd"], analog["vss"]))
+    cpu += run_ngspice(deck)
+    digital = node_voltages(rawfile.read(folder / "digital.raw"), final=True)
+
+    # The digital deck's own sources drive its top-level nets, except the clocks that the dividers return
+    state = dict(analog)
+    state.update({node: value for node, value in digital.items() if node.startswith("xtx.")})
+    state.update({node: digital[node] for node in ("clk_ser", "clk_word")})
+    state.update({"ck_p": 0.0, "ck_p_source": 0.0, "ck_n": env["vdd"], "ck_n_source": env["vdd"]})
+    currents = {name: float(analog_plot[f"i({name})"][0]) for name in PACKAGE_INDUCTORS}
+    missing = [node for node in ("xtx.vm", "xtx.vr1", "xtx.vr2", "vdd", "rxn_p", "xtx.d", "xtx.h0") if node not in state]
+    if missing:
+        sys.exit(f"start state lacks {', '.join(missing)}")
+    return state, currents, cpu
+
+
+def initial_conditions(state):
+    conditions = [f"v({node})={value:.6g}" for node, value in sorted(state.items())]
+    return [".ic " + " ".join(conditions[k:k + 6]) for k in range(0, len(conditions), 6)]
+
+
+def lane_deck(env, stop, state, currents):
     vdd = env["vdd"]
     delay = LOGIC_DELAY_NS[env["process"]] * 1e-9
-    logic_pins = " ".join([f"nrz{k}" for k in range(8)] + [f"msb{k}" for k in range(8)] + [f"lsb{k}" for k in range(8)])
     probes = {"rxn_p", "rxn_n", "rxp_p", "rxp_n", "xtx.vm", "xtx.vr1", "xtx.vr2", "vdd_board", "vdd", "vss"}
     for clock, _, data in stage_probes().values():
         probes.add(clock)
@@ -85,13 +247,7 @@ def lane_deck(env, stop):
     lines += [f".include {path}" for path in includes]
     lines += [
         "",
-        "* SUPPLIES THROUGH THE PACKAGE",
-        f"vsupply vdd_board 0 {vdd}",
-        "rpkg_vdd vdd_board vdd_pkg 0.1",
-        "lpkg_vdd vdd_pkg vdd 1n",
-        "rpkg_vss vss vss_pkg 0.1",
-        "lpkg_vss vss_pkg 0 1n",
-        "iref vdd_board iref 10u",
+        *supply_lines(vdd, currents),
         "",
         "* BENCH CLOCK, 50 OHM SOURCES",
         f"vck_p ck_p_source 0 pulse(0 {vdd} 100p 50p 50p 450p 1n)",
@@ -101,38 +257,41 @@ def lane_deck(env, stop):
         "",
         "* LOGIC",
         f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
-        f"xlogic clk_ser clk_word rst_n vss vss {logic_pins} vdd vss logic_bridge logic_delay={delay}",
+        f"xlogic clk_ser clk_word rst_n vss vss {' '.join(logic_pins())} vdd vss logic_bridge logic_delay={delay}",
         "",
         "* TRANSMITTER",
-        "xtx vdd vss ck_p ck_n iref txn_p txn_n txp_p txp_n clk_ser clk_word " + logic_pins,
-        "+ " + " ".join(code_nets()) + " mobstak_tx",
+        *tx_line("mobstak_tx"),
         "",
-        "* CHANNELS",
-        "xpad_nrz_near txn_p txn_n pads",
-        "xchannel_nrz txn_p txn_n rxn_p rxn_n channel",
-        "xpad_nrz_far rxn_p rxn_n pads",
-        "xterm_nrz rxn_p rxn_n rx_term",
-        "xpad_pam_near txp_p txp_n pads",
-        "xchannel_pam txp_p txp_n rxp_p rxp_n channel",
-        "xpad_pam_far rxp_p rxp_n pads",
-        "xterm_pam rxp_p rxp_n rx_term",
+        *channel_lines(),
         "",
-        "* REGULATOR START",
-        f".nodeset v(xtx.vm)={vdd / 2:.6f} v(xtx.vr1)={vdd / 3:.6f} v(xtx.vr2)={vdd / 6:.6f}",
-        *reset_state(vdd),
+        "* START STATE",
+        *initial_conditions(state),
         "",
         f".save {saves}",
         "* KLU runs this deck about three times faster than the default solver",
         ".options klu",
-        f".tran 2p {stop:.4e} 0 5p",
+        f".tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e} uic",
         ".control",
         "set filetype=binary",
         "run",
+        "rusage all",
         "write lane.raw",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def operating_point_cpu(log):
+    """CPU seconds of the transient's own operating point, from the statistics that rusage prints."""
+    times = {}
+    for line in log.splitlines():
+        key, equals, value = line.partition("=")
+        if equals and key.strip() in ("Total analysis time (seconds)", "Transient analysis time"):
+            times[key.strip()] = float(value)
+    if len(times) != 2:
+        raise ValueError("the ngspice log holds no analysis times")
+    return times["Total analysis time (seconds)"] - times["Transient analysis time"]
 
 
 def differential(data, positive, negative):
@@ -146,9 +305,11 @@ def lane():
     (folder / ".spiceinit").write_text(SPICEINIT)
     start = PREAMBLE_UI * UI
     stop = start + (COMPARED + 2) * UI
+    state, currents, start_cpu = start_state(env)
     deck = folder / "lane.sp"
-    deck.write_text(lane_deck(env, stop))
+    deck.write_text(lane_deck(env, stop, state, currents))
     cpu = run_ngspice(deck)
+    op_cpu = start_cpu + operating_point_cpu(deck.with_suffix(".log").read_text())
     data = rawfile.read(folder / "lane.raw")
     time = data["time"]
     figures = {}
@@ -192,12 +353,16 @@ def lane():
         time, data["v(vdd_board)"], data["i(vsupply)"], start, stop_window, 3 * COMPARED)
 
     # serialiser timing
+    # Taken over the compared window only, because the logic's buffers glitch as the run starts from its
+    # initial conditions and that edge would count as data.
+    inside = (time >= start) & (time <= stop_window)
     for name, (clock, period, nets) in stage_probes().items():
-        signals = [data[f"v({net})"] for net in nets]
+        signals = [data[f"v({net})"][inside] for net in nets]
         figures[f"{name}_pct"] = 100 * measure.settling_margin(
-            time, signals, data[f"v({clock})"], "fall", period, env["vdd"] / 2)
+            time[inside], signals, data[f"v({clock})"][inside], "fall", period, env["vdd"] / 2)
 
-    figures["cpu_s"] = cpu
+    figures["cpu_s"] = start_cpu + cpu
+    figures["op_cpu_s"] = op_cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

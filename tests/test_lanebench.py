@@ -1,5 +1,7 @@
 import re
 
+import numpy as np
+
 import pytest
 
 from mobstak import lanebench, legs, sim
@@ -121,3 +123,71 @@ def test_missing_initial_condition_node_fails(tmp_path, monkeypatch):
     deck.write_text("* deck\n")
     with pytest.raises(SystemExit):
         sim.run_ngspice(deck)
+
+
+# START STATE
+
+def test_final_lines_follow_the_reset_table():
+    levels = lanebench.final_line_levels(1.8)
+    assert levels == {"d": 0, "db": 1.8, "h3": 0, "h2": 0, "h1": 0, "h0": 1.8, "s1": 1.8, "s2": 0}
+    assert set(levels) == {"d", "db"} | set(lanebench.RESET_LINES)
+
+
+def test_partial_transmitters_split_the_instances():
+    analog = lanebench.partial_tx(lambda instance: instance not in lanebench.DIGITAL_PART, "tx_analog",
+                                  ["vreset_d d vss 0"])
+    digital = lanebench.partial_tx(lambda instance: instance in lanebench.DIGITAL_PART, "tx_digital")
+    instances = lambda text: {line.split()[0] for line in text.splitlines() if line.startswith("x")}
+
+    assert analog.startswith(".subckt tx_analog vdd vss ck_p ck_n")
+    assert analog.rstrip().endswith(".ends tx_analog") and "vreset_d d vss 0" in analog
+    assert instances(analog) == {"xdriver", "xregulators", "xdecap"}
+    assert instances(digital) == set(lanebench.DIGITAL_PART)
+    assert "cw_txn_p" in analog and "cw_txn_p" not in digital
+
+    # continuation lines stay with their card
+    assert "+ ck4s ck4sb ck2s ck2sb ckf ckfb h3 h2 h1 h0 s1 s2 vdd vss ser_pam" in digital
+    assert "+ vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n driver" in analog
+    assert "ser_pam" not in analog and "txp_n driver" not in digital
+
+
+def test_partial_transmitter_fails_without_the_serialisers(monkeypatch, tmp_path):
+    (tmp_path / "spice").mkdir()
+    (tmp_path / "spice/tx.sp").write_text(".subckt mobstak_tx vdd vss\nxdecap vdd vss decap\n.ends mobstak_tx\n")
+    monkeypatch.setattr(lanebench, "ROOT", tmp_path)
+    with pytest.raises(SystemExit):
+        lanebench.partial_tx(lambda instance: instance in lanebench.DIGITAL_PART, "tx_digital")
+    (tmp_path / "spice/tx.sp").write_text("* no subcircuit\n")
+    with pytest.raises(SystemExit):
+        lanebench.partial_tx(lambda instance: True, "tx_analog")
+
+
+def test_node_voltages_skip_currents_and_device_nodes():
+    plot = {"time": np.array([0.0, 1e-9]), "v(xtx.vm)": np.array([0.9, 0.91]), "i(vsupply)": np.array([-1.0, -2.0]),
+            "v(m.xtx.xq0.xm1.msky130_fd_pr__nfet_01v8#body)": np.array([0.0, 0.0])}
+    assert lanebench.node_voltages(plot) == {"xtx.vm": 0.9}
+    assert lanebench.node_voltages(plot, final=True) == {"xtx.vm": 0.91}
+
+
+def test_initial_conditions_cover_every_node():
+    state = {f"n{k}": k / 10 for k in range(13)}
+    lines = lanebench.initial_conditions(state)
+    assert len(lines) == 3 and all(line.startswith(".ic ") for line in lines)
+    values = {node: float(value) for line in lines for node, value in re.findall(r"v\(([^)]*)\)=(\S+)", line)}
+    assert values == state
+
+
+def test_operating_point_cpu_from_the_statistics():
+    log = "Total analysis time (seconds) = 212.5\nTransient analysis time = 200.25\nTransient iterations = 3\n"
+    assert lanebench.operating_point_cpu(log) == pytest.approx(12.25)
+    with pytest.raises(ValueError):
+        lanebench.operating_point_cpu("Total analysis time (seconds) = 212.5\n")
+
+
+def test_lane_deck_starts_from_the_state():
+    env = {"name": "tt", "process": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    deck = lanebench.lane_deck(env, 80e-9, {"xtx.vm": 0.9, "vdd": 1.799}, {"lpkg_vdd": 0.02, "lpkg_vss": 0.021})
+    assert deck.startswith("* mobstak lane at tt\n")
+    assert ".ic v(vdd)=1.799 v(xtx.vm)=0.9" in deck
+    assert "lpkg_vdd vdd_pkg vdd 1n ic=0.02\n" in deck and "lpkg_vss vss_pkg 0 1n ic=0.021\n" in deck
+    assert re.search(r"^\.tran \S+ 8\.0000e-08 0 \S+ uic$", deck, re.M)
