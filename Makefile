@@ -9,7 +9,7 @@ LOGIC_RTL := rtl/prbs_check.sv $(PRODUCT_RTL)
 NO_LATCHES := select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
 GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk comparator zq_bias
 
-.PHONY: all deps sch logic kitcells test test-python test-logic logic-reset logic-synth test-generated lint lane corners check clean
+.PHONY: all deps sch logic kitcells test test-python test-logic logic-reset logic-synth test-generated lint lane lane-corners corners check clean
 
 all: deps sch logic kitcells
 
@@ -95,6 +95,11 @@ lane: all
 	@mkdir -p build/lane
 	cp build/signoff/mobstak.sim.lane/spec/lane/tt/eye_*.png build/lane/
 	cp build/signoff/mobstak.sim.lane/spec/table.md build/lane/results.md
+
+# Two lanes at a time, without the mismatch samples
+lane-corners: all
+	signoff sim signoff/mobstak.toml lane --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 \
+	  | tee build/lane-corners.log
 
 # CROSSED CORNERS
 # Each block's shortest bench, once at each crossed corner. Add a bench by appending it to CORNER_BENCHES.
