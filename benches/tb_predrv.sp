@@ -29,6 +29,14 @@ cw_gp4 gp4 0 10f
 cw_gn0 gn0 0 20f
 cw_gn4 gn4 0 10f
 
+* PRE-DRIVERS WITH STACK_EN LOW, CODE 15
+xdrvp_off dqo din vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=1
+xdrvn_off dqo din 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1
+xpo_p dqo vdd vdd vdd vdd 0 gop0 gop1 gop2 gop3 gop4 vdd 0 predrv_p
+xpo_n dqo vdd vdd vdd vdd 0 gon0 gon1 gon2 gon3 gon4 vdd 0 predrv_n
+cw_gop gop0 0 200f
+cw_gon gon0 0 200f
+
 * STACK, NRZ_UP_P AND NRZ_DN_N DRIVEN AS BY ONE BIT, EVERY OTHER LEG OFF
 vnrz_dn_p_g0 nrz_dn_p_g0 0 0
 vnrz_dn_p_g1 nrz_dn_p_g1 0 0
@@ -162,6 +170,18 @@ let predrv_d_cap_ff = 1e15*qd/vsup/2
 let predrv_p_idd_ua = -1e6*ipp
 let predrv_n_idd_ua = -1e6*ipn
 print predrv_edge_ps predrv_delay_p_ps predrv_delay_n_ps predrv_skew_ps predrv_seg_skew_p_ps predrv_seg_skew_n_ps
-print predrv_d_cap_ff predrv_p_idd_ua predrv_n_idd_ua
+let off = vector(10)
+let off[0] = vecmax(v(gon0))
+let off[1] = vecmax(v(gon1))
+let off[2] = vecmax(v(gon2))
+let off[3] = vecmax(v(gon3))
+let off[4] = vecmax(v(gon4))
+let off[5] = vsup-vecmin(v(gop0))
+let off[6] = vsup-vecmin(v(gop1))
+let off[7] = vsup-vecmin(v(gop2))
+let off[8] = vsup-vecmin(v(gop3))
+let off[9] = vsup-vecmin(v(gop4))
+let predrv_off_gate_mv = 1000*vecmax(off)
+print predrv_d_cap_ff predrv_p_idd_ua predrv_n_idd_ua predrv_off_gate_mv
 .endc
 .end
