@@ -19,22 +19,14 @@ iminus vr1 0 pulse(0 -0.5m 10.5n 20p 20p 80p 1n)
 iprobe 0 vr1 dc 0 ac 0
 cw_vr1 vr1 0 5f
 
-xdut ref vm vr1 vr1 ib vdd_dut 0 vreg_src
+xdut ref vm vr1 sense ib vdd_dut 0 vreg_src
 
 * LOOP BREAK
-* A second regulator with its own bias. The inductor closes its loop at DC and opens it for the loop-gain sweep,
-* where vinject drives the sense input.
-xbias_loop iref_loop ib_mid_loop ib_loop ib_snk_loop vdd 0 bias
-iref_loop vdd iref_loop 10u
-rmid_load_loop vdd ib_mid_loop 10k
-rsnk_load_loop vdd ib_snk_loop 10k
-vref_loop ref_loop 0 {vdd/3}
-xloop ref_loop vm vr1_loop sense ib_loop vdd 0 vreg_src
-iload_loop vr1_loop 0 1.5m
-cw_vr1_loop vr1_loop 0 5f
-lbreak vr1_loop sense 1k
-cinject sense inject 1m
-vinject inject 0 dc 0 ac 1
+* Shorted everywhere but in the loop-gain sweep, where the inductor opens the loop and vinject drives the sense
+* input through the capacitor.
+lbreak vr1 sense 1p
+cinject sense inject 1a
+vinject inject 0 dc 0 ac 0
 
 .control
 * OFFSET AGAINST LOAD
@@ -53,11 +45,14 @@ let gate_2ma = v(xdut.gate)
 print vr1_error_2ma_mv gate_2ma
 
 * LOOP GAIN
+alter lbreak = 1k
+alter cinject = 1m
+alter vinject ac = 1
 set margins = ( )
 foreach load 0.25m 1.5m 2m
-  alter iload_loop dc=$load
+  alter iload dc=$load
   ac dec 20 100 1g
-  let loop_gain = -v(vr1_loop) / v(sense)
+  let loop_gain = -v(vr1) / v(sense)
   let loop_magnitude = mag(loop_gain)
   let loop_phase = 180 + cph(loop_gain) * 180 / pi
   meas ac crossover when loop_magnitude=1 fall=1 > /dev/null
@@ -72,8 +67,10 @@ foreach margin $margins
   end
 end
 print vr1_phase_margin_deg
-alter iprobe ac=1
-alter vinject ac=0
+alter lbreak = 1p
+alter cinject = 1a
+alter vinject ac = 0
+alter iprobe ac = 1
 
 * OUTPUT IMPEDANCE
 alter iload dc=1.5m
