@@ -54,10 +54,6 @@ def stage_probes():
 LATCH_NODES = {"a": 0, "an": 1, "b": 0, "bn": 1, "c": 0, "cn": 1}
 RESET_LINES = {"h3": 0, "h2": 0, "h1": 0, "h0": 1, "s1": 1, "s2": 0}
 
-# The clock delay copies of the latch-mux hold d0 low and d1 high.
-DELAY_NODES = {"a": 0, "an": 1, "b": 1, "bn": 0, "c": 1, "cn": 0}
-CLOCK_DELAYS = ["xdly2a", "xdly2b", "xdlyfa", "xdlyfb", "xdlyfc", "xdlyfd"]
-
 
 def reset_state(vdd):
     cells = [(f"xtx.xnrz.xq{k}", 0, LATCH_NODES) for k in range(4)]
@@ -67,7 +63,6 @@ def reset_state(vdd):
     for line, value in RESET_LINES.items():
         cells += [(f"xtx.xpam.xh{k}_{line}", value, LATCH_NODES) for k in range(2)]
         cells.append((f"xtx.xpam.xf_{line}", value, LATCH_NODES))
-    cells += [(f"xtx.xclocks.{instance}", 0, DELAY_NODES) for instance in CLOCK_DELAYS]
     conditions = []
     for instance, value, nodes in cells:
         for node, inverted in nodes.items():

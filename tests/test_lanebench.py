@@ -31,11 +31,8 @@ def test_reset_state_is_nrz_zero_and_pam4_minus_three():
     assert values["xtx.xpam.xh1_s1.b"] == 1.8 and values["xtx.xpam.xh1_s2.bn"] == 1.8
     assert values["xtx.xpam.xqm3.cn"] == 1.8 and values["xtx.xpam.xql3.c"] == 0
 
-    assert values["xtx.xclocks.xdlyfa.a"] == 0 and values["xtx.xclocks.xdlyfa.b"] == 1.8
-    assert values["xtx.xclocks.xdly2b.cn"] == 0
-
-    # every latch of the tree and of the clock delays, six nodes each
-    latches = 4 + 2 + 2 + 8 + 6 * 3 + 6
+    # every latch of the tree, six nodes each
+    latches = 4 + 2 + 2 + 8 + 6 * 3
     assert len(values) == 6 * latches
     assert all(value in (0, 1.8) for value in values.values())
 
@@ -102,14 +99,15 @@ def test_leg_resistance_fails_on_a_garbled_value(monkeypatch, tmp_path):
         legs.leg_resistance(fake_log(monkeypatch, tmp_path, lines))
 
 
-def test_reset_state_names_every_latch_instance():
-    latch_cells = set()
-    levels = (("spice/ser_nrz.sp", "xtx.xnrz."), ("spice/ser_pam.sp", "xtx.xpam."), ("spice/clocks.sp", "xtx.xclocks."))
-    for level, prefix in levels:
+def test_reset_state_names_instances_of_the_serialisers():
+    instances = set()
+    for level, prefix in (("spice/ser_nrz.sp", "xtx.xnrz."), ("spice/ser_pam.sp", "xtx.xpam.")):
         for line in (lanebench.ROOT / level).read_text().splitlines():
-            if line.startswith("x") and line.split()[-1] in ("latch_mux", "mux_final"):
-                latch_cells.add(prefix + line.split()[0])
+            if line.startswith("x"):
+                instances.add(prefix + line.split()[0])
     named = {node.rsplit(".", 1)[0] for node in reset_values(1.8)}
+    assert named <= instances
+    latch_cells = {name for name in instances if not name.split(".")[-1].startswith("xoh")}
     assert named == latch_cells
 
 
