@@ -57,10 +57,6 @@ def stage_probes():
 LATCH_NODES = {"a": 0, "an": 1, "b": 0, "bn": 1, "c": 0, "cn": 1}
 RESET_LINES = {"h3": 0, "h2": 0, "h1": 0, "h0": 1, "s1": 1, "s2": 0}
 
-# The clock delay copies of the latch-mux hold d0 low and d1 high.
-DELAY_NODES = {"a": 0, "an": 1, "b": 1, "bn": 0, "c": 1, "cn": 0}
-CLOCK_DELAYS = ["xdly2a", "xdly2b", "xdlyfa", "xdlyfb", "xdlyfc", "xdlyfd"]
-
 
 def reset_cells():
     cells = [(f"xtx.xnrz.xq{k}", 0) for k in range(4)]
@@ -78,9 +74,6 @@ def reset_state(vdd):
     for instance, value in reset_cells():
         for node, inverted in LATCH_NODES.items():
             conditions.append(f"v({instance}.{node})={vdd if value ^ inverted else 0}")
-    for instance in CLOCK_DELAYS:
-        for node, level in DELAY_NODES.items():
-            conditions.append(f"v(xtx.xclocks.{instance}.{node})={vdd if level else 0}")
     return [".ic " + " ".join(conditions[k:k + 6]) for k in range(0, len(conditions), 6)]
 
 
