@@ -4,8 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/sch/%.spice)
 COSIM_RTL := rtl/tx_logic_cosim.v rtl/tx_logic.sv rtl/gearbox.sv rtl/prbs_gen.sv
+ZQ_RTL := rtl/zq_cosim.v rtl/regs.sv rtl/zq_seq.sv
 LOGIC_RTL := rtl/prbs_gen.sv rtl/prbs_check.sv rtl/gearbox.sv rtl/tx_logic.sv
-GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk comparator zq_bias
+GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk comparator zq_bias zq_replica
 
 .PHONY: all deps sch logic kitcells test test-python test-logic test-generated lint lane check clean
 
@@ -31,7 +32,7 @@ build/sch/%.spice: cells/%.sch
 
 # LOGIC FOR D_COSIM
 # vlnggen exits 0 even when Verilator fails, so the old object is removed first and looked for after.
-logic: build/logic/tx_logic_cosim.so build/logic/tx_logic_cosim.param
+logic: build/logic/tx_logic_cosim.so build/logic/tx_logic_cosim.param build/logic/zq_cosim.so
 
 build/logic/tx_logic_cosim.so: $(COSIM_RTL)
 	@mkdir -p build/logic
@@ -41,6 +42,12 @@ build/logic/tx_logic_cosim.so: $(COSIM_RTL)
 
 build/logic/tx_logic_cosim.param: build/logic/tx_logic_cosim.so
 	echo ".param logic_so=\"$(CURDIR)/build/logic/tx_logic_cosim.so\"" > $@
+
+build/logic/zq_cosim.so: $(ZQ_RTL)
+	@mkdir -p build/logic
+	rm -f $@
+	cd build/logic && ngspice vlnggen -- --top-module zq_cosim $(ZQ_RTL:%=../../%) > vlnggen_zq.log 2>&1
+	@test -f $@ || { cat build/logic/vlnggen_zq.log; exit 1; }
 
 kitcells: build/lib/sc_hd.spice
 
@@ -71,6 +78,7 @@ lint:
 	verilator --lint-only -Wall --top-module tx_logic rtl/prbs_gen.sv rtl/gearbox.sv rtl/tx_logic.sv
 	verilator --lint-only -Wall --top-module prbs_check rtl/prbs_check.sv
 	verilator --lint-only -Wall --top-module tx_logic_cosim $(COSIM_RTL)
+	verilator --lint-only -Wall --top-module zq_cosim $(ZQ_RTL)
 
 # BENCHES
 lane: all

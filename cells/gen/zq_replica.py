@@ -1,0 +1,110 @@
+import ast
+import sys
+from pathlib import Path
+
+from sheet import Sheet
+
+# The stack generator writes its schematic when it runs, so its LEG table is read from the source, not imported.
+STACK_SOURCE = (Path(__file__).parent / 'stack.py').read_text()
+LEG = next(ast.literal_eval(node.value) for node in ast.parse(STACK_SOURCE).body
+           if isinstance(node, ast.Assign) and getattr(node.targets[0], 'id', None) == 'LEG')
+WEIGHT = [1, 2, 4, 8]
+
+# leg type in zq_sel order, divider tap, whether the node is above the tap when the leg's impedance is high
+REPLICAS = [
+    ('nrz_up', 'tap_a1', False),
+    ('nrz_dn', 'tap_a3', True),
+    ('hsd_up', 'tap_b1', False),
+    ('hsd_dn', 'tap_b3', True),
+    ('lsd_src', 'tap_c1', False),
+    ('lsd_snk', 'tap_c3', True),
+]
+DIVIDERS = [('vdd', 'vm', 'tap_a'), ('vm', 'vss', 'tap_b'), ('vr1', 'vr2', 'tap_c')]
+
+s = Sheet('cells/gen/zq_replica.py', columns=8)
+nodes = ['rep_' + leg for leg, _, _ in REPLICAS]
+s.ports([('in', 'sel%d' % k) for k in range(3)] + [('in', 'code%d' % k) for k in range(4)] +
+        [('io', node) for node in nodes] + [('in', 'zq_sense'), ('in', 'zq_low'), ('in', 'zq_high')] +
+        [('out', 'cmp_p'), ('out', 'cmp_n')] + [('io', rail) for rail in ('vdd', 'vm', 'vr1', 'vr2', 'vss')])
+
+s.section('CODE AND SELECT BUFFERS', 'Every replica takes the trial code. Only the selected one reaches the comparator.')
+for k in range(4):
+    s.inverter('code%d' % k, 'code%d_n' % k, 1, 2)
+    s.inverter('code%d_n' % k, 'code%d_p' % k, 1, 2)
+for k in range(3):
+    s.inverter('sel%d' % k, 'sel%d_n' % k, 0.5, 1)
+    s.inverter('sel%d_n' % k, 'sel%d_p' % k, 0.5, 1)
+
+s.section('REPLICAS',
+          'Quarter scale: each unit is the leg unit with a quarter of its switch width and four of its resistors in series.',
+          'At the trip the replica carries a quarter of the service current at the service drop, so the unit',
+          'density and Vds equal those of the legs.')
+for leg, _, _ in REPLICAS:
+    kind, width, fingers, length, base, rail, end, body = LEG[leg]
+    node = 'rep_' + leg
+    if body == 'pin':
+        body = node
+    s.caption('%s replica: switch W=%gu nf=%d, four res_high_po W=1u L=%gu in series, base mult %d'
+              % (leg, width / 4, max(1, fingers // 4), length, base))
+    for k in range(5):
+        mult = base if k == 0 else WEIGHT[k - 1]
+        if k == 0:
+            gate = 'vdd' if kind == 'nfet' else 'vss'
+        else:
+            gate = 'code%d_%s' % (k - 1, 'p' if kind == 'nfet' else 'n')
+        mid = '%s_m%d' % (leg, k)
+        source = rail if end == 'rail' else node
+        far = node if end == 'rail' else rail
+        note = 'always on, mult %d' % mult if k == 0 else 'code bit %d, mult %d' % (k - 1, mult)
+        s.fet(kind, mid, gate, source, width / 4, note, fingers=max(1, fingers // 4), mult=mult, body=body)
+        chain = [mid, mid + '_r1', mid + '_r2', mid + '_r3', far]
+        for index in range(4):
+            top, bottom = chain[index], chain[index + 1]
+            if kind == 'nfet':
+                top, bottom = bottom, top
+            s.place('res', s.name('R'), [top, bottom, 'vss'],
+                    {'model': 'res_high_po', 'W': 1, 'L': length, 'mult': mult})
+
+s.section('QUARTER TAP DIVIDERS', 'Four matched units across each pair of service rails, 0.1% ratio.')
+for top, bottom, prefix in DIVIDERS:
+    chain = [top, prefix + '1', prefix + '2', prefix + '3', bottom]
+    for index in range(4):
+        s.place('res', s.name('RD'), [chain[index], chain[index + 1], 'vss'], {'model': 'res_high_po', 'W': 2, 'L': 60},
+                'W 2u L 60u: 40 kohm string' if index == 0 else None)
+    for tap in (prefix + '1', prefix + '3'):
+        s.place('cap', s.name('C'), [tap, 'vss'], {'W': 20, 'L': 25, 'MF': 1}, '1 pF: absorbs the comparator kickback')
+
+s.section('NODE FILTERS',
+          'Each replica node reaches the select through one divider unit in parallel with three in series, which equals',
+          'the Thevenin resistance of a quarter tap. With the same 1 pF on both, the kickback of the comparator pairs is',
+          'common mode and does not move the trip.')
+for leg, _, _ in REPLICAS:
+    node = 'rep_' + leg
+    filtered = node + '_f'
+    chain = [node, filtered + '1', filtered + '2', filtered]
+    s.place('res', s.name('RF'), [node, filtered, 'vss'], {'model': 'res_high_po', 'W': 2, 'L': 60}, 'divider unit')
+    for index in range(3):
+        s.place('res', s.name('RF'), [chain[index], chain[index + 1], 'vss'], {'model': 'res_high_po', 'W': 2, 'L': 60})
+    s.place('cap', s.name('C'), [filtered, 'vss'], {'W': 20, 'L': 25, 'MF': 1}, 'matched to the tap capacitor')
+
+s.section('SELECT DECODE')
+for code in range(8):
+    bits = ['sel%d_%s' % (k, 'p' if code >> k & 1 else 'n') for k in range(3)]
+    enable_n = 'en%d_n' % code
+    for bit in bits:
+        s.fet('pfet', enable_n, bit, 'vdd', 1)
+    s.fet('nfet', enable_n, bits[0], 'en%d_x' % code, 1)
+    s.fet('nfet', 'en%d_x' % code, bits[1], 'en%d_y' % code, 1)
+    s.fet('nfet', 'en%d_y' % code, bits[2], 'vss', 1)
+    s.inverter(enable_n, 'en%d' % code, 1, 2)
+
+s.section('COMPARATOR INPUT SELECT', 'cmp_p above cmp_n asks for a higher code, or raises the flag of a pin check.')
+pairs = []
+for leg, tap, node_high in REPLICAS:
+    node = 'rep_%s_f' % leg
+    pairs.append((node, tap) if node_high else (tap, node))
+pairs += [('zq_low', 'zq_sense'), ('zq_sense', 'zq_high')]
+for code, (positive, negative) in enumerate(pairs):
+    s.transmission_gate(positive, 'cmp_p', 'en%d' % code, 'en%d_n' % code, 2, 4)
+    s.transmission_gate(negative, 'cmp_n', 'en%d' % code, 'en%d_n' % code, 2, 4)
+s.write(sys.argv[1])
