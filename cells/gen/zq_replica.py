@@ -35,35 +35,42 @@ for k in range(3):
     s.inverter('sel%d' % k, 'sel%d_n' % k, 0.5, 1)
     s.inverter('sel%d_n' % k, 'sel%d_p' % k, 0.5, 1)
 
+
+
+def unit(kind, width, fingers, length, mult, gate, source, far, body, mid, note):
+    s.fet(kind, mid, gate, source, width / 4, note, fingers=max(1, fingers // 4), mult=mult, body=body)
+    chain = [mid, mid + '_r1', mid + '_r2', mid + '_r3', far]
+    for index in range(4):
+        top, bottom = chain[index], chain[index + 1]
+        if kind == 'nfet':
+            top, bottom = bottom, top
+        s.place('res', s.name('R'), [top, bottom, 'vss'], {'model': 'res_high_po', 'W': 1, 'L': length, 'mult': mult})
+
+
 s.section('REPLICAS',
           'Quarter scale: each unit is the leg unit with a quarter of its switch width and four of its resistors in series.',
           'At the trip the replica carries a quarter of the service current at the service drop, so the unit',
-          'density and Vds equal those of the legs.')
+          'density and Vds equal those of the legs.',
+          'Two units in series add half an LSB, because the search settles on the first code at or past the trip.',
+          'The leg then lands within half an LSB of the target on either side.')
 for leg, _, _ in REPLICAS:
     kind, width, fingers, length, base, rail, end, body = LEG[leg]
     node = 'rep_' + leg
     if body == 'pin':
         body = node
+    on = 'vdd' if kind == 'nfet' else 'vss'
+    source = rail if end == 'rail' else node
+    far = node if end == 'rail' else rail
     s.caption('%s replica: switch W=%gu nf=%d, four res_high_po W=1u L=%gu in series, base mult %d'
               % (leg, width / 4, max(1, fingers // 4), length, base))
     for k in range(5):
         mult = base if k == 0 else WEIGHT[k - 1]
-        if k == 0:
-            gate = 'vdd' if kind == 'nfet' else 'vss'
-        else:
-            gate = 'code%d_%s' % (k - 1, 'p' if kind == 'nfet' else 'n')
-        mid = '%s_m%d' % (leg, k)
-        source = rail if end == 'rail' else node
-        far = node if end == 'rail' else rail
+        gate = on if k == 0 else 'code%d_%s' % (k - 1, 'p' if kind == 'nfet' else 'n')
         note = 'always on, mult %d' % mult if k == 0 else 'code bit %d, mult %d' % (k - 1, mult)
-        s.fet(kind, mid, gate, source, width / 4, note, fingers=max(1, fingers // 4), mult=mult, body=body)
-        chain = [mid, mid + '_r1', mid + '_r2', mid + '_r3', far]
-        for index in range(4):
-            top, bottom = chain[index], chain[index + 1]
-            if kind == 'nfet':
-                top, bottom = bottom, top
-            s.place('res', s.name('R'), [top, bottom, 'vss'],
-                    {'model': 'res_high_po', 'W': 1, 'L': length, 'mult': mult})
+        unit(kind, width, fingers, length, mult, gate, source, far, body, '%s_m%d' % (leg, k), note)
+    half = '%s_half' % leg
+    unit(kind, width, fingers, length, 1, on, source, half, body, half + '_a', 'half LSB, first of two in series')
+    unit(kind, width, fingers, length, 1, on, half, far, body, half + '_b', 'half LSB, second')
 
 s.section('QUARTER TAP DIVIDERS', 'Four matched units across each pair of service rails, 0.1% ratio.')
 for top, bottom, prefix in DIVIDERS:
