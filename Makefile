@@ -6,8 +6,9 @@ NETLISTS := $(CELLS:%=build/sch/%.spice)
 PRODUCT_RTL := rtl/prbs_gen.sv rtl/gearbox.sv rtl/regs.sv rtl/zq_seq.sv rtl/tx_logic.sv
 COSIM_RTL := rtl/tx_logic_cosim.v $(PRODUCT_RTL)
 LOGIC_RTL := rtl/prbs_check.sv $(PRODUCT_RTL)
+ZQ_RTL := rtl/zq_cosim.v rtl/regs.sv rtl/zq_seq.sv
 NO_LATCHES := select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
-GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk comparator zq_bias
+GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk comparator zq_bias zq_replica
 
 .PHONY: all deps sch logic kitcells test test-python test-logic logic-reset logic-synth test-generated lint lane lane-corners corners check clean
 
@@ -33,7 +34,7 @@ build/sch/%.spice: cells/%.sch
 
 # LOGIC FOR D_COSIM
 # vlnggen exits 0 even when Verilator fails, so the old object is removed first and looked for after.
-logic: build/logic/tx_logic_cosim.so build/logic/tx_logic_cosim.param
+logic: build/logic/tx_logic_cosim.so build/logic/tx_logic_cosim.param build/logic/zq_cosim.so
 
 build/logic/tx_logic_cosim.so: $(COSIM_RTL)
 	@mkdir -p build/logic
@@ -43,6 +44,12 @@ build/logic/tx_logic_cosim.so: $(COSIM_RTL)
 
 build/logic/tx_logic_cosim.param: build/logic/tx_logic_cosim.so
 	echo ".param logic_so=\"$(CURDIR)/build/logic/tx_logic_cosim.so\"" > $@
+
+build/logic/zq_cosim.so: $(ZQ_RTL)
+	@mkdir -p build/logic
+	rm -f $@
+	cd build/logic && ngspice vlnggen -- --top-module zq_cosim $(ZQ_RTL:%=../../%) > vlnggen_zq.log 2>&1
+	@test -f $@ || { cat build/logic/vlnggen_zq.log; exit 1; }
 
 kitcells: build/lib/sc_hd.spice
 
@@ -88,6 +95,7 @@ lint:
 	verilator --lint-only -Wall --top-module tx_logic $(PRODUCT_RTL)
 	verilator --lint-only -Wall --top-module prbs_check rtl/prbs_check.sv
 	verilator --lint-only -Wall --top-module tx_logic_cosim $(COSIM_RTL)
+	verilator --lint-only -Wall --top-module zq_cosim $(ZQ_RTL)
 
 # BENCHES
 lane: all
