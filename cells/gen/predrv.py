@@ -10,7 +10,7 @@ CELLS = {
         'front': [(2, 2)],
         'base': [(0.8, 2.4), (1.5, 4.5), (5, 15), (20, 60)],
         'units': 18,
-        'front_reason': 'd input NAND 2u/2u with on, about 3 fF on the mux_final output',
+        'front_reason': 'd input NAND 2u/2u with on',
         'base_reason': 'base: NOR 0.8u/2.4u, then 1.5u/4.5u, 5u/15u, 20u/60u into 18 nrz_up units (0.25 pF), '
                        'kept small so its delay equals predrv_n on nrz_dn',
     },
@@ -18,7 +18,7 @@ CELLS = {
         'front': [(4, 4)],
         'base': [(5, 15), (14, 42), (45, 135)],
         'units': 18,
-        'front_reason': 'd input NAND 4u/4u with on (about 5 fF), one stage less than predrv_p for the same delay',
+        'front_reason': 'd input NAND 4u/4u with on, one stage less than predrv_p for the same delay',
         'base_reason': 'base: NOR 5u/15u, then 14u/42u, 45u/135u into 18 nrz_dn units (0.6 pF), '
                        'the heaviest NMOS leg; lighter legs get faster edges',
     },

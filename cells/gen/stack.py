@@ -29,7 +29,7 @@ LOAD = {
     's1': ('vr1', 'vr2', 6, 6, 2.0, 1, 1, 3,
            'I_ADD in 0.25 mA units across VR1-VR2, base is the 0.25 mA floor, resistor 92% of the unit'),
     's2': ('vm', 'vss', 1.5, 1, 2.0, 3, 1, 3,
-           'the S1 unit at three times its voltage: a third of its switch and three of its resistors'),
+           'the S1 unit at three times its voltage: three of its resistors, W 1.5u for its current at tt'),
     's2_hsd': ('vm', 'vss', 2, 2, 2.33, 6, 18, 4,
                'hsd_dn units at two thirds of their current across VM-VSS: a sixth of the switch, six resistors'),
 }
@@ -38,6 +38,7 @@ LOAD_NOTE = {
     's2': 'segments follow the load-current code, g4 drives a dummy of eight unit switches with drain and source on vss',
     's2_hsd': 'segments follow the hsd_dn code, so this part carries I_HSD - I_LSD at every calibrated corner',
 }
+
 
 def segment(s, kind, width, fingers, mult, gate, source, mid, body, top, bottom, length, note, series=1):
     s.fet(kind, mid, gate, source, width, note, fingers=fingers, mult=mult, body=body)
