@@ -3,12 +3,11 @@ import sys
 import numpy as np
 
 from mobstak import rawfile
-from mobstak.legs import LEGS, STACK_GROUPS
+from mobstak.legs import LEGS, PMOS_GROUPS, STACK_GROUPS
 from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
 LEG_ORDER = ["nrz_up", "nrz_dn", "hsd_up", "hsd_dn", "lsd_src", "lsd_snk"]  # zq_sel order
 STATUS = ["done", "busy", "ref_low", "ref_high", "timeout"] + [f"end_{leg}" for leg in LEG_ORDER]
-PMOS_LEGS = ("nrz_up", "nrz_dn")
 TARGET_OHM = 50.0
 CLOCK_PERIOD = 8e-9
 RESET_RELEASE = 200e-9
@@ -148,8 +147,8 @@ def decode_registers(registers):
 def gate_nets(codes, active):
     nets = []
     for group in STACK_GROUPS:
-        leg = group.rsplit("_", 1)[0] if group not in ("s1", "s2") else group
-        on_level, off_level = ("vss", "vdd") if leg in PMOS_LEGS else ("vdd", "vss")
+        leg = group.rsplit("_", 1)[0]  # load switches are never active here
+        on_level, off_level = ("vss", "vdd") if leg in PMOS_GROUPS else ("vdd", "vss")
         for bit in range(5):
             on = group in active and (bit == 0 or codes[leg] >> (bit - 1) & 1)
             nets.append(on_level if on else off_level)

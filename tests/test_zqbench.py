@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from mobstak import zqbench
+from mobstak import legs, zqbench
 
 VDD = 1.8
 
@@ -133,7 +133,7 @@ def test_gates_follow_the_code_of_their_own_leg_only():
     hsd_dn_n = nets[5 * groups.index("hsd_dn_n"):][:5]
     assert hsd_dn_n == ["vdd", "vss", "vdd", "vss", "vss"]  # NMOS: base and bit 1 high
     nrz_dn_p = nets[5 * groups.index("nrz_dn_p"):][:5]
-    assert nrz_dn_p == ["vdd"] * 5
+    assert nrz_dn_p == ["vdd" if "nrz_dn" in legs.PMOS_GROUPS else "vss"] * 5
     s2 = nets[5 * groups.index("s2"):][:5]
     assert s2 == ["vss"] * 5
 
