@@ -94,7 +94,8 @@ corners: all
 	    echo "$$bench at $$corner"; \
 	    signoff sim corners/crossed.toml $$bench --corner $$corner --out build/signoff/crossed.$$bench.$$corner \
 	      > $$log 2>&1 || { echo "$$bench failed at $$corner, see $$log"; status=1; }; \
-	    grep -E '^ *[A-Za-z0-9_.]+ = ' $$log | sed "s/^ */$$bench $$corner /" >> build/corners/figures.txt; \
+	    grep "^$$bench $$corner: " $$log | sed "s/^$$bench $$corner: //; s/, /\n/g" \
+	      | sed "s/^/$$bench $$corner /; s/=/ = /" >> build/corners/figures.txt; \
 	  done; \
 	done; \
 	cat build/corners/figures.txt; exit $$status
