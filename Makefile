@@ -81,24 +81,27 @@ lane: all
 
 # CROSSED CORNERS
 # Each block's shortest bench, once at each crossed corner. Add a bench by appending it to CORNER_BENCHES.
+# Runs are independent, so make -j2 corners runs two at once.
 CORNER_BENCHES := serialiser
 CROSSED_CORNERS := ss_hot_passives_low ff_hot_passives_high ss_cold_high_supply ff_cold_low_supply
+CORNER_RUNS := $(foreach bench,$(CORNER_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/corners/$(bench).$(corner).log))
 
 corners: all
 	@mkdir -p build/corners
-	@rm -f build/corners/figures.txt
-	@status=0; \
-	for bench in $(CORNER_BENCHES); do \
-	  for corner in $(CROSSED_CORNERS); do \
-	    log=build/corners/$$bench.$$corner.log; \
-	    echo "$$bench at $$corner"; \
-	    signoff sim corners/crossed.toml $$bench --corner $$corner --out build/signoff/crossed.$$bench.$$corner \
-	      > $$log 2>&1 || { echo "$$bench failed at $$corner, see $$log"; status=1; }; \
-	    grep "^$$bench $$corner: " $$log | sed "s/^$$bench $$corner: //; s/, /\n/g" \
-	      | sed "s/^/$$bench $$corner /; s/=/ = /" >> build/corners/figures.txt; \
-	  done; \
+	@rm -f $(CORNER_RUNS) build/corners/figures.txt
+	@$(MAKE) --no-print-directory -k $(CORNER_RUNS); status=$$?; \
+	for log in $(CORNER_RUNS); do \
+	  run=$$(basename $$log .log); bench=$${run%%.*}; corner=$${run#*.}; \
+	  grep -s "^$$bench $$corner: " $$log | sed "s/^$$bench $$corner: //; s/, /\n/g" \
+	    | sed "s/^/$$bench $$corner /; s/=/ = /" >> build/corners/figures.txt; \
 	done; \
 	cat build/corners/figures.txt; exit $$status
+
+# A failed run leaves its log with the suffix .failed, so it never counts as done.
+build/corners/%.log:
+	@mkdir -p build/corners
+	signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
+	  --out build/signoff/crossed.$* > $@.failed 2>&1 && mv $@.failed $@
 
 check: all test
 	signoff run signoff/mobstak.toml | tee build/signoff.log; exit $${PIPESTATUS[0]}
