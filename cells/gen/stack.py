@@ -27,7 +27,7 @@ WEIGHT = [None, 1, 2, 4, 8]
 # top, bottom, switch W, nf, resistor L, resistors in series, base mult, segments, reason
 LOAD = {
     's1': ('vr1', 'vr2', 6, 6, 2.0, 1, 1, 3,
-           'I_ADD in 0.25 mA units across VR1-VR2, base is the 0.25 mA floor, resistor 92% of the unit'),
+           'I_ADD in 0.25 mA units across VR1-VR2, base is the 0.25 mA floor, resistor 85% of the unit at tt'),
     's2': ('vm', 'vss', 1.5, 1, 2.0, 3, 1, 3,
            'the S1 unit at three times its voltage: three of its resistors, W 1.5u for its current at tt'),
     's2_hsd': ('vm', 'vss', 2, 2, 2.33, 6, 18, 4,
