@@ -19,6 +19,7 @@ iload vm 0 dc 0
 ipulse_up vm 0 pulse(0 1m 20n 20p 20p 80p 1n)
 ipulse_down vm 0 pulse(0 -1m 20.5n 20p 20p 80p 1n)
 istep vm 0 pwl(0 0 100n 0 101n 1m 1.6u 1m 1.601u 0)
+iswap vm 0 pwl(0 0 1 0)
 .csparam vsupply={vdd}
 
 .control
@@ -56,8 +57,8 @@ print vm_step_ripple_mvpp
 * 1 MA LOAD STEP, 1 NS EDGES
 * The overshoot is taken against the settled value at the end of each half. On the rising step the
 * level before the step is included, which adds the small load regulation step to the figure.
-alter @ipulse_up[pulse] = [ 0 0 20n 20p 20p 80p 1n ]
-alter @ipulse_down[pulse] = [ 0 0 20.5n 20p 20p 80p 1n ]
+alter @ipulse_up[pulse] = [ 0 0 1 1p 1p 1p 1 ]
+alter @ipulse_down[pulse] = [ 0 0 1 1p 1p 1p 1 ]
 alter iload dc = 1m
 tran 200p 3.1u 0 500p
 let before_rise = (time ge 90n) * (time le 100n)
@@ -89,5 +90,15 @@ else
   let vm_step_droop_mv = 1000 * droop_fall
 end
 print vm_settle_overshoot_mv vm_step_droop_mv
+
+* LOAD SWAP, 1 MA SOURCED TO 1 MA SUNK AND BACK, 2 NS EDGES
+alter @istep[pwl] = [ 0 0 1 0 ]
+alter @iswap[pwl] = [ 0 0 100n 0 102n -2m 600n -2m 602n 0 ]
+alter iload dc = 1m
+tran 100p 1.1u 0 200p
+let swap_window = (time ge 50n) * (time le 1.1u)
+let vm_error = abs(v(vm) - vs / 2) * swap_window
+let vm_handoff_mv = 1000 * maximum(vm_error)
+print vm_handoff_mv
 .endc
 .end

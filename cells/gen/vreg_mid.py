@@ -11,14 +11,18 @@ s.fet('pfet', 'ib', 'ib', 'vdd', 4, 'W/L 40 diode: takes the 20 uA that the bias
 s.fet('pfet', 'nbias', 'ib', 'vdd', 4, '1:1 copy of MPB, 20 uA into MNB', length=1, mult=10, name='MPM')
 s.fet('nfet', 'nbias', 'nbias', 'vss', 4, 'unit W 4 L 1 carries 5 uA, weak inversion for a low tail Vds',
       length=1, mult=4, name='MNB')
-s.fet('nfet', 'tail_src', 'nbias', 'vss', 4, '40 uA tail: OTA gm 0.5 mS sets the loop bandwidth',
-      length=1, mult=8, name='MNTS')
-s.fet('nfet', 'tail_snk', 'nbias', 'vss', 4, 'as MNTS', length=1, mult=8, name='MNTK')
-s.fet('nfet', 'vm', 'nbias', 'vss', 4, '150 uA bleed keeps MPP conducting at zero load', length=1, mult=30, name='MNBL')
+s.fet('nfet', 'tail_src', 'nbias', 'vss', 4,
+      '80 uA tail: OTA gm near 1 mS sets the loop bandwidth, pair still weakly inverted at ss',
+      length=1, mult=16, name='MNTS')
+
+# The sink is a fixed 2.8 mA, so the source loop alone regulates and never hands over when the load reverses.
+s.section('SINK')
+s.fet('nfet', 'vm', 'nbias', 'vss', 4, '560 units of 5 uA: 2.8 mA, so VM sinks 2.5 mA with MPP nearly off',
+      length=1, mult=560, name='MNS')
 
 s.section('SOURCE LOOP')
 s.fet('nfet', 'dsrc', 'vm', 'tail_src', 10,
-      'one finger more than MIS2 cancels the 2 mV systematic offset of the pg level',
+      'one finger more than MIS2 cancels the systematic offset of the pg level',
       length=1, fingers=2, mult=17, name='MIS1')
 s.fet('nfet', 'pg', 'ref', 'tail_src', 10,
       'W 160 L 1 weak inversion: tail keeps 0.2 V at ss_cold, 0.9 mV offset sigma',
@@ -26,23 +30,15 @@ s.fet('nfet', 'pg', 'ref', 'tail_src', 10,
 s.fet('pfet', 'dsrc', 'dsrc', 'vdd', 10, 'W/L 10 strong inversion: mirror pole above 100 MHz, little offset',
       length=1, name='MLS1')
 s.fet('pfet', 'pg', 'dsrc', 'vdd', 10, 'matched to MLS1', length=1, name='MLS2')
-s.fet('pfet', 'vm', 'pg', 'vdd', 10, 'W 120: 2.65 mA at 0.51 V gate (ss_cold), 0.2 pF gate', mult=12, name='MPP')
+s.fet('pfet', 'vm', 'pg', 'vdd', 10, 'W 300: 5.3 mA at ss_cold, the sink current plus a 2.5 mA load',
+      mult=30, name='MPP')
 s.place('res', 'RZS', ['pg', 'zsrc', 'vss'], {'model': 'res_high_po_0p35', 'L': 4},
-        '4.9k: OTA gain 2.5 above the zero, gate pole well above the crossover')
-s.place('cap', 'CZS', ['zsrc', 'vdd'], {'W': 30, 'L': 30, 'MF': 9},
-        '16 pF: lag zero at 2 MHz, below the 6 MHz crossover at zero load')
-
-s.section('SINK LOOP')
-s.fet('nfet', 'dsnk', 'vm', 'tail_snk', 10,
-      '12 of 16 fingers: the sink loop trips 12 mV above the source loop, 8 sigma of mismatch',
-      length=1, fingers=2, mult=12, name='MIK1')
-s.fet('nfet', 'ng', 'ref', 'tail_snk', 10, 'as MIS2', length=1, fingers=2, mult=16, name='MIK2')
-s.fet('pfet', 'dsnk', 'dsnk', 'vdd', 10, 'as MLS1', length=1, name='MLK1')
-s.fet('pfet', 'ng', 'dsnk', 'vdd', 10, 'matched to MLK1', length=1, name='MLK2')
-s.fet('nfet', 'vm', 'ng', 'vss', 10, 'W 60: 2.65 mA at 0.93 V gate (ss_cold)', mult=6, name='MNP')
-s.place('res', 'RZK', ['ng', 'zsnk', 'vss'], {'model': 'res_high_po_0p35', 'L': 4}, 'lag zero, as RZS')
-s.place('cap', 'CZK', ['zsnk', 'vss'], {'W': 30, 'L': 30, 'MF': 9}, 'as CZS')
+        '4.9k: OTA gain near 5 above the zero, gate pole well above the crossover')
+s.place('cap', 'CZS', ['zsrc', 'vdd'], {'W': 30, 'L': 30, 'MF': 4},
+        '7.3 pF: lag zero at 4.5 MHz, below the crossover')
 
 s.section('DECAP')
-s.place('cap', 'CD', ['vm', 'vss'], {'W': 30, 'L': 30, 'MF': 55}, '55 x 1.82 pF: 100 pF on VM, the dominant pole of both loops')
+s.place('cap', 'CD', ['vm', 'vss'], {'W': 30, 'L': 30, 'MF': 55}, '55 x 1.82 pF: 100 pF over MCD')
+s.fet('pfet', 'vss', 'vm', 'vss', 10, '340 pF in accumulation under CD: n-well on vss, gate on VM',
+      length=10, mult=495, body='vss', name='MCD')
 s.write(sys.argv[1])
