@@ -112,7 +112,7 @@ lane-corners: all
 # CROSSED CORNERS
 # Each block's shortest bench, once at each crossed corner. Add a bench by appending it to CORNER_BENCHES.
 # Runs are independent, so make -j2 corners runs two at once.
-CORNER_BENCHES := serialiser
+CORNER_BENCHES := blocks tb_ladder tb_bias tb_vreg_src tb_vreg_snk tb_vreg_mid tb_supply tb_park tb_predrv tb_stack tb_comparator tb_zq_bias zq serialiser
 CROSSED_CORNERS := ss_hot_passives_low ff_hot_passives_high ss_cold_high_supply ff_cold_low_supply
 CORNER_RUNS := $(foreach bench,$(CORNER_BENCHES),$(foreach corner,$(CROSSED_CORNERS),build/corners/$(bench).$(corner).log))
 
@@ -131,7 +131,7 @@ corners: all
 build/corners/%.log:
 	@mkdir -p build/corners
 	signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
-	  --out build/signoff/crossed.$* > $@.failed 2>&1 && mv $@.failed $@
+	  --samples 0 --out build/signoff/crossed.$* > $@.failed 2>&1 && mv $@.failed $@
 
 check: all test
 	signoff run signoff/mobstak.toml | tee build/signoff.log; exit $${PIPESTATUS[0]}

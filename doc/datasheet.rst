@@ -193,18 +193,23 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
   fan-out of four takes about 65 ps at tt, so Mobstak runs both lanes at 2 GBd from a 1 GHz half-rate clock, and its
   latch-mux and final stages still use about three quarters of their half period.
 - Legs. The original trims its legs by hand through I2C. Mobstak gives every leg an always-on base and binary segments
-  1, 2, 4 and 8, each a switch in series with a res_high_po resistor that takes 80% or more of the leg. The large
-  resistor share keeps the impedance close to V/I and inside range over corners, because SKY130's switches are weak and
-  vary widely. The NRZ pull-down PMOS sits in an n-well tied to its own pin, because with its well on VDD the body effect
-  leaves it with about 0.02 V of overdrive at ss_cold.
-- Regulator compensation. VM's regulator uses two loops on a 100 pF MIM capacitor (a PMOS source device and an NMOS
-  sink device, each with its own amplifier and a series lag network on its gate) and a 150 uA bleed, because a class-AB
-  output with floating control needs two stacked PMOS gate voltages, which do not fit 1.71 V. The source and sink
-  regulators use a single-stage amplifier with Miller compensation across the pass device and 50 pF on the output. The
-  source regulator's pass device is a PMOS fed from VM with its n-well on VM, because an NMOS follower from VM would
-  need about 1.5 V of gate drive at ss_cold.
+  1, 2, 4 and 8, each a switch on the rail side in series with a res_high_po resistor on the pin side that takes 75% or
+  more of the leg, and calibrates them against a 200 ohm reference resistor. The large resistor share keeps the
+  impedance inside range over corners, because SKY130's switches are weak and vary widely, and the switch on the rail
+  keeps the small-signal impedance within 1.5% of V/I. The NRZ pull-down is an NMOS with its source and isolated
+  p-well on VM, because a PMOS there has only VDD/2 of gate drive at ss_cold. The HSD up and LSD source NMOS have their
+  isolated p-wells on the pin.
+- Regulator compensation. VM's regulator is one PMOS source loop with a series lag network on its gate, working
+  against a fixed 2.8 mA sink mirrored from the bias, on 100 pF of MIM over 340 pF of MOS capacitance. A class-AB
+  output with floating control needs two stacked PMOS gate voltages, which do not fit 1.71 V, and two separate loops
+  handed over too slowly when the load reversed. The source and sink regulators use a single-stage amplifier with
+  Miller compensation and 50 pF on the output. The source regulator's pass device is an NMOS follower fed from VM with
+  its body on VR1 in a deep n-well, because a PMOS from VM stays in weak inversion at ss_cold.
 - Load control. S1 and S2 follow the original, with a 3-bit load-current code from 0.25 to 2 mA (default 1.5 mA,
-  equal to the LSD current), so VR1 and VR2 carry a constant current for every symbol.
+  equal to the LSD current). S2 also holds a sixth-scale copy of the HSD pull-down leg on its calibrated code, so the
+  current drawn from VM stays within 0.07 mA between symbols at every corner.
+- Die supply. The die's decoupling includes a 490 pF bank behind 2.4 ohm of res_high_po, which damps the package
+  resonance to a Q of about 1.3.
 
 Known limits
 ------------

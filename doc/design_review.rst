@@ -2,9 +2,10 @@ Design review
 =============
 
 The plan was reviewed twice before design work, by readers who had only the requirements and the plan. Both
-reviews worked cases by hand and ran no simulation. Each finding that held is listed below with the fix that went
-into the design and the run or test that covers it. Where the covering part is not built yet, the row says so and
-the item stands in ``signoff/pending``.
+reviews worked cases by hand and ran no simulation. The first transistor lane was then read as netlists, benches
+and waveforms, which gave findings L1 to L8. Each finding that held is listed below with the fix that went into the
+design and the run or test that covers it. Where the covering part is not built yet, the row says so and the item
+stands in ``signoff/pending``.
 
 First review
 ------------
@@ -39,31 +40,36 @@ First review
        so NRZ pull-down and HSD down end 11 to 29% off in service.
      - high
      - Current-mode calibration against the zq resistor at each leg's own service current density and Vds.
-     - Not built yet (zq_bias, zq_replica, comparator, zq_seq). Row ``impedance`` is pending.
+     - Bench ``zq`` calibrates the six leg types through zq_bias, the replicas, the comparator and the real
+       sequencer, then measures every level small-signal. Row ``impedance`` (four corners, three mismatch samples).
    * - DR4
      - A base of exactly 50 ohm at ff_cold saturates the search, and restoring code 8 then gives about 33 ohm. At ss_hot
        a saturated NRZ pull-down stays near 62 ohm.
      - high
      - Base sized for 56 ohm or more at ff_cold, code 15 for 45 ohm or less at ss. A saturated search keeps its end
        code and sets a status bit.
-     - Stack sizing: bench ``tb_stack`` prints each leg's resistance at codes 0, 8 and 15 at every corner. The search
-       rules belong to zq_seq, not built yet.
+     - Bench ``blocks`` prints every leg's V/I at every code at every corner. Row ``impedance`` at ff_cold, ss_hot
+       and ss_cold. The sequencer testbench (``tb_zq_seq``) and bench ``logic`` cover a search that ends at either
+       code without crossing, an open, a shorted and a 260 ohm resistor.
    * - DR5
      - Trip references from the VDD ladder amplify tap error by 4 to 8 into impedance error.
      - high
      - Each trip compares a drop with a quarter tap across the leg's own rails (gain of 1).
-     - Not built yet (zq_replica). Row ``impedance`` is pending.
+     - zq_replica compares each replica node with a quarter tap of four matched units across that leg's own rails.
+       Row ``impedance``.
    * - DR6
      - The NRZ pull-up replica node reaches 1.654 V at ff_cold, above a 1.6 V comparator input range.
      - medium
      - Comparator with complementary input pairs, common mode 0.2 to 1.75 V.
-     - Not built yet (comparator). Row ``impedance`` at ff_cold is pending.
+     - Rows ``comparator_decides`` (both ends of the common-mode range, both swap states, every corner),
+       ``comparator_offset_low`` and ``comparator_offset_high``, and row ``impedance`` at ff_cold.
    * - DR7
      - Calibrating the NRZ pull-down pushes the replica current into VM, which a source-only vreg_mid cannot absorb.
      - medium
      - vreg_mid is class AB and sources and sinks 2.5 mA DC at every corner.
-     - Bench ``tb_vreg_mid`` prints VM's offset at -2.5, 0, +1.5 and +2.5 mA. The calibration step at the lowest
-       I_ADD code belongs to bench ``zq``, not built yet.
+     - Bench ``tb_vreg_mid`` prints VM's offset at -2.5, 0, +1.5 and +2.5 mA, and row ``vm_handoff`` holds VM within
+       30 mV through a swap from sourcing to sinking 1 mA. Bench ``zq`` feeds VM, VR1 and VR2 from bench sources,
+       so it does not show VM during the NRZ pull-down step.
    * - DR8
      - RLM falls to 0.87 inside the plan's own tolerances (VR1 - VR2 14 mV low, HSD and LSD legs split by 9%).
      - medium
@@ -84,8 +90,11 @@ First review
    * - DR11
      - Mismatch samples at every corner would take CI to 260 CPU minutes.
      - low
-     - Lane run held to 8 CPU minutes with 40 UI before the compared symbols. Rows with samples run at tt only.
-     - Bench ``lane`` prints its own CPU time (``cpu_s``). ``.ci/run`` prints the wall time.
+     - Lane run aimed at 8 CPU minutes with 40 UI before the compared symbols. Rows with samples run at tt only.
+       The calibration fault is judged on a typical-corner row of bench ``zq`` and the model fault on bench
+       ``blocks``, so neither reruns the lane.
+     - Bench ``lane`` prints its own CPU time (``cpu_s``), which is still above the aim (see L8). ``.ci/run`` prints
+       the wall time.
 
 Second review
 -------------
@@ -107,8 +116,9 @@ Second review
        conducting. The stack is turned off only when both lanes are disabled.
      - Bench ``tb_park`` and the project's row ``parked_vm_offset``: with the NRZ lane parked VM stays within 30 mV
        of VDD/2 at every corner, and with the NRZ legs switched off it drops by 98 mV at tt. The park inputs of
-       ``tx_logic`` are checked by the logic testbench. The mode register that drives them belongs to ``regs``, not
-       built yet, and a whole lane run with one lane parked is pending.
+       ``tx_logic`` follow the lane enables of the mode register, and bench ``logic`` parks and unparks each lane
+       while the other runs, on the model. A whole transistor lane with one lane parked is not run, because a lane run
+       costs about half an hour of CPU.
    * - R2-2
      - The 8:4 stage captured the logic's outputs 2 ns after launch, which leaves 1 ns for the routed clock tree,
        flop and output buffer. At the slow corner those take about 1.6 ns.
@@ -123,9 +133,126 @@ Second review
        30% off with no flag.
      - high
      - The check becomes a window on the mirrored zq current, with limits scaled from iref.
-     - Not built yet (zq_bias, zq_seq). Listed in ``signoff/pending``.
+     - Rows ``zq_pin_check`` (200 ohm, open, short and 260 ohm, each at least 5 mV from the limit it must pass or
+       fail) and ``logic_bench`` (each failing reference ends with its flag and the reset codes).
    * - R2-4
      - A 3-sigma comparator offset of 9 mV pushes the LSD search past code 15 at ss, leaving the leg 10% low.
      - medium
      - Comparator offset sigma of 1.5 mV or less, so both edges of the offset band stay inside the code range.
-     - Not built yet (comparator). Listed in ``signoff/pending``.
+     - Rows ``comparator_offset``, ``comparator_offset_low`` and ``comparator_offset_high`` (sigma of 20 samples at
+       tt, 1.5 mV or less).
+
+Review of the first lane
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - With the switch between its resistor and the pin, the pin is the switch's source, so the leg works as a source
+       follower and its resistor only counts as R gds / (gm + gmb + gds). nrz_dn and hsd_up came out 16% below V/I
+       at ss_cold whatever their resistor share.
+     - high
+     - Every switch sits on its rail with the resistor on the pin. nrz_dn is an NMOS with source and isolated p-well
+       on VM. hsd_up and lsd_src have their isolated p-well on the pin, which cancels the remaining movement.
+     - Row ``leg_linearity`` on bench ``blocks`` (worst dV/dI against V/I at codes 0, 8 and 15, every leg type),
+       row ``impedance``.
+   * - L2
+     - Fixed-resistor load switches let the VM current move by 0.7 to 0.9 mA between inner and outer symbols at
+       ss_hot and ff_cold.
+     - high
+     - S2 is a sixth-scale copy of the hsd_dn leg on the hsd_dn code (I_HSD - I_LSD) plus I_ADD units equal to S1's
+       on the load-current code.
+     - Row ``vm_current_step`` on bench ``blocks``, rows ``vm_ripple`` and ``model_rlm``.
+   * - L3
+     - vreg_src's PMOS pass from VM stayed in weak inversion at ss_cold, 43 mV low at 2 mA.
+     - high
+     - NMOS follower from VM with its body on VR1 in a deep n-well, gate near 1.4 V at ss_cold.
+     - Rows ``vr1_error_2ma`` and ``vr1_phase_margin`` on bench ``tb_vreg_src``.
+   * - L4
+     - vreg_mid's two loops handed over slowly, so VM moved by 0.3 to 0.8 V when the load reversed.
+     - high
+     - One PMOS source loop against a fixed 2.8 mA sink mirrored from the bias (class A), so nothing hands over.
+     - Row ``vm_handoff`` on bench ``tb_vreg_mid``. It misses at the crossed corner ss_hot_passives_low (see the
+       crossed corners).
+   * - L5
+     - The package's 2 nH loop and 0.25 nF of undamped decoupling resonated near 220 MHz with a Q of about 14, and
+       the die's VDD-VSS moved by 170 to 200 mV under PRBS7.
+     - high
+     - A second bank of 490 pF (MOS under MIM) behind 2.4 ohm of res_high_po, Q about 1.3.
+     - Row ``supply_q`` on bench ``tb_supply``, row ``die_supply_ripple`` on bench ``lane``.
+   * - L6
+     - The 4:2 and final stages settled only 21% and 18% of their periods before capture at ss_cold.
+     - medium
+     - The 4:2 and final stage clocks are delayed by two and four copies of the clock receiver, which keeps the final
+       clock's duty cycle.
+     - Rows ``settle_42`` and ``settle_final`` on bench ``lane``, bench ``serialiser`` at the crossed corners.
+   * - L7
+     - The eye was folded on a grid fixed from the start of the compared window, so an eye centred near its edge was
+       cut (NRZ width printed 0.56 to 0.59 UI).
+     - high
+     - The eye is folded at 128 points per UI between two mean crossings of the middle threshold and never wraps.
+       The eye plots use the same window.
+     - Measurement tests that move a known eye across the grid's edge, rows ``nrz_eye_width`` and
+       ``pam4_eye_width``.
+   * - L8
+     - The whole lane's operating point took about 6 CPU minutes, and the lane about 20.
+     - medium
+     - The lane starts with uic from the operating point of its analog part and a 2 ns settling run of its clocks and
+       serialisers, each on a smaller deck, with a 20 ps step limit. The operating point now takes about one CPU
+       minute, but the lane still takes about 30 CPU minutes against the 8 planned.
+     - Bench ``lane`` prints ``cpu_s`` and ``op_cpu_s``. The lane time stands in ``signoff/pending``.
+
+Findings during the calibration and repair work
+-----------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The comparator's dynamic pairs kick their gates in common mode. The quarter tap (7.5 kohm behind 1 pF) follows
+       the kick and the 200 ohm replica node does not, so the kick becomes an offset that the input swap cannot cancel.
+       lsd_src calibrated five codes high at tt.
+     - high
+     - Each replica node reaches the comparator through a copy of the tap's Thevenin resistance and capacitance.
+     - Row ``impedance``, bench ``zq``.
+   * - C2
+     - The sequencer settles on the first code at or past the trip, so every leg lands up to a whole LSB (4.2%) below
+       50 ohm, against the 2.1% quantisation budget.
+     - medium
+     - Each replica carries an always-on half-LSB segment, so the chosen code lands within half an LSB either side.
+     - Row ``impedance``. Bench ``zq`` prints ``vi_error_signed_pct``.
+   * - C3
+     - ngspice's Verilator shim reads d_cosim output bits above 31 wrongly, and a second instance of a model crashes
+       ngspice.
+     - medium
+     - Bench ``zq`` uses an 18-bit output vector and reads codes and status through the register port.
+     - Bench ``zq``.
+   * - C4
+     - Complementary input pairs each need their own precharged nodes, which a single StrongARM stage does not have.
+     - low
+     - The comparator is a double-tail design of the StrongARM family: the NMOS and PMOS pairs integrate on their own
+       nodes and both steer one latch.
+     - Rows ``comparator_decides`` and ``comparator_offset*``.
+   * - C5
+     - Moving nrz_dn to an NMOS put the NRZ pull-up and pull-down on different pre-driver cells, 61 ps apart.
+     - medium
+     - predrv_n and predrv_p resized for their own loads (14 ps worst).
+     - Bench ``tb_predrv`` prints ``predrv_skew_ps``.
+   * - C6
+     - With both lanes disabled the stack must draw nothing, but the base segments were always on.
+     - medium
+     - stack_en from the logic gates every pre-driver input, so every leg and load switch is off.
+     - Row ``stack_off_gate`` on bench ``tb_predrv``, bench ``logic`` (stack_en follows the lane enables).

@@ -2,9 +2,10 @@ Design failures
 ===============
 
 Each note gives what failed, its cause and its fix. Items still open are marked as such and stand in
-``signoff/pending`` where a row or part depends on them. Every figure comes from schematic simulation: a block's
-figures from its own bench (``tb_<block>`` in ``signoff/mobstak.toml``, run with ``signoff sim`` at the corner named)
-and lane figures from bench ``lane`` of the whole sign-off run of 2026-12-19.
+``signoff/pending`` where a row or part depends on them. Every figure comes from schematic simulation unless it
+says model: a block's figures from its own bench in ``signoff/mobstak.toml``, run with ``signoff sim`` at the corner
+named while the block was designed, and lane figures from bench ``lane``. The first lane's figures come from the
+whole sign-off run of 2026-12-19, later ones from the run that the README's results table names.
 
 Output stage
 ------------
@@ -15,22 +16,28 @@ NRZ pull-down switch too weak
    to that pin, with 0.5 um fingers for a lower narrow-width threshold. That leaves 0.22 V of overdrive and needs
    2080 um of switch per group, which sets most of the pre-driver power.
 
-Small-signal impedance below V/I on pin-sourced switches (open)
-   On nrz_dn, hsd_up and lsd_src the switch source sits at the pin, so its gm feedback acts on the whole leg. The
-   small-signal resistance comes out 6 to 17% below V/I (worst nrz_dn and hsd_up at ss_cold) against the 3% that
-   the impedance budget assumes. The 20% Vds-to-overdrive rule of the plan does not bound this case. Reaching 3%
-   needs switches about six times larger, or a change of leg topology. This must be settled before calibration is
-   built, because row ``impedance`` is measured small-signal.
+Small-signal impedance below V/I on pin-sourced switches
+   On nrz_dn, hsd_up and lsd_src the switch sat between its resistor and the pin, so the pin was the switch's source
+   and the leg worked as a source follower. Small-signal, the resistor then only counts as R gds / (gm + gmb + gds),
+   so a larger resistor share does not help. Bench ``tb_stack`` at ss_cold gave -16.6% on nrz_dn and -16.3% on
+   hsd_up. Every switch now sits on its rail with the resistor on the pin. nrz_dn became an NMOS with source and
+   isolated p-well on VM, because a PMOS on VM has only VDD/2 of gate drive at ss_cold (121 ohm at code 0). hsd_up and
+   lsd_src have their isolated p-well on the pin, which moves the body against the source and cancels the rest to
+   about 1%. With the body on VSS instead, hsd_up on the rail side was still 20.8% low at ss_cold. Bench ``blocks``
+   now gives 1.45% or less at the locked and the crossed corners (row ``leg_linearity``).
 
 LSB larger than planned
    The resistor corners and the switches give a leg resistance ratio of 1.40 to 1.50 between ss and ff_cold. With the
    base at 56 ohm or more at ff_cold and code 15 at 45 ohm or less at ss, only 16 to 18 base units fit, so the LSB is
    about 4.2% of the nominal conductance and half an LSB is 2.1% against the 1.75% in the calibration budget.
 
-VM current changes with the symbol at corners (open)
-   S1 and S2 are plain resistors while the legs are calibrated, so at ss_hot and ff_cold the current drawn from VM
-   moves by 0.7 to 0.9 mA between inner and outer symbols. vreg_mid absorbs it at DC. Calibrated S1 and S2 units or
-   a trim of the load-current code are the fix.
+VM current changes with the symbol at corners
+   S1 and S2 were plain resistors while the legs are calibrated, so at ss_hot and ff_cold the current drawn from VM
+   moved by 0.7 to 0.9 mA between inner and outer symbols. S2 is now a sixth-scale copy of the hsd_dn leg on the
+   hsd_dn code (two thirds of I_HSD, which is I_HSD - I_LSD with calibrated legs) beside I_ADD units equal to S1's.
+   Bench ``blocks`` gives a step of 0.07 mA or less at every corner (row ``vm_current_step``). S1 follows the
+   load-current code only, so VR1 and VR2 still see up to about 0.3 mA between outer and inner symbols at ss_hot
+   and ff_cold. Making S1 follow the LSD codes as well needs a product of two codes and was not tried.
 
 Pre-driver edges and delay
    The first pre-drivers gave 113 ps edges at tt with too high a fan-out per stage, and predrv_p and predrv_n
@@ -49,7 +56,8 @@ Latch keepers fought the transmission gates
 Latch-mux clock to q
    With a clocked-inverter selection the clock to q was 226 ps at tt. Transmission-gate selection brought it to
    132 ps, and a second selection for qb avoids the 181 ps of an inverter after q. The aims of 80 ps for latch_mux
-   and 120 ps at ss_cold for mux_final are still missed (open, see the settling margins of bench ``lane``).
+   and 120 ps at ss_cold for mux_final are still missed, so the stage clocks are delayed instead (see the settling
+   margins below).
 
 One-hot encoder
    NOR2 outputs with two series PMOS took 262 ps into 11 fF. A NAND and an inverter per line take 172 ps at tt.
@@ -82,17 +90,22 @@ vreg_mid stability
    lag network (4.9 kohm and 16 pF) on each gate gives high gain at DC and a gain of about 2.5 near crossover. Phase
    margin is 52 to 78 degrees over load and corner.
 
-vreg_mid hand-off between its loops (open)
-   When the load swaps between sourcing and sinking, the idle loop has to slew its lag capacitor before its device
-   conducts, so VM moves by 0.3 to 0.8 V for a 1 mA swap. The lane always sources, but the calibration step of the
-   NRZ pull-down at the lowest I_ADD code will sink. Clamping each idle gate near its threshold, or slaving the sink
-   device to the source current, are the fixes to try with bench ``zq``.
+vreg_mid hand-off between its loops
+   When the load swapped between sourcing and sinking, the idle loop had to slew its lag capacitor before its
+   device conducted, so VM moved by 0.3 to 0.8 V for a 1 mA swap. The sink loop is gone. One PMOS source loop works
+   against a fixed 2.8 mA sink mirrored from the bias (class A), so nothing hands over. A first class-A version with a
+   40 uA amplifier tail moved VM by 41 mV at tt, and a 160 uA tail left the input pair short of headroom at ss (88 mV
+   at ss_cold). An 80 uA tail with a 7.3 pF lag capacitor gives 22.7 to 28.3 mV at the locked corners (row
+   ``vm_handoff``, bench ``tb_vreg_mid``) and 32.4 mV at ss_hot_passives_low, which is still open. The fixed sink
+   costs about 5 mW.
 
-vreg_src at ss_cold (open)
-   At ss_cold the PMOS pass fed from VM (0.855 V) stays in weak inversion even with its gate at 0 V, so VR1 ends
-   24 mV low at 1.5 mA and 43 mV low at 2 mA. The plan's PMOS pass from VM has enough drive at tt, ss_hot and
-   ff_cold only. A mild forward bias of its n-well (tied to VR1) or a pass device with more width are the fixes to
-   try with the corner runs.
+vreg_src at ss_cold
+   At ss_cold the PMOS pass fed from VM (0.855 V) stayed in weak inversion even with its gate at 0 V, so VR1 ended
+   24 mV low at 1.5 mA and 43 mV low at 2 mA. The pass is now an NMOS follower from VM with its body on VR1 in a deep
+   n-well and an 80 uA bleed. Its gate sits at 1.41 V at 2 mA at ss_cold. With the gate that high the old 8 um mirror
+   of the output stage went into triode and left VR1 5 to 7 mV low, so the mirror grew to W 64u L 4u and one extra
+   finger on the input device takes out the rest. Bench ``tb_vreg_src`` gives -1.1 to +0.7 mV at 2 mA at every
+   locked and crossed corner (row ``vr1_error_2ma``).
 
 Source and sink amplifiers
    A five-transistor amplifier gave 8 to 12 mV of systematic offset, and a two-stage version had three low poles
@@ -145,22 +158,97 @@ Logic start-up
    first word, and the gearbox takes the word held through reset on the third edge. PRBS now leaves on the third
    250 MHz edge after reset for either phase of the word clock.
 
-NRZ eye width at ss and ff_cold (open)
-   The NRZ eye is 0.84 UI wide at tt but 0.56 to 0.59 UI at ss_cold, ss_hot and ff_cold, against 0.6. A lane run at
-   ff_cold with the codes that give 50 ohm there (3 on every leg) still gave 0.594 UI and 30 mV of VM ripple, so the
-   uncalibrated legs do not explain it at ff_cold. Late final-stage inputs at ss, the final mux's duty error and the
-   die supply bounce are the causes still to separate.
+NRZ eye width at ss and ff_cold
+   The NRZ eye read 0.56 to 0.59 UI wide at ss_cold, ss_hot and ff_cold against 0.84 at tt. The eye was not that
+   narrow. The measurement folded the waveform on 32 phases fixed from the start of the compared window and let the
+   open span wrap from the last phase to the first of the same row, where each row holds the next symbol, so an eye
+   centred near the grid's edge was cut there. The eye is now folded at 128 points per UI between two mean crossings
+   of the middle threshold, with the UI either side tried as well, and the span never wraps. On the first lane's
+   netlists bench ``lane`` then gave 0.766 UI at ss_cold, 0.797 at ss_hot and 0.891 at ff_cold.
 
-Package resonance on the die supplies (open)
-   The 1 nH and 0.1 ohm of package on each rail resonate with the on-die decoupling near 220 MHz with a Q of about 14,
-   so the whole die moves by about 125 mV peak to peak against board ground under PRBS7. Measured against board
-   ground, VM, VR1 and VR2 showed 124 to 137 mV of ripple, while the differences between them stayed near 20 mV. The
-   regulators hold their outputs against the die's own VSS, so bench ``lane`` now takes their ripple and VM's mean
-   against it, and prints the die's own supply ripple (``die_supply_ripple_mvpp``) beside them. A damping branch
-   (decoupling with about 3 ohm of series resistance) is the fix to try for the bounce itself.
+Package resonance on the die supplies
+   The 1 nH and 0.1 ohm of package on each rail resonated with the on-die decoupling near 230 MHz with a Q of 13.5
+   (bench ``tb_supply`` with the old decap cell: 39.8 ohm peak), so the die's own VDD-VSS moved by 170 to 200 mV
+   under PRBS7. The regulators hold their outputs against the die's own VSS, so bench ``lane`` takes their ripple
+   and VM's mean against it. A second bank of 490 pF (MOS under MIM) sits behind 2.4 ohm of res_high_po, which
+   brings the peak to 3.5 ohm and the Q to 1.2 to 1.4 (row ``supply_q``). It adds about 0.05 mm2. The lane's
+   die ripple fell to 87 mV at tt on the first integrated run, still above the 50 mV of row
+   ``die_supply_ripple`` (open).
 
 Lane run time (open)
-   The lane took about 36 CPU seconds per simulated nanosecond with ngspice's default matrix solver. KLU runs it
-   about three times faster. The operating point with the latches held needs ngspice's gmin stepping and takes about
-   six CPU minutes, because the direct solution does not converge even with nodesets on every known net and 1000
-   iterations. A lane at tt therefore takes about 20 CPU minutes against the 8 minutes planned.
+   The lane took about 36 CPU seconds per simulated nanosecond with ngspice's default matrix solver, and KLU runs it
+   about three times faster. Its operating point needed dynamic gmin stepping for about six CPU minutes, and even
+   with every node held each iteration of the whole deck cost seconds. The lane now solves two smaller decks first,
+   the analog part's operating point with the serialiser outputs at the reset symbol and a 2 ns settling run of the
+   clocks and serialisers, and starts with uic from both. The operating point now takes under one CPU minute at tt
+   and ss_hot but about two at the cold corners, where the clock receiver and dividers settle slowly. The step limit
+   went from 5 to 20 ps. A lane run still takes about 30 CPU minutes against the 8 planned, because about 2300
+   nodes of BSIM4 devices cost about 20 CPU seconds per nanosecond. The 16 UI preamble of the plan is not reachable
+   either: the first PRBS symbol reaches the far end 38 UI after the start, so the compared window starts at 40 UI.
+
+Serialiser settling at ss
+   The 4:2 stage's inputs move one divider, one latch-mux and (on the PAM4 path) one one-hot delay after the edge
+   that launched them, and the final stage's one divider and one latch-mux delay, while each captures a fixed half
+   period later. At ss that left 20.9% and 17.7% of the period before capture. The capturing clocks are now delayed
+   instead of the data: ck2s passes two extra copies of the clock receiver and ckf four. Copies of the latch-mux were
+   tried first, but both of their outputs stay high for about 56% of the period, which cut the final clock's duty
+   cycle to 47.9% at ss_cold, while receiver copies keep it at 49.6%. Bench ``serialiser`` at ss_cold gives 61.1,
+   35.1 and 43.3% for the 8:4, 4:2 and final stages, and the clocks and serialisers draw about 1.2 mW more.
+
+Settling margin read the start-up glitch
+   With the lane started from initial conditions, the logic's output buffers glitch high for a few tens of
+   picoseconds, and the settling measurement took that as the first data crossing (settle_84 38.9% against 76.3%).
+   The margins are now taken over the compared window only.
+
+Pre-driver skew after the NRZ pull-down moved to NMOS
+   nrz_dn needs active-high gates, so it is driven by predrv_n while nrz_up keeps predrv_p. The first pairing gave
+   61 ps of skew at tt (bench ``tb_predrv``), because predrv_n had two extra front inverters and a NOR too weak for
+   the 0.6 pF nrz_dn load. Both cells were resized for their own loads, which gives 6 to 14 ps.
+
+Multiplier ignored on fixed-width poly resistors
+   ``mult`` on res_high_po_5p73 and the other fixed-width wrappers does not reach the resistor inside the kit's
+   wrapper subcircuit, so 25 parallel units simulated as one (129 ohm both ways, operating point at tt). The generic
+   res_high_po with W and mult scales correctly, and the damping resistor of the decap cell uses it. The ladder draws
+   its parallel devices one by one for the same reason.
+
+vreg_src loop-gain bench stiff
+   A second regulator with an open loop for the loop-gain sweep shared the reference step and stalled ngspice at
+   ss_cold. The bench now breaks the loop of its only regulator with an inductor and capacitor whose values are
+   altered for the AC sweep and put back afterwards.
+
+Comparator offset at high common mode
+   The first comparator sizing gave offsets up to 14 mV at VDD less 0.14 V (bench ``tb_comparator``, mismatch
+   samples at tt), because a wide NMOS tail put the pair in strong inversion and the first stage had little gain over
+   the latch's mismatch. Starved tails, latch and relay devices at L 1 to 2 um and 96 um2 pairs brought the sigma of
+   20 samples to 0.88, 0.91 and 1.34 mV at 0.45 V, 0.2 V and VDD less 0.14 V. With the PMOS pair's body on its tail
+   the PMOS stage was too slow to decide at 0.2 V common mode, so its body is on VDD.
+
+Calibrated codes off by several codes
+   The first calibration at tt gave lsd_src code 12 where a DC sweep of its replica put the trip at 7.3 (bench
+   ``zq``). The comparator's dynamic pairs kick their gates in common mode, and the quarter tap follows the kick
+   while the replica node does not, so the kick became an offset that the swap could not cancel. Each replica node
+   now reaches the comparator through a copy of the tap's Thevenin resistance and capacitance.
+
+Calibrated legs one LSB low
+   The sequencer settles on the first code at or past the trip, so with the filters in the V/I of four legs came out
+   3.4 to 4.7% low at tt. Each replica now carries an always-on half-LSB segment, which puts V/I within 1.1% at tt.
+
+d_cosim outputs above 32 bits
+   ngspice's Verilator shim tests output bits with an int mask, so bit 32 and up alias the low bits, and a second
+   d_cosim instance of the same model crashed ngspice. Bench ``zq`` uses an 18-bit output and reads codes and status
+   through the register port after done.
+
+Codes written after done
+   The sequencer first set done on the same edge that the register block took the codes, so a read at done still
+   saw the old codes (``tb_zq_seq``). The codes are now written one clock before busy falls. A code write on the clock
+   after a start was also taken, because busy follows the start by a clock, so the register block treats a pending
+   start as busy.
+
+Model too slow in Icarus
+   The model's pulse-response convolution ran at about 0.3 million multiply-adds per second in Icarus, so 6 us of
+   model time took 141 s. The model and its benches are built with Verilator, which compiles in about 22 s and runs
+   the same in 0.4 s.
+
+Model receiver strobe stretched every UI
+   The model's sampling strobe was a 1 ps pulse made with a delay inside the symbol loop, so every UI lasted 501 ps
+   and the far end never aligned with PRBS7. The strobe is now set and cleared at step boundaries.
