@@ -3,8 +3,8 @@ Mobstak datasheet
 
 Mobstak sends a 2 Gb/s NRZ lane and a 4 Gb/s PAM4 lane at 2 GBd each from one 1.8 V supply. The NRZ driver works
 between VDD and the midpoint VM, and the PAM4 driver works between VM and VSS, so the PAM4 lane runs on the NRZ lane's
-current. This sheet gives the state of the design at its first lane. Every figure comes from schematic simulation
-(no layout is drawn yet), and each table names its run.
+current. Every figure comes from schematic simulation or from the real-number model (no layout is drawn yet), and
+each table names its run.
 
 Pins
 ----
@@ -30,15 +30,63 @@ Pins
    * - txp_p, txp_n
      - out
      - PAM4 lane, 50 ohm per pin, levels near 0.675, 0.525, 0.375 and 0.225 V
-   * - clk_ser, clk_word
+   * - zq
+     - analog
+     - 200 ohm reference resistor to vss, held at VDD/8 during calibration
+   * - rst_n
+     - in
+     - asynchronous reset of the logic, active low
+   * - clk_word
      - out
-     - inverted 250 MHz clock and 125 MHz word clock to the logic
-   * - nrz0 to nrz7, msb0 to msb7, lsb0 to lsb7
+     - 125 MHz word clock
+   * - nrz_word[15:0], pam_word[31:0]
      - in
-     - eight symbols per lane per 250 MHz cycle, symbol 0 first, from the logic
-   * - code pins
-     - in
-     - impedance codes (4 bits per leg type), load-current code (3 bits), midpoint code (3 bits)
+     - user words on clk_word, bit 0 (NRZ) or bits 1:0 (PAM4, msb in bit 0) sent first
+   * - reg_addr[3:0], reg_wdata[7:0], reg_we, reg_rdata[7:0]
+     - in, out
+     - register port on clk_word
+
+Registers
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Address
+     - Register
+     - Contents
+     - Reset
+   * - 0
+     - mode
+     - [0] NRZ enable, [1] PAM4 enable, [2] NRZ user data, [3] PAM4 user data, [4] NRZ PRBS31, [5] PAM4 PRBS31
+     - 0x03
+   * - 1
+     - load_current
+     - [2:0] I_ADD, 0.25 mA per step above 0.25 mA
+     - 5
+   * - 2
+     - midpoint
+     - [2:0] VM code, VDD/2 at 4
+     - 4
+   * - 3 to 8
+     - zq_code_nrz_up, _nrz_dn, _hsd_up, _hsd_dn, _lsd_src, _lsd_snk
+     - [3:0] impedance code, written by calibration or by software while not busy
+     - 8
+   * - 9
+     - zq_ctrl
+     - [0] start (self-clearing), [1] calibrate once after reset
+     - 0x02
+   * - 10
+     - zq_status
+     - [0] done, [1] busy, [2] reference low (open or too large), [3] reference high (short), [4] time-out
+     - 0
+   * - 11
+     - zq_end
+     - [5:0] the search of that leg type ended at code 0 or 15 without crossing
+     - 0
+
+A disabled lane parks on a constant symbol (NRZ 1, PAM4 +3) with its legs conducting. The stack is off only when
+both lanes are disabled. Both lanes are parked while calibration runs.
 
 Operating conditions
 --------------------
@@ -75,8 +123,12 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives bench ``lane`` of the whole sign-off run of 2026-12-19 on the schematic netlists, at the nominal
-impedance codes. Energy at tt is 5.56 pJ per aggregate bit, with zero bit errors at every corner over 381 bits.
+The table gives the whole sign-off run of 2026-12-20 on the schematic netlists (the README's results table), with the
+lane at the codes that the logic found on the model at each corner. Rows whose figure starts with "model" come from
+the real-number model with parameters from schematic block simulations in the same run. Energy at tt is 7.81 pJ per
+aggregate bit, with zero bit errors at every corner over 381 bits. Output impedance after calibration on transistors
+is within 4.7% of 50 ohm on every level at every corner and mismatch sample (bench ``zq``). Figures that miss their
+limit stand in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -95,89 +147,148 @@ impedance codes. Energy at tt is 5.56 pJ per aggregate bit, with zero bit errors
      - 0
    * - NRZ eye height at the far-end termination, differential
      - >= 280 mV
-     - 622
-     - 545
-     - 531
-     - 689
+     - 639
+     - 598
+     - 596
+     - 679
    * - NRZ eye width at the far-end termination
      - >= 0.6 UI
-     - 0.844
-     - 0.594
-     - 0.562
-     - 0.594
+     - 0.914
+     - 0.883
+     - 0.859
+     - 0.945
    * - Smallest PAM4 eye height at the far-end termination, differential
      - >= 40 mV
-     - 156
-     - 124
-     - 120
-     - 175
+     - 154
+     - 127
+     - 129
+     - 153
    * - Smallest PAM4 eye width at the far-end termination
      - >= 0.3 UI
-     - 0.719
-     - 0.375
-     - 0.375
-     - 0.594
+     - 0.648
+     - 0.617
+     - 0.641
+     - 0.664
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
-     - 0.969
+     - 0.934
+     - 0.922
+     - 0.932
      - 0.976
-     - 0.935
-     - 0.962
    * - Midpoint regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 20.3
-     - 13.2
-     - 16.1
-     - 29.1
+     - 12.2
+     - 13.3
+     - 12.5
+     - 11.7
    * - Source regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 16
-     - 12.3
-     - 11.5
-     - 22.3
+     - 24.0
+     - 29.5
+     - 26.8
+     - 23.3
    * - Sink regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 17.1
-     - 13.3
-     - 12.3
-     - 23.6
+     - 22.9
+     - 28.6
+     - 25.2
+     - 22.5
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
-     - -5.31
-     - -0.693
-     - -3.93
-     - -7.89
+     - -0.503
+     - -0.13
+     - -1.37
+     - -0.219
+   * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
+     - <= 50 mV
+     - 86.3
+     - 91.0
+     - 84.5
+     - 78.2
+   * - Largest difference of model and transistor eye heights, as a share of the transistor figure
+     - <= 20 %
+     - 11.5
+     - 24.8
+     - 24.7
+     - 14.8
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
      - >= 25 %
      - 76.3
-     - 61.7
-     - 60.8
+     - 61.8
+     - 61.2
      - 83.7
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
      - >= 25 %
-     - 28.1
-     - 21.8
-     - 20.9
-     - 32.9
+     - 39.9
+     - 36.6
+     - 36.0
+     - 42.2
    * - Settling margin of the final stage's inputs before its capturing edge, share of its 1 ns period
      - >= 25 %
-     - 25.9
-     - 19.1
-     - 17.7
-     - 31.2
+     - 47.0
+     - 45.4
+     - 43.5
+     - 48.6
+   * - NRZ eye height estimated by the model
+     - >= 280 mV
+     - 652
+     - 619
+     - 621
+     - 688
+   * - Smallest PAM4 eye height estimated by the model
+     - >= 40 mV
+     - 172
+     - 158
+     - 161
+     - 176
+   * - PAM4 level-separation mismatch ratio estimated by the model
+     - >= 0.9
+     - 0.979
+     - 0.973
+     - 0.982
+     - 0.981
+   * - Worst difference of a leg's small-signal resistance from its V/I at codes 0, 8 and 15, every leg type
+     - <= 3 %
+     - 0.907
+     - 0.685
+     - 1.31
+     - 0.855
+   * - Largest difference of the current sourced by vreg_mid between PAM4 symbols, DC, pins into 100 ohm
+     - <= 0.2 mA
+     - 0.0665
+     - 0.0325
+     - 0.002
+     - 0.0297
+   * - VR1 less its reference with 2 mA drawn from vreg_src
+     - -5 to 5 mV
+     - 0.0728
+     - 0.37
+     - -1.12
+     - -0.036
+   * - Largest |VM - VDD/2| through a load swap from 1 mA sourced to 1 mA sunk and back, 2 ns edges
+     - <= 30 mV
+     - 25.0
+     - 28.3
+     - 22.7
+     - 23.9
+   * - Quality factor of the die supply resonance, from its half-power bandwidth
+     - <= 2
+     - 1.26
+     - 1.17
+     - 1.18
+     - 1.44
    * - Mean of VM less VDD/2 with the NRZ lane parked and the PAM4 lane running
      - -30 to 30 mV
-     - 19.8
-     - 9.5
-     - 27.6
-     - 28.3
+     - 9.83
+     - 10.3
+     - 12.0
+     - 10.3
    * - Differential insertion loss of package and trace at 1 GHz
      - 2.85 to 3.15 dB
-     - 3
-     - 3
-     - 3
-     - 3
-
+     - 3.00
+     - 3.00
+     - 3.00
+     - 3.00
 
 Changes from the 28 nm original
 -------------------------------
@@ -215,6 +326,8 @@ Known limits
 ------------
 
 The open design items are listed in ``signoff/pending`` and described in the design failure notes. The main ones
-are: impedance calibration is not built, so the lane runs at nominal codes; the small-signal impedance of the
-pin-sourced switches is 6 to 17% below V/I; the source regulator loses drive at ss_cold; and the package resonance
-moves the whole die by about 125 mV against board ground.
+are: the source and sink regulators' ripple reaches 29.5 and 28.6 mV at ss_hot, because S1 follows only the
+load-current code; the die's own supply still moves by 78 to 91 mV under PRBS7; the model's PAM4 eye is up to 25%
+above the transistors' at ss; VM's load swap reaches 32.4 mV at the crossed corner ss_hot_passives_low; and a lane
+run takes about 30 CPU minutes. The stack is not drawn yet, so no figure includes layout parasitics beyond the
+estimated wire loads, and the logic has not been through the flow.

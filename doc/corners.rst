@@ -1,0 +1,245 @@
+Crossed corners
+===============
+
+The locked corners pair slow silicon with low supply and high passives, and fast silicon with high supply and low
+passives. The specification's ranges also allow the crossings below, so each block's shortest bench was run once
+at each of them, outside CI, through ``make corners`` (configuration ``corners/crossed.toml``, which adds these
+corners to ``signoff/mobstak.toml``). Every figure is from the schematic netlists with estimated wire loads, one run
+per bench and corner, nominal devices (no mismatch sample). The locked corners stay as they are.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process
+     - VDD
+     - Temperature
+     - Resistors and capacitors
+   * - ss_hot_passives_low
+     - slow
+     - 1.71 V
+     - 85 C
+     - low
+   * - ff_hot_passives_high
+     - fast
+     - 1.71 V
+     - 85 C
+     - high
+   * - ss_cold_high_supply
+     - slow
+     - 1.89 V
+     - -20 C
+     - typical
+   * - ff_cold_low_supply
+     - fast
+     - 1.71 V
+     - -20 C
+     - typical
+
+Results
+-------
+
+Every bench below was run through ``make corners`` on the tree of the results table in the README (2026-12-20).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 30 12 12 12 12 14
+
+   * - Bench
+     - Figure
+     - ss_hot_passives_low
+     - ff_hot_passives_high
+     - ss_cold_high_supply
+     - ff_cold_low_supply
+     - Limit or aim
+   * - ``blocks``
+     - worst leg dV/dI against V/I (%)
+     - 0.88
+     - 0.31
+     - 1.45
+     - 0.90
+     - max 3 (row leg_linearity)
+   * - ``blocks``
+     - VM current step between PAM4 symbols (mA)
+     - 0.051
+     - 0.011
+     - 0.006
+     - 0.004
+     - max 0.2 (row vm_current_step)
+   * - ``blocks``
+     - model NRZ eye height (mV)
+     - 619
+     - 615
+     - 686
+     - 620
+     - min 280
+   * - ``blocks``
+     - model smallest PAM4 eye (mV)
+     - 161
+     - 162
+     - 178
+     - 163
+     - min 40
+   * - ``blocks``
+     - model RLM
+     - 0.969
+     - 0.983
+     - 0.973
+     - 0.983
+     - min 0.9
+   * - ``tb_stack``
+     - nrz_dn at code 15 (ohm)
+     - 34.1
+     - 43.7
+     - 36.2
+     - 37.3
+     - 45 or less at ss with high resistors
+   * - ``tb_predrv``
+     - pre-driver edge at the leg gates (ps)
+     - 72
+     - 64
+     - 59
+     - 56
+     - 80
+   * - ``tb_predrv``
+     - predrv_p to predrv_n skew (ps)
+     - 14.0
+     - 10.4
+     - 6.5
+     - 7.6
+     - 
+   * - ``tb_predrv``
+     - gate excursion with stack_en low (mV)
+     - 0.008
+     - 0.084
+     - 0.007
+     - 0.008
+     - max 50 (row stack_off_gate)
+   * - ``tb_ladder``
+     - ladder current (uA)
+     - 65.9
+     - 49.5
+     - 65.5
+     - 59.0
+     - 60
+   * - ``tb_bias``
+     - bias current to vreg_mid (uA)
+     - 19.98
+     - 20.00
+     - 19.99
+     - 19.99
+     - 20
+   * - ``tb_vreg_snk``
+     - VR2 offset at 1.5 mA (mV)
+     - 0.54
+     - 0.26
+     - 0.65
+     - 1.00
+     - 
+   * - ``tb_vreg_src``
+     - VR1 error at 2 mA (mV)
+     - 0.37
+     - 0.66
+     - -0.46
+     - -0.65
+     - -5 to 5 (row vr1_error_2ma)
+   * - ``tb_vreg_src``
+     - vreg_src phase margin (deg)
+     - 71.5
+     - 75.8
+     - 74.2
+     - 75.5
+     - min 45
+   * - ``tb_vreg_mid``
+     - VM error through a 1 mA load swap (mV)
+     - 32.4
+     - 29.7
+     - 21.6
+     - 24.6
+     - max 30 (row vm_handoff)
+   * - ``tb_supply``
+     - die supply resonance Q
+     - 1.42
+     - 1.17
+     - 1.27
+     - 1.27
+     - max 2 (row supply_q)
+   * - ``tb_park``
+     - VM offset, NRZ lane parked (mV)
+     - 6.8
+     - 26.9
+     - 1.9
+     - 22.5
+     - -30 to 30
+   * - ``tb_comparator``
+     - comparator wrong or late decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - max 0
+   * - ``tb_zq_bias``
+     - worst replica feed error (%)
+     - 0.33
+     - 0.16
+     - 0.30
+     - 0.17
+     - max 1
+   * - ``tb_zq_bias``
+     - pin check cases misjudged
+     - 0
+     - 0
+     - 0
+     - 0
+     - max 0
+   * - ``zq``
+     - impedance error after calibration (%)
+     - 3.21
+     - 1.80
+     - 1.92
+     - 2.91
+     - max 10
+
+The serialiser's settling margins come from bench ``serialiser`` (clocks, both serialiser trees, and the pre-drivers
+and stack as their load, with the real logic in d_cosim), run through the same rule with the delayed stage clocks of
+this tree. Those runs were made before the stack and pre-drivers took their present sizes, so the load on the final
+stage was the first lane's pre-driver input (about 4 fF against about 8 fF now).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - settle_84 (%)
+     - settle_42 (%)
+     - settle_final (%)
+     - ckf duty cycle (%)
+   * - ss_hot_passives_low
+     - 61.8
+     - 35.8
+     - 45.0
+     - 50.3
+   * - ff_hot_passives_high
+     - 84.2
+     - 40.4
+     - 47.6
+     - 50.1
+   * - ss_cold_high_supply
+     - 61.2
+     - 38.4
+     - 45.9
+     - 49.9
+   * - ff_cold_low_supply
+     - 84.0
+     - 39.8
+     - 46.2
+     - 49.8
+
+What failed
+-----------
+
+- vreg_mid moves VM by 32.4 mV through the 1 mA load swap at ss_hot_passives_low, against the 30 mV of row
+  ``vm_handoff``, which holds at the locked corners (28.3 mV worst, ss_hot). The low MIM corner leaves less
+  capacitance on VM. More MOS capacitance on VM or a faster loop is the next step. The case stands in
+  ``signoff/pending`` as ``crossed_vm_handoff``.
+- Nothing else stopped working or missed its row. The bench lane was not run at the crossed corners, because a lane
+  run costs about half an hour of CPU, so the lane's own rows (eyes, ripple, die supply) are not known there.
