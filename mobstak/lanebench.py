@@ -12,8 +12,8 @@ RESET_RELEASE = 1e-9
 STEP = 2e-12
 MAX_STEP = 20e-12  # the truncation error sets the step almost everywhere
 
-# NOMINAL CODES
-# Impedance codes stand at the design's nominal values until calibration exists.
+# CODES
+# Default impedance codes. Bench lane replaces them with those that the logic finds on the model.
 IMPEDANCE_CODES = {"zu": 7, "zd": 6, "hu": 7, "hd": 7, "ls": 7, "lk": 7}
 LOAD_CODE = 5
 MIDPOINT_CODE = 4
