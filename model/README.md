@@ -37,8 +37,8 @@ leg is above 50 ohm. The comparator adds a fixed offset of +3 mV (2 sigma of the
 inputs when zq_swap is high, decides 300 ps after zq_strobe rises and clears zq_out and zq_ready when it
 falls. The reference check compares the zq current with a window of 0.85 to 1.15 times 1.125 mA, and a
 shorted pin is limited to 5 mA. These window and offset values are the model's own. On transistors the window is
-set in zq_bias from iref (row ``zq_pin_check``), and the comparator's offset sigma is 0.9 to 1.3 mV (rows
-``comparator_offset*``), so the model's fixed +3 mV stands for a sample two to three sigma out.
+set in zq_bias from iref (row `zq_pin_check`), and the comparator's offset sigma is 0.9 to 1.3 mV (rows
+`comparator_offset*`), so the model's fixed +3 mV stands for a sample two to three sigma out.
 
 ## Parameters
 
