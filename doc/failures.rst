@@ -166,14 +166,14 @@ NRZ eye width at ss and ff_cold
    of the middle threshold, with the UI either side tried as well, and the span never wraps. On the first lane's
    netlists bench ``lane`` then gave 0.766 UI at ss_cold, 0.797 at ss_hot and 0.891 at ff_cold.
 
-Package resonance on the die supplies
+Package resonance on the die supplies (open)
    The 1 nH and 0.1 ohm of package on each rail resonated with the on-die decoupling near 230 MHz with a Q of 13.5
    (bench ``tb_supply`` with the old decap cell: 39.8 ohm peak), so the die's own VDD-VSS moved by 170 to 200 mV
    under PRBS7. The regulators hold their outputs against the die's own VSS, so bench ``lane`` takes their ripple
    and VM's mean against it. A second bank of 490 pF (MOS under MIM) sits behind 2.4 ohm of res_high_po, which
-   brings the peak to 3.5 ohm and the Q to 1.2 to 1.4 (row ``supply_q``). It adds about 0.05 mm2. The lane's
-   die ripple fell to 87 mV at tt on the first integrated run, still above the 50 mV of row
-   ``die_supply_ripple`` (open).
+   brings the peak to 3.5 ohm and the Q to 1.2 to 1.4 (row ``supply_q``). It adds about 0.05 mm2. In the whole
+   sign-off run of 2026-12-20 the lane's die ripple is 86 mV at tt and 78 to 91 mV over the corners, still above
+   the 50 mV of row ``die_supply_ripple`` (open).
 
 Lane run time (open)
    The lane took about 36 CPU seconds per simulated nanosecond with ngspice's default matrix solver, and KLU runs it
