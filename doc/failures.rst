@@ -252,3 +252,17 @@ Model too slow in Icarus
 Model receiver strobe stretched every UI
    The model's sampling strobe was a 1 ps pulse made with a delay inside the symbol loop, so every UI lasted 501 ps
    and the far end never aligned with PRBS7. The strobe is now set and cleared at step boundaries.
+
+Source and sink regulator ripple at ss (open)
+   The first lane met rows ``source_ripple`` and ``sink_ripple`` (22.3 and 23.6 mV worst, ff_cold). With the legs
+   calibrated on the model, S2 following the hsd_dn code and vreg_src a follower, the whole sign-off run of
+   2026-12-20 gives 29.5 and 28.6 mV at ss_hot and 26.8 and 25.2 mV at ss_cold. S1 follows only the load-current
+   code, while the LSD legs follow their calibrated codes, so VR1 and VR2 see a load step of up to 0.3 mA between
+   outer and inner symbols at ss_hot (bench ``tb_stack``). An S1 that follows the LSD codes too, or a calibration
+   step for the load-current code, is the fix to try.
+
+Model eye against the transistors (open)
+   The model's NRZ eye lies within 4% of the transistors', but its smallest PAM4 eye lies 25% above theirs at ss_hot
+   and ss_cold (12% at tt), against the 20% of row ``model_agreement``. The model leaves out the final stage's 30 to
+   48 ps of rise-to-fall skew and the die's own supply ripple, which are the likely causes. Neither has been added to
+   the model yet.
