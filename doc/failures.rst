@@ -262,7 +262,7 @@ Source and sink regulator ripple at ss (open)
    step for the load-current code, is the fix to try.
 
 Model eye against the transistors (open)
-   The model's NRZ eye lies within about 4% of the transistors', but its smallest PAM4 eye lies 25% above theirs at ss_hot
-   and ss_cold (12% at tt), against the 20% of row ``model_agreement``. The model leaves out the final stage's 30 to
-   48 ps of rise-to-fall skew and the die's own supply ripple, which are the likely causes. Neither has been added to
-   the model yet.
+   The model's NRZ eye lies within about 4% of the transistors', but its smallest PAM4 eye lies 25% above theirs at
+   ss_hot and ss_cold (12% at tt), against the 20% of row ``model_agreement``. The model leaves out the final stage's
+   30 to 48 ps of rise-to-fall skew and the die's own supply ripple, which are the likely causes. Neither has been
+   added to the model yet.
