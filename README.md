@@ -116,8 +116,9 @@ Notes on the measurements:
 
 The logic (`rtl/`) runs on the word clock and hands eight symbols per lane to the transistors on each 250 MHz cycle.
 It launches on the inverted 250 MHz clock, and the 8:4 stage captures a full cycle later, so the routed logic has
-4 ns less its clock-to-output time. Each latch-mux stage captures on the falling edge of its own clock, half a period
-after its inputs move. The one-hot encoder sits at quarter rate between the 8:4 and 4:2 stages, so the six PAM4 lines
+4 ns less its clock-to-output time. Each latch-mux stage captures on the falling edge of its own clock. The 4:2 and
+final stage clocks pass two and four copies of the clock receiver, so each stage captures near the middle of its
+data at every corner. The one-hot encoder sits at quarter rate between the 8:4 and 4:2 stages, so the six PAM4 lines
 pass identical 4:2 and final stages.
 
 Every leaf cell is an xschem schematic in `cells/`, with the reason for each size beside the device. Some are written
