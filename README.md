@@ -109,8 +109,8 @@ Notes on the measurements:
 - The logic's outputs reach the 8:4 stage through a routed clock-to-output budget of 1.0 ns at tt, 1.6 ns at ss and
   0.7 ns at ff, which the flow must meet.
 - A lane run takes 27 to 36 CPU minutes (1837 s at tt in the run above), of which the operating point takes 51 s at
-  tt and up to 124 s at ss_cold. The plan's 8 minutes are not met (see `signoff/pending`). The whole run took about
-  50 minutes of wall time on 8 cores.
+  tt and up to 124 s at ss_cold. The plan's 8 minutes are not met (see `signoff/pending`). The whole of `.ci/run` took
+  2434 s of wall time on 8 cores in a clean clone, against the 30 minutes aimed at.
 
 ## Design
 
