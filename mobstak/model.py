@@ -432,9 +432,8 @@ def calibrate(env, table=None, response=None):
         response = channel.pulse_response(header=env["header"], folder=env["folder"] / "pulse")
     parameters = corner_parameters(env, table, response)
 
-    # The stack's symbol currents set the droop where the legs module has them, else the estimate in the model.
-    symbol_currents = getattr(legs, "symbol_currents", None)
-    loads = stack_symbol_loads(env, symbol_currents) if symbol_currents else None
+    # the stack's own symbol currents set the droop
+    loads = stack_symbol_loads(env, legs.symbol_currents)
     figures = run_corner(env["folder"] / "model", parameters, response.normalized, channel.TIME_STEP, loads)
     codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}
     return codes, figures
