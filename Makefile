@@ -42,7 +42,10 @@ build/logic/tx_logic_cosim.so: $(COSIM_RTL)
 	cd build/logic && ngspice vlnggen -- --top-module tx_logic_cosim $(COSIM_RTL:%=../../%) > vlnggen.log 2>&1
 	@test -f $@ || { cat build/logic/vlnggen.log; exit 1; }
 
+# ngspice lower-cases the library path that d_cosim gets from this parameter
 build/logic/tx_logic_cosim.param: build/logic/tx_logic_cosim.so
+	@if [ "$(CURDIR)" != "$$(echo '$(CURDIR)' | tr A-Z a-z)" ]; then \
+	  echo "the checkout path $(CURDIR) holds capitals, which d_cosim would not find"; exit 1; fi
 	echo ".param logic_so=\"$(CURDIR)/build/logic/tx_logic_cosim.so\"" > $@
 
 build/logic/zq_cosim.so: $(ZQ_RTL)

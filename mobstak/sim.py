@@ -33,10 +33,12 @@ def run_ngspice(deck_path):
     log = deck_path.with_suffix(".log")
     log.write_text(result.stdout + result.stderr)
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    # ngspice only warns when an initial condition names a missing node, which would silently drop the start state
+    # ngspice only warns when an initial condition names a missing node, which would silently drop the start state,
+    # and d_cosim only prints a message when it cannot load the logic, which then holds its outputs low
     lines = [line.lower() for line in (result.stdout + result.stderr).splitlines()]
     failed = result.returncode != 0 or any(
-        line.startswith(("error", "fatal")) or "non-existent node" in line for line in lines)
+        line.startswith(("error", "fatal")) or "non-existent node" in line or "failed to load" in line
+        for line in lines)
     if failed:
         sys.exit(f"ngspice failed on {deck_path.name}, see {log}")
     return cpu

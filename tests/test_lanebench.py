@@ -125,6 +125,19 @@ def test_missing_initial_condition_node_fails(tmp_path, monkeypatch):
         sim.run_ngspice(deck)
 
 
+def test_logic_that_does_not_load_fails(tmp_path, monkeypatch):
+    class Result:
+        returncode = 0
+        stdout = ("Instance: a.xlogic.alogic   Message: d_cosim failed to load simulation binary "
+                  "/work/lane/build/logic/tx_logic_cosim.so.\n")
+        stderr = ""
+    monkeypatch.setattr(sim.subprocess, "run", lambda *args, **kwargs: Result())
+    deck = tmp_path / "lane.sp"
+    deck.write_text("* deck\n")
+    with pytest.raises(SystemExit):
+        sim.run_ngspice(deck)
+
+
 # START STATE
 
 def test_final_lines_follow_the_reset_table():
