@@ -35,7 +35,7 @@ def serialiser_deck(env):
         "xpam msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 lsb7",
         "+ ck4s ck4sb ck2s ck2sb ckf ckfb h3 h2 h1 h0 s1 s2 vdd_ser vss ser_pam",
         "xdriver d db h3 h2 h1 h0 s1 s2 " + driver_codes,
-        "+ vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n driver",
+        "+ vdd vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n driver",  # stack_en high, as in the transmitter
         "xdecap vdd vss decap",
         ".ends serialiser_path",
         "",

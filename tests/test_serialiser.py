@@ -83,3 +83,28 @@ def test_duty_cycle_bad_input():
         serialiser.duty_cycle(time, step(time, [1e-9, 2e-9]), 0.9)
     with pytest.raises(ValueError):
         serialiser.duty_cycle(time, np.full(len(time), np.inf), 0.9)
+
+
+# DECK
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return [line.split() for line in lines if not line.startswith("*")]
+
+
+def test_deck_instances_match_their_subcircuits():
+    ports = {}
+    for level in serialiser.SPICE_LEVELS:
+        for words in joined_lines((serialiser.ROOT / level).read_text()):
+            if words and words[0].lower() == ".subckt":
+                ports[words[1]] = len(words) - 2
+    env = {"name": "tt", "process": "tt", "vdd": 1.8, "header": "header.spice", "netlist": "cells.spice"}
+    instances = [words for words in joined_lines(serialiser.serialiser_deck(env))
+                 if words and words[0].startswith("x") and words[-1] in ports]
+    assert {words[-1] for words in instances} >= {"clocks", "ser_nrz", "ser_pam", "driver"}
+    for words in instances:
+        assert len(words) - 2 == ports[words[-1]], words[0]
