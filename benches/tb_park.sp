@@ -25,7 +25,7 @@ xstack_parked vdd vm_parked vr1_parked vr2_parked vss txn_p_parked txn_n_parked 
 + h2 h2 h2 h2 nmos_off h1 h1 h1 h1 nmos_off
 + h0 h0 h0 h0 nmos_off h3 h3 h3 h3 nmos_off
 + h1 h1 h1 h1 nmos_off h2 h2 h2 h2 nmos_off
-+ outer outer nmos_off outer nmos_off inner inner nmos_off inner nmos_off
++ outer outer outer outer nmos_off outer outer outer outer nmos_off
 + inner inner inner inner nmos_off
 + stack
 xregulators_parked iref_parked vss vss vdd vm_parked vr1_parked vr2_parked vdd vss regulators
@@ -41,7 +41,7 @@ xstack_off vdd vm_off vr1_off vr2_off vss txn_p_off txn_n_off txp_p_off txp_n_of
 + h2 h2 h2 h2 nmos_off h1 h1 h1 h1 nmos_off
 + h0 h0 h0 h0 nmos_off h3 h3 h3 h3 nmos_off
 + h1 h1 h1 h1 nmos_off h2 h2 h2 h2 nmos_off
-+ outer outer nmos_off outer nmos_off inner inner nmos_off inner nmos_off
++ outer outer outer outer nmos_off outer outer outer outer nmos_off
 + inner inner inner inner nmos_off
 + stack
 xregulators_off iref_off vss vss vdd vm_off vr1_off vr2_off vdd vss regulators

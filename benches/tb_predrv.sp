@@ -88,21 +88,21 @@ vlsd_snk_n_g1 lsd_snk_n_g1 0 0
 vlsd_snk_n_g2 lsd_snk_n_g2 0 0
 vlsd_snk_n_g3 lsd_snk_n_g3 0 0
 vlsd_snk_n_g4 lsd_snk_n_g4 0 0
-vs1_g0 s1_g0 0 0
-vs1_g1 s1_g1 0 0
-vs1_g2 s1_g2 0 0
-vs1_g3 s1_g3 0 0
-vs1_g4 s1_g4 0 0
+vs1_src_g0 s1_src_g0 0 0
+vs1_src_g1 s1_src_g1 0 0
+vs1_src_g2 s1_src_g2 0 0
+vs1_src_g3 s1_src_g3 0 0
+vs1_src_g4 s1_src_g4 0 0
+vs1_snk_g0 s1_snk_g0 0 0
+vs1_snk_g1 s1_snk_g1 0 0
+vs1_snk_g2 s1_snk_g2 0 0
+vs1_snk_g3 s1_snk_g3 0 0
+vs1_snk_g4 s1_snk_g4 0 0
 vs2_g0 s2_g0 0 0
 vs2_g1 s2_g1 0 0
 vs2_g2 s2_g2 0 0
 vs2_g3 s2_g3 0 0
 vs2_g4 s2_g4 0 0
-vs2_hsd_g0 s2_hsd_g0 0 0
-vs2_hsd_g1 s2_hsd_g1 0 0
-vs2_hsd_g2 s2_hsd_g2 0 0
-vs2_hsd_g3 s2_hsd_g3 0 0
-vs2_hsd_g4 s2_hsd_g4 0 0
 rtn txn_p txn_n 100
 rtp txp_p txp_n 100
 xs vdd vm vr1 vr2 0 txn_p txn_n txp_p txp_n
@@ -112,8 +112,8 @@ xs vdd vm vr1 vr2 0 txn_p txn_n txp_p txp_n
 + lsd_src_p_g0 lsd_src_p_g1 lsd_src_p_g2 lsd_src_p_g3 lsd_src_p_g4 lsd_snk_p_g0 lsd_snk_p_g1 lsd_snk_p_g2 lsd_snk_p_g3 lsd_snk_p_g4
 + hsd_up_n_g0 hsd_up_n_g1 hsd_up_n_g2 hsd_up_n_g3 hsd_up_n_g4 hsd_dn_n_g0 hsd_dn_n_g1 hsd_dn_n_g2 hsd_dn_n_g3 hsd_dn_n_g4
 + lsd_src_n_g0 lsd_src_n_g1 lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4
-+ s1_g0 s1_g1 s1_g2 s1_g3 s1_g4 s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
-+ s2_hsd_g0 s2_hsd_g1 s2_hsd_g2 s2_hsd_g3 s2_hsd_g4
++ s1_src_g0 s1_src_g1 s1_src_g2 s1_src_g3 s1_src_g4 s1_snk_g0 s1_snk_g1 s1_snk_g2 s1_snk_g3 s1_snk_g4
++ s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
 + stack
 
 .csparam vh={vdd/2}

@@ -15,7 +15,6 @@ vvr2s vr2s 0 {vdd/6}
 .param cfg = 1
 .param dv = 0
 .param c_nrz_up = 8 c_nrz_dn = 8 c_hsd_up = 8 c_hsd_dn = 8 c_lsd_src = 8 c_lsd_snk = 8
-.param c_load = 5
 .param on_nrz_up_p = {(cfg==1)+(cfg==3)+(cfg==4)+(cfg==5)+(cfg==6)}
 .param on_nrz_dn_n = {(cfg==1)+(cfg==3)+(cfg==4)+(cfg==5)+(cfg==6)}
 .param on_nrz_up_n = {0}
@@ -92,21 +91,21 @@ vg_lsd_snk_n_g1 lsd_snk_n_g1 0 {vdd*on_lsd_snk_n*(floor(c_lsd_snk/1)-2*floor(c_l
 vg_lsd_snk_n_g2 lsd_snk_n_g2 0 {vdd*on_lsd_snk_n*(floor(c_lsd_snk/2)-2*floor(c_lsd_snk/4))}
 vg_lsd_snk_n_g3 lsd_snk_n_g3 0 {vdd*on_lsd_snk_n*(floor(c_lsd_snk/4)-2*floor(c_lsd_snk/8))}
 vg_lsd_snk_n_g4 lsd_snk_n_g4 0 {vdd*on_lsd_snk_n*(floor(c_lsd_snk/8)-2*floor(c_lsd_snk/16))}
-vg_s1_g0 s1_g0 0 {vdd*on_s1}
-vg_s1_g1 s1_g1 0 {vdd*on_s1*(floor(c_load/1)-2*floor(c_load/2))}
-vg_s1_g2 s1_g2 0 {vdd*on_s1*(floor(c_load/2)-2*floor(c_load/4))}
-vg_s1_g3 s1_g3 0 {vdd*on_s1*(floor(c_load/4)-2*floor(c_load/8))}
-vg_s1_g4 s1_g4 0 {vdd*on_s1*(floor(c_load/8)-2*floor(c_load/16))}
+vg_s1_src_g0 s1_src_g0 0 {vdd*on_s1}
+vg_s1_src_g1 s1_src_g1 0 {vdd*on_s1*(floor(c_lsd_src/1)-2*floor(c_lsd_src/2))}
+vg_s1_src_g2 s1_src_g2 0 {vdd*on_s1*(floor(c_lsd_src/2)-2*floor(c_lsd_src/4))}
+vg_s1_src_g3 s1_src_g3 0 {vdd*on_s1*(floor(c_lsd_src/4)-2*floor(c_lsd_src/8))}
+vg_s1_src_g4 s1_src_g4 0 {vdd*on_s1*(floor(c_lsd_src/8)-2*floor(c_lsd_src/16))}
+vg_s1_snk_g0 s1_snk_g0 0 {vdd*on_s1}
+vg_s1_snk_g1 s1_snk_g1 0 {vdd*on_s1*(floor(c_lsd_snk/1)-2*floor(c_lsd_snk/2))}
+vg_s1_snk_g2 s1_snk_g2 0 {vdd*on_s1*(floor(c_lsd_snk/2)-2*floor(c_lsd_snk/4))}
+vg_s1_snk_g3 s1_snk_g3 0 {vdd*on_s1*(floor(c_lsd_snk/4)-2*floor(c_lsd_snk/8))}
+vg_s1_snk_g4 s1_snk_g4 0 {vdd*on_s1*(floor(c_lsd_snk/8)-2*floor(c_lsd_snk/16))}
 vg_s2_g0 s2_g0 0 {vdd*on_s2}
-vg_s2_g1 s2_g1 0 {vdd*on_s2*(floor(c_load/1)-2*floor(c_load/2))}
-vg_s2_g2 s2_g2 0 {vdd*on_s2*(floor(c_load/2)-2*floor(c_load/4))}
-vg_s2_g3 s2_g3 0 {vdd*on_s2*(floor(c_load/4)-2*floor(c_load/8))}
-vg_s2_g4 s2_g4 0 {vdd*on_s2*(floor(c_load/8)-2*floor(c_load/16))}
-vg_s2_hsd_g0 s2_hsd_g0 0 {vdd*on_s2}
-vg_s2_hsd_g1 s2_hsd_g1 0 {vdd*on_s2*(floor(c_hsd_dn/1)-2*floor(c_hsd_dn/2))}
-vg_s2_hsd_g2 s2_hsd_g2 0 {vdd*on_s2*(floor(c_hsd_dn/2)-2*floor(c_hsd_dn/4))}
-vg_s2_hsd_g3 s2_hsd_g3 0 {vdd*on_s2*(floor(c_hsd_dn/4)-2*floor(c_hsd_dn/8))}
-vg_s2_hsd_g4 s2_hsd_g4 0 {vdd*on_s2*(floor(c_hsd_dn/8)-2*floor(c_hsd_dn/16))}
+vg_s2_g1 s2_g1 0 {vdd*on_s2*(floor(c_hsd_dn/1)-2*floor(c_hsd_dn/2))}
+vg_s2_g2 s2_g2 0 {vdd*on_s2*(floor(c_hsd_dn/2)-2*floor(c_hsd_dn/4))}
+vg_s2_g3 s2_g3 0 {vdd*on_s2*(floor(c_hsd_dn/4)-2*floor(c_hsd_dn/8))}
+vg_s2_g4 s2_g4 0 {vdd*on_s2*(floor(c_hsd_dn/8)-2*floor(c_hsd_dn/16))}
 
 * LEGS WITH PINS FORCED TO THEIR SERVICE POINTS
 vf_txn_p txn_p 0 {vdd*0.875+dv}
@@ -120,13 +119,14 @@ xm vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n
 + hsd_dn_p_g2 hsd_dn_p_g3 hsd_dn_p_g4 lsd_src_p_g0 lsd_src_p_g1 lsd_src_p_g2 lsd_src_p_g3 lsd_src_p_g4
 + lsd_snk_p_g0 lsd_snk_p_g1 lsd_snk_p_g2 lsd_snk_p_g3 lsd_snk_p_g4 hsd_up_n_g0 hsd_up_n_g1 hsd_up_n_g2
 + hsd_up_n_g3 hsd_up_n_g4 hsd_dn_n_g0 hsd_dn_n_g1 hsd_dn_n_g2 hsd_dn_n_g3 hsd_dn_n_g4 lsd_src_n_g0 lsd_src_n_g1
-+ lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4 s1_g0
-+ s1_g1 s1_g2 s1_g3 s1_g4 s2_g0 s2_g1 s2_g2 s2_g3 s2_g4 s2_hsd_g0 s2_hsd_g1 s2_hsd_g2 s2_hsd_g3 s2_hsd_g4
++ lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4
++ s1_src_g0 s1_src_g1 s1_src_g2 s1_src_g3 s1_src_g4 s1_snk_g0 s1_snk_g1 s1_snk_g2 s1_snk_g3 s1_snk_g4
++ s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
 + stack
 
-* BOTH LANES INTO 100 OHM
-rtn txnps txnns 100
-rtp txps txns 100
+* BOTH LANES INTO THE FAR END'S 100 OHM AND THE CHANNEL'S 4.82 OHM OF COPPER
+rtn txnps txnns 104.82
+rtp txps txns 104.82
 xs vdds vms vr1s vr2s vss txnps txnns txps txns
 + nrz_up_p_g0 nrz_up_p_g1 nrz_up_p_g2 nrz_up_p_g3 nrz_up_p_g4 nrz_dn_p_g0 nrz_dn_p_g1 nrz_dn_p_g2 nrz_dn_p_g3
 + nrz_dn_p_g4 nrz_up_n_g0 nrz_up_n_g1 nrz_up_n_g2 nrz_up_n_g3 nrz_up_n_g4 nrz_dn_n_g0 nrz_dn_n_g1 nrz_dn_n_g2
@@ -134,8 +134,9 @@ xs vdds vms vr1s vr2s vss txnps txnns txps txns
 + hsd_dn_p_g2 hsd_dn_p_g3 hsd_dn_p_g4 lsd_src_p_g0 lsd_src_p_g1 lsd_src_p_g2 lsd_src_p_g3 lsd_src_p_g4
 + lsd_snk_p_g0 lsd_snk_p_g1 lsd_snk_p_g2 lsd_snk_p_g3 lsd_snk_p_g4 hsd_up_n_g0 hsd_up_n_g1 hsd_up_n_g2
 + hsd_up_n_g3 hsd_up_n_g4 hsd_dn_n_g0 hsd_dn_n_g1 hsd_dn_n_g2 hsd_dn_n_g3 hsd_dn_n_g4 lsd_src_n_g0 lsd_src_n_g1
-+ lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4 s1_g0
-+ s1_g1 s1_g2 s1_g3 s1_g4 s2_g0 s2_g1 s2_g2 s2_g3 s2_g4 s2_hsd_g0 s2_hsd_g1 s2_hsd_g2 s2_hsd_g3 s2_hsd_g4
++ lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4
++ s1_src_g0 s1_src_g1 s1_src_g2 s1_src_g3 s1_src_g4 s1_snk_g0 s1_snk_g1 s1_snk_g2 s1_snk_g3 s1_snk_g4
++ s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
 + stack
 
 .control

@@ -12,7 +12,7 @@ AGGREGATE_RATE = 3 * SYMBOL_RATE
 LEG_OHM = 50.0
 CHANNEL_SERIES = 4.82  # DC resistance of package and trace, both lines
 TERMINATION = 100.0
-LOAD_CURRENT = 1.5e-3  # I_ADD at its default code
+LOAD_CURRENT = 1.5e-3  # S1, a copy of the LSD path at 50 ohm legs
 
 # SWITCHED CAPACITANCE
 # Thin-oxide gate capacitance and a per-width allowance for overlap and junctions, both from the 1.8 V devices'

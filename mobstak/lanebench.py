@@ -15,7 +15,6 @@ MAX_STEP = 20e-12  # the truncation error sets the step almost everywhere
 # CODES
 # Default impedance codes. Bench lane replaces them with those that the logic finds on the model.
 IMPEDANCE_CODES = {"zu": 7, "zd": 6, "hu": 7, "hd": 7, "ls": 7, "lk": 7}
-LOAD_CODE = 5
 MIDPOINT_CODE = 4
 
 # Routed clock-to-output budget of the logic, by process (ns). The flow must constrain its outputs to these.
@@ -29,7 +28,6 @@ def code_nets():
     nets = []
     for prefix in ["zu", "zd", "hu", "hd", "ls", "lk"]:
         nets += ["vdd" if IMPEDANCE_CODES[prefix] >> bit & 1 else "vss" for bit in range(4)]
-    nets += ["vdd" if LOAD_CODE >> bit & 1 else "vss" for bit in range(3)]
     nets += ["vdd" if MIDPOINT_CODE >> bit & 1 else "vss" for bit in range(3)]
     return nets
 

@@ -16,7 +16,7 @@ LEGS = {
 PMOS_GROUPS = ("nrz_up",)
 LEG_GROUPS = ["nrz_up_p", "nrz_dn_p", "nrz_up_n", "nrz_dn_n", "hsd_up_p", "hsd_dn_p", "lsd_src_p", "lsd_snk_p",
               "hsd_up_n", "hsd_dn_n", "lsd_src_n", "lsd_snk_n"]
-LOAD_GROUPS = ["s1", "s2", "s2_hsd"]
+LOAD_GROUPS = ["s1_src", "s1_snk", "s2"]
 STACK_GROUPS = LEG_GROUPS + LOAD_GROUPS
 LEG_SETS = [("nrz_up", "nrz_dn", "hsd_up", "hsd_dn"), ("lsd_src", "lsd_snk")]
 PINS = ("txn_p", "txn_n", "txp_p", "txp_n")
@@ -167,18 +167,18 @@ def linearity_error_pct(table, codes=CHECKED_CODES):
 
 
 # PAM4 SYMBOL CURRENTS
-# One stack per symbol with its own rails, the NRZ lane sending 1, both lanes into 100 ohm at the pins.
-SYMBOLS = {"+3": "hsd_up_p hsd_dn_n s1", "+1": "lsd_src_p lsd_snk_n s2 s2_hsd",
-           "-1": "lsd_src_n lsd_snk_p s2 s2_hsd", "-3": "hsd_up_n hsd_dn_p s1"}
+# One stack per symbol with its own rails, the NRZ lane sending 1, both lanes into the far end's 100 ohm and the
+# channel's DC resistance.
+SYMBOLS = {"+3": "hsd_up_p hsd_dn_n s1_src s1_snk", "+1": "lsd_src_p lsd_snk_n s2",
+           "-1": "lsd_src_n lsd_snk_p s2", "-3": "hsd_up_n hsd_dn_p s1_src s1_snk"}
 CODE_KEYS = {"nrz_up": "zu", "nrz_dn": "zd", "hsd_up": "hu", "hsd_dn": "hd", "lsd_src": "ls", "lsd_snk": "lk",
-             "s1": "ld", "s2": "ld", "s2_hsd": "hd"}
-DEFAULT_LOAD_CODE = 5
+             "s1_src": "ls", "s1_snk": "lk", "s2": "hd"}
+CHANNEL_DC_OHM = 4.82  # package and trace copper, both lines
 
 
 def symbol_deck(env, codes):
     vdd = env["vdd"]
-    group_codes = {group: codes[key] if key != "ld" else codes.get("ld", DEFAULT_LOAD_CODE)
-                   for group, key in CODE_KEYS.items()}
+    group_codes = {group: codes[key] for group, key in CODE_KEYS.items()}
     lines = deck_head(env, "PAM4 symbol currents") + ["vvss vss 0 0"]
     probes = []
     for index, (symbol, groups) in enumerate(SYMBOLS.items()):
@@ -186,7 +186,8 @@ def symbol_deck(env, codes):
         rails = {"vdd": vdd, "vm": vdd / 2, "vr1": vdd / 3, "vr2": vdd / 6}
         for rail, volts in rails.items():
             lines.append(f"v{rail}_{tag} {rail}_{tag} 0 {volts}")
-        lines += [f"rtn_{tag} txn_p_{tag} txn_n_{tag} 100", f"rtp_{tag} txp_p_{tag} txp_n_{tag} 100"]
+        lines += [f"rtn_{tag} txn_p_{tag} txn_n_{tag} {100 + CHANNEL_DC_OHM}",
+                  f"rtp_{tag} txp_p_{tag} txp_n_{tag} {100 + CHANNEL_DC_OHM}"]
         on_groups = ["nrz_up_p", "nrz_dn_n"] + groups.split()
         lines += stack_instance(tag, [f"{rail}_{tag}" for rail in rails] + ["vss"], [f"{pin}_{tag}" for pin in PINS],
                                 gate_nets(on_groups, group_codes))
@@ -216,7 +217,7 @@ def read_symbols(text):
 
 
 def symbol_currents(env, codes):
-    """DC currents of the stack for each PAM4 symbol at the given codes (zu, zd, hu, hd, ls, lk and ld).
+    """DC currents of the stack for each PAM4 symbol at the given codes (zu, zd, hu, hd, ls and lk).
 
     vm_ma is what vreg_mid sources: the PAM4 lane's draw from VM and VR1 less the NRZ current into VM.
     """
@@ -227,9 +228,9 @@ def symbol_currents(env, codes):
         sys.exit(f"{error}, see {log}")
 
 
-def current_step_ma(currents):
-    """Largest difference of the VM current between any two PAM4 symbols."""
-    values = [currents[symbol]["vm_ma"] for symbol in SYMBOLS]
+def current_step_ma(currents, rail="vm"):
+    """Largest difference of a rail's current between any two PAM4 symbols."""
+    values = [currents[symbol][f"{rail}_ma"] for symbol in SYMBOLS]
     return max(values) - min(values)
 
 
@@ -261,6 +262,17 @@ CODE_OF = {"nrz_up": "zu", "nrz_dn": "zd", "hsd_up": "hu", "hsd_dn": "hd", "lsd_
 SYMBOL_NAMES = {"+3": "p3", "+1": "p1", "-1": "m1", "-3": "m3"}
 
 
+def symbol_figures(currents):
+    """Each rail's current for every PAM4 symbol and its largest step, with the worse step of VR1 and VR2."""
+    figures = {}
+    for rail in ("vm", "vr1", "vr2"):
+        for symbol, name in SYMBOL_NAMES.items():
+            figures[f"{rail}_current_{name}_ma"] = currents[symbol][f"{rail}_ma"]
+        figures[f"{rail}_current_step_ma"] = current_step_ma(currents, rail)
+    figures["source_sink_current_step_ma"] = max(figures["vr1_current_step_ma"], figures["vr2_current_step_ma"])
+    return figures
+
+
 def block_figures(env):
     """Leg table, small-signal check and symbol currents at the corner's 50 ohm codes, with the V/I table."""
     table = leg_table(env)
@@ -275,9 +287,7 @@ def block_figures(env):
     for leg, key in CODE_OF.items():
         figures[f"code_50_ohm_{leg}"] = codes[key]
     currents = symbol_currents(env, codes)
-    for symbol, name in SYMBOL_NAMES.items():
-        figures[f"vm_current_{name}_ma"] = currents[symbol]["vm_ma"]
-    figures["vm_current_step_ma"] = current_step_ma(currents)
+    figures.update(symbol_figures(currents))
 
     # vreg_mid draws what it sources from VDD
     supply = [values["vdd_ma"] + max(values["vm_ma"], 0) for values in currents.values()]

@@ -46,7 +46,6 @@ class Parameters:
     pulse: np.ndarray  # TAPS x STEPS, far-end pulse as a share of the DC step
     sample_step: int
     symbol_loads: dict = None  # PAM4 symbol -> (VM, VR1, VR2) load in A, from the stack's DC deck
-    symbol_load_code: int = -1  # load_code of those loads
 
 
 # PULSE
@@ -146,7 +145,6 @@ def write_parameters(path, parameters):
         lines += [f"leg {index} {code} {parameters.legs[leg, code]:.9g}" for code in range(16)]
     # symbols indexed by their {msb, lsb}
     if parameters.symbol_loads:
-        lines.append(f"symbol_load_code 0 0 {parameters.symbol_load_code}")
         for symbol, gray in (("-3", 0), ("-1", 1), ("+1", 3), ("+3", 2)):
             lines += [f"symbol_load {rail} {gray} {load:.9g}"
                       for rail, load in enumerate(parameters.symbol_loads[symbol])]
@@ -366,7 +364,7 @@ def run_corner(folder, parameters, normalized, time_step, symbol_loads=None):
     figures = _checked_run(folder, binary)
     if symbol_loads is not None:
         codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}
-        parameters.symbol_loads, parameters.symbol_load_code = symbol_loads(codes)
+        parameters.symbol_loads = symbol_loads(codes)
         write_parameters(folder / "model_params.txt", parameters)
         first = figures
         figures = _checked_run(folder, binary)
@@ -392,16 +390,15 @@ def _checked_run(folder, binary):
     return figures
 
 
-def stack_symbol_loads(env, symbol_currents, load_code=5):
+def stack_symbol_loads(env, symbol_currents):
     """Rail loads per PAM4 symbol in A from the stack's symbol currents, keyed by the lane's code names."""
     from mobstak.legs import CODE_OF
 
     def loads(codes):
         keyed = {CODE_OF[leg]: code for leg, code in codes.items()}
-        keyed["ld"] = load_code
         currents = symbol_currents(env, keyed)
-        return ({symbol: tuple(1e-3 * currents[symbol][name] for name in ("vm_ma", "vr1_ma", "vr2_ma"))
-                 for symbol in ("-3", "-1", "+1", "+3")}, load_code)
+        return {symbol: tuple(1e-3 * currents[symbol][name] for name in ("vm_ma", "vr1_ma", "vr2_ma"))
+                for symbol in ("-3", "-1", "+1", "+3")}
     return loads
 
 

@@ -15,7 +15,7 @@ def serialiser_deck(env):
     vdd = env["vdd"]
     delay = LOGIC_DELAY_NS[env["process"]] * 1e-9
     pins = " ".join(PINS)
-    driver_codes = " ".join(code_nets()[:27])
+    driver_codes = " ".join(code_nets()[:24])
     probes = {"vdd", "vss", "xtx.d", "xtx.db"} | {f"xtx.{line}" for line in LINES}
     for clock, _, data in stage_probes().values():
         probes.add(clock)
@@ -34,7 +34,8 @@ def serialiser_deck(env):
         "xnrz nrz0 nrz1 nrz2 nrz3 nrz4 nrz5 nrz6 nrz7 ck4s ck4sb ck2s ck2sb ckf ckfb d db vdd_ser vss ser_nrz",
         "xpam msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 lsb7",
         "+ ck4s ck4sb ck2s ck2sb ckf ckfb h3 h2 h1 h0 s1 s2 vdd_ser vss ser_pam",
-        "xdriver d db h3 h2 h1 h0 s1 s2 " + driver_codes,
+        # stack_en high
+        "xdriver d db h3 h2 h1 h0 s1 s2 " + driver_codes + " vdd",
         "+ vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n driver",
         "xdecap vdd vss decap",
         ".ends serialiser_path",

@@ -35,7 +35,7 @@ module tx_model #(
   real rail_ohm [0:2];                   // peak output impedance of each regulator
   real rail_tau [0:2];                   // s
   real symbol_load [0:2][0:3];           // load of each rail by PAM4 symbol {msb, lsb}, from the stack's DC deck
-  int  symbol_load_code;                 // load_code of that deck, -1 when there is none
+  logic symbol_load_given;               // the stack's DC deck was read
   real pulse [0:MAX_TAPS*MAX_STEPS-1];   // far-end pulse per volt of DC level
   real zq_low_amp, zq_high_amp, zq_short_amp, comparator_offset;
   int  steps, taps, sample_step;
@@ -57,7 +57,7 @@ module tx_model #(
     end
     steps = 0;
     taps = 0;
-    symbol_load_code = -1;
+    symbol_load_given = 1'b0;
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %d %d %f\n", key, index, code, value);
       if (count != 4) begin
@@ -71,8 +71,10 @@ module tx_model #(
         "rail_dc":           rail_dc[index] = value;
         "rail_ohm":          rail_ohm[index] = value;
         "rail_tau":          rail_tau[index] = value;
-        "symbol_load":       symbol_load[index][code] = value;
-        "symbol_load_code":  symbol_load_code = int'(value);
+        "symbol_load": begin
+          symbol_load[index][code] = value;
+          symbol_load_given = 1'b1;
+        end
         "steps":             steps = int'(value);
         "taps":              taps = int'(value);
         "sample_step":       sample_step = int'(value);
@@ -107,7 +109,7 @@ module tx_model #(
   logic       zq_swap, zq_strobe, zq_out, zq_ready;
   logic [7:0] nrz, pam_msb, pam_lsb;
   logic [3:0] code_nrz_up, code_nrz_dn, code_hsd_up, code_hsd_dn, code_lsd_src, code_lsd_snk;
-  logic [2:0] load_code, mid_code;
+  logic [2:0] load_code, mid_code;      // load_code drives nothing, S1 and S2 follow the leg codes
   logic       stack_en;
 
   tx_logic #(
@@ -139,7 +141,7 @@ module tx_model #(
   real rail_mean [0:2];
 
   task automatic drive_symbol(input logic nrz_bit, input logic msb, input logic lsb, input logic on);
-    real nrz_amp, outer_amp, inner_amp, i_nrz, i_hsd, i_lsd, i_add, i_s2;
+    real nrz_amp, outer_amp, inner_amp, i_nrz, i_hsd, i_lsd, i_s1, i_s2;
     real outer_load [0:2];
     real inner_load [0:2];
     nrz_amp   = divider(vdd - rail[0], leg_ohm[0][code_nrz_up], leg_ohm[1][code_nrz_dn]);
@@ -147,17 +149,16 @@ module tx_model #(
     inner_amp = divider(rail[1] - rail[2], leg_ohm[4][code_lsd_src], leg_ohm[5][code_lsd_snk]);
     check(nrz_amp > 0.0 && inner_amp > 0.0 && outer_amp > inner_amp, "driver levels out of order");
 
-    // S2 is sized from the codes at the rails' DC values, so it does not follow the droop
+    // S1 copies the LSD path and S2 the HSD path at the rails' DC values, so neither follows the droop
     i_nrz = nrz_amp / 100.0;
     i_hsd = outer_amp / 100.0;
     i_lsd = inner_amp / 100.0;
-    i_add = 0.25e-3 * (load_code + 1);
-    i_s2  = divider(rail_set(0), leg_ohm[2][code_hsd_up], leg_ohm[3][code_hsd_dn]) / 100.0 + i_add
-            - divider(rail_dc[1] - rail_dc[2], leg_ohm[4][code_lsd_src], leg_ohm[5][code_lsd_snk]) / 100.0;
+    i_s1  = divider(rail_dc[1] - rail_dc[2], leg_ohm[4][code_lsd_src], leg_ohm[5][code_lsd_snk]) / 100.0;
+    i_s2  = divider(rail_set(0), leg_ohm[2][code_hsd_up], leg_ohm[3][code_hsd_dn]) / 100.0;
 
     // loads of VM, VR1 and VR2, positive when the regulator sources (VR2 sinks the VR1 current)
-    outer_load[0] = i_hsd + i_add - i_nrz;
-    outer_load[1] = i_add;
+    outer_load[0] = i_hsd + i_s1 - i_nrz;
+    outer_load[1] = i_s1;
     inner_load[0] = i_s2 + i_lsd - i_nrz;
     inner_load[1] = i_lsd;
     outer_load[2] = outer_load[1];
@@ -175,8 +176,8 @@ module tx_model #(
       rail_mean[k] = (outer_load[k] + inner_load[k]) / 2.0;
     end
 
-    // The stack's own symbol currents replace the estimate above while I_ADD stays at their code.
-    if (symbol_load_code == int'(load_code))
+    // The stack's own symbol currents replace the estimate above.
+    if (symbol_load_given)
       for (int k = 0; k < 3; k++) begin
         rail_load[k] = symbol_load[k][{msb, lsb}];
         rail_mean[k] = (symbol_load[k][0] + symbol_load[k][1] + symbol_load[k][2] + symbol_load[k][3]) / 4.0;

@@ -1,9 +1,9 @@
 * PRE-DRIVERS AND OUTPUT STACK
-* Codes: zu nrz_up, zd nrz_dn, hu hsd_up, hd hsd_dn, ls lsd_src, lk lsd_snk (4 bits, bit 0 first),
-* ld the 3-bit load-current code of S1 and S2. stack_en low turns every leg and load switch off.
+* Codes: zu nrz_up, zd nrz_dn, hu hsd_up, hd hsd_dn, ls lsd_src, lk lsd_snk (4 bits, bit 0 first).
+* stack_en low turns every leg and load switch off.
 .subckt driver d db h3 h2 h1 h0 s1 s2
 + zu0 zu1 zu2 zu3 zd0 zd1 zd2 zd3 hu0 hu1 hu2 hu3 hd0 hd1 hd2 hd3
-+ ls0 ls1 ls2 ls3 lk0 lk1 lk2 lk3 ld0 ld1 ld2 stack_en
++ ls0 ls1 ls2 ls3 lk0 lk1 lk2 lk3 stack_en
 + vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n
 
 * NRZ LEGS
@@ -23,11 +23,10 @@ xpd_lsd_snk_p h1 lk0 lk1 lk2 lk3 stack_en lsd_snk_p_g0 lsd_snk_p_g1 lsd_snk_p_g2
 xpd_lsd_src_n h1 ls0 ls1 ls2 ls3 stack_en lsd_src_n_g0 lsd_src_n_g1 lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 vdd vss predrv_n
 
 * LOAD SWITCHES
-* S1 and the fixed part of S2 follow the load-current code, segment 8 unused. The rest of S2 follows the
-* hsd_dn code.
-xpd_s1 s1 ld0 ld1 ld2 vss stack_en s1_g0 s1_g1 s1_g2 s1_g3 s1_g4 vdd vss predrv_n
-xpd_s2 s2 ld0 ld1 ld2 vss stack_en s2_g0 s2_g1 s2_g2 s2_g3 s2_g4 vdd vss predrv_n
-xpd_s2_hsd s2 hd0 hd1 hd2 hd3 stack_en s2_hsd_g0 s2_hsd_g1 s2_hsd_g2 s2_hsd_g3 s2_hsd_g4 vdd vss predrv_n
+* S1 is a copy of the LSD path on the lsd_src and lsd_snk codes, S2 a copy of the HSD path on the hsd_dn code.
+xpd_s1_src s1 ls0 ls1 ls2 ls3 stack_en s1_src_g0 s1_src_g1 s1_src_g2 s1_src_g3 s1_src_g4 vdd vss predrv_n
+xpd_s1_snk s1 lk0 lk1 lk2 lk3 stack_en s1_snk_g0 s1_snk_g1 s1_snk_g2 s1_snk_g3 s1_snk_g4 vdd vss predrv_n
+xpd_s2 s2 hd0 hd1 hd2 hd3 stack_en s2_g0 s2_g1 s2_g2 s2_g3 s2_g4 vdd vss predrv_n
 
 * OUTPUT STAGE
 xstack vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n
@@ -43,9 +42,9 @@ xstack vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n
 + hsd_dn_n_g0 hsd_dn_n_g1 hsd_dn_n_g2 hsd_dn_n_g3 hsd_dn_n_g4
 + lsd_src_n_g0 lsd_src_n_g1 lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4
 + lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4
-+ s1_g0 s1_g1 s1_g2 s1_g3 s1_g4
++ s1_src_g0 s1_src_g1 s1_src_g2 s1_src_g3 s1_src_g4
++ s1_snk_g0 s1_snk_g1 s1_snk_g2 s1_snk_g3 s1_snk_g4
 + s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
-+ s2_hsd_g0 s2_hsd_g1 s2_hsd_g2 s2_hsd_g3 s2_hsd_g4
 + stack
 
 * WIRE LOAD ESTIMATES, PRE-DRIVER TO LEG GATES
@@ -109,19 +108,19 @@ cw_lsd_snk_n_g1 lsd_snk_n_g1 vss 10f
 cw_lsd_snk_n_g2 lsd_snk_n_g2 vss 10f
 cw_lsd_snk_n_g3 lsd_snk_n_g3 vss 10f
 cw_lsd_snk_n_g4 lsd_snk_n_g4 vss 10f
-cw_s1_g0 s1_g0 vss 10f
-cw_s1_g1 s1_g1 vss 10f
-cw_s1_g2 s1_g2 vss 10f
-cw_s1_g3 s1_g3 vss 10f
-cw_s1_g4 s1_g4 vss 10f
+cw_s1_src_g0 s1_src_g0 vss 10f
+cw_s1_src_g1 s1_src_g1 vss 10f
+cw_s1_src_g2 s1_src_g2 vss 10f
+cw_s1_src_g3 s1_src_g3 vss 10f
+cw_s1_src_g4 s1_src_g4 vss 10f
+cw_s1_snk_g0 s1_snk_g0 vss 10f
+cw_s1_snk_g1 s1_snk_g1 vss 10f
+cw_s1_snk_g2 s1_snk_g2 vss 10f
+cw_s1_snk_g3 s1_snk_g3 vss 10f
+cw_s1_snk_g4 s1_snk_g4 vss 10f
 cw_s2_g0 s2_g0 vss 10f
 cw_s2_g1 s2_g1 vss 10f
 cw_s2_g2 s2_g2 vss 10f
 cw_s2_g3 s2_g3 vss 10f
 cw_s2_g4 s2_g4 vss 10f
-cw_s2_hsd_g0 s2_hsd_g0 vss 10f
-cw_s2_hsd_g1 s2_hsd_g1 vss 10f
-cw_s2_hsd_g2 s2_hsd_g2 vss 10f
-cw_s2_hsd_g3 s2_hsd_g3 vss 10f
-cw_s2_hsd_g4 s2_hsd_g4 vss 10f
 .ends driver

@@ -7,7 +7,7 @@
 + msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
 + lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 lsb7
 + zu0 zu1 zu2 zu3 zd0 zd1 zd2 zd3 hu0 hu1 hu2 hu3 hd0 hd1 hd2 hd3
-+ ls0 ls1 ls2 ls3 lk0 lk1 lk2 lk3 ld0 ld1 ld2 mid0 mid1 mid2
++ ls0 ls1 ls2 ls3 lk0 lk1 lk2 lk3 mid0 mid1 mid2
 xclocks ck_p ck_n ckf ckfb ck2s ck2sb ck4s ck4sb clk_ser clk_word vdd vss clocks
 
 * serialisers
@@ -18,7 +18,7 @@ xpam msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7 lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 
 * driver
 xdriver d db h3 h2 h1 h0 s1 s2
 + zu0 zu1 zu2 zu3 zd0 zd1 zd2 zd3 hu0 hu1 hu2 hu3 hd0 hd1 hd2 hd3
-+ ls0 ls1 ls2 ls3 lk0 lk1 lk2 lk3 ld0 ld1 ld2 vdd
++ ls0 ls1 ls2 ls3 lk0 lk1 lk2 lk3 vdd
 + vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n driver
 
 * supplies

@@ -9,11 +9,10 @@ from mobstak import lanebench, legs, sim
 
 def test_code_nets_put_bit_zero_first():
     nets = lanebench.code_nets()
-    assert len(nets) == 6 * 4 + 3 + 3
+    assert len(nets) == 6 * 4 + 3
     assert nets[0:4] == ["vdd", "vdd", "vdd", "vss"]  # nrz_up code 7
     assert nets[4:8] == ["vss", "vdd", "vdd", "vss"]  # nrz_dn code 6
-    assert nets[24:27] == ["vdd", "vss", "vdd"]  # load-current code 5
-    assert nets[27:30] == ["vss", "vss", "vdd"]  # midpoint code 4
+    assert nets[24:27] == ["vss", "vss", "vdd"]  # midpoint code 4
 
 
 def reset_values(vdd):

@@ -112,25 +112,27 @@ def test_codes_for_50_ohm_pick_the_nearest_code():
 
 
 def test_gate_nets_follow_group_code_and_polarity():
-    nets = legs.gate_nets(["nrz_up_p", "nrz_dn_n", "s2_hsd", "s1"], {"nrz_up": 5, "nrz_dn": 10, "s2_hsd": 3, "ld": 2,
-                                                                      "s1": 2})
+    nets = legs.gate_nets(["nrz_up_p", "nrz_dn_n", "s2", "s1_src"], {"nrz_up": 5, "nrz_dn": 10, "s2": 3, "s1_src": 2,
+                                                                      "s1_snk": 9})
     assert len(nets) == 5 * len(legs.STACK_GROUPS)
     group = {name: nets[5 * index:5 * index + 5] for index, name in enumerate(legs.STACK_GROUPS)}
     assert group["nrz_up_p"] == ["on_p", "on_p", "off_p", "on_p", "off_p"]
     assert group["nrz_dn_n"] == ["on_n", "off_n", "on_n", "off_n", "on_n"]
     assert group["nrz_dn_p"] == ["off_n"] * 5
     assert group["nrz_up_n"] == ["off_p"] * 5
-    assert group["s1"] == ["on_n", "off_n", "on_n", "off_n", "off_n"]
-    assert group["s2_hsd"] == ["on_n", "on_n", "on_n", "off_n", "off_n"]
-    assert group["s2"] == ["off_n"] * 5
+    assert group["s1_src"] == ["on_n", "off_n", "on_n", "off_n", "off_n"]
+    assert group["s2"] == ["on_n", "on_n", "on_n", "off_n", "off_n"]
+    assert group["s1_snk"] == ["off_n"] * 5
 
 
 # SYMBOL CURRENTS
-def symbol_lines(vm_ma):
+def symbol_lines(vm_ma, vr1_ma=None, vr2_ma=None):
     lines = []
     for symbol, vm in vm_ma.items():
+        vr1 = 1.5 if vr1_ma is None else vr1_ma[symbol]
+        vr2 = vr1 if vr2_ma is None else vr2_ma[symbol]
         # vdd, vm, vr1 and vr2 source currents as ngspice gives them, then both PAM4 pins
-        lines.append(f"symbol {symbol} -4.5e-3 {-(vm - 1.5) * 1e-3:.9e} -1.5e-3 1.5e-3 0.7 0.2")
+        lines.append(f"symbol {symbol} -4.5e-3 {-(vm - vr1) * 1e-3:.9e} {-vr1 * 1e-3:.9e} {vr2 * 1e-3:.9e} 0.7 0.2")
     return "\n".join(lines) + "\n"
 
 
@@ -156,18 +158,67 @@ def test_missing_or_garbled_symbol_fails():
     with pytest.raises(ValueError):
         legs.read_symbols("\n".join(text.splitlines()[:3]))
     with pytest.raises(ValueError):
-        legs.read_symbols(text.replace("-1.5e-3", "nan", 1))
+        legs.read_symbols(text.replace("-1.500000000e-03", "nan", 1))
     with pytest.raises(ValueError):
         legs.read_symbols(text.replace("0.7", "high", 1))
+
+
+def test_source_and_sink_steps_per_rail():
+    vm = {"+3": 1.4, "+1": 1.4, "-1": 1.4, "-3": 1.4}
+    vr1 = {"+3": 1.5, "+1": 1.42, "-1": 1.42, "-3": 1.5}
+    currents = legs.read_symbols(symbol_lines(vm, vr1))
+    figures = legs.symbol_figures(currents)
+    assert figures["vr1_current_p3_ma"] == pytest.approx(1.5)
+    assert figures["vr1_current_m1_ma"] == pytest.approx(1.42)
+    assert figures["vr1_current_step_ma"] == pytest.approx(0.08)
+    assert figures["vr2_current_step_ma"] == pytest.approx(0.08)
+    assert figures["vm_current_step_ma"] == pytest.approx(0)
+    assert figures["source_sink_current_step_ma"] == pytest.approx(0.08)
+
+
+def test_source_sink_step_takes_the_worse_rail_in_either_order():
+    vm = {"+3": 1.4, "+1": 1.4, "-1": 1.4, "-3": 1.4}
+    flat = {"+3": 1.5, "+1": 1.5, "-1": 1.5, "-3": 1.5}
+    stepped = {"+3": 1.5, "+1": 1.3, "-1": 1.3, "-3": 1.5}
+    sink_worse = legs.symbol_figures(legs.read_symbols(symbol_lines(vm, flat, stepped)))
+    source_worse = legs.symbol_figures(legs.read_symbols(symbol_lines(vm, stepped, flat)))
+    assert sink_worse["source_sink_current_step_ma"] == pytest.approx(0.2)
+    assert source_worse["source_sink_current_step_ma"] == pytest.approx(0.2)
+    assert sink_worse["vr1_current_step_ma"] == pytest.approx(0)
+    assert source_worse["vr2_current_step_ma"] == pytest.approx(0)
 
 
 def test_symbol_deck_turns_on_the_load_switch_of_each_symbol():
     deck = legs.symbol_deck(dict(ENV, folder=None), {"zu": 7, "zd": 7, "hu": 7, "hd": 6, "ls": 7, "lk": 7})
     stacks = [index for index, line in enumerate(deck) if line.startswith("xy")]
     assert len(stacks) == 4
-    s1 = 5 * legs.STACK_GROUPS.index("s1")
+    s1_src = 5 * legs.STACK_GROUPS.index("s1_src")
+    s1_snk = 5 * legs.STACK_GROUPS.index("s1_snk")
     s2 = 5 * legs.STACK_GROUPS.index("s2")
     for index, outer in zip(stacks, (True, False, False, True)):
         gates = deck[index + 1].split()[1:-1]
-        assert (gates[s1] == "on_n") == outer
+        assert (gates[s1_src] == "on_n") == outer
+        assert (gates[s1_snk] == "on_n") == outer
         assert (gates[s2] == "on_n") != outer
+
+
+def test_symbol_deck_load_switches_follow_the_leg_codes():
+    codes = {"zu": 7, "zd": 7, "hu": 7, "hd": 6, "ls": 5, "lk": 12}
+    deck = legs.symbol_deck(dict(ENV, folder=None), codes)
+    stacks = [index for index, line in enumerate(deck) if line.startswith("xy")]
+    outer = deck[stacks[0] + 1].split()[1:-1]
+    inner = deck[stacks[1] + 1].split()[1:-1]
+
+    def code(gates, group):
+        start = 5 * legs.STACK_GROUPS.index(group)
+        assert gates[start] == "on_n"
+        return sum(1 << bit for bit in range(4) if gates[start + 1 + bit] == "on_n")
+    assert code(outer, "s1_src") == 5 and code(outer, "s1_snk") == 12
+    assert code(inner, "s2") == 6
+
+
+def test_symbol_deck_loads_the_pins_with_the_far_end_and_the_channel():
+    deck = legs.symbol_deck(dict(ENV, folder=None), {"zu": 7, "zd": 7, "hu": 7, "hd": 6, "ls": 7, "lk": 7})
+    loads = [line.split() for line in deck if line.startswith(("rtn_", "rtp_"))]
+    assert len(loads) == 8
+    assert all(float(words[3]) == pytest.approx(104.82) for words in loads)

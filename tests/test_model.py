@@ -312,9 +312,8 @@ def test_stack_symbol_loads_convert_units_and_keys():
         return {symbol: {"vm_ma": 1.5 + index, "vr1_ma": 1.4, "vr2_ma": 1.3, "vdd_ma": 6.0, "level_mv": 0.0}
                 for index, symbol in enumerate(["+3", "+1", "-1", "-3"])}
 
-    loads, code = model.stack_symbol_loads({}, symbol_currents)({leg: 9 for leg in model.LEG_ORDER})
-    assert seen == {"zu": 9, "zd": 9, "hu": 9, "hd": 9, "ls": 9, "lk": 9, "ld": 5}
-    assert code == 5
+    loads = model.stack_symbol_loads({}, symbol_currents)({leg: 9 for leg in model.LEG_ORDER})
+    assert seen == {"zu": 9, "zd": 9, "hu": 9, "hd": 9, "ls": 9, "lk": 9}
     assert loads["+3"] == pytest.approx((1.5e-3, 1.4e-3, 1.3e-3))
     assert loads["-3"] == pytest.approx((4.5e-3, 1.4e-3, 1.3e-3))
 
@@ -325,7 +324,6 @@ def test_droop_of_the_source_and_sink_rails_closes_only_the_pam4_eye(model_run, 
     # VR1 and VR2 carry 1 mA more on outer symbols than on inner ones, VM the same on all four
     drooping.symbol_loads = {"-3": (1.5e-3, 2e-3, 2e-3), "+3": (1.5e-3, 2e-3, 2e-3),
                              "-1": (1.5e-3, 1e-3, 1e-3), "+1": (1.5e-3, 1e-3, 1e-3)}
-    drooping.symbol_load_code = 5
     model.write_parameters(tmp_path / "model_params.txt", drooping)
     figures = model.run_model(tmp_path, binary, ["wave"])
     assert figures["assertion_failures"] == 0

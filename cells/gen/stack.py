@@ -24,26 +24,29 @@ GROUPS = ['nrz_up_p', 'nrz_dn_p', 'nrz_up_n', 'nrz_dn_n',
 PIN = {('nrz', 'p'): 'txn_p', ('nrz', 'n'): 'txn_n', ('pam', 'p'): 'txp_p', ('pam', 'n'): 'txp_n'}
 WEIGHT = [None, 1, 2, 4, 8]
 
-# top, bottom, switch W, nf, resistor L, resistors in series, base mult, segments, reason
+# switch rail, far end, switch W, nf, resistor lengths in series (W 1), base mult, body, reason
 LOAD = {
-    's1': ('vr1', 'vr2', 6, 6, 2.0, 1, 1, 3,
-           'I_ADD in 0.25 mA units across VR1-VR2, base is the 0.25 mA floor, resistor 85% of the unit at tt'),
-    's2': ('vm', 'vss', 1.5, 1, 2.0, 3, 1, 3,
-           'the S1 unit at three times its voltage: three of its resistors, W 1.5u for its current at tt'),
-    's2_hsd': ('vm', 'vss', 2, 2, 2.33, 6, 18, 4,
-               'hsd_dn units at two thirds of their current across VM-VSS: a sixth of the switch, six resistors'),
+    's1_src': ('vr1', 's1_mid', 4.5, 1, (1.99, 2.16), 17, 's1_mid',
+               'lsd_src unit with half its switch and two resistors, the second for half the far end; '
+               'isolated p-well on s1_mid'),
+    's1_snk': ('vr2', 's1_mid', 4, 1, (2.24, 2.42), 18, 'vss',
+               'lsd_snk unit with half its switch and two resistors, the second for the other half of the far end'),
+    's2': ('vss', 'vm', 3, 3, (2.33, 2.33, 2.33, 2.69), 18, 'vss',
+           'hsd_dn unit with a quarter of its switch and four resistors, for hsd_up, hsd_dn and the far end'),
 }
 LOAD_NOTE = {
-    's1': 'segments follow the load-current code, g4 drives a dummy of eight unit switches with drain and source on vss',
-    's2': 'segments follow the load-current code, g4 drives a dummy of eight unit switches with drain and source on vss',
-    's2_hsd': 'segments follow the hsd_dn code, so this part carries I_HSD - I_LSD at every calibrated corner',
+    's1_src': 'segments follow the lsd_src code, so S1 carries I_LSD at every calibrated code and corner',
+    's1_snk': 'segments follow the lsd_snk code, in series with s1_src through s1_mid',
+    's2': 'segments follow the hsd_dn code, so S2 carries I_HSD at every calibrated code and corner',
 }
+# Each last resistor is longer than the leg's by its share of the channel's 4.82 ohm of copper, 5.4% of the
+# resistor in S1 and 10.4% in S2.
 
 
-def segment(s, kind, width, fingers, mult, gate, source, mid, body, top, bottom, length, note, series=1):
+def segment(s, kind, width, fingers, mult, gate, source, mid, body, top, bottom, lengths, note):
     s.fet(kind, mid, gate, source, width, note, fingers=fingers, mult=mult, body=body)
-    nets = [top] + ['%s_r%d' % (mid, k) for k in range(1, series)] + [bottom]
-    for k in range(series):
+    nets = [top] + ['%s_r%d' % (mid, k) for k in range(1, len(lengths))] + [bottom]
+    for k, length in enumerate(lengths):
         s.place('res', s.name('R'), [nets[k], nets[k + 1], 'vss'],
                 {'model': 'res_high_po', 'W': 1, 'L': length, 'mult': mult})
 
@@ -73,20 +76,20 @@ def draw():
             else:
                 top, bottom = far, mid
             note = 'always on, mult %d' % mult if k == 0 else 'weight %d, mult %d of the unit' % (mult, mult)
-            segment(s, kind, width, fingers, mult, '%s_g%d' % (group, k), source, mid, body, top, bottom, length,
+            segment(s, kind, width, fingers, mult, '%s_g%d' % (group, k), source, mid, body, top, bottom, [length],
                     note)
 
     s.section('LOAD SWITCHES')
-    for switch, (top, bottom, width, fingers, length, series, base, segments, reason) in LOAD.items():
-        s.caption('%s: switch W=%su nf=%d, %d res_high_po W=1u L=%su in series; %s'
-                  % (switch, width, fingers, series, length, reason), LOAD_NOTE[switch])
-        for k in range(segments + 1):
+    for switch, (rail, far, width, fingers, lengths, base, body, reason) in LOAD.items():
+        s.caption('%s: switch W=%su nf=%d, res_high_po W=1u L=%s in series; %s'
+                  % (switch, width, fingers, ', '.join('%gu' % length for length in lengths), reason),
+                  LOAD_NOTE[switch])
+        for k in range(5):
             mult = base if k == 0 else WEIGHT[k]
             mid = '%s_m%d' % (switch, k)
-            segment(s, 'nfet', width, fingers, mult, '%s_g%d' % (switch, k), bottom, mid, 'vss', top, mid, length,
-                    'base, mult %d' % mult if k == 0 else 'weight %d' % mult, series)
-        if segments == 3:
-            s.fet('nfet', 'vss', switch + '_g4', 'vss', width, 'dummy gate load', fingers=fingers, mult=8)
+            note = 'always on, mult %d' % mult if k == 0 else 'weight %d, mult %d of the unit' % (mult, mult)
+            segment(s, 'nfet', width, fingers, mult, '%s_g%d' % (switch, k), rail, mid, body, far, mid, lengths,
+                    note)
     s.write(sys.argv[1])
 
 

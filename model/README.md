@@ -23,11 +23,12 @@ R_channel is the DC resistance of package and trace, from the pulse response's o
 the sum of the channel's pulse response over the last 64 symbols, at 50 points per UI.
 
 VM, VR1 and VR2 droop with their load. Each symbol sets the current that each regulator supplies (the HSD
-or LSD current, S1's I_ADD, S2 and the NRZ current into VM), and each rail moves towards its DC value less
+or LSD current, S1, S2 and the NRZ current into VM), and each rail moves towards its DC value less
 its peak output impedance times the load's departure from the mean of inner and outer symbols, with the
 time constant of that impedance and the regulator's decoupling. The loop's own recovery is left out, so a
-long run of outer or inner symbols droops by the whole peak impedance, which overstates the droop. S2 follows
-the codes at the rails' DC values, as the stack's S2 does. The midpoint code moves VM by VDD/96 per step.
+long run of outer or inner symbols droops by the whole peak impedance, which overstates the droop. S1 carries
+the LSD current and S2 the HSD current at the codes and the rails' DC values, as the stack's copies of those
+paths do. The midpoint code moves VM by VDD/96 per step.
 When stack_en is low every level and load is zero.
 
 The replicas and the comparator are modelled as the calibration design has them. The mirrored zq current,
