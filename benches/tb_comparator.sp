@@ -133,5 +133,15 @@ repeat 2
   let end_index = end_index + 1
 end
 print cases wrong_decisions decision_ns
+
+* STANDBY
+* One decision, then the strobe stays low, as it does with the calibration powered down. Both tails are off
+* and the latches hold, so only leakage is left once the floating tail nodes have settled. Gear integration
+* is used because the trapezoidal rule leaves the supply current ringing by tens of microamps.
+alter @vclk[pulse] = [ 0 $&vs 1n 50p 50p 30n 1m ]
+option method=gear
+tran 1n 5u
+let standby_na = -1e9 * i(vdd)[length(time) - 1]
+print standby_na
 .endc
 .end

@@ -1,8 +1,15 @@
-zq bias pin voltage, replica feeds and the reference pin check
-xdut iref zq src_nrz_dn src_hsd_dn src_lsd_snk snk_nrz_up snk_hsd_up snk_lsd_src zq_sense zq_low zq_high
+zq bias pin voltage, replica feeds, the reference pin check and the calibration power-down
+xdut iref zq_en zq src_nrz_dn src_hsd_dn src_lsd_snk snk_nrz_up snk_hsd_up snk_lsd_src zq_sense zq_low zq_high
 + vdd 0 zq_bias
 vdd vdd 0 {vdd}
-iref vdd iref 10u
+
+* POWER-DOWN CONTROL
+* High for the operating points and rising at 100 ns in the transient, from the powered-down state.
+ven zq_en 0 dc {vdd} pwl(0 0 100n 0 100.1n {vdd})
+
+* REFERENCE CURRENT
+* A mirror output from vdd, so the source stops at vdd when zq_bias opens its input.
+biref vdd iref i = 10u * tanh(v(vdd, iref) / 0.05)
 
 * REFERENCE RESISTOR AND PAD
 vpin zq zq_resistor 0
@@ -21,6 +28,17 @@ vsnk_lsd_src snk_lsd_src 0 {7 * vdd / 24}
 csense zq_sense 0 100f
 clow zq_low 0 100f
 chigh zq_high 0 100f
+ccmp_p cmp_p 0 100f
+ccmp_n cmp_n 0 100f
+
+* REPLICAS
+* Beside the bias on nodes of their own, so the off current covers the replicas' dividers as well. The
+* replica nodes rest on their rails through the legs.
+xreplica 0 0 0 0 0 0 0 zq_en rep_nrz_up rep_nrz_dn rep_hsd_up rep_hsd_dn rep_lsd_src rep_lsd_snk
++ zq_sense zq_low zq_high cmp_p cmp_n vdd vm vr1 vr2 0 zq_replica
+vvm vm 0 {vdd / 2}
+vvr1 vr1 0 {vdd / 3}
+vvr2 vr2 0 {vdd / 6}
 .csparam vsupply={vdd}
 
 .control
@@ -64,6 +82,18 @@ let hsd_up_mirror_pct = errors[4]
 let lsd_src_mirror_pct = errors[5]
 print nrz_dn_mirror_pct hsd_dn_mirror_pct lsd_snk_mirror_pct nrz_up_mirror_pct hsd_up_mirror_pct lsd_src_mirror_pct
 
+* Quarter taps against their rails, in percent of the span. The middle switch of each divider moves them.
+let taps = vector(6)
+let taps[0] = (v(xreplica.tap_a1) - v(vm)) / (vs - v(vm)) - 0.75
+let taps[1] = (v(xreplica.tap_a3) - v(vm)) / (vs - v(vm)) - 0.25
+let taps[2] = v(xreplica.tap_b1) / v(vm) - 0.75
+let taps[3] = v(xreplica.tap_b3) / v(vm) - 0.25
+let taps[4] = (v(xreplica.tap_c1) - v(vr2)) / (v(vr1) - v(vr2)) - 0.75
+let taps[5] = (v(xreplica.tap_c3) - v(vr2)) / (v(vr1) - v(vr2)) - 0.25
+let tap_error_pct = 100 * maximum(abs(taps))
+let iddq_on_ma = -1000 * i(vdd)
+print tap_error_pct iddq_on_ma
+
 * OPEN PIN
 alter rzq = 1e9
 op
@@ -89,13 +119,46 @@ if wrong_low_margin_mv < 1000 * margin
 end
 print open_low_margin_mv short_high_margin_mv wrong_low_margin_mv pin_check_errors
 
-* PIN LOOP SETTLING
-* The loop must settle before the first calibration step, 1 us after reset release in bench zq.
+* POWERED DOWN
+* Every supply, rail and node source counts, each by the size of its current.
 alter rzq = 200
-tran 1n 2u 0 1n uic
-let final_value = v(zq)[length(v(zq)) - 1]
+alter ven dc = 0
+op
+let drawn = abs(i(vdd)) + abs(i(vvm)) + abs(i(vvr1)) + abs(i(vvr2))
+let fed = abs(i(vsrc_nrz_dn)) + abs(i(vsrc_hsd_dn)) + abs(i(vsrc_lsd_snk))
+let sunk = abs(i(vsnk_nrz_up)) + abs(i(vsnk_hsd_up)) + abs(i(vsnk_lsd_src))
+let iddq_off_na = 1e9 * (drawn + fed + sunk)
+let pin_off_na = 1e9 * abs(i(vpin))
+
+* Each bias line must sit within 50 mV of the rail that turns its devices off, and the pin within 1 mV of vss.
+* ngspice has no sum, so each count is a mean times the number of lines.
+let high_lines = vector(3)
+let high_lines[0] = v(xdut.pg)
+let high_lines[1] = v(xdut.pc)
+let high_lines[2] = v(xdut.pbias)
+let low_lines = vector(6)
+let low_lines[0] = v(xdut.nc)
+let low_lines[1] = v(xdut.ng)
+let low_lines[2] = v(xdut.ref)
+let low_lines[3] = v(zq_sense)
+let low_lines[4] = v(zq_low)
+let low_lines[5] = v(zq_high)
+let off_level_errors = 3 * mean(high_lines lt vs - 0.05) + 6 * mean(low_lines gt 0.05) + (abs(v(zq)) gt 0.001)
+print iddq_off_na pin_off_na off_level_errors
+
+* WAKE-UP
+* From the powered-down operating point. The pin voltage and every feed current must stay within 0.2% of
+* their final values before the sequencer's first decision.
+tran 1n 4u
+let last = length(time) - 1
+let final_value = v(zq)[last]
 let outside = abs(v(zq) - final_value) gt 0.002 * final_value
-let zq_settle_ns = 1e9 * maximum(time * outside)
+foreach source vsrc_nrz_dn vsrc_hsd_dn vsrc_lsd_snk vsnk_nrz_up vsnk_hsd_up vsnk_lsd_src
+  let current = i($source)
+  let final_value = current[last]
+  let outside = outside + (abs(current - final_value) gt 0.002 * abs(final_value))
+end
+let zq_settle_ns = 1e9 * (maximum(time * (outside gt 0)) - 100e-9)
 print zq_settle_ns
 .endc
 .end

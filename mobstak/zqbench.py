@@ -22,7 +22,7 @@ STOP_DELAY_OHM = 150e3  # with 1 pF, 90% after 345 ns, more than the 256 ns of o
 CODE_ADDRESS = {leg: 3 + index for index, leg in enumerate(LEG_ORDER)}
 STATUS_ADDRESS = 10
 END_ADDRESS = 11
-LIVE = [f"sel{k}" for k in range(3)] + [f"code{k}" for k in range(4)] + ["swap", "strobe"]
+LIVE = [f"sel{k}" for k in range(3)] + [f"code{k}" for k in range(4)] + ["swap", "strobe", "zq_en"]
 OUTPUTS = LIVE + [f"rdata{k}" for k in range(8)] + ["done"]  # dout of rtl/zq_cosim.v, bit 0 first
 
 # LEVELS OF THE IMPEDANCE DECK
@@ -58,15 +58,16 @@ def calibration_deck(env):
         f"vvm vm 0 {vdd / 2:.6f}",
         f"vvr1 vr1 0 {vdd / 3:.6f}",
         f"vvr2 vr2 0 {vdd / 6:.6f}",
-        "iref vdd iref 10u",
+        "* iref has the compliance of a mirror output, so it stops at vdd while zq_bias is powered down.",
+        "biref vdd iref i = 10u * tanh(v(vdd, iref) / 0.05)",
         "",
         "* REFERENCE RESISTOR AND PAD",
         "rzq zq 0 200",
         "czq zq 0 200f",
         "",
         "* CALIBRATION CIRCUITS",
-        f"xbias iref zq {feeds} zq_sense zq_low zq_high vdd 0 zq_bias",
-        "xreplica sel0 sel1 sel2 code0 code1 code2 code3 rep_nrz_up rep_nrz_dn rep_hsd_up rep_hsd_dn rep_lsd_src",
+        f"xbias iref zq_en zq {feeds} zq_sense zq_low zq_high vdd 0 zq_bias",
+        "xreplica sel0 sel1 sel2 code0 code1 code2 code3 zq_en rep_nrz_up rep_nrz_dn rep_hsd_up rep_hsd_dn rep_lsd_src",
         "+ rep_lsd_snk zq_sense zq_low zq_high cmp_p cmp_n vdd vm vr1 vr2 0 zq_replica",
         "xcomparator cmp_p cmp_n swap strobe zq_out zq_ready vdd 0 comparator",
         "cout zq_out 0 5f",
@@ -98,7 +99,7 @@ def calibration_deck(env):
         f"rstop done done_late {STOP_DELAY_OHM:.0f}",
         "cstop done_late 0 1p",
         "",
-        f".save {probes} v(done_late) v(strobe) v(zq_out)",
+        f".save {probes} v(done_late) v(strobe) v(zq_en) v(zq_out)",
         "* KLU and a 2 ns step ceiling halve the run. The strobe and clock edges still set the breakpoints.",
         ".options klu",
         ".control",
@@ -133,6 +134,26 @@ def read_registers(time, data, vdd):
             raise ValueError(f"register {address} is between levels at {moment:.4e} s")
         registers[address] = sum(int(value > vdd / 2) << k for k, value in enumerate(bits))
     return registers, start
+
+
+def power_sequence(time, data, vdd):
+    """Time from zq_en rising to the first strobe, and whether zq_en is still high at the end of the run."""
+    missing = [name for name in ("zq_en", "strobe") if name not in data]
+    if missing:
+        raise ValueError(f"no waveform of {', '.join(missing)}")
+    powered = data["zq_en"] > vdd / 2
+    strobed = data["strobe"] > vdd / 2
+    if not powered.any():
+        raise ValueError("zq_en never rose")
+    woke = np.argmax(powered)
+    if strobed[:woke + 1].any():
+        raise ValueError("the comparator was strobed before zq_en rose")
+    if not strobed.any():
+        raise ValueError("the comparator was never strobed")
+    first = np.argmax(strobed)
+    if not powered[woke:first + 1].all():
+        raise ValueError("zq_en fell before the first strobe")
+    return time[first] - time[woke], bool(powered[-1])
 
 
 def decode_registers(registers):
@@ -223,6 +244,7 @@ def zq():
         raw = rawfile.read(folder / "calibration.raw")
         data = {name[2:-1]: values for name, values in raw.items() if name.startswith("v(")}
         registers, finish = read_registers(raw["time"], data, env["vdd"])
+        wake, powered_at_end = power_sequence(raw["time"], data, env["vdd"])
     except (ValueError, KeyError) as error:
         sys.exit(f"bench zq: {error}, see {folder / 'calibration.log'}")
     codes, status = decode_registers(registers)
@@ -240,6 +262,8 @@ def zq():
     figures.update({f"code_{leg}": codes[leg] for leg in LEG_ORDER})
     figures.update(status)
     figures["calibration_us"] = 1e6 * (finish - RESET_RELEASE)
+    figures["wake_us"] = 1e6 * wake
+    figures["powered_after_done"] = int(powered_at_end)
     figures.update({f"z_{group}_ohm": ohms for group, ohms in sorted(table.items())})
     figures.update({f"vi_{group}_ohm": ohms for group, ohms in sorted(large_signal.items())})
     figures["cpu_s"] = cpu_calibration + cpu_impedance

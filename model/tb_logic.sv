@@ -155,7 +155,22 @@ module tb_logic;
   endtask
 
   // CALIBRATION
+  // zq_bias and the replicas must be powered through the wake-up and the search, and down once done.
+  int powered_words = 0;
+
+  always @(posedge clk_word)
+    if (model.zq_en === 1'b1)
+      powered_words++;
+
+  task automatic check_power(input int powered_before, input string what);
+    check_that(powered_words - powered_before > model.WAKE_CYCLES,
+               $sformatf("%0s: powered for %0d words", what, powered_words - powered_before));
+    check_that(model.zq_en === 1'b0, {what, ": powered down after done"});
+  endtask
+
   task automatic calibrate(output logic [7:0] status, output int cycles);
+    int powered_before;
+    powered_before = powered_words;
     write_register(ZQ_CTRL, 8'h01);
     cycles = 2;
     status = '0;
@@ -165,6 +180,7 @@ module tb_logic;
       if (status[0] && !status[1])
         break;
     end
+    check_power(powered_before, "calibration");
   endtask
 
   task automatic expect_codes(input logic [3:0] low, input logic [3:0] high, input string what);
@@ -300,7 +316,8 @@ module tb_logic;
   logic [7:0] status;
 
   initial begin
-    #20000 rst_n = 1'b1;
+    #19000 check_that(model.zq_en === 1'b0, "calibration powered down in reset");
+    #1000 rst_n = 1'b1;
 
     // calibration after reset release, then PRBS7 on both lanes
     begin
@@ -312,6 +329,7 @@ module tb_logic;
         waited++;
       end
       check_that(status == DONE, $sformatf("calibration after reset: status %02h", status));
+      check_power(0, "calibration after reset");
       expect_codes(4'd6, 4'd8, "calibration after reset");
     end
     clear_checkers(1'b1, 1'b1);

@@ -2,6 +2,7 @@
 `timescale 1ps/1fs
 
 module tx_model #(
+  parameter int WAKE_CYCLES     = 256,
   parameter int SETTLE_CYCLES   = 4,
   parameter int STEP_TIMEOUT    = 16,
   parameter int OVERALL_TIMEOUT = 4096
@@ -104,13 +105,14 @@ module tx_model #(
   // LOGIC
   logic [2:0] zq_sel;
   logic [3:0] zq_code;
-  logic       zq_swap, zq_strobe, zq_out, zq_ready;
+  logic       zq_swap, zq_strobe, zq_en, zq_out, zq_ready;
   logic [7:0] nrz, pam_msb, pam_lsb;
   logic [3:0] code_nrz_up, code_nrz_dn, code_hsd_up, code_hsd_dn, code_lsd_src, code_lsd_snk;
   logic [2:0] load_code, mid_code;
   logic       stack_en;
 
   tx_logic #(
+    .WAKE_CYCLES     (WAKE_CYCLES),
     .SETTLE_CYCLES   (SETTLE_CYCLES),
     .STEP_TIMEOUT    (STEP_TIMEOUT),
     .OVERALL_TIMEOUT (OVERALL_TIMEOUT)
@@ -381,4 +383,13 @@ module tx_model #(
   always @(zq_sel or zq_code or zq_swap)
     if (zq_strobe === 1'b1)
       check(0, "replica selection changed while the comparator evaluates");
+
+  // The replicas and zq_bias must be powered, and awake for WAKE_CYCLES, before any decision.
+  int awake_cycles = 0;
+
+  always @(posedge clk_word)
+    awake_cycles <= zq_en === 1'b1 ? awake_cycles + 1 : 0;
+
+  always @(posedge zq_strobe)
+    check(zq_en === 1'b1 && awake_cycles >= WAKE_CYCLES, "comparator strobed before the calibration woke");
 endmodule

@@ -3,6 +3,7 @@ module tx_logic #(
   parameter logic [30:0] SEED_NRZ        = '1,
   parameter logic [30:0] SEED_PAM        = '1,
   parameter bit          AUTO_CAL        = 1'b1,   // reset value of zq_ctrl.auto
+  parameter int          WAKE_CYCLES     = 256,
   parameter int          SETTLE_CYCLES   = 4,
   parameter int          STEP_TIMEOUT    = 16,
   parameter int          OVERALL_TIMEOUT = 4096
@@ -23,6 +24,7 @@ module tx_logic #(
   output logic [3:0]  zq_code,
   output logic        zq_swap,
   output logic        zq_strobe,
+  output logic        zq_en,
   input  logic        zq_out,
   input  logic        zq_ready,
 
@@ -130,6 +132,7 @@ module tx_logic #(
 
   // CALIBRATION
   zq_seq #(
+    .WAKE_CYCLES     (WAKE_CYCLES),
     .SETTLE_CYCLES   (SETTLE_CYCLES),
     .STEP_TIMEOUT    (STEP_TIMEOUT),
     .OVERALL_TIMEOUT (OVERALL_TIMEOUT)
@@ -142,6 +145,7 @@ module tx_logic #(
     .zq_code     (zq_code),
     .zq_swap     (zq_swap),
     .zq_strobe   (zq_strobe),
+    .zq_en       (zq_en),
     .zq_out      (zq_out),
     .zq_ready    (zq_ready),
     .codes_write (cal_write),

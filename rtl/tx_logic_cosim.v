@@ -9,6 +9,7 @@ module tx_logic_cosim (
   wire [3:0] unused_zq_code;
   wire       unused_zq_swap;
   wire       unused_zq_strobe;
+  wire       unused_zq_en;
   wire [3:0] unused_code_nrz_up;
   wire [3:0] unused_code_nrz_dn;
   wire [3:0] unused_code_hsd_up;
@@ -39,6 +40,7 @@ module tx_logic_cosim (
     .zq_code      (unused_zq_code),
     .zq_swap      (unused_zq_swap),
     .zq_strobe    (unused_zq_strobe),
+    .zq_en        (unused_zq_en),
     .zq_out       (1'b0),
     .zq_ready     (1'b0),
     .nrz          (dout[7:0]),

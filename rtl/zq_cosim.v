@@ -1,7 +1,7 @@
 // Single-vector wrapper of the register block and the calibration sequencer for ngspice d_cosim.
 module zq_cosim (
   input  wire [7:0]  din,    // {reg_addr, zq_ready, zq_out, rst_n, clk_word}
-  output wire [17:0] dout    // {done, reg_rdata, zq_strobe, zq_swap, zq_code, zq_sel}
+  output wire [18:0] dout    // {done, reg_rdata, zq_en, zq_strobe, zq_swap, zq_code, zq_sel}
 );
   wire [5:0][3:0] codes;
   wire [5:0][3:0] cal_codes;
@@ -24,7 +24,7 @@ module zq_cosim (
     .reg_addr     (din[7:4]),
     .reg_wdata    (8'd0),
     .reg_we       (1'b0),
-    .reg_rdata    (dout[16:9]),
+    .reg_rdata    (dout[17:10]),
     .nrz_en       (unused_mode[0]),
     .pam_en       (unused_mode[1]),
     .nrz_user     (unused_mode[2]),
@@ -55,6 +55,7 @@ module zq_cosim (
     .zq_code     (dout[6:3]),
     .zq_swap     (dout[7]),
     .zq_strobe   (dout[8]),
+    .zq_en       (dout[9]),
     .zq_out      (din[2]),
     .zq_ready    (din[3]),
     .codes_write (cal_write),
@@ -68,5 +69,5 @@ module zq_cosim (
   );
 
   // done stops the bench, which then reads the codes and status through the register port
-  assign dout[17] = cal_done;
+  assign dout[18] = cal_done;
 endmodule

@@ -1,5 +1,6 @@
 // Impedance calibration sequencer with a reference check and a swapped-pair search per leg type.
 module zq_seq #(
+  parameter int WAKE_CYCLES     = 256,   // 2 us, twice the wake-up of zq_bias at ff_cold
   parameter int SETTLE_CYCLES   = 4,
   parameter int STEP_TIMEOUT    = 16,
   parameter int OVERALL_TIMEOUT = 4096
@@ -13,6 +14,7 @@ module zq_seq #(
   output logic [3:0]      zq_code,
   output logic            zq_swap,
   output logic            zq_strobe,
+  output logic            zq_en,       // powers zq_bias and the replicas
   input  logic            zq_out,      // asynchronous
   input  logic            zq_ready,    // asynchronous
 
@@ -26,7 +28,7 @@ module zq_seq #(
   output logic [5:0]      zq_end
 );
   localparam int WAIT_LIMIT  = SETTLE_CYCLES + STEP_TIMEOUT;
-  localparam int WAIT_WIDTH  = $clog2(WAIT_LIMIT + 1);
+  localparam int WAIT_WIDTH  = $clog2((WAKE_CYCLES > WAIT_LIMIT ? WAKE_CYCLES : WAIT_LIMIT) + 1);
   localparam int TOTAL_WIDTH = $clog2(OVERALL_TIMEOUT + 1);
 
   localparam logic [3:0] RESET_CODE = 4'd8;
@@ -34,7 +36,7 @@ module zq_seq #(
   localparam logic [2:0] CHECK_LOW  = 3'd6;
   localparam logic [2:0] CHECK_HIGH = 3'd7;
 
-  typedef enum logic [2:0] {IDLE, SETTLE, STROBE, SAMPLE, FINISH} step_t;
+  typedef enum logic [2:0] {IDLE, WAKE, SETTLE, STROBE, SAMPLE, FINISH} step_t;
   typedef enum logic [1:0] {FIRST, DOWN, UP} search_t;
 
   step_t                  step;
@@ -64,6 +66,10 @@ module zq_seq #(
   end
 
   assign ready = ready_sync[1];
+
+  // CALIBRATION POWER
+  // zq_bias and the replicas are powered while busy, from the start through the wake-up to done.
+  assign zq_en = busy;
 
   // VOTES
   // A vote of 1 asks for a higher code, or raises the flag of a reference check. Swapped
@@ -162,7 +168,7 @@ module zq_seq #(
       case (step)
         IDLE:
           if (start) begin
-            step       <= SETTLE;
+            step       <= WAKE;
             wait_count <= '0;
             busy       <= 1'b1;
             done       <= 1'b0;
@@ -174,6 +180,15 @@ module zq_seq #(
             zq_code    <= RESET_CODE;
             zq_swap    <= 1'b0;
           end
+
+        // zq_bias starts from its powered-down state, so the first decision waits for its
+        // pin loop as well as for the comparator inputs.
+        WAKE:
+          if (wait_count == WAIT_WIDTH'(WAKE_CYCLES - 1)) begin
+            step       <= SETTLE;
+            wait_count <= '0;
+          end else
+            wait_count <= wait_count + 1'b1;
 
         // Comparator inputs settle with the strobe low, and the strobe waits for the
         // previous decision's ready to fall.

@@ -2,7 +2,7 @@
 
 module tb_reset;
   localparam int RUNS = 8;
-  localparam int OUTPUT_BITS = 72;
+  localparam int OUTPUT_BITS = 73;
 
   logic        clk_ser = 1'b0;
   logic        clk_word = 1'b0;
@@ -20,6 +20,7 @@ module tb_reset;
   logic [3:0]  zq_code;
   logic        zq_swap;
   logic        zq_strobe;
+  logic        zq_en;
   logic [7:0]  nrz;
   logic [7:0]  pam_msb;
   logic [7:0]  pam_lsb;
@@ -47,6 +48,7 @@ module tb_reset;
     .zq_code      (zq_code),
     .zq_swap      (zq_swap),
     .zq_strobe    (zq_strobe),
+    .zq_en        (zq_en),
     .zq_out       (zq_out),
     .zq_ready     (zq_ready),
     .nrz          (nrz),
@@ -65,7 +67,7 @@ module tb_reset;
 
   logic [OUTPUT_BITS-1:0] outputs;
 
-  assign outputs = {reg_rdata, zq_sel, zq_code, zq_swap, zq_strobe, nrz, pam_msb, pam_lsb,
+  assign outputs = {reg_rdata, zq_sel, zq_code, zq_swap, zq_strobe, zq_en, nrz, pam_msb, pam_lsb,
                     code_nrz_up, code_nrz_dn, code_hsd_up, code_hsd_dn, code_lsd_src, code_lsd_snk,
                     load_code, mid_code, stack_en};
 

@@ -32,6 +32,7 @@ module tb_tx_logic;
   logic [3:0]  zq_code;
   logic        zq_swap;
   logic        zq_strobe;
+  logic        zq_en;
   logic [3:0]  code_nrz_up;
   logic [3:0]  code_nrz_dn;
   logic [3:0]  code_hsd_up;
@@ -61,6 +62,7 @@ module tb_tx_logic;
     .zq_code      (zq_code),
     .zq_swap      (zq_swap),
     .zq_strobe    (zq_strobe),
+    .zq_en        (zq_en),
     .zq_out       (1'b0),
     .zq_ready     (1'b0),
     .nrz          (nrz),
@@ -171,7 +173,7 @@ module tb_tx_logic;
   // The reduction stands in for $isunknown, whose result Icarus misreads inside an if.
   function automatic bit outputs_known();
     return (^{nrz, pam_msb, pam_lsb, code_nrz_up, code_nrz_dn, code_hsd_up, code_hsd_dn, code_lsd_src,
-              code_lsd_snk, load_code, mid_code, stack_en, zq_sel, zq_code, zq_swap, zq_strobe,
+              code_lsd_snk, load_code, mid_code, stack_en, zq_sel, zq_code, zq_swap, zq_strobe, zq_en,
               reg_rdata}) !== 1'bx;
   endfunction
 
@@ -424,6 +426,7 @@ module tb_tx_logic;
   logic [3:0]  product_code;
   logic        product_swap;
   logic        product_strobe;
+  logic        product_zq_en;
   logic        product_out;
   logic        product_ready;
   logic [7:0]  product_nrz;
@@ -448,6 +451,7 @@ module tb_tx_logic;
     .zq_code      (product_code),
     .zq_swap      (product_swap),
     .zq_strobe    (product_strobe),
+    .zq_en        (product_zq_en),
     .zq_out       (product_out),
     .zq_ready     (product_ready),
     .nrz          (product_nrz),
@@ -498,6 +502,20 @@ module tb_tx_logic;
         unparked_while_busy++;
     end
     park_taken = product.park_nrz_sync[1] && product.park_pam_sync[1];
+  end
+
+  // zq_en must follow the sequencer's busy, and the lane logic without a start never powers calibration.
+  int powered_cycles = 0;
+  int power_mismatches = 0;
+  int lane_powered_cycles = 0;
+
+  always @(negedge clk_word) begin
+    if (product_rst_n && product_zq_en !== product.cal_busy)
+      power_mismatches++;
+    if (product_zq_en === 1'b1)
+      powered_cycles++;
+    if (zq_en !== 1'b0)
+      lane_powered_cycles++;
   end
 
   task automatic wait_calibration(output logic [7:0] status, output int waited);
@@ -557,6 +575,7 @@ module tb_tx_logic;
                                == {6{4'd8}});
     check("load code 5, midpoint code 4, stack on in reset", load_code == 3'd5 && mid_code == 3'd4 && stack_en);
     check("comparator strobe low in reset", !zq_strobe);
+    check("calibration powered down in reset", zq_en === 1'b0 && product_zq_en === 1'b0);
 
     // RELEASE PHASE SWEEP
     // Offsets below 2 ns or above 6 ns put the first take on a clk_ser edge with clk_word high,
@@ -736,6 +755,8 @@ module tb_tx_logic;
       check($sformatf("lanes parked while busy, %0d cycles", parked_cycles),
             unparked_while_busy == 0 && parked_cycles > 300);
       check("stack on while calibrating", product_stack_en);
+      check($sformatf("calibration powered for %0d cycles and down after it", powered_cycles),
+            powered_cycles > product.WAKE_CYCLES && product_zq_en === 1'b0);
       repeat (20) @(posedge clk_ser);
       @(posedge clk_ser);
       #0.5 product_clear = 1'b1;
@@ -753,7 +774,7 @@ module tb_tx_logic;
       product_write(ADDR_ZQ_CTRL, 8'h03);
       wait_calibration(status, waited);
       check("code write dropped while busy", product_codes[0] == 4'd7 && status == 8'h01);
-      check("second calibration from the found codes is short", waited < 400);
+      check("second calibration from the found codes is short", waited < product.WAKE_CYCLES + 400);
       product_write(ADDR_CODE, 8'h02);
       check("code write taken when idle", product_codes[0] == 4'd2);
 
@@ -788,6 +809,17 @@ module tb_tx_logic;
       check($sformatf("no ready status %02h", status), status == 8'h11);
       check("no ready restores the reset codes", product_codes == {6{4'd8}});
       check("strobe low after the time-out", !product_strobe);
+      check("powered down after the time-out", product_zq_en === 1'b0);
+
+      // Reset during the wake-up powers calibration down at once.
+      comparator.mode = 0;
+      product_write(ADDR_ZQ_CTRL, 8'h01);
+      repeat (10) @(posedge clk_word);
+      check("powered while waking", product_zq_en === 1'b1);
+      #1 product_rst_n = 1'b0;
+      #0.1 check("reset powers calibration down at once", product_zq_en === 1'b0);
+      check("zq_en follows busy", power_mismatches == 0);
+      check("lane logic never powers calibration", lane_powered_cycles == 0);
     end
 
     // RESET IN FLIGHT

@@ -7,6 +7,7 @@ module zq_harness #(
   input  logic clk,
   input  logic rst_n
 );
+  localparam int WAKE_CYCLES = 256;
   localparam int SETTLE_CYCLES = 4;
   localparam real PERIOD = 8.0;
 
@@ -16,6 +17,7 @@ module zq_harness #(
   logic [3:0]      zq_code;
   logic            zq_swap;
   logic            zq_strobe;
+  logic            zq_en;
   logic            zq_out;
   logic            zq_ready;
   logic            codes_write;
@@ -27,9 +29,10 @@ module zq_harness #(
   logic            timeout;
   logic [5:0]      zq_end;
 
-  zq_seq #(.SETTLE_CYCLES(SETTLE_CYCLES), .STEP_TIMEOUT(16), .OVERALL_TIMEOUT(OVERALL_TIMEOUT)) sequencer (
+  zq_seq #(.WAKE_CYCLES(WAKE_CYCLES), .SETTLE_CYCLES(SETTLE_CYCLES), .STEP_TIMEOUT(16),
+           .OVERALL_TIMEOUT(OVERALL_TIMEOUT)) sequencer (
     .clk (clk), .rst_n (rst_n), .start (start), .codes_in (codes),
-    .zq_sel (zq_sel), .zq_code (zq_code), .zq_swap (zq_swap), .zq_strobe (zq_strobe),
+    .zq_sel (zq_sel), .zq_code (zq_code), .zq_swap (zq_swap), .zq_strobe (zq_strobe), .zq_en (zq_en),
     .zq_out (zq_out), .zq_ready (zq_ready),
     .codes_write (codes_write), .codes_out (codes_out), .busy (busy), .done (done),
     .ref_low (ref_low), .ref_high (ref_high), .timeout (timeout), .zq_end (zq_end)
@@ -48,6 +51,7 @@ module zq_harness #(
   int       decisions = 0;
   int       violations = 0;
   realtime  last_change = 0.0;
+  realtime  woke_at = 0.0;
   logic [2:0] previous_sel;
   logic [3:0] previous_code;
 
@@ -60,8 +64,23 @@ module zq_harness #(
     end
   end
 
+  always @(posedge zq_en)
+    woke_at = $realtime;
+
+  // The calibration circuits are powered from the start to done, and never while idle.
+  always @(negedge clk)
+    if (rst_n && zq_en !== busy) begin
+      violations++;
+      $display("FAIL %m: zq_en %b with busy %b at %0t", zq_en, busy, $realtime);
+    end
+
   // Decisions come in pairs on one code, swap 0 then swap 1, with the reference checks first.
   always @(posedge zq_strobe) begin
+    if (zq_en !== 1'b1 || $realtime - woke_at < WAKE_CYCLES * PERIOD - 0.01
+        || (decisions == 0 && $realtime - woke_at > (WAKE_CYCLES + SETTLE_CYCLES + 2) * PERIOD)) begin
+      violations++;
+      $display("FAIL %m: strobe %0.2f ns after zq_en rose", $realtime - woke_at);
+    end
     if ($realtime - last_change < SETTLE_CYCLES * PERIOD - 0.01) begin
       violations++;
       $display("FAIL %m: strobe %0.2f ns after the inputs moved", $realtime - last_change);
@@ -184,6 +203,7 @@ module tb_zq_seq;
                               input bit timed_out, input logic [5:0] ends, input int cycles, input int limit);
     $display("%s: %0d decisions in %0d cycles", name, main.decisions, cycles);
     check({name, ": done and idle"}, main.done && !main.busy && !main.zq_strobe);
+    check({name, ": powered down"}, !main.zq_en);
     check({name, $sformatf(": codes %s, expected %s", codes_text(main.codes), codes_text(codes))},
           main.codes == codes);
     check({name, $sformatf(": flags low %b high %b timeout %b", main.ref_low, main.ref_high, main.timeout)},
@@ -197,6 +217,7 @@ module tb_zq_seq;
 
   initial begin
     repeat (3) @(posedge clk);
+    check("powered down in reset", main.zq_en === 1'b0 && short_run.zq_en === 1'b0);
     #1 rst_n = 1'b1;
     repeat (3) @(posedge clk);
 
@@ -269,7 +290,7 @@ module tb_zq_seq;
     main.codes = {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2};
     set_main(0.25, 3);
     main.run(cycles);
-    check_result("no ready", {6{4'd8}}, 0, 0, 1, '0, cycles, 4 + 16 + 4);
+    check_result("no ready", {6{4'd8}}, 0, 0, 1, '0, cycles, main.WAKE_CYCLES + 4 + 16 + 4);
     check("no ready: one decision tried", main.decisions == 1);
 
     // Ready stops after eight decisions, inside the search of the first leg type.
@@ -332,8 +353,8 @@ module tb_zq_seq;
       begin
         repeat (100) @(posedge clk);
         #1 rst_n = 1'b0;
-        #1 check("reset during calibration: idle at once",
-                 !main.busy && !main.done && !main.zq_strobe && !main.timeout);
+        #1 check("reset during calibration: idle and powered down at once",
+                 !main.busy && !main.done && !main.zq_strobe && !main.timeout && !main.zq_en);
         #20 rst_n = 1'b1;
       end
     join_any

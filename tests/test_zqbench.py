@@ -80,6 +80,56 @@ def test_a_register_bit_between_levels_fails():
         zqbench.read_registers(time, data, VDD)
 
 
+# POWER SEQUENCE
+def power_waveforms(wake_at, strobes, fall_at, stop, step=0.1e-9):
+    """zq_en high from wake_at to fall_at, and a 20 ns strobe at each time in strobes."""
+    time = np.arange(0, stop, step)
+    zq_en = VDD * ((time >= wake_at) & (time < fall_at))
+    strobe = np.zeros_like(time)
+    for start in strobes:
+        strobe[(time >= start) & (time < start + 20e-9)] = VDD
+    return time, {"zq_en": zq_en, "strobe": strobe}
+
+
+def test_wake_is_timed_from_zq_en_to_the_first_strobe():
+    time, data = power_waveforms(1.0e-6, [3.048e-6, 3.2e-6], 5.0e-6, 6.0e-6)
+    wake, powered = zqbench.power_sequence(time, data, VDD)
+    assert wake == pytest.approx(2.048e-6, abs=0.2e-9)
+    assert not powered
+
+    time, data = power_waveforms(0.5e-6, [1.5e-6], 2.0e-6, 2.5e-6, step=0.7e-9)
+    wake, _ = zqbench.power_sequence(time, data, VDD)
+    assert wake == pytest.approx(1.0e-6, abs=1.4e-9)
+
+
+def test_zq_en_high_at_the_end_is_reported():
+    time, data = power_waveforms(1.0e-6, [1.5e-6], 9.0e-6, 2.0e-6)
+    _, powered = zqbench.power_sequence(time, data, VDD)
+    assert powered
+
+
+def test_a_strobe_without_power_fails():
+    time, data = power_waveforms(1.0e-6, [0.5e-6, 1.5e-6], 5.0e-6, 6.0e-6)
+    with pytest.raises(ValueError, match="before zq_en rose"):
+        zqbench.power_sequence(time, data, VDD)
+
+    time, data = power_waveforms(1.0e-6, [1.5e-6], 1.2e-6, 2.0e-6)
+    with pytest.raises(ValueError, match="fell before"):
+        zqbench.power_sequence(time, data, VDD)
+
+    time, data = power_waveforms(1.0e-6, [], 5.0e-6, 6.0e-6)
+    with pytest.raises(ValueError, match="never strobed"):
+        zqbench.power_sequence(time, data, VDD)
+
+    time, data = power_waveforms(7.0e-6, [1.5e-6], 9.0e-6, 6.0e-6)
+    with pytest.raises(ValueError, match="never rose"):
+        zqbench.power_sequence(time, data, VDD)
+
+    del data["zq_en"]
+    with pytest.raises(ValueError, match="zq_en"):
+        zqbench.power_sequence(time, data, VDD)
+
+
 # IMPEDANCE
 def impedance_log(ohms):
     return "\n".join(f"z {group} {value:.6g}" for group, value in ohms.items()) + "\n"

@@ -16,18 +16,18 @@ N_UNIT = (16, 1)  # 37.5 uA with 0.1 V of overdrive, so the cascode leaves 0.15 
 SENSE_OHM_L = 35  # 12 kohm, the sense and both limits use the same resistor
 
 s = Sheet('cells/gen/zq_bias.py', columns=8)
-s.ports([('in', 'iref'), ('io', 'zq')] + [('out', name) for name, _, _ in FEEDS] +
+s.ports([('in', 'iref'), ('in', 'zq_en'), ('io', 'zq')] + [('out', name) for name, _, _ in FEEDS] +
         [('out', 'zq_sense'), ('out', 'zq_low'), ('out', 'zq_high'), ('io', 'vdd'), ('io', 'vss')])
 
 s.section('REFERENCE CURRENTS', 'iref sets the amplifier tail, the cascode biases and both limits of the pin check.')
-s.fet('nfet', 'iref', 'iref', 'vss', 2, 'W 2u L 2u: 10 uA diode', length=2, name='MB1')
-s.fet('nfet', 'pbias', 'iref', 'vss', 2, '10 uA into the PMOS diode', length=2, name='MB2')
-s.fet('nfet', 'pc', 'iref', 'vss', 2, '10 uA through the PMOS cascode bias', length=2, name='MB3')
+s.fet('nfet', 'iref', 'iref', 'ref_foot', 2, 'W 2u L 2u: 10 uA diode', length=2, name='MB1')
+s.fet('nfet', 'pbias', 'iref', 'ref_foot', 2, '10 uA into the PMOS diode', length=2, name='MB2')
+s.fet('nfet', 'pc', 'iref', 'ref_foot', 2, '10 uA through the PMOS cascode bias', length=2, name='MB3')
 s.fet('pfet', 'pbias', 'pbias', 'vdd', 2, 'W 2u L 2u: 2.5 uA per unit', length=2, mult=4, name='MB4')
 s.fet('pfet', 'nc', 'pbias', 'vdd', 2, '10 uA through the NMOS cascode bias', length=2, mult=4, name='MB5')
 
 s.section('VDD/8 REFERENCE', 'Eight matched units across the supply, tap one unit above vss.')
-taps = ['vss', 'ref'] + ['div%d' % k for k in range(2, 8)] + ['vdd']
+taps = ['vss', 'ref'] + ['div%d' % k for k in range(2, 8)] + ['div_top']
 for k in range(8):
     top, bottom = taps[k + 1], taps[k]
     s.place('res', 'RD%d' % k, [top, bottom, 'vss'], {'model': 'res_high_po', 'W': 2, 'L': 60},
@@ -38,8 +38,8 @@ s.fet('pfet', 'tail', 'pbias', 'vdd', 2, '20 uA tail', length=2, mult=8, name='M
 s.fet('pfet', 'load', 'zq', 'tail', 8, 'W 32u L 2u: 64 um2 for 0.7 mV sigma, 0.3% of the pin current',
       length=2, mult=4, name='MA2')
 s.fet('pfet', 'pg', 'ref', 'tail', 8, 'matched to MA2', length=2, mult=4, name='MA3')
-s.fet('nfet', 'load', 'load', 'vss', 4, 'W 8u L 4u: mirror load', length=4, mult=2, name='MA4')
-s.fet('nfet', 'pg', 'load', 'vss', 4, 'matched to MA4', length=4, mult=2, name='MA5')
+s.fet('nfet', 'load', 'load', 'amp_foot', 4, 'W 8u L 4u: mirror load', length=4, mult=2, name='MA4')
+s.fet('nfet', 'pg', 'load', 'amp_foot', 4, 'matched to MA4', length=4, mult=2, name='MA5')
 s.place('cap', 'CA', ['pg', 'vdd'], {'W': 10, 'L': 10, 'MF': 1}, '0.2 pF: keeps the pin loop overdamped')
 
 s.section('PMOS CASCODE BIAS', 'The diode matches the cascodes in current density, so every feed drain sits 0.3 V below vdd.')
@@ -83,4 +83,21 @@ s.fet('pfet', 'zq_high', 'pbias', 'vdd', 2, '18 units of 2.5 uA', length=2, mult
 for name in ('zq_sense', 'zq_low', 'zq_high'):
     s.place('res', 'R_' + name.upper(), [name, 'vss', 'vss'], {'model': 'res_high_po', 'W': 1, 'L': SENSE_OHM_L},
             '12 kohm, matched to the other two' if name == 'zq_sense' else None)
+
+s.section('POWER-DOWN',
+          'With zq_en low every bias line sits at the rail that turns its devices off, and the zq pin is left undriven.',
+          'The diode and the mirrors of iref share one foot switch, so its drop does not move their ratio. The iref',
+          'input is then left open, and its source must saturate at vdd.',
+          'The amplifier needs a foot switch of its own, because its pair conducts from the pulled-up pg when both',
+          'inputs sit at vss. The PMOS switches are 0.25u long, because at ff and 85 C a 0.15u PMOS leaks 20 nA/um.')
+s.inverter('zq_en', 'zq_en_n', (1, 'edges of a few ns, far inside the 2 us wake-up'), 2)
+s.fet('nfet', 'ref_foot', 'zq_en', 'vss', 4, 'W 4u: 30 uA at 7 mV, common to MB1 to MB3', name='MSR')
+s.fet('nfet', 'amp_foot', 'zq_en', 'vss', 4, 'W 4u: 20 uA at 4 mV, common to MA4 and MA5', name='MSA')
+s.fet('pfet', 'div_top', 'zq_en_n', 'vdd', 8, 'W 320u L 0.25u: 18 ohm, lowers the VDD/8 tap by 0.02%',
+      length=0.25, mult=40, name='MSD')
+s.fet('pfet', 'pbias', 'zq_en', 'vdd', 1, 'L 0.25u: leaks nA, not uA, into pbias at ff hot', length=0.25, name='MSB')
+s.fet('pfet', 'pc', 'zq_en', 'vdd', 1, 'as MSB, turns off every PMOS cascode', length=0.25, name='MSC')
+s.fet('pfet', 'pg', 'zq_en', 'vdd', 1, 'as MSB, turns off the pin device and every PMOS feed', length=0.25, name='MSG')
+s.fet('nfet', 'nc', 'zq_en_n', 'vss', 1, 'turns off every NMOS cascode', name='MSN')
+s.fet('nfet', 'ng', 'zq_en_n', 'vss', 1, 'turns off the NMOS mirror and the sink feeds', name='MSM')
 s.write(sys.argv[1])

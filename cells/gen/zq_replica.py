@@ -23,7 +23,7 @@ DIVIDERS = [('vdd', 'vm', 'tap_a'), ('vm', 'vss', 'tap_b'), ('vr1', 'vr2', 'tap_
 
 s = Sheet('cells/gen/zq_replica.py', columns=8)
 nodes = ['rep_' + leg for leg, _, _ in REPLICAS]
-s.ports([('in', 'sel%d' % k) for k in range(3)] + [('in', 'code%d' % k) for k in range(4)] +
+s.ports([('in', 'sel%d' % k) for k in range(3)] + [('in', 'code%d' % k) for k in range(4)] + [('in', 'zq_en')] +
         [('io', node) for node in nodes] + [('in', 'zq_sense'), ('in', 'zq_low'), ('in', 'zq_high')] +
         [('out', 'cmp_p'), ('out', 'cmp_n')] + [('io', rail) for rail in ('vdd', 'vm', 'vr1', 'vr2', 'vss')])
 
@@ -76,7 +76,8 @@ s.section('QUARTER TAP DIVIDERS', 'Four matched units across each pair of servic
 for top, bottom, prefix in DIVIDERS:
     chain = [top, prefix + '1', prefix + '2', prefix + '3', bottom]
     for index in range(4):
-        s.place('res', s.name('RD'), [chain[index], chain[index + 1], 'vss'], {'model': 'res_high_po', 'W': 2, 'L': 60},
+        upper = prefix + '_switched' if index == 2 else chain[index]
+        s.place('res', s.name('RD'), [upper, chain[index + 1], 'vss'], {'model': 'res_high_po', 'W': 2, 'L': 60},
                 'W 2u L 60u: 40 kohm string' if index == 0 else None)
     for tap in (prefix + '1', prefix + '3'):
         s.place('cap', s.name('C'), [tap, 'vss'], {'W': 20, 'L': 25, 'MF': 1}, '1 pF: absorbs the comparator kickback')
@@ -114,4 +115,13 @@ pairs += [('zq_low', 'zq_sense'), ('zq_sense', 'zq_high')]
 for code, (positive, negative) in enumerate(pairs):
     s.transmission_gate(positive, 'cmp_p', 'en%d' % code, 'en%d_n' % code, 2, 4)
     s.transmission_gate(negative, 'cmp_n', 'en%d' % code, 'en%d_n' % code, 2, 4)
+
+s.section('POWER-DOWN',
+          'Each divider opens in its middle with zq_en low, so one tap rests on each rail. A switch of R ohm there',
+          'moves the two taps apart by R/160 kohm of their span each, 0.03% for these sizes.')
+s.inverter('zq_en', 'zq_en_n', (0.5, 'drives one gate, speed is not needed'), 1)
+s.fet('pfet', 'tap_a_switched', 'zq_en_n', 'tap_a2', 8, 'W 256u L 0.25u: 50 ohm with 1.35 V of source', length=0.25,
+      mult=32)
+s.fet('nfet', 'tap_b_switched', 'zq_en', 'tap_b2', 4, 'W 32u: 41 ohm with 0.45 V of source', mult=8)
+s.fet('nfet', 'tap_c_switched', 'zq_en', 'tap_c2', 4, 'W 32u: as for tap_b', mult=8)
 s.write(sys.argv[1])

@@ -66,6 +66,7 @@ The model counts its assertion failures and the benches fail on any:
 - both far ends inside plus and minus VDD/2 at every point
 - no unknown symbol line or stack_en after reset
 - zq_sel, zq_code and zq_swap held while the comparator evaluates
+- every strobe with zq_en high for at least the sequencer's wake-up of 256 word clocks
 
 ## BER estimate
 
@@ -86,6 +87,7 @@ reset test (row logic_reset).
 
 | case | expected |
 |---|---|
+| reset | zq_en low |
 | calibration after reset | done alone, codes 6 to 8 |
 | PRBS7 both lanes, then one flipped NRZ decision | no errors, then exactly 3 misses counted |
 | PRBS31 both lanes while running, 64000 symbols per lane | lock and no errors |
@@ -96,6 +98,9 @@ reset test (row logic_reset).
 | comparator stuck at 1, stuck at 0 | every zq_end bit set, codes 8, within the overall time-out |
 | comparator never ready | timeout, reset codes |
 | recalibration after the failures | done alone, codes 6 to 8, then PRBS7 without errors |
+
+Every calibration in the table, the failing ones included, must hold zq_en high for more than the wake-up
+and drop it by the time done is read.
 
 ## Use
 
