@@ -344,6 +344,9 @@ def lane():
         figures["pam4_eye_height_mv"] = 1e3 * pam_eye.height
         figures["pam4_eye_width_ui"] = pam_eye.width
         figures["rlm"] = measure.rlm(measure.level_means(time, pam, UI, start, pam_sent, 4, pam_eye.phase))
+
+        # the model's eyes over the same PRBS7 symbols, counted from reset as here
+        model_result.update(model.lane_figures(folder / "model", pam_result.latency))
         figures["model_eye_error_pct"] = 100 * max(
             abs(model_result["model_nrz_eye_height_mv"] - figures["nrz_eye_height_mv"]) / figures["nrz_eye_height_mv"],
             abs(model_result["model_pam4_eye_height_mv"] - figures["pam4_eye_height_mv"]) / figures["pam4_eye_height_mv"])

@@ -15,6 +15,8 @@ PRE_CURSOR_UI = 2
 LEG_ORDER = ("nrz_up", "nrz_dn", "hsd_up", "hsd_dn", "lsd_src", "lsd_snk")
 RAILS = ("vm", "vr1", "vr2")
 COMPARED = 508  # four PRBS7 periods per lane
+LANE_COMPARED = 127  # symbols per lane that bench lane compares
+LANE_FIRST_INDEX = 5  # PRBS7 symbol that opens bench lane's window at ss_hot, counted from the reset
 
 # CALIBRATION ASSUMPTIONS
 # The reference check's window and the comparator's offset stand for the transistor circuits until bench zq
@@ -43,6 +45,7 @@ class Parameters:
     rail_dc: tuple  # V, VM, VR1, VR2
     rail_ohm: tuple  # peak output impedance of each regulator
     rail_tau: tuple  # s, that impedance times the regulator's decoupling
+    rail_loop_tau: tuple  # s, from the impedance's lower -3 dB corner, where the loop takes up a load change
     pulse: np.ndarray  # TAPS x STEPS, far-end pulse as a share of the DC step
     sample_step: int
     symbol_loads: dict = None  # PAM4 symbol -> (VM, VR1, VR2) load in A, from the stack's DC deck
@@ -69,7 +72,8 @@ def pulse_table(normalized, time_step, ui=UI, steps=STEPS, taps=TAPS, pre=PRE_CU
 
 # REGULATOR OUTPUT IMPEDANCE
 # The three regulators run at their DC loads (S1's default current from VR1 to VR2), and a 1 A AC current on
-# each output in turn gives its impedance. The decoupling comes from the impedance at 2 GHz.
+# each output in turn gives its impedance. The decoupling comes from the impedance at 2 GHz, and the loop's
+# recovery from the frequency below the peak where the impedance has fallen to 1/sqrt(2) of it.
 def regulator_deck(env):
     vdd = env["vdd"]
     lines = [f"* regulator output impedance at {env['name']}", f".include {env['header']}",
@@ -84,7 +88,9 @@ def regulator_deck(env):
     for rail in RAILS:
         lines += [f"alter i{rail} ac=1", "ac dec 20 1k 2g", f"let zout = mag(v({rail}))",
                   "let zpeak = vecmax(zout)", "let zlow = zout[0]", "let zhigh = zout[length(zout) - 1]",
-                  f"echo zout {rail} $&zlow $&zpeak $&zhigh", f"alter i{rail} ac=0"]
+                  f"echo zout {rail} $&zlow $&zpeak $&zhigh", "let zcorner = zpeak / sqrt(2)",
+                  "meas ac loop_corner when zout=zcorner rise=1", f"echo zloop {rail} $&loop_corner",
+                  f"alter i{rail} ac=0"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -100,8 +106,8 @@ def regulator_parameters(env):
 
 
 def read_regulator_log(text):
-    """Rail DC values, peak impedances and time constants from the deck's echo lines."""
-    rail_dc, peaks, taus = None, {}, {}
+    """Rail DC values, peak impedances, decoupling and loop time constants from the deck's echo lines."""
+    rail_dc, peaks, taus, loop_taus = None, {}, {}, {}
     for line in text.splitlines():
         words = line.split()
         if words[:1] == ["rail_dc"] and len(words) == 4:
@@ -112,9 +118,18 @@ def read_regulator_log(text):
                 raise ModelError(f"impedance of {words[1]} is not physical: {low}, {peak}, {high} ohm")
             peaks[words[1]] = peak
             taus[words[1]] = peak / (2 * math.pi * 2e9 * high)
-    if rail_dc is None or set(peaks) != set(RAILS):
-        raise ModelError("the regulator deck gave no DC values or no impedance for every rail")
-    return rail_dc, tuple(peaks[rail] for rail in RAILS), tuple(taus[rail] for rail in RAILS)
+        elif words[:1] == ["zloop"] and len(words) == 3 and words[1] in RAILS:
+            corner = float(words[2])
+            if not corner > 0:
+                raise ModelError(f"loop corner of {words[1]} is not physical: {corner} Hz")
+            loop_taus[words[1]] = 1 / (2 * math.pi * corner)
+    if rail_dc is None or set(peaks) != set(RAILS) or set(loop_taus) != set(RAILS):
+        raise ModelError("the regulator deck gave no DC values, impedance or loop corner for every rail")
+    for rail in RAILS:
+        if not loop_taus[rail] > taus[rail]:
+            raise ModelError(f"the loop corner of {rail} lies above its decoupling pole")
+    return (rail_dc, tuple(peaks[rail] for rail in RAILS), tuple(taus[rail] for rail in RAILS),
+            tuple(loop_taus[rail] for rail in RAILS))
 
 
 # NOMINAL SET
@@ -126,8 +141,8 @@ def nominal_parameters(pulse, vdd=1.8):
         for code in range(16):
             legs[leg, code] = 1 / (0.02 * (1 + 0.042 * (code - 7)))
     return Parameters(vdd=vdd, legs=legs, channel_series=4.82, rail_dc=(vdd / 2, vdd / 3, vdd / 6),
-                      rail_ohm=(2.0, 2.0, 2.0), rail_tau=(1e-9, 1e-9, 1e-9), pulse=pulse,
-                      sample_step=STEPS // 2)
+                      rail_ohm=(2.0, 2.0, 2.0), rail_tau=(1e-9, 1e-9, 1e-9), rail_loop_tau=(100e-9, 100e-9, 100e-9),
+                      pulse=pulse, sample_step=STEPS // 2)
 
 
 # PARAMETER FILE
@@ -140,8 +155,10 @@ def write_parameters(path, parameters):
              f"zq_low_amp 0 0 {nominal_zq * (1 - ZQ_WINDOW):.9g}",
              f"zq_high_amp 0 0 {nominal_zq * (1 + ZQ_WINDOW):.9g}",
              f"zq_short_amp 0 0 {ZQ_SHORT_AMP:.9g}", f"comparator_offset 0 0 {COMPARATOR_OFFSET:.9g}"]
-    for index, (dc, ohm, tau) in enumerate(zip(parameters.rail_dc, parameters.rail_ohm, parameters.rail_tau)):
-        lines += [f"rail_dc {index} 0 {dc:.9g}", f"rail_ohm {index} 0 {ohm:.9g}", f"rail_tau {index} 0 {tau:.9g}"]
+    rails = zip(parameters.rail_dc, parameters.rail_ohm, parameters.rail_tau, parameters.rail_loop_tau)
+    for index, (dc, ohm, tau, loop_tau) in enumerate(rails):
+        lines += [f"rail_dc {index} 0 {dc:.9g}", f"rail_ohm {index} 0 {ohm:.9g}", f"rail_tau {index} 0 {tau:.9g}",
+                  f"rail_loop_tau {index} 0 {loop_tau:.9g}"]
     for index, leg in enumerate(LEG_ORDER):
         lines += [f"leg {index} {code} {parameters.legs[leg, code]:.9g}" for code in range(16)]
     # symbols indexed by their {msb, lsb}
@@ -248,6 +265,37 @@ def far_end_figures(time, nrz, pam, start, count=COMPARED):
     }
 
 
+def lane_window_start(time, pam, first_index=LANE_FIRST_INDEX, ui=UI):
+    """Start of the UI that carries PRBS7 symbol first_index, on a PAM4 far end that starts from reset.
+
+    The far end must start on the reset symbol's level. Where it first moves by half of that level, PRBS7 has
+    begun from its seed, and the alignment found there with PRBS7 counts the symbols since the seed.
+    """
+    time = np.asarray(time, dtype=float)
+    pam = np.asarray(pam, dtype=float)
+    if time.ndim != 1 or time.shape != pam.shape or len(time) < 2 or not np.isfinite(pam).all():
+        raise ModelError("the far end must be two finite, flat arrays of one length")
+    if not 0 <= first_index < 127:
+        raise ModelError("first_index must name one of the 127 PRBS7 symbols")
+    reset = pam[0]
+    if not abs(reset) > 0:
+        raise ModelError("the PAM4 far end does not start on the reset level")
+    moved = np.flatnonzero(np.abs(pam - reset) > abs(reset) / 2)
+    if not len(moved):
+        raise ModelError("the PAM4 far end never leaves the reset level")
+    start = float(time[moved[0]])
+    result = measure.compare_bits(time, pam, ui, start, LANE_COMPARED, prbs.prbs7_pam4_levels(127), 4)
+    if result.latency is None:
+        raise ModelError("the far end after reset does not align with PRBS7")
+    return start + (first_index - result.latency) * ui
+
+
+def lane_figures(folder, first_index):
+    """The model's far-end figures over the symbols that bench lane compared, from the waveform in folder."""
+    time, nrz, pam = read_wave(Path(folder) / "model_wave.txt")
+    return far_end_figures(time, nrz, pam, lane_window_start(time, pam, first_index), LANE_COMPARED)
+
+
 # BER ESTIMATE
 def isi_distribution(taps, levels, resolution):
     """Probability of each ISI value on a grid of the given resolution, every level equally likely."""
@@ -347,9 +395,9 @@ def ber_estimate(pulse, levels, time_step, ui=UI, noise_rms=NOISE_RMS, jitter_rm
 def corner_parameters(env, table, response):
     from mobstak import channel
 
-    rail_dc, rail_ohm, rail_tau = regulator_parameters(env)
+    rail_dc, rail_ohm, rail_tau, rail_loop_tau = regulator_parameters(env)
     return Parameters(vdd=env["vdd"], legs=table, channel_series=100 / response.step - 200,
-                      rail_dc=rail_dc, rail_ohm=rail_ohm, rail_tau=rail_tau,
+                      rail_dc=rail_dc, rail_ohm=rail_ohm, rail_tau=rail_tau, rail_loop_tau=rail_loop_tau,
                       pulse=pulse_table(response.normalized, channel.TIME_STEP), sample_step=STEPS // 2)
 
 
@@ -372,8 +420,10 @@ def run_corner(folder, parameters, normalized, time_step, symbol_loads=None):
         figures = _checked_run(folder, binary)
         if any(figures[f"code_{leg}"] != first[f"code_{leg}"] for leg in LEG_ORDER):
             raise ModelError("the codes found with the stack's symbol currents differ from the first run's")
+    # Bench lane's window opens a few UI after a long run of the reset symbol, before the regulators' loops
+    # have taken up the lanes' start, so the model is measured over the same symbols.
     time, nrz, pam = read_wave(folder / "model_wave.txt")
-    figures.update(far_end_figures(time, nrz, pam, time[0] + 2 * UI))
+    figures.update(far_end_figures(time, nrz, pam, lane_window_start(time, pam), LANE_COMPARED))
 
     # BER from the pulse at the calibrated codes
     codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}

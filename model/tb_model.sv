@@ -1,4 +1,4 @@
-// Calibrates on the model, then records both lanes' far ends under PRBS7.
+// Calibrates on the model, then restarts the logic at the codes found and records both lanes' far ends under PRBS7.
 `timescale 1ps/1fs
 
 module tb_model;
@@ -15,6 +15,7 @@ module tb_model;
   int          assertion_failures;
   real         zq_ohm = 200.0;
   int          words;
+  logic [3:0]  held_nrz_up, held_nrz_dn, held_hsd_up, held_hsd_dn, held_lsd_src, held_lsd_snk;
 
   tx_model model (
     .rst_n, .nrz_word(16'h0), .pam_word(32'h0), .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .clk_word,
@@ -48,10 +49,27 @@ module tb_model;
     show("code_lsd_src", 4'd7);
     show("code_lsd_snk", 4'd8);
 
-    // PRBS7 ON BOTH LANES
-    // The channel's tail and the lanes' restart after calibration settle within 16 words.
-    repeat (16) @(posedge clk_word);
+    // PRBS7 ON BOTH LANES, STARTED AS BENCH LANE STARTS THEM
+    // Bench lane ties the stack's codes and starts the logic from reset without calibration, so its far end
+    // leaves a long run of the reset symbol a few UI before its window. The calibrated codes are held and the
+    // calibration after reset is turned off while the logic restarts.
+    force model.logic_top.registers.auto_cal = 1'b0;
+    held_nrz_up = model.code_nrz_up;
+    force model.code_nrz_up = held_nrz_up;
+    held_nrz_dn = model.code_nrz_dn;
+    force model.code_nrz_dn = held_nrz_dn;
+    held_hsd_up = model.code_hsd_up;
+    force model.code_hsd_up = held_hsd_up;
+    held_hsd_dn = model.code_hsd_dn;
+    force model.code_hsd_dn = held_hsd_dn;
+    held_lsd_src = model.code_lsd_src;
+    force model.code_lsd_src = held_lsd_src;
+    held_lsd_snk = model.code_lsd_snk;
+    force model.code_lsd_snk = held_lsd_snk;
+    rst_n = 1'b0;
+    #20000;
     model.wave_start = $realtime * 1e-12;
+    rst_n = 1'b1;
     #(RECORDED_UI * 500);
     $display("wave_start_s = %.6e", model.wave_start);
     $display("assertion_failures = %0d", assertion_failures);

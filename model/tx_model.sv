@@ -33,7 +33,8 @@ module tx_model #(
   real leg_ohm [0:LEGS-1][0:15];         // nrz_up, nrz_dn, hsd_up, hsd_dn, lsd_src, lsd_snk
   real rail_dc [0:2];                    // VM, VR1, VR2 at their DC load
   real rail_ohm [0:2];                   // peak output impedance of each regulator
-  real rail_tau [0:2];                   // s
+  real rail_tau [0:2];                   // s, decoupling pole
+  real rail_loop_tau [0:2];              // s, loop recovery below the impedance peak
   real symbol_load [0:2][0:3];           // load of each rail by PAM4 symbol {msb, lsb}, from the stack's DC deck
   int  symbol_load_code;                 // load_code of that deck, -1 when there is none
   real pulse [0:MAX_TAPS*MAX_STEPS-1];   // far-end pulse per volt of DC level
@@ -71,6 +72,7 @@ module tx_model #(
         "rail_dc":           rail_dc[index] = value;
         "rail_ohm":          rail_ohm[index] = value;
         "rail_tau":          rail_tau[index] = value;
+        "rail_loop_tau":     rail_loop_tau[index] = value;
         "symbol_load":       symbol_load[index][code] = value;
         "symbol_load_code":  symbol_load_code = int'(value);
         "steps":             steps = int'(value);
@@ -92,6 +94,11 @@ module tx_model #(
       $display("model: steps %0d and taps %0d out of range", steps, taps);
       $fatal(1);
     end
+    for (int k = 0; k < 3; k++)
+      if (!(rail_tau[k] > 0.0 && rail_loop_tau[k] > rail_tau[k])) begin
+        $display("model: rail %0d needs 0 < rail_tau < rail_loop_tau", k);
+        $fatal(1);
+      end
   endtask
 
   // CLOCKS
@@ -136,7 +143,8 @@ module tx_model #(
   real rail [0:2];  // VM, VR1, VR2 with droop
   real nrz_level, pam_level;
   real rail_load [0:2];
-  real rail_mean [0:2];
+  real rail_settled [0:2];  // load that each loop has settled to
+  bit  loops_started;       // the loops start settled to the first symbol that the stack conducts
 
   task automatic drive_symbol(input logic nrz_bit, input logic msb, input logic lsb, input logic on);
     real nrz_amp, outer_amp, inner_amp, i_nrz, i_hsd, i_lsd, i_add, i_s2;
@@ -170,43 +178,43 @@ module tx_model #(
       2'b11: pam_level = inner_amp;
       default: pam_level = outer_amp;
     endcase
-    for (int k = 0; k < 3; k++) begin
+    for (int k = 0; k < 3; k++)
       rail_load[k] = msb == lsb ? inner_load[k] : outer_load[k];
-      rail_mean[k] = (outer_load[k] + inner_load[k]) / 2.0;
-    end
 
     // The stack's own symbol currents replace the estimate above while I_ADD stays at their code.
     if (symbol_load_code == int'(load_code))
-      for (int k = 0; k < 3; k++) begin
+      for (int k = 0; k < 3; k++)
         rail_load[k] = symbol_load[k][{msb, lsb}];
-        rail_mean[k] = (symbol_load[k][0] + symbol_load[k][1] + symbol_load[k][2] + symbol_load[k][3]) / 4.0;
-      end
 
     if (!on) begin
       nrz_level = 0.0;
       pam_level = 0.0;
-      for (int k = 0; k < 3; k++) begin
+      for (int k = 0; k < 3; k++)
         rail_load[k] = 0.0;
-        rail_mean[k] = 0.0;
-      end
     end
   endtask
 
   // REGULATOR DROOP
-  // Each regulator is its peak output impedance in parallel with its decoupling, driven by the load's change
-  // from its mean. The loop's recovery is left out, so a long run droops by the whole peak impedance.
+  // Each output impedance is a band-pass around its peak: the decoupling above it (rail_tau) and the loop
+  // below it (rail_loop_tau). The droop follows the load's departure from the load that the loop has settled
+  // to, so a lane that leaves a constant symbol droops by the step in its mean load for about rail_loop_tau.
   // The midpoint code moves VM by one ladder unit, VDD/96, per step from code 4.
   function automatic real rail_set(input int k);
     return k == 0 ? rail_dc[0] + vdd * (real'(mid_code) - 4.0) / 96.0 : rail_dc[k];
   endfunction
 
-  task automatic update_rails;
-    real alpha, target;
+  task automatic update_rails(input logic on);
+    real alpha, recovery, target;
     for (int k = 0; k < 3; k++) begin
+      if (!loops_started)
+        rail_settled[k] = rail_load[k];
+      recovery = 1.0 - $exp(-UI_PS * 1e-12 / rail_loop_tau[k]);
+      rail_settled[k] = rail_settled[k] + recovery * (rail_load[k] - rail_settled[k]);
       alpha = 1.0 - $exp(-UI_PS * 1e-12 / rail_tau[k]);
-      target = rail_set(k) - (k == 2 ? -1.0 : 1.0) * rail_ohm[k] * (rail_load[k] - rail_mean[k]);
+      target = rail_set(k) - (k == 2 ? -1.0 : 1.0) * rail_ohm[k] * (rail_load[k] - rail_settled[k]);
       rail[k] = rail[k] + alpha * (target - rail[k]);
     end
+    loops_started = loops_started || on;
     check(vdd > rail[0] && rail[0] > rail[1] && rail[1] > rail[2] && rail[2] > 0.0, "rails out of order");
   endtask
 
@@ -236,9 +244,10 @@ module tx_model #(
       if (!$value$plusargs("wave_start=%f", wave_start))
         wave_start = 1.0;
     end
+    loops_started = 1'b0;
     for (int k = 0; k < 3; k++) begin
       rail[k] = rail_dc[k];
-      rail_mean[k] = 0.0;
+      rail_settled[k] = 0.0;
     end
     for (int m = 0; m < MAX_TAPS; m++) begin
       nrz_history[m] = 0.0;
@@ -256,7 +265,7 @@ module tx_model #(
       int slot;
       slot = symbol_count % 8;
       drive_symbol(nrz_taken[slot], msb_taken[slot], lsb_taken[slot], stack_taken === 1'b1);
-      update_rails();
+      update_rails(stack_taken === 1'b1);
       for (int m = MAX_TAPS - 1; m > 0; m--) begin
         nrz_history[m] = nrz_history[m - 1];
         pam_history[m] = pam_history[m - 1];

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from mobstak import model, prbs
+from mobstak import measure, model, prbs
 
 STEP = 1e-12
 PER_UI = 500
@@ -63,16 +63,23 @@ rail_dc 0.9 0.6 0.3
 zout vm 0.8 50 0.5
 zout vr1 0.4 120 1.0
 zout vr2 0.2 40 2.0
+zloop vm 4e6
+zloop vr1 1.25e6
+zloop vr2 2.5e6
 """
 
 
 def test_regulator_log_known_answer():
-    rail_dc, peaks, taus = model.read_regulator_log(LOG)
+    rail_dc, peaks, taus, loop_taus = model.read_regulator_log(LOG)
     assert rail_dc == (0.9, 0.6, 0.3)
     assert peaks == (50, 120, 40)
     # decoupling from the impedance at 2 GHz: 0.5 ohm is 159 pF, times the 50 ohm peak
     assert taus[0] == pytest.approx(50 / (2 * math.pi * 2e9 * 0.5))
     assert taus[1] == pytest.approx(120 / (2 * math.pi * 2e9 * 1.0))
+    # loop recovery from the lower corner: 1.25 MHz is 127 ns, and each rail keeps its own
+    assert loop_taus[1] == pytest.approx(1 / (2 * math.pi * 1.25e6))
+    assert loop_taus[0] == pytest.approx(loop_taus[1] * 1.25e6 / 4e6)
+    assert loop_taus[2] == pytest.approx(loop_taus[1] / 2)
 
 
 def test_regulator_log_missing_or_garbled_fails():
@@ -84,6 +91,18 @@ def test_regulator_log_missing_or_garbled_fails():
         model.read_regulator_log(LOG.replace("zout vm 0.8 50 0.5", "zout vm 80 50 0.5"))
     with pytest.raises(ValueError):
         model.read_regulator_log(LOG.replace("0.8 50", "0.8 fifty"))
+
+
+def test_regulator_log_needs_a_physical_loop_corner():
+    with pytest.raises(model.ModelError):
+        model.read_regulator_log(LOG.replace("zloop vr1 1.25e6\n", ""))
+    with pytest.raises(model.ModelError):
+        model.read_regulator_log(LOG.replace("zloop vr1 1.25e6", "zloop vr1 -1.25e6"))
+    # a corner above the decoupling pole, 50 ohm and 0.5 ohm at 2 GHz put it near 20 MHz
+    with pytest.raises(model.ModelError):
+        model.read_regulator_log(LOG.replace("zloop vm 4e6", "zloop vm 4e7"))
+    with pytest.raises(ValueError):
+        model.read_regulator_log(LOG.replace("zloop vr2 2.5e6", "zloop vr2 fast"))
 
 
 # BER ESTIMATE
@@ -229,8 +248,9 @@ def test_parameter_file_holds_every_key_the_model_reads(tmp_path):
     lines = (tmp_path / "params.txt").read_text().splitlines()
     keys = {line.split()[0] for line in lines}
     assert keys == {"vdd", "channel_series", "steps", "taps", "sample_step", "zq_low_amp", "zq_high_amp",
-                    "zq_short_amp", "comparator_offset", "rail_dc", "rail_ohm", "rail_tau", "leg", "pulse"}
-    assert len(lines) == 9 + 9 + 6 * 16 + model.TAPS * model.STEPS
+                    "zq_short_amp", "comparator_offset", "rail_dc", "rail_ohm", "rail_tau", "rail_loop_tau", "leg",
+                    "pulse"}
+    assert len(lines) == 9 + 12 + 6 * 16 + model.TAPS * model.STEPS
     assert all(len(line.split()) == 4 for line in lines)
     # nominal legs: 50 ohm at code 7, falling with code
     legs = [float(line.split()[3]) for line in lines if line.startswith("leg 0 ")]
@@ -265,7 +285,7 @@ def test_model_calibrates_to_the_50_ohm_code(model_run):
 def test_model_far_end_carries_the_dc_levels(model_run):
     folder, _, parameters, _ = model_run
     time, nrz, pam = model.read_wave(folder / "model_wave.txt")
-    figures = model.far_end_figures(time, nrz, pam, time[0] + 2 * model.UI)
+    figures = model.far_end_figures(time, nrz, pam, model.lane_window_start(time, pam))
     nrz_levels, pam_levels = model.dc_levels(parameters, {leg: 7 for leg in model.LEG_ORDER})
     assert figures["model_nrz_eye_height_mv"] == pytest.approx(2e3 * nrz_levels[1], abs=0.5)
     smallest = min(2 * pam_levels[2], pam_levels[3] - pam_levels[2])
@@ -330,11 +350,106 @@ def test_droop_of_the_source_and_sink_rails_closes_only_the_pam4_eye(model_run, 
     figures = model.run_model(tmp_path, binary, ["wave"])
     assert figures["assertion_failures"] == 0
     time, nrz, pam = model.read_wave(tmp_path / "model_wave.txt")
-    droop = model.far_end_figures(time, nrz, pam, time[0] + 2 * model.UI)
+    droop = model.far_end_figures(time, nrz, pam, model.lane_window_start(time, pam), model.LANE_COMPARED)
 
     time, nrz, pam = model.read_wave(folder / "model_wave.txt")
-    flat = model.far_end_figures(time, nrz, pam, time[0] + 2 * model.UI)
+    flat = model.far_end_figures(time, nrz, pam, model.lane_window_start(time, pam), model.LANE_COMPARED)
     assert droop["model_nrz_eye_height_mv"] == pytest.approx(flat["model_nrz_eye_height_mv"], abs=0.5)
     # VR1 - VR2 moves by up to 50 mV, about 24 mV on each inner level at the far end, so the middle eye
     # closes by up to 49 mV
     assert 5 < flat["model_pam4_eye_height_mv"] - droop["model_pam4_eye_height_mv"] < 49
+
+
+# REGULATOR LOOP RECOVERY
+# With the decoupling pole far below a UI, the rails reach their targets within the UI after a load, so the
+# inner levels are known. A loop slower than the run still holds the park load of the outer symbols, 1 mA above
+# the inner load, so after an inner symbol VR1 rises and VR2 falls by 50 ohm times that.
+
+def inner_level_means(tmp_path, binary, parameters, loop_tau):
+    looped = model.Parameters(**{**parameters.__dict__, "rail_ohm": (2.0, 50.0, 50.0), "rail_tau": (1e-9, 1e-13, 1e-13),
+                                 "rail_loop_tau": (100e-9, loop_tau, loop_tau)})
+    looped.symbol_loads = {"-3": (1.5e-3, 2e-3, 2e-3), "+3": (1.5e-3, 2e-3, 2e-3),
+                           "-1": (1.5e-3, 1e-3, 1e-3), "+1": (1.5e-3, 1e-3, 1e-3)}
+    looped.symbol_load_code = 5
+    model.write_parameters(tmp_path / "model_params.txt", looped)
+    figures = model.run_model(tmp_path, binary, ["wave"])
+    assert figures["assertion_failures"] == 0
+    time, _, pam = model.read_wave(tmp_path / "model_wave.txt")
+    start = model.lane_window_start(time, pam)
+    reference = prbs.prbs7_pam4_levels(127)
+    result = measure.compare_bits(time, pam, model.UI, start, model.LANE_COMPARED, reference, 4)
+    sent = np.roll(reference, -result.latency)[:model.LANE_COMPARED]
+    means = measure.level_means(time, pam, model.UI, start, sent, 4, 0.5)
+    after_inner = np.abs(np.roll(reference, 1 - result.latency)[:model.LANE_COMPARED]) == 1
+    shares = [np.mean(after_inner[sent == level]) for level in (-1, 1)]
+    return means[1], means[2], shares
+
+
+def test_a_slow_loop_keeps_the_park_load_and_a_fast_one_follows(model_run, tmp_path):
+    _, binary, parameters, _ = model_run
+    _, pam_levels = model.dc_levels(parameters, {leg: 7 for leg in model.LEG_ORDER})
+    legs = parameters.legs
+    share = 100 / (legs["lsd_src", 7] + legs["lsd_snk", 7] + parameters.channel_series + 100)
+    low, high, (low_share, high_share) = inner_level_means(tmp_path, binary, parameters, 1.0)
+    assert 0.2 < low_share < 0.8 and 0.2 < high_share < 0.8
+    assert high == pytest.approx(pam_levels[2] + 2 * 50 * 1e-3 * share * high_share, abs=0.5e-3)
+    assert low == pytest.approx(pam_levels[1] - 2 * 50 * 1e-3 * share * low_share, abs=0.5e-3)
+    low, high, _ = inner_level_means(tmp_path, binary, parameters, 2e-13)
+    assert (low, high) == pytest.approx((pam_levels[1], pam_levels[2]), abs=0.5e-3)
+
+
+def test_model_refuses_a_loop_faster_than_its_decoupling(model_run, tmp_path):
+    _, binary, parameters, _ = model_run
+    wrong = model.Parameters(**{**parameters.__dict__, "rail_loop_tau": (100e-9, 0.5e-9, 100e-9)})
+    model.write_parameters(tmp_path / "model_params.txt", wrong)
+    with pytest.raises(model.ModelError):
+        model.run_model(tmp_path, binary, ["wave"])
+
+
+# LANE WINDOW
+
+def far_end_from_reset(reset_ui, scale=0.3):
+    per_ui = 50
+    symbols = np.concatenate([np.full(reset_ui, -3), np.resize(prbs.prbs7_pam4_levels(127), 300)])
+    time = 1e-6 + np.arange(len(symbols) * per_ui) * model.UI / per_ui
+    return time, np.repeat(symbols * scale / 3, per_ui)
+
+
+@pytest.mark.parametrize("reset_ui", [5, 40])
+@pytest.mark.parametrize("first_index", [0, 5, 120])
+def test_lane_window_starts_on_the_named_prbs_symbol(reset_ui, first_index):
+    time, pam = far_end_from_reset(reset_ui)
+    expected = time[0] + (reset_ui + first_index) * model.UI
+    assert model.lane_window_start(time, pam, first_index) == pytest.approx(expected)
+    # the levels' scale does not move it
+    assert model.lane_window_start(time, 2 * pam, first_index) == pytest.approx(expected)
+
+
+def test_lane_window_needs_a_reset_start_prbs7_and_a_valid_index():
+    time, pam = far_end_from_reset(5)
+    with pytest.raises(model.ModelError):
+        model.lane_window_start(time, np.full(len(time), -0.3))
+    with pytest.raises(model.ModelError):
+        model.lane_window_start(time, np.concatenate([[0.0], pam[1:]]))
+    with pytest.raises(model.ModelError):
+        model.lane_window_start(time, pam[:-1])
+    with pytest.raises(model.ModelError):
+        model.lane_window_start(time, np.where(time > time[100], np.nan, pam))
+    with pytest.raises(model.ModelError):
+        model.lane_window_start(time, -pam)
+    with pytest.raises(model.ModelError):
+        model.lane_window_start(time, pam, 127)
+
+
+def test_lane_figures_read_the_window_from_the_waveform_file(tmp_path):
+    time, pam = far_end_from_reset(40)
+    bits = np.concatenate([np.zeros(40), np.resize(prbs.prbs7_bits(127), 600)])[:len(pam) // 50]
+    nrz = np.repeat(np.where(bits == 1, 0.3, -0.3), 50)
+    rows = "\n".join(f"{a:.6e} {b:.6e} {c:.6e}" for a, b, c in zip(time, nrz, pam))
+    (tmp_path / "model_wave.txt").write_text("time nrz_far pam_far\n" + rows + "\n")
+    figures = model.lane_figures(tmp_path, 5)
+    assert figures["model_pam4_eye_height_mv"] == pytest.approx(200, abs=0.5)
+    assert figures["model_nrz_eye_height_mv"] == pytest.approx(600, abs=0.5)
+    assert figures["model_bit_errors"] == 0
+    with pytest.raises(model.ModelError):
+        model.lane_figures(tmp_path / "missing", 5)

@@ -23,12 +23,19 @@ R_channel is the DC resistance of package and trace, from the pulse response's o
 the sum of the channel's pulse response over the last 64 symbols, at 50 points per UI.
 
 VM, VR1 and VR2 droop with their load. Each symbol sets the current that each regulator supplies (the HSD
-or LSD current, S1's I_ADD, S2 and the NRZ current into VM), and each rail moves towards its DC value less
-its peak output impedance times the load's departure from the mean of inner and outer symbols, with the
-time constant of that impedance and the regulator's decoupling. The loop's own recovery is left out, so a
-long run of outer or inner symbols droops by the whole peak impedance, which overstates the droop. S2 follows
-the codes at the rails' DC values, as the stack's S2 does. The midpoint code moves VM by VDD/96 per step.
-When stack_en is low every level and load is zero.
+or LSD current, S1's I_ADD, S2 and the NRZ current into VM). Each output impedance is taken as a band-pass
+around its peak. Above the peak the decoupling sets the time constant, and below it the loop takes up a load
+change with the time constant of the impedance's lower corner (about 135 ns on VR1 and VR2 and 44 ns on VM
+at ss_hot). Each rail therefore moves towards its DC value less its peak output impedance times the load's
+departure from the load that its loop has settled to, and that settled load follows the load with the loop's
+time constant. The loops start settled to the first symbol that the stack conducts. S2 follows the codes at
+the rails' DC values, as the stack's S2 does. The midpoint code moves VM by VDD/96 per step. When stack_en is
+low every level and load is zero.
+
+A lane that leaves a constant symbol for PRBS7 changes the mean load of VR1 and VR2 by the difference between
+the outer and the inner load (about 0.14 mA at ss_hot), so for the first few hundred nanoseconds VR1 - VR2
+sits below its DC value by about twice the peak impedance times that step. Bench lane measures exactly that
+time, so the model is measured there too (below).
 
 The replicas and the comparator are modelled as the calibration design has them. The mirrored zq current,
 VDD/8 over the zq resistor (a third of it for the LSD legs), flows through four times the selected leg's
@@ -52,6 +59,7 @@ zero (`+params=FILE` names another). Every line is `key index code value`.
 | channel_series | 100 / step - 200 from the same pulse response |
 | rail_dc | operating point of the three regulators with S1's 1.5 mA from VR1 to VR2 |
 | rail_ohm, rail_tau | peak output impedance from a 1 kHz to 2 GHz AC sweep, and that impedance over the one at 2 GHz times 2 pi 2 GHz |
+| rail_loop_tau | 1 / (2 pi f), with f the frequency below the peak where the impedance has fallen to 1/sqrt(2) of it |
 | zq_low_amp, zq_high_amp, zq_short_amp, comparator_offset | the calibration assumptions above |
 
 The logic bench runs at no corner. Its legs are ideal conductances with 50 ohm at code 7 and an LSB of 4.2%,
@@ -73,9 +81,19 @@ The model counts its assertion failures and the benches fail on any:
 codes' DC levels and builds the exact distribution of ISI over every pattern of the other 99 symbols, each
 level equally likely. It adds Gaussian noise of 2 mV rms and Gaussian sampling jitter of 10 ps rms, sets the
 thresholds midway between the levels times the cursor, and keeps the best phase within a quarter UI of the
-peak. A symbol error costs one bit (Gray code). The printed figure is the worse of the two lanes. Bench blocks
-compares 508 symbols per lane on the model and bench lane 127 per lane on the transistors, so neither count
-shows a low error rate by itself.
+peak. A symbol error costs one bit (Gray code). The printed figure is the worse of the two lanes. Both benches
+compare 127 symbols per lane, so neither count shows a low error rate by itself.
+
+## Window of the far-end figures
+
+Bench lane ties the stack's codes, releases the logic from reset without calibration and compares 127
+symbols from 40 UI, a few UI after PRBS7 has left its long run of the reset symbol (-3, NRZ 0). That window
+still holds the channel's slow tail of the reset run and the regulators' first response to the new mean load,
+and both close the PAM4 eyes (at ss_hot the tail alone takes about 14 mV from the smallest eye). `tb_model`
+therefore calibrates, holds the codes that calibration found, turns off the calibration after reset and
+resets the logic for 20 ns, as bench lane starts it. The model's figures are taken over the 127 symbols from
+PRBS7 symbol 5 counted from the seed (bench lane's window at ss_hot), and bench lane measures the model again
+from the symbol that opens its own window before it compares the two.
 
 ## Logic bench
 
