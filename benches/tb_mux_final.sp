@@ -89,12 +89,13 @@ meas tran fall_time trig v(qp) val=$&vu fall=1 td=$&ck_rise3 targ v(qp) val=$&vl
 let mux_final_edge_ps = 1e12*max(rise_time, fall_time)
 
 * BIT ORDER
-* q must show the captured d0 in the low half and d1 in the high half after it
+* q must show the captured d0 in the low half and d1 in the high half after it. Each half is sampled at its
+* middle plus the slowest clock to q, because at ss the edge after the clock's fall reaches the fixed middle.
 let mux_final_order_ok = 1
 let cycle = 1
 while cycle < 16
-  let t0 = (cycle + 0.75)*tp + 0.1n
-  let t1 = (cycle + 1.25)*tp + 0.1n
+  let t0 = (cycle + 0.75)*tp + 0.1n + slowest
+  let t1 = (cycle + 1.25)*tp + 0.1n + slowest
   meas tran sample0 find v(qr) at=$&t0 > /dev/null
   meas tran sample1 find v(qr) at=$&t1 > /dev/null
   if prbs0[cycle] = 1
