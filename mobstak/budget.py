@@ -27,8 +27,8 @@ BLOCKS = [
     ("serialisers", "latch_mux", 14, 500e6, 1.0),  # 4:2 stages, NRZ 2 and PAM4 12
     ("serialisers", "onehot", 4, 250e6, DATA_ACTIVITY),
     ("serialisers", "mux_final", 8, 1e9, 1.0),
-    ("pre-drivers", "predrv_p", 4, 1e9, DATA_ACTIVITY),
-    ("pre-drivers", "predrv_n", 10, 1e9, DATA_ACTIVITY),
+    ("pre-drivers", "predrv_p", 2, 1e9, DATA_ACTIVITY),  # NRZ pull-ups
+    ("pre-drivers", "predrv_n", 13, 1e9, DATA_ACTIVITY),  # NRZ pull-downs, PAM4 legs, S1 and S2
     ("pre-drivers", "stack", 1, 1e9, DATA_ACTIVITY),  # leg gates only, see stack_gate_capacitance
     ("clocks", "ck_rx", 1, 1e9, 1.0),
     ("clocks", "ckbuf", 1, 1e9, 1.0),

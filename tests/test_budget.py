@@ -59,3 +59,10 @@ def test_stack_power_known_answer():
 def test_budget_needs_every_cell():
     with pytest.raises(ValueError):
         budget.budget({"latch_mux": NETLIST})
+
+
+def test_pre_driver_counts_match_the_driver():
+    cells = [line.split()[-1] for line in (budget.ROOT / "spice/driver.sp").read_text().splitlines()
+             if line.startswith("xpd_")]
+    counts = {cell: count for _, cell, count, _, _ in budget.BLOCKS if cell.startswith("predrv")}
+    assert counts == {"predrv_p": cells.count("predrv_p"), "predrv_n": cells.count("predrv_n")}
