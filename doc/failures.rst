@@ -35,9 +35,8 @@ VM current changes with the symbol at corners
    S1 and S2 were plain resistors while the legs are calibrated, so at ss_hot and ff_cold the current drawn from VM
    moved by 0.7 to 0.9 mA between inner and outer symbols. S2 is now a sixth-scale copy of the hsd_dn leg on the
    hsd_dn code (two thirds of I_HSD, which is I_HSD - I_LSD with calibrated legs) beside I_ADD units equal to S1's.
-   Bench ``blocks`` gives a step of 0.07 mA or less at every corner (row ``vm_current_step``). S1 follows the
-   load-current code only, so VR1 and VR2 still see up to about 0.3 mA between outer and inner symbols at ss_hot
-   and ff_cold. Making S1 follow the LSD codes as well needs a product of two codes and was not tried.
+   Bench ``blocks`` gave a step of 0.07 mA or less at every corner (row ``vm_current_step``). S2 is now a
+   quarter-switch copy of the whole HSD path on the hsd_dn code (see the source and sink ripple below).
 
 Pre-driver edges and delay
    The first pre-drivers gave 113 ps edges at tt with too high a fan-out per stage, and predrv_p and predrv_n
@@ -87,17 +86,28 @@ Class-AB control of vreg_mid did not fit the supply
 
 vreg_mid stability
    An amplifier with high gain driving the pass gate put the loop crossover far above the gate pole. A series
-   lag network (4.9 kohm and 16 pF) on each gate gives high gain at DC and a gain of about 2.5 near crossover. Phase
-   margin is 52 to 78 degrees over load and corner.
+   lag network (4.9 kohm and 16 pF) on each gate gives high gain at DC and a gain of about 2.5 near crossover. With
+   the amplifier of the crossed-corner repair below, the phase margin is 48 to 67 degrees over load and corner.
 
 vreg_mid hand-off between its loops
    When the load swapped between sourcing and sinking, the idle loop had to slew its lag capacitor before its
    device conducted, so VM moved by 0.3 to 0.8 V for a 1 mA swap. The sink loop is gone. One PMOS source loop works
    against a fixed 2.8 mA sink mirrored from the bias (class A), so nothing hands over. A first class-A version with a
    40 uA amplifier tail moved VM by 41 mV at tt, and a 160 uA tail left the input pair short of headroom at ss (88 mV
-   at ss_cold). An 80 uA tail with a 7.3 pF lag capacitor gives 22.7 to 28.3 mV at the locked corners (row
-   ``vm_handoff``, bench ``tb_vreg_mid``) and 32.4 mV at ss_hot_passives_low, which is still open. The fixed sink
-   costs about 5 mW.
+   at ss_cold). An 80 uA tail with a 7.3 pF lag capacitor gave 22.7 to 28.3 mV at the locked corners (row
+   ``vm_handoff``, bench ``tb_vreg_mid``) and 32.4 mV at ss_hot_passives_low, which the next note closes. The fixed
+   sink costs about 5 mW.
+
+vreg_mid load swap at the crossed corners
+   At ss_hot_passives_low the low resistor corner lowers the amplifier's gain above the lag zero and the low MIM
+   corner takes about 11% off the MIM decoupling, so with the load sunk the loop crossed over at only 13 MHz and the
+   swap moved VM by 32.4 mV. A larger tail alone does not help, because the W 10 mirror load then pulls the pair's
+   drains down. With a 160 uA tail they sat at 0.19 V at ss_cold, 27 mV above the tail, and VM ended 39 mV high. The
+   tail now carries 200 uA with the mirror load at W 25, which keeps the drains at 0.31 V, and the lag resistor is
+   3.9 kohm so that the gate pole stays above the faster crossover. A loop break at the pass gate, in a deck that is
+   not kept as a bench, gave 8 to 55 MHz of crossover and 48 to 67 degrees over -2.5 to +2.5 mA at the locked and
+   crossed corners. Bench ``tb_vreg_mid``
+   gives 13.7 to 20.1 mV through the swap at all eight corners. The tail adds about 0.2 mW.
 
 vreg_src at ss_cold
    At ss_cold the PMOS pass fed from VM (0.855 V) stayed in weak inversion even with its gate at 0 V, so VR1 ended
@@ -211,6 +221,25 @@ Multiplier ignored on fixed-width poly resistors
    res_high_po with W and mult scales correctly, and the damping resistor of the decap cell uses it. The ladder draws
    its parallel devices one by one for the same reason.
 
+Calibration awake all the time
+   zq_bias drew about 4.9 mA whenever the IP was powered, although calibration runs only at start-up and on request.
+   The sequencer now drives zq_en, high only while it is busy, and waits 256 word clocks (2.05 us) after it rises
+   before its first decision, about twice the 1.02 us that zq_bias takes to settle from power-down at any locked or
+   crossed corner. With zq_en low every bias line of zq_bias goes to its off rail, the iref diode and its mirrors
+   share one foot switch so that their ratio stays, the amplifier has a foot switch of its own, the VDD/8 divider
+   opens at its top, and each replica tap divider opens in its middle. The first replica tap switches (8 um NMOS,
+   64 um PMOS) moved the quarter taps by 0.10% of their span, so they were widened to 32 um and 256 um for 0.03%. With
+   PMOS switches at 0.15 um the crossed corner ff_hot_passives_high leaked 5.1 uA, because a 0.15 um PMOS leaks about
+   20 nA/um at ff and 85 C against 3 pA/um at 0.25 um, so every PMOS switch and pull-up is 0.25 um long. Bench
+   ``tb_zq_bias`` gives 0.8 to 34 nA at the locked corners and 1.7 uA at ff_hot_passives_high (row
+   ``zq_off_current``).
+
+Comparator standby read at its metastable point
+   The first off-current operating point read 82 uA, because the comparator's output latch rested at its metastable
+   middle in the DC solution. Its standby current is now measured in a transient after one decision
+   (``tb_comparator``), and with Gear integration, because under the trapezoidal rule the few nanoamperes rang by
+   31 uA either way.
+
 vreg_src loop-gain bench stiff
    A second regulator with an open loop for the loop-gain sweep shared the reference step and stalled ngspice at
    ss_cold. The bench now breaks the loop of its only regulator with an inductor and capacitor whose values are
@@ -243,6 +272,21 @@ Codes written after done
    saw the old codes (``tb_zq_seq``). The codes are now written one clock before busy falls. A code write on the clock
    after a start was also taken, because busy follows the start by a clock, so the register block treats a pending
    start as busy.
+
+Logic library not loaded from a path with capitals
+   ngspice lower-cases the string parameter that gives d_cosim its library, so in a checkout whose path held capitals
+   the lane ran with its logic missing and only printed a message, and the lane then failed later on its
+   measurements. The run now fails on that message, and the build stops in a checkout path with capitals.
+
+Serialiser bench behind the driver's ports
+   When the pre-drivers took stack_en, the deck of bench ``serialiser`` kept the driver's old port list, so ngspice
+   refused it at every corner. It now ties stack_en high as the transmitter does, and a test checks every instance
+   of that deck against its subcircuit's port count.
+
+Final stage bit order sampled on an edge
+   ``tb_mux_final`` sampled each half of q at a fixed time after the clock, which at ss_hot and ss_cold (189 and
+   200 ps clock to q) fell on the edge after the clock's fall and printed a wrong bit order. Each half is now sampled
+   at its middle plus the slowest clock to q, and the order is right at every corner.
 
 Model too slow in Icarus
    The model's pulse-response convolution ran at about 0.3 million multiply-adds per second in Icarus, so 6 us of
