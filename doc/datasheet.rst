@@ -32,7 +32,7 @@ Pins
      - PAM4 lane, 50 ohm per pin, levels near 0.675, 0.525, 0.375 and 0.225 V
    * - zq
      - analog
-     - 200 ohm reference resistor to vss, held at VDD/8 during calibration
+     - 200 ohm reference resistor to vss, held at VDD/8 during calibration and undriven otherwise
    * - rst_n
      - in
      - asynchronous reset of the logic, active low
@@ -62,7 +62,7 @@ Registers
      - 0x03
    * - 1
      - load_current
-     - [2:0] I_ADD, 0.25 mA per step above 0.25 mA
+     - [2:0] read and write only, no effect since S1 and S2 copy the paths that they stand in for
      - 5
    * - 2
      - midpoint
@@ -78,7 +78,8 @@ Registers
      - 0x02
    * - 10
      - zq_status
-     - [0] done, [1] busy, [2] reference low (open or too large), [3] reference high (short), [4] time-out
+     - [0] done, [1] busy and calibration powered, [2] reference low (open or too large), [3] reference high
+       (short), [4] time-out
      - 0
    * - 11
      - zq_end
@@ -87,6 +88,12 @@ Registers
 
 A disabled lane parks on a constant symbol (NRZ 1, PAM4 +3) with its legs conducting. The stack is off only when
 both lanes are disabled. Both lanes are parked while calibration runs.
+
+zq_bias, the replicas and the comparator are powered only while a calibration runs (zq_status busy). A calibration
+begins with a wake-up of 256 word clocks (2.05 us) and takes 4.7 to 8.1 us in all (bench ``zq``). While idle they
+draw 0.8 to 34 nA at the locked corners, against 4.8 to 5.3 mA while calibrating (bench ``tb_zq_bias``), and the
+comparator 1.4 to 9.6 nA (bench ``tb_comparator``). The source of iref must saturate at VDD when zq_bias opens its
+input, as a mirror output does.
 
 Operating conditions
 --------------------
@@ -316,11 +323,13 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
   handed over too slowly when the load reversed. The source and sink regulators use a single-stage amplifier with
   Miller compensation and 50 pF on the output. The source regulator's pass device is an NMOS follower fed from VM with
   its body on VR1 in a deep n-well, because a PMOS from VM stays in weak inversion at ss_cold.
-- Load control. S1 and S2 follow the original, with a 3-bit load-current code from 0.25 to 2 mA (default 1.5 mA,
-  equal to the LSD current). S2 also holds a sixth-scale copy of the HSD pull-down leg on its calibrated code, so the
-  current drawn from VM stays within 0.07 mA between symbols at every corner.
-- Die supply. The die's decoupling includes a 490 pF bank behind 2.4 ohm of res_high_po, which damps the package
-  resonance to a Q of about 1.3.
+- Load control. The original sets S1 and S2 with a load-current code. In Mobstak S1 is a half-switch copy of the LSD
+  path on the lsd_src and lsd_snk codes, with resistors standing for the far end and the channel's copper, and S2 a
+  quarter-switch copy of the HSD path on the hsd_dn code. The calibrated legs vary by about 10% over corners, so a
+  coarse code cannot follow them, while the copies follow whatever codes calibration finds. The current drawn from
+  VM stays within 0.08 mA and from VR1 and VR2 within 0.014 mA between symbols at every locked and crossed corner.
+- Die supply. The die's decoupling is about 0.7 nF undamped and 1.4 nF behind 1.2 ohm of res_high_po, MOS with both
+  MIM layers above, which damps the package resonance to a Q of 1.1 to 1.45. Its MOS takes about 0.17 mm2.
 
 Known limits
 ------------

@@ -167,8 +167,8 @@ Review of the first lane
      - Fixed-resistor load switches let the VM current move by 0.7 to 0.9 mA between inner and outer symbols at
        ss_hot and ff_cold.
      - high
-     - S2 is a sixth-scale copy of the hsd_dn leg on the hsd_dn code (I_HSD - I_LSD) plus I_ADD units equal to S1's
-       on the load-current code.
+     - S2 is a quarter-switch copy of the whole HSD path on the hsd_dn code, and S1 a half-switch copy of the LSD
+       path on the lsd_src and lsd_snk codes (C7).
      - Row ``vm_current_step`` on bench ``blocks``, rows ``vm_ripple`` and ``model_rlm``.
    * - L3
      - vreg_src's PMOS pass from VM stayed in weak inversion at ss_cold, 43 mV low at 2 mA.
@@ -179,13 +179,15 @@ Review of the first lane
      - vreg_mid's two loops handed over slowly, so VM moved by 0.3 to 0.8 V when the load reversed.
      - high
      - One PMOS source loop against a fixed 2.8 mA sink mirrored from the bias (class A), so nothing hands over.
-     - Row ``vm_handoff`` on bench ``tb_vreg_mid``. It misses at the crossed corner ss_hot_passives_low (see the
-       crossed corners).
+     - Row ``vm_handoff`` on bench ``tb_vreg_mid``. A 200 uA amplifier tail with a wider mirror load holds it at
+       the crossed corners too (see the crossed corners).
    * - L5
      - The package's 2 nH loop and 0.25 nF of undamped decoupling resonated near 220 MHz with a Q of about 14, and
        the die's VDD-VSS moved by 170 to 200 mV under PRBS7.
      - high
-     - A second bank of 490 pF (MOS under MIM) behind 2.4 ohm of res_high_po, Q about 1.3.
+     - A damped bank behind res_high_po. After ammeters on every block showed the pre-drivers' PRBS7 current
+       carrying 80 of 88 mV, both banks grew to about 0.7 nF undamped and 1.4 nF behind 1.2 ohm, MOS with both MIM
+       layers above, Q 1.1 to 1.45.
      - Row ``supply_q`` on bench ``tb_supply``, row ``die_supply_ripple`` on bench ``lane``.
    * - L6
      - The 4:2 and final stages settled only 21% and 18% of their periods before capture at ss_cold.
@@ -256,3 +258,33 @@ Findings during the calibration and repair work
      - medium
      - stack_en from the logic gates every pre-driver input, so every leg and load switch is off.
      - Row ``stack_off_gate`` on bench ``tb_predrv``, bench ``logic`` (stack_en follows the lane enables).
+   * - C7
+     - S1 followed only the load-current code while the LSD legs follow their calibrated codes, so VR1 and VR2 carried
+       0.27 mA less on outer symbols than on inner ones at ss_hot, and source and sink ripple reached 29.5 and
+       28.6 mV.
+     - high
+     - S1 is two half-switch groups in series, lsd_src units on the ls code and lsd_snk units on the lk code, each unit
+       with a second resistor for half the far end and the channel's copper. The load-current code no longer reaches
+       the stack, and its register is kept only so that the register map stays as documented.
+     - Row ``source_sink_current_step`` on bench ``blocks``, rows ``source_ripple`` and ``sink_ripple``.
+   * - C8
+     - zq_bias drew about 4.9 mA whenever the IP was powered.
+     - medium
+     - zq_en from the sequencer powers zq_bias and the replica dividers only while a calibration runs, with 256 word
+       clocks of wake-up before the first decision.
+     - Rows ``zq_off_current``, ``zq_off_levels`` and ``zq_wake`` on bench ``tb_zq_bias``, the logic testbenches
+       and bench ``logic``.
+   * - C9
+     - The model's smallest PAM4 eye lay 23 to 25% above the transistors' at ss. Bench lane's window opens a few
+       symbols after a long run of the reset symbol, while the source and sink loops have not yet taken up the change
+       of their mean load.
+     - medium
+     - The model takes each regulator's output impedance as a band-pass whose lower corner comes from the same AC
+       sweep, restarts from reset at the calibrated codes as the lane does, and is measured over the same symbols.
+     - Row ``model_agreement`` on bench ``lane``.
+   * - C10
+     - ngspice lower-cases d_cosim's library path, and a library that does not load only prints a message, so a
+       lane in a checkout path with capitals ran without its logic.
+     - medium
+     - The run fails on that message, and the build stops in a checkout path with capitals.
+     - A test of the run's log check, the build's path check.

@@ -2,11 +2,11 @@
 
 Mobstak is a dual-lane voltage-mode transmitter IP in SKY130 for the sensor end of a mobile camera link. A 2 Gb/s NRZ
 lane is stacked over a 4 Gb/s PAM4 lane, both at 2 GBd from one 1 GHz half-rate clock, on a 1.8 V supply. The NRZ
-driver works between VDD and a regulated midpoint VM = VDD/2, and the NMOS PAM4 driver works between VM and VSS, so the
-PAM4 lane runs on the current that the NRZ lane has already drawn. Load switches S1 and S2 keep the current taken from
-VM the same for every PAM4 symbol. Every leg is calibrated to 50 ohm against a 200 ohm reference resistor by the
-logic's own sequencer, and a real-number model of the lane around the real logic finds the codes that the
-transistor lane runs with.
+driver works between VDD and a regulated midpoint VM = VDD/2, and the NMOS PAM4 driver works between VM and VSS, so
+the PAM4 lane runs on the current that the NRZ lane has already drawn. Load switches S1 and S2 keep the current taken
+from VM, VR1 and VR2 the same for every PAM4 symbol, because each copies the path that it stands in for. Every leg is
+calibrated to 50 ohm against a 200 ohm reference resistor by the logic's own sequencer, and a real-number model of the
+lane around the real logic finds the codes that the transistor lane runs with.
 
 ## Block diagram
 
@@ -18,7 +18,7 @@ transistor lane runs with.
  ck_p, ck_n 1G -> ck_rx -> div2 -> div2 -> div2 (clk_word 125M), delayed 4:2 and final stage clocks, one ckbuf each
  ladder (res_high_po) -> vreg_mid (VM), vreg_src (VR1 = VDD/3), vreg_snk (VR2 = VDD/6)      iref -> bias
  zq pin (200R) -> zq_bias (VDD/8, mirrored current, pin check) -> zq_replica (six leg types, quarter taps)
-         -> comparator (swap) -> zq_seq -> regs -> impedance codes of every leg, S2 and the replicas
+         -> comparator (swap) -> zq_seq -> regs -> impedance codes of every leg, S1, S2 and the replicas
 ```
 
 ## Results
@@ -144,7 +144,7 @@ conducting, so the other lane keeps VM, and the stack turns off only when both l
 | address | register | contents | reset |
 |---|---|---|---|
 | 0 | mode | lane enables, user or PRBS data, PRBS7 or PRBS31, per lane | both lanes on, PRBS7 |
-| 1 | load_current | I_ADD code, 0.25 mA per step above 0.25 mA | 5 (1.5 mA) |
+| 1 | load_current | read and write only, no effect (S1 and S2 copy the paths they stand in for) | 5 |
 | 2 | midpoint | VM code, VDD/2 at 4 | 4 |
 | 3 to 8 | zq_code_* | nrz_up, nrz_dn, hsd_up, hsd_dn, lsd_src, lsd_snk codes | 8 |
 | 9 | zq_ctrl | start, calibrate once after reset | auto |
@@ -155,7 +155,8 @@ Calibration takes the six leg types in turn. The mirrored zq current (a third of
 the quarter-scale replica of the leg, whose node is compared with a quarter tap across the leg's own rails. Every
 step is decided twice with the comparator inputs swapped, and the code is the centre of the band where the two
 decisions disagree. The reference is checked first against a window scaled from iref, and a failed check, a step
-that never decides or the overall time-out restores the reset codes.
+that never decides or the overall time-out restores the reset codes. zq_bias and the replicas are powered only
+while the sequencer is busy, which first waits 256 word clocks for them to settle.
 
 The real-number model (`model/`, see its README) wraps the real logic and maps each symbol to driver levels from the
 legs' resistance against code, the regulators' droop and the channel's pulse response. Its parameters come from
