@@ -112,23 +112,15 @@ def test_reset_state_names_instances_of_the_serialisers():
     assert named == latch_cells
 
 
-def test_missing_initial_condition_node_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("message", [
+    "Warning : IC on non-existent node - xtx.xnrz.xq9.a, ignored",
+    "Instance: a.xlogic.alogic   Message: d_cosim failed to load simulation binary "
+    "/work/lane/build/logic/tx_logic_cosim.so.",
+])
+def test_warnings_that_drop_part_of_the_deck_fail(tmp_path, monkeypatch, message):
     class Result:
         returncode = 0
-        stdout = "Warning : IC on non-existent node - xtx.xnrz.xq9.a, ignored\n"
-        stderr = ""
-    monkeypatch.setattr(sim.subprocess, "run", lambda *args, **kwargs: Result())
-    deck = tmp_path / "lane.sp"
-    deck.write_text("* deck\n")
-    with pytest.raises(SystemExit):
-        sim.run_ngspice(deck)
-
-
-def test_logic_that_does_not_load_fails(tmp_path, monkeypatch):
-    class Result:
-        returncode = 0
-        stdout = ("Instance: a.xlogic.alogic   Message: d_cosim failed to load simulation binary "
-                  "/work/lane/build/logic/tx_logic_cosim.so.\n")
+        stdout = message + "\n"
         stderr = ""
     monkeypatch.setattr(sim.subprocess, "run", lambda *args, **kwargs: Result())
     deck = tmp_path / "lane.sp"
