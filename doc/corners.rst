@@ -39,7 +39,9 @@ per bench and corner, nominal devices (no mismatch sample). The locked corners s
 Results
 -------
 
-Every bench below was run through ``make corners`` on the tree of the results table in the README (2026-12-20).
+Every bench below was run through ``make corners`` on the tree of the results table in the README (2026-12-20),
+except ``tb_vreg_src`` and ``tb_vreg_snk``, which were run again with ``signoff sim corners/crossed.toml`` after
+their output decoupling doubled.
 
 .. list-table::
    :header-rows: 1
@@ -61,31 +63,38 @@ Every bench below was run through ``make corners`` on the tree of the results ta
      - max 3 (row leg_linearity)
    * - ``blocks``
      - VM current step between PAM4 symbols (mA)
-     - 0.051
-     - 0.011
-     - 0.006
-     - 0.004
+     - 0.013
+     - 0.048
+     - 0.045
+     - 0.021
      - max 0.2 (row vm_current_step)
    * - ``blocks``
+     - VR1 and VR2 current step between PAM4 symbols (mA)
+     - 0.0073
+     - 0.0012
+     - 0.0053
+     - 0.0027
+     - max 0.1 (row source_sink_current_step)
+   * - ``blocks``
      - model NRZ eye height (mV)
-     - 619
-     - 615
-     - 686
-     - 620
+     - 599
+     - 595
+     - 664
+     - 600
      - min 280
    * - ``blocks``
      - model smallest PAM4 eye (mV)
+     - 147
+     - 142
      - 161
-     - 162
-     - 178
-     - 163
+     - 143
      - min 40
    * - ``blocks``
      - model RLM
-     - 0.969
-     - 0.983
-     - 0.973
-     - 0.983
+     - 0.961
+     - 0.958
+     - 0.965
+     - 0.960
      - min 0.9
    * - ``tb_stack``
      - nrz_dn at code 15 (ohm)
@@ -152,24 +161,24 @@ Every bench below was run through ``make corners`` on the tree of the results ta
      - min 45
    * - ``tb_vreg_mid``
      - VM error through a 1 mA load swap (mV)
-     - 32.4
-     - 29.7
-     - 21.6
-     - 24.6
+     - 20.1
+     - 19.1
+     - 13.7
+     - 15.9
      - max 30 (row vm_handoff)
    * - ``tb_supply``
      - die supply resonance Q
-     - 1.42
-     - 1.17
-     - 1.27
-     - 1.27
+     - 1.43
+     - 1.10
+     - 1.26
+     - 1.25
      - max 2 (row supply_q)
    * - ``tb_park``
      - VM offset, NRZ lane parked (mV)
-     - 6.8
-     - 26.9
-     - 1.9
-     - 22.5
+     - -0.04
+     - 10.1
+     - -1.7
+     - 8.7
      - -30 to 30
    * - ``tb_comparator``
      - comparator wrong or late decisions
@@ -192,10 +201,17 @@ Every bench below was run through ``make corners`` on the tree of the results ta
      - 0
      - 0
      - max 0
+   * - ``tb_zq_bias``
+     - calibration current with zq_en low (nA)
+     - 33.7
+     - 1657
+     - 1.13
+     - 6.23
+     - max 2000 (row zq_off_current)
    * - ``zq``
      - impedance error after calibration (%)
-     - 3.21
-     - 1.80
+     - 3.82
+     - 4.15
      - 1.92
      - 2.91
      - max 10
@@ -237,9 +253,13 @@ stage was the first lane's pre-driver input (about 4 fF against about 8 fF now).
 What failed
 -----------
 
-- vreg_mid moves VM by 32.4 mV through the 1 mA load swap at ss_hot_passives_low, against the 30 mV of row
-  ``vm_handoff``, which holds at the locked corners (28.3 mV worst, ss_hot). The low MIM corner leaves less
-  capacitance on VM. More MOS capacitance on VM or a faster loop is the next step. The case stands in
-  ``signoff/pending`` as ``crossed_vm_handoff``.
-- Nothing else stopped working or missed its row. The bench lane was not run at the crossed corners, because a lane
-  run costs about half an hour of CPU, so the lane's own rows (eyes, ripple, die supply) are not known there.
+- vreg_mid moved VM by 32.4 mV through the 1 mA load swap at ss_hot_passives_low, against the 30 mV of row
+  ``vm_handoff``, because the low MIM corner leaves less capacitance on VM and the low resistor corner less gain
+  above the lag zero. Its amplifier tail now carries 200 uA with a wider mirror load and a 3.9 kohm lag resistor,
+  and the swap gives 13.7 to 20.1 mV at every locked and crossed corner.
+- Bench ``serialiser`` could not build its deck after the pre-drivers took stack_en. The deck now ties stack_en
+  high.
+- Nothing else stopped working or missed its row. The calibration leaks 1.7 uA with zq_en low at
+  ff_hot_passives_high, mostly through the replicas' minimum-length select gates and leg switches, which is within
+  its row. The bench lane was not run at the crossed corners, because a lane run costs about a quarter of an hour of
+  CPU, so the lane's own rows (eyes, ripple, die supply) are not known there.
