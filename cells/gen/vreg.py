@@ -66,7 +66,8 @@ if cell == 'vreg_src':
             '9 pF on the gate: 1.3 MHz crossover, 74 deg margin over the follower pole')
 else:
     s.place('cap', 'C1', ['gate', out], {'W': 30, 'L': 30, 'MF': 5}, '9 pF Miller: 1 MHz crossover, 75 deg margin')
-s.place('cap', 'C2', [out, 'vss'], {'W': 30, 'L': 30, 'MF': 12}, '22 pF MIM over M12')
-s.fet('pfet', 'vss', out, 'vss', 10, '29 pF in accumulation: n-well on vss, gate on the output',
-      length=10, mult=42, body='vss', name='M12')
+s.place('cap', 'C2', [out, 'vss'], {'W': 30, 'L': 30, 'MF': 24},
+        '44 pF MIM over M12: above the 1 MHz crossover the output caps carry each transition\'s charge')
+s.fet('pfet', 'vss', out, 'vss', 10, '58 pF in accumulation: n-well on vss, gate on the output',
+      length=10, mult=84, body='vss', name='M12')
 s.write(sys.argv[1])
