@@ -154,10 +154,10 @@ their output decoupling doubled.
      - -5 to 5 (row vr1_error_2ma)
    * - ``tb_vreg_src``
      - vreg_src phase margin (deg)
-     - 71.5
-     - 75.8
-     - 74.2
-     - 75.5
+     - 67.6
+     - 72.5
+     - 70.8
+     - 72.5
      - min 45
    * - ``tb_vreg_mid``
      - VM error through a 1 mA load swap (mV)
@@ -217,9 +217,8 @@ their output decoupling doubled.
      - max 10
 
 The serialiser's settling margins come from bench ``serialiser`` (clocks, both serialiser trees, and the pre-drivers
-and stack as their load, with the real logic in d_cosim), run through the same rule with the delayed stage clocks of
-this tree. Those runs were made before the stack and pre-drivers took their present sizes, so the load on the final
-stage was the first lane's pre-driver input (about 4 fF against about 8 fF now).
+and stack as their load, with the real logic in d_cosim), run through ``make corners`` with the present stack and
+pre-drivers.
 
 .. list-table::
    :header-rows: 1
@@ -230,24 +229,24 @@ stage was the first lane's pre-driver input (about 4 fF against about 8 fF now).
      - settle_final (%)
      - ckf duty cycle (%)
    * - ss_hot_passives_low
-     - 61.8
-     - 35.8
-     - 45.0
+     - 62.3
+     - 37.5
+     - 46.7
      - 50.3
    * - ff_hot_passives_high
-     - 84.2
-     - 40.4
-     - 47.6
+     - 84.5
+     - 41.3
+     - 48.7
      - 50.1
    * - ss_cold_high_supply
-     - 61.2
-     - 38.4
-     - 45.9
-     - 49.9
+     - 61.3
+     - 39.5
+     - 47.0
+     - 49.3
    * - ff_cold_low_supply
-     - 84.0
-     - 39.8
-     - 46.2
+     - 84.2
+     - 40.9
+     - 47.6
      - 49.8
 
 What failed

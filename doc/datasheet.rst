@@ -130,12 +130,13 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives the whole sign-off run of 2026-12-20 on the schematic netlists (the README's results table), with the
-lane at the codes that the logic found on the model at each corner. Rows whose figure starts with "model" come from
-the real-number model with parameters from schematic block simulations in the same run. Energy at tt is 7.81 pJ per
-aggregate bit, with zero bit errors at every corner over 381 bits. Output impedance after calibration on transistors
-is within 4.7% of 50 ohm on every level at every corner and mismatch sample (bench ``zq``). Figures that miss their
-limit stand in ``signoff/pending``.
+The table gives the whole sign-off run of 2026-12-20 on the schematic netlists, with bench ``lane``, bench
+``blocks`` and ``tb_vreg_src`` from ``signoff sim`` runs after the source and sink regulators' output decoupling
+doubled (the README's results table). The lane runs at the codes that the logic found on the model at each corner.
+Rows whose figure starts with "model" come from the real-number model with parameters from schematic block
+simulations in the same run. Energy at tt is 7.95 pJ per aggregate bit, with zero bit errors at every corner over 381
+bits. Output impedance after calibration on transistors is within 6.9% of 50 ohm on every level at every corner and
+mismatch sample (bench ``zq``). Every row below is met.
 
 .. list-table::
    :header-rows: 1
@@ -154,142 +155,160 @@ limit stand in ``signoff/pending``.
      - 0
    * - NRZ eye height at the far-end termination, differential
      - >= 280 mV
-     - 639
-     - 598
-     - 596
+     - 650
+     - 612
+     - 612
      - 679
    * - NRZ eye width at the far-end termination
      - >= 0.6 UI
-     - 0.914
-     - 0.883
-     - 0.859
-     - 0.945
+     - 0.953
+     - 0.922
+     - 0.906
+     - 0.961
    * - Smallest PAM4 eye height at the far-end termination, differential
      - >= 40 mV
-     - 154
-     - 127
-     - 129
-     - 153
+     - 152
+     - 134
+     - 134
+     - 149
    * - Smallest PAM4 eye width at the far-end termination
      - >= 0.3 UI
-     - 0.648
-     - 0.617
-     - 0.641
-     - 0.664
+     - 0.719
+     - 0.672
+     - 0.68
+     - 0.68
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
-     - 0.934
-     - 0.922
-     - 0.932
-     - 0.976
+     - 0.948
+     - 0.949
+     - 0.943
+     - 0.943
    * - Midpoint regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 12.2
-     - 13.3
-     - 12.5
-     - 11.7
+     - 9.49
+     - 10.5
+     - 9.20
+     - 9.19
    * - Source regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 24.0
-     - 29.5
-     - 26.8
-     - 23.3
+     - 14.6
+     - 15.3
+     - 14.8
+     - 14.7
    * - Sink regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 22.9
-     - 28.6
-     - 25.2
-     - 22.5
+     - 14.8
+     - 17.0
+     - 15.4
+     - 14.2
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
-     - -0.503
-     - -0.13
-     - -1.37
-     - -0.219
+     - -0.866
+     - -0.881
+     - -1.41
+     - -0.325
    * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
      - <= 50 mV
-     - 86.3
-     - 91.0
-     - 84.5
-     - 78.2
+     - 39.3
+     - 43.3
+     - 39.5
+     - 35.2
    * - Largest difference of model and transistor eye heights, as a share of the transistor figure
      - <= 20 %
-     - 11.5
-     - 24.8
-     - 24.7
-     - 14.8
+     - 7.91
+     - 7.59
+     - 6.40
+     - 6.13
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
      - >= 25 %
-     - 76.3
-     - 61.8
-     - 61.2
+     - 76.6
+     - 62.0
+     - 61.4
      - 83.7
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
      - >= 25 %
-     - 39.9
-     - 36.6
-     - 36.0
-     - 42.2
+     - 40.3
+     - 37.5
+     - 36.8
+     - 42.5
    * - Settling margin of the final stage's inputs before its capturing edge, share of its 1 ns period
      - >= 25 %
-     - 47.0
-     - 45.4
-     - 43.5
-     - 48.6
+     - 48.1
+     - 46.7
+     - 45.1
+     - 49.1
    * - NRZ eye height estimated by the model
      - >= 280 mV
-     - 652
-     - 619
-     - 621
-     - 688
+     - 631
+     - 599
+     - 601
+     - 658
    * - Smallest PAM4 eye height estimated by the model
      - >= 40 mV
-     - 172
+     - 149
+     - 144
+     - 143
      - 158
-     - 161
-     - 176
    * - PAM4 level-separation mismatch ratio estimated by the model
      - >= 0.9
-     - 0.979
-     - 0.973
-     - 0.982
-     - 0.981
+     - 0.954
+     - 0.968
+     - 0.966
+     - 0.957
    * - Worst difference of a leg's small-signal resistance from its V/I at codes 0, 8 and 15, every leg type
      - <= 3 %
      - 0.907
      - 0.685
      - 1.31
      - 0.855
-   * - Largest difference of the current sourced by vreg_mid between PAM4 symbols, DC, pins into 100 ohm
+   * - Largest difference of the current sourced by vreg_mid between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.2 mA
-     - 0.0665
-     - 0.0325
-     - 0.002
-     - 0.0297
+     - 0.0764
+     - 0.0324
+     - 0.0418
+     - 0.065
+   * - Largest difference of the current drawn from VR1 or VR2 between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
+     - <= 0.1 mA
+     - 0.00364
+     - 0.00615
+     - 0.0139
+     - 0.00939
    * - VR1 less its reference with 2 mA drawn from vreg_src
      - -5 to 5 mV
      - 0.0728
      - 0.37
      - -1.12
      - -0.036
+   * - Smallest phase margin of vreg_src's loop at 0.25, 1.5 and 2 mA
+     - >= 45 deg
+     - 71.1
+     - 70.8
+     - 72.4
+     - 70.7
    * - Largest |VM - VDD/2| through a load swap from 1 mA sourced to 1 mA sunk and back, 2 ns edges
      - <= 30 mV
-     - 25.0
-     - 28.3
-     - 22.7
-     - 23.9
+     - 16.0
+     - 17.5
+     - 14.1
+     - 15.6
    * - Quality factor of the die supply resonance, from its half-power bandwidth
      - <= 2
-     - 1.26
-     - 1.17
-     - 1.18
-     - 1.44
+     - 1.25
+     - 1.10
+     - 1.12
+     - 1.45
    * - Mean of VM less VDD/2 with the NRZ lane parked and the PAM4 lane running
      - -30 to 30 mV
-     - 9.83
-     - 10.3
-     - 12.0
-     - 10.3
+     - 2.08
+     - 1.09
+     - 3.02
+     - 3.13
+   * - Current of zq_bias and the replicas from every supply, rail and node source, zq_en low
+     - <= 2000 nA
+     - 10.4
+     - 33.7
+     - 0.785
+     - 10.5
    * - Differential insertion loss of package and trace at 1 GHz
      - 2.85 to 3.15 dB
      - 3.00
@@ -321,7 +340,8 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
   against a fixed 2.8 mA sink mirrored from the bias, on 100 pF of MIM over 340 pF of MOS capacitance. A class-AB
   output with floating control needs two stacked PMOS gate voltages, which do not fit 1.71 V, and two separate loops
   handed over too slowly when the load reversed. The source and sink regulators use a single-stage amplifier with
-  Miller compensation and 50 pF on the output. The source regulator's pass device is an NMOS follower fed from VM with
+  Miller compensation and about 100 pF on the output, which carries each PAM4 transition's charge above their 1 MHz
+  crossover. The source regulator's pass device is an NMOS follower fed from VM with
   its body on VR1 in a deep n-well, because a PMOS from VM stays in weak inversion at ss_cold.
 - Load control. The original sets S1 and S2 with a load-current code. In Mobstak S1 is a half-switch copy of the LSD
   path on the lsd_src and lsd_snk codes, with resistors standing for the far end and the channel's copper, and S2 a
@@ -334,9 +354,7 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
 Known limits
 ------------
 
-The open design items are listed in ``signoff/pending`` and described in the design failure notes. The main ones
-are: the source and sink regulators' ripple reaches 29.5 and 28.6 mV at ss_hot, because S1 follows only the
-load-current code; the die's own supply still moves by 78 to 91 mV under PRBS7; the model's PAM4 eye is up to 25%
-above the transistors' at ss; VM's load swap reaches 32.4 mV at the crossed corner ss_hot_passives_low; and a lane
-run takes about 30 CPU minutes. The stack is not drawn yet, so no figure includes layout parasitics beyond the
-estimated wire loads, and the logic has not been through the flow.
+The open design items are listed in ``signoff/pending`` and described in the design failure notes. A lane run takes
+18 to 23 CPU minutes against the 8 planned. The stack is not drawn yet, so no figure includes layout parasitics
+beyond the estimated wire loads, and the logic has not been through the flow. The stacked MIM layers of the
+decoupling are not drawn either, so their design rules are not checked.

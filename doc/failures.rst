@@ -176,25 +176,38 @@ NRZ eye width at ss and ff_cold
    of the middle threshold, with the UI either side tried as well, and the span never wraps. On the first lane's
    netlists bench ``lane`` then gave 0.766 UI at ss_cold, 0.797 at ss_hot and 0.891 at ff_cold.
 
-Package resonance on the die supplies (open)
+Package resonance on the die supplies
    The 1 nH and 0.1 ohm of package on each rail resonated with the on-die decoupling near 230 MHz with a Q of 13.5
-   (bench ``tb_supply`` with the old decap cell: 39.8 ohm peak), so the die's own VDD-VSS moved by 170 to 200 mV
+   (bench ``tb_supply`` with the first decap cell: 39.8 ohm peak), so the die's own VDD-VSS moved by 170 to 200 mV
    under PRBS7. The regulators hold their outputs against the die's own VSS, so bench ``lane`` takes their ripple
-   and VM's mean against it. A second bank of 490 pF (MOS under MIM) sits behind 2.4 ohm of res_high_po, which
-   brings the peak to 3.5 ohm and the Q to 1.2 to 1.4 (row ``supply_q``). It adds about 0.05 mm2. In the whole
-   sign-off run of 2026-12-20 the lane's die ripple is 86 mV at tt and 78 to 91 mV over the corners, still above
-   the 50 mV of row ``die_supply_ripple`` (open).
+   and VM's mean against it. A damped bank of 490 pF behind 2.4 ohm of res_high_po brought the Q to 1.2 to 1.4, but
+   the lane still gave 78 to 91 mV. Ammeters on every block's supply in a lane run at tt, a copy of the deck that is
+   not kept, put 80 of the 88 mV that the package and decoupling predict from the measured currents on the
+   pre-drivers, whose current follows the PRBS7 transitions. The clock tree accounted for 3.4 mV and the stack for
+   5.9. The ripple lay in the 100 to 400 MHz band around the resonance (66 mV) and in the pre-driver edges above
+   400 MHz (52 mV), with no start transient and only 5 mV below 40 MHz. The decap cell now has 720 MOS units
+   undamped and 1440 behind 1.2 ohm, with both MIM layers stacked over each bank, about 0.7 nF and 1.4 nF. Its MOS
+   area grew from 0.072 to 0.173 mm2. Bench ``tb_supply`` gives a Q of 1.10 to 1.45 over the locked and crossed
+   corners (row ``supply_q``), and the lane 35 to 43 mV (row ``die_supply_ripple``). The stacked MIM layers are not
+   drawn yet, so their rules are not checked.
 
 Lane run time (open)
    The lane took about 36 CPU seconds per simulated nanosecond with ngspice's default matrix solver, and KLU runs it
-   about three times faster. Its operating point needed dynamic gmin stepping for about six CPU minutes, and even
-   with every node held each iteration of the whole deck cost seconds. The lane now solves two smaller decks first,
-   the analog part's operating point with the serialiser outputs at the reset symbol and a 2 ns settling run of the
-   clocks and serialisers, and starts with uic from both. The operating point now takes under one CPU minute at tt
-   and ss_hot but about two at the cold corners, where the clock receiver and dividers settle slowly. The step limit
-   went from 5 to 20 ps. A lane run still takes about 30 CPU minutes against the 8 planned, because about 2300
-   nodes of BSIM4 devices cost about 20 CPU seconds per nanosecond. The 16 UI preamble of the plan is not reachable
-   either: the first PRBS symbol reaches the far end 38 UI after the start, so the compared window starts at 40 UI.
+   about three times faster. Its operating point needed dynamic gmin stepping for about six CPU minutes. The lane
+   now solves two smaller decks first, the analog part's operating point with the serialiser outputs at the reset
+   symbol and a 2 ns settling run of the clocks and serialisers, and starts with uic from both, which brings the
+   operating point under one CPU minute at tt and to about two at the cold corners. That left about 30 CPU minutes,
+   because about 2900 BSIM4 devices were evaluated about five times per time point, with a quarter of the time points
+   rejected. A relative tolerance of 0.2% and a charge tolerance of 0.1 pC halve the time points: a 10 ns slice of
+   the tt deck took 73 CPU seconds against 152 on an idle machine, and the whole lane at tt moved by 2.7 mV rms at
+   the far end after a 3 ps shift, 3 mV on the PAM4 eye height and under 0.1 mV on the ripple rows. The PAM4 eye
+   width moved from 0.648 to 0.719 UI, so that figure is only good to about 0.07 UI. A 40 ps step limit
+   instead of 20 gave no further gain, because the truncation error sets the step. A lane run now takes 18 to
+   23 CPU minutes (1164 s at tt with three lanes side by side on 8 cores), against the 8 planned. The first PRBS symbol
+   reaches the far end 38 UI after the start, of which the logic's reset and first word take 19 UI, so the compared
+   window starts at 40 UI. The next step would be fewer devices in the lane's data path, for example a lighter
+   representation of the PAM4 serialiser's six lines (1160 devices), which the lane's data path on transistors does
+   not allow.
 
 Serialiser settling at ss
    The 4:2 stage's inputs move one divider, one latch-mux and (on the PAM4 path) one one-hot delay after the edge
@@ -297,16 +310,32 @@ Model receiver strobe stretched every UI
    The model's sampling strobe was a 1 ps pulse made with a delay inside the symbol loop, so every UI lasted 501 ps
    and the far end never aligned with PRBS7. The strobe is now set and cleared at step boundaries.
 
-Source and sink regulator ripple at ss (open)
+Source and sink regulator ripple at ss
    The first lane met rows ``source_ripple`` and ``sink_ripple`` (22.3 and 23.6 mV worst, ff_cold). With the legs
-   calibrated on the model, S2 following the hsd_dn code and vreg_src a follower, the whole sign-off run of
-   2026-12-20 gives 29.5 and 28.6 mV at ss_hot and 26.8 and 25.2 mV at ss_cold. S1 follows only the load-current
-   code, while the LSD legs follow their calibrated codes, so VR1 and VR2 see a load step of up to 0.3 mA between
-   outer and inner symbols at ss_hot (bench ``tb_stack``). An S1 that follows the LSD codes too, or a calibration
-   step for the load-current code, is the fix to try.
+   calibrated on the model, S2 following the hsd_dn code and vreg_src a follower, the lane gave 29.5 and 28.6 mV at
+   ss_hot and 26.8 and 25.2 mV at ss_cold. S1 followed only the load-current code while the LSD legs follow their
+   calibrated codes, so VR1 and VR2 carried 0.27 mA less on outer symbols than on inner ones at ss_hot and 0.24 mA
+   more at ff_cold (bench ``tb_stack``). S1 is now a copy of the LSD path. Half-switch lsd_src and lsd_snk units sit
+   in series, each group on its own code, and each unit's second resistor stands for half the far end and the
+   channel's copper. Two groups in series follow both codes without a product of codes. S2 became a quarter-switch
+   copy of the whole HSD path on the hsd_dn code, and the load-current code no longer reaches the stack. Bench
+   ``blocks`` gives a VR1 and VR2 step of 0.014 mA or less at the locked and crossed corners (row
+   ``source_sink_current_step``). The lane then gave 23.2 and 25.4 mV at ss_hot, because what remained was the
+   charge that each transition draws from VR1 and VR2 to move the pins (54 to 366 fC), which S1 does not copy and
+   which the 51 pF on each output carried alone above the loops' 1 MHz crossover. Both regulators now have 102 pF
+   (MIM over MOS in accumulation), with phase margin still 67.6 degrees or more at every locked and crossed corner
+   (bench ``tb_vreg_src``), and the lane gives 15.3 and 17.0 mV at ss_hot, 14.8 and 15.4 at ss_cold, 14.6 and 14.8 at tt and 14.7 and 14.2 at
+   ff_cold.
 
-Model eye against the transistors (open)
-   The model's NRZ eye lies within about 4% of the transistors', but its smallest PAM4 eye lies 25% above theirs at
-   ss_hot and ss_cold (12% at tt), against the 20% of row ``model_agreement``. The model leaves out the final stage's
-   30 to 48 ps of rise-to-fall skew and the die's own supply ripple, which are the likely causes. Neither has been
-   added to the model yet.
+Model eye against the transistors
+   The model's smallest PAM4 eye lay 23 to 25% above the transistors' at ss_hot and ss_cold. At ss_hot, comparing
+   with the lane's waveforms split the 30 mV as follows. About 14 mV came from the lane's window, which opens five
+   PRBS7 symbols after a run of about 35 UI of the reset symbol, so the channel's slow tail of that run still sits
+   under the first compared symbols. About 11 mV came from VR1 - VR2, which fell by 13.5 mV under PRBS7 because the
+   source and sink loops (lower corner near 1.3 MHz) had not yet taken up the step in their mean load. About 2 mV
+   came from edge skew: the final stage rises 37 ps before it falls, so each PAM4 transition shifts by -28 to
+   +23 ps. Die supply ripple moved the PAM4 levels by less than 1 mV. The model now takes each regulator's output
+   impedance as a band-pass whose lower corner comes from the same AC sweep, restarts the logic from reset at the
+   calibrated codes as bench lane does, and is measured over the same 127 symbols. Row ``model_agreement`` reads
+   8.4 to 10.2% over the corners of the whole run and 6.1 to 7.9% after the regulators' decoupling doubled. Edge
+   skew is still left out of the model.
