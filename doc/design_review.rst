@@ -265,7 +265,8 @@ Findings during the calibration and repair work
      - high
      - S1 is two half-switch groups in series, lsd_src units on the ls code and lsd_snk units on the lk code, each unit
        with a second resistor for half the far end and the channel's copper. The load-current code no longer reaches
-       the stack, and its register is kept only so that the register map stays as documented.
+       the stack, and its register is kept only so that the register map stays as documented. vreg_src and vreg_snk
+       carry twice their output decoupling (about 100 pF) for the charge of each transition.
      - Row ``source_sink_current_step`` on bench ``blocks``, rows ``source_ripple`` and ``sink_ripple``.
    * - C8
      - zq_bias drew about 4.9 mA whenever the IP was powered.
