@@ -39,9 +39,9 @@ per bench and corner, nominal devices (no mismatch sample). The locked corners s
 Results
 -------
 
-Every bench below was run through ``make corners`` on the tree of the results table in the README (2026-12-20),
-except ``tb_vreg_src`` and ``tb_vreg_snk``, which were run again with ``signoff sim corners/crossed.toml`` after
-their output decoupling doubled.
+Every bench below was run through ``make corners`` on the tree of 2026-12-20 just before the source and sink
+regulators' output decoupling doubled, which is the only later change to the circuits. ``tb_vreg_src`` and
+``tb_vreg_snk`` were run again with ``signoff sim corners/crossed.toml`` after it.
 
 .. list-table::
    :header-rows: 1

@@ -130,13 +130,12 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives the whole sign-off run of 2026-12-20 on the schematic netlists, with bench ``lane``, bench
-``blocks`` and ``tb_vreg_src`` from ``signoff sim`` runs after the source and sink regulators' output decoupling
-doubled (the README's results table). The lane runs at the codes that the logic found on the model at each corner.
-Rows whose figure starts with "model" come from the real-number model with parameters from schematic block
-simulations in the same run. Energy at tt is 7.95 pJ per aggregate bit, with zero bit errors at every corner over 381
-bits. Output impedance after calibration on transistors is within 6.9% of 50 ohm on every level at every corner and
-mismatch sample (bench ``zq``). Every row below is met.
+The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-20 on the schematic netlists
+(the README's results table). The lane runs at the codes that the logic found on the model at each corner. Rows whose
+figure starts with "model" come from the real-number model with parameters from schematic block simulations in the
+same run. Energy at tt is 7.95 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
+impedance after calibration on transistors is within 6.9% of 50 ohm on every level at every corner and mismatch
+sample (bench ``zq``). Every row below is met.
 
 .. list-table::
    :header-rows: 1
@@ -299,10 +298,10 @@ mismatch sample (bench ``zq``). Every row below is met.
      - 1.45
    * - Mean of VM less VDD/2 with the NRZ lane parked and the PAM4 lane running
      - -30 to 30 mV
-     - 2.08
-     - 1.09
-     - 3.02
-     - 3.13
+     - 2.35
+     - 1.61
+     - 2.78
+     - 3.19
    * - Current of zq_bias and the replicas from every supply, rail and node source, zq_en low
      - <= 2000 nA
      - 10.4
@@ -354,7 +353,8 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
 Known limits
 ------------
 
-The open design items are listed in ``signoff/pending`` and described in the design failure notes. A lane run takes
-18 to 23 CPU minutes against the 8 planned. The stack is not drawn yet, so no figure includes layout parasitics
-beyond the estimated wire loads, and the logic has not been through the flow. The stacked MIM layers of the
-decoupling are not drawn either, so their design rules are not checked.
+The open design items are listed in ``signoff/pending`` and described in the design failure notes. A lane run takes 18
+to 21 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 2212 s against the 30 minutes aimed at.
+The stack is not drawn yet, so no figure includes layout parasitics beyond the estimated wire loads, and the logic has
+not been through the flow. The stacked MIM layers of the decoupling are not drawn either, so their design rules are
+not checked.

@@ -203,7 +203,8 @@ Lane run time (open)
    the far end after a 3 ps shift, 3 mV on the PAM4 eye height and under 0.1 mV on the ripple rows. The PAM4 eye
    width moved from 0.648 to 0.719 UI, so that figure is only good to about 0.07 UI. A 40 ps step limit
    instead of 20 gave no further gain, because the truncation error sets the step. A lane run now takes 18 to
-   23 CPU minutes (1164 s at tt with three lanes side by side on 8 cores), against the 8 planned. The first PRBS symbol
+   21 CPU minutes (1091 s at tt with seven lanes side by side on 8 cores), against the 8 planned, and the
+   clean-clone ``.ci/run`` took 2212 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
    reaches the far end 38 UI after the start, of which the logic's reset and first word take 19 UI, so the compared
    window starts at 40 UI. The next step would be fewer devices in the lane's data path, for example a lighter
    representation of the PAM4 serialiser's six lines (1160 devices), which the lane's data path on transistors does

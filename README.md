@@ -23,17 +23,14 @@ lane around the real logic finds the codes that the transistor lane runs with.
 
 ## Results
 
-The figures below come from a whole sign-off run, `signoff run signoff/mobstak.toml` of 2026-12-20, on this tree
-before the source and sink regulators' output decoupling doubled, and from `signoff sim` runs after that change of the
-benches that it touches: bench `lane` and bench `blocks` at the four corners and `tb_vreg_src` (rows of those
-benches). The lane's mismatch samples at tt (rows rlm_mismatch and vm_mean_mismatch) come from the whole run, before
-the change. Every figure is simulated on the schematic netlists with estimated wire loads, because no layout is drawn
-yet. The source column says whether a figure comes from the transistors (schematic), from the real-number model (whose
-parameters come from schematic block simulations at the same corner in the same run) or from the RTL. Rows marked
-pending stand in `signoff/pending` with their reasons. The lane ran 127 symbols per lane per corner (381 bits at each
-corner, both lanes at once) at the codes that the logic found on the model, and three mismatch samples at tt for the
-rows with samples. A short run proves no low error rate, so the model's BER is an estimate at 2 mV rms noise and 10 ps
-rms jitter. The crossed corners are in `doc/corners.rst`.
+Every figure below comes from one whole sign-off run, `signoff run signoff/mobstak.toml` inside the clean-clone
+`.ci/run` of 2026-12-20 on commit 26e76ea, simulated on the schematic netlists with estimated wire loads. No layout is
+drawn yet. The source column says whether a figure comes from the transistors (schematic), from the real-number model
+(whose parameters come from schematic block simulations at the same corner in the same run) or from the RTL. Rows
+marked pending stand in `signoff/pending` with their reasons. The lane ran 127 symbols per lane per corner (381 bits
+at each corner, both lanes at once) at the codes that the logic found on the model, and three mismatch samples at tt
+for the rows with samples. A short run proves no low error rate, so the model's BER is an estimate at 2 mV rms noise
+and 10 ps rms jitter. The crossed corners are in `doc/corners.rst`.
 
 | row | limit | tt | worst (where) | source | status |
 |---|---|---|---|---|---|
@@ -46,13 +43,13 @@ rms jitter. The crossed corners are in `doc/corners.rst`.
 | pam4_eye_height | >= 40 mV | 152 | 134 (ss_hot) | schematic | met |
 | pam4_eye_width | >= 0.3 UI | 0.719 | 0.672 (ss_hot) | schematic | met |
 | rlm | >= 0.9 | 0.948 | 0.943 (ff_cold) | schematic | met |
-| rlm_mismatch | >= 0.9 |  | 0.93 (tt sample 3) | schematic | met |
+| rlm_mismatch | >= 0.9 |  | 0.933 (tt sample 3) | schematic | met |
 | rlm_stretch | >= 0.96 | 0.948 | 0.943 (ff_cold) | schematic | stretch, printed only |
 | vm_ripple | <= 25 mV | 9.49 | 10.5 (ss_hot) | schematic | met |
 | source_ripple | <= 25 mV | 14.6 | 15.3 (ss_hot) | schematic | met |
 | sink_ripple | <= 25 mV | 14.8 | 17.0 (ss_hot) | schematic | met |
 | vm_mean | -30 to 30 mV | -0.866 | -1.41 (ss_cold) | schematic | met |
-| vm_mean_mismatch | -30 to 30 mV |  | -0.472 (tt sample 2) | schematic | met |
+| vm_mean_mismatch | -30 to 30 mV |  | -0.473 (tt sample 2) | schematic | met |
 | energy | <= 22 pJ/bit | 7.95 | 8.01 (ff_cold) | schematic | met |
 | model_agreement | <= 20 % | 7.91 | 7.91 (tt) | model and schematic | met |
 | impedance | <= 10 % |  | 6.86 (ss_cold sample 1) | schematic | met |
@@ -66,7 +63,7 @@ rms jitter. The crossed corners are in `doc/corners.rst`.
 | setup_slack | >= 0 ns | | | | not built yet, pending |
 | hold_slack | >= 0 ns | | | | not built yet, pending |
 | route_violations | <= 0 violations | | | | not built yet, pending |
-| parked_vm_offset | -30 to 30 mV | 2.08 | 3.13 (ff_cold) | schematic | met |
+| parked_vm_offset | -30 to 30 mV | 2.35 | 3.19 (ff_cold) | schematic | met |
 | settle_84 | >= 25 % | 76.6 | 61.4 (ss_cold) | schematic | met |
 | settle_42 | >= 25 % | 40.3 | 36.8 (ss_cold) | schematic | met |
 | settle_final | >= 25 % | 48.1 | 45.1 (ss_cold) | schematic | met |
@@ -91,7 +88,7 @@ rms jitter. The crossed corners are in `doc/corners.rst`.
 | impedance_typical | <= 10 % | 1.49 | 1.49 (tt) | schematic | met |
 
 The three [[fault]] entries (a miscounted ladder tap on bench `blocks`, a swapped replica tap on bench `zq`, and a
-sequencer that ignores the low reference flag on bench `logic`) were each caught in the whole run.
+sequencer that ignores the low reference flag on bench `logic`) were each caught in the same run.
 
 The smallest PAM4 eye is 152 mV at tt and 134 mV at ss_hot, so no corner is below 80 mV and no post-cursor tap is
 added before layout. The channel loses 3.00 dB at 1 GHz. The numpy budget (`make budget`) gives 10.6 pJ/bit, an upper
@@ -101,8 +98,8 @@ bound because it counts every pre-driver device as switching each UI, against 7.
 
 ![NRZ eye at the far end, ss_hot](doc/img/eye_nrz_ss_hot.png) ![PAM4 eye at the far end, ss_hot](doc/img/eye_pam4_ss_hot.png)
 
-The eyes are bench `lane` at tt and ss_hot in the runs after the decoupling change (schematic), folded in a window
-centred on the eye. The
+The eyes are bench `lane` at tt and ss_hot (schematic), from `signoff sim` runs of the same tree that give the same
+figures as the run above, folded in a window centred on the eye. The
 training trace (`doc/img/training_trace.png`, codes against calibration step at ff_cold) is made by
 `python3 -m mobstak.training` on the model. The channel plots (`doc/img/channel_loss.png`,
 `doc/img/channel_pulse.png`) are made by `python3 -m mobstak.channel` from the channel model.
@@ -118,9 +115,10 @@ Notes on the measurements:
   serialisers.
 - The logic's outputs reach the 8:4 stage through a routed clock-to-output budget of 1.0 ns at tt, 1.6 ns at ss and
   0.7 ns at ff, which the flow must meet.
-- A lane run takes 18 to 23 CPU minutes (1164 s at tt, with three lanes side by side on 8 cores), of which the
-  start state takes 27 s at ss_hot, 50 s at tt and about 130 s at the cold corners. The plan's 8 minutes are not met (see
-  `signoff/pending` and the design failure notes). `.ci/run` prints its own wall time at the end.
+- A lane run takes 18 to 21 CPU minutes in the run above (1091 s at tt, seven lanes side by side on 8 cores), of
+  which the start state takes 27 s at ss_hot, 47 s at tt and about 120 s at the cold corners. The plan's 8 minutes
+  are not met (see `signoff/pending` and the design failure notes). That `.ci/run` took 2212 s of wall time on 8
+  cores, against the 30 minutes aimed at, and `.ci/run` prints its own wall time at the end.
 
 ## Design
 
