@@ -136,8 +136,21 @@ build/corners/%.log:
 	signoff sim corners/crossed.toml $(word 1,$(subst ., ,$*)) --corner $(word 2,$(subst ., ,$*)) \
 	  --samples 0 --out build/signoff/crossed.$* > $@.failed 2>&1 && mv $@.failed $@
 
-check: all test
-	signoff run signoff/mobstak.toml | tee build/signoff.log; exit $${PIPESTATUS[0]}
+# SIGN-OFF
+# Every configuration in signoff/ runs at once, each into its own log, because the stack's checks take minutes
+# beside the lanes' half hour.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+check: all test layout
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; cat build/signoff.$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build
