@@ -150,3 +150,16 @@ budget: sch
 
 logic-bench: deps
 	$(PYTHON) -m mobstak.logicbench
+
+# LAYOUT
+# Magic goes on to read stdin after an error in the script, so stdin is closed and the old GDS removed first.
+.PHONY: layout
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/stack.gds
+
+build/layout/stack.gds: layout/stack.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stack.tcl < /dev/null > build/layout/stack.log 2>&1
+	@test -f $@ || { tail -20 build/layout/stack.log; exit 1; }

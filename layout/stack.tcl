@@ -1,0 +1,497 @@
+set out build/layout/stack.gds
+if {[info exists env(STACK_GDS)]} {set out $env(STACK_GDS)}
+snap internal
+drc off
+
+# LEGS
+# device, finger W, fingers per unit, base mult, resistor L from the switch outwards, far end, source, body
+array set leg {
+    nrz_up_p  {pfet 4   4  18 {1.89} txn_p vdd vdd}
+    nrz_up_n  {pfet 4   4  18 {1.89} txn_n vdd vdd}
+    nrz_dn_p  {nfet 4   12 18 {2.39} txn_p vm vm}
+    nrz_dn_n  {nfet 4   12 18 {2.39} txn_n vm vm}
+    hsd_up_p  {nfet 5   4  16 {1.74} txp_p vm txp_p}
+    hsd_up_n  {nfet 5   4  16 {1.74} txp_n vm txp_n}
+    hsd_dn_p  {nfet 1   12 18 {2.33} txp_p vss vss}
+    hsd_dn_n  {nfet 1   12 18 {2.33} txp_n vss vss}
+    lsd_src_p {nfet 4.5 2  17 {1.99} txp_p vr1 txp_p}
+    lsd_src_n {nfet 4.5 2  17 {1.99} txp_n vr1 txp_n}
+    lsd_snk_p {nfet 4   2  18 {2.24} txp_p vr2 vss}
+    lsd_snk_n {nfet 4   2  18 {2.24} txp_n vr2 vss}
+    s1_src    {nfet 4.5 1  17 {2.16 1.99} s1_mid vr1 s1_mid}
+    s1_snk    {nfet 4   1  18 {2.42 2.24} s1_mid vr2 vss}
+    s2        {nfet 1   3  18 {2.69 2.33 2.33 2.33} vm vss vss}
+}
+
+# FLOORPLAN
+# Bands from the bottom up; each band holds blocks side by side, and a block holds the legs that share one
+# switch row and its well.
+set bands {
+    {{nrz_dn_p}}
+    {{nrz_up_p} {nrz_up_n}}
+    {{nrz_dn_n}}
+    {{hsd_dn_p}}
+    {{hsd_up_p lsd_src_p} {s2}}
+    {{lsd_snk_p} {lsd_snk_n} {s1_snk}}
+    {{hsd_up_n lsd_src_n} {s1_src}}
+    {{hsd_dn_n}}
+}
+if {[info exists env(STACK_BANDS)]} {set bands $env(STACK_BANDS)}
+set globals {vdd vss vm vr1 vr2 txn_p txn_n txp_p txp_n s1_mid}
+
+# Gate contacts on one side need a finger pitch of 0.54 um; the generator's own 0.48 um pitch
+# alternates them top and bottom, which would leave the drains no way out.
+set pitch 0.54
+set res_pitch 1.48
+set column 3.1
+set column_pitch 3.6
+
+# EM widths, from the kit's DCCURRENTDENSITY at Tj = 90 C (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um,
+# met5 10.17 mA/um; mcon 0.36, via 0.29, via2 and via3 0.48, via4 2.49 mA per cut), for 6 mA on every output
+# and rail path
+set rail 2.2        ;# source and pin rails on met2, 6.2 mA
+set drain_rail 0.8  ;# one half segment on met2, at most 3.3 mA of the base
+set track 0.6       ;# drain channel on met3, 4.1 mA
+set gate_track 0.4  ;# gate on met2, 1.1 mA
+set feeder 3.1      ;# met5 feeders and met4 columns, 4 via4 cuts for 10 mA
+
+# SHAPES
+set ox 0
+set oy 0
+
+proc grid {v} {return [format %.3f [expr {round($v * 200.0) / 200.0}]]}
+
+proc place_box {x1 y1 x2 y2} {
+    global ox oy
+    box values [grid [expr {$ox + $x1}]]um [grid [expr {$oy + $y1}]]um \
+        [grid [expr {$ox + $x2}]]um [grid [expr {$oy + $y2}]]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    place_box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+proc port_label {name layer x1 y1 x2 y2} {
+    global port_index
+    place_box $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make [incr port_index]
+}
+set port_index 0
+
+# a via stack from met2 up to met4 over one rectangle
+proc stack_m2_m4 {x1 y1 x2 y2} {
+    rect m2 $x1 $y1 $x2 $y2
+    rect m3 $x1 $y1 $x2 $y2
+    rect m4 $x1 $y1 $x2 $y2
+    rect via2 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+    rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
+}
+
+# tap ring of width 0.42 with its contact loop; met1 only on the left and right sides, so that the
+# drain and gate straps cross the top and bottom on met1
+proc tap_ring {diff contact x1 y1 x2 y2} {
+    set w 0.42
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] $x1 [expr {$y2 - $w}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + $w}] $y2 [expr {$x2 - $w}] $y1 $x2 $y2] {
+        rect $diff $a $b $c $d
+        rect li $a $b $c $d
+    }
+    set i [expr {($w - 0.17) / 2}]
+    set u1 [expr {$x1 + $i}]; set v1 [expr {$y1 + $i}]
+    set u2 [expr {$x2 - $i}]; set v2 [expr {$y2 - $i}]
+    foreach {a b c d} [list $u1 $v1 $u2 [expr {$v1 + 0.17}] $u1 [expr {$v2 - 0.17}] $u2 $v2 \
+                           $u1 $v1 [expr {$u1 + 0.17}] $v2 [expr {$u2 - 0.17}] $v1 $u2 $v2] {
+        rect $contact $a $b $c $d
+    }
+    foreach u [list $u1 [expr {$u2 - 0.17}]] {
+        rect m1 [expr {$u - 0.09}] [expr {$v1 + 0.2}] [expr {$u + 0.26}] [expr {$v2 - 0.2}]
+        rect mcon $u [expr {$v1 + 0.3}] [expr {$u + 0.17}] [expr {$v2 - 0.3}]
+    }
+    return [list [expr {$u1 + 0.085}] [expr {$u2 - 0.085}]]
+}
+
+# DEVICES
+# Each distinct device is one cell drawn by the kit's generator. Its top edge is the gate poly end on an nfet,
+# and the generator's n-well, 0.31 um over the diffusion, on a pfet.
+proc fet_cell {type w nf} {
+    global fet_top
+    set name [string map {. p} "${type}_w${w}_nf${nf}"]
+    if {[info exists fet_top($name)]} {return $name}
+    set generator sky130_fd_pr__${type}_01v8
+    set params [dict merge [sky130::${generator}_defaults] \
+        [list w $w l 0.15 nf $nf guard 0 topc 0 botc 1 min_allc 0 min_effl 0.245]]
+    cellname create $name
+    pushstack $name
+    sky130::${generator}_draw $params
+    select top cell
+    set fet_top($name) [expr {[lindex [box values] 3] / 200.0 - ($type eq "pfet" ? 0.31 : 0.13)}]
+    popstack
+    return $name
+}
+
+proc res_cell {l} {
+    global res_made
+    set name [string map {. p} "res_high_po_w1_l$l"]
+    if {[info exists res_made($name)]} {return $name}
+    set params [dict merge [sky130::sky130_fd_pr__res_high_po_0p35_defaults] \
+        [list w 1.0 l $l nx 1 m 1 guard 0 vias 1]]
+    cellname create $name
+    pushstack $name
+    sky130::sky130_fd_pr__res_high_po_0p35_draw $params
+    popstack
+    set res_made($name) 1
+    return $name
+}
+
+proc place_cell {name x y} {
+    global ox oy
+    place_box 0 0 0 0
+    getcell $name child 0 0 parent [grid [expr {$ox + $x}]]um [grid [expr {$oy + $y}]]um
+}
+
+# Segments 4, 3, 2 and the base split in halves around segment 1, so that every segment's centroid is the row's.
+proc centroid {counts} {
+    set left {}
+    set right {}
+    foreach k {4 3 2 0} {
+        set n [lindex $counts $k]
+        set a [expr {$n / 2}]
+        if {$a > 0} {lappend left [list $k $a]}
+        if {$n - $a > 0} {set right [linsert $right 0 [list $k [expr {$n - $a}]]]}
+    }
+    return [concat $left [list [list 1 [lindex $counts 1]]] $right]
+}
+
+# BLOCK
+# Gate tracks at the bottom, the switch row in its ring and well, source rails, drain rails, the drain
+# channel, the resistor row and the pin rail. Returns width, height and the met4 columns to the feeders.
+proc block {legs} {
+    global leg pitch res_pitch column column_pitch rail drain_rail track gate_track
+    set type [lindex $leg([lindex $legs 0]) 0]
+    set pin [lindex $leg([lindex $legs 0]) 5]
+    set body [lindex $leg([lindex $legs 0]) 7]
+    set sources {}
+    set wmax 0
+    foreach name $legs {
+        lassign $leg($name) t w
+        if {[lsearch $sources [lindex $leg($name) 6]] < 0} {lappend sources [lindex $leg($name) 6]}
+        if {$w > $wmax} {set wmax $w}
+    }
+    if {$type eq "pfet"} {
+        set well nwell
+        set gate_pad 0.32
+        set tap {nsd nsc}
+    } elseif {$body eq "vss"} {
+        set well sub
+        set gate_pad 0.275
+        set tap {psd psc}
+    } else {
+        set well dnw
+        set gate_pad 0.275
+        set tap {psd psc}
+    }
+    set outside [dict get {sub 0 nwell 0.18 dnw 2.2} $well]
+    set ntracks [expr {5 * [llength $legs]}]
+
+    # rows
+    set yb [expr {0.4 + $ntracks * 0.8 + 0.3 + 1.1 + $outside}]
+    set ys [expr {$yb + $wmax + 0.82 + $outside + 0.3}]
+    set yd [expr {$ys + [llength $sources] * ($rail + 0.3)}]
+    set yc [expr {$yd + $drain_rail + 0.5}]
+    set yr [expr {$yc + ($ntracks - 1) * 1.0 + $track + 1.2}]
+
+    # row plans: groups of fingers and of resistor columns, with one dummy at each end
+    set fingers {}
+    set columns {}
+    set first_source [lindex $leg([lindex $legs 0]) 6]
+    set last_source [lindex $leg([lindex $legs end]) 6]
+    lappend fingers [list dummy 0 2 $first_source [lindex $leg([lindex $legs 0]) 1]]
+    lappend columns [list dummy 0 1 [lindex $leg([lindex $legs 0]) 4]]
+    foreach name $legs {
+        lassign $leg($name) t w unit base lengths far source
+        set counts [list $base 1 2 4 8]
+        set units {}
+        foreach m $counts {lappend units [expr {$m * $unit}]}
+        foreach g [centroid $units] {lappend fingers [list $name {*}$g $source $w]}
+        foreach g [centroid $counts] {lappend columns [list $name {*}$g $lengths]}
+    }
+    lappend fingers [list dummy 0 2 $last_source [lindex $leg([lindex $legs end]) 1]]
+    lappend columns [list dummy 0 1 [lindex $leg([lindex $legs end]) 4]]
+
+    set slots 0
+    foreach g $fingers {incr slots [expr {[lindex $g 2] + 2}]}
+    set row_width [expr {($slots - 2) * $pitch}]
+    set ncolumns 0
+    foreach g $columns {incr ncolumns [lindex $g 2]}
+    set res_width [expr {($ncolumns - 1) * $res_pitch}]
+    set margin [expr {1.0 + 0.82 + $outside + 0.5}]
+    set content [expr {max($row_width + 2 * $margin, $res_width + 2.0)}]
+    set x_row [expr {($content - $row_width) / 2}]
+    set x_res [expr {($content - $res_width) / 2}]
+
+    # switch row
+    set slot 0
+    set gate_stubs {}
+    set drain_stubs {}
+    foreach g $fingers {
+        lassign $g name k nf source w
+        set x0 [expr {$x_row + $slot * $pitch}]
+        set cell [fet_cell $type $w $nf]
+        place_cell $cell [expr {$x0 + $nf * $pitch / 2}] \
+            [expr {$yb - ($::fet_top($cell) - $w)}]
+        set top [expr {$yb + $w}]
+        set gy [expr {$yb - $gate_pad}]
+        set xg0 [expr {$x0 + $pitch / 2}]
+        set xg1 [expr {$x0 + ($nf - 0.5) * $pitch}]
+        rect m1 [expr {$xg0 - 0.145}] [expr {$gy - 0.115}] [expr {$xg1 + 0.145}] [expr {$gy + 0.115}]
+        set rail_y [expr {$ys + [lsearch $sources $source] * ($rail + 0.3)}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set x [expr {$x0 + $i * $pitch}]
+            if {$name eq "dummy" || $i % 2 == 0} {
+                rect m1 [expr {$x - 0.13}] [expr {$top - 0.1}] [expr {$x + 0.13}] [expr {$rail_y + $rail}]
+                rect via1 [expr {$x - 0.13}] [expr {$rail_y + 0.1}] [expr {$x + 0.13}] [expr {$rail_y + $rail - 0.1}]
+            } else {
+                rect m1 [expr {$x - 0.13}] [expr {$top - 0.1}] [expr {$x + 0.13}] [expr {$yd + $drain_rail}]
+                rect via1 [expr {$x - 0.13}] [expr {$yd + 0.1}] [expr {$x + 0.13}] [expr {$yd + $drain_rail - 0.1}]
+            }
+        }
+        if {$name eq "dummy"} {
+            # gate tied to its own source, so the dummy is off
+            rect m1 [expr {$x0 - 0.115}] [expr {$gy - 0.115}] $xg0 [expr {$yb + 0.1}]
+        } else {
+            set t [expr {[lsearch $legs $name] * 5 + $k}]
+            set xd0 [expr {$x0 + $pitch}]
+            set xd1 [expr {$x0 + (2 * (($nf + 1) / 2) - 1) * $pitch}]
+            rect m2 [expr {$xd0 - 0.13}] $yd [expr {$xd1 + 0.13}] [expr {$yd + $drain_rail}]
+            set xm [expr {$x0 + (2 * (($nf + 1) / 4) + 1) * $pitch}]
+            if {$xm > $xd1} {set xm $xd1}
+            lappend drain_stubs [list $t $xm]
+            set xgm [expr {$x0 + (($nf - 1) / 2 + 0.5) * $pitch}]
+            lappend gate_stubs [list $t $xgm $gy]
+        }
+        incr slot [expr {$nf + 2}]
+    }
+    set x_left [expr {$x_row - 0.34}]
+    set x_right [expr {$x_row + $row_width + 0.34}]
+
+    # gates: met1 stub from each group's gate strip down to its met2 track, labelled at the block's left edge
+    set gate_end {}
+    foreach s $gate_stubs {
+        lassign $s t x gy
+        set y1 [expr {0.4 + $t * 0.8}]
+        rect m1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] [expr {$gy + 0.115}]
+        rect via1 [expr {$x - 0.15}] $y1 [expr {$x + 0.15}] [expr {$y1 + $gate_track}]
+        if {![dict exists $gate_end $t] || [dict get $gate_end $t] < $x} {dict set gate_end $t $x}
+    }
+    foreach name $legs {
+        for {set k 0} {$k < 5} {incr k} {
+            set t [expr {[lsearch $legs $name] * 5 + $k}]
+            set y1 [expr {0.4 + $t * 0.8}]
+            set y2 [expr {$y1 + $gate_track}]
+            rect m2 0 $y1 [expr {[dict get $gate_end $t] + 0.15}] $y2
+            port_label ${name}_g$k m2 0 $y1 0.4 $y2
+        }
+    }
+
+    # drains: met2 stub from each group's drain rail up to its met3 track
+    foreach s $drain_stubs {
+        lassign $s t x
+        set y1 [expr {$yc + $t * 1.0}]
+        rect m2 [expr {$x - 0.3}] $yd [expr {$x + 0.3}] [expr {$y1 + $track}]
+        rect m3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$y1 + $track}]
+        rect via2 [expr {$x - 0.2}] [expr {$y1 + 0.1}] [expr {$x + 0.2}] [expr {$y1 + $track - 0.1}]
+    }
+
+    # ring and wells
+    set rx1 [expr {$x_left - 0.82}]
+    set rx2 [expr {$x_right + 0.82}]
+    set ry1 [expr {$yb - 1.1}]
+    set ry2 [expr {$yb + $wmax + 0.82}]
+    set ring_sides [tap_ring {*}$tap $rx1 $ry1 $rx2 $ry2]
+    set ring_nets [list [expr {$type eq "pfet" ? "vdd" : $body}]]
+    set ring_y [list [expr {$yb - 0.3}]]
+    if {$well eq "nwell"} {
+        rect nwell [expr {$rx1 - 0.18}] [expr {$ry1 - 0.18}] [expr {$rx2 + 0.18}] [expr {$ry2 + 0.18}]
+    } elseif {$well eq "dnw"} {
+        rect pwell [expr {$rx1 - 0.4}] [expr {$ry1 - 0.4}] [expr {$rx2 + 0.4}] [expr {$ry2 + 0.4}]
+        set n1 0.4
+        set n2 2.2
+        foreach {a b c d} [list [expr {$rx1 - $n2}] [expr {$ry1 - $n2}] [expr {$rx2 + $n2}] [expr {$ry1 - $n1}] \
+                               [expr {$rx1 - $n2}] [expr {$ry2 + $n1}] [expr {$rx2 + $n2}] [expr {$ry2 + $n2}] \
+                               [expr {$rx1 - $n2}] [expr {$ry1 - $n2}] [expr {$rx1 - $n1}] [expr {$ry2 + $n2}] \
+                               [expr {$rx2 + $n1}] [expr {$ry1 - $n2}] [expr {$rx2 + $n2}] [expr {$ry2 + $n2}]] {
+            rect nwell $a $b $c $d
+        }
+        set ring_sides [concat $ring_sides \
+            [tap_ring nsd nsc [expr {$rx1 - 1.0}] [expr {$ry1 - 1.0}] [expr {$rx2 + 1.0}] [expr {$ry2 + 1.0}]]]
+        rect dnwell [expr {$rx1 - 1.6}] [expr {$ry1 - 1.6}] [expr {$rx2 + 1.6}] [expr {$ry2 + 1.6}]
+        lappend ring_nets vdd
+        lappend ring_y [expr {$yb + $wmax - 0.6}]
+    }
+
+    # resistor row: columns of series resistors, the switch end at the bottom
+    set col 0
+    set res_stubs {}
+    set ytop 0
+    foreach g $columns {
+        lassign $g name k n lengths
+        set xs {}
+        for {set i 0} {$i < $n} {incr i} {
+            set x [expr {$x_res + ($col + $i) * $res_pitch}]
+            lappend xs $x
+            set y $yr
+            set previous {}
+            foreach l $lengths {
+                set h [expr {$l + 4.16}]
+                place_cell [res_cell $l] $x [expr {$y + $h / 2}]
+                if {$previous ne ""} {
+                    rect m1 [expr {$x - 0.45}] [expr {$previous - 2.135}] [expr {$x + 0.45}] [expr {$y + 2.135}]
+                }
+                set y [expr {$y + $h}]
+                set previous $y
+                set y [expr {$y + 0.6}]
+            }
+            set ytop $previous
+            if {$name eq "dummy"} {
+                rect m1 [expr {$x - 0.45}] [expr {$yr + 0.03}] [expr {$x + 0.45}] [expr {$ytop - 0.03}]
+            } else {
+                rect via1 [expr {$x - 0.3}] [expr {$yr + 0.43}] [expr {$x + 0.3}] [expr {$yr + 1.73}]
+                rect via1 [expr {$x - 0.3}] [expr {$ytop - 1.73}] [expr {$x + 0.3}] [expr {$ytop - 0.43}]
+            }
+        }
+        if {$name ne "dummy"} {
+            rect m2 [expr {[lindex $xs 0] - 0.45}] [expr {$yr + 0.33}] [expr {[lindex $xs end] + 0.45}] [expr {$yr + 1.83}]
+            lappend res_stubs [list [expr {[lsearch $legs $name] * 5 + $k}] [lindex $xs [expr {$n / 2}]]]
+        }
+        incr col $n
+    }
+    set x_pin0 [expr {$x_res + $res_pitch - 0.45}]
+
+    # drain channel: each resistor group reaches its met3 track on a met4 stub
+    set channel_end 0
+    foreach s $res_stubs {
+        lassign $s t x
+        set y1 [expr {$yc + $t * 1.0}]
+        rect m2 [expr {$x - 0.45}] [expr {$yr + 0.33}] [expr {$x + 0.45}] [expr {$yr + 1.83}]
+        rect m3 [expr {$x - 0.45}] [expr {$yr + 0.33}] [expr {$x + 0.45}] [expr {$yr + 1.83}]
+        rect via2 [expr {$x - 0.3}] [expr {$yr + 0.48}] [expr {$x + 0.3}] [expr {$yr + 1.68}]
+        rect via3 [expr {$x - 0.3}] [expr {$yr + 0.48}] [expr {$x + 0.3}] [expr {$yr + 1.68}]
+        rect m4 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] [expr {$yr + 1.83}]
+        rect via3 [expr {$x - 0.2}] [expr {$y1 + 0.1}] [expr {$x + 0.2}] [expr {$y1 + $track - 0.1}]
+    }
+    set ends {}
+    foreach s [concat $res_stubs $drain_stubs] {
+        lassign $s t x
+        if {![dict exists $ends $t]} {dict set ends $t [list $x $x]}
+        lassign [dict get $ends $t] a b
+        dict set ends $t [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
+    }
+    dict for {t span} $ends {
+        set y1 [expr {$yc + $t * 1.0}]
+        rect m3 [expr {[lindex $span 0] - 0.4}] $y1 [expr {[lindex $span 1] + 0.4}] [expr {$y1 + $track}]
+    }
+
+    # met4 columns at the right end, one per net, each fed on met2
+    set x_tap [expr {max($rx2 + $outside, $x_res + $res_width + 0.5) + 1.0}]
+    set nets $sources
+    foreach n [concat [list $pin] $ring_nets] {
+        if {[lsearch $nets $n] < 0} {lappend nets $n}
+    }
+    set feeds {}
+    foreach n $sources {
+        set y [expr {$ys + [lsearch $sources $n] * ($rail + 0.3)}]
+        lappend feeds [list $n $x_row $y [expr {$y + $rail}]]
+    }
+    lappend feeds [list $pin $x_pin0 [expr {$ytop - 2.13}] [expr {$ytop + 0.07}]]
+    set sides [list [lindex $ring_sides 1] [lindex $ring_sides 3]]
+    foreach n $ring_nets y $ring_y x [lrange $sides 0 [expr {[llength $ring_nets] - 1}]] {
+        rect via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.6}]
+        lappend feeds [list $n [expr {$x - 0.23}] $y [expr {$y + 0.6}]]
+    }
+    set taps {}
+    foreach f $feeds {
+        lassign $f n x y1 y2
+        set xc [expr {$x_tap + [lsearch $nets $n] * $column_pitch}]
+        rect m2 $x $y1 [expr {$xc + $column}] $y2
+        stack_m2_m4 $xc $y1 [expr {$xc + $column}] $y2
+        lappend taps [list $n $xc $y1 $y2]
+    }
+    return [list [expr {$x_tap + [llength $nets] * $column_pitch + 1.0}] [expr {$ytop + 1.0}] $taps]
+}
+
+# CELL
+cellname create stack
+load stack
+set x_bus 0
+set y 0
+set feeders {}
+set band_taps {}
+foreach band $bands {
+    set x 0
+    set height 0
+    set taps {}
+    foreach legs $band {
+        set ox $x
+        set oy $y
+        lassign [block $legs] w h block_taps
+        foreach t $block_taps {
+            lassign $t n xc y1 y2
+            lappend taps [list $n [expr {$x + $xc}] [expr {$y + $y1}] [expr {$y + $y2}]]
+        }
+        set x [expr {$x + $w + 2.0}]
+        set height [expr {max($height, $h)}]
+    }
+    set x_bus [expr {max($x_bus, $x)}]
+    lappend band_taps [list $y $height $taps]
+    set y [expr {$y + $height + 1.5}]
+}
+
+# FEEDERS
+# Each band's nets run on met5 over the band to a met4 bus per net at the right edge.
+set ox 0
+set oy 0
+set bus_span {}
+foreach b $band_taps {
+    lassign $b y0 height taps
+    set nets {}
+    foreach t $taps {
+        if {[lsearch $nets [lindex $t 0]] < 0} {lappend nets [lindex $t 0]}
+    }
+    if {[llength $nets] * ($feeder + 1.6) > $height} {error "band at $y0 too low for [llength $nets] feeders"}
+    foreach n $nets {
+        set fy [expr {$y0 + 0.5 + [lsearch $nets $n] * ($feeder + 1.6)}]
+        set x_min 1e9
+        foreach t $taps {
+            lassign $t tn xc y1 y2
+            if {$tn ne $n} continue
+            rect m4 $xc [expr {min($y1, $fy)}] [expr {$xc + $feeder}] [expr {max($y2, $fy + $feeder)}]
+            rect via4 [expr {$xc + 0.1}] [expr {$fy + 0.1}] [expr {$xc + $feeder - 0.1}] [expr {$fy + $feeder - 0.1}]
+            set x_min [expr {min($x_min, $xc)}]
+        }
+        set xb [expr {$x_bus + [lsearch $globals $n] * $column_pitch}]
+        rect m5 $x_min $fy [expr {$xb + $feeder}] [expr {$fy + $feeder}]
+        rect via4 [expr {$xb + 0.1}] [expr {$fy + 0.1}] [expr {$xb + $feeder - 0.1}] [expr {$fy + $feeder - 0.1}]
+        if {![dict exists $bus_span $n]} {dict set bus_span $n [list $fy $fy]}
+        lassign [dict get $bus_span $n] a c
+        dict set bus_span $n [list [expr {min($a, $fy)}] [expr {max($c, $fy)}]]
+    }
+}
+set top [expr {$y - 1.5}]
+foreach n $globals {
+    if {![dict exists $bus_span $n]} continue
+    lassign [dict get $bus_span $n] a c
+    set xb [expr {$x_bus + [lsearch $globals $n] * $column_pitch}]
+    rect m4 $xb $a [expr {$xb + $feeder}] [expr {$c + $feeder}]
+    if {$n ne "s1_mid"} {
+        port_label $n m4 $xb [expr {$c + $feeder - 1.0}] [expr {$xb + $feeder}] [expr {$c + $feeder}]
+    }
+}
+
+# OUTPUT
+select top cell
+puts "stack: [box values] (internal units)"
+file mkdir [file dirname $out]
+gds write $out
+quit -noprompt
