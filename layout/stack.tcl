@@ -43,17 +43,19 @@ set globals {vdd vss vm vr1 vr2 txn_p txn_n txp_p txp_n s1_mid}
 # alternates them top and bottom, which would leave the drains no way out.
 set pitch 0.54
 set res_pitch 1.48
-set column 3.1
-set column_pitch 3.6
+set column 3.4
+set column_pitch 3.8
 
 # EM widths, from the kit's DCCURRENTDENSITY at Tj = 90 C (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um,
 # met5 10.17 mA/um; mcon 0.36, via 0.29, via2 and via3 0.48, via4 2.49 mA per cut), for 6 mA on every output
 # and rail path
 set rail 2.2        ;# source and pin rails on met2, 6.2 mA
-set drain_rail 0.8  ;# one half segment on met2, at most 3.3 mA of the base
-set track 0.6       ;# drain channel on met3, 4.1 mA
-set gate_track 0.4  ;# gate on met2, 1.1 mA
-set feeder 3.1      ;# met5 feeders and met4 columns, 4 via4 cuts for 10 mA
+set drain_rail 0.8  ;# half a segment on met2, 2.2 mA for the 1.7 mA of half the base
+set stub 0.9        ;# drain stubs on met2 and met4, 2.5 mA, 4 cuts of via2 or via3 (1.9 mA) at each end
+set track 1.0       ;# drain channel on met3, 6.8 mA for the 3.3 mA of the base
+set track_pitch 1.4
+set gate_track 0.4  ;# gate on met2; its charge reverses at every edge, so no average limit applies
+set feeder 3.4      ;# met5 feeders and met4 columns, at least 4 via4 cuts (10 mA) where they cross
 
 # SHAPES
 set ox 0
@@ -168,7 +170,7 @@ proc centroid {counts} {
 # Gate tracks at the bottom, the switch row in its ring and well, source rails, drain rails, the drain
 # channel, the resistor row and the pin rail. Returns width, height and the met4 columns to the feeders.
 proc block {legs} {
-    global leg pitch res_pitch column column_pitch rail drain_rail track gate_track
+    global leg pitch res_pitch column column_pitch rail drain_rail stub track track_pitch gate_track
     set type [lindex $leg([lindex $legs 0]) 0]
     set pin [lindex $leg([lindex $legs 0]) 5]
     set body [lindex $leg([lindex $legs 0]) 7]
@@ -200,7 +202,7 @@ proc block {legs} {
     set ys [expr {$yb + $wmax + 0.82 + $outside + 0.3}]
     set yd [expr {$ys + [llength $sources] * ($rail + 0.3)}]
     set yc [expr {$yd + $drain_rail + 0.5}]
-    set yr [expr {$yc + ($ntracks - 1) * 1.0 + $track + 1.2}]
+    set yr [expr {$yc + ($ntracks - 1) * $track_pitch + $track + 1.2}]
 
     # row plans: groups of fingers and of resistor columns, with one dummy at each end
     set fingers {}
@@ -298,10 +300,11 @@ proc block {legs} {
     # drains: met2 stub from each group's drain rail up to its met3 track
     foreach s $drain_stubs {
         lassign $s t x
-        set y1 [expr {$yc + $t * 1.0}]
-        rect m2 [expr {$x - 0.3}] $yd [expr {$x + 0.3}] [expr {$y1 + $track}]
-        rect m3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] [expr {$y1 + $track}]
-        rect via2 [expr {$x - 0.2}] [expr {$y1 + 0.1}] [expr {$x + 0.2}] [expr {$y1 + $track - 0.1}]
+        set y1 [expr {$yc + $t * $track_pitch}]
+        set h [expr {$stub / 2}]
+        rect m2 [expr {$x - $h}] $yd [expr {$x + $h}] [expr {$y1 + $track}]
+        rect m3 [expr {$x - $h}] $y1 [expr {$x + $h}] [expr {$y1 + $track}]
+        rect via2 [expr {$x - 0.4}] [expr {$y1 + 0.1}] [expr {$x + 0.4}] [expr {$y1 + $track - 0.1}]
     }
 
     # ring and wells
@@ -373,13 +376,14 @@ proc block {legs} {
     set channel_end 0
     foreach s $res_stubs {
         lassign $s t x
-        set y1 [expr {$yc + $t * 1.0}]
-        rect m2 [expr {$x - 0.45}] [expr {$yr + 0.33}] [expr {$x + 0.45}] [expr {$yr + 1.83}]
-        rect m3 [expr {$x - 0.45}] [expr {$yr + 0.33}] [expr {$x + 0.45}] [expr {$yr + 1.83}]
-        rect via2 [expr {$x - 0.3}] [expr {$yr + 0.48}] [expr {$x + 0.3}] [expr {$yr + 1.68}]
-        rect via3 [expr {$x - 0.3}] [expr {$yr + 0.48}] [expr {$x + 0.3}] [expr {$yr + 1.68}]
-        rect m4 [expr {$x - 0.4}] $y1 [expr {$x + 0.4}] [expr {$yr + 1.83}]
-        rect via3 [expr {$x - 0.2}] [expr {$y1 + 0.1}] [expr {$x + 0.2}] [expr {$y1 + $track - 0.1}]
+        set y1 [expr {$yc + $t * $track_pitch}]
+        set h [expr {$stub / 2}]
+        rect m2 [expr {$x - $h}] [expr {$yr + 0.33}] [expr {$x + $h}] [expr {$yr + 1.83}]
+        rect m3 [expr {$x - $h}] [expr {$yr + 0.33}] [expr {$x + $h}] [expr {$yr + 1.83}]
+        rect via2 [expr {$x - 0.4}] [expr {$yr + 0.43}] [expr {$x + 0.4}] [expr {$yr + 1.73}]
+        rect via3 [expr {$x - 0.4}] [expr {$yr + 0.43}] [expr {$x + 0.4}] [expr {$yr + 1.73}]
+        rect m4 [expr {$x - $h}] $y1 [expr {$x + $h}] [expr {$yr + 1.83}]
+        rect via3 [expr {$x - 0.4}] [expr {$y1 + 0.1}] [expr {$x + 0.4}] [expr {$y1 + $track - 0.1}]
     }
     set ends {}
     foreach s [concat $res_stubs $drain_stubs] {
@@ -389,8 +393,8 @@ proc block {legs} {
         dict set ends $t [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
     }
     dict for {t span} $ends {
-        set y1 [expr {$yc + $t * 1.0}]
-        rect m3 [expr {[lindex $span 0] - 0.4}] $y1 [expr {[lindex $span 1] + 0.4}] [expr {$y1 + $track}]
+        set y1 [expr {$yc + $t * $track_pitch}]
+        rect m3 [expr {[lindex $span 0] - $stub / 2}] $y1 [expr {[lindex $span 1] + $stub / 2}] [expr {$y1 + $track}]
     }
 
     # met4 columns at the right end, one per net, each fed on met2
@@ -467,12 +471,12 @@ foreach b $band_taps {
             lassign $t tn xc y1 y2
             if {$tn ne $n} continue
             rect m4 $xc [expr {min($y1, $fy)}] [expr {$xc + $feeder}] [expr {max($y2, $fy + $feeder)}]
-            rect via4 [expr {$xc + 0.1}] [expr {$fy + 0.1}] [expr {$xc + $feeder - 0.1}] [expr {$fy + $feeder - 0.1}]
+            rect via4 $xc $fy [expr {$xc + $feeder}] [expr {$fy + $feeder}]
             set x_min [expr {min($x_min, $xc)}]
         }
         set xb [expr {$x_bus + [lsearch $globals $n] * $column_pitch}]
         rect m5 $x_min $fy [expr {$xb + $feeder}] [expr {$fy + $feeder}]
-        rect via4 [expr {$xb + 0.1}] [expr {$fy + 0.1}] [expr {$xb + $feeder - 0.1}] [expr {$fy + $feeder - 0.1}]
+        rect via4 $xb $fy [expr {$xb + $feeder}] [expr {$fy + $feeder}]
         if {![dict exists $bus_span $n]} {dict set bus_span $n [list $fy $fy]}
         lassign [dict get $bus_span $n] a c
         dict set bus_span $n [list [expr {min($a, $fy)}] [expr {max($c, $fy)}]]
