@@ -357,12 +357,13 @@ proc block {legs} {
                 set y [expr {$y + 0.6}]
             }
             set ytop $previous
+            # a dummy column is shorted and hangs on the pin rail, so that no node floats
             if {$name eq "dummy"} {
                 rect m1 [expr {$x - 0.45}] [expr {$yr + 0.03}] [expr {$x + 0.45}] [expr {$ytop - 0.03}]
             } else {
                 rect via1 [expr {$x - 0.3}] [expr {$yr + 0.43}] [expr {$x + 0.3}] [expr {$yr + 1.73}]
-                rect via1 [expr {$x - 0.3}] [expr {$ytop - 1.73}] [expr {$x + 0.3}] [expr {$ytop - 0.43}]
             }
+            rect via1 [expr {$x - 0.3}] [expr {$ytop - 1.73}] [expr {$x + 0.3}] [expr {$ytop - 0.43}]
         }
         if {$name ne "dummy"} {
             rect m2 [expr {[lindex $xs 0] - 0.45}] [expr {$yr + 0.33}] [expr {[lindex $xs end] + 0.45}] [expr {$yr + 1.83}]
@@ -370,7 +371,7 @@ proc block {legs} {
         }
         incr col $n
     }
-    set x_pin0 [expr {$x_res + $res_pitch - 0.45}]
+    set x_pin0 [expr {$x_res - 0.45}]
 
     # drain channel: each resistor group reaches its met3 track on a met4 stub
     set channel_end 0
@@ -392,9 +393,13 @@ proc block {legs} {
         lassign [dict get $ends $t] a b
         dict set ends $t [list [expr {min($a, $x)}] [expr {max($b, $x)}]]
     }
+    # the drain nets keep the schematic's names, which the testbench probes
     dict for {t span} $ends {
         set y1 [expr {$yc + $t * $track_pitch}]
-        rect m3 [expr {[lindex $span 0] - $stub / 2}] $y1 [expr {[lindex $span 1] + $stub / 2}] [expr {$y1 + $track}]
+        set x1 [expr {[lindex $span 0] - $stub / 2}]
+        rect m3 $x1 $y1 [expr {[lindex $span 1] + $stub / 2}] [expr {$y1 + $track}]
+        place_box $x1 $y1 [expr {$x1 + 0.5}] [expr {$y1 + $track}]
+        label [lindex $legs [expr {$t / 5}]]_m[expr {$t % 5}] c m3
     }
 
     # met4 columns at the right end, one per net, each fed on met2
@@ -488,7 +493,10 @@ foreach n $globals {
     lassign [dict get $bus_span $n] a c
     set xb [expr {$x_bus + [lsearch $globals $n] * $column_pitch}]
     rect m4 $xb $a [expr {$xb + $feeder}] [expr {$c + $feeder}]
-    if {$n ne "s1_mid"} {
+    if {$n eq "s1_mid"} {
+        place_box $xb [expr {$c + $feeder - 1.0}] [expr {$xb + $feeder}] [expr {$c + $feeder}]
+        label $n c m4
+    } else {
         port_label $n m4 $xb [expr {$c + $feeder - 1.0}] [expr {$xb + $feeder}] [expr {$c + $feeder}]
     }
 }
