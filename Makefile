@@ -153,13 +153,24 @@ logic-bench: deps
 
 # LAYOUT
 # Magic goes on to read stdin after an error in the script, so stdin is closed and the old GDS removed first.
-.PHONY: layout
+.PHONY: layout layout-plot
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/stack.gds
+layout: build/layout/stack.gds build/layout/stack.spice
 
 build/layout/stack.gds: layout/stack.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/stack.tcl < /dev/null > build/layout/stack.log 2>&1
 	@test -f $@ || { tail -20 build/layout/stack.log; exit 1; }
+
+# netlist with merged fingers, for a run that sets extracted = "build/layout/stack.spice"
+build/layout/stack.spice: build/layout/stack.gds layout/extract.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl < /dev/null > build/layout/extract.log 2>&1
+	@grep -q '^\.subckt stack ' $@ || { tail -20 build/layout/extract.log; exit 1; }
+
+layout-plot: doc/img/stack_layout.png
+
+doc/img/stack_layout.png: build/layout/stack.gds layout/plot.py
+	$(PYTHON) layout/plot.py $< $@

@@ -24,8 +24,8 @@ array set leg {
 }
 
 # FLOORPLAN
-# Bands from the bottom up; each band holds blocks side by side, and a block holds the legs that share one
-# switch row and its well.
+# Bands from the bottom up. Each band holds blocks side by side, and a block holds the legs that share one
+# switch row and its well. STACK_BANDS draws a few bands alone, for checking one block.
 set bands {
     {{nrz_dn_p}}
     {{nrz_up_p} {nrz_up_n}}
@@ -39,22 +39,22 @@ set bands {
 if {[info exists env(STACK_BANDS)]} {set bands $env(STACK_BANDS)}
 set globals {vdd vss vm vr1 vr2 txn_p txn_n txp_p txp_n s1_mid}
 
-# Gate contacts on one side need a finger pitch of 0.54 um; the generator's own 0.48 um pitch
+# Gate contacts on one side need a finger pitch of 0.54 um. The generator's own 0.48 um pitch
 # alternates them top and bottom, which would leave the drains no way out.
 set pitch 0.54
 set res_pitch 1.48
 set column 3.4
 set column_pitch 3.8
 
-# EM widths, from the kit's DCCURRENTDENSITY at Tj = 90 C (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um,
-# met5 10.17 mA/um; mcon 0.36, via 0.29, via2 and via3 0.48, via4 2.49 mA per cut), for 6 mA on every output
-# and rail path
+# Widths for 6 mA on every output and rail path, from the kit's average current limits at Tj = 90 C
+# (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, met5 10.17 mA/um, and per cut mcon 0.36, via 0.29,
+# via2 and via3 0.48, via4 2.49 mA)
 set rail 2.2        ;# source and pin rails on met2, 6.2 mA
 set drain_rail 0.8  ;# half a segment on met2, 2.2 mA for the 1.7 mA of half the base
 set stub 0.9        ;# drain stubs on met2 and met4, 2.5 mA, 4 cuts of via2 or via3 (1.9 mA) at each end
 set track 1.0       ;# drain channel on met3, 6.8 mA for the 3.3 mA of the base
 set track_pitch 1.4
-set gate_track 0.4  ;# gate on met2; its charge reverses at every edge, so no average limit applies
+set gate_track 0.4  ;# gate on met2, whose charge reverses at every edge, so no average limit applies
 set feeder 3.4      ;# met5 feeders and met4 columns, at least 4 via4 cuts (10 mA) where they cross
 
 # SHAPES
@@ -74,13 +74,18 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+# ports numbered in the schematic's order
+set ports {vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n}
+foreach name {nrz_up_p nrz_dn_p nrz_up_n nrz_dn_n hsd_up_p hsd_dn_p lsd_src_p lsd_snk_p
+              hsd_up_n hsd_dn_n lsd_src_n lsd_snk_n s1_src s1_snk s2} {
+    for {set k 0} {$k < 5} {incr k} {lappend ports ${name}_g$k}
+}
+
 proc port_label {name layer x1 y1 x2 y2} {
-    global port_index
     place_box $x1 $y1 $x2 $y2
     label $name c $layer
-    port make [incr port_index]
+    port make [expr {[lsearch $::ports $name] + 1}]
 }
-set port_index 0
 
 # a via stack from met2 up to met4 over one rectangle
 proc stack_m2_m4 {x1 y1 x2 y2} {
@@ -91,8 +96,8 @@ proc stack_m2_m4 {x1 y1 x2 y2} {
     rect via3 [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] [expr {$y2 - 0.1}]
 }
 
-# tap ring of width 0.42 with its contact loop; met1 only on the left and right sides, so that the
-# drain and gate straps cross the top and bottom on met1
+# Tap ring 0.42 um wide with a closed contact loop. Met1 covers only the left and right sides, so that the
+# drain and gate straps cross the top and bottom on met1.
 proc tap_ring {diff contact x1 y1 x2 y2} {
     set w 0.42
     foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}] $x1 [expr {$y2 - $w}] $x2 $y2 \
@@ -177,9 +182,9 @@ proc block {legs} {
     set sources {}
     set wmax 0
     foreach name $legs {
-        lassign $leg($name) t w
-        if {[lsearch $sources [lindex $leg($name) 6]] < 0} {lappend sources [lindex $leg($name) 6]}
-        if {$w > $wmax} {set wmax $w}
+        set source [lindex $leg($name) 6]
+        if {$source ni $sources} {lappend sources $source}
+        set wmax [expr {max($wmax, [lindex $leg($name) 1])}]
     }
     if {$type eq "pfet"} {
         set well nwell
@@ -204,7 +209,7 @@ proc block {legs} {
     set yc [expr {$yd + $drain_rail + 0.5}]
     set yr [expr {$yc + ($ntracks - 1) * $track_pitch + $track + 1.2}]
 
-    # row plans: groups of fingers and of resistor columns, with one dummy at each end
+    # finger groups and resistor columns, with a dummy at each end
     set fingers {}
     set columns {}
     set first_source [lindex $leg([lindex $legs 0]) 6]
@@ -212,7 +217,7 @@ proc block {legs} {
     lappend fingers [list dummy 0 2 $first_source [lindex $leg([lindex $legs 0]) 1]]
     lappend columns [list dummy 0 1 [lindex $leg([lindex $legs 0]) 4]]
     foreach name $legs {
-        lassign $leg($name) t w unit base lengths far source
+        lassign $leg($name) device w unit base lengths far source
         set counts [list $base 1 2 4 8]
         set units {}
         foreach m $counts {lappend units [expr {$m * $unit}]}
@@ -278,7 +283,7 @@ proc block {legs} {
     set x_left [expr {$x_row - 0.34}]
     set x_right [expr {$x_row + $row_width + 0.34}]
 
-    # gates: met1 stub from each group's gate strip down to its met2 track, labelled at the block's left edge
+    # gate stubs on met1 down to the met2 tracks, labelled at the block's left edge
     set gate_end {}
     foreach s $gate_stubs {
         lassign $s t x gy
@@ -297,7 +302,7 @@ proc block {legs} {
         }
     }
 
-    # drains: met2 stub from each group's drain rail up to its met3 track
+    # drain stubs on met2 up to the met3 tracks
     foreach s $drain_stubs {
         lassign $s t x
         set y1 [expr {$yc + $t * $track_pitch}]
@@ -334,7 +339,7 @@ proc block {legs} {
         lappend ring_y [expr {$yb + $wmax - 0.6}]
     }
 
-    # resistor row: columns of series resistors, the switch end at the bottom
+    # resistor columns, switch end at the bottom
     set col 0
     set res_stubs {}
     set ytop 0
@@ -373,8 +378,7 @@ proc block {legs} {
     }
     set x_pin0 [expr {$x_res - 0.45}]
 
-    # drain channel: each resistor group reaches its met3 track on a met4 stub
-    set channel_end 0
+    # resistor groups down to the drain channel on met4
     foreach s $res_stubs {
         lassign $s t x
         set y1 [expr {$yc + $t * $track_pitch}]
@@ -406,7 +410,7 @@ proc block {legs} {
     set x_tap [expr {max($rx2 + $outside, $x_res + $res_width + 0.5) + 1.0}]
     set nets $sources
     foreach n [concat [list $pin] $ring_nets] {
-        if {[lsearch $nets $n] < 0} {lappend nets $n}
+        if {$n ni $nets} {lappend nets $n}
     }
     set feeds {}
     foreach n $sources {
@@ -435,7 +439,6 @@ cellname create stack
 load stack
 set x_bus 0
 set y 0
-set feeders {}
 set band_taps {}
 foreach band $bands {
     set x 0
@@ -466,7 +469,7 @@ foreach b $band_taps {
     lassign $b y0 height taps
     set nets {}
     foreach t $taps {
-        if {[lsearch $nets [lindex $t 0]] < 0} {lappend nets [lindex $t 0]}
+        if {[lindex $t 0] ni $nets} {lappend nets [lindex $t 0]}
     }
     if {[llength $nets] * ($feeder + 1.6) > $height} {error "band at $y0 too low for [llength $nets] feeders"}
     foreach n $nets {
@@ -487,7 +490,6 @@ foreach b $band_taps {
         dict set bus_span $n [list [expr {min($a, $fy)}] [expr {max($c, $fy)}]]
     }
 }
-set top [expr {$y - 1.5}]
 foreach n $globals {
     if {![dict exists $bus_span $n]} continue
     lassign [dict get $bus_span $n] a c
