@@ -43,19 +43,24 @@ set globals {vdd vss vm vr1 vr2 txn_p txn_n txp_p txp_n s1_mid}
 # alternates them top and bottom, which would leave the drains no way out.
 set pitch 0.54
 set res_pitch 1.48
-set column 3.4
-set column_pitch 3.8
+set column 1.6
+set column_pitch 2.0
+set strap 1.2
+set strap_pitch 10.0
 
 # Widths for 6 mA on every output and rail path, from the kit's average current limits at Tj = 90 C
 # (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, met5 10.17 mA/um, and per cut mcon 0.36, via 0.29,
 # via2 and via3 0.48, via4 2.49 mA)
-set rail 2.2        ;# source and pin rails on met2, 6.2 mA
+set rail 2.2        ;# source and pin rails on met2 and met3, 21 mA, strapped every 10 um
 set drain_rail 0.8  ;# half a segment on met2, 2.2 mA for the 1.7 mA of half the base
 set stub 0.9        ;# drain stubs on met2 and met4, 2.5 mA, 4 cuts of via2 or via3 (1.9 mA) at each end
 set track 1.0       ;# drain channel on met3, 6.8 mA for the 3.3 mA of the base
 set track_pitch 1.4
 set gate_track 0.4  ;# gate on met2, whose charge reverses at every edge, so no average limit applies
-set feeder 3.4      ;# met5 feeders and met4 columns, at least 4 via4 cuts (10 mA) where they cross
+set strap_cuts 3    ;# via4 cuts of a met4 strap into its feeder, 7.5 mA
+set feeder 5.0      ;# met5 feeders of sources and pins, 51 mA
+set ring_feeder 1.6 ;# met5 feeders of well ties, which carry no current
+set bus 6.0         ;# met4 buses at the right edge, 41 mA
 
 # SHAPES
 set ox 0
@@ -175,7 +180,8 @@ proc centroid {counts} {
 # Gate tracks at the bottom, the switch row in its ring and well, source rails, drain rails, the drain
 # channel, the resistor row and the pin rail. Returns width, height and the met4 columns to the feeders.
 proc block {legs} {
-    global leg pitch res_pitch column column_pitch rail drain_rail stub track track_pitch gate_track
+    global leg pitch res_pitch column column_pitch rail drain_rail stub track track_pitch gate_track \
+        strap strap_pitch
     set type [lindex $leg([lindex $legs 0]) 0]
     set pin [lindex $leg([lindex $legs 0]) 5]
     set body [lindex $leg([lindex $legs 0]) 7]
@@ -227,16 +233,40 @@ proc block {legs} {
     lappend fingers [list dummy 0 2 $last_source [lindex $leg([lindex $legs end]) 1]]
     lappend columns [list dummy 0 1 [lindex $leg([lindex $legs end]) 4]]
 
-    set slots 0
-    foreach g $fingers {incr slots [expr {[lindex $g 2] + 2}]}
-    set row_width [expr {($slots - 2) * $pitch}]
-    set ncolumns 0
-    foreach g $columns {incr ncolumns [lindex $g 2]}
-    set res_width [expr {($ncolumns - 1) * $res_pitch}]
+    # Each resistor group stands over its finger group, pushed apart where it is the wider, so that the
+    # drain channel carries almost no current.
+    set slot 0
+    set centres {}
+    foreach g $fingers {
+        lappend centres [expr {($slot + [lindex $g 2] / 2.0) * $pitch}]
+        incr slot [expr {[lindex $g 2] + 2}]
+    }
+    set row_width [expr {($slot - 2) * $pitch}]
+    set res_x {}
+    set last -1e9
+    set drift 0
+    foreach g $columns centre $centres {
+        set n [lindex $g 2]
+        set x [expr {max($centre - ($n - 1) * $res_pitch / 2, $last + $res_pitch)}]
+        set drift [expr {$drift + $x + ($n - 1) * $res_pitch / 2 - $centre}]
+        set xs {}
+        for {set i 0} {$i < $n} {incr i} {lappend xs [expr {$x + $i * $res_pitch}]}
+        lappend res_x $xs
+        set last [lindex $xs end]
+    }
+    set drift [expr {$drift / [llength $columns]}]
     set margin [expr {1.0 + 0.82 + $outside + 0.5}]
-    set content [expr {max($row_width + 2 * $margin, $res_width + 2.0)}]
-    set x_row [expr {($content - $row_width) / 2}]
-    set x_res [expr {($content - $res_width) / 2}]
+    set left [expr {min(-$margin, [lindex $res_x 0 0] - $drift - 1.0)}]
+    set x_row [expr {-$left}]
+    set shifted {}
+    foreach xs $res_x {
+        set row {}
+        foreach x $xs {lappend row [expr {$x - $drift - $left}]}
+        lappend shifted $row
+    }
+    set res_x $shifted
+    set res_left [expr {[lindex $res_x 0 0] - 0.45}]
+    set res_right [expr {[lindex $res_x end end] + 0.45}]
 
     # switch row
     set slot 0
@@ -340,15 +370,11 @@ proc block {legs} {
     }
 
     # resistor columns, switch end at the bottom
-    set col 0
     set res_stubs {}
     set ytop 0
-    foreach g $columns {
+    foreach g $columns xs $res_x {
         lassign $g name k n lengths
-        set xs {}
-        for {set i 0} {$i < $n} {incr i} {
-            set x [expr {$x_res + ($col + $i) * $res_pitch}]
-            lappend xs $x
+        foreach x $xs {
             set y $yr
             set previous {}
             foreach l $lengths {
@@ -374,9 +400,7 @@ proc block {legs} {
             rect m2 [expr {[lindex $xs 0] - 0.45}] [expr {$yr + 0.33}] [expr {[lindex $xs end] + 0.45}] [expr {$yr + 1.83}]
             lappend res_stubs [list [expr {[lsearch $legs $name] * 5 + $k}] [lindex $xs [expr {$n / 2}]]]
         }
-        incr col $n
     }
-    set x_pin0 [expr {$x_res - 0.45}]
 
     # resistor groups down to the drain channel on met4
     foreach s $res_stubs {
@@ -406,100 +430,168 @@ proc block {legs} {
         label [lindex $legs [expr {$t / 5}]]_m[expr {$t % 5}] c m3
     }
 
-    # met4 columns at the right end, one per net, each fed on met2
-    set x_tap [expr {max($rx2 + $outside, $x_res + $res_width + 0.5) + 1.0}]
-    set nets $sources
-    foreach n [concat [list $pin] $ring_nets] {
-        if {$n ni $nets} {lappend nets $n}
-    }
-    set feeds {}
-    foreach n $sources {
-        set y [expr {$ys + [lsearch $sources $n] * ($rail + 0.3)}]
-        lappend feeds [list $n $x_row $y [expr {$y + $rail}]]
-    }
-    lappend feeds [list $pin $x_pin0 [expr {$ytop - 2.13}] [expr {$ytop + 0.07}]]
-    set sides [list [lindex $ring_sides 1] [lindex $ring_sides 3]]
-    foreach n $ring_nets y $ring_y x [lrange $sides 0 [expr {[llength $ring_nets] - 1}]] {
-        rect via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.6}]
-        lappend feeds [list $n [expr {$x - 0.23}] $y [expr {$y + 0.6}]]
-    }
+    # source rails and pin rail on met2 and met3, each strapped on met4 every 10 um; the straps of a second
+    # source rail sit half way between those of the first
     set taps {}
-    foreach f $feeds {
-        lassign $f n x y1 y2
-        set xc [expr {$x_tap + [lsearch $nets $n] * $column_pitch}]
-        rect m2 $x $y1 [expr {$xc + $column}] $y2
-        stack_m2_m4 $xc $y1 [expr {$xc + $column}] $y2
-        lappend taps [list $n $xc $y1 $y2]
+    foreach n $sources {
+        set i [lsearch $sources $n]
+        set y [expr {$ys + $i * ($rail + 0.3)}]
+        set x1 [expr {$x_row - 0.13}]
+        set x2 [expr {$x_row + $row_width + 0.13}]
+        rect m2 $x1 $y $x2 [expr {$y + $rail}]
+        rect m3 $x1 $y $x2 [expr {$y + $rail}]
+        rect via2 [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y + $rail - 0.1}]
+        for {set x [expr {$x1 + 0.5 + $i * $strap_pitch / 2}]} {$x + $strap < $x2} {set x [expr {$x + $strap_pitch}]} {
+            rect m4 $x $y [expr {$x + $strap}] [expr {$y + $rail}]
+            rect via3 $x [expr {$y + 0.1}] [expr {$x + $strap}] [expr {$y + $rail - 0.1}]
+            lappend taps [list $n source $x [expr {$x + $strap}] $y [expr {$y + $rail}] [expr {$y + $rail}]]
+        }
     }
-    return [list [expr {$x_tap + [llength $nets] * $column_pitch + 1.0}] [expr {$ytop + 1.0}] $taps]
+    set y1 [expr {$ytop - 2.13}]
+    set y2 [expr {$ytop + 0.07}]
+    rect m2 $res_left $y1 $res_right $y2
+    rect m3 $res_left $y1 $res_right $y2
+    rect via2 [expr {$res_left + 0.1}] [expr {$y1 + 0.1}] [expr {$res_right - 0.1}] [expr {$y2 - 0.1}]
+    for {set x [expr {$res_left + 0.5}]} {$x + $strap < $res_right} {set x [expr {$x + $strap_pitch}]} {
+        rect m4 $x $y1 [expr {$x + $strap}] $y2
+        rect via3 $x [expr {$y1 + 0.1}] [expr {$x + $strap}] [expr {$y2 - 0.1}]
+        lappend taps [list $pin pin $x [expr {$x + $strap}] $y1 $y2 [expr {$yr + 2.5}]]
+    }
+
+    # well ties on met2 to a met4 column each at the right end
+    set x_tap [expr {max($rx2 + $outside, $res_right) + 1.0}]
+    set sides [list [lindex $ring_sides 1] [lindex $ring_sides 3]]
+    set i 0
+    foreach n $ring_nets y $ring_y x [lrange $sides 0 [expr {[llength $ring_nets] - 1}]] {
+        set xc [expr {$x_tap + $i * $column_pitch}]
+        rect via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.6}]
+        rect m2 [expr {$x - 0.23}] $y [expr {$xc + $column}] [expr {$y + 0.6}]
+        stack_m2_m4 $xc $y [expr {$xc + $column}] [expr {$y + 0.6}]
+        lappend taps [list $n ring $xc [expr {$xc + $column}] $y [expr {$y + 0.6}] $y]
+        incr i
+    }
+    return [list [expr {$x_tap + $i * $column_pitch + 1.0}] [expr {$ytop + 1.0}] $taps]
 }
 
 # CELL
+# Each band's nets run on met5 feeders over the band to one met4 bus per net at the right edge. Source
+# feeders lie under the source rails and pin feeders over the pin rails, so that every met4 strap runs
+# clear of the drain channel.
 cellname create stack
 load stack
 set x_bus 0
 set y 0
-set band_taps {}
+set band_list {}
 foreach band $bands {
     set x 0
-    set height 0
+    set top $y
     set taps {}
     foreach legs $band {
         set ox $x
         set oy $y
         lassign [block $legs] w h block_taps
         foreach t $block_taps {
-            lassign $t n xc y1 y2
-            lappend taps [list $n [expr {$x + $xc}] [expr {$y + $y1}] [expr {$y + $y2}]]
+            lassign $t n role x1 x2 y1 y2 limit
+            lappend taps [list $n $role [expr {$x + $x1}] [expr {$x + $x2}] [expr {$y + $y1}] [expr {$y + $y2}] \
+                [expr {$y + $limit}]]
         }
+        puts "block $legs: x [grid $x] to [grid [expr {$x + $w}]], y [grid $y] to [grid [expr {$y + $h}]]"
         set x [expr {$x + $w + 2.0}]
-        set height [expr {max($height, $h)}]
+        set top [expr {max($top, $y + $h)}]
     }
     set x_bus [expr {max($x_bus, $x)}]
-    lappend band_taps [list $y $height $taps]
-    set y [expr {$y + $height + 1.5}]
+
+    set sources {}
+    set pins {}
+    # a source feeder must end under its rail's top, a pin feeder start over its resistors' bottom bars
+    foreach t $taps {
+        lassign $t n role x1 x2 y1 y2 limit
+        if {$role eq "source" && (![dict exists $sources $n] || [dict get $sources $n] > $limit)} {
+            dict set sources $n $limit
+        }
+        if {$role eq "pin" && (![dict exists $pins $n] || [dict get $pins $n] < $limit)} {dict set pins $n $limit}
+    }
+    set ties {}
+    foreach t $taps {
+        lassign $t n role
+        if {$role eq "ring" && ![dict exists $sources $n] && ![dict exists $pins $n] && $n ni $ties} {
+            lappend ties $n
+        }
+    }
+    set feeders {}
+    set fy [expr {$y + 0.5}]
+    foreach {n limit} [lsort -stride 2 -index 1 -real $sources] {
+        if {$fy + $feeder > $limit} {error "no room for the $n feeder under its rail at $limit"}
+        lappend feeders [list $n source $fy [expr {$fy + $feeder}]]
+        set fy [expr {$fy + $feeder + 1.6}]
+    }
+    foreach n $ties {
+        lappend feeders [list $n ring $fy [expr {$fy + $ring_feeder}]]
+        set fy [expr {$fy + $ring_feeder + 1.6}]
+    }
+    set order [lsort -stride 2 -index 1 -real -decreasing $pins]
+    set band_top [expr {max($top, $fy + [dict size $pins] * ($feeder + 1.6))}]
+    set i 0
+    foreach {n limit} $order {
+        set band_top [expr {max($band_top, $limit + ($i + 1) * $feeder + $i * 1.6 + 0.5)}]
+        incr i
+    }
+    set i 0
+    foreach {n limit} $order {
+        set fy [expr {$band_top - 0.5 - ($i + 1) * $feeder - $i * 1.6}]
+        lappend feeders [list $n pin $fy [expr {$fy + $feeder}]]
+        incr i
+    }
+    lappend band_list [list $taps $feeders]
+    set y [expr {$band_top + 1.5}]
 }
 
-# FEEDERS
-# Each band's nets run on met5 over the band to a met4 bus per net at the right edge.
+# FEEDERS AND BUSES
 set ox 0
 set oy 0
 set bus_span {}
-foreach b $band_taps {
-    lassign $b y0 height taps
-    set nets {}
+foreach b $band_list {
+    lassign $b taps feeders
+    set x_min {}
     foreach t $taps {
-        if {[lindex $t 0] ni $nets} {lappend nets [lindex $t 0]}
-    }
-    if {[llength $nets] * ($feeder + 1.6) > $height} {error "band at $y0 too low for [llength $nets] feeders"}
-    foreach n $nets {
-        set fy [expr {$y0 + 0.5 + [lsearch $nets $n] * ($feeder + 1.6)}]
-        set x_min 1e9
-        foreach t $taps {
-            lassign $t tn xc y1 y2
-            if {$tn ne $n} continue
-            rect m4 $xc [expr {min($y1, $fy)}] [expr {$xc + $feeder}] [expr {max($y2, $fy + $feeder)}]
-            rect via4 $xc $fy [expr {$xc + $feeder}] [expr {$fy + $feeder}]
-            set x_min [expr {min($x_min, $xc)}]
+        lassign $t n role x1 x2 y1 y2
+        set f {}
+        foreach choice [list $role source pin ring] {
+            foreach g $feeders {
+                if {[lindex $g 0] eq $n && [lindex $g 1] eq $choice} {set f $g; break}
+            }
+            if {$f ne ""} break
         }
-        set xb [expr {$x_bus + [lsearch $globals $n] * $column_pitch}]
-        rect m5 $x_min $fy [expr {$xb + $feeder}] [expr {$fy + $feeder}]
-        rect via4 $xb $fy [expr {$xb + $feeder}] [expr {$fy + $feeder}]
-        if {![dict exists $bus_span $n]} {dict set bus_span $n [list $fy $fy]}
+        lassign $f fn frole fy1 fy2
+        rect m4 $x1 [expr {min($y1, $fy1)}] $x2 [expr {max($y2, $fy2)}]
+        rect via4 $x1 $fy1 $x2 $fy2
+        if {![dict exists $x_min "$n $frole"] || [dict get $x_min "$n $frole"] > $x1} {dict set x_min "$n $frole" $x1}
+    }
+    foreach f $feeders {
+        lassign $f n role fy1 fy2
+        set xb [expr {$x_bus + [lsearch $globals $n] * ($bus + 0.4)}]
+        rect m5 [expr {[dict get $x_min "$n $role"] - 0.4}] $fy1 [expr {$xb + $bus + 0.4}] $fy2
+        puts "feeder $n $role: x [grid [dict get $x_min "$n $role"]] to [grid $xb], y [grid $fy1] to [grid $fy2]"
+        rect via4 $xb $fy1 [expr {$xb + $bus}] $fy2
+        if {![dict exists $bus_span $n]} {dict set bus_span $n [list $fy1 $fy2]}
         lassign [dict get $bus_span $n] a c
-        dict set bus_span $n [list [expr {min($a, $fy)}] [expr {max($c, $fy)}]]
+        dict set bus_span $n [list [expr {min($a, $fy1)}] [expr {max($c, $fy2)}]]
     }
 }
+
+# the ports sit half way along their buses
 foreach n $globals {
     if {![dict exists $bus_span $n]} continue
     lassign [dict get $bus_span $n] a c
-    set xb [expr {$x_bus + [lsearch $globals $n] * $column_pitch}]
-    rect m4 $xb $a [expr {$xb + $feeder}] [expr {$c + $feeder}]
+    set xb [expr {$x_bus + [lsearch $globals $n] * ($bus + 0.4)}]
+    rect m4 $xb $a [expr {$xb + $bus}] $c
+    set middle [expr {($a + $c) / 2}]
+    puts "bus $n: x [grid $xb], y [grid $a] to [grid $c], port at [grid $middle]"
     if {$n eq "s1_mid"} {
-        place_box $xb [expr {$c + $feeder - 1.0}] [expr {$xb + $feeder}] [expr {$c + $feeder}]
+        place_box $xb [expr {$middle - 0.5}] [expr {$xb + $bus}] [expr {$middle + 0.5}]
         label $n c m4
     } else {
-        port_label $n m4 $xb [expr {$c + $feeder - 1.0}] [expr {$xb + $feeder}] [expr {$c + $feeder}]
+        port_label $n m4 $xb [expr {$middle - 0.5}] [expr {$xb + $bus}] [expr {$middle + 0.5}]
     }
 }
 
