@@ -20,15 +20,16 @@ Every leg is one block, drawn from the bottom up:
 
 - the five gate tracks on met2, labelled with the gate ports at the block's left edge;
 - the switch row, one generator device per group of fingers, with all gate contacts at the bottom and its tap ring;
-- the source rail on met2, then one drain rail per group;
+- the source rail, then one drain rail per group;
 - the drain channel, five met3 tracks, one per segment, labelled with the schematic's drain net names;
 - the resistor row, one column per unit, switch end at the bottom;
-- the pin rail on met2 over the resistors' far ends.
+- the pin rail over the resistors' far ends.
 
 Each segment is split into halves on both sides of segment 1, in the order 4, 3, 2, base, 1, base, 2, 3, 4, so
-every segment's centroid is the row's. The resistor row keeps the same order. A dummy of two fingers, gate tied to
-its source, ends each switch row, and a shorted dummy resistor column hung on the pin rail ends each resistor row.
-Drains reach their track on met2 from below and the resistors on met4 from above, so the two sides never cross.
+every segment's centroid is the row's. Each resistor group stands over its own finger group, so the drain channel
+only joins the two halves and carries almost no current. A dummy of two fingers, gate tied to its source, ends
+each switch row, and a shorted dummy resistor column hung on the pin rail ends each resistor row. Drains reach
+their track on met2 from below and the resistors on met4 from above, so the two sides never cross.
 
 The generator's own finger pitch (0.48 um at L = 0.15 um) alternates the gate contacts top and bottom, which
 would leave the drains no way out of the row. We pass ``min_effl 0.245`` and ``min_allc 0``, which gives a
@@ -40,50 +41,52 @@ hsd_up and lsd_src of one pin share one block, so they sit in one isolated p-wel
 Floorplan
 ---------
 
-Blocks stand side by side in bands, from the bottom up:
+One met4 bus per net runs up a trunk in the middle of the cell. Blocks stand left and right of it, and the four
+long legs are split around it after segment 1. The bands, from the bottom up:
 
 .. list-table::
    :header-rows: 1
 
    * - Band
-     - Blocks
-     - Well
+     - Left of the trunk
+     - Right of the trunk
    * - 1
-     - nrz_dn_p
-     - p-well on VM in deep n-well
+     - nrz_dn_p, split
+     - nrz_dn_p, split
    * - 2
-     - nrz_up_p, nrz_up_n
-     - n-well on VDD
+     - nrz_up_p
+     - nrz_up_n
    * - 3
-     - nrz_dn_n
-     - p-well on VM in deep n-well
+     - nrz_dn_n, split
+     - nrz_dn_n, split
    * - 4
-     - hsd_dn_p
-     - substrate
+     - hsd_dn_p, split
+     - hsd_dn_p, split
    * - 5
-     - hsd_up_p with lsd_src_p, S2
-     - p-well on txp_p in deep n-well, substrate
+     - hsd_up_p with lsd_src_p
+     - hsd_up_n with lsd_src_n
    * - 6
-     - lsd_snk_p, lsd_snk_n, s1_snk
-     - substrate
+     - s1_snk, lsd_snk_p
+     - lsd_snk_n, s1_src
    * - 7
-     - hsd_up_n with lsd_src_n, s1_src
-     - p-well on txp_n in deep n-well, p-well on s1_mid in deep n-well
+     - S2
+     -
    * - 8
-     - hsd_dn_n
-     - substrate
+     - hsd_dn_n, split
+     - hsd_dn_n, split
 
-Each pin's legs are stacked with their resistors, S2 stands by the HSD legs of txp_p, S1 stands by the LSD legs,
-and the two lsd_snk legs stand against each other.
+The two lsd_snk legs face each other across the trunk with the halves of S1 outside them, and S2 stands
+between the LSD legs and hsd_dn_n.
 
 - Every switch row has a closed tap ring: a p-tap on VSS on the substrate, an n-tap on VDD around the PMOS, and a
   p-tap on the body net inside each isolated p-well.
-- Each isolated p-well sits in its own deep n-well, closed by an n-well ring with an n-tap on VDD. The ring overlaps
-  the deep n-well by 1.2 um inside and 0.6 um outside.
+- Each isolated p-well (VM under nrz_dn, txp_p or txp_n under hsd_up and lsd_src, s1_mid under s1_src) sits in
+  its own deep n-well, closed by an n-well ring with an n-tap on VDD. The ring overlaps the deep n-well by 1.2 um
+  inside and 0.6 um outside.
 - VSS is the only substrate tie. Every resistor sits on the substrate, so its body is VSS as in the schematic.
 
-Wiring and electromigration
----------------------------
+Wiring, electromigration and series resistance
+----------------------------------------------
 
 Every width comes from the kit's average current limits at Tj = 90 C (``DCCURRENTDENSITY`` of the sky130
 technology LEF): met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, met5 10.17 mA/um, and per cut 0.36 mA (mcon),
@@ -97,8 +100,17 @@ service current.
      - Drawn
      - Limit
    * - Source and pin rails
-     - met2, 2.2 um
-     - 6.2 mA
+     - met2 and met3, 2.2 um, strapped every 5 um
+     - 21 mA
+   * - Straps to the feeders
+     - met4, 1.2 um, at least 2 via4 cuts
+     - 5 mA each
+   * - Source feeders, pin feeders
+     - met5, up to 12 um under the source rails, 7 um over the pin rails
+     - 71 mA or more
+   * - Buses in the trunk
+     - met4, 6 um
+     - 41 mA
    * - Drain rail of half a segment
      - met2, 0.8 um, 2 vias per drain strap
      - 2.2 mA (half the base carries 1.7 mA)
@@ -108,9 +120,6 @@ service current.
    * - Drain channel
      - met3, 1.0 um
      - 6.8 mA (the base carries 3.3 mA)
-   * - Block columns and band feeders
-     - met4 and met5, 3.4 um, 4 via4 cuts at each crossing
-     - 10 mA
    * - Resistor ends
      - 8 vias each
      - 2.3 mA (a unit carries 0.18 mA)
@@ -118,14 +127,18 @@ service current.
 The gate tracks are 0.4 um of met2 with one via at each group. The gate charge reverses at every edge, so the
 average limits do not bind there.
 
-Each block brings its source, pin and ring nets to met4 columns at its right end. The columns reach one met5
-feeder per net over the band, and the feeders end on one met4 bus per net at the cell's right edge, where the
-supply and pin ports are labelled.
+A 50 ohm leg has no room for metal resistance, so the rails, feeders and buses are sized for it as well. From
+the sheet resistances (met2 0.125, met3 and met4 0.047, met5 0.029 ohm per square) and the cut counts, each leg
+adds an estimated 0.19 to 0.54 ohm (0.4% to 1.1%) between its devices and its two buses. The split long legs are
+the lowest and the shared hsd_up and lsd_src blocks the highest. The buses then add up to 1.2 ohm between a
+band and the port label in the middle of the trunk, so the top level must feed each bus along its length or
+near the bands that it serves. Magic's resistance extraction takes every via array as a single cut and gives
+about 6 ohm per via stack, so it was not used for these figures.
 
 Results
 -------
 
-These checks were run with ``signoff run signoff/stack.toml --only drc,lvs,pex`` and
+The checks were run with ``signoff run signoff/stack.toml --only drc,lvs,pex``, ``signoff extract`` and
 ``signoff sim signoff/stack.toml tb_stack --corner tt``.
 
 .. list-table::
@@ -136,30 +149,73 @@ These checks were run with ``signoff run signoff/stack.toml --only drc,lvs,pex``
    * - DRC, Magic full rules and the kit's KLayout deck
      - no error
    * - LVS, netgen against ``build/sch/stack.spice``
-     - match, 84 ports
+     - 175 devices and 84 ports match
    * - Area (``stack.area_um2``)
-     - 85,297 um2, 287.7 um by 296.4 um
+     - 118,198 um2, 343.2 um by 344.4 um
    * - Extracted devices
-     - 2300 nfet, 272 pfet and 688 res_high_po lines, 2034 capacitors
+     - 2300 nfet, 272 pfet and 688 res_high_po lines, 1794 capacitors
    * - Wiring capacitance of txn_p, txn_n
-     - 99 fF, 77 fF
+     - 195 fF, 193 fF
    * - Wiring capacitance of txp_p, txp_n
-     - 388 fF, 364 fF, of which 145 fF is each p-well against its deep n-well
+     - 480 fF, 450 fF, of which 140 fF is each p-well against its deep n-well
    * - Wiring capacitance of a gate
-     - 5 fF to 81 fF, 19 fF in the middle (hsd_up_p_g3)
+     - 5 fF to 96 fF, 20 fF in the middle (hsd_up_p_g3)
+   * - tb_stack at tt, r_small_vs_vi_pct
+     - 0.96% (limit 3%), schematic 0.90%
 
 Magic extracts one device per finger, and signoff's extraction does not merge parallel devices, so the netlist holds
-2572 transistor lines (2520 fingers and 52 dummy fingers) against 75 in the schematic. Magic's
-``ext2spice merge conservative`` gives 84 transistor lines from the same layout. It does not merge resistors, so
-the 652 units and 36 dummy resistors stay.
+2572 transistor lines (2520 fingers and 52 dummy fingers) against 75 in the schematic, and ``tb_stack`` takes
+20 minutes on it against 17 s on the schematic. Magic writes no diffusion squares (``nrd``, ``nrs``), which the
+kit's models use for the source and drain resistance, so the switches come out stronger than in the schematic
+and the code 8 resistances read low:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leg
+     - Schematic
+     - signoff's extraction
+     - ``build/layout/stack.spice``
+   * - nrz_up
+     - 47.568 ohm
+     - 46.416 ohm (-2.42%)
+     - 47.568 ohm
+   * - nrz_dn
+     - 47.312 ohm
+     - 47.196 ohm (-0.25%)
+     - 47.312 ohm
+   * - hsd_up
+     - 47.074 ohm
+     - 46.811 ohm (-0.56%)
+     - 47.074 ohm
+   * - hsd_dn
+     - 46.814 ohm
+     - 46.300 ohm (-1.10%)
+     - 46.814 ohm
+   * - lsd_src
+     - 47.554 ohm
+     - 46.942 ohm (-1.29%)
+     - 47.554 ohm
+   * - lsd_snk
+     - 47.929 ohm
+     - 47.255 ohm (-1.41%)
+     - 47.929 ohm
+
+``make layout`` also writes ``build/layout/stack.spice`` with ``layout/extract.tcl``: the same flat extraction
+with ``ext2spice merge conservative``, which leaves one line per segment (84 transistor lines and the 688
+resistors, which Magic does not merge), and with ``nrd`` and ``nrs`` of 0.29 um over each finger's width as in
+the schematic. It passes LVS, and ``tb_stack`` on it gives the schematic's figures to six digits
+(``r_small_vs_vi_pct`` 0.90%) in 65 s. It is used only where a configuration sets
+``extracted = "build/layout/stack.spice"``.
 
 The isolated p-wells of hsd_up and lsd_src are on the pin, so their junction to the deep n-well loads each PAM4
-pin with about 145 fF that the schematic does not hold.
+pin with about 140 fF that the schematic does not hold. The lane's estimates hold 30 fF on each pin for the
+routing to the pads and 10 fF on each gate.
 
 Not done
 --------
 
 - Antenna and density rules were not run.
-- Wire resistance was not extracted (capacitance only).
+- Wire resistance was not extracted (capacitance only); the series resistance above is estimated by hand.
 - The resistor rows have no guard ring of their own.
 - The lane was not simulated on the extracted netlist.

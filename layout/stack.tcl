@@ -24,20 +24,22 @@ array set leg {
 }
 
 # FLOORPLAN
-# Bands from the bottom up. Each band holds blocks side by side, and a block holds the legs that share one
-# switch row and its well. STACK_BANDS draws a few bands alone, for checking one block.
+# Bands from the bottom up, with the trunk of buses at the star. Each band holds blocks side by side, a block
+# holds the legs that share one switch row and its well, and a star inside a block splits it around the
+# trunk. STACK_BANDS draws a few bands alone, for checking one block.
 set bands {
-    {{nrz_dn_p}}
-    {{nrz_up_p} {nrz_up_n}}
-    {{nrz_dn_n}}
-    {{hsd_dn_p}}
-    {{hsd_up_p lsd_src_p} {s2}}
-    {{lsd_snk_p} {lsd_snk_n} {s1_snk}}
-    {{hsd_up_n lsd_src_n} {s1_src}}
-    {{hsd_dn_n}}
+    {{nrz_dn_p *}}
+    {{nrz_up_p} * {nrz_up_n}}
+    {{nrz_dn_n *}}
+    {{hsd_dn_p *}}
+    {{hsd_up_p lsd_src_p} * {hsd_up_n lsd_src_n}}
+    {{s1_snk} {lsd_snk_p} * {lsd_snk_n} {s1_src}}
+    {{s2} *}
+    {{hsd_dn_n *}}
 }
 if {[info exists env(STACK_BANDS)]} {set bands $env(STACK_BANDS)}
-set globals {vdd vss vm vr1 vr2 txn_p txn_n txp_p txp_n s1_mid}
+# buses in the trunk from left to right, each pin on the side of its blocks
+set globals {txp_p txn_p vdd vm vr1 vss vr2 s1_mid txn_n txp_n}
 
 # Gate contacts on one side need a finger pitch of 0.54 um. The generator's own 0.48 um pitch
 # alternates them top and bottom, which would leave the drains no way out.
@@ -46,19 +48,19 @@ set res_pitch 1.48
 set column 1.6
 set column_pitch 2.0
 set strap 1.2
-set strap_pitch 10.0
+set strap_pitch 5.0
 
 # Widths for 6 mA on every output and rail path, from the kit's average current limits at Tj = 90 C
 # (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, met5 10.17 mA/um, and per cut mcon 0.36, via 0.29,
 # via2 and via3 0.48, via4 2.49 mA)
-set rail 2.2        ;# source and pin rails on met2 and met3, 21 mA, strapped every 10 um
+set rail 2.2        ;# source and pin rails on met2 and met3, 21 mA, strapped every 5 um
 set drain_rail 0.8  ;# half a segment on met2, 2.2 mA for the 1.7 mA of half the base
 set stub 0.9        ;# drain stubs on met2 and met4, 2.5 mA, 4 cuts of via2 or via3 (1.9 mA) at each end
 set track 1.0       ;# drain channel on met3, 6.8 mA for the 3.3 mA of the base
 set track_pitch 1.4
 set gate_track 0.4  ;# gate on met2, whose charge reverses at every edge, so no average limit applies
 set strap_cuts 3    ;# via4 cuts of a met4 strap into its feeder, 7.5 mA
-set feeder 5.0      ;# met5 feeders of sources and pins, 51 mA
+set feeder 7.0      ;# met5 feeders of pins, 71 mA; those of sources fill the room under the rails, up to 12 um
 set ring_feeder 1.6 ;# met5 feeders of well ties, which carry no current
 set bus 6.0         ;# met4 buses at the right edge, 41 mA
 
@@ -179,7 +181,7 @@ proc centroid {counts} {
 # BLOCK
 # Gate tracks at the bottom, the switch row in its ring and well, source rails, drain rails, the drain
 # channel, the resistor row and the pin rail. Returns width, height and the met4 columns to the feeders.
-proc block {legs} {
+proc block {legs {gap 0}} {
     global leg pitch res_pitch column column_pitch rail drain_rail stub track track_pitch gate_track \
         strap strap_pitch
     set type [lindex $leg([lindex $legs 0]) 0]
@@ -233,6 +235,14 @@ proc block {legs} {
     lappend fingers [list dummy 0 2 $last_source [lindex $leg([lindex $legs end]) 1]]
     lappend columns [list dummy 0 1 [lindex $leg([lindex $legs end]) 4]]
 
+    # a split block leaves a gap after segment 1 for the buses
+    set gap_slots [expr {int(ceil($gap / $pitch))}]
+    if {$gap > 0} {
+        set i [expr {[lsearch -index 1 [lrange $fingers 1 end] 1] + 2}]
+        set fingers [linsert $fingers $i [list gap 0 $gap_slots {} 0]]
+        set columns [linsert $columns $i [list gap 0 0 {}]]
+    }
+
     # Each resistor group stands over its finger group, pushed apart where it is the wider, so that the
     # drain channel carries almost no current.
     set slot 0
@@ -247,6 +257,13 @@ proc block {legs} {
     set drift 0
     foreach g $columns centre $centres {
         set n [lindex $g 2]
+        if {[lindex $g 0] eq "gap"} {
+            set half [expr {$gap_slots * $pitch / 2}]
+            if {$last > $centre - $half - 1.0} {error "resistors of $legs reach into the gap"}
+            set last [expr {$centre + $half + 1.0 - $res_pitch}]
+            lappend res_x {}
+            continue
+        }
         set x [expr {max($centre - ($n - 1) * $res_pitch / 2, $last + $res_pitch)}]
         set drift [expr {$drift + $x + ($n - 1) * $res_pitch / 2 - $centre}]
         set xs {}
@@ -254,7 +271,7 @@ proc block {legs} {
         lappend res_x $xs
         set last [lindex $xs end]
     }
-    set drift [expr {$drift / [llength $columns]}]
+    set drift [expr {$gap > 0 ? 0 : $drift / [llength $columns]}]
     set margin [expr {1.0 + 0.82 + $outside + 0.5}]
     set left [expr {min(-$margin, [lindex $res_x 0 0] - $drift - 1.0)}]
     set x_row [expr {-$left}]
@@ -272,9 +289,15 @@ proc block {legs} {
     set slot 0
     set gate_stubs {}
     set drain_stubs {}
+    set gap_x -1
     foreach g $fingers {
         lassign $g name k nf source w
         set x0 [expr {$x_row + $slot * $pitch}]
+        if {$name eq "gap"} {
+            set gap_x $x0
+            incr slot [expr {$nf + 2}]
+            continue
+        }
         set cell [fet_cell $type $w $nf]
         place_cell $cell [expr {$x0 + $nf * $pitch / 2}] \
             [expr {$yb - ($::fet_top($cell) - $w)}]
@@ -396,7 +419,7 @@ proc block {legs} {
             }
             rect via1 [expr {$x - 0.3}] [expr {$ytop - 1.73}] [expr {$x + 0.3}] [expr {$ytop - 0.43}]
         }
-        if {$name ne "dummy"} {
+        if {$name ni {dummy gap}} {
             rect m2 [expr {[lindex $xs 0] - 0.45}] [expr {$yr + 0.33}] [expr {[lindex $xs end] + 0.45}] [expr {$yr + 1.83}]
             lappend res_stubs [list [expr {[lsearch $legs $name] * 5 + $k}] [lindex $xs [expr {$n / 2}]]]
         }
@@ -430,7 +453,7 @@ proc block {legs} {
         label [lindex $legs [expr {$t / 5}]]_m[expr {$t % 5}] c m3
     }
 
-    # source rails and pin rail on met2 and met3, each strapped on met4 every 10 um; the straps of a second
+    # source rails and pin rail on met2 and met3, each strapped on met4 every 5 um; the straps of a second
     # source rail sit half way between those of the first
     set taps {}
     foreach n $sources {
@@ -442,6 +465,7 @@ proc block {legs} {
         rect m3 $x1 $y $x2 [expr {$y + $rail}]
         rect via2 [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y + $rail - 0.1}]
         for {set x [expr {$x1 + 0.5 + $i * $strap_pitch / 2}]} {$x + $strap < $x2} {set x [expr {$x + $strap_pitch}]} {
+            if {$gap_x >= 0 && $x + $strap > $gap_x - 0.5 && $x < $gap_x + $gap_slots * $pitch + 0.5} continue
             rect m4 $x $y [expr {$x + $strap}] [expr {$y + $rail}]
             rect via3 $x [expr {$y + 0.1}] [expr {$x + $strap}] [expr {$y + $rail - 0.1}]
             lappend taps [list $n source $x [expr {$x + $strap}] $y [expr {$y + $rail}] [expr {$y + $rail}]]
@@ -453,6 +477,7 @@ proc block {legs} {
     rect m3 $res_left $y1 $res_right $y2
     rect via2 [expr {$res_left + 0.1}] [expr {$y1 + 0.1}] [expr {$res_right - 0.1}] [expr {$y2 - 0.1}]
     for {set x [expr {$res_left + 0.5}]} {$x + $strap < $res_right} {set x [expr {$x + $strap_pitch}]} {
+        if {$gap_x >= 0 && $x + $strap > $gap_x - 0.5 && $x < $gap_x + $gap_slots * $pitch + 0.5} continue
         rect m4 $x $y1 [expr {$x + $strap}] $y2
         rect via3 $x [expr {$y1 + 0.1}] [expr {$x + $strap}] [expr {$y2 - 0.1}]
         lappend taps [list $pin pin $x [expr {$x + $strap}] $y1 $y2 [expr {$yr + 2.5}]]
@@ -470,36 +495,79 @@ proc block {legs} {
         lappend taps [list $n ring $xc [expr {$xc + $column}] $y [expr {$y + 0.6}] $y]
         incr i
     }
-    return [list [expr {$x_tap + $i * $column_pitch + 1.0}] [expr {$ytop + 1.0}] $taps]
+    return [list [expr {$x_tap + $i * $column_pitch + 1.0}] [expr {$ytop + 1.0}] $taps $gap_x]
 }
 
 # CELL
-# Each band's nets run on met5 feeders over the band to one met4 bus per net at the right edge. Source
-# feeders lie under the source rails and pin feeders over the pin rails, so that every met4 strap runs
-# clear of the drain channel.
+# One met4 bus per net runs up a trunk in the middle of the cell. Blocks stand left and right of it, and the
+# long legs are split around it. Each band's nets run on met5 feeders to the trunk. Source feeders lie under
+# the source rails and pin feeders over the pin rails, so that every met4 strap runs clear of the drain channel.
+set trunk [expr {[llength $globals] * ($bus + 0.4) + 2.0}]
+
+# a dry run in a scratch cell gives each block's width and the place of its gap
+cellname create scratch
+load scratch
+set widths {}
+foreach band $bands {
+    foreach legs $band {
+        if {$legs eq "*"} continue
+        set split [expr {"*" in $legs}]
+        set names [lsearch -all -inline -not -exact $legs "*"]
+        lassign [block $names [expr {$split ? $trunk : 0}]] w h taps gap_x
+        dict set widths $legs [list $w $gap_x]
+    }
+}
+set x_trunk 0
+foreach band $bands {
+    set left 0
+    foreach legs $band {
+        if {$legs eq "*"} break
+        lassign [dict get $widths $legs] w gap_x
+        set left [expr {"*" in $legs ? $gap_x : $left + $w + 2.0}]
+    }
+    set x_trunk [expr {max($x_trunk, $left)}]
+}
 cellname create stack
 load stack
-set x_bus 0
+cellname delete scratch
+set x_bus [expr {$x_trunk + 1.0}]
+
 set y 0
 set band_list {}
 foreach band $bands {
-    set x 0
     set top $y
     set taps {}
-    foreach legs $band {
+    set places {}
+    set star [lsearch -exact $band "*"]
+    if {$star < 0} {
+        set x [expr {$x_trunk - [lindex [dict get $widths [lindex $band 0]] 1]}]
+        lappend places [lindex $band 0] $x
+    } else {
+        set x $x_trunk
+        foreach legs [lreverse [lrange $band 0 [expr {$star - 1}]]] {
+            set x [expr {$x - [lindex [dict get $widths $legs] 0] - 2.0}]
+            lappend places $legs $x
+        }
+        set x [expr {$x_trunk + $trunk}]
+        foreach legs [lrange $band [expr {$star + 1}] end] {
+            lappend places $legs $x
+            set x [expr {$x + [lindex [dict get $widths $legs] 0] + 2.0}]
+        }
+    }
+    foreach {legs x} $places {
         set ox $x
         set oy $y
-        lassign [block $legs] w h block_taps
+        set split [expr {"*" in $legs}]
+        set names [lsearch -all -inline -not -exact $legs "*"]
+        lassign [block $names [expr {$split ? $trunk : 0}]] w h block_taps
         foreach t $block_taps {
             lassign $t n role x1 x2 y1 y2 limit
             lappend taps [list $n $role [expr {$x + $x1}] [expr {$x + $x2}] [expr {$y + $y1}] [expr {$y + $y2}] \
                 [expr {$y + $limit}]]
         }
-        puts "block $legs: x [grid $x] to [grid [expr {$x + $w}]], y [grid $y] to [grid [expr {$y + $h}]]"
-        set x [expr {$x + $w + 2.0}]
+        puts "block $names: x [grid $x] to [grid [expr {$x + $w}]], y [grid $y] to [grid [expr {$y + $h}]]"
         set top [expr {max($top, $y + $h)}]
     }
-    set x_bus [expr {max($x_bus, $x)}]
 
     set sources {}
     set pins {}
@@ -519,11 +587,18 @@ foreach band $bands {
         }
     }
     set feeders {}
+    set order [lsort -stride 2 -index 1 -real $sources]
+    set width 12.0
+    set i 0
+    foreach {n limit} $order {
+        set width [expr {min($width, ($limit - $y - 0.5 - 1.6 * $i) / ($i + 1))}]
+        incr i
+    }
+    if {$width < 3.0} {error "no room for the source feeders of the band at $y"}
     set fy [expr {$y + 0.5}]
-    foreach {n limit} [lsort -stride 2 -index 1 -real $sources] {
-        if {$fy + $feeder > $limit} {error "no room for the $n feeder under its rail at $limit"}
-        lappend feeders [list $n source $fy [expr {$fy + $feeder}]]
-        set fy [expr {$fy + $feeder + 1.6}]
+    foreach {n limit} $order {
+        lappend feeders [list $n source $fy [expr {$fy + $width}]]
+        set fy [expr {$fy + $width + 1.6}]
     }
     foreach n $ties {
         lappend feeders [list $n ring $fy [expr {$fy + $ring_feeder}]]
@@ -553,6 +628,7 @@ set bus_span {}
 foreach b $band_list {
     lassign $b taps feeders
     set x_min {}
+    set x_max {}
     foreach t $taps {
         lassign $t n role x1 x2 y1 y2
         set f {}
@@ -566,12 +642,15 @@ foreach b $band_list {
         rect m4 $x1 [expr {min($y1, $fy1)}] $x2 [expr {max($y2, $fy2)}]
         rect via4 $x1 $fy1 $x2 $fy2
         if {![dict exists $x_min "$n $frole"] || [dict get $x_min "$n $frole"] > $x1} {dict set x_min "$n $frole" $x1}
+        if {![dict exists $x_max "$n $frole"] || [dict get $x_max "$n $frole"] < $x2} {dict set x_max "$n $frole" $x2}
     }
     foreach f $feeders {
         lassign $f n role fy1 fy2
         set xb [expr {$x_bus + [lsearch $globals $n] * ($bus + 0.4)}]
-        rect m5 [expr {[dict get $x_min "$n $role"] - 0.4}] $fy1 [expr {$xb + $bus + 0.4}] $fy2
-        puts "feeder $n $role: x [grid [dict get $x_min "$n $role"]] to [grid $xb], y [grid $fy1] to [grid $fy2]"
+        set x1 [expr {min([dict get $x_min "$n $role"], $xb) - 0.4}]
+        set x2 [expr {max([dict get $x_max "$n $role"], $xb + $bus) + 0.4}]
+        rect m5 $x1 $fy1 $x2 $fy2
+        puts "feeder $n $role: x [grid $x1] to [grid $x2], bus at [grid $xb], y [grid $fy1] to [grid $fy2]"
         rect via4 $xb $fy1 [expr {$xb + $bus}] $fy2
         if {![dict exists $bus_span $n]} {dict set bus_span $n [list $fy1 $fy2]}
         lassign [dict get $bus_span $n] a c
