@@ -45,9 +45,9 @@ set globals {txp_p txn_p vdd vm vr1 vss vr2 s1_mid txn_n txp_n}
 # alternates them top and bottom, which would leave the drains no way out.
 set pitch 0.54
 set res_pitch 1.48
-set column 1.6
+set column 1.6      ;# met4 columns of the well ties
 set column_pitch 2.0
-set strap 1.2
+set strap 1.2       ;# met4 straps from rails to feeders, 5 mA through 2 or more via4 cuts
 set strap_pitch 5.0
 
 # Widths for 6 mA on every output and rail path, from the kit's average current limits at Tj = 90 C
@@ -59,10 +59,9 @@ set stub 0.9        ;# drain stubs on met2 and met4, 2.5 mA, 4 cuts of via2 or v
 set track 1.0       ;# drain channel on met3, 6.8 mA for the 3.3 mA of the base
 set track_pitch 1.4
 set gate_track 0.4  ;# gate on met2, whose charge reverses at every edge, so no average limit applies
-set strap_cuts 3    ;# via4 cuts of a met4 strap into its feeder, 7.5 mA
-set feeder 7.0      ;# met5 feeders of pins, 71 mA; those of sources fill the room under the rails, up to 12 um
+set feeder 7.0      ;# met5 feeders of pins, 71 mA, while those of sources fill the room under the rails
 set ring_feeder 1.6 ;# met5 feeders of well ties, which carry no current
-set bus 6.0         ;# met4 buses at the right edge, 41 mA
+set bus 6.0         ;# met4 buses in the trunk, 41 mA
 
 # SHAPES
 set ox 0
@@ -453,8 +452,8 @@ proc block {legs {gap 0}} {
         label [lindex $legs [expr {$t / 5}]]_m[expr {$t % 5}] c m3
     }
 
-    # source rails and pin rail on met2 and met3, each strapped on met4 every 5 um; the straps of a second
-    # source rail sit half way between those of the first
+    # Source rails and the pin rail run on met2 and met3, each strapped on met4 every 5 um. The straps of a
+    # second source rail sit half way between those of the first.
     set taps {}
     foreach n $sources {
         set i [lsearch $sources $n]
