@@ -165,7 +165,7 @@ The checks were run with ``signoff run signoff/stack.toml --only drc,lvs,pex``, 
 
 Magic extracts one device per finger, and signoff's extraction does not merge parallel devices, so the netlist holds
 2572 transistor lines (2520 fingers and 52 dummy fingers) against 75 in the schematic, and ``tb_stack`` takes
-20 minutes on it against 17 s on the schematic. Magic writes no diffusion squares (``nrd``, ``nrs``), which the
+17 minutes on it against 17 s on the schematic. Magic writes no diffusion squares (``nrd``, ``nrs``), which the
 kit's models use for the source and drain resistance, so the switches come out stronger than in the schematic
 and the code 8 resistances read low:
 
