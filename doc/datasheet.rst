@@ -315,6 +315,42 @@ sample (bench ``zq``). Every row below is met.
      - 3.00
      - 3.00
 
+Layout
+------
+
+The output stack and its load switches are drawn (``layout/stack.tcl``, described in the layout note). The
+other blocks are not drawn, so their figures carry the estimated wire loads of the SPICE levels. The stack's
+figures below come from the layout: Magic extraction of ``build/layout/stack.gds`` with capacitance only, through
+``layout/extract.tcl``, which is the netlist that every bench of the sign-off simulates.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Drawn stack
+     - Estimate it replaced
+   * - Area
+     - 118,198 um2 (343 by 344 um)
+     -
+   * - Wiring capacitance, txn_p and txn_n
+     - 195 fF, 193 fF
+     - none
+   * - Wiring capacitance, txp_p and txp_n
+     - 480 fF, 450 fF
+     - none
+   * - Wiring capacitance of the 75 gate nets
+     - 5.3 to 95.9 fF, 20.4 fF median, 2.05 pF in all
+     - 10 fF each, 0.75 pF in all
+   * - Capacitance on VM, VR1 and VR2
+     - 2.90 pF, 0.76 pF, 0.31 pF
+     - none
+
+About 140 fF of each PAM4 pin's capacitance is the junction of the isolated p-well on the pin (under hsd_up and
+lsd_src) to its deep n-well. The 30 fF on each pin for the routing to the pads stays an estimate, because the pads
+are not drawn. DRC (Magic's full rules and the kit's KLayout deck) and LVS (netgen) are clean in
+``signoff run signoff/stack.toml``. Antenna and density rules were not run, and wire resistance was not extracted.
+The rails and buses add an estimated 0.4 to 1.1% to each leg's resistance, by hand from the sheet resistances.
+
 Changes from the 28 nm original
 -------------------------------
 
@@ -355,6 +391,6 @@ Known limits
 
 The open design items are listed in ``signoff/pending`` and described in the design failure notes. A lane run takes 18
 to 21 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 2212 s against the 30 minutes aimed at.
-The stack is not drawn yet, so no figure includes layout parasitics beyond the estimated wire loads, and the logic has
-not been through the flow. The stacked MIM layers of the decoupling are not drawn either, so their design rules are
-not checked.
+Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
+loads, and the logic has not been through the flow. The stacked MIM layers of the decoupling are not drawn, so their
+design rules are not checked.

@@ -289,3 +289,39 @@ Findings during the calibration and repair work
      - medium
      - The run fails on that message, and the build stops in a checkout path with capitals.
      - A test of the run's log check, the build's path check.
+
+Findings during the layout
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - K1
+     - Magic extracts one device per finger, 2572 transistor lines against 75 in the schematic, which would nearly
+       double the lane's device count and its run time. It also writes no diffusion squares, so the code 8 legs read
+       0.25 to 2.42% low.
+     - high
+     - Every bench simulates our own extraction of the same layout, with the fingers of each size merged and the
+       schematic's diffusion squares on every finger.
+     - ``signoff run signoff/stack.toml`` (the extraction must match the schematic and hold the capacitance that
+       Magic finds), row ``leg_linearity`` there.
+   * - K2
+     - The first floorplan fed met2 rails from one end with the buses at the edge, an estimated 4 to 9% on a 50 ohm
+       leg, which the capacitance-only extraction would not show.
+     - high
+     - met2 and met3 rails strapped every 5 um to met5 feeders, resistors over their own switch groups, buses in a
+       middle trunk. Estimated 0.4 to 1.1% per leg, by hand.
+     - Not covered by a run: wire resistance is not extracted.
+   * - K3
+     - On the extracted stack the PAM4 eye at tt falls from 152 to 131 mV and source and sink ripple rise from 15 to
+       22 mV. The model holds none of it, so model agreement reads 24 to 41%.
+     - high
+     - Open. Each PAM4 pin carries 450 to 480 fF of layout capacitance, 140 fF of it the isolated p-well on the pin
+       against its deep n-well, and the gate nets 2.05 pF against the 0.75 pF estimated.
+     - Row ``model_agreement``, on ``signoff/pending``.

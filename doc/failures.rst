@@ -202,7 +202,10 @@ Lane run time (open)
    the tt deck took 73 CPU seconds against 152 on an idle machine, and the whole lane at tt moved by 2.7 mV rms at
    the far end after a 3 ps shift, 3 mV on the PAM4 eye height and under 0.1 mV on the ripple rows. The PAM4 eye
    width moved from 0.648 to 0.719 UI, so that figure is only good to about 0.07 UI. A 40 ps step limit
-   instead of 20 gave no further gain, because the truncation error sets the step. A lane run now takes 18 to
+   instead of 20 gave no further gain. A truncation tolerance of 20 instead of 7 left every time point of the first
+   35 ns unchanged, so the circuit's own edges and the sources' breakpoints set the step, not the truncation error.
+   Device bypass (``.options bypass=1``) saved 14% of the CPU time over the first 35 ns of the tt deck, but moved
+   the far end by up to 6.8 mV (0.7 mV rms), so it was not taken. A lane run now takes 18 to
    21 CPU minutes (1091 s at tt with seven lanes side by side on 8 cores), against the 8 planned, and the
    clean-clone ``.ci/run`` took 2212 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
    reaches the far end 38 UI after the start, of which the logic's reset and first word take 19 UI, so the compared
@@ -340,3 +343,39 @@ Model eye against the transistors
    calibrated codes as bench lane does, and is measured over the same 127 symbols. Row ``model_agreement`` reads
    8.4 to 10.2% over the corners of the whole run and 6.1 to 7.9% after the regulators' decoupling doubled. Edge
    skew is still left out of the model.
+Layout
+------
+
+PMOS placed off its grid
+   The kit's generator ends a PMOS's bounding box at its n-well, 0.31 um beyond the diffusion, and an NMOS's at its
+   poly. Placing both by the same offset left every PMOS 0.18 um off, which failed DRC and LVS. The script now takes
+   the offset for each device type.
+
+Tap ring corners and wide met4
+   Local interconnect only as wide as the contacts failed li.5 at the tap ring corners, and met4 columns wider than
+   3 um failed met4.5b at 0.3 um spacing. The ring now has local interconnect over the whole tap strip, and wide met4
+   columns stand 0.4 um apart.
+
+Via cuts for the service current
+   The first drain landings had one via2 and one via3 cut each, against 1.7 mA in half a base segment and 0.48 mA per
+   cut. Every landing now has four cuts, and via4 regions are at least 3.4 um so that two by two cuts fit.
+
+Floating dummy resistors
+   The shorted dummy resistor columns at the ends of each row had no other connection, so every operating point of
+   ``tb_stack`` on the extracted stack hit a singular matrix and the bench ran into its 30 minute time-out. The
+   dummies now hang on the pin rail.
+
+Rail resistance of the first floorplan
+   met2 rails fed from one end, with the buses along the right edge, added an estimated 4 to 9% to a 50 ohm leg.
+   The rails are now met2 and met3, strapped every 5 um to met5 feeders, each resistor group stands over its own
+   finger group, and the buses run up a trunk in the middle of the cell. This grew the cell from 85,297 to
+   118,198 um2 and the NRZ pin's wiring capacitance from 99 to 195 fF.
+
+One device per finger, and no diffusion squares
+   Magic writes one line per finger, 2572 transistor lines against 75 in the schematic, which would nearly double
+   the lane's device count and its run time, and it writes no ``nrd`` or ``nrs``. The kit's models take the source
+   and drain resistance from those, so the code 8 leg resistances read 0.25 to 2.42% below the schematic's. The
+   netlist that every bench simulates is now our own extraction of the same layout (``layout/extract.tcl``): the
+   fingers of each size merged with ``ext2spice merge conservative``, and each finger's squares set to 0.29 um over
+   its width as in the schematic. It passes LVS against the schematic, and ``tb_stack`` on it gives the schematic's
+   leg resistances to six digits.

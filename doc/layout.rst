@@ -138,8 +138,9 @@ about 6 ohm per via stack, so it was not used for these figures.
 Results
 -------
 
-The checks were run with ``signoff run signoff/stack.toml --only drc,lvs,pex``, ``signoff extract`` and
-``signoff sim signoff/stack.toml tb_stack --corner tt``.
+``signoff run signoff/stack.toml`` checks the layout: DRC in Magic's full rules and the kit's KLayout deck, LVS by
+netgen against ``build/sch/stack.spice``, the extraction, row ``leg_linearity`` on ``tb_stack`` at the four locked
+corners, and the layout fault (a met2 bar that shorts two resistor groups, which LVS must catch).
 
 .. list-table::
    :header-rows: 1
@@ -152,70 +153,33 @@ The checks were run with ``signoff run signoff/stack.toml --only drc,lvs,pex``, 
      - 175 devices and 84 ports match
    * - Area (``stack.area_um2``)
      - 118,198 um2, 343.2 um by 344.4 um
-   * - Extracted devices
-     - 2300 nfet, 272 pfet and 688 res_high_po lines, 1794 capacitors
    * - Wiring capacitance of txn_p, txn_n
      - 195 fF, 193 fF
    * - Wiring capacitance of txp_p, txp_n
-     - 480 fF, 450 fF, of which 140 fF is each p-well against its deep n-well
+     - 480 fF, 450 fF, of which 142 fF is each p-well against its deep n-well
    * - Wiring capacitance of a gate
-     - 5 fF to 96 fF, 20 fF in the middle (hsd_up_p_g3)
+     - 5.3 fF to 95.9 fF, 20.4 fF median
    * - tb_stack at tt, r_small_vs_vi_pct
-     - 0.96% (limit 3%), schematic 0.90%
+     - 0.90%, as on the schematic (limit 3%)
 
-Magic extracts one device per finger, and signoff's extraction does not merge parallel devices, so the netlist holds
-2572 transistor lines (2520 fingers and 52 dummy fingers) against 75 in the schematic, and ``tb_stack`` takes
-17 minutes on it against 17 s on the schematic. Magic writes no diffusion squares (``nrd``, ``nrs``), which the
-kit's models use for the source and drain resistance, so the switches come out stronger than in the schematic
-and the code 8 resistances read low:
+Magic extracts one device per finger, 2572 transistor lines (2520 fingers and 52 dummy fingers) against 75 in the
+schematic, and it writes no diffusion squares (``nrd``, ``nrs``), which the kit's models use for the source and
+drain resistance. With Magic's netlist as it stands, ``tb_stack`` takes 17 minutes instead of 17 s, and the code 8
+leg resistances read 0.25 to 2.42% below the schematic's. The netlist that every bench simulates is therefore
+``build/layout/stack.spice``, which ``make layout`` writes with ``layout/extract.tcl``: the same flat extraction
+with ``ext2spice merge conservative``, which leaves one line per finger size (84 transistor lines and the 688
+resistors, which Magic does not merge), and with ``nrd`` and ``nrs`` of 0.29 um over each finger's width as in the
+schematic. signoff checks that it matches the schematic and holds the capacitance that Magic finds. ``tb_stack`` on
+it gives the schematic's leg resistances to six digits.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Leg
-     - Schematic
-     - signoff's extraction
-     - ``build/layout/stack.spice``
-   * - nrz_up
-     - 47.568 ohm
-     - 46.416 ohm (-2.42%)
-     - 47.568 ohm
-   * - nrz_dn
-     - 47.312 ohm
-     - 47.196 ohm (-0.25%)
-     - 47.312 ohm
-   * - hsd_up
-     - 47.074 ohm
-     - 46.811 ohm (-0.56%)
-     - 47.074 ohm
-   * - hsd_dn
-     - 46.814 ohm
-     - 46.300 ohm (-1.10%)
-     - 46.814 ohm
-   * - lsd_src
-     - 47.554 ohm
-     - 46.942 ohm (-1.29%)
-     - 47.554 ohm
-   * - lsd_snk
-     - 47.929 ohm
-     - 47.255 ohm (-1.41%)
-     - 47.929 ohm
-
-``make layout`` also writes ``build/layout/stack.spice`` with ``layout/extract.tcl``: the same flat extraction
-with ``ext2spice merge conservative``, which leaves one line per segment (84 transistor lines and the 688
-resistors, which Magic does not merge), and with ``nrd`` and ``nrs`` of 0.29 um over each finger's width as in
-the schematic. It passes LVS, and ``tb_stack`` on it gives the schematic's figures to six digits
-(``r_small_vs_vi_pct`` 0.90%) in 65 s. It is used only where a configuration sets
-``extracted = "build/layout/stack.spice"``.
-
-The isolated p-wells of hsd_up and lsd_src are on the pin, so their junction to the deep n-well loads each PAM4
-pin with about 140 fF that the schematic does not hold. The lane's estimates hold 30 fF on each pin for the
-routing to the pads and 10 fF on each gate.
+The largest gate loads are the base segments of nrz_dn and hsd_dn (95 and 77 fF), most of it the field poly of
+their many short fingers against the well under them. The isolated p-wells of hsd_up and lsd_src are on the pin,
+so their junction to the deep n-well loads each PAM4 pin with about 140 fF that the schematic does not hold.
 
 Not done
 --------
 
 - Antenna and density rules were not run.
-- Wire resistance was not extracted (capacitance only); the series resistance above is estimated by hand.
+- Wire resistance was not extracted (capacitance only). The series resistance above is estimated by hand.
 - The resistor rows have no guard ring of their own.
-- The lane was not simulated on the extracted netlist.
+- Area was not optimised. S2 stands alone in one band, and the trunk is 66 um wide.

@@ -47,80 +47,4 @@ xstack vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n
 + s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
 + stack
 
-* WIRE LOAD ESTIMATES, PRE-DRIVER TO LEG GATES
-cw_nrz_up_p_g0 nrz_up_p_g0 vss 10f
-cw_nrz_up_p_g1 nrz_up_p_g1 vss 10f
-cw_nrz_up_p_g2 nrz_up_p_g2 vss 10f
-cw_nrz_up_p_g3 nrz_up_p_g3 vss 10f
-cw_nrz_up_p_g4 nrz_up_p_g4 vss 10f
-cw_nrz_dn_p_g0 nrz_dn_p_g0 vss 10f
-cw_nrz_dn_p_g1 nrz_dn_p_g1 vss 10f
-cw_nrz_dn_p_g2 nrz_dn_p_g2 vss 10f
-cw_nrz_dn_p_g3 nrz_dn_p_g3 vss 10f
-cw_nrz_dn_p_g4 nrz_dn_p_g4 vss 10f
-cw_nrz_up_n_g0 nrz_up_n_g0 vss 10f
-cw_nrz_up_n_g1 nrz_up_n_g1 vss 10f
-cw_nrz_up_n_g2 nrz_up_n_g2 vss 10f
-cw_nrz_up_n_g3 nrz_up_n_g3 vss 10f
-cw_nrz_up_n_g4 nrz_up_n_g4 vss 10f
-cw_nrz_dn_n_g0 nrz_dn_n_g0 vss 10f
-cw_nrz_dn_n_g1 nrz_dn_n_g1 vss 10f
-cw_nrz_dn_n_g2 nrz_dn_n_g2 vss 10f
-cw_nrz_dn_n_g3 nrz_dn_n_g3 vss 10f
-cw_nrz_dn_n_g4 nrz_dn_n_g4 vss 10f
-cw_hsd_up_p_g0 hsd_up_p_g0 vss 10f
-cw_hsd_up_p_g1 hsd_up_p_g1 vss 10f
-cw_hsd_up_p_g2 hsd_up_p_g2 vss 10f
-cw_hsd_up_p_g3 hsd_up_p_g3 vss 10f
-cw_hsd_up_p_g4 hsd_up_p_g4 vss 10f
-cw_hsd_dn_p_g0 hsd_dn_p_g0 vss 10f
-cw_hsd_dn_p_g1 hsd_dn_p_g1 vss 10f
-cw_hsd_dn_p_g2 hsd_dn_p_g2 vss 10f
-cw_hsd_dn_p_g3 hsd_dn_p_g3 vss 10f
-cw_hsd_dn_p_g4 hsd_dn_p_g4 vss 10f
-cw_lsd_src_p_g0 lsd_src_p_g0 vss 10f
-cw_lsd_src_p_g1 lsd_src_p_g1 vss 10f
-cw_lsd_src_p_g2 lsd_src_p_g2 vss 10f
-cw_lsd_src_p_g3 lsd_src_p_g3 vss 10f
-cw_lsd_src_p_g4 lsd_src_p_g4 vss 10f
-cw_lsd_snk_p_g0 lsd_snk_p_g0 vss 10f
-cw_lsd_snk_p_g1 lsd_snk_p_g1 vss 10f
-cw_lsd_snk_p_g2 lsd_snk_p_g2 vss 10f
-cw_lsd_snk_p_g3 lsd_snk_p_g3 vss 10f
-cw_lsd_snk_p_g4 lsd_snk_p_g4 vss 10f
-cw_hsd_up_n_g0 hsd_up_n_g0 vss 10f
-cw_hsd_up_n_g1 hsd_up_n_g1 vss 10f
-cw_hsd_up_n_g2 hsd_up_n_g2 vss 10f
-cw_hsd_up_n_g3 hsd_up_n_g3 vss 10f
-cw_hsd_up_n_g4 hsd_up_n_g4 vss 10f
-cw_hsd_dn_n_g0 hsd_dn_n_g0 vss 10f
-cw_hsd_dn_n_g1 hsd_dn_n_g1 vss 10f
-cw_hsd_dn_n_g2 hsd_dn_n_g2 vss 10f
-cw_hsd_dn_n_g3 hsd_dn_n_g3 vss 10f
-cw_hsd_dn_n_g4 hsd_dn_n_g4 vss 10f
-cw_lsd_src_n_g0 lsd_src_n_g0 vss 10f
-cw_lsd_src_n_g1 lsd_src_n_g1 vss 10f
-cw_lsd_src_n_g2 lsd_src_n_g2 vss 10f
-cw_lsd_src_n_g3 lsd_src_n_g3 vss 10f
-cw_lsd_src_n_g4 lsd_src_n_g4 vss 10f
-cw_lsd_snk_n_g0 lsd_snk_n_g0 vss 10f
-cw_lsd_snk_n_g1 lsd_snk_n_g1 vss 10f
-cw_lsd_snk_n_g2 lsd_snk_n_g2 vss 10f
-cw_lsd_snk_n_g3 lsd_snk_n_g3 vss 10f
-cw_lsd_snk_n_g4 lsd_snk_n_g4 vss 10f
-cw_s1_src_g0 s1_src_g0 vss 10f
-cw_s1_src_g1 s1_src_g1 vss 10f
-cw_s1_src_g2 s1_src_g2 vss 10f
-cw_s1_src_g3 s1_src_g3 vss 10f
-cw_s1_src_g4 s1_src_g4 vss 10f
-cw_s1_snk_g0 s1_snk_g0 vss 10f
-cw_s1_snk_g1 s1_snk_g1 vss 10f
-cw_s1_snk_g2 s1_snk_g2 vss 10f
-cw_s1_snk_g3 s1_snk_g3 vss 10f
-cw_s1_snk_g4 s1_snk_g4 vss 10f
-cw_s2_g0 s2_g0 vss 10f
-cw_s2_g1 s2_g1 vss 10f
-cw_s2_g2 s2_g2 vss 10f
-cw_s2_g3 s2_g3 vss 10f
-cw_s2_g4 s2_g4 vss 10f
 .ends driver

@@ -131,7 +131,8 @@ pass identical 4:2 and final stages.
 
 Every leaf cell is an xschem schematic in `cells/`, with the reason for each size beside the device. Some are written
 by the scripts in `cells/gen/`, and those schematics say so. The levels above them are SPICE in `spice/`, with
-estimated wire loads as named capacitors. Benches are in `benches/`, the measurements and the lane bench in
+estimated wire loads as named capacitors. The output stack is drawn by `layout/stack.tcl` in Magic (see
+`doc/layout.rst`), and every bench simulates its extracted netlist, so the stack's own wiring is no longer estimated. Benches are in `benches/`, the measurements and the lane bench in
 `mobstak/`.
 
 | cell | function |
@@ -173,15 +174,16 @@ replicas and comparator, and bench `lane` runs the transistor lane with the code
 
 ## Set-up and use
 
-The project needs the tools of this machine: ngspice, xschem, Icarus Verilog, Verilator, Yosys and the SKY130 PDK
-under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs the tools of this machine: ngspice, xschem, Icarus Verilog, Verilator, Yosys, Magic, netgen,
+KLayout and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
 A run that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`. The Makefile installs the Python
 packages of `requirements.txt` itself.
 
 | command | what it does |
 |---|---|
 | `make lane` | builds everything, runs the lane at tt and writes `build/lane/results.md` and the eye plots |
-| `make check` | builds everything, runs the tests and the whole sign-off (`.ci/run` calls it) |
+| `make check` | builds everything, runs the tests and the whole sign-off of every configuration in `signoff/` (`.ci/run` calls it) |
+| `make layout` | draws the output stack in Magic (`build/layout/stack.gds`) and writes its extracted netlist |
 | `make test` | the measurement, channel, model and logic tests, the reset test, lint, synthesis and the generated-schematic check |
 | `make lane-corners` | the lane at the four corners without mismatch samples, two at a time |
 | `make corners` | each block's shortest bench once at the four crossed corners (`corners/crossed.toml`), figures in `build/corners/` |
