@@ -3,8 +3,8 @@ Mobstak datasheet
 
 Mobstak sends a 2 Gb/s NRZ lane and a 4 Gb/s PAM4 lane at 2 GBd each from one 1.8 V supply. The NRZ driver works
 between VDD and the midpoint VM, and the PAM4 driver works between VM and VSS, so the PAM4 lane runs on the NRZ lane's
-current. Every figure comes from schematic simulation or from the real-number model (no layout is drawn yet), and
-each table names its run.
+current. Every figure comes from transistor simulation, with the output stack extracted from its layout and the other
+blocks as schematics, or from the real-number model, and each table names its run.
 
 Pins
 ----
@@ -130,12 +130,14 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-20 on the schematic netlists
-(the README's results table). The lane runs at the codes that the logic found on the model at each corner. Rows whose
-figure starts with "model" come from the real-number model with parameters from schematic block simulations in the
-same run. Energy at tt is 7.95 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
+The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-20 on commit 8098ef7 (the
+README's results table). Every bench that holds the output stack simulates its extracted netlist, and the other blocks
+are schematics with estimated wire loads. The lane runs at the codes that the logic found on the model at each corner.
+Rows whose figure starts with "model" come from the real-number model with parameters from block simulations in the
+same run. Energy at tt is 8.14 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
 impedance after calibration on transistors is within 6.9% of 50 ohm on every level at every corner and mismatch
-sample (bench ``zq``). Every row below is met.
+sample (bench ``zq``). Every row below is met except the agreement of the model's eyes with the transistors', which
+the drawn stack moved from 6.1 to 7.9% to 24.0 to 41.3% against 20% (see the design failure notes).
 
 .. list-table::
    :header-rows: 1
@@ -154,124 +156,124 @@ sample (bench ``zq``). Every row below is met.
      - 0
    * - NRZ eye height at the far-end termination, differential
      - >= 280 mV
-     - 650
-     - 612
-     - 612
-     - 679
+     - 628
+     - 587
+     - 583
+     - 654
    * - NRZ eye width at the far-end termination
      - >= 0.6 UI
-     - 0.953
-     - 0.922
+     - 0.938
      - 0.906
-     - 0.961
+     - 0.883
+     - 0.945
    * - Smallest PAM4 eye height at the far-end termination, differential
      - >= 40 mV
-     - 152
-     - 134
-     - 134
-     - 149
+     - 131
+     - 101
+     - 107
+     - 127
    * - Smallest PAM4 eye width at the far-end termination
      - >= 0.3 UI
-     - 0.719
-     - 0.672
-     - 0.68
-     - 0.68
+     - 0.539
+     - 0.508
+     - 0.508
+     - 0.555
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
-     - 0.948
-     - 0.949
-     - 0.943
-     - 0.943
+     - 0.93
+     - 0.919
+     - 0.933
+     - 0.941
    * - Midpoint regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 9.49
-     - 10.5
-     - 9.20
-     - 9.19
+     - 15.2
+     - 15.4
+     - 12.9
+     - 14.8
    * - Source regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 14.6
-     - 15.3
-     - 14.8
-     - 14.7
+     - 22.2
+     - 22.5
+     - 21.2
+     - 21.9
    * - Sink regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 14.8
-     - 17.0
-     - 15.4
-     - 14.2
+     - 23.0
+     - 24.7
+     - 21.7
+     - 22.1
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
-     - -0.866
-     - -0.881
-     - -1.41
-     - -0.325
+     - -0.154
+     - -0.248
+     - -0.889
+     - 0.291
    * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
      - <= 50 mV
-     - 39.3
-     - 43.3
-     - 39.5
-     - 35.2
+     - 41.5
+     - 46.5
+     - 42.2
+     - 37.6
    * - Largest difference of model and transistor eye heights, as a share of the transistor figure
      - <= 20 %
-     - 7.91
-     - 7.59
-     - 6.40
-     - 6.13
+     - 25.1
+     - 41.3
+     - 34.2
+     - 24.0
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
      - >= 25 %
-     - 76.6
-     - 62.0
+     - 76.5
+     - 62.1
      - 61.4
-     - 83.7
+     - 83.8
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
      - >= 25 %
-     - 40.3
-     - 37.5
+     - 40.4
+     - 37.4
      - 36.8
      - 42.5
    * - Settling margin of the final stage's inputs before its capturing edge, share of its 1 ns period
      - >= 25 %
-     - 48.1
+     - 47.9
      - 46.7
-     - 45.1
-     - 49.1
+     - 45.0
+     - 49.0
    * - NRZ eye height estimated by the model
      - >= 280 mV
      - 631
-     - 599
-     - 601
-     - 658
+     - 598
+     - 600
+     - 659
    * - Smallest PAM4 eye height estimated by the model
      - >= 40 mV
      - 149
-     - 144
+     - 143
      - 143
      - 158
    * - PAM4 level-separation mismatch ratio estimated by the model
      - >= 0.9
      - 0.954
-     - 0.968
-     - 0.966
+     - 0.959
+     - 0.967
      - 0.957
    * - Worst difference of a leg's small-signal resistance from its V/I at codes 0, 8 and 15, every leg type
      - <= 3 %
      - 0.907
-     - 0.685
-     - 1.31
-     - 0.855
+     - 0.659
+     - 1.46
+     - 0.852
    * - Largest difference of the current sourced by vreg_mid between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.2 mA
      - 0.0764
-     - 0.0324
-     - 0.0418
-     - 0.065
+     - 0.0326
+     - 0.0435
+     - 0.0654
    * - Largest difference of the current drawn from VR1 or VR2 between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.1 mA
      - 0.00364
-     - 0.00615
-     - 0.0139
-     - 0.00939
+     - 0.00588
+     - 0.0137
+     - 0.00927
    * - VR1 less its reference with 2 mA drawn from vreg_src
      - -5 to 5 mV
      - 0.0728
@@ -298,10 +300,10 @@ sample (bench ``zq``). Every row below is met.
      - 1.45
    * - Mean of VM less VDD/2 with the NRZ lane parked and the PAM4 lane running
      - -30 to 30 mV
-     - 2.35
-     - 1.61
-     - 2.78
-     - 3.19
+     - 2.05
+     - 1.20
+     - 2.51
+     - 2.96
    * - Current of zq_bias and the replicas from every supply, rail and node source, zq_en low
      - <= 2000 nA
      - 10.4
@@ -390,7 +392,9 @@ Known limits
 ------------
 
 The open design items are listed in ``signoff/pending`` and described in the design failure notes. A lane run takes 18
-to 21 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 2212 s against the 30 minutes aimed at.
+to 22 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 2303 s against the 30 minutes aimed at.
+The model's eyes do not follow the transistors' on the drawn stack, whose inner-node capacitance the model does not
+hold.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
 loads, and the logic has not been through the flow. The stacked MIM layers of the decoupling are not drawn, so their
 design rules are not checked.

@@ -322,6 +322,7 @@ Findings during the layout
      - On the extracted stack the PAM4 eye at tt falls from 152 to 131 mV and source and sink ripple rise from 15 to
        22 mV. The model holds none of it, so model agreement reads 24 to 41%.
      - high
-     - Open. Each PAM4 pin carries 450 to 480 fF of layout capacitance, 140 fF of it the isolated p-well on the pin
-       against its deep n-well, and the gate nets 2.05 pF against the 0.75 pF estimated.
+     - Open. Most of it comes from the capacitance of the legs' inner nodes (up to 188 fF on a base segment), the
+       rest from the pins' 450 to 480 fF and the gates' 2.05 pF. The model needs the legs' own pulse response and
+       transition charge from a block simulation of the extracted stack.
      - Row ``model_agreement``, on ``signoff/pending``.

@@ -206,8 +206,8 @@ Lane run time (open)
    35 ns unchanged, so the circuit's own edges and the sources' breakpoints set the step, not the truncation error.
    Device bypass (``.options bypass=1``) saved 14% of the CPU time over the first 35 ns of the tt deck, but moved
    the far end by up to 6.8 mV (0.7 mV rms), so it was not taken. A lane run now takes 18 to
-   21 CPU minutes (1091 s at tt with seven lanes side by side on 8 cores), against the 8 planned, and the
-   clean-clone ``.ci/run`` took 2212 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
+   22 CPU minutes on the extracted stack (1164 s at tt with seven lanes side by side on 8 cores), against the 8
+   planned, and the clean-clone ``.ci/run`` took 2303 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
    reaches the far end 38 UI after the start, of which the logic's reset and first word take 19 UI, so the compared
    window starts at 40 UI. The next step would be fewer devices in the lane's data path, for example a lighter
    representation of the PAM4 serialiser's six lines (1160 devices), which the lane's data path on transistors does
@@ -379,3 +379,19 @@ One device per finger, and no diffusion squares
    fingers of each size merged with ``ext2spice merge conservative``, and each finger's squares set to 0.29 um over
    its width as in the schematic. It passes LVS against the schematic, and ``tb_stack`` on it gives the schematic's
    leg resistances to six digits.
+
+PAM4 eye and model agreement on the drawn stack (open)
+   On the extracted stack the lane still meets every row but one, with less margin: the PAM4 eye at tt fell from
+   152 to 131 mV (101 mV at ss_hot), its width from 0.72 to 0.54 UI, and source and sink ripple rose from 15 to
+   22 mV (24.7 mV at ss_hot against 25). The model's parameters come from DC leg tables, DC symbol currents, the
+   regulators' AC sweeps and the channel, none of which the layout's capacitance moves, so its PAM4 eye stayed at
+   164 mV and row ``model_agreement`` reads 24 to 41% against 20. Lane runs at tt with parts of the extracted
+   capacitance left out (``signoff sim`` on copies of the netlist, not kept) gave a PAM4 eye of 142.5 mV and 17 mV of
+   ripple without the capacitance of the legs' inner nodes (the drains between switch and resistor, up to 188 fF on
+   a base segment, mostly drain rails and straps over the substrate), 137.6 mV without the pins' capacitance and
+   133.3 mV without the gates'. The inner nodes swing between rail and pin at every switching of their segment, so
+   they draw their charge from VR1 and VR2 and leave a tail at the pin that the model's ideal source does not have.
+   Adding each PAM4 pin's 0.48 pF at the source of the channel's pulse response moves the peak-distortion PAM4 eye
+   by only 1.6 mV, so the pins' capacitance alone does not explain the model's excess. The fix will be a pulse response
+   of each lane's legs and channel from a block simulation of the extracted stack, with the charge that each
+   transition draws from the rails, or drain wiring with less capacitance. Neither is built yet.

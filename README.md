@@ -24,52 +24,54 @@ lane around the real logic finds the codes that the transistor lane runs with.
 ## Results
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/mobstak.toml` inside the clean-clone
-`.ci/run` of 2026-12-20 on commit 26e76ea, simulated on the schematic netlists with estimated wire loads. No layout is
-drawn yet. The source column says whether a figure comes from the transistors (schematic), from the real-number model
-(whose parameters come from schematic block simulations at the same corner in the same run) or from the RTL. Rows
-marked pending stand in `signoff/pending` with their reasons. The lane ran 127 symbols per lane per corner (381 bits
-at each corner, both lanes at once) at the codes that the logic found on the model, and three mismatch samples at tt
-for the rows with samples. A short run proves no low error rate, so the model's BER is an estimate at 2 mV rms noise
-and 10 ps rms jitter. The crossed corners are in `doc/corners.rst`.
+`.ci/run` of 2026-12-20 on commit 8098ef7. The output stack is drawn, and every bench that holds it simulates its
+extracted netlist (capacitance only, `doc/layout.rst`). The other blocks are schematics with estimated wire loads.
+The source column says whether a figure comes from the transistors (schematic, with the extracted stack where the
+bench holds it), from the real-number model (whose parameters come from block simulations at the same corner in the
+same run) or from the RTL. Rows marked pending stand in `signoff/pending` with their reasons. The lane ran 127
+symbols per lane per corner (381 bits at each corner, both lanes at once) at the codes that the logic found on the
+model, and three mismatch samples at tt for the rows with samples. A short run proves no low error rate, so the
+model's BER is an estimate at 2 mV rms noise and 10 ps rms jitter. The crossed corners are in `doc/corners.rst`,
+from the schematic stack.
 
 | row | limit | tt | worst (where) | source | status |
 |---|---|---|---|---|---|
-| prbs_typical | <= 0 bits | 0 | 0 (tt) | schematic | met |
-| prbs_corners | <= 0 bits | 0 | 0 (tt) | schematic | met |
-| nrz_symbols | >= 127 symbols | 127 | 127 (tt) | schematic | met |
-| pam4_symbols | >= 127 symbols | 127 | 127 (tt) | schematic | met |
-| nrz_eye_height | >= 280 mV | 650 | 612 (ss_cold) | schematic | met |
-| nrz_eye_width | >= 0.6 UI | 0.953 | 0.906 (ss_cold) | schematic | met |
-| pam4_eye_height | >= 40 mV | 152 | 134 (ss_hot) | schematic | met |
-| pam4_eye_width | >= 0.3 UI | 0.719 | 0.672 (ss_hot) | schematic | met |
-| rlm | >= 0.9 | 0.948 | 0.943 (ff_cold) | schematic | met |
-| rlm_mismatch | >= 0.9 |  | 0.933 (tt sample 3) | schematic | met |
-| rlm_stretch | >= 0.96 | 0.948 | 0.943 (ff_cold) | schematic | stretch, printed only |
-| vm_ripple | <= 25 mV | 9.49 | 10.5 (ss_hot) | schematic | met |
-| source_ripple | <= 25 mV | 14.6 | 15.3 (ss_hot) | schematic | met |
-| sink_ripple | <= 25 mV | 14.8 | 17.0 (ss_hot) | schematic | met |
-| vm_mean | -30 to 30 mV | -0.866 | -1.41 (ss_cold) | schematic | met |
-| vm_mean_mismatch | -30 to 30 mV |  | -0.473 (tt sample 2) | schematic | met |
-| energy | <= 22 pJ/bit | 7.95 | 8.01 (ff_cold) | schematic | met |
-| model_agreement | <= 20 % | 7.91 | 7.91 (tt) | model and schematic | met |
-| impedance | <= 10 % |  | 6.86 (ss_cold sample 1) | schematic | met |
-| channel_loss | 2.85 to 3.15 dB | 3.00 | 3.00 (tt) | schematic | met |
-| model_nrz_eye_height | >= 280 mV | 631 | 599 (ss_hot) | model | met |
-| model_pam4_eye_height | >= 40 mV | 149 | 143 (ss_cold) | model | met |
-| model_rlm | >= 0.9 | 0.954 | 0.954 (tt) | model | met |
-| model_ber_stretch | <= -12 | -129 | -112 (ss_hot) | model | stretch, printed only |
+| prbs_typical | <= 0 bits | 0 | 0 (tt) | schematic, extracted stack | met |
+| prbs_corners | <= 0 bits | 0 | 0 (tt) | schematic, extracted stack | met |
+| nrz_symbols | >= 127 symbols | 127 | 127 (tt) | schematic, extracted stack | met |
+| pam4_symbols | >= 127 symbols | 127 | 127 (tt) | schematic, extracted stack | met |
+| nrz_eye_height | >= 280 mV | 628 | 583 (ss_cold) | schematic, extracted stack | met |
+| nrz_eye_width | >= 0.6 UI | 0.938 | 0.883 (ss_cold) | schematic, extracted stack | met |
+| pam4_eye_height | >= 40 mV | 131 | 101 (ss_hot) | schematic, extracted stack | met |
+| pam4_eye_width | >= 0.3 UI | 0.539 | 0.508 (ss_hot) | schematic, extracted stack | met |
+| rlm | >= 0.9 | 0.93 | 0.919 (ss_hot) | schematic, extracted stack | met |
+| rlm_mismatch | >= 0.9 |  | 0.924 (tt sample 1) | schematic, extracted stack | met |
+| rlm_stretch | >= 0.96 | 0.93 | 0.919 (ss_hot) | schematic, extracted stack | stretch, printed only |
+| vm_ripple | <= 25 mV | 15.2 | 15.4 (ss_hot) | schematic, extracted stack | met |
+| source_ripple | <= 25 mV | 22.2 | 22.5 (ss_hot) | schematic, extracted stack | met |
+| sink_ripple | <= 25 mV | 23.0 | 24.7 (ss_hot) | schematic, extracted stack | met |
+| vm_mean | -30 to 30 mV | -0.154 | -0.889 (ss_cold) | schematic, extracted stack | met |
+| vm_mean_mismatch | -30 to 30 mV |  | -1.67 (tt sample 2) | schematic, extracted stack | met |
+| energy | <= 22 pJ/bit | 8.14 | 8.21 (ff_cold) | schematic, extracted stack | met |
+| model_agreement | <= 20 % | 25.1 | 41.3 (ss_hot) | model and transistors, extracted stack | not met, pending |
+| impedance | <= 10 % |  | 6.86 (ss_cold sample 1) | schematic, extracted stack | met |
+| channel_loss | 2.85 to 3.15 dB | 3.00 | 3.00 (tt) | channel model | met |
+| model_nrz_eye_height | >= 280 mV | 631 | 598 (ss_hot) | model, from blocks with the extracted stack | met |
+| model_pam4_eye_height | >= 40 mV | 149 | 143 (ss_hot) | model, from blocks with the extracted stack | met |
+| model_rlm | >= 0.9 | 0.954 | 0.954 (tt) | model, from blocks with the extracted stack | met |
+| model_ber_stretch | <= -12 | -129 | -115 (ss_cold) | model, from blocks with the extracted stack | stretch, printed only |
 | logic_bench | <= 0 checks | 0 | 0 (tt) | RTL and model | met |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | RTL | met |
 | setup_slack | >= 0 ns | | | | not built yet, pending |
 | hold_slack | >= 0 ns | | | | not built yet, pending |
 | route_violations | <= 0 violations | | | | not built yet, pending |
-| parked_vm_offset | -30 to 30 mV | 2.35 | 3.19 (ff_cold) | schematic | met |
-| settle_84 | >= 25 % | 76.6 | 61.4 (ss_cold) | schematic | met |
-| settle_42 | >= 25 % | 40.3 | 36.8 (ss_cold) | schematic | met |
-| settle_final | >= 25 % | 48.1 | 45.1 (ss_cold) | schematic | met |
-| leg_linearity | <= 3 % | 0.907 | 1.31 (ss_cold) | schematic | met |
-| vm_current_step | <= 0.2 mA | 0.0764 | 0.0764 (tt) | schematic | met |
-| source_sink_current_step | <= 0.1 mA | 0.00364 | 0.0139 (ss_cold) | schematic | met |
+| parked_vm_offset | -30 to 30 mV | 2.05 | 2.96 (ff_cold) | schematic, extracted stack | met |
+| settle_84 | >= 25 % | 76.5 | 61.4 (ss_cold) | schematic, extracted stack | met |
+| settle_42 | >= 25 % | 40.4 | 36.8 (ss_cold) | schematic, extracted stack | met |
+| settle_final | >= 25 % | 47.9 | 45.0 (ss_cold) | schematic, extracted stack | met |
+| leg_linearity | <= 3 % | 0.907 | 1.46 (ss_cold) | schematic, extracted stack | met |
+| vm_current_step | <= 0.2 mA | 0.0764 | 0.0764 (tt) | schematic, extracted stack | met |
+| source_sink_current_step | <= 0.1 mA | 0.00364 | 0.0137 (ss_cold) | schematic, extracted stack | met |
 | vr1_error_2ma | -5 to 5 mV | 0.0728 | -1.12 (ss_cold) | schematic | met |
 | vr1_phase_margin | >= 45 deg | 71.1 | 70.7 (ff_cold) | schematic | met |
 | supply_q | <= 2 | 1.25 | 1.45 (ff_cold) | schematic | met |
@@ -82,27 +84,41 @@ and 10 ps rms jitter. The crossed corners are in `doc/corners.rst`.
 | zq_off_current | <= 2000 nA | 10.4 | 33.7 (ss_hot) | schematic | met |
 | zq_off_levels | <= 0 lines | 0 | 0 (tt) | schematic | met |
 | zq_wake | <= 2048 ns | 981 | 1007 (ff_cold) | schematic | met |
-| stack_off_gate | <= 50 mV | 0.00821 | 0.00938 (ff_cold) | schematic | met |
+| stack_off_gate | <= 50 mV | 0.00821 | 0.00938 (ff_cold) | schematic, extracted stack | met |
 | vm_handoff | <= 30 mV | 16.0 | 17.5 (ss_hot) | schematic | met |
-| die_supply_ripple | <= 50 mV | 39.3 | 43.3 (ss_hot) | schematic | met |
-| impedance_typical | <= 10 % | 1.49 | 1.49 (tt) | schematic | met |
+| die_supply_ripple | <= 50 mV | 41.5 | 46.5 (ss_hot) | schematic, extracted stack | met |
+| impedance_typical | <= 10 % | 1.49 | 1.49 (tt) | schematic, extracted stack | met |
 
-The three [[fault]] entries (a miscounted ladder tap on bench `blocks`, a swapped replica tap on bench `zq`, and a
-sequencer that ignores the low reference flag on bench `logic`) were each caught in the same run.
+The three [[fault]] entries of `signoff/mobstak.toml` (a miscounted ladder tap on bench `blocks`, a swapped replica
+tap on bench `zq`, and a sequencer that ignores the low reference flag on bench `logic`) were each caught in the same
+run. Row `model_agreement` is not met on the drawn stack and stands in `signoff/pending`: the layout's capacitance,
+most of it on the legs' inner nodes, takes about 21 mV off the transistors' PAM4 eye at tt, which the model does not
+hold (see the design failure notes).
 
-The smallest PAM4 eye is 152 mV at tt and 134 mV at ss_hot, so no corner is below 80 mV and no post-cursor tap is
-added before layout. The channel loses 3.00 dB at 1 GHz. The numpy budget (`make budget`) gives 10.6 pJ/bit, an upper
-bound because it counts every pre-driver device as switching each UI, against 7.95 pJ/bit measured on the lane at tt.
+The stack's own configuration, `signoff run signoff/stack.toml` in the same `.ci/run`, ended SIGNOFF PASS:
+
+| check or row | result |
+|---|---|
+| DRC, Magic's full rules and the kit's KLayout deck | no error |
+| LVS, netgen against the schematic | match, 175 devices and 84 ports |
+| leg_linearity (own row, tb_stack, <= 3 %) | 0.901 tt, 0.648 ss_hot, 1.45 ss_cold, 0.845 ff_cold |
+| area | 118,198 um2 |
+| layout fault (a met2 bar that shorts two resistor groups) | caught by LVS |
+
+The smallest PAM4 eye on the schematic stack was 152 mV at tt and 134 mV at ss_hot, so no corner was below 80 mV and
+no post-cursor tap was added before layout. On the drawn stack it is 131 mV at tt and 101 mV at ss_hot. The channel
+loses 3.00 dB at 1 GHz. The numpy budget (`make budget`) gives 10.6 pJ/bit, an upper bound because it counts every
+pre-driver device as switching each UI, against 8.14 pJ/bit measured on the lane at tt.
 
 ![NRZ eye at the far end, tt](doc/img/eye_nrz_tt.png) ![PAM4 eye at the far end, tt](doc/img/eye_pam4_tt.png)
 
 ![NRZ eye at the far end, ss_hot](doc/img/eye_nrz_ss_hot.png) ![PAM4 eye at the far end, ss_hot](doc/img/eye_pam4_ss_hot.png)
 
-The eyes are bench `lane` at tt and ss_hot (schematic), from `signoff sim` runs of the same tree that give the same
-figures as the run above, folded in a window centred on the eye. The
-training trace (`doc/img/training_trace.png`, codes against calibration step at ff_cold) is made by
-`python3 -m mobstak.training` on the model. The channel plots (`doc/img/channel_loss.png`,
-`doc/img/channel_pulse.png`) are made by `python3 -m mobstak.channel` from the channel model.
+The eyes are bench `lane` at tt and ss_hot in the run above (schematic with the extracted stack), folded in a window
+centred on the eye. The training trace (`doc/img/training_trace.png`, codes against calibration step at ff_cold) is
+made by `python3 -m mobstak.training` on the model. The channel plots (`doc/img/channel_loss.png`,
+`doc/img/channel_pulse.png`) are made by `python3 -m mobstak.channel` from the channel model. The layout plot
+(`doc/img/stack_layout.png`) is made by `make layout-plot`.
 
 Notes on the measurements:
 
@@ -115,10 +131,10 @@ Notes on the measurements:
   serialisers.
 - The logic's outputs reach the 8:4 stage through a routed clock-to-output budget of 1.0 ns at tt, 1.6 ns at ss and
   0.7 ns at ff, which the flow must meet.
-- A lane run takes 18 to 21 CPU minutes in the run above (1091 s at tt, seven lanes side by side on 8 cores), of
-  which the start state takes 27 s at ss_hot, 47 s at tt and about 120 s at the cold corners. The plan's 8 minutes
-  are not met (see `signoff/pending` and the design failure notes). That `.ci/run` took 2212 s of wall time on 8
-  cores, against the 30 minutes aimed at, and `.ci/run` prints its own wall time at the end.
+- A lane run takes 18 to 22 CPU minutes in the run above (1164 s at tt, seven lanes side by side on 8 cores), of
+  which the start state takes 34 to 55 s at tt and ss_hot and about 120 to 140 s at the cold corners. The plan's 8
+  minutes are not met (see `signoff/pending` and the design failure notes). That `.ci/run` took 2303 s of wall time
+  on 8 cores, against the 30 minutes aimed at, and `.ci/run` prints its own wall time at the end.
 
 ## Design
 
