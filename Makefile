@@ -12,7 +12,7 @@ GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux
 
 .PHONY: all deps sch logic kitcells test test-python test-logic logic-reset logic-synth test-generated lint lane lane-corners corners check clean
 
-all: deps sch logic kitcells
+all: deps sch logic kitcells layout
 
 # PYTHON PACKAGES
 deps: build/.deps
@@ -141,7 +141,7 @@ build/corners/%.log:
 # beside the lanes' half hour.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-check: all test layout
+check: all test
 	@status=0; pids=""; \
 	for config in $(CONFIGS); do \
 	  signoff run $$config > build/signoff.$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
