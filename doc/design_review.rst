@@ -322,7 +322,8 @@ Findings during the layout
      - On the extracted stack the PAM4 eye at tt falls from 152 to 131 mV and source and sink ripple rise from 15 to
        22 mV. The model holds none of it, so model agreement reads 24 to 41%.
      - high
-     - Open. Most of it comes from the capacitance of the legs' inner nodes (up to 188 fF on a base segment), the
-       rest from the pins' 450 to 480 fF and the gates' 2.05 pF. The model needs the legs' own pulse response and
-       transition charge from a block simulation of the extracted stack.
-     - Row ``model_agreement``, on ``signoff/pending``.
+     - Most of it comes from the capacitance of the legs' inner nodes (up to 188 fF on a base segment), the rest
+       from the pins' 450 to 480 fF and the gates' 2.05 pF. The model now takes each lane's pulse and the charge of
+       each transition on VM, VR1 and VR2 from a block deck of the final stage's cells, the pre-drivers and the
+       extracted stack driving the channels at the calibrated codes.
+     - Row ``model_agreement`` on bench ``lane`` at every corner, tests of the pulse and charge fits.

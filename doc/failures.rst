@@ -209,7 +209,15 @@ Lane run time (open)
    22 CPU minutes on the extracted stack (1164 s at tt with seven lanes side by side on 8 cores), against the 8
    planned, and the clean-clone ``.ci/run`` took 2303 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
    reaches the far end 38 UI after the start, of which the logic's reset and first word take 19 UI, so the compared
-   window starts at 40 UI. The next step would be fewer devices in the lane's data path, for example a lighter
+   window starts at 40 UI. A fifth attempt tried solver options again on the first 35 ns of the tt deck, one at a
+   time, and judged them by Newton iterations, because two identical runs on the shared machine took 328 and 398 CPU
+   seconds. vntol of 1e-4 and 1e-5 saved 5.6 and 2.2% of the iterations and moved the NRZ far end by 3.1 and 3.0 mV.
+   abstol of 1e-9 and 1e-10 changed no step count. Gear integration took 24% more iterations and moved the far end
+   by up to 40 mV, and xmu below 0.5 saved up to 13% but moved it by 14 to 69 mV, because both damp the ringing of
+   the channels' ladders. itl4=20 gave the same run, so every rejected time point is a truncation-error rejection.
+   None was taken. Reading and expanding the 544,000-line netlist takes about 30 s of every run, and a deck of the
+   pre-drivers and stack without the channels still took 95% of the time points of the same deck with them, so the
+   channels do not set the step. The next step would be fewer devices in the lane's data path, for example a lighter
    representation of the PAM4 serialiser's six lines (1160 devices), which the lane's data path on transistors does
    not allow.
 
@@ -380,18 +388,34 @@ One device per finger, and no diffusion squares
    its width as in the schematic. It passes LVS against the schematic, and ``tb_stack`` on it gives the schematic's
    leg resistances to six digits.
 
-PAM4 eye and model agreement on the drawn stack (open)
-   On the extracted stack the lane still meets every row but one, with less margin: the PAM4 eye at tt fell from
-   152 to 131 mV (101 mV at ss_hot), its width from 0.72 to 0.54 UI, and source and sink ripple rose from 15 to
-   22 mV (24.7 mV at ss_hot against 25). The model's parameters come from DC leg tables, DC symbol currents, the
-   regulators' AC sweeps and the channel, none of which the layout's capacitance moves, so its PAM4 eye stayed at
-   164 mV and row ``model_agreement`` reads 24 to 41% against 20. Lane runs at tt with parts of the extracted
-   capacitance left out (``signoff sim`` on copies of the netlist, not kept) gave a PAM4 eye of 142.5 mV and 17 mV of
-   ripple without the capacitance of the legs' inner nodes (the drains between switch and resistor, up to 188 fF on
-   a base segment, mostly drain rails and straps over the substrate), 137.6 mV without the pins' capacitance and
-   133.3 mV without the gates'. The inner nodes swing between rail and pin at every switching of their segment, so
-   they draw their charge from VR1 and VR2 and leave a tail at the pin that the model's ideal source does not have.
-   Adding each PAM4 pin's 0.48 pF at the source of the channel's pulse response moves the peak-distortion PAM4 eye
-   by only 1.6 mV, so the pins' capacitance alone does not explain the model's excess. The fix will be a pulse response
-   of each lane's legs and channel from a block simulation of the extracted stack, with the charge that each
-   transition draws from the rails, or drain wiring with less capacitance. Neither is built yet.
+PAM4 eye and model agreement on the drawn stack
+   On the extracted stack the lane still meets every row, with less margin: the PAM4 eye at tt fell from 152 to
+   131 mV (101 mV at ss_hot), its width from 0.72 to 0.54 UI, and source and sink ripple rose from 15 to 22 mV
+   (24.7 mV at ss_hot against 25). The model's parameters came from DC leg tables, DC symbol currents, the
+   regulators' AC sweeps and the channel's pulse from an ideal 50 ohm source, none of which the layout's capacitance
+   moves, so its PAM4 eye stayed at 164 mV and row ``model_agreement`` read 24 to 41% against 20. Lane runs at tt
+   with parts of the extracted capacitance left out (``signoff sim`` on copies of the netlist, not kept) gave a PAM4
+   eye of 142.5 mV and 17 mV of ripple without the capacitance of the legs' inner nodes (the drains between switch
+   and resistor, up to 188 fF on a base segment), 137.6 mV without the pins' capacitance and 133.3 mV without the
+   gates'. Adding each PAM4 pin's 0.48 pF at the source of the channel's pulse response moved the peak-distortion
+   eye by only 1.6 mV, so the pins alone do not explain it.
+
+   The model now takes each lane's pulse from a block deck of the pre-drivers and the extracted stack driving the
+   channels at the calibrated codes (``mobstak.driver_pulse``), and the charge that each transition draws from VM,
+   VR1 and VR2 from the same deck. Three versions were run with ``signoff sim`` on bench ``lane``:
+
+   * Pulses fitted to the deck with ideal symbol lines (100 ps ramps) and the rails held. At tt the deck's far end
+     differed from the ideal-source prediction by up to 26 mV at the eye centre and 19 mV rms, and by 2.4 mV rms
+     after the fit. The model's PAM4 eye over the lane's window fell from 164 to 140.5 mV at tt.
+   * The same with the transition charges. The model's VR1 - VR2 then moves by 48 mV peak to peak at the lane's
+     sampling instants at tt, against 38 mV on the transistors, with a correlation of 0.72. Row
+     ``model_agreement`` read 8.6, 15.2, 11.7 and 7.9% at tt, ss_hot, ss_cold and ff_cold (model PAM4 eye 142.6,
+     116.5, 119.1 and 137.4 mV against 131.3, 101.1, 106.6 and 127.3 mV).
+   * The same with the final stage's own cells driving the symbol lines from a clock pair, so that rising and
+     falling line edges differ as in the lane. At ss_hot the model's PAM4 eye fell to 114.2 mV and its RLM from
+     0.935 to 0.915, against the transistors' 0.918. This version is the one kept.
+
+   What remains at ss_hot is spread on the inner levels (29.7 to 30.8 mV rms on the transistors against 25 to 27 mV
+   in the model, over the 127 compared symbols). The difference of each sample from the model's has 5 to 6 mV rms on
+   the inner levels and a correlation of 0.45 with the transistors' VR1 - VR2. The deck adds about 50 CPU s to every blocks and lane run at ss_hot with ideal lines, and
+   about 77 s with the final stage's cells.

@@ -46,9 +46,10 @@ class Parameters:
     rail_ohm: tuple  # peak output impedance of each regulator
     rail_tau: tuple  # s, that impedance times the regulator's decoupling
     rail_loop_tau: tuple  # s, from the impedance's lower -3 dB corner, where the loop takes up a load change
-    pulse: np.ndarray  # TAPS x STEPS, far-end pulse as a share of the DC step
+    pulse: np.ndarray  # 2 x TAPS x STEPS, far-end pulse of the NRZ and PAM4 lanes as a share of the DC step
     sample_step: int
     symbol_loads: dict = None  # PAM4 symbol -> (VM, VR1, VR2) load in A, from the stack's DC deck
+    charges: dict = None  # rail -> (C per PAM4 transition by (from, to), C per NRZ edge by new bit)
 
 
 # PULSE
@@ -133,7 +134,7 @@ def read_regulator_log(text):
 
 # NOMINAL SET
 # The logic bench runs at no corner. Its legs are ideal conductances with 50 ohm at code 7 and an LSB of
-# 4.2%, its rails sit at their targets and its pulse is the channel model's own.
+# 4.2%, its rails sit at their targets and both lanes take the channel model's own pulse.
 def nominal_parameters(pulse, vdd=1.8):
     legs = {}
     for leg in LEG_ORDER:
@@ -141,7 +142,7 @@ def nominal_parameters(pulse, vdd=1.8):
             legs[leg, code] = 1 / (0.02 * (1 + 0.042 * (code - 7)))
     return Parameters(vdd=vdd, legs=legs, channel_series=4.82, rail_dc=(vdd / 2, vdd / 3, vdd / 6),
                       rail_ohm=(2.0, 2.0, 2.0), rail_tau=(1e-9, 1e-9, 1e-9), rail_loop_tau=(100e-9, 100e-9, 100e-9),
-                      pulse=pulse, sample_step=STEPS // 2)
+                      pulse=np.stack([pulse, pulse]), sample_step=STEPS // 2)
 
 
 # PARAMETER FILE
@@ -149,7 +150,7 @@ def write_parameters(path, parameters):
     vdd = parameters.vdd
     nominal_zq = vdd / 8 / 200
     lines = [f"vdd 0 0 {vdd:.9g}", f"channel_series 0 0 {parameters.channel_series:.9g}",
-             f"steps 0 0 {STEPS}", f"taps 0 0 {len(parameters.pulse)}",
+             f"steps 0 0 {STEPS}", f"taps 0 0 {np.shape(parameters.pulse)[1]}",
              f"sample_step 0 0 {parameters.sample_step}",
              f"zq_low_amp 0 0 {nominal_zq * (1 - ZQ_WINDOW):.9g}",
              f"zq_high_amp 0 0 {nominal_zq * (1 + ZQ_WINDOW):.9g}",
@@ -165,8 +166,18 @@ def write_parameters(path, parameters):
         for symbol, gray in (("-3", 0), ("-1", 1), ("+1", 3), ("+3", 2)):
             lines += [f"symbol_load {rail} {gray} {load:.9g}"
                       for rail, load in enumerate(parameters.symbol_loads[symbol])]
-    flat = np.asarray(parameters.pulse, dtype=float).ravel()
-    lines += [f"pulse {index} 0 {value:.9g}" for index, value in enumerate(flat)]
+    if parameters.charges:
+        gray = {-3: 0, -1: 1, 1: 3, 3: 2}
+        for index, rail in enumerate(RAILS):
+            pam_charges, nrz_charges = parameters.charges[rail]
+            lines += [f"transition_charge {index} {4 * gray[first] + gray[second]} {charge:.9g}"
+                      for (first, second), charge in pam_charges.items()]
+            lines += [f"nrz_charge {index} {bit} {charge:.9g}" for bit, charge in nrz_charges.items()]
+    pulses = np.asarray(parameters.pulse, dtype=float)
+    if pulses.ndim != 3 or len(pulses) != 2:
+        raise ModelError("the model needs one pulse table for each lane")
+    for lane, table in enumerate(pulses):
+        lines += [f"pulse {index} {lane} {value:.9g}" for index, value in enumerate(table.ravel())]
     Path(path).write_text("\n".join(lines) + "\n")
 
 
@@ -394,30 +405,36 @@ def corner_parameters(env, table, response):
     from mobstak import channel
 
     rail_dc, rail_ohm, rail_tau, rail_loop_tau = regulator_parameters(env)
+    table_of_channel = pulse_table(response.normalized, channel.TIME_STEP)
     return Parameters(vdd=env["vdd"], legs=table, channel_series=100 / response.step - 200,
                       rail_dc=rail_dc, rail_ohm=rail_ohm, rail_tau=rail_tau, rail_loop_tau=rail_loop_tau,
-                      pulse=pulse_table(response.normalized, channel.TIME_STEP), sample_step=STEPS // 2)
+                      pulse=np.stack([table_of_channel, table_of_channel]), sample_step=STEPS // 2)
 
 
-def run_corner(folder, parameters, normalized, time_step, symbol_loads=None):
+def run_corner(folder, parameters, normalized, time_step, at_codes=None):
     """Calibrate on the model and measure its far end: codes, status and eye figures.
 
-    symbol_loads(codes) gives the stack's rail loads per PAM4 symbol at the codes found. When it is given, the
-    model runs again with those loads, and the second run's far end is measured.
+    normalized is the channel's pulse on the time_step grid, which both lanes take until the stack is known.
+    at_codes(codes, parameters) puts what the stack gives at the codes found into parameters (its rail loads per
+    PAM4 symbol and each lane's pulse through the pre-drivers and stack) and returns each lane's pulse on the
+    time_step grid with its figures. When it is given, the model runs again, and the second run's far end is
+    measured.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     write_parameters(folder / "model_params.txt", parameters)
     binary = compile_model(folder, "tb_model", ["model/tb_model.sv"])
     figures = _checked_run(folder, binary)
-    if symbol_loads is not None:
+    pulses = {"nrz": normalized, "pam": normalized}
+    if at_codes is not None:
         codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}
-        parameters.symbol_loads = symbol_loads(codes)
+        pulses, stack_figures = at_codes(codes, parameters)
         write_parameters(folder / "model_params.txt", parameters)
         first = figures
         figures = _checked_run(folder, binary)
         if any(figures[f"code_{leg}"] != first[f"code_{leg}"] for leg in LEG_ORDER):
-            raise ModelError("the codes found with the stack's symbol currents differ from the first run's")
+            raise ModelError("the codes found with the stack's figures differ from the first run's")
+        figures.update(stack_figures)
     # Bench lane's window opens a few UI after a long run of the reset symbol, before the regulators' loops
     # have taken up the lanes' start, so the model is measured over the same symbols.
     time, nrz, pam = read_wave(folder / "model_wave.txt")
@@ -426,8 +443,8 @@ def run_corner(folder, parameters, normalized, time_step, symbol_loads=None):
     # BER from the pulse at the calibrated codes
     codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}
     nrz_levels, pam_levels = dc_levels(parameters, codes)
-    figures["model_ber_log10"] = max(ber_estimate(normalized, nrz_levels, time_step),
-                                     ber_estimate(normalized, pam_levels, time_step))
+    figures["model_ber_log10"] = max(ber_estimate(pulses["nrz"], nrz_levels, time_step),
+                                     ber_estimate(pulses["pam"], pam_levels, time_step))
     return figures
 
 
@@ -450,6 +467,29 @@ def stack_symbol_loads(env, symbol_currents):
         return {symbol: tuple(1e-3 * currents[symbol][name] for name in ("vm_ma", "vr1_ma", "vr2_ma"))
                 for symbol in ("-3", "-1", "+1", "+3")}
     return loads
+
+
+def stack_at_codes(env, response):
+    """The at_codes step of run_corner on the transistor stack: symbol loads and both lanes' pulses.
+
+    The pulses come from the pre-drivers and extracted stack driving the channels (mobstak.driver_pulse), which
+    hold the edges, the pins' wiring and the legs' inner nodes that the channel's ideal source leaves out.
+    """
+    from mobstak import channel, driver_pulse, legs
+
+    loads = stack_symbol_loads(env, legs.symbol_currents)
+
+    def update(codes, parameters):
+        parameters.symbol_loads = loads(codes)
+        nrz_levels, pam_levels = dc_levels(parameters, codes)
+        fitted = driver_pulse.driver_pulses(env, codes, parameters.rail_dc,
+                                            (nrz_levels[1], pam_levels[3], pam_levels[2]), response.normalized)
+        parameters.pulse = np.stack([pulse_table(fitted[lane][0], channel.TIME_STEP) for lane in ("nrz", "pam")])
+        parameters.charges = {rail: fitted[rail][:2] for rail in RAILS}
+        figures = {f"model_pulse_fit_{lane}_mv": 1e3 * fitted[lane][1] for lane in ("nrz", "pam")}
+        figures.update({f"model_charge_fit_{rail}_ua": 1e6 * fitted[rail][2] for rail in RAILS})
+        return {lane: fitted[lane][0] for lane in ("nrz", "pam")}, figures
+    return update
 
 
 def dc_levels(parameters, codes):
@@ -479,9 +519,9 @@ def calibrate(env, table=None, response=None):
         response = channel.pulse_response(header=env["header"], folder=env["folder"] / "pulse")
     parameters = corner_parameters(env, table, response)
 
-    # the stack's own symbol currents set the droop
-    loads = stack_symbol_loads(env, legs.symbol_currents)
-    figures = run_corner(env["folder"] / "model", parameters, response.normalized, channel.TIME_STEP, loads)
+    # the stack's own symbol currents set the droop, and its pre-drivers and wiring the pulses
+    figures = run_corner(env["folder"] / "model", parameters, response.normalized, channel.TIME_STEP,
+                         stack_at_codes(env, response))
     codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}
     return codes, figures
 
@@ -492,7 +532,8 @@ def model_figures(env, table, response):
     if figures["assertion_failures"] > 0:
         raise ModelError(f"{int(figures['assertion_failures'])} model assertions failed, see {env['folder'] / 'model'}")
     names = ["model_nrz_eye_height_mv", "model_pam4_eye_height_mv", "model_nrz_eye_width_ui",
-             "model_pam4_eye_width_ui", "model_rlm", "model_ber_log10", "model_bit_errors"]
+             "model_pam4_eye_width_ui", "model_rlm", "model_ber_log10", "model_bit_errors",
+             "model_pulse_fit_nrz_mv", "model_pulse_fit_pam_mv"] + [f"model_charge_fit_{rail}_ua" for rail in RAILS]
     result = {name: figures[name] for name in names}
     result.update({f"model_code_{leg}": code for leg, code in codes.items()})
     result["model_zq_status"] = figures["zq_status"]

@@ -38,7 +38,9 @@ module tx_model #(
   real rail_loop_tau [0:2];              // s, loop recovery below the impedance peak
   real symbol_load [0:2][0:3];           // load of each rail by PAM4 symbol {msb, lsb}, from the stack's DC deck
   logic symbol_load_given;               // the stack's DC deck was read
-  real pulse [0:MAX_TAPS*MAX_STEPS-1];   // far-end pulse per volt of DC level
+  real transition_charge [0:2][0:15];    // C drawn from each rail by a PAM4 transition {from, to} beyond DC
+  real nrz_charge [0:2][0:1];            // C drawn from each rail by an NRZ edge to 0 or 1
+  real pulse [0:1][0:MAX_TAPS*MAX_STEPS-1];  // far-end pulse per volt of DC level, NRZ and PAM4
   real zq_low_amp, zq_high_amp, zq_short_amp, comparator_offset;
   int  steps, taps, sample_step;
   logic fast;                            // only the sampling phase is computed
@@ -60,6 +62,12 @@ module tx_model #(
     steps = 0;
     taps = 0;
     symbol_load_given = 1'b0;
+    for (int k = 0; k < 3; k++) begin
+      for (int c = 0; c < 16; c++)
+        transition_charge[k][c] = 0.0;
+      nrz_charge[k][0] = 0.0;
+      nrz_charge[k][1] = 0.0;
+    end
     while (!$feof(file)) begin
       count = $fscanf(file, "%s %d %d %f\n", key, index, code, value);
       if (count != 4) begin
@@ -78,10 +86,18 @@ module tx_model #(
           symbol_load[index][code] = value;
           symbol_load_given = 1'b1;
         end
+        "transition_charge": transition_charge[index][code] = value;
+        "nrz_charge":        nrz_charge[index][code] = value;
         "steps":             steps = int'(value);
         "taps":              taps = int'(value);
         "sample_step":       sample_step = int'(value);
-        "pulse":             pulse[index] = value;
+        "pulse": begin
+          if (code < 0 || code > 1 || index < 0 || index >= MAX_TAPS * MAX_STEPS) begin
+            $display("model: pulse sample %0d of lane %0d out of range in %0s", index, code, path);
+            $fatal(1);
+          end
+          pulse[code][index] = value;
+        end
         "zq_low_amp":        zq_low_amp = value;
         "zq_high_amp":       zq_high_amp = value;
         "zq_short_amp":      zq_short_amp = value;
@@ -148,6 +164,9 @@ module tx_model #(
   real nrz_level, pam_level;
   real rail_load [0:2];
   real rail_settled [0:2];  // load that each loop has settled to
+  logic       last_nrz = 1'b0;
+  logic [1:0] last_pam = 2'b00;
+  logic       last_on = 1'b0;
   bit  loops_started;       // the loops start settled to the first symbol that the stack conducts
 
   task automatic drive_symbol(input logic nrz_bit, input logic msb, input logic lsb, input logic on);
@@ -184,10 +203,18 @@ module tx_model #(
     for (int k = 0; k < 3; k++)
       rail_load[k] = msb == lsb ? inner_load[k] : outer_load[k];
 
-    // The stack's own symbol currents replace the estimate above.
+    // The stack's own symbol currents replace the estimate above, and each transition adds the charge that
+    // the stack draws while its legs switch, spread over the UI.
     if (symbol_load_given)
       for (int k = 0; k < 3; k++)
         rail_load[k] = symbol_load[k][{msb, lsb}];
+    if (last_on)
+      for (int k = 0; k < 3; k++)
+        rail_load[k] += (transition_charge[k][{last_pam, msb, lsb}]
+                         + (nrz_bit != last_nrz ? nrz_charge[k][nrz_bit] : 0.0)) / (UI_PS * 1e-12);
+    last_nrz = nrz_bit;
+    last_pam = {msb, lsb};
+    last_on  = on;
 
     if (!on) begin
       nrz_level = 0.0;
@@ -229,7 +256,7 @@ module tx_model #(
     real sum;
     sum = 0.0;
     for (int m = 0; m < taps; m++)
-      sum += (pam ? pam_history[m] : nrz_history[m]) * pulse[m * steps + step];
+      sum += (pam ? pam_history[m] : nrz_history[m]) * pulse[pam][m * steps + step];
     return sum;
   endfunction
 
@@ -308,8 +335,8 @@ module tx_model #(
     outer_mean = divider(rail_set(0), leg_ohm[2][code_hsd_up], leg_ohm[3][code_hsd_dn]);
     cursor = 0.0;
     for (int m = 0; m < taps; m++)
-      if (pulse[m * steps + sample_step] > cursor)
-        cursor = pulse[m * steps + sample_step];
+      if (pulse[1][m * steps + sample_step] > cursor)
+        cursor = pulse[1][m * steps + sample_step];
     pam_threshold = (inner_mean + outer_mean) / 2.0 * cursor;
     sample_strobe = 1'b1;
   endtask

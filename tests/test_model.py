@@ -250,12 +250,41 @@ def test_parameter_file_holds_every_key_the_model_reads(tmp_path):
     assert keys == {"vdd", "channel_series", "steps", "taps", "sample_step", "zq_low_amp", "zq_high_amp",
                     "zq_short_amp", "comparator_offset", "rail_dc", "rail_ohm", "rail_tau", "rail_loop_tau", "leg",
                     "pulse"}
-    assert len(lines) == 9 + 12 + 6 * 16 + model.TAPS * model.STEPS
+    assert len(lines) == 9 + 12 + 6 * 16 + 2 * model.TAPS * model.STEPS
     assert all(len(line.split()) == 4 for line in lines)
+    # one table for each lane
+    assert {line.split()[2] for line in lines if line.startswith("pulse ")} == {"0", "1"}
     # nominal legs: 50 ohm at code 7, falling with code
     legs = [float(line.split()[3]) for line in lines if line.startswith("leg 0 ")]
     assert legs[7] == pytest.approx(50.0)
     assert all(a > b for a, b in zip(legs, legs[1:]))
+
+
+def test_parameter_file_indexes_transition_charges_by_gray_symbols(tmp_path):
+    table = np.zeros((model.TAPS, model.STEPS))
+    table[model.PRE_CURSOR_UI] = 1.0
+    parameters = model.nominal_parameters(table)
+    pam_charges = {(first, second): 0.0 for first in (-3, -1, 1, 3) for second in (-3, -1, 1, 3) if first != second}
+    pam_charges[-3, 3] = 7e-13
+    pam_charges[3, -3] = -2e-13
+    parameters.charges = {rail: (pam_charges, {0: 1e-13, 1: 3e-13}) for rail in model.RAILS}
+    model.write_parameters(tmp_path / "params.txt", parameters)
+    lines = [line.split() for line in (tmp_path / "params.txt").read_text().splitlines()]
+    charges = {(int(words[1]), int(words[2])): float(words[3]) for words in lines if words[0] == "transition_charge"}
+    assert len(charges) == 3 * 12
+    # -3 is {msb, lsb} 00 and +3 is 10
+    assert charges[2, 0 * 4 + 2] == pytest.approx(7e-13)
+    assert charges[2, 2 * 4 + 0] == pytest.approx(-2e-13)
+    edges = {(int(words[1]), int(words[2])): float(words[3]) for words in lines if words[0] == "nrz_charge"}
+    assert edges[0, 1] == pytest.approx(3e-13) and edges[0, 0] == pytest.approx(1e-13)
+
+
+def test_parameter_file_needs_a_pulse_for_each_lane(tmp_path):
+    table = np.zeros((model.TAPS, model.STEPS))
+    parameters = model.nominal_parameters(table)
+    parameters.pulse = table
+    with pytest.raises(model.ModelError):
+        model.write_parameters(tmp_path / "params.txt", parameters)
 
 
 # THE MODEL ITSELF
@@ -393,6 +422,43 @@ def test_a_slow_loop_keeps_the_park_load_and_a_fast_one_follows(model_run, tmp_p
     assert low == pytest.approx(pam_levels[1] - 2 * 50 * 1e-3 * share * low_share, abs=0.5e-3)
     low, high, _ = inner_level_means(tmp_path, binary, parameters, 2e-13)
     assert (low, high) == pytest.approx((pam_levels[1], pam_levels[2]), abs=0.5e-3)
+
+
+# TRANSITION CHARGE
+# A transition's charge is a load for one UI, and the levels of a symbol take the rails as the UI before left
+# them, so with the decoupling pole far below a UI and a loop slower than the run the charge of a transition
+# into +1 moves the next symbol's inner level by twice 50 ohm times the charge over a UI, and no other.
+
+def test_charge_of_a_transition_moves_the_next_symbol_only(model_run, tmp_path):
+    _, binary, parameters, _ = model_run
+    charged = model.Parameters(**{**parameters.__dict__, "rail_ohm": (2.0, 50.0, 50.0),
+                                  "rail_tau": (1e-9, 1e-13, 1e-13), "rail_loop_tau": (100e-9, 1.0, 1.0)})
+    charged.symbol_loads = {symbol: (1.5e-3, 1.5e-3, 1.5e-3) for symbol in ("-3", "-1", "+1", "+3")}
+    pam_charges = {(first, second): 0.0 for first in (-3, -1, 1, 3) for second in (-3, -1, 1, 3) if first != second}
+    for first in (-3, -1, 3):
+        pam_charges[first, 1] = 0.25e-12  # 0.5 mA over a UI
+    charged.charges = {rail: (pam_charges, {0: 0.0, 1: 0.0}) for rail in model.RAILS}
+    model.write_parameters(tmp_path / "model_params.txt", charged)
+    assert model.run_model(tmp_path, binary, ["wave"])["assertion_failures"] == 0
+    time, _, pam = model.read_wave(tmp_path / "model_wave.txt")
+    start = model.lane_window_start(time, pam)
+    reference = prbs.prbs7_pam4_levels(127)
+    latency = measure.compare_bits(time, pam, model.UI, start, model.LANE_COMPARED, reference, 4).latency
+    sent = np.roll(reference, -latency)[:model.LANE_COMPARED]
+    before = np.roll(reference, 1 - latency)[:model.LANE_COMPARED]
+    second_before = np.roll(reference, 2 - latency)[:model.LANE_COMPARED]
+    hit = (before == 1) & (second_before != 1)
+    samples = np.interp(start + (np.arange(model.LANE_COMPARED) + 0.5) * model.UI, time, pam)
+
+    legs = parameters.legs
+    share = 100 / (legs["lsd_src", 7] + legs["lsd_snk", 7] + parameters.channel_series + 100)
+    _, pam_levels = model.dc_levels(parameters, {leg: 7 for leg in model.LEG_ORDER})
+    drop = 2 * 50 * 0.5e-3 * share
+    for level, index in ((1, 2), (-1, 1)):
+        assert np.any(hit & (sent == level)) and np.any(~hit & (sent == level))
+        assert samples[hit & (sent == level)] == pytest.approx(pam_levels[index] * (1 - drop / pam_levels[2]), abs=0.5e-3)
+        assert samples[~hit & (sent == level)] == pytest.approx(pam_levels[index], abs=0.5e-3)
+    assert samples[sent == 3] == pytest.approx(pam_levels[3], abs=0.5e-3)
 
 
 def test_model_refuses_a_loop_faster_than_its_decoupling(model_run, tmp_path):

@@ -20,10 +20,26 @@ the present codes:
 | PAM4 +1, -1 | plus or minus (VR1 - VR2) x 100 / (R_lsd_src + R_lsd_snk + R_channel + 100) |
 
 R_channel is the DC resistance of package and trace, from the pulse response's own DC step. The far end is
-the sum of the channel's pulse response over the last 64 symbols, at 50 points per UI.
+the sum of each lane's pulse response over the last 64 symbols, at 50 points per UI.
+
+Each lane has its own pulse, taken from the pre-drivers and the extracted stack driving the channels at the
+calibrated codes (`mobstak.driver_pulse`). The channel's own pulse, from an ideal source of 50 ohm with a
+60 ps edge, leaves out the pre-drivers' edges, the pins' wiring and the legs' inner nodes, and on the drawn
+stack it gave a PAM4 eye about a fifth larger than the transistors'. The block deck drives the symbol lines
+with 100 ps ramps through the real pre-drivers and stack, with VM, VR1 and VR2 held at their DC values,
+into the pads, channels and termination, and sends 4 reset symbols, each PAM4 level held for 3 UI, 48 PRBS7
+symbols per lane and 8 reset symbols (the NRZ bits start 61 bits into PRBS7, so the lanes' transitions are
+not correlated). The channel's pulse is delayed by the lag that fits the far end best, and the 8 UI around
+its peak are then corrected phase by phase by least squares. The corrections of each phase add up to zero, so
+the DC levels stay those of the table above.
+
+The same deck gives the charge that each transition draws from VM, VR1 and VR2 beyond the symbols' DC loads,
+fitted by least squares over the mean load of each UI (a DC load per symbol plus the charge of the PAM4
+transition and the NRZ edge that open it). The inner nodes of the legs and the pins swing at every
+transition, and this charge is what makes most of the regulators' ripple under PRBS7.
 
 VM, VR1 and VR2 droop with their load. Each symbol sets the current that each regulator supplies (the HSD
-or LSD current, S1, S2 and the NRZ current into VM). Each output impedance is taken as a band-pass
+or LSD current, S1, S2 and the NRZ current into VM), and each transition adds its charge over that UI. Each output impedance is taken as a band-pass
 around its peak. Above the peak the decoupling sets the time constant, and below it the loop takes up a load
 change with the time constant of the impedance's lower corner (about 135 ns on VR1 and VR2 and 44 ns on VM
 at ss_hot). Each rail therefore moves towards its DC value less its peak output impedance times the load's
@@ -55,15 +71,18 @@ zero (`+params=FILE` names another). Every line is `key index code value`.
 | key | source |
 |---|---|
 | leg | V/I of every leg type at every code at its service point, from `mobstak.legs.leg_resistance` |
-| pulse, steps, taps, sample_step | the channel's pulse response over its DC step (`mobstak.channel.pulse_response`), 64 UI from 2 UI before the peak |
-| channel_series | 100 / step - 200 from the same pulse response |
+| pulse, steps, taps, sample_step | each lane's pulse response over its DC step, fitted to the driver deck (`mobstak.driver_pulse`) from the channel's (`mobstak.channel.pulse_response`), 64 UI from 2 UI before the peak, lane 0 NRZ and 1 PAM4 |
+| channel_series | 100 / step - 200 from the channel's pulse response |
+| symbol_load | DC load of each rail for each PAM4 symbol, from the stack's DC deck (`mobstak.legs.symbol_currents`) |
+| transition_charge, nrz_charge | charge drawn from each rail by each PAM4 transition (indexed {from, to} in Gray code) and each NRZ edge (by the new bit), from the driver deck |
 | rail_dc | operating point of the three regulators with S1's 1.5 mA from VR1 to VR2 |
 | rail_ohm, rail_tau | peak output impedance from a 1 kHz to 2 GHz AC sweep, and that impedance over the one at 2 GHz times 2 pi 2 GHz |
 | rail_loop_tau | 1 / (2 pi f), with f the frequency below the peak where the impedance has fallen to 1/sqrt(2) of it |
 | zq_low_amp, zq_high_amp, zq_short_amp, comparator_offset | the calibration assumptions above |
 
 The logic bench runs at no corner. Its legs are ideal conductances with 50 ohm at code 7 and an LSB of 4.2%,
-its rails sit at VDD/2, VDD/3 and VDD/6 with 2 ohm and 1 ns, and its pulse is the channel model's own.
+its rails sit at VDD/2, VDD/3 and VDD/6 with 2 ohm and 1 ns, and both lanes take the channel model's own
+pulse with no transition charge.
 
 ## Assertions
 
@@ -78,8 +97,8 @@ The model counts its assertion failures and the benches fail on any:
 
 ## BER estimate
 
-`model_ber_log10` is a statistical estimate, not a count. It takes the pulse response at the calibrated
-codes' DC levels and builds the exact distribution of ISI over every pattern of the other 99 symbols, each
+`model_ber_log10` is a statistical estimate, not a count. It takes each lane's pulse response at the
+calibrated codes' DC levels and builds the exact distribution of ISI over every pattern of the other 99 symbols, each
 level equally likely. It adds Gaussian noise of 2 mV rms and Gaussian sampling jitter of 10 ps rms, sets the
 thresholds midway between the levels times the cursor, and keeps the best phase within a quarter UI of the
 peak. A symbol error costs one bit (Gray code). The printed figure is the worse of the two lanes. Both benches
