@@ -114,6 +114,18 @@ def deck(env, codes, rail_dc, nrz, pam):
 
 
 # FIT
+def waveform(time, values, what):
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or len(time) < 2:
+        raise FitError(f"the {what} must be two flat arrays of one length")
+    if not (np.isfinite(time).all() and np.isfinite(values).all()):
+        raise FitError(f"the {what} holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise FitError(f"the {what}'s time must increase")
+    return time, values
+
+
 def superpose(pulse, levels, start, ui, time_step, count):
     """Sum of levels[k] times pulse delayed by start + k * ui on count points of time_step from zero.
 
@@ -148,16 +160,11 @@ def fit_pulse(time, volts, levels, base, start=START, ui=UI, time_step=TIME_STEP
     zero over those UI, so the pulse keeps its DC step and the levels stay those of the model's equations.
     Returns the pulse on the base's grid, the rms error of the fit in volts and the lag in seconds.
     """
-    time = np.asarray(time, dtype=float)
-    volts = np.asarray(volts, dtype=float)
+    time, volts = waveform(time, volts, "far end")
     levels = np.asarray(levels, dtype=float)
     base = np.asarray(base, dtype=float)
-    if time.ndim != 1 or time.shape != volts.shape or len(time) < 2:
-        raise FitError("the far end must be two flat arrays of one length")
-    if not (np.isfinite(time).all() and np.isfinite(volts).all() and np.isfinite(levels).all()):
-        raise FitError("the far end or the levels hold a value that is not finite")
-    if np.any(np.diff(time) <= 0):
-        raise FitError("time must increase")
+    if not np.isfinite(levels).all():
+        raise FitError("the levels hold a value that is not finite")
     if base.ndim != 1 or not np.isfinite(base).all() or not base.max() > 0:
         raise FitError("the base pulse must be a flat, finite array with a positive peak")
     per_ui = int(round(ui / time_step))
@@ -221,14 +228,9 @@ def transition_charges(time, load, nrz, pam, delay, start=START, ui=UI):
     of the transitions that open it, over one UI. Returns the PAM4 charges by (from, to), the NRZ charges by
     the new bit, and the rms error of the fitted mean load in amperes.
     """
-    time = np.asarray(time, dtype=float)
-    load = np.asarray(load, dtype=float)
+    time, load = waveform(time, load, "load")
     nrz = np.asarray(nrz, dtype=int)
     pam = np.asarray(pam, dtype=int)
-    if time.ndim != 1 or time.shape != load.shape or len(time) < 2:
-        raise FitError("the load must be two flat arrays of one length")
-    if not (np.isfinite(time).all() and np.isfinite(load).all()) or np.any(np.diff(time) <= 0):
-        raise FitError("the load's time must increase and its values be finite")
     if nrz.shape != pam.shape or not np.isin(nrz, (0, 1)).all() or not np.isin(pam, SYMBOL_ORDER).all():
         raise FitError("the lanes need one NRZ bit and one PAM4 symbol per UI")
     if not 0 <= delay < ui:

@@ -184,8 +184,10 @@ that never decides or the overall time-out restores the reset codes. zq_bias and
 while the sequencer is busy, which first waits 256 word clocks for them to settle.
 
 The real-number model (`model/`, see its README) wraps the real logic and maps each symbol to driver levels from the
-legs' resistance against code, the regulators' droop and the channel's pulse response. Its parameters come from
-block simulations that bench `blocks` makes at the same corner in the same run. The real sequencer calibrates on its
+legs' resistance against code, the regulators' droop and each lane's pulse response. Its parameters come from
+block simulations that bench `blocks` makes at the same corner in the same run. Each lane's pulse and the charge that
+every transition draws from VM, VR1 and VR2 come from a deck of the final stage's cells, the pre-drivers and the
+extracted stack driving the channels at the calibrated codes. The real sequencer calibrates on its
 replicas and comparator, and bench `lane` runs the transistor lane with the codes found there.
 
 ## Set-up and use
