@@ -344,9 +344,9 @@ def _log_sum(values):
     return float(top + np.log(np.exp(values - top).sum())) if np.isfinite(top) else top
 
 
-def ber_estimate(pulse, levels, time_step, ui=UI, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS,
-                 resolution=0.05e-3):
-    """Statistical bit error ratio at the best sampling phase, as log10.
+def ber_at_offset(pulse, levels, time_step, offset, ui=UI, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS,
+                  resolution=0.05e-3):
+    """Statistical bit error ratio when sampling offset pulse samples after the pulse's peak, as log10.
 
     pulse is the far-end response to one symbol of unit level on a grid of time_step, periodic over its own
     length. Every pattern of the other symbols is counted through the distribution of their ISI, the noise is
@@ -375,29 +375,36 @@ def ber_estimate(pulse, levels, time_step, ui=UI, noise_rms=NOISE_RMS, jitter_rm
     else:
         shifts, weights = np.zeros(1, dtype=int), np.ones(1)
 
-    peak = int(np.argmax(pulse))
-    best = None
-    for offset in range(-per_ui // 4, per_ui // 4 + 1, max(1, per_ui // 50)):
-        centre = peak + offset
-        cursor = pulse[centre % len(pulse)]
-        thresholds = (levels[:-1] + levels[1:]) / 2 * cursor
-        terms = []
-        for shift, weight in zip(shifts, weights):
-            instant = centre + shift
-            samples = pulse[(instant + per_ui * np.arange(len(pulse) // per_ui)) % len(pulse)]
-            values, probability = isi_distribution(samples[1:], levels, resolution)
-            keep = probability > 0
-            values, log_weight = values[keep], np.log(probability[keep] * weight / len(levels) / bits)
-            for index, level in enumerate(levels):
-                signal = level * samples[0] + values
-                if index > 0:
-                    terms.append(log_weight + log_q((signal - thresholds[index - 1]) / noise_rms))
-                if index < len(levels) - 1:
-                    terms.append(log_weight + log_q((thresholds[index] - signal) / noise_rms))
-        rate = _log_sum(np.concatenate(terms))
-        if best is None or rate < best:
-            best = rate
-    return best / math.log(10)
+    centre = int(np.argmax(pulse)) + int(offset)
+    cursor = pulse[centre % len(pulse)]
+    thresholds = (levels[:-1] + levels[1:]) / 2 * cursor
+    terms = []
+    for shift, weight in zip(shifts, weights):
+        instant = centre + shift
+        samples = pulse[(instant + per_ui * np.arange(len(pulse) // per_ui)) % len(pulse)]
+        values, probability = isi_distribution(samples[1:], levels, resolution)
+        keep = probability > 0
+        values, log_weight = values[keep], np.log(probability[keep] * weight / len(levels) / bits)
+        for index, level in enumerate(levels):
+            signal = level * samples[0] + values
+            if index > 0:
+                terms.append(log_weight + log_q((signal - thresholds[index - 1]) / noise_rms))
+            if index < len(levels) - 1:
+                terms.append(log_weight + log_q((thresholds[index] - signal) / noise_rms))
+    return _log_sum(np.concatenate(terms)) / math.log(10)
+
+
+def ber_offsets(time_step, ui=UI):
+    """Sampling offsets in pulse samples that ber_estimate tries, within a quarter UI of the peak."""
+    per_ui = int(round(ui / time_step))
+    return range(-per_ui // 4, per_ui // 4 + 1, max(1, per_ui // 50))
+
+
+def ber_estimate(pulse, levels, time_step, ui=UI, noise_rms=NOISE_RMS, jitter_rms=JITTER_RMS,
+                 resolution=0.05e-3):
+    """Statistical bit error ratio at the best sampling phase within a quarter UI of the peak, as log10."""
+    return min(ber_at_offset(pulse, levels, time_step, offset, ui, noise_rms, jitter_rms, resolution)
+               for offset in ber_offsets(time_step, ui))
 
 
 # CALIBRATION AND EYES AT A CORNER
@@ -443,9 +450,18 @@ def run_corner(folder, parameters, normalized, time_step, at_codes=None):
     # BER from the pulse at the calibrated codes
     codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}
     nrz_levels, pam_levels = dc_levels(parameters, codes)
+    write_pulse(folder / "pulse_nrz.txt", pulses["nrz"], nrz_levels, time_step)
+    write_pulse(folder / "pulse_pam.txt", pulses["pam"], pam_levels, time_step)
     figures["model_ber_log10"] = max(ber_estimate(pulses["nrz"], nrz_levels, time_step),
                                      ber_estimate(pulses["pam"], pam_levels, time_step))
     return figures
+
+
+def write_pulse(path, pulse, levels, time_step):
+    """A lane's pulse one value a line, under a line with its time step and DC levels."""
+    header = f"time_step {float(time_step)!r} levels " + " ".join(repr(float(level)) for level in levels)
+    values = "\n".join(repr(float(value)) for value in np.asarray(pulse, dtype=float))
+    Path(path).write_text(header + "\n" + values + "\n")
 
 
 def _checked_run(folder, binary):
