@@ -156,13 +156,18 @@ clean:
 	rm -rf build
 
 # MODEL
-.PHONY: budget logic-bench
+.PHONY: budget logic-bench bathtub
 
 budget: sch
 	$(PYTHON) -m mobstak.budget
 
 logic-bench: deps
 	$(PYTHON) -m mobstak.logicbench
+
+# bench blocks leaves each lane's pulse and levels in its model folder
+bathtub: all
+	signoff sim signoff/mobstak.toml blocks --corner ss_hot --samples 0 --out build/signoff/bathtub
+	$(PYTHON) -m mobstak.bathtub build/signoff/bathtub/spec/blocks/ss_hot/model --corner ss_hot
 
 # LAYOUT
 # Magic goes on to read stdin after an error in the script, so stdin is closed and the old GDS removed first.

@@ -118,7 +118,8 @@ The eyes are bench `lane` at tt and ss_hot in the run above (schematic with the 
 centred on the eye. The training trace (`doc/img/training_trace.png`, codes against calibration step at ff_cold) is
 made by `python3 -m mobstak.training` on the model. The channel plots (`doc/img/channel_loss.png`,
 `doc/img/channel_pulse.png`) are made by `python3 -m mobstak.channel` from the channel model. The layout plot
-(`doc/img/stack_layout.png`) is made by `make layout-plot`.
+(`doc/img/stack_layout.png`) is made by `make layout-plot`, and the model's bathtub at ss_hot (`doc/img/bathtub.png`)
+by `make bathtub`.
 
 Notes on the measurements:
 
@@ -205,5 +206,6 @@ packages of `requirements.txt` itself.
 | `make corners` | each block's shortest bench once at the four crossed corners (`corners/crossed.toml`), figures in `build/corners/` |
 | `make budget` | the numpy power and swing budget |
 | `make logic-bench` | the self-checking logic bench around the model and the reset test |
+| `make bathtub` | bench blocks at ss_hot and the model's BER against sampling phase, to `doc/img/bathtub.png` |
 
 One bench at one corner runs with `signoff sim signoff/mobstak.toml BENCH --corner tt`.

@@ -104,6 +104,12 @@ thresholds midway between the levels times the cursor, and keeps the best phase 
 peak. A symbol error costs one bit (Gray code). The printed figure is the worse of the two lanes. Both benches
 compare 127 symbols per lane, so neither count shows a low error rate by itself.
 
+The bathtub plot (`doc/img/bathtub.png`) is the same estimate against the sampling phase at ss_hot, counted from
+each lane's pulse peak across the UI, and `python3 -m mobstak.bathtub` prints each lane's eye opening at a BER of
+1e-12. Bench blocks leaves each lane's pulse and DC levels in its model folder as `pulse_nrz.txt` and
+`pulse_pam.txt`, and `make bathtub` runs bench blocks at ss_hot and then the plot on that folder. Where an eye
+reaches beyond half a UI from the peak, the curve follows it until it closes, so the opening is measured whole.
+
 ## Window of the far-end figures
 
 Bench lane ties the stack's codes, releases the logic from reset without calibration and compares 127
@@ -147,6 +153,7 @@ and drop it by the time done is read.
 | `signoff sim signoff/mobstak.toml logic` | the logic bench and the reset test |
 | `make budget` | power and DC swing budget from the netlists' device sizes |
 | `python3 -m mobstak.training PARAMS --corner NAME` | calibration trace on the model, to `doc/img/training_trace.png` |
+| `make bathtub` | bench blocks at ss_hot and the model's bathtub of both lanes, to `doc/img/bathtub.png` |
 
 `mobstak.model.calibrate(env)` gives bench lane the codes that the logic finds on the model at the corner and
 the model's eye heights, and bench lane runs the transistors at those codes.
