@@ -130,14 +130,16 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-20 on commit 8098ef7 (the
+The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit 86833e1 (the
 README's results table). Every bench that holds the output stack simulates its extracted netlist, and the other blocks
 are schematics with estimated wire loads. The lane runs at the codes that the logic found on the model at each corner.
 Rows whose figure starts with "model" come from the real-number model with parameters from block simulations in the
 same run. Energy at tt is 8.14 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
 impedance after calibration on transistors is within 6.9% of 50 ohm on every level at every corner and mismatch
-sample (bench ``zq``). Every row below is met except the agreement of the model's eyes with the transistors', which
-the drawn stack moved from 6.1 to 7.9% to 24.0 to 41.3% against 20% (see the design failure notes).
+sample (bench ``zq``). Every row below is met. The model's eyes agree with the transistors' within 6.0 to 13.0% on
+the drawn stack, because the model takes each lane's pulse and the charge of every transition from a block deck of
+the final stage, the pre-drivers and the extracted stack (the channel's ideal-source pulse gave 24.0 to 41.3%, see
+the design failure notes).
 
 .. list-table::
    :header-rows: 1
@@ -180,10 +182,10 @@ the drawn stack moved from 6.1 to 7.9% to 24.0 to 41.3% against 20% (see the des
      - 0.555
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
-     - 0.93
-     - 0.919
+     - 0.930
+     - 0.918
      - 0.933
-     - 0.941
+     - 0.940
    * - Midpoint regulator ripple under PRBS7, peak to peak
      - <= 25 mV
      - 15.2
@@ -195,7 +197,7 @@ the drawn stack moved from 6.1 to 7.9% to 24.0 to 41.3% against 20% (see the des
      - 22.2
      - 22.5
      - 21.2
-     - 21.9
+     - 21.8
    * - Sink regulator ripple under PRBS7, peak to peak
      - <= 25 mV
      - 23.0
@@ -204,9 +206,9 @@ the drawn stack moved from 6.1 to 7.9% to 24.0 to 41.3% against 20% (see the des
      - 22.1
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
-     - -0.154
+     - -0.153
      - -0.248
-     - -0.889
+     - -0.888
      - 0.291
    * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
      - <= 50 mV
@@ -216,15 +218,15 @@ the drawn stack moved from 6.1 to 7.9% to 24.0 to 41.3% against 20% (see the des
      - 37.6
    * - Largest difference of model and transistor eye heights, as a share of the transistor figure
      - <= 20 %
-     - 25.1
-     - 41.3
-     - 34.2
-     - 24.0
+     - 9.31
+     - 13.0
+     - 8.40
+     - 6.04
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
      - >= 25 %
      - 76.5
      - 62.1
-     - 61.4
+     - 61.5
      - 83.8
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
      - >= 25 %
@@ -240,22 +242,22 @@ the drawn stack moved from 6.1 to 7.9% to 24.0 to 41.3% against 20% (see the des
      - 49.0
    * - NRZ eye height estimated by the model
      - >= 280 mV
-     - 631
-     - 598
-     - 600
-     - 659
+     - 628
+     - 592
+     - 589
+     - 648
    * - Smallest PAM4 eye height estimated by the model
      - >= 40 mV
-     - 149
-     - 143
-     - 143
-     - 158
+     - 124
+     - 114
+     - 116
+     - 135
    * - PAM4 level-separation mismatch ratio estimated by the model
      - >= 0.9
-     - 0.954
-     - 0.959
-     - 0.967
-     - 0.957
+     - 0.922
+     - 0.915
+     - 0.929
+     - 0.930
    * - Worst difference of a leg's small-signal resistance from its V/I at codes 0, 8 and 15, every leg type
      - <= 3 %
      - 0.907
@@ -277,9 +279,9 @@ the drawn stack moved from 6.1 to 7.9% to 24.0 to 41.3% against 20% (see the des
    * - VR1 less its reference with 2 mA drawn from vreg_src
      - -5 to 5 mV
      - 0.0728
-     - 0.37
+     - 0.370
      - -1.12
-     - -0.036
+     - -0.0360
    * - Smallest phase margin of vreg_src's loop at 0.25, 1.5 and 2 mA
      - >= 45 deg
      - 71.1
@@ -391,10 +393,9 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
 Known limits
 ------------
 
-The open design items are listed in ``signoff/pending`` and described in the design failure notes. A lane run takes 18
-to 22 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 2303 s against the 30 minutes aimed at.
-The model's eyes do not follow the transistors' on the drawn stack, whose inner-node capacitance the model does not
-hold.
+The open design items are listed in ``signoff/pending`` and described in the design failure notes. The lane's own
+simulation takes 13.5 to 16.3 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 2262 s against
+the 30 minutes aimed at.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
 loads, and the logic has not been through the flow. The stacked MIM layers of the decoupling are not drawn, so their
 design rules are not checked.

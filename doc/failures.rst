@@ -205,9 +205,10 @@ Lane run time (open)
    instead of 20 gave no further gain. A truncation tolerance of 20 instead of 7 left every time point of the first
    35 ns unchanged, so the circuit's own edges and the sources' breakpoints set the step, not the truncation error.
    Device bypass (``.options bypass=1``) saved 14% of the CPU time over the first 35 ns of the tt deck, but moved
-   the far end by up to 6.8 mV (0.7 mV rms), so it was not taken. A lane run now takes 18 to
-   22 CPU minutes on the extracted stack (1164 s at tt with seven lanes side by side on 8 cores), against the 8
-   planned, and the clean-clone ``.ci/run`` took 2303 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
+   the far end by up to 6.8 mV (0.7 mV rms), so it was not taken. The lane's own ngspice runs now take
+   812 to 980 CPU seconds on the extracted stack (903 s at tt with seven lanes side by side on 8 cores, in the run
+   that the README's results table names), against the 8 minutes planned, and that clean-clone ``.ci/run`` took
+   2262 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
    reaches the far end 38 UI after the start, of which the logic's reset and first word take 19 UI, so the compared
    window starts at 40 UI. A fifth attempt tried solver options again on the first 35 ns of the tt deck, one at a
    time, and judged them by Newton iterations, because two identical runs on the shared machine took 328 and 398 CPU
@@ -413,7 +414,9 @@ PAM4 eye and model agreement on the drawn stack
      116.5, 119.1 and 137.4 mV against 131.3, 101.1, 106.6 and 127.3 mV).
    * The same with the final stage's own cells driving the symbol lines from a clock pair, so that rising and
      falling line edges differ as in the lane. At ss_hot the model's PAM4 eye fell to 114.2 mV and its RLM from
-     0.935 to 0.915, against the transistors' 0.918. This version is the one kept.
+     0.935 to 0.915, against the transistors' 0.918. This version is the one kept. In the run that the README's
+     results table names, row ``model_agreement`` reads 9.3, 13.0, 8.4 and 6.0% at tt, ss_hot, ss_cold and
+     ff_cold.
 
    What remains at ss_hot is spread on the inner levels (29.7 to 30.8 mV rms on the transistors against 25 to 27 mV
    in the model, over the 127 compared symbols). The difference of each sample from the model's has 5 to 6 mV rms on

@@ -24,7 +24,7 @@ lane around the real logic finds the codes that the transistor lane runs with.
 ## Results
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/mobstak.toml` inside the clean-clone
-`.ci/run` of 2026-12-20 on commit 8098ef7. The output stack is drawn, and every bench that holds it simulates its
+`.ci/run` of 2026-12-21 on commit 86833e1. The output stack is drawn, and every bench that holds it simulates its
 extracted netlist (capacitance only, `doc/layout.rst`). The other blocks are schematics with estimated wire loads.
 The source column says whether a figure comes from the transistors (schematic, with the extracted stack where the
 bench holds it), from the real-number model (whose parameters come from block simulations at the same corner in the
@@ -44,29 +44,29 @@ from the schematic stack.
 | nrz_eye_width | >= 0.6 UI | 0.938 | 0.883 (ss_cold) | schematic, extracted stack | met |
 | pam4_eye_height | >= 40 mV | 131 | 101 (ss_hot) | schematic, extracted stack | met |
 | pam4_eye_width | >= 0.3 UI | 0.539 | 0.508 (ss_hot) | schematic, extracted stack | met |
-| rlm | >= 0.9 | 0.93 | 0.919 (ss_hot) | schematic, extracted stack | met |
+| rlm | >= 0.9 | 0.930 | 0.918 (ss_hot) | schematic, extracted stack | met |
 | rlm_mismatch | >= 0.9 |  | 0.924 (tt sample 1) | schematic, extracted stack | met |
-| rlm_stretch | >= 0.96 | 0.93 | 0.919 (ss_hot) | schematic, extracted stack | stretch, printed only |
+| rlm_stretch | >= 0.96 | 0.930 | 0.918 (ss_hot) | schematic, extracted stack | stretch, printed only |
 | vm_ripple | <= 25 mV | 15.2 | 15.4 (ss_hot) | schematic, extracted stack | met |
 | source_ripple | <= 25 mV | 22.2 | 22.5 (ss_hot) | schematic, extracted stack | met |
 | sink_ripple | <= 25 mV | 23.0 | 24.7 (ss_hot) | schematic, extracted stack | met |
-| vm_mean | -30 to 30 mV | -0.154 | -0.889 (ss_cold) | schematic, extracted stack | met |
+| vm_mean | -30 to 30 mV | -0.153 | -0.888 (ss_cold) | schematic, extracted stack | met |
 | vm_mean_mismatch | -30 to 30 mV |  | -1.67 (tt sample 2) | schematic, extracted stack | met |
-| energy | <= 22 pJ/bit | 8.14 | 8.21 (ff_cold) | schematic, extracted stack | met |
-| model_agreement | <= 20 % | 25.1 | 41.3 (ss_hot) | model and transistors, extracted stack | not met, pending |
+| energy | <= 22 pJ/bit | 8.14 | 8.14 (tt) | schematic, extracted stack | met |
+| model_agreement | <= 20 % | 9.31 | 13.0 (ss_hot) | model and transistors, extracted stack | met |
 | impedance | <= 10 % |  | 6.86 (ss_cold sample 1) | schematic, extracted stack | met |
 | channel_loss | 2.85 to 3.15 dB | 3.00 | 3.00 (tt) | channel model | met |
-| model_nrz_eye_height | >= 280 mV | 631 | 598 (ss_hot) | model, from blocks with the extracted stack | met |
-| model_pam4_eye_height | >= 40 mV | 149 | 143 (ss_hot) | model, from blocks with the extracted stack | met |
-| model_rlm | >= 0.9 | 0.954 | 0.954 (tt) | model, from blocks with the extracted stack | met |
-| model_ber_stretch | <= -12 | -129 | -115 (ss_cold) | model, from blocks with the extracted stack | stretch, printed only |
+| model_nrz_eye_height | >= 280 mV | 628 | 589 (ss_cold) | model, from blocks with the extracted stack | met |
+| model_pam4_eye_height | >= 40 mV | 124 | 114 (ss_hot) | model, from blocks with the extracted stack | met |
+| model_rlm | >= 0.9 | 0.922 | 0.915 (ss_hot) | model, from blocks with the extracted stack | met |
+| model_ber_stretch | <= -12 | -50.6 | -44.0 (ss_cold) | model, from blocks with the extracted stack | stretch, printed only |
 | logic_bench | <= 0 checks | 0 | 0 (tt) | RTL and model | met |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | RTL | met |
 | setup_slack | >= 0 ns | | | | not built yet, pending |
 | hold_slack | >= 0 ns | | | | not built yet, pending |
 | route_violations | <= 0 violations | | | | not built yet, pending |
 | parked_vm_offset | -30 to 30 mV | 2.05 | 2.96 (ff_cold) | schematic, extracted stack | met |
-| settle_84 | >= 25 % | 76.5 | 61.4 (ss_cold) | schematic, extracted stack | met |
+| settle_84 | >= 25 % | 76.5 | 61.5 (ss_cold) | schematic, extracted stack | met |
 | settle_42 | >= 25 % | 40.4 | 36.8 (ss_cold) | schematic, extracted stack | met |
 | settle_final | >= 25 % | 47.9 | 45.0 (ss_cold) | schematic, extracted stack | met |
 | leg_linearity | <= 3 % | 0.907 | 1.46 (ss_cold) | schematic, extracted stack | met |
@@ -91,9 +91,10 @@ from the schematic stack.
 
 The three [[fault]] entries of `signoff/mobstak.toml` (a miscounted ladder tap on bench `blocks`, a swapped replica
 tap on bench `zq`, and a sequencer that ignores the low reference flag on bench `logic`) were each caught in the same
-run. Row `model_agreement` is not met on the drawn stack and stands in `signoff/pending`: the layout's capacitance,
-most of it on the legs' inner nodes, takes about 21 mV off the transistors' PAM4 eye at tt, which the model does not
-hold (see the design failure notes).
+run. The layout's capacitance, most of it on the legs' inner nodes, takes about 21 mV off the transistors' PAM4 eye
+at tt. The model now takes each lane's pulse and the charge of every transition from a block deck of the final
+stage, the pre-drivers and the extracted stack, so row `model_agreement` reads 6.0 to 13.0% (it read 24 to 41% with
+the channel's ideal-source pulse, see the design failure notes).
 
 The stack's own configuration, `signoff run signoff/stack.toml` in the same `.ci/run`, ended SIGNOFF PASS:
 
@@ -132,10 +133,12 @@ Notes on the measurements:
   serialisers.
 - The logic's outputs reach the 8:4 stage through a routed clock-to-output budget of 1.0 ns at tt, 1.6 ns at ss and
   0.7 ns at ff, which the flow must meet.
-- A lane run takes 18 to 22 CPU minutes in the run above (1164 s at tt, seven lanes side by side on 8 cores), of
-  which the start state takes 34 to 55 s at tt and ss_hot and about 120 to 140 s at the cold corners. The plan's 8
-  minutes are not met (see `signoff/pending` and the design failure notes). That `.ci/run` took 2303 s of wall time
-  on 8 cores, against the 30 minutes aimed at, and `.ci/run` prints its own wall time at the end.
+- The lane's own ngspice runs take 812 to 980 CPU seconds in the run above (903 s at tt, seven lanes side by side on
+  8 cores), of which the start state takes 22 to 40 s at tt, 28 s at ss_hot and about 90 s at the cold corners. The
+  calibration on the model and its block decks run before them and are not counted there (the deck of the final
+  stage, pre-drivers and stack alone takes about 77 CPU seconds at ss_hot). The plan's 8 minutes are not met (see
+  `signoff/pending` and the design failure notes). That `.ci/run` took 2262 s of wall time on 8 cores, against the
+  30 minutes aimed at, and `.ci/run` prints its own wall time at the end.
 
 ## Design
 
