@@ -150,174 +150,381 @@ the design failure notes).
      - ss_hot
      - ss_cold
      - ff_cold
+     - Source
    * - PRBS7 bit errors, both lanes at once, every corner, transistors
      - <= 0 bits
      - 0
      - 0
      - 0
      - 0
+     - schematic, extracted stack
    * - NRZ eye height at the far-end termination, differential
      - >= 280 mV
      - 628
      - 587
      - 583
      - 654
+     - schematic, extracted stack
    * - NRZ eye width at the far-end termination
      - >= 0.6 UI
      - 0.938
      - 0.906
      - 0.883
      - 0.945
+     - schematic, extracted stack
    * - Smallest PAM4 eye height at the far-end termination, differential
      - >= 40 mV
      - 131
      - 101
      - 107
      - 127
+     - schematic, extracted stack
    * - Smallest PAM4 eye width at the far-end termination
      - >= 0.3 UI
      - 0.539
      - 0.508
      - 0.508
      - 0.555
+     - schematic, extracted stack
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
      - 0.930
      - 0.918
      - 0.933
      - 0.940
+     - schematic, extracted stack
    * - Midpoint regulator ripple under PRBS7, peak to peak
      - <= 25 mV
      - 15.2
      - 15.4
      - 12.9
      - 14.8
+     - schematic, extracted stack
    * - Source regulator ripple under PRBS7, peak to peak
      - <= 25 mV
      - 22.2
      - 22.5
      - 21.2
      - 21.8
+     - schematic, extracted stack
    * - Sink regulator ripple under PRBS7, peak to peak
      - <= 25 mV
      - 23.0
      - 24.7
      - 21.7
      - 22.1
+     - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
      - -0.153
      - -0.248
      - -0.888
      - 0.291
+     - schematic, extracted stack
    * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
      - <= 50 mV
      - 41.5
      - 46.5
      - 42.2
      - 37.6
+     - schematic, extracted stack
    * - Largest difference of model and transistor eye heights, as a share of the transistor figure
      - <= 20 %
      - 9.31
      - 13.0
      - 8.40
      - 6.04
+     - model and transistors, extracted stack
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
      - >= 25 %
      - 76.5
      - 62.1
      - 61.5
      - 83.8
+     - schematic, extracted stack
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
      - >= 25 %
      - 40.4
      - 37.4
      - 36.8
      - 42.5
+     - schematic, extracted stack
    * - Settling margin of the final stage's inputs before its capturing edge, share of its 1 ns period
      - >= 25 %
      - 47.9
      - 46.7
      - 45.0
      - 49.0
+     - schematic, extracted stack
    * - NRZ eye height estimated by the model
      - >= 280 mV
      - 628
      - 592
      - 589
      - 648
+     - model, from blocks with the extracted stack
    * - Smallest PAM4 eye height estimated by the model
      - >= 40 mV
      - 124
      - 114
      - 116
      - 135
+     - model, from blocks with the extracted stack
    * - PAM4 level-separation mismatch ratio estimated by the model
      - >= 0.9
      - 0.922
      - 0.915
      - 0.929
      - 0.930
+     - model, from blocks with the extracted stack
    * - Worst difference of a leg's small-signal resistance from its V/I at codes 0, 8 and 15, every leg type
      - <= 3 %
      - 0.907
      - 0.659
      - 1.46
      - 0.852
+     - schematic, extracted stack
    * - Largest difference of the current sourced by vreg_mid between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.2 mA
      - 0.0764
      - 0.0326
      - 0.0435
      - 0.0654
+     - schematic, extracted stack
    * - Largest difference of the current drawn from VR1 or VR2 between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.1 mA
      - 0.00364
      - 0.00588
      - 0.0137
      - 0.00927
+     - schematic, extracted stack
    * - VR1 less its reference with 2 mA drawn from vreg_src
      - -5 to 5 mV
      - 0.0728
      - 0.370
      - -1.12
      - -0.0360
+     - schematic
    * - Smallest phase margin of vreg_src's loop at 0.25, 1.5 and 2 mA
      - >= 45 deg
      - 71.1
      - 70.8
      - 72.4
      - 70.7
-   * - Largest |VM - VDD/2| through a load swap from 1 mA sourced to 1 mA sunk and back, 2 ns edges
+     - schematic
+   * - Largest \|VM - VDD/2\| through a load swap from 1 mA sourced to 1 mA sunk and back, 2 ns edges
      - <= 30 mV
      - 16.0
      - 17.5
      - 14.1
      - 15.6
+     - schematic
    * - Quality factor of the die supply resonance, from its half-power bandwidth
      - <= 2
      - 1.25
      - 1.10
      - 1.12
      - 1.45
+     - schematic
    * - Mean of VM less VDD/2 with the NRZ lane parked and the PAM4 lane running
      - -30 to 30 mV
      - 2.05
      - 1.20
      - 2.51
      - 2.96
+     - schematic, extracted stack
    * - Current of zq_bias and the replicas from every supply, rail and node source, zq_en low
      - <= 2000 nA
      - 10.4
      - 33.7
      - 0.785
      - 10.5
+     - schematic
    * - Differential insertion loss of package and trace at 1 GHz
      - 2.85 to 3.15 dB
      - 3.00
      - 3.00
      - 3.00
      - 3.00
+     - channel model
+   * - PAM4 level-separation mismatch ratio, stretch, printed only
+     - >= 0.96
+     - 0.930
+     - 0.918
+     - 0.933
+     - 0.940
+     - schematic, extracted stack
+   * - Model estimate of log10 BER at 2 mV rms noise and 10 ps rms jitter, stretch, printed only
+     - <= -12
+     - -50.6
+     - -44.3
+     - -44.0
+     - -60.2
+     - model, from blocks with the extracted stack
+   * - Wrong or late (over 24 ns, three word clock cycles) decisions at 5 mV, both ends of the common-mode range, both swap states
+     - <= 0 decisions
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - Largest error of the six replica feeds against the zq pin current (a third for the LSD feeds), nodes at their trip voltages
+     - <= 1 %
+     - 0.187
+     - 0.191
+     - 0.203
+     - 0.249
+     - schematic
+   * - Cases of the reference pin check (200 ohm, open, short, 260 ohm) misjudged or within 5 mV of a limit
+     - <= 0 cases
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - Bias lines of zq_bias more than 50 mV from their off rail, and the zq pin more than 1 mV from vss, zq_en low
+     - <= 0 lines
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
+   * - Time from zq_en rising until the zq pin voltage and every feed current stay within 0.2% of their final values
+     - <= 2048 ns
+     - 981
+     - 944
+     - 924
+     - 1007
+     - schematic
+   * - Largest excursion of a pre-driver output from its off level with stack_en low, code 15, toggling data
+     - <= 50 mV
+     - 0.00821
+     - 0.00837
+     - 0.00593
+     - 0.00938
+     - schematic, extracted stack
+
+Rows judged at one corner, over mismatch samples or as a statistic are below, each with its worst figure and where it
+occurred, from the same run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - Worst (where)
+     - Source
+   * - Energy per aggregate bit at 6 Gb/s, serialisers, regulators and clock buffers included
+     - <= 22 pJ/bit
+     - 8.14 (tt)
+     - schematic, extracted stack
+   * - Largest output impedance error from 50 ohm on every level, after calibration, comparator offset included
+     - <= 10 %
+     - 6.86 (ss_cold sample 1)
+     - schematic, extracted stack
+   * - Largest output impedance error from 50 ohm on every level after calibration, typical corner, no mismatch
+     - <= 10 %
+     - 1.49 (tt)
+     - schematic, extracted stack
+   * - PAM4 level-separation mismatch ratio after impedance calibration, mismatch samples
+     - >= 0.9
+     - 0.924 (tt sample 1)
+     - schematic, extracted stack
+   * - Mean of VM less VDD/2 under PRBS7, mismatch samples
+     - -30 to 30 mV
+     - -1.67 (tt sample 2)
+     - schematic, extracted stack
+   * - Comparator input offset at 0.45 V common mode (LSD trip), swap 0, one sigma
+     - <= 1.5 mV
+     - 0.876 (tt, sigma of 20 samples)
+     - schematic
+   * - Comparator input offset at 0.2 V common mode, swap 0, one sigma
+     - <= 1.5 mV
+     - 0.911 (tt, sigma of 20 samples)
+     - schematic
+   * - Comparator input offset at VDD less 0.14 V of common mode, swap 0, one sigma
+     - <= 1.5 mV
+     - 1.33 (tt, sigma of 20 samples)
+     - schematic
+   * - Failed checks of the self-checking logic bench around the model
+     - <= 0 checks
+     - 0 (tt)
+     - RTL and model
+   * - Outputs unknown after reset in the Icarus reset test
+     - <= 0 outputs
+     - 0 (tt)
+     - RTL
+
+Plots
+-----
+
+.. image:: img/eye_nrz_ss_hot.png
+   :alt: NRZ eye at the far end, ss_hot
+
+.. image:: img/eye_pam4_ss_hot.png
+   :alt: PAM4 eye at the far end, ss_hot
+
+The eyes are bench ``lane`` at ss_hot, the slow corner with the smallest PAM4 eye, in the run of the tables above
+(schematic with the extracted stack), folded at 128 points per UI in a window centred on the eye over the 127
+compared symbols.
+
+.. image:: img/bathtub.png
+   :alt: bathtub of the model's BER estimate at ss_hot
+
+The bathtub is the model's BER estimate at ss_hot against the sampling phase, with 2 mV rms of Gaussian noise and
+10 ps rms of Gaussian jitter, from each lane's pulse at the calibrated codes (``make bathtub``, which runs bench
+``blocks`` at ss_hot and ``python3 -m mobstak.bathtub`` on its model folder). It is an estimate, not a count: the
+transistor lane compares 381 bits per corner. The estimate is open over 0.69 UI at 1e-12 on NRZ and 0.23 UI on
+PAM4.
+
+.. image:: img/training_trace.png
+   :alt: calibration codes against step on the model at ff_cold
+
+The training trace is the calibration that the real sequencer runs on the model at ff_cold (``python3 -m
+mobstak.training``), codes against decision.
+
+Energy
+------
+
+The lane takes 8.14 pJ per aggregate bit at tt (48.8 mW from 1.8 V over the compared window, run of the tables above,
+schematic with the extracted stack). The numpy budget (``make budget``) counts every device of the netlists as
+switching once per UI at its own load, so it is an upper bound for the pre-drivers. The measured column comes from a
+copy of the lane deck at tt with an ammeter on each block's supply, run before S1 became a copy of the LSD path; it
+is not part of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget (mW)
+     - Measured at tt (mW)
+   * - Pre-drivers
+     - 45.3
+     - 23.8
+   * - Stack
+     - 10.6
+     - 8.5
+   * - Regulators, bias and references
+     - 0.7
+     - 8.6
+   * - Clocks
+     - 2.4
+     - 4.5
+   * - Serialisers
+     - 4.4
+     - 1.4
+   * - Sum of the blocks
+     - 63.5 (10.6 pJ/bit)
+     - 46.8
+   * - Whole lane, sign-off run
+     -
+     - 48.8 (8.14 pJ/bit)
+
+The regulators measure far above their budget because the budget counts the ladder, the bias and the amplifiers at
+ten times their mirrored bias, while vreg_mid's class-A stage sinks a fixed 2.8 mA. The pre-drivers measure about
+half their budget, because a PRBS7 line switches on about half of the UI. The blocks of the ammeter copy add up to
+2 mW less than the whole lane of the sign-off run, which also holds the logic's output buffers and the decoupling's
+leakage.
 
 Layout
 ------
