@@ -351,7 +351,8 @@ Model eye against the transistors
    impedance as a band-pass whose lower corner comes from the same AC sweep, restarts the logic from reset at the
    calibrated codes as bench lane does, and is measured over the same 127 symbols. Row ``model_agreement`` reads
    8.4 to 10.2% over the corners of the whole run and 6.1 to 7.9% after the regulators' decoupling doubled. Edge
-   skew is still left out of the model.
+   skew is still left out of the model (the drawn stack's note below brings it in).
+
 Layout
 ------
 
