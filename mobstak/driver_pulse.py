@@ -8,7 +8,7 @@ from mobstak.sim import ROOT, SPICEINIT, run_ngspice
 UI = 500e-12
 TIME_STEP = 1e-12  # grid of the channel's pulse and of the fitted pulses
 EDGE = 100e-12  # 0-100% ramp of the final stage's data inputs
-CLOCK_EDGE = 50e-12  # 0-100% ramp of the final stage's clock pair, as the clock buffers give it
+CLOCK_EDGE = 50e-12  # 0-100% ramp of the final stage's clock pair, about the clock buffers' 48 ps edge
 START = 1e-9  # first symbol of the pattern, on a falling edge of the final stage's clock
 LEAD = 4  # reset symbols before the pattern
 HOLD = 3  # UI that each PAM4 level is held before the PRBS, so that its DC current is seen
@@ -129,8 +129,8 @@ def waveform(time, values, what):
 def superpose(pulse, levels, start, ui, time_step, count):
     """Sum of levels[k] times pulse delayed by start + k * ui on count points of time_step from zero.
 
-    pulse is periodic over its own length, so the levels are taken as repeating before the first with the
-    first level, over exactly one period.
+    pulse is periodic over its own length, so exactly one period of symbols is summed, and the symbols before
+    the first hold the first level.
     """
     pulse = np.asarray(pulse, dtype=float)
     period = len(pulse)
