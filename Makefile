@@ -164,6 +164,14 @@ budget: sch
 logic-bench: deps
 	$(PYTHON) -m mobstak.logicbench
 
+# STOCK FLOW
+# The logic through the kit's OpenROAD flow into build/flow, about 10 minutes. NUM_CORES sets its threads (2 unless
+# given), and bench flow runs the same script.
+.PHONY: flow
+
+flow:
+	flow/run.sh build/flow
+
 # LAYOUT
 # Magic goes on to read stdin after an error in the script, so stdin is closed and the old GDS removed first.
 .PHONY: layout layout-plot
