@@ -62,9 +62,9 @@ from the schematic stack.
 | model_ber_stretch | <= -12 | -129 | -115 (ss_cold) | model, from blocks with the extracted stack | stretch, printed only |
 | logic_bench | <= 0 checks | 0 | 0 (tt) | RTL and model | met |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | RTL | met |
-| setup_slack | >= 0 ns | | | | not built yet, pending |
-| hold_slack | >= 0 ns | | | | not built yet, pending |
-| route_violations | <= 0 violations | | | | not built yet, pending |
+| setup_slack | >= 0 ns | | | routed logic, slow and fast Liberty | built after this run, not met, pending |
+| hold_slack | >= 0 ns | | | routed logic, slow and fast Liberty | built after this run, not met, pending |
+| route_violations | <= 0 violations | | | routed logic | built after this run, met on its own bench |
 | parked_vm_offset | -30 to 30 mV | 2.05 | 2.96 (ff_cold) | schematic, extracted stack | met |
 | settle_84 | >= 25 % | 76.5 | 61.4 (ss_cold) | schematic, extracted stack | met |
 | settle_42 | >= 25 % | 40.4 | 36.8 (ss_cold) | schematic, extracted stack | met |
@@ -130,7 +130,9 @@ Notes on the measurements:
   (vreg_mid's fixed 2.8 mA sink among them), 4.7 mA in the stack, 2.5 mA in the clocks and 0.8 mA in the
   serialisers.
 - The logic's outputs reach the 8:4 stage through a routed clock-to-output budget of 1.0 ns at tt, 1.6 ns at ss and
-  0.7 ns at ff, which the flow must meet.
+  0.7 ns at ff, which the flow must meet. The routed logic reaches 1.76 to 1.88 ns at the kit's slow Liberty
+  corner and 0.54 to 0.59 ns at its fast one, so the budget is still open (see the note on the logic through the
+  stock flow).
 - A lane run takes 18 to 22 CPU minutes in the run above (1164 s at tt, seven lanes side by side on 8 cores), of
   which the start state takes 34 to 55 s at tt and ss_hot and about 120 to 140 s at the cold corners. The plan's 8
   minutes are not met (see `signoff/pending` and the design failure notes). That `.ci/run` took 2303 s of wall time
@@ -205,5 +207,6 @@ packages of `requirements.txt` itself.
 | `make corners` | each block's shortest bench once at the four crossed corners (`corners/crossed.toml`), figures in `build/corners/` |
 | `make budget` | the numpy power and swing budget |
 | `make logic-bench` | the self-checking logic bench around the model and the reset test |
+| `make flow` | the logic through the kit's stock OpenROAD flow into `build/flow`, about 10 minutes on two cores |
 
 One bench at one corner runs with `signoff sim signoff/mobstak.toml BENCH --corner tt`.
