@@ -169,6 +169,14 @@ bathtub: all
 	signoff sim signoff/mobstak.toml blocks --corner ss_hot --samples 0 --out build/signoff/bathtub
 	$(PYTHON) -m mobstak.bathtub build/signoff/bathtub/spec/blocks/ss_hot/model --corner ss_hot
 
+# STOCK FLOW
+# The logic through the kit's OpenROAD flow into build/flow, about 10 minutes. NUM_CORES sets its threads (2 unless
+# given), and bench flow runs the same script.
+.PHONY: flow
+
+flow:
+	flow/run.sh build/flow
+
 # LAYOUT
 # Magic goes on to read stdin after an error in the script, so stdin is closed and the old GDS removed first.
 .PHONY: layout layout-plot
