@@ -198,8 +198,9 @@ replicas and comparator, and bench `lane` runs the transistor lane with the code
 
 ## Set-up and use
 
-The project needs the tools of this machine: ngspice, xschem, Icarus Verilog, Verilator, Yosys, Magic, netgen,
-KLayout and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
+The project needs the tools of this machine: ngspice, xschem, Icarus Verilog, Verilator, Yosys, OpenROAD with the
+stock flow under `$FLOW_HOME`, Magic, netgen, KLayout and the SKY130 PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off command. Only a run whose last line is `SIGNOFF PASS` is signed off.
 A run that ends `SIGNOFF OPEN` has every failure on the list in `signoff/pending`. The Makefile installs the Python
 packages of `requirements.txt` itself.
 
