@@ -423,3 +423,18 @@ PAM4 eye and model agreement on the drawn stack
    in the model, over the 127 compared symbols). The difference of each sample from the model's has 5 to 6 mV rms on
    the inner levels and a correlation of 0.45 with the transistors' VR1 - VR2. The deck adds about 50 CPU s to every blocks and lane run at ss_hot with ideal lines, and
    about 77 s with the final stage's cells.
+
+Logic flow
+----------
+
+Logic timing through the stock flow (open)
+   The routed logic meets the router (no violation) but misses setup at the slow Liberty corner by 1.32 ns and
+   hold at the fast one by 0.21 ns (bench ``flow``). The gearbox compares its word-clock toggle with its own on
+   the serial clock and fans the result out to 48 registers, 2.8 ns of path against the 2 ns that the clocks'
+   phase leaves, and the reset release into the word registers takes 2.8 ns against 2.2 ns. The symbol outputs
+   take 1.76 to 1.88 ns at the slow corner and 0.54 to 0.59 ns at the fast one, against the lane's window of 1.6
+   and 0.7 ns, because the cells' delay changes by a factor of 3.2 between the corners and the window allows 1.8.
+   Hold buffers that met the fast corner put the outputs at 3.38 ns at the slow one. The fix is in the RTL (a take
+   decision registered on the serial clock, a reset released again on the word clock) and in the lane's window
+   (set again from the 8:4 stage and checked on bench ``serialiser`` and the lane), and neither is made yet. The
+   paths and figures are in the note on the logic through the stock flow.
