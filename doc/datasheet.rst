@@ -604,5 +604,6 @@ The open design items are listed in ``signoff/pending`` and described in the des
 simulation takes 13.5 to 16.3 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 2262 s against
 the 30 minutes aimed at.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
-loads, and the logic has not been through the flow. The stacked MIM layers of the decoupling are not drawn, so their
+loads. The logic routes through the stock flow without a violation, but misses setup at the slow Liberty corner and
+hold at the fast one (rows ``setup_slack`` and ``hold_slack``, see the design failure notes). The stacked MIM layers of the decoupling are not drawn, so their
 design rules are not checked.
