@@ -130,13 +130,13 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit 86833e1 (the
+The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit e31490a (the
 README's results table). Every bench that holds the output stack simulates its extracted netlist, and the other blocks
 are schematics with estimated wire loads. The lane runs at the codes that the logic found on the model at each corner.
 Rows whose figure starts with "model" come from the real-number model with parameters from block simulations in the
 same run. Energy at tt is 8.14 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
 impedance after calibration on transistors is within 6.9% of 50 ohm on every level at every corner and mismatch
-sample (bench ``zq``). Every row below is met. The model's eyes agree with the transistors' within 6.0 to 13.0% on
+sample (bench ``zq``). Every row below is met. The model's eyes agree with the transistors' within 6.0 to 12.9% on
 the drawn stack, because the model takes each lane's pulse and the charge of every transition from a block deck of
 the final stage, the pre-drivers and the extracted stack (the channel's ideal-source pulse gave 24.0 to 41.3%, see
 the design failure notes).
@@ -174,7 +174,7 @@ the design failure notes).
      - schematic, extracted stack
    * - Smallest PAM4 eye height at the far-end termination, differential
      - >= 40 mV
-     - 131
+     - 132
      - 101
      - 107
      - 127
@@ -189,7 +189,7 @@ the design failure notes).
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
      - 0.930
-     - 0.918
+     - 0.919
      - 0.933
      - 0.940
      - schematic, extracted stack
@@ -205,7 +205,7 @@ the design failure notes).
      - 22.2
      - 22.5
      - 21.2
-     - 21.8
+     - 21.9
      - schematic, extracted stack
    * - Sink regulator ripple under PRBS7, peak to peak
      - <= 25 mV
@@ -216,9 +216,9 @@ the design failure notes).
      - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
-     - -0.153
+     - -0.155
      - -0.248
-     - -0.888
+     - -0.887
      - 0.291
      - schematic, extracted stack
    * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
@@ -230,9 +230,9 @@ the design failure notes).
      - schematic, extracted stack
    * - Largest difference of model and transistor eye heights, as a share of the transistor figure
      - <= 20 %
-     - 9.31
-     - 13.0
-     - 8.40
+     - 9.03
+     - 12.9
+     - 8.35
      - 6.04
      - model and transistors, extracted stack
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
@@ -240,7 +240,7 @@ the design failure notes).
      - 76.5
      - 62.1
      - 61.5
-     - 83.8
+     - 83.6
      - schematic, extracted stack
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
      - >= 25 %
@@ -254,7 +254,7 @@ the design failure notes).
      - 47.9
      - 46.7
      - 45.0
-     - 49.0
+     - 49.1
      - schematic, extracted stack
    * - NRZ eye height estimated by the model
      - >= 280 mV
@@ -601,7 +601,7 @@ Known limits
 ------------
 
 The open design items are listed in ``signoff/pending`` and described in the design failure notes. The lane's own
-simulation takes 13.5 to 16.3 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 2262 s against
+simulation takes 11.9 to 14.9 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 1870 s against
 the 30 minutes aimed at.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
 loads. The logic routes through the stock flow without a violation, but misses setup at the slow Liberty corner and

@@ -206,9 +206,9 @@ Lane run time (open)
    35 ns unchanged, so the circuit's own edges and the sources' breakpoints set the step, not the truncation error.
    Device bypass (``.options bypass=1``) saved 14% of the CPU time over the first 35 ns of the tt deck, but moved
    the far end by up to 6.8 mV (0.7 mV rms), so it was not taken. The lane's own ngspice runs now take
-   812 to 980 CPU seconds on the extracted stack (903 s at tt with seven lanes side by side on 8 cores, in the run
+   713 to 894 CPU seconds on the extracted stack (761 s at tt with seven lanes side by side on 8 cores, in the run
    that the README's results table names), against the 8 minutes planned, and that clean-clone ``.ci/run`` took
-   2262 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
+   1870 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
    reaches the far end 38 UI after the start, of which the logic's reset and first word take 19 UI, so the compared
    window starts at 40 UI. A fifth attempt tried solver options again on the first 35 ns of the tt deck, one at a
    time, and judged them by Newton iterations, because two identical runs on the shared machine took 328 and 398 CPU
@@ -416,7 +416,7 @@ PAM4 eye and model agreement on the drawn stack
    * The same with the final stage's own cells driving the symbol lines from a clock pair, so that rising and
      falling line edges differ as in the lane. At ss_hot the model's PAM4 eye fell to 114.2 mV and its RLM from
      0.935 to 0.915, against the transistors' 0.918. This version is the one kept. In the run that the README's
-     results table names, row ``model_agreement`` reads 9.3, 13.0, 8.4 and 6.0% at tt, ss_hot, ss_cold and
+     results table names, row ``model_agreement`` reads 9.0, 12.9, 8.4 and 6.0% at tt, ss_hot, ss_cold and
      ff_cold.
 
    What remains at ss_hot is spread on the inner levels (29.7 to 30.8 mV rms on the transistors against 25 to 27 mV

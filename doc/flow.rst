@@ -84,8 +84,9 @@ and pass two-flop synchronisers, so their budget only keeps the first flop's inp
 Results
 -------
 
-The figures come from ``signoff sim signoff/mobstak.toml flow`` on commit f71a7e0, with two threads on a shared
-machine. The flow took 468 s.
+The figures come from ``signoff sim signoff/mobstak.toml flow`` on commit f71a7e0, which ran the flow with two
+threads on a shared machine in 468 s. The whole sign-off run of the clean-clone ``.ci/run`` on commit e31490a gave
+the same slack, violations, cells and area.
 
 .. list-table::
    :header-rows: 1
