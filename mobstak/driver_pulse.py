@@ -3,6 +3,8 @@ import sys
 import numpy as np
 
 from mobstak import prbs, rawfile
+from mobstak.lanebench import LATCH_NODES
+from mobstak.model import LEG_ORDER
 from mobstak.sim import ROOT, SPICEINIT, run_ngspice
 
 UI = 500e-12
@@ -25,7 +27,6 @@ PAM4_LINES = {-3: dict(h3=0, h2=0, h1=0, h0=1, s1=1, s2=0), -1: dict(h3=0, h2=0,
 NRZ_LINES = {0: dict(d=0, db=1), 1: dict(d=1, db=0)}
 NRZ_RESET, PAM4_RESET = 0, -3
 LINES = ("d", "db", "h3", "h2", "h1", "h0", "s1", "s2")
-CODE_ORDER = ("nrz_up", "nrz_dn", "hsd_up", "hsd_dn", "lsd_src", "lsd_snk")
 
 
 class FitError(RuntimeError):
@@ -61,10 +62,6 @@ def pwl(values, vdd, first, period, edge=EDGE):
     return "pwl(" + " ".join(f"{time:.6e} {value * vdd:g}" for time, value in points) + ")"
 
 
-# Node pair of each latch of mux_final and its value against q's (0 equal, 1 inverted)
-LATCH_NODES = {"a": 0, "an": 1, "b": 0, "bn": 1, "c": 0, "cn": 1}
-
-
 # DECK
 # The final stage's cells, pre-drivers and the stack with both lanes into pads, channels and the far-end
 # termination, so that the lines' rising and falling edges differ as the final stage makes them. Each final
@@ -76,7 +73,7 @@ def deck(env, codes, rail_dc, nrz, pam):
     if len(pam) % 2:
         raise FitError("the final stage sends symbols in pairs")
     code_nets = []
-    for leg in CODE_ORDER:
+    for leg in LEG_ORDER:
         code_nets += ["vdd" if codes[leg] >> bit & 1 else "vss" for bit in range(4)]
     period = 2 * UI
     lines = [f"* final stage, pre-drivers, stack and channels at {env['name']}",

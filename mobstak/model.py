@@ -162,12 +162,12 @@ def write_parameters(path, parameters):
     for index, leg in enumerate(LEG_ORDER):
         lines += [f"leg {index} {code} {parameters.legs[leg, code]:.9g}" for code in range(16)]
     # symbols indexed by their {msb, lsb}
+    gray = {int(level): index for index, level in enumerate(prbs.GRAY_LEVELS)}
     if parameters.symbol_loads:
-        for symbol, gray in (("-3", 0), ("-1", 1), ("+1", 3), ("+3", 2)):
-            lines += [f"symbol_load {rail} {gray} {load:.9g}"
-                      for rail, load in enumerate(parameters.symbol_loads[symbol])]
+        for level, index in gray.items():
+            lines += [f"symbol_load {rail} {index} {load:.9g}"
+                      for rail, load in enumerate(parameters.symbol_loads[f"{level:+d}"])]
     if parameters.charges:
-        gray = {-3: 0, -1: 1, 1: 3, 3: 2}
         for index, rail in enumerate(RAILS):
             pam_charges, nrz_charges = parameters.charges[rail]
             lines += [f"transition_charge {index} {4 * gray[first] + gray[second]} {charge:.9g}"
@@ -488,8 +488,9 @@ def stack_symbol_loads(env, symbol_currents):
 def stack_at_codes(env, response):
     """The at_codes step of run_corner on the transistor stack: symbol loads and both lanes' pulses.
 
-    The pulses come from the pre-drivers and extracted stack driving the channels (mobstak.driver_pulse), which
-    hold the edges, the pins' wiring and the legs' inner nodes that the channel's ideal source leaves out.
+    The pulses come from the final stage's cells, the pre-drivers and the extracted stack driving the channels
+    (mobstak.driver_pulse), which hold the edges, the pins' wiring and the legs' inner nodes that the channel's
+    ideal source leaves out.
     """
     from mobstak import channel, driver_pulse, legs
 

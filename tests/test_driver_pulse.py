@@ -222,7 +222,7 @@ def pwl_value(text, time):
 def test_deck_feeds_each_final_cell_its_even_and_odd_symbols_at_the_falling_edge(tmp_path):
     nrz, pam = driver_pulse.patterns()
     env = {"name": "tt", "vdd": 1.8, "header": tmp_path / "header.spice", "netlist": tmp_path / "cells.spice"}
-    codes = {leg: 7 for leg in driver_pulse.CODE_ORDER}
+    codes = {leg: 7 for leg in driver_pulse.LEG_ORDER}
     text = driver_pulse.deck(env, codes, (0.9, 0.6, 0.3), nrz, pam)
     sources = {line.split()[0]: line for line in text.splitlines() if line.startswith("v")}
     assert sum(line.endswith(" mux_final") for line in text.splitlines()) == len(driver_pulse.LINES)
@@ -242,4 +242,4 @@ def test_deck_refuses_an_odd_number_of_symbols(tmp_path):
     nrz, pam = driver_pulse.patterns()
     env = {"name": "tt", "vdd": 1.8, "header": tmp_path / "h", "netlist": tmp_path / "n"}
     with pytest.raises(FitError):
-        driver_pulse.deck(env, {leg: 7 for leg in driver_pulse.CODE_ORDER}, (0.9, 0.6, 0.3), nrz[:-1], pam[:-1])
+        driver_pulse.deck(env, {leg: 7 for leg in driver_pulse.LEG_ORDER}, (0.9, 0.6, 0.3), nrz[:-1], pam[:-1])
