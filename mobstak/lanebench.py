@@ -6,7 +6,7 @@ from mobstak import legs, measure, model, prbs, rawfile
 from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
 UI = 500e-12
-PREAMBLE_UI = 40  # the first PRBS symbol reaches the far end about 38 UI after reset at tt
+PREAMBLE_UI = 48  # the first PRBS symbol reaches the far end 41 to 44 UI after reset
 COMPARED = 127
 RESET_RELEASE = 1e-9
 STEP = 2e-12
@@ -17,8 +17,9 @@ MAX_STEP = 20e-12  # the truncation error sets the step almost everywhere
 IMPEDANCE_CODES = {"zu": 7, "zd": 6, "hu": 7, "hd": 7, "ls": 7, "lk": 7}
 MIDPOINT_CODE = 4
 
-# Routed clock-to-output budget of the logic, by process (ns). The flow must constrain its outputs to these.
-LOGIC_DELAY_NS = {"tt": 1.0, "ss": 1.6, "ff": 0.7}
+# Routed clock-to-output budget of the logic, by process (ns). The flow constrains its outputs to lie between
+# the ff and the ss figure, and the tt figure is the routed logic's own at the typical Liberty corner.
+LOGIC_DELAY_NS = {"tt": 1.0, "ss": 2.2, "ff": 0.4}
 
 SPICE_LEVELS = ["spice/clocks.sp", "spice/ser_nrz.sp", "spice/ser_pam.sp", "spice/driver.sp",
                 "spice/regulators.sp", "spice/tx.sp"]

@@ -46,8 +46,10 @@ module tx_logic #(
   logic            rst_ser_n;
   logic            rst_word_n;
   logic            rst_control_n;
-  logic [1:0]      park_nrz_sync;
-  logic [1:0]      park_pam_sync;
+  logic            ser_running;
+  logic            ser_phase;
+  logic            word_seen;
+  logic            word_started;
   logic            park_nrz;
   logic            park_pam;
 
@@ -85,15 +87,46 @@ module tx_logic #(
 
   assign rst_ser_n = rst_ser_sync[1];
 
-  // The word domain is released on the clk_ser edge that takes the first word, so a word edge just
-  // before it cannot replace that word. The release is a 2 ns path into clk_word.
+  // A copy of the synchroniser's last stage, which the word domain samples as data.
+  always_ff @(posedge clk_ser or negedge rst_n) begin
+    if (!rst_n)
+      ser_running <= 1'b0;
+    else
+      ser_running <= rst_ser_sync[0];
+  end
+
+  // WORD PHASE
+  // clk_word rises 2 ns after every second clk_ser edge. ser_phase toggles on every clk_ser edge and clk_word
+  // samples it, so word_seen holds one value for good from the first clk_word edge after release: the value
+  // that ser_phase has between a clk_ser edge that leads a clk_word edge by 2 ns and the next one. That
+  // sample is a 2 ns path from clk_ser into clk_word. word_seen and word_started are plain samplers
+  // without reset, so they cannot lose a clk_word edge to reset recovery.
+  always_ff @(posedge clk_ser or negedge rst_ser_n) begin
+    if (!rst_ser_n)
+      ser_phase <= 1'b0;
+    else
+      ser_phase <= ~ser_phase;
+  end
+
+  always_ff @(posedge clk_word) begin
+    word_seen    <= ser_phase;
+    word_started <= ser_running;
+  end
+
+  // WORD DOMAIN RELEASE
+  // The word domain is released on the first clk_ser edge that leads a clk_word edge by 6 ns, the first
+  // with ser_phase equal to word_seen once word_started is set, so the release is a 6 ns path into
+  // clk_word, timed as such, and the gearboxes take their first word, the one held through reset, on the
+  // next clk_ser edge. word_started and word_seen change only at the first clk_word edge after release,
+  // and either of them arriving late only moves the release to the next word: word_started late holds it
+  // off, and a late word_seen still holds its old value, which never equals ser_phase on the next edge.
   // The registers and the sequencer take a twin of it as an asynchronous reset, so their outputs
   // to the analog side are defined before the clocks run.
   always_ff @(posedge clk_ser or negedge rst_ser_n) begin
     if (!rst_ser_n) begin
       rst_word_n    <= 1'b0;
       rst_control_n <= 1'b0;
-    end else begin
+    end else if (word_started && ser_phase == word_seen) begin
       rst_word_n    <= 1'b1;
       rst_control_n <= 1'b1;
     end
@@ -158,21 +191,10 @@ module tx_logic #(
     .zq_end      (cal_end)
   );
 
-  // PARK SYNCHRONISERS
-  // The requests are gates of clk_word flops. They settle 2 ns before the next clk_ser edge, so a
-  // glitch at a clk_word edge is never captured.
+  // PARK
+  // The requests are gates of clk_word registers, taken by the gearboxes with each word, 6 ns after their edge.
   assign park_nrz = !nrz_en || cal_busy;
   assign park_pam = !pam_en || cal_busy;
-
-  always_ff @(posedge clk_ser or negedge rst_ser_n) begin
-    if (!rst_ser_n) begin
-      park_nrz_sync <= '0;
-      park_pam_sync <= '0;
-    end else begin
-      park_nrz_sync <= {park_nrz_sync[0], park_nrz};
-      park_pam_sync <= {park_pam_sync[0], park_pam};
-    end
-  end
 
   // USER WORDS
   // Registered like the PRBS words, so both sources reach the gearbox with the same latency.
@@ -195,12 +217,11 @@ module tx_logic #(
   );
 
   gearbox #(.BITS(1), .PARK_SYMBOL(1'b1)) nrz_gearbox (
-    .clk_word   (clk_word),
-    .rst_word_n (rst_word_n),
-    .word       (nrz_user ? nrz_user_word : nrz_prbs_word),
     .clk_ser    (clk_ser),
     .rst_ser_n  (rst_ser_n),
-    .park       (park_nrz_sync[1]),
+    .run        (rst_word_n),
+    .word       (nrz_user ? nrz_user_word : nrz_prbs_word),
+    .park       (park_nrz),
     .symbols    (nrz)
   );
 
@@ -214,12 +235,11 @@ module tx_logic #(
   );
 
   gearbox #(.BITS(2), .PARK_SYMBOL(2'b01)) pam_gearbox (
-    .clk_word   (clk_word),
-    .rst_word_n (rst_word_n),
-    .word       (pam_user ? pam_user_word : pam_prbs_word),
     .clk_ser    (clk_ser),
     .rst_ser_n  (rst_ser_n),
-    .park       (park_pam_sync[1]),
+    .run        (rst_word_n),
+    .word       (pam_user ? pam_user_word : pam_prbs_word),
+    .park       (park_pam),
     .symbols    (pam_symbols)
   );
 

@@ -80,61 +80,91 @@ module zq_seq #(
   // SEARCH STEP
   // Each code is visited once. The search walks away from its first code until both votes
   // turn, and a start inside the band walks down and then up from the first code.
-  logic       both_up;
-  logic       both_down;
-  logic       going_up;
-  logic       need_up;
+  // The step is worked out for each of the three vote counts from registers alone, and the
+  // votes only pick one at the end, so the comparator's vote reaches the codes through a
+  // multiplexer instead of through the centre's adder.
+  typedef struct packed {
+    logic       leg_over;
+    logic [3:0] code;
+    search_t    search;
+    logic [4:0] low;
+    logic [4:0] high;
+    logic [3:0] centre;
+  } decision_t;
+
+  function automatic decision_t decide(input logic [1:0] count);
+    decision_t  d;
+    logic       both_up;
+    logic       both_down;
+    logic       going_up;
+    logic       need_up;
+    logic [4:0] half_sum;
+
+    both_up    = count == 2'd2;
+    both_down  = count == 2'd0;
+    going_up   = search == UP || (search == FIRST && both_up);
+    need_up    = search == FIRST ? count == 2'd1 : then_up;
+    d.low      = both_up ? 5'(zq_code) + 5'd1 : low_edge;
+    d.high     = both_down ? 5'(zq_code) : high_edge;
+    d.code     = zq_code;
+    d.search   = search;
+    d.leg_over = 1'b0;
+
+    if (going_up) begin
+      if (both_down)
+        d.leg_over = 1'b1;
+      else if (zq_code == 4'd15) begin
+        d.high     = 5'd16;
+        d.leg_over = 1'b1;
+      end else begin
+        d.code   = zq_code + 4'd1;
+        d.search = UP;
+      end
+    end else begin
+      if (!both_up && zq_code == 4'd0)
+        d.low = 5'd0;
+      if (both_up || zq_code == 4'd0) begin
+        if (!need_up)
+          d.leg_over = 1'b1;
+        else if (start_code == 4'd15) begin
+          d.high     = 5'd16;
+          d.leg_over = 1'b1;
+        end else begin
+          d.code   = start_code + 4'd1;
+          d.search = UP;
+        end
+      end else begin
+        d.code   = zq_code - 4'd1;
+        d.search = DOWN;
+      end
+    end
+
+    // The centre rounds up, so an empty band gives the first code voted down by both.
+    half_sum = 5'((6'(d.low) + 6'(d.high)) >> 1);
+    d.centre = half_sum > 5'd15 ? 4'd15 : 4'(half_sum);
+    return d;
+  endfunction
+
+  decision_t  decision;
   logic       leg_over;
   logic [3:0] next_code;
   search_t    next_search;
   logic [4:0] next_low;
   logic [4:0] next_high;
-  logic [4:0] half_sum;
   logic [3:0] centre;
 
   always_comb begin
-    both_up     = votes == 2'd2;
-    both_down   = votes == 2'd0;
-    going_up    = search == UP || (search == FIRST && both_up);
-    need_up     = search == FIRST ? votes == 2'd1 : then_up;
-    next_low    = both_up ? 5'(zq_code) + 5'd1 : low_edge;
-    next_high   = both_down ? 5'(zq_code) : high_edge;
-    next_code   = zq_code;
-    next_search = search;
-    leg_over    = 1'b0;
-
-    if (going_up) begin
-      if (both_down)
-        leg_over = 1'b1;
-      else if (zq_code == 4'd15) begin
-        next_high = 5'd16;
-        leg_over  = 1'b1;
-      end else begin
-        next_code   = zq_code + 4'd1;
-        next_search = UP;
-      end
-    end else begin
-      if (!both_up && zq_code == 4'd0)
-        next_low = 5'd0;
-      if (both_up || zq_code == 4'd0) begin
-        if (!need_up)
-          leg_over = 1'b1;
-        else if (start_code == 4'd15) begin
-          next_high = 5'd16;
-          leg_over  = 1'b1;
-        end else begin
-          next_code   = start_code + 4'd1;
-          next_search = UP;
-        end
-      end else begin
-        next_code   = zq_code - 4'd1;
-        next_search = DOWN;
-      end
-    end
-
-    // The centre rounds up, so an empty band gives the first code voted down by both.
-    half_sum = 5'((6'(next_low) + 6'(next_high)) >> 1);
-    centre   = half_sum > 5'd15 ? 4'd15 : 4'(half_sum);
+    case (votes)
+      2'd0:    decision = decide(2'd0);
+      2'd1:    decision = decide(2'd1);
+      default: decision = decide(2'd2);
+    endcase
+    leg_over    = decision.leg_over;
+    next_code   = decision.code;
+    next_search = decision.search;
+    next_low    = decision.low;
+    next_high   = decision.high;
+    centre      = decision.centre;
   end
 
   // SEQUENCE

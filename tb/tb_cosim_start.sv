@@ -2,7 +2,7 @@
 
 module tb_cosim_start;
   localparam int CYCLES = 80;
-  localparam int PARK_EDGE = 3;       // clk_ser edges from a park pin to its first parked cycle
+  localparam int PARK_EDGE = 2;       // clk_ser edges from a park pin to its first parked cycle, at these pin times
 
   logic        clk_ser = 1'b0;
   logic        clk_word = 1'b0;
@@ -115,8 +115,8 @@ module tb_cosim_start;
   endtask
 
   initial begin
-    run(10.0, 243.0, 5);
-    run(1.0, 219.0, 2);
+    run(10.0, 243.0, 6);
+    run(1.0, 219.0, 4);
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);
   end

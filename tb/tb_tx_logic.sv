@@ -4,7 +4,8 @@ module tb_tx_logic;
   localparam int DEPTH = 4096;
   localparam int NRZ_CHECKED = 300;
   localparam int PAM_CHECKED = 200;
-  localparam int LAST_START_EDGE = 3;                     // clk_ser edges after rst_n rises
+  localparam int FIRST_START_EDGE = 4;                    // clk_ser edges after rst_n rises
+  localparam int LAST_START_EDGE = 5;
   localparam int USER_LATENCY = 5;                        // clk_ser cycles, release 3 ns after clk_word
   localparam bit [0:15] PRBS7_FIRST = 16'b0000_0010_0000_1100;   // first 16 PRBS7 bits, in time order
 
@@ -341,8 +342,8 @@ module tb_tx_logic;
 
     // A late start would still match the sequence, so the launching edge itself is checked.
     start_edge = nrz_at >= 0 ? launch_edge[nrz_at/8] : 0;
-    check({name, $sformatf(" first symbols launched by clk_ser edge %0d", LAST_START_EDGE)},
-          start_edge >= 1 && start_edge <= LAST_START_EDGE);
+    check({name, $sformatf(" first symbols launched by clk_ser edge %0d to %0d", FIRST_START_EDGE, LAST_START_EDGE)},
+          start_edge >= FIRST_START_EDGE && start_edge <= LAST_START_EDGE);
     check({name, " nrz continuous to the end of the record"},
           nrz_at >= 0 && nrz_matches(nrz_at, 8 * cycles - nrz_at));
     check({name, " pam continuous to the end of the record"},
@@ -493,15 +494,19 @@ module tb_tx_logic;
   int unparked_while_busy = 0;
   int parked_cycles = 0;
 
+  // park_taken: both gearboxes took a parked word with the last take before the clk_ser edge just gone.
   bit park_taken = 1'b0;
+  bit park_next = 1'b0;
 
   always @(negedge clk_ser) begin
+    park_taken = park_next;
     if (product.cal_busy && park_taken) begin
       parked_cycles++;
       if (product_nrz !== 8'hff || product_msb !== 8'hff || product_lsb !== 8'h00)
         unparked_while_busy++;
     end
-    park_taken = product.park_nrz_sync[1] && product.park_pam_sync[1];
+    if (product.nrz_gearbox.take)
+      park_next = product.park_nrz && product.park_pam;
   end
 
   // zq_en must follow the sequencer's busy, and the lane logic without a start never powers calibration.
@@ -578,11 +583,12 @@ module tb_tx_logic;
     check("calibration powered down in reset", zq_en === 1'b0 && product_zq_en === 1'b0);
 
     // RELEASE PHASE SWEEP
-    // Offsets below 2 ns or above 6 ns put the first take on a clk_ser edge with clk_word high,
-    // the others on one with clk_word low.
+    // The offsets cover both clk_ser edges of a word. Every first take falls on the clk_ser edge that leads
+    // a clk_word edge by 2 ns, with clk_word low, 6 ns after the word's own edge.
     for (int step = 0; step < 16; step++)
       run_stream($sformatf("prbs7 release %.2f ns", 0.25 + 0.5 * step), 0.25 + 0.5 * step);
-    check("sweep starts at both clk_word levels", word_high_starts > 0 && word_low_starts > 0);
+    check($sformatf("sweep starts only with clk_word low (%0d low, %0d high)", word_low_starts, word_high_starts),
+          word_low_starts == 16 && word_high_starts == 0);
 
     // REGISTER MAP
     restart(1.0);
@@ -706,13 +712,14 @@ module tb_tx_logic;
       nrz_at = nrz_start(NRZ_CHECKED);
       check("park run start", nrz_at >= 0 && nrz_at == pam_start(PAM_CHECKED));
 
-      // The mode moves 2 ns after the recorded cycle and the first parked cycle is the third after.
+      // The mode moves 2 ns after the recorded cycle, and the gearboxes take it with the next word, 6 ns after
+      // the mode's edge, so the first parked or resumed cycle is the second after.
       mismatches = 0;
       parked = 0;
       off_cycles = 0;
       for (int s = 0; s < 5; s++) begin
-        first = s == 0 ? nrz_at / 8 : change[s] + 2;
-        last = s == 4 ? cycles : change[s+1] + 2;
+        first = s == 0 ? nrz_at / 8 : change[s] + 1;
+        last = s == 4 ? cycles : change[s+1] + 1;
         for (int c = first; c < last; c++) begin
           for (int k = 0; k < 8; k++) begin
             i = 8 * c + k;
@@ -729,7 +736,7 @@ module tb_tx_logic;
           off_cycles += !stack_seen[c];
         end
       end
-      check($sformatf("parked lanes hold their symbols from the third cycle, %0d mismatches", mismatches),
+      check($sformatf("parked lanes hold their symbols from the second cycle, %0d mismatches", mismatches),
             mismatches == 0 && parked > 120);
       check("stack off only with both lanes disabled", off_cycles >= 40 && off_cycles <= 50);
     end
