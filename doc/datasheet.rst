@@ -604,6 +604,7 @@ The open design items are listed in ``signoff/pending`` and described in the des
 simulation takes 11.9 to 14.9 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 1870 s against
 the 30 minutes aimed at.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
-loads. The logic routes through the stock flow without a violation, but misses setup at the slow Liberty corner and
-hold at the fast one (rows ``setup_slack`` and ``hold_slack``, see the design failure notes). The stacked MIM layers of the decoupling are not drawn, so their
-design rules are not checked.
+loads. The logic routes through the stock flow without a violation and meets setup and hold at the kit's slow and
+fast Liberty corners, but the flow's own LVS does not work as installed, so the logic's layout has had no LVS or
+DRC beyond the router's own checks. The stacked MIM layers of the decoupling are not drawn, so their design rules
+are not checked.

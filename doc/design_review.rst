@@ -124,12 +124,12 @@ Second review
        flop and output buffer. At the slow corner those take about 1.6 ns.
      - high
      - The logic launches on the inverted 250 MHz clock and the 8:4 stage captures a full cycle (4 ns) later. The lane
-       bench delays the logic's outputs by a routed clock-to-output budget (1.0 ns tt, 1.6 ns ss, 0.7 ns ff). Inside
-       the logic the word-to-serial crossing is a plain 2 ns path, which the flow must time without a multicycle.
-     - The project's row ``settle_84`` on bench ``lane`` (25% or more at every corner, 61% at ss_cold). Bench
-       ``flow`` times the outputs against that capture edge, and rows ``setup_slack`` and ``hold_slack`` are not met
-       yet: the 2 ns crossing misses by 1.32 ns at the slow corner and the outputs fall outside the window (see the
-       design failure notes).
+       bench delays the logic's outputs by a routed clock-to-output budget (1.0 ns tt, 2.2 ns ss, 0.4 ns ff). Inside
+       the logic the gearboxes take each word 6 ns after its edge and the word domain is released 6 ns before one,
+       which the SDC states as multicycle paths beside their reasons.
+     - The project's row ``settle_84`` on bench ``lane`` (25% or more at every corner, 46% at ss_cold). Bench
+       ``flow`` times the outputs against that capture edge and meets rows ``setup_slack`` and ``hold_slack`` at its
+       slow and fast corners (see the note on the logic through the stock flow).
    * - R2-3
      - The reference check compares the regulated zq pin voltage, so a 260 ohm resistor passes and calibration ends
        30% off with no flag.

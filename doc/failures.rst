@@ -209,8 +209,9 @@ Lane run time (open)
    713 to 894 CPU seconds on the extracted stack (761 s at tt with seven lanes side by side on 8 cores, in the run
    that the README's results table names), against the 8 minutes planned, and that clean-clone ``.ci/run`` took
    1870 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
-   reaches the far end 38 UI after the start, of which the logic's reset and first word take 19 UI, so the compared
-   window starts at 40 UI. A fifth attempt tried solver options again on the first 35 ns of the tt deck, one at a
+   reached the far end 33 to 36 UI after the start, so the compared window started at 40 UI; since the logic
+   crosses between its clocks in 6 ns (see the note on the logic's timing) it arrives at 41 to 44 UI, and the
+   window starts at 48 UI, which adds 8 UI to the 169 that each lane simulated. A fifth attempt tried solver options again on the first 35 ns of the tt deck, one at a
    time, and judged them by Newton iterations, because two identical runs on the shared machine took 328 and 398 CPU
    seconds. vntol of 1e-4 and 1e-5 saved 5.6 and 2.2% of the iterations and moved the NRZ far end by 3.1 and 3.0 mV.
    abstol of 1e-9 and 1e-10 changed no step count. Gear integration took 24% more iterations and moved the far end
@@ -427,14 +428,26 @@ PAM4 eye and model agreement on the drawn stack
 Logic flow
 ----------
 
-Logic timing through the stock flow (open)
-   The routed logic meets the router (no violation) but misses setup at the slow Liberty corner by 1.32 ns and
-   hold at the fast one by 0.21 ns (bench ``flow``). The gearbox compares its word-clock toggle with its own on
-   the serial clock and fans the result out to 48 registers, 2.8 ns of path against the 2 ns that the clocks'
-   phase leaves, and the reset release into the word registers takes 2.8 ns against 2.2 ns. The symbol outputs
-   take 1.76 to 1.88 ns at the slow corner and 0.54 to 0.59 ns at the fast one, against the lane's window of 1.6
-   and 0.7 ns, because the cells' delay changes by a factor of 3.2 between the corners and the window allows 1.8.
-   Hold buffers that met the fast corner put the outputs at 3.38 ns at the slow one. The fix is in the RTL (a take
-   decision registered on the serial clock, a reset released again on the word clock) and in the lane's window
-   (set again from the 8:4 stage and checked on bench ``serialiser`` and the lane), and neither is made yet. The
-   paths and figures are in the note on the logic through the stock flow.
+Logic timing through the stock flow
+   The first routed logic met the router (no violation) but missed setup at the slow Liberty corner by 1.32 ns and
+   hold at the fast one by 0.21 ns (bench ``flow``). The gearbox compared its word-clock toggle with its own on
+   the serial clock and fanned the result out to 48 registers, 2.8 ns of path against the 2 ns that the clocks'
+   phase leaves, and the reset release into the word registers took 2.8 ns against 2.2 ns. The symbol outputs
+   took 1.76 to 1.88 ns at the slow corner and 0.54 to 0.59 ns at the fast one, against the lane's window of 1.6
+   and 0.7 ns, because the cells' delay changes by a factor of 3.2 between the corners and that window allowed
+   1.8. Hold buffers that met the fast corner put the outputs at 3.38 ns at the slow one. Three changes closed it.
+   The gearboxes now take only on the serial clock edge that leads a word clock edge by 2 ns, and the word domain
+   is released on the edge that leads one by 6 ns, so both crossings are 6 ns paths. The serial clock finds that
+   phase from a toggle of its own that the word clock samples, which holds one value for good. A first version
+   sampled a word clock toggle on the serial clock instead; its 2 ns paths and the park synchronisers missed by
+   0.05 ns at the slow corner, because the word clock's tree is 0.4 ns later than the serial clock's and a late
+   sample there would have shifted the phase. Park requests are now taken with each word, on a word boundary. The
+   sequencer's search step was worked out once from the comparator's vote through the centre's adder, 0.28 ns
+   over its 8 ns at the slow corner; it is now worked out for each of the three vote counts from registers alone and the votes
+   pick one at the end, with the same decisions on every clock. The lane's window became 2.2 ns at ss and 0.4 ns
+   at ff, the cells' own spread with margin, and 1.0 ns at tt, where the routed logic gives 0.92 to 1.03 ns. The
+   8:4 stage still settles 46 to 47% of its period before capture at ss (row ``settle_84``), and bench
+   ``serialiser`` at ff_cold keeps 7.9% of the period (0.32 ns) between the capture edge and the next data change
+   with the outputs 0.4 ns after the clock. The first symbol now reaches the far end 41 to 44 UI after reset,
+   about 8 UI later than before, and the lane's compared window starts at 48 UI instead of 40. The figures are in
+   the note on the logic through the stock flow.

@@ -59,8 +59,8 @@ because the lane counts the logic's clock-to-output from the clock's edge at the
      - Reason
    * - ``nrz``, ``pam_msb``, ``pam_lsb``
      - ``clk_ser``
-     - output delay -max 2.4 ns, -min -0.7 ns
-     - The lane's window for the routed clock-to-output, at most 1.6 ns at the slow corner and at least 0.7 ns at
+     - output delay -max 1.8 ns, -min -0.4 ns
+     - The lane's window for the routed clock-to-output, at most 2.2 ns at the slow corner and at least 0.4 ns at
        the fast one
    * - register read data, ``zq_*``, codes, ``load_code``, ``mid_code``, ``stack_en``
      - ``clk_word``
@@ -81,12 +81,50 @@ therefore set against the rising edge of ``clk_ser``. ``stack_en`` is a register
 not of the gearboxes, so it is timed with the word clock's outputs. ``zq_out`` and ``zq_ready`` are asynchronous
 and pass two-flop synchronisers, so their budget only keeps the first flop's input short.
 
+Crossings between the clocks
+----------------------------
+
+``clk_word`` rises 2 ns after every second edge of ``clk_ser``. A path from one clock to the other that had to
+close in 2 ns loses the 0.4 ns by which the word clock's tree is later than the serial clock's (1.1 and 0.65 ns at
+the slow corner, and the flow does not balance the trees of two clocks), so the logic crosses in 6 ns wherever
+it can, and the SDC says so with a multicycle path beside a comment on why it is true.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Timed as
+     - Why it holds
+   * - Words and park requests into the gearboxes' ``upper`` and ``symbols`` registers
+     - two ``clk_ser`` cycles (6 ns), hold against the take before
+     - The gearboxes take only on the ``clk_ser`` edge that leads a ``clk_word`` edge by 2 ns, every second edge
+       from the release, so a word is taken 6 ns after the edge that launched it.
+   * - Word domain release (``rst_word_n``, ``rst_control_n``) into the word registers
+     - two ``clk_ser`` cycles (6 ns)
+     - The release registers are set only on a ``clk_ser`` edge that leads a ``clk_word`` edge by 6 ns, and hold
+       that value until reset.
+   * - ``ser_phase`` into ``word_seen``
+     - one cycle, 2 ns
+     - A plain sample of the serial clock's toggle; the word clock's later tree lengthens it.
+   * - ``word_seen`` and ``word_started`` into the release registers
+     - two ``clk_ser`` cycles
+     - Both change only at the first ``clk_word`` edge after reset. If either arrives late, the release waits
+       for the next word and still falls on an edge that leads a ``clk_word`` edge by 6 ns.
+
+The release uses a toggle of the serial clock that the word clock samples: ``word_seen`` then holds one value for
+good, the toggle's value between an edge that leads a word edge by 2 ns and the next one, so the serial clock
+finds its phase by comparing its own toggle with a constant. A toggle of the word clock sampled on the serial
+clock, the first version of this change, needs a 2 ns path from the word clock that cannot be late, because a
+late sample shifts the phase by one edge. That version missed setup at the slow corner by 0.05 ns on those paths
+and on the park synchronisers. Reset to the first symbol now takes 4 or 5 ``clk_ser`` edges after ``rst_n``
+rises, against 3 before, and a parked or resumed lane changes on a word boundary.
+
 Results
 -------
 
-The figures come from ``signoff sim signoff/mobstak.toml flow`` on commit f71a7e0, which ran the flow with two
-threads on a shared machine in 468 s. The whole sign-off run of the clean-clone ``.ci/run`` on commit e31490a gave
-the same slack, violations, cells and area.
+The figures come from ``signoff sim signoff/mobstak.toml flow`` on the tree of commit 2f04c14, which ran the flow
+with two threads on a shared machine in 397 s. The paths and clock latencies below were read from the same run's
+final database with OpenSTA, and the typical figure with the kit's ``tt_025C_1v80`` Liberty and no derate.
 
 .. list-table::
    :header-rows: 1
@@ -96,13 +134,13 @@ the same slack, violations, cells and area.
      - Fast corner
      - Row
    * - Worst setup slack
-     - -1.32 ns
-     - 0.80 ns
-     - setup_slack, not met
+     - 0.09 ns
+     - 1.38 ns
+     - setup_slack, met
    * - Worst hold slack
      - 0.08 ns
-     - -0.21 ns
-     - hold_slack, not met
+     - 0.13 ns
+     - hold_slack, met
    * - Router violations
      - 0
      -
@@ -114,18 +152,17 @@ the same slack, violations, cells and area.
    * - Layout figure
      - Value
    * - Standard cells without fill and taps
-     - 2103, of which 353 registers, 80 clock buffers and inverters and 381 repair buffers and inverters
+     - 1930, of which 348 registers, 66 clock buffers and inverters and 97 repair buffers
    * - Cell area with taps
-     - 24,350 um2, 69% of the core
+     - 20,087 um2, 57% of the core
    * - Die
      - 200 um by 200 um
    * - Wire length
-     - 52.7 mm
-   * - Setup and hold endpoints that fail
-     - 252 setup at the slow corner, 24 hold at the fast corner
+     - 48.3 mm
+   * - Clock tree latency at the slow corner
+     - ``clk_ser`` 0.24 to 0.65 ns, ``clk_word`` 0.40 to 1.12 ns
 
-Every other check group meets its slack at both corners except those below. Slew, capacitance and fanout have
-no violation.
+The worst paths at each corner:
 
 .. list-table::
    :header-rows: 1
@@ -133,40 +170,37 @@ no violation.
    * - Path
      - Corner
      - Slack
-   * - ``clk_word`` to ``clk_ser`` in the gearboxes, toggle compare to the symbol and upper registers
+   * - Symbol outputs, clock-to-output 1.98 to 2.01 ns against 2.2 ns less 0.1 ns of uncertainty
      - slow
-     - -1.32 ns
-   * - Reset release from ``clk_ser`` into the word registers' synchronous resets
+     - 0.09 ns
+   * - ``clk_word`` registers into the word ports and the register read-back
      - slow
-     - -0.61 ns
-   * - Symbol outputs, clock-to-output 1.76 to 1.88 ns against 1.6 ns
+     - 0.20 ns
+   * - ``ser_phase`` into ``word_seen``, 2 ns
      - slow
-     - -0.26 to -0.38 ns
-   * - Reset release into the word registers' asynchronous resets (recovery)
+     - 1.08 ns
+   * - Words into the gearboxes, 6 ns
      - slow
-     - -0.08 ns
-   * - Symbol outputs, clock-to-output 0.54 to 0.59 ns against 0.7 ns
+     - 1.73 ns
+   * - Hold inside ``clk_word``
+     - slow
+     - 0.08 ns
+   * - Symbol outputs, clock-to-output 0.58 ns against 0.4 ns and 0.05 ns of uncertainty
      - fast
-     - -0.16 to -0.21 ns
+     - 0.13 ns
 
-Why the timing rows stay open
------------------------------
+At the typical corner the symbol outputs take 0.92 to 1.03 ns, beside the lane's 1.0 ns.
 
-The lane's window for the symbol outputs does not fit the cells' spread between the corners. It allows a slow
-clock-to-output 2.3 times the fast one, or 1.8 times with the derates and the uncertainty. The routed path (clock
-tree, ``dfrtp_1`` and the output buffer) is 3.2 times slower at the slow corner than at the fast one, and every
-delay cell has about the same ratio. A hold buffer that brings the fast corner to 0.75 ns therefore pushes the
-slow corner well past 1.6 ns, and the flow's hold repair, which keeps setup, leaves these outputs alone. The window needs to be
-set again from the 8:4 stage at each corner and checked on bench ``serialiser`` and the lane. This layout would
-hold a window of about 2.1 ns at ss and 0.45 ns at ff with its derates and uncertainty.
+The lane's window
+-----------------
 
-The logic crosses between its two clocks in 2 ns in both directions, as the gearbox and the reset release are
-written. At the slow corner the gearbox's toggle compare fans out to 48 registers and takes 2.8 ns from clock
-pin to setup, against 1.5 ns left of the 2 ns by the clock trees and the uncertainty. The released reset reaches
-about 290 word clock registers and takes 2.8 ns against 2.2 ns. The word clock's tree is 0.35 ns later than the
-serial clock's (1.0 and 0.65 ns), and the flow does not balance trees of different clocks. Both crossings need a
-change in the RTL, such as a take decision registered on the serial clock and a released reset that is
-registered again on the word clock before it fans out.
+The cells' delay changes by a factor of about 3.2 between the slow and the fast Liberty corner, for the clock
+trees, the ``dfrtp_1`` registers and the output buffers alike, so no window narrower than that ratio can hold
+both ends. The window that the lane and bench ``serialiser`` apply is 2.2 ns at ss and 0.4 ns at ff, with 1.0 ns at
+tt. At ss the 8:4 stage then settles 46 to 47% of its 4 ns period before capture (row ``settle_84``, 25%), and at
+ff_cold bench ``serialiser`` keeps 7.9% of the period (0.32 ns) from the capturing edge to the next data change;
+the routed logic's own 0.58 ns at the fast corner leaves about 0.5 ns there. The earlier window of 1.6 and 0.7 ns
+came from the plan before any layout and allowed a ratio of 1.8 with the derates and the uncertainty.
 
 Tried
 -----
@@ -177,9 +211,18 @@ resizing. It used an earlier SDC with a ``buf_2`` driving the clock ports. Hold 
 The outputs reached 3.38 ns at the slow corner (setup slack -1.88 ns), leaving the 8:4 stage 0.6 ns, so the hook
 was not kept.
 
+The first routed logic, with the gearboxes comparing a word clock toggle on the serial clock at every edge and the
+word domain released on any serial clock edge, missed setup at the slow corner by 1.32 ns (gearbox take, fanned
+out to 48 registers in 2 ns) and 0.61 ns (reset release into the word registers), and hold at the fast corner by
+0.21 ns (symbol outputs at 0.54 to 0.59 ns against 0.7 ns). With takes and release moved to 6 ns paths and the
+window set again, the sequencer's search step missed by 0.28 ns: the comparator's vote ran through the centre's
+adder into the codes in 8 ns. With the step worked out for each vote count, the version that sampled a word
+clock toggle on the serial clock missed by 0.05 to 0.06 ns on its own 2 ns paths and on the park synchronisers,
+which the version above removes.
+
 Not run
 -------
 
-The lane and bench ``serialiser`` still run with their own clock-to-output figures (1.0 ns at tt, 1.6 ns at ss and
-0.7 ns at ff), not with the routed logic's. No typical corner was timed, and the flow's own LVS does not work as
-installed, so the logic's layout has had no LVS or DRC beyond the router's own checks.
+The lane and bench ``serialiser`` run with the window's ends, not with each output's own routed delay. The typical
+corner was timed once by hand on this run, not by the bench. The flow's own LVS does not work as installed, so the
+logic's layout has had no LVS or DRC beyond the router's own checks.
