@@ -130,7 +130,7 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit e31490a (the
+The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit bef9e6d (the
 README's results table). Every bench that holds the output stack simulates its extracted netlist, and the other blocks
 are schematics with estimated wire loads. The lane runs at the codes that the logic found on the model at each corner.
 Rows whose figure starts with "model" come from the real-number model with parameters from block simulations in the
@@ -160,9 +160,9 @@ the design failure notes).
      - schematic, extracted stack
    * - NRZ eye height at the far-end termination, differential
      - >= 280 mV
-     - 628
-     - 587
-     - 583
+     - 627
+     - 586
+     - 582
      - 654
      - schematic, extracted stack
    * - NRZ eye width at the far-end termination
@@ -174,9 +174,9 @@ the design failure notes).
      - schematic, extracted stack
    * - Smallest PAM4 eye height at the far-end termination, differential
      - >= 40 mV
-     - 132
-     - 101
-     - 107
+     - 131
+     - 100
+     - 106
      - 127
      - schematic, extracted stack
    * - Smallest PAM4 eye width at the far-end termination
@@ -184,13 +184,13 @@ the design failure notes).
      - 0.539
      - 0.508
      - 0.508
-     - 0.555
+     - 0.547
      - schematic, extracted stack
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
-     - 0.930
-     - 0.919
-     - 0.933
+     - 0.929
+     - 0.918
+     - 0.932
      - 0.940
      - schematic, extracted stack
    * - Midpoint regulator ripple under PRBS7, peak to peak
@@ -203,7 +203,7 @@ the design failure notes).
    * - Source regulator ripple under PRBS7, peak to peak
      - <= 25 mV
      - 22.2
-     - 22.5
+     - 22.6
      - 21.2
      - 21.9
      - schematic, extracted stack
@@ -212,35 +212,35 @@ the design failure notes).
      - 23.0
      - 24.7
      - 21.7
-     - 22.1
+     - 22.2
      - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
-     - -0.155
-     - -0.248
-     - -0.887
-     - 0.291
+     - -0.152
+     - -0.245
+     - -0.888
+     - 0.293
      - schematic, extracted stack
    * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
      - <= 50 mV
-     - 41.5
+     - 41.6
      - 46.5
      - 42.2
      - 37.6
      - schematic, extracted stack
    * - Largest difference of model and transistor eye heights, as a share of the transistor figure
      - <= 20 %
-     - 9.03
-     - 12.9
-     - 8.35
-     - 6.04
+     - 9.17
+     - 13.7
+     - 9.09
+     - 6.66
      - model and transistors, extracted stack
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
      - >= 25 %
      - 76.5
-     - 62.1
-     - 61.5
-     - 83.6
+     - 47.0
+     - 46.4
+     - 91.2
      - schematic, extracted stack
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
      - >= 25 %
@@ -251,10 +251,10 @@ the design failure notes).
      - schematic, extracted stack
    * - Settling margin of the final stage's inputs before its capturing edge, share of its 1 ns period
      - >= 25 %
-     - 47.9
+     - 47.8
      - 46.7
      - 45.0
-     - 49.1
+     - 49.0
      - schematic, extracted stack
    * - NRZ eye height estimated by the model
      - >= 280 mV
@@ -329,7 +329,7 @@ the design failure notes).
    * - Mean of VM less VDD/2 with the NRZ lane parked and the PAM4 lane running
      - -30 to 30 mV
      - 2.05
-     - 1.20
+     - 1.21
      - 2.51
      - 2.96
      - schematic, extracted stack
@@ -601,7 +601,7 @@ Known limits
 ------------
 
 The open design items are listed in ``signoff/pending`` and described in the design failure notes. The lane's own
-simulation takes 11.9 to 14.9 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 1870 s against
+simulation takes 12.9 to 15.6 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 1895 s against
 the 30 minutes aimed at.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
 loads. The logic routes through the stock flow without a violation and meets setup and hold at the kit's slow and

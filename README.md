@@ -24,7 +24,7 @@ lane around the real logic finds the codes that the transistor lane runs with.
 ## Results
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/mobstak.toml` inside the clean-clone
-`.ci/run` of 2026-12-21 on commit e31490a. The output stack is drawn, and every bench that holds it simulates its
+`.ci/run` of 2026-12-21 on commit bef9e6d. The output stack is drawn, and every bench that holds it simulates its
 extracted netlist (capacitance only, `doc/layout.rst`). The other blocks are schematics with estimated wire loads.
 The source column says whether a figure comes from the transistors (schematic, with the extracted stack where the
 bench holds it), from the real-number model (whose parameters come from block simulations at the same corner in the
@@ -40,20 +40,20 @@ from the schematic stack.
 | prbs_corners | <= 0 bits | 0 | 0 (tt) | schematic, extracted stack | met |
 | nrz_symbols | >= 127 symbols | 127 | 127 (tt) | schematic, extracted stack | met |
 | pam4_symbols | >= 127 symbols | 127 | 127 (tt) | schematic, extracted stack | met |
-| nrz_eye_height | >= 280 mV | 628 | 583 (ss_cold) | schematic, extracted stack | met |
+| nrz_eye_height | >= 280 mV | 627 | 582 (ss_cold) | schematic, extracted stack | met |
 | nrz_eye_width | >= 0.6 UI | 0.938 | 0.883 (ss_cold) | schematic, extracted stack | met |
-| pam4_eye_height | >= 40 mV | 132 | 101 (ss_hot) | schematic, extracted stack | met |
+| pam4_eye_height | >= 40 mV | 131 | 100 (ss_hot) | schematic, extracted stack | met |
 | pam4_eye_width | >= 0.3 UI | 0.539 | 0.508 (ss_hot) | schematic, extracted stack | met |
-| rlm | >= 0.9 | 0.930 | 0.919 (ss_hot) | schematic, extracted stack | met |
-| rlm_mismatch | >= 0.9 |  | 0.924 (tt sample 1) | schematic, extracted stack | met |
+| rlm | >= 0.9 | 0.929 | 0.918 (ss_hot) | schematic, extracted stack | met |
+| rlm_mismatch | >= 0.9 |  | 0.923 (tt sample 1) | schematic, extracted stack | met |
 | rlm_stretch | >= 0.96 | 0.930 | 0.919 (ss_hot) | schematic, extracted stack | stretch, printed only |
 | vm_ripple | <= 25 mV | 15.2 | 15.4 (ss_hot) | schematic, extracted stack | met |
-| source_ripple | <= 25 mV | 22.2 | 22.5 (ss_hot) | schematic, extracted stack | met |
+| source_ripple | <= 25 mV | 22.2 | 22.6 (ss_hot) | schematic, extracted stack | met |
 | sink_ripple | <= 25 mV | 23.0 | 24.7 (ss_hot) | schematic, extracted stack | met |
-| vm_mean | -30 to 30 mV | -0.155 | -0.887 (ss_cold) | schematic, extracted stack | met |
-| vm_mean_mismatch | -30 to 30 mV |  | -1.67 (tt sample 2) | schematic, extracted stack | met |
+| vm_mean | -30 to 30 mV | -0.152 | -0.888 (ss_cold) | schematic, extracted stack | met |
+| vm_mean_mismatch | -30 to 30 mV |  | -1.68 (tt sample 2) | schematic, extracted stack | met |
 | energy | <= 22 pJ/bit | 8.14 | 8.14 (tt) | schematic, extracted stack | met |
-| model_agreement | <= 20 % | 9.03 | 12.9 (ss_hot) | model and transistors, extracted stack | met |
+| model_agreement | <= 20 % | 9.17 | 13.7 (ss_hot) | model and transistors, extracted stack | met |
 | impedance | <= 10 % |  | 6.86 (ss_cold sample 1) | schematic, extracted stack | met |
 | channel_loss | 2.85 to 3.15 dB | 3.00 | 3.00 (tt) | channel model | met |
 | model_nrz_eye_height | >= 280 mV | 628 | 589 (ss_cold) | model, from blocks with the extracted stack | met |
@@ -62,13 +62,13 @@ from the schematic stack.
 | model_ber_stretch | <= -12 | -50.6 | -44.0 (ss_cold) | model, from blocks with the extracted stack | stretch, printed only |
 | logic_bench | <= 0 checks | 0 | 0 (tt) | RTL and model | met |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | RTL | met |
-| setup_slack | >= 0 ns | | -1.32 (slow Liberty) | routed logic, slow and fast Liberty | not met, pending |
-| hold_slack | >= 0 ns | | -0.21 (fast Liberty) | routed logic, slow and fast Liberty | not met, pending |
+| setup_slack | >= 0 ns | | 0.09 (slow Liberty) | routed logic, slow and fast Liberty | met |
+| hold_slack | >= 0 ns | | 0.08 (slow Liberty) | routed logic, slow and fast Liberty | met |
 | route_violations | <= 0 violations | | 0 | routed logic | met |
 | parked_vm_offset | -30 to 30 mV | 2.05 | 2.96 (ff_cold) | schematic, extracted stack | met |
-| settle_84 | >= 25 % | 76.5 | 61.5 (ss_cold) | schematic, extracted stack | met |
+| settle_84 | >= 25 % | 76.5 | 46.4 (ss_cold) | schematic, extracted stack | met |
 | settle_42 | >= 25 % | 40.4 | 36.8 (ss_cold) | schematic, extracted stack | met |
-| settle_final | >= 25 % | 47.9 | 45.0 (ss_cold) | schematic, extracted stack | met |
+| settle_final | >= 25 % | 47.8 | 45.0 (ss_cold) | schematic, extracted stack | met |
 | leg_linearity | <= 3 % | 0.907 | 1.46 (ss_cold) | schematic, extracted stack | met |
 | vm_current_step | <= 0.2 mA | 0.0764 | 0.0764 (tt) | schematic, extracted stack | met |
 | source_sink_current_step | <= 0.1 mA | 0.00364 | 0.0137 (ss_cold) | schematic, extracted stack | met |
@@ -86,7 +86,7 @@ from the schematic stack.
 | zq_wake | <= 2048 ns | 981 | 1007 (ff_cold) | schematic | met |
 | stack_off_gate | <= 50 mV | 0.00821 | 0.00938 (ff_cold) | schematic, extracted stack | met |
 | vm_handoff | <= 30 mV | 16.0 | 17.5 (ss_hot) | schematic | met |
-| die_supply_ripple | <= 50 mV | 41.5 | 46.5 (ss_hot) | schematic, extracted stack | met |
+| die_supply_ripple | <= 50 mV | 41.6 | 46.5 (ss_hot) | schematic, extracted stack | met |
 | impedance_typical | <= 10 % | 1.49 | 1.49 (tt) | schematic, extracted stack | met |
 
 The three [[fault]] entries of `signoff/mobstak.toml` (a miscounted ladder tap on bench `blocks`, a swapped replica
@@ -107,7 +107,7 @@ The stack's own configuration, `signoff run signoff/stack.toml` in the same `.ci
 | layout fault (a met2 bar that shorts two resistor groups) | caught by LVS |
 
 The smallest PAM4 eye on the schematic stack was 152 mV at tt and 134 mV at ss_hot, so no corner was below 80 mV and
-no post-cursor tap was added before layout. On the drawn stack it is 132 mV at tt and 101 mV at ss_hot. The channel
+no post-cursor tap was added before layout. On the drawn stack it is 131 mV at tt and 100 mV at ss_hot. The channel
 loses 3.00 dB at 1 GHz. The numpy budget (`make budget`) gives 10.6 pJ/bit, an upper bound because it counts every
 pre-driver device as switching each UI, against 8.14 pJ/bit measured on the lane at tt.
 
@@ -134,11 +134,11 @@ Notes on the measurements:
 - The logic's outputs reach the 8:4 stage through a routed clock-to-output budget of 1.0 ns at tt, 2.2 ns at ss and
   0.4 ns at ff, which the flow constrains (see doc/flow.rst). In bench `flow` the routed logic reaches 1.98 to
   2.01 ns at the kit's slow Liberty corner and 0.58 ns at its fast one, and 0.92 to 1.03 ns at the typical one.
-- The lane's own ngspice runs take 713 to 894 CPU seconds in the run above (761 s at tt, seven lanes side by side on
-  8 cores), of which the start state takes 18 to 30 s at tt, 23 s at ss_hot and 62 to 80 s at the cold corners. The
+- The lane's own ngspice runs take 771 to 938 CPU seconds in the run above (827 s at tt, seven lanes side by side on
+  8 cores), of which the start state takes 21 to 36 s at tt, 24 s at ss_hot and 71 to 79 s at the cold corners. The
   calibration on the model and its block decks run before them and are not counted there (the deck of the final
   stage, pre-drivers and stack alone takes about 77 CPU seconds at ss_hot). The plan's 8 minutes are not met (see
-  `signoff/pending` and the design failure notes). That `.ci/run` took 1870 s of wall time on 8 cores, against the
+  `signoff/pending` and the design failure notes). That `.ci/run` took 1895 s of wall time on 8 cores, against the
   30 minutes aimed at, and `.ci/run` prints its own wall time at the end.
 
 ## Design
