@@ -298,6 +298,90 @@ def differential(data, positive, negative):
     return data[f"v({positive})"] - data[f"v({negative})"]
 
 
+# FIGURES
+def bit_figures(nrz_result, pam_result):
+    return {"bit_errors": nrz_result.bit_errors + pam_result.bit_errors,
+            "nrz_symbols": nrz_result.compared, "pam4_symbols": pam_result.compared}
+
+
+def eye_figures(time, nrz, pam, start, nrz_latency, pam_latency):
+    """Eye heights, widths and RLM of both far ends over the compared window, at the latencies of compare_bits."""
+    nrz_sent = np.roll(prbs.prbs7_bits(127), -nrz_latency)[:COMPARED]
+    pam_sent = np.roll(prbs.prbs7_pam4_levels(127), -pam_latency)[:COMPARED]
+    nrz_eye = measure.eye(time, nrz, UI, start, nrz_sent, 2)
+    pam_eye = measure.eye(time, pam, UI, start, pam_sent, 4)
+    return {
+        "nrz_eye_height_mv": 1e3 * nrz_eye.height,
+        "nrz_eye_width_ui": nrz_eye.width,
+        "pam4_eye_height_mv": 1e3 * pam_eye.height,
+        "pam4_eye_width_ui": pam_eye.width,
+        "rlm": measure.rlm(measure.level_means(time, pam, UI, start, pam_sent, 4, pam_eye.phase)),
+    }
+
+
+def model_eye_error_pct(model_nrz_mv, model_pam4_mv, nrz_mv, pam4_mv):
+    """Larger difference of the model's and the transistor lane's eye heights, as a share of the lane's eye."""
+    heights = np.array([model_nrz_mv, model_pam4_mv, nrz_mv, pam4_mv], dtype=float)
+    if not np.isfinite(heights).all():
+        raise ValueError("eye heights must be finite")
+    if not (nrz_mv > 0 and pam4_mv > 0):
+        raise ValueError("the transistor lane's eyes must be open to serve as the reference")
+    return 100 * max(abs(model_nrz_mv - nrz_mv) / nrz_mv, abs(model_pam4_mv - pam4_mv) / pam4_mv)
+
+
+def energy_pj_per_bit(time, board_vdd, supply_amps, start):
+    """Energy that the board supply delivers over the compared window per aggregate bit.
+
+    Every UI carries three bits, one on the NRZ lane and two on the PAM4 lane.
+    """
+    stop = start + COMPARED * UI
+    return 1e12 * measure.energy_per_bit(time, board_vdd, supply_amps, start, stop, 3 * COMPARED)
+
+
+def supply_figures(time, data, start, vdd):
+    """Regulator ripple, VM offset, die supply ripple and energy over the compared window, from the lane's plot."""
+    # The regulators hold their outputs against the die's own VSS, which moves with the package, so their ripple
+    # and VM's mean are taken against it.
+    stop = start + COMPARED * UI
+    die_vss = data["v(vss)"]
+    figures = {}
+    for name, net in (("vm_ripple_mvpp", "xtx.vm"), ("source_ripple_mvpp", "xtx.vr1"), ("sink_ripple_mvpp", "xtx.vr2")):
+        figures[name] = 1e3 * measure.ripple(time, data[f"v({net})"] - die_vss, start, stop)
+    figures["vm_offset_mv"] = 1e3 * measure.mean_offset(time, data["v(xtx.vm)"] - die_vss, start, stop, vdd / 2)
+    figures["die_supply_ripple_mvpp"] = 1e3 * measure.ripple(time, data["v(vdd)"] - die_vss, start, stop)
+    figures["energy_pj_per_bit"] = energy_pj_per_bit(time, data["v(vdd_board)"], data["i(vsupply)"], start)
+    return figures
+
+
+def stage_margin_pct(time, clock, signals, period, start, threshold):
+    """Settling margin of one latch-mux stage over the compared window, in percent of its clock period.
+
+    Every stage captures on the falling edge of its clock.
+    """
+    # Keep to the compared window, because the logic's buffers glitch as the run starts from its initial
+    # conditions and that edge would count as data.
+    time = np.asarray(time, dtype=float)
+    clock = np.asarray(clock, dtype=float)
+    signals = [np.asarray(signal, dtype=float) for signal in signals]
+    if any(wave.shape != time.shape for wave in [clock, *signals]):
+        raise ValueError("every waveform must have exactly the points of time")
+    if not np.isfinite(time).all():
+        raise ValueError("time holds NaN or infinite values")
+    inside = (time >= start) & (time <= start + COMPARED * UI)
+    margin = measure.settling_margin(time[inside], [signal[inside] for signal in signals], clock[inside], "fall",
+                                     period, threshold)
+    return 100 * margin
+
+
+def settling_figures(time, data, start, vdd):
+    """Settling margin of each serialiser stage, from the lane's plot."""
+    figures = {}
+    for name, (clock, period, nets) in stage_probes().items():
+        signals = [data[f"v({net})"] for net in nets]
+        figures[f"{name}_pct"] = stage_margin_pct(time, data[f"v({clock})"], signals, period, start, vdd / 2)
+    return figures
+
+
 def lane():
     env = corner()
     folder = env["folder"]
@@ -317,62 +401,34 @@ def lane():
     op_cpu = start_cpu + operating_point_cpu(deck.with_suffix(".log").read_text())
     data = rawfile.read(folder / "lane.raw")
     time = data["time"]
-    figures = {}
 
     # bits
     nrz = differential(data, "rxn_p", "rxn_n")
     pam = differential(data, "rxp_p", "rxp_n")
-    nrz_reference = prbs.prbs7_bits(127)
-    pam_reference = prbs.prbs7_pam4_levels(127)
-    nrz_result = measure.compare_bits(time, nrz, UI, start, COMPARED, nrz_reference, 2)
-    pam_result = measure.compare_bits(time, pam, UI, start, COMPARED, pam_reference, 4)
-    figures["bit_errors"] = nrz_result.bit_errors + pam_result.bit_errors
-    figures["nrz_symbols"] = nrz_result.compared
-    figures["pam4_symbols"] = pam_result.compared
+    nrz_result = measure.compare_bits(time, nrz, UI, start, COMPARED, prbs.prbs7_bits(127), 2)
+    pam_result = measure.compare_bits(time, pam, UI, start, COMPARED, prbs.prbs7_pam4_levels(127), 4)
+    figures = bit_figures(nrz_result, pam_result)
 
     # eyes
     if nrz_result.latency is None or pam_result.latency is None:
         print("no alignment with the PRBS7 reference, so eyes and level means were not measured", file=sys.stderr)
     else:
-        nrz_sent = np.roll(nrz_reference, -nrz_result.latency)[:COMPARED]
-        pam_sent = np.roll(pam_reference, -pam_result.latency)[:COMPARED]
-        nrz_eye = measure.eye(time, nrz, UI, start, nrz_sent, 2)
-        pam_eye = measure.eye(time, pam, UI, start, pam_sent, 4)
-        figures["nrz_eye_height_mv"] = 1e3 * nrz_eye.height
-        figures["nrz_eye_width_ui"] = nrz_eye.width
-        figures["pam4_eye_height_mv"] = 1e3 * pam_eye.height
-        figures["pam4_eye_width_ui"] = pam_eye.width
-        figures["rlm"] = measure.rlm(measure.level_means(time, pam, UI, start, pam_sent, 4, pam_eye.phase))
+        figures.update(eye_figures(time, nrz, pam, start, nrz_result.latency, pam_result.latency))
 
         # the model's eyes over the same PRBS7 symbols, counted from reset as here
         model_result.update(model.lane_figures(folder / "model", pam_result.latency))
-        figures["model_eye_error_pct"] = 100 * max(
-            abs(model_result["model_nrz_eye_height_mv"] - figures["nrz_eye_height_mv"]) / figures["nrz_eye_height_mv"],
-            abs(model_result["model_pam4_eye_height_mv"] - figures["pam4_eye_height_mv"]) / figures["pam4_eye_height_mv"])
-        figures["model_nrz_eye_height_mv"] = model_result["model_nrz_eye_height_mv"]
-        figures["model_pam4_eye_height_mv"] = model_result["model_pam4_eye_height_mv"]
+        model_nrz = model_result["model_nrz_eye_height_mv"]
+        model_pam = model_result["model_pam4_eye_height_mv"]
+        if figures["nrz_eye_height_mv"] > 0 and figures["pam4_eye_height_mv"] > 0:
+            figures["model_eye_error_pct"] = model_eye_error_pct(
+                model_nrz, model_pam, figures["nrz_eye_height_mv"], figures["pam4_eye_height_mv"])
+        else:
+            print("a transistor eye is closed, so model agreement was not measured", file=sys.stderr)
+        figures["model_nrz_eye_height_mv"] = model_nrz
+        figures["model_pam4_eye_height_mv"] = model_pam
 
-    # supplies
-    # The regulators hold their outputs against the die's own VSS, which moves with the package, so their ripple
-    # and VM's mean are taken against it.
-    stop_window = start + COMPARED * UI
-    die_vss = data["v(vss)"]
-    for name, net in (("vm_ripple_mvpp", "xtx.vm"), ("source_ripple_mvpp", "xtx.vr1"), ("sink_ripple_mvpp", "xtx.vr2")):
-        figures[name] = 1e3 * measure.ripple(time, data[f"v({net})"] - die_vss, start, stop_window)
-    figures["vm_offset_mv"] = 1e3 * measure.mean_offset(time, data["v(xtx.vm)"] - die_vss, start, stop_window,
-                                                        env["vdd"] / 2)
-    figures["die_supply_ripple_mvpp"] = 1e3 * measure.ripple(time, data["v(vdd)"] - die_vss, start, stop_window)
-    figures["energy_pj_per_bit"] = 1e12 * measure.energy_per_bit(
-        time, data["v(vdd_board)"], data["i(vsupply)"], start, stop_window, 3 * COMPARED)
-
-    # serialiser timing
-    # Taken over the compared window only, because the logic's buffers glitch as the run starts from its
-    # initial conditions and that edge would count as data.
-    inside = (time >= start) & (time <= stop_window)
-    for name, (clock, period, nets) in stage_probes().items():
-        signals = [data[f"v({net})"][inside] for net in nets]
-        figures[f"{name}_pct"] = 100 * measure.settling_margin(
-            time[inside], signals, data[f"v({clock})"][inside], "fall", period, env["vdd"] / 2)
+    figures.update(supply_figures(time, data, start, env["vdd"]))
+    figures.update(settling_figures(time, data, start, env["vdd"]))
 
     figures.update({f"code_{leg}": code for leg, code in codes.items()})
     figures["cpu_s"] = start_cpu + cpu

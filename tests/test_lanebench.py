@@ -4,7 +4,7 @@ import numpy as np
 
 import pytest
 
-from mobstak import lanebench, legs, sim
+from mobstak import lanebench, legs, prbs, sim
 
 
 def test_code_nets_put_bit_zero_first():
@@ -195,3 +195,198 @@ def test_lane_deck_starts_from_the_state():
     assert ".ic v(vdd)=1.799 v(xtx.vm)=0.9" in deck
     assert "lpkg_vdd vdd_pkg vdd 1n ic=0.02\n" in deck and "lpkg_vss vss_pkg 0 1n ic=0.021\n" in deck
     assert re.search(r"^\.tran \S+ 8\.0000e-08 0 \S+ uic$", deck, re.M)
+
+
+# FIGURES
+
+START = lanebench.PREAMBLE_UI * lanebench.UI
+STOP = START + lanebench.COMPARED * lanebench.UI
+
+
+def grid(offset, step=5e-12, first=START - 4e-9, last=STOP + 3e-9):
+    # Uniform samples placed offset steps off the round instants, so no edge or window end falls on a sample
+    return first + (np.arange(int((last - first) / step)) + offset) * step
+
+
+def toggles(time, crossings, high=1.8, rise=20e-12):
+    # Alternating linear ramps from zero whose midpoints fall on the given crossings
+    volts = np.zeros(len(time))
+    for index, crossing in enumerate(crossings):
+        ramp = np.clip((time - crossing) / rise + 0.5, 0, 1)
+        volts += (ramp if index % 2 == 0 else -ramp) * high
+    return volts
+
+
+def sent_waveform(reference, latency, levels, ui=lanebench.UI):
+    # UI k from START carries reference[latency + k] and is entered by a 0.2 UI linear edge
+    time, volts = [], []
+    previous = None
+    for k in range(-4, lanebench.COMPARED + 4):
+        value = levels[reference[(latency + k) % len(reference)]]
+        edge = START + k * ui
+        time += [edge, edge + 0.2 * ui]
+        volts += [value if previous is None else previous, value]
+        previous = value
+    return np.array(time), np.array(volts)
+
+
+def test_eye_figures_of_ideal_far_ends():
+    nrz_levels = {0: -0.45, 1: 0.45}
+    pam_levels = {-3: -0.45, -1: -0.15, 1: 0.15, 3: 0.45}
+    time, nrz = sent_waveform(prbs.prbs7_bits(127), 5, nrz_levels)
+    pam_time, pam = sent_waveform(prbs.prbs7_pam4_levels(127), 40, pam_levels)
+    assert np.array_equal(time, pam_time)
+
+    figures = lanebench.eye_figures(time, nrz, pam, START, 5, 40)
+    assert figures["nrz_eye_height_mv"] == pytest.approx(900, abs=1e-6)
+    assert figures["pam4_eye_height_mv"] == pytest.approx(300, abs=1e-6)
+    assert figures["rlm"] == pytest.approx(1.0, abs=1e-9)
+    assert 0.5 < figures["nrz_eye_width_ui"] <= 1 and 0.5 < figures["pam4_eye_width_ui"] <= 1
+
+    # the symbols compared must be the ones sent, so a latency off by one closes both eyes
+    wrong = lanebench.eye_figures(time, nrz, pam, START, 6, 41)
+    assert wrong["nrz_eye_height_mv"] < 0 and wrong["pam4_eye_height_mv"] < 0
+
+
+# MODEL AGREEMENT
+
+def test_model_agreement_is_a_share_of_the_transistor_eye():
+    # NRZ 10% low and PAM4 20% high, which the model's own eyes would put at 11.1 and 16.7%
+    assert lanebench.model_eye_error_pct(360, 120, 400, 100) == pytest.approx(20, abs=1e-9)
+
+    # NRZ 30% high and PAM4 10% low, which the model's own eyes would put at 23.1 and 11.1%
+    assert lanebench.model_eye_error_pct(260, 135, 200, 150) == pytest.approx(30, abs=1e-9)
+
+    # a closed model eye is a large error, not a failure
+    assert lanebench.model_eye_error_pct(-20, 150, 200, 150) == pytest.approx(110, abs=1e-9)
+
+
+@pytest.mark.parametrize("heights", [
+    (360, 120, 0, 100),
+    (360, 120, 400, -5),
+    (np.nan, 120, 400, 100),
+    (360, 120, 400, np.inf),
+])
+def test_model_agreement_fails_without_open_finite_eyes(heights):
+    with pytest.raises(ValueError):
+        lanebench.model_eye_error_pct(*heights)
+
+
+# ENERGY
+
+@pytest.mark.parametrize("offset", [0, 0.3, 0.71])
+def test_energy_counts_three_bits_per_ui(offset):
+    time = grid(offset, step=50e-12)
+    board_vdd = np.full(len(time), 1.8)
+
+    # 18 mW delivers 9 pJ in one UI, shared by its one NRZ and two PAM4 bits
+    constant = np.full(len(time), -10e-3)
+    assert lanebench.energy_pj_per_bit(time, board_vdd, constant, START) == pytest.approx(3.0, abs=1e-9)
+    assert lanebench.energy_pj_per_bit(time, board_vdd, -constant, START) == pytest.approx(-3.0, abs=1e-9)
+
+    # 5 mA at the window's start to 15 mA at its end, which averages 10 mA only over the compared window
+    ramp = -(5e-3 + 10e-3 * (time - START) / (STOP - START))
+    assert lanebench.energy_pj_per_bit(time, board_vdd, ramp, START) == pytest.approx(3.0, abs=1e-9)
+
+
+def test_energy_fails_on_bad_waveforms():
+    time = grid(0, step=50e-12)
+    board_vdd = np.full(len(time), 1.8)
+    amps = np.full(len(time), -10e-3)
+    garbled = amps.copy()
+    garbled[len(time) // 2] = np.nan
+    for args in [(time, board_vdd, amps[:-1]), (time, board_vdd, garbled), (np.array([]), np.array([]), np.array([])),
+                 (time[:len(time) // 2], board_vdd[:len(time) // 2], amps[:len(time) // 2])]:
+        with pytest.raises(ValueError):
+            lanebench.energy_pj_per_bit(*args, START)
+
+
+def test_supply_figures_are_taken_against_the_die_vss():
+    time = grid(0.4, step=50e-12)
+    share = (time - START) / (STOP - START)
+    die_vss = 0.03 * np.sin(2 * np.pi * time / 7e-9)
+    data = {
+        "v(vss)": die_vss,
+        "v(xtx.vm)": die_vss + 0.9 - 0.005 + 0.01 * share,
+        "v(xtx.vr1)": die_vss + 0.6,
+        "v(xtx.vr2)": die_vss + 0.3 + 0.004 * share,
+        "v(vdd)": die_vss + 1.75 + 0.02 * share,
+        "v(vdd_board)": np.full(len(time), 1.8),
+        "i(vsupply)": np.full(len(time), -10e-3),
+    }
+    figures = lanebench.supply_figures(time, data, START, 1.8)
+    assert figures["vm_ripple_mvpp"] == pytest.approx(10, abs=1e-9)
+    assert figures["source_ripple_mvpp"] == pytest.approx(0, abs=1e-9)
+    assert figures["sink_ripple_mvpp"] == pytest.approx(4, abs=1e-9)
+    assert figures["vm_offset_mv"] == pytest.approx(0, abs=1e-9)
+    assert figures["die_supply_ripple_mvpp"] == pytest.approx(20, abs=1e-9)
+    assert figures["energy_pj_per_bit"] == pytest.approx(3.0, abs=1e-9)
+
+
+# SETTLING
+
+def stage_clock(time, period, first=START - 4e-9, last=STOP + 3e-9):
+    # Rises a quarter period into each cycle and falls three quarters in
+    cycles = np.arange(int(first / period), int(last / period) + 1) * period
+    return toggles(time, np.sort(np.concatenate([cycles + 0.25 * period, cycles + 0.75 * period])))
+
+
+def stage_data(time, period, phase, first=START - 4e-9, last=STOP + 3e-9):
+    # Changes once a cycle, phase periods into it
+    return toggles(time, np.arange(int(first / period), int(last / period) + 1) * period + phase * period)
+
+
+@pytest.mark.parametrize("offset", [0, 0.26, 0.61])
+def test_stage_margin_is_taken_on_the_falling_edge(offset):
+    time = grid(offset)
+    clock = stage_clock(time, 1e-9)
+    early = stage_data(time, 1e-9, 0.1)  # 65% before each falling edge, 15% before each rising edge
+
+    # a change 0.25 ns before a falling edge, after a change before the window that the window must drop
+    late = toggles(time, [START - 0.3e-9, START + 16.5e-9])
+
+    assert lanebench.stage_margin_pct(time, clock, [early], 1e-9, START, 0.9) == pytest.approx(65, abs=1e-6)
+    for signals in ([early, late], [late, early]):
+        assert lanebench.stage_margin_pct(time, clock, signals, 1e-9, START, 0.9) == pytest.approx(25, abs=1e-6)
+
+    # the margin is a share of the stage's own period
+    assert lanebench.stage_margin_pct(time, clock, [early], 2e-9, START, 0.9) == pytest.approx(32.5, abs=1e-6)
+
+
+def test_stage_margin_fails_on_bad_waveforms():
+    time = grid(0)
+    clock = stage_clock(time, 1e-9)
+    data = stage_data(time, 1e-9, 0.1)
+    garbled = clock.copy()
+    garbled[len(time) // 2] = np.nan
+    bad_time = time.copy()
+    bad_time[3] = np.nan
+    empty = np.array([])
+    for time_points, clock_wave, signals in [(time, clock, [data[:-1]]), (time, clock[:-1], [data]),
+                                             (time, garbled, [data]), (bad_time, clock, [data]),
+                                             (empty, empty, [empty]), (time, clock, [])]:
+        with pytest.raises(ValueError):
+            lanebench.stage_margin_pct(time_points, clock_wave, signals, 1e-9, START, 0.9)
+
+
+def stage_plot(time, phases):
+    # Every net of a stage changes at its own phase of the stage's clock
+    data = {}
+    for name, (clock, period, nets) in lanebench.stage_probes().items():
+        data[f"v({clock})"] = stage_clock(time, period)
+        signal = stage_data(time, period, phases[name])
+        data.update({f"v({net})": signal for net in nets})
+    return data
+
+
+def test_settling_figures_of_every_stage():
+    time = grid(0.37, step=10e-12)
+    data = stage_plot(time, {"settle_84": 0.1, "settle_42": 0.2, "settle_final": 0.3})
+    figures = lanebench.settling_figures(time, data, START, 1.8)
+
+    # the rising edges would give 15, 5 and 95%
+    assert figures == pytest.approx({"settle_84_pct": 65, "settle_42_pct": 55, "settle_final_pct": 45}, abs=1e-6)
+
+    del data["v(xtx.xnrz.b0b)"]
+    with pytest.raises(KeyError):
+        lanebench.settling_figures(time, data, START, 1.8)
