@@ -329,3 +329,113 @@ Findings during the layout
        each transition on VM, VR1 and VR2 from a block deck of the final stage's cells, the pre-drivers and the
        extracted stack driving the channels at the calibrated codes.
      - Row ``model_agreement`` on bench ``lane`` at every corner, tests of the pulse and charge fits.
+
+Findings on the extracted lane
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Nothing judged whether calibration succeeded. The sequencer restores code 8 after a flag or a time-out, and
+       code 8 reads 46.8 to 47.9 ohm at tt, so a calibration that timed out read about 6.4% and passed.
+     - high
+     - Bench zq exits with its status printed unless calibration ends with done alone and no end bit, at every
+       corner and sample where it runs, and the model's calibration raises on the same condition, so bench
+       blocks and bench lane stop too.
+     - Rows ``impedance`` and ``impedance_typical`` (the bench fails), fault ``step_timeout_short`` on
+       ``impedance_typical``, tests of the status decision.
+   * - X2
+     - The impedance leaves 10% when the die warms after calibration (9.8 to 12.4% at 85 C after calibration cold).
+     - high
+     - Not built yet.
+     - Not covered yet.
+   * - X3
+     - Bench zq drove VM, VR1 and VR2 from ideal sources and measured at 1 kHz only.
+     - high
+     - The calibration deck and the impedance deck hold the package supply, ladder, bias, the three regulators and
+       the decoupling as the transmitter connects them, with the parked lanes on the calibration's rails. The
+       impedance deck prints each level's differential return loss from 1 MHz to 1 GHz and VR1's and VR2's peak
+       output impedance.
+     - Rows ``impedance`` and ``impedance_typical`` on the IP's rails. The return loss and the peaks are printed
+       with no row yet.
+   * - X4
+     - The stack's metal resistance is in no bench and no replica.
+     - medium
+     - Not built yet.
+     - Not covered yet.
+   * - X5
+     - S1 and S2 copy exactly 100 ohm at the far end, so a 90 or 110 ohm receiver moves the symbol currents.
+     - medium
+     - Not built yet.
+     - Not covered yet.
+   * - X6
+     - The settle rows are one-sided.
+     - medium
+     - Bench ``serialiser`` prints the hold margin of every stage, with no row yet.
+     - Not covered yet.
+   * - X7
+     - The code that assembles the lane's and zq's figures had no tests, and four slips passed every test.
+     - medium
+     - The assembly is in small functions with known-answer tests, and the impedance readers refuse a value that
+       is not finite.
+     - Tests in ``tests/test_lanebench.py`` (energy per bit, model agreement, settling edge) and
+       ``tests/test_zqbench.py`` (signed error, non-finite values).
+   * - X8
+     - tb_stack takes dV/dI only at each leg's nominal code with a one-sided step.
+     - medium
+     - Not built yet.
+     - Not covered yet.
+   * - X9
+     - The model calibrated on a fixed reference window, short current and comparator offset at every corner.
+     - low
+     - Bench blocks and bench lane measure the comparator's offset and the reference window at their own corner
+       and pass them to the model. The README sets the model's codes beside bench zq's.
+     - Bench ``blocks`` figures, README.
+   * - X10
+     - Margins are thin at ss_hot.
+     - medium
+     - Not built yet.
+     - Not covered yet.
+   * - X11
+     - One pre-driver size drives every NMOS leg group, and the lane takes 8.14 pJ/bit at tt.
+     - low
+     - Not built yet.
+     - Not covered yet.
+   * - X12
+     - No single calibration holds the whole temperature range, because the legs drift one way.
+     - high
+     - Not built yet.
+     - Not covered yet.
+   * - X13
+     - Calibration in service loads vreg_mid with the replica's current on top of the parked lanes' imbalance.
+     - medium
+     - Bench zq now calibrates on the real rails with the lanes parked, so VM moves as the replica switches. No
+       row judges it yet.
+     - Not covered yet.
+   * - X14
+     - A copy of a fixed 100 ohm far end gives a VM step of 0.16 mA at 90 ohm.
+     - medium
+     - Not built yet.
+     - Not covered yet.
+   * - X15
+     - A failed recalibration restores the reset codes over good ones.
+     - medium
+     - Not built yet.
+     - Not covered yet.
+   * - X16
+     - RLM was budgeted without the split between leg types.
+     - medium
+     - Not built yet.
+     - Not covered yet.
+   * - X17
+     - The load-current code reaches nothing since S1 and S2 became copies.
+     - medium
+     - Not built yet.
+     - Not covered yet.

@@ -3,7 +3,8 @@ import sys
 import numpy as np
 
 from mobstak import rawfile
-from mobstak.legs import LEGS, PMOS_GROUPS, STACK_GROUPS
+from mobstak.legs import CHANNEL_DC_OHM, CODE_KEYS, LEGS, SYMBOLS
+from mobstak.legs import gate_nets as stack_gate_nets
 from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
 LEG_ORDER = ["nrz_up", "nrz_dn", "hsd_up", "hsd_dn", "lsd_src", "lsd_snk"]  # zq_sel order
@@ -25,18 +26,76 @@ END_ADDRESS = 11
 LIVE = [f"sel{k}" for k in range(3)] + [f"code{k}" for k in range(4)] + ["swap", "strobe", "zq_en"]
 OUTPUTS = LIVE + [f"rdata{k}" for k in range(8)] + ["done"]  # dout of rtl/zq_cosim.v, bit 0 first
 
+# IP RAILS
+# Every deck holds the transmitter's own supply path: the package, the references and regulators at the
+# midpoint code that bench lane uses, and the decoupling.
+MIDPOINT_CODE = 4
+PARK_GROUPS = ["nrz_up_p", "nrz_dn_n"] + SYMBOLS["+3"].split()  # NRZ 1 and PAM4 +3
+FAR_END_OHM = 100 + CHANNEL_DC_OHM
+KEY_LEG = {key: leg for leg, key in CODE_KEYS.items() if leg in LEGS}
+CODE_LEGS = {group: KEY_LEG[key] for group, key in CODE_KEYS.items()}  # leg types and load switches
+
 # LEVELS OF THE IMPEDANCE DECK
-# Each stack instance holds one level per lane, and every pin of it sits at its service voltage.
-INSTANCES = [
-    {"txn_p": "nrz_up_p", "txn_n": "nrz_dn_n", "txp_p": "hsd_up_p", "txp_n": "hsd_dn_n"},
-    {"txn_p": "nrz_dn_p", "txn_n": "nrz_up_n", "txp_p": "lsd_src_p", "txp_n": "lsd_snk_n"},
-    {"txp_p": "lsd_snk_p", "txp_n": "lsd_src_n"},
-    {"txp_p": "hsd_dn_p", "txp_n": "hsd_up_n"},
-]
+# One transmitter per level, each on its own rails. The lane under test has its pins held at their service
+# voltages, and the other lane sends a static symbol into its far end's DC resistance.
+LEVELS = {
+    "nrz_1": ("txn", ["nrz_up_p", "nrz_dn_n"]),
+    "nrz_0": ("txn", ["nrz_dn_p", "nrz_up_n"]),
+    **{f"pam_{name}": ("txp", SYMBOLS[symbol].split())
+       for symbol, name in [("+3", "p3"), ("+1", "p1"), ("-1", "m1"), ("-3", "m3")]},
+}
+STATIC = {"txn": ["nrz_up_p", "nrz_dn_n"], "txp": SYMBOLS["+3"].split()}
 PINS = ["txn_p", "txn_n", "txp_p", "txp_n"]
+LOW_BAND = (1e6, 1e9)
+NAMED_FREQUENCIES = (50e6, 100e6, 1e9)
+REFERENCE_OHM = 100.0
+
+
+def rail_lines(vdd, tag=""):
+    """Package supply, references, regulators and decoupling of one transmitter, its nets ending in tag."""
+    mid = " ".join(f"vdd{tag}" if MIDPOINT_CODE >> bit & 1 else f"vss{tag}" for bit in range(3))
+    return [
+        f"vsupply{tag} vdd_board{tag} 0 {vdd}",
+        f"rpkg_vdd{tag} vdd_board{tag} vdd_pkg{tag} 0.1",
+        f"lpkg_vdd{tag} vdd_pkg{tag} vdd{tag} 1n",
+        f"rpkg_vss{tag} vss{tag} vss_pkg{tag} 0.1",
+        f"lpkg_vss{tag} vss_pkg{tag} 0 1n",
+        f"iref{tag} vdd_board{tag} iref{tag} 10u",
+        f"xregulators{tag} iref{tag} {mid} vm{tag} vr1{tag} vr2{tag} vdd{tag} vss{tag} regulators",
+        f"xdecap{tag} vdd{tag} vss{tag} decap",
+    ]
+
+
+def rail_nodeset(vdd, tag=""):
+    return f".nodeset v(vm{tag})={vdd / 2:.6f} v(vr1{tag})={vdd / 3:.6f} v(vr2{tag})={vdd / 6:.6f}"
+
+
+def stack_lines(tag, on_groups, codes, pins):
+    """A stack on the rails ending in tag with on_groups conducting, its gates tied to the die's own rails."""
+    group_codes = {group: codes[leg] for group, leg in CODE_LEGS.items()}
+    level = {"on_n": f"vdd{tag}", "off_n": f"vss{tag}", "on_p": f"vss{tag}", "off_p": f"vdd{tag}"}
+    gates = [level[net] for net in stack_gate_nets(on_groups, group_codes)]
+    rails = " ".join(f"{rail}{tag}" for rail in ("vdd", "vm", "vr1", "vr2", "vss"))
+    return [f"xstack{tag} {rails} {' '.join(pins)}", "+ " + " ".join(gates) + " stack"]
+
 
 
 # CALIBRATION DECK
+def clock_pattern(stop=STOP_TIME, period=CLOCK_PERIOD, slot=SLOT):
+    """d_source lines of clk and addr3 to addr0: clk high for the first half of each period from 0, and the
+    address counting up by one every slot from 0."""
+    half = period / 2
+    steps_per_slot = slot / half
+    if not stop > 0 or abs(steps_per_slot - round(steps_per_slot)) > 1e-9 or round(steps_per_slot) < 1:
+        raise ValueError("the address must change on a clock edge, and the pattern must have a length")
+    rows = []
+    for step in range(int(np.ceil(stop / half)) + 1):
+        address = step // round(steps_per_slot) % 16
+        bits = " ".join(f"{address >> bit & 1}s" for bit in (3, 2, 1, 0))
+        rows.append(f"{step * half:.6e} {1 - step % 2}s {bits}")
+    return "\n".join(rows) + "\n"
+
+
 def calibration_deck(env):
     vdd = env["vdd"]
     library = ROOT / "build/logic/zq_cosim.so"
@@ -50,39 +109,41 @@ def calibration_deck(env):
         f".include {env['header']}",
         f".include {env['netlist']}",
         f".include {ROOT / 'build/lib/sc_hd.spice'}",
+        f".include {ROOT / 'spice/regulators.sp'}",
         "",
-        "* SUPPLY AND RAILS",
-        "* VM, VR1 and VR2 come from sources at their targets. The taps sit across the same rails as the replicas,",
-        "* so a rail error moves trip and tap alike, and the regulators' own errors have their own rows.",
-        f"vdd vdd 0 {vdd}",
-        f"vvm vm 0 {vdd / 2:.6f}",
-        f"vvr1 vr1 0 {vdd / 3:.6f}",
-        f"vvr2 vr2 0 {vdd / 6:.6f}",
+        "* SUPPLY, REGULATORS AND DECOUPLING",
+        *rail_lines(vdd),
         "* iref has the compliance of a mirror output, so it stops at vdd while zq_bias is powered down.",
-        "biref vdd iref i = 10u * tanh(v(vdd, iref) / 0.05)",
+        "biref vdd zq_iref i = 10u * tanh(v(vdd, zq_iref) / 0.05)",
+        "",
+        "* PARKED LANES",
+        "* Both lanes send their park symbols at the reset codes into their far ends' DC resistance.",
+        *stack_lines("", PARK_GROUPS, {leg: 8 for leg in LEG_ORDER}, [f"{pin}" for pin in PINS]),
+        f"rfar_nrz txn_p txn_n {FAR_END_OHM:.4g}",
+        f"rfar_pam txp_p txp_n {FAR_END_OHM:.4g}",
         "",
         "* REFERENCE RESISTOR AND PAD",
         "rzq zq 0 200",
         "czq zq 0 200f",
         "",
         "* CALIBRATION CIRCUITS",
-        f"xbias iref zq_en zq {feeds} zq_sense zq_low zq_high vdd 0 zq_bias",
+        f"xbias zq_iref zq_en zq {feeds} zq_sense zq_low zq_high vdd vss zq_bias",
         "xreplica sel0 sel1 sel2 code0 code1 code2 code3 zq_en rep_nrz_up rep_nrz_dn rep_hsd_up rep_hsd_dn rep_lsd_src",
-        "+ rep_lsd_snk zq_sense zq_low zq_high cmp_p cmp_n vdd vm vr1 vr2 0 zq_replica",
-        "xcomparator cmp_p cmp_n swap strobe zq_out zq_ready vdd 0 comparator",
+        "+ rep_lsd_snk zq_sense zq_low zq_high cmp_p cmp_n vdd vm vr1 vr2 vss zq_replica",
+        "xcomparator cmp_p cmp_n swap strobe zq_out zq_ready vdd vss comparator",
         "cout zq_out 0 5f",
         "cready zq_ready 0 5f",
         "",
         "* LOGIC",
-        f"vclk clk 0 pulse(0 {vdd} 0 100p 100p {CLOCK_PERIOD / 2 - 100e-12:.4e} {CLOCK_PERIOD:.4e})",
+        "* The clock and the register address come from a digital pattern, so their edges set no analog time point.",
         f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + 100e-12:.4e} {vdd})",
+        '.model pattern d_source(input_file="pattern.txt")',
+        "apattern [clk_d addr3_d addr2_d addr1_d addr0_d] pattern",
     ]
-    for bit in range(4):
-        half = SLOT * 2 ** bit
-        lines.append(f"vaddr{bit} addr{bit} 0 pulse(0 {vdd} {half:.4e} 50p 50p {half - 50e-12:.4e} {2 * half:.4e})")
+    analog_inputs = ["zq_ready", "zq_out", "rst_n"]
     lines += [
         f".model logic_in adc_bridge in_low={vdd / 2:.4f} in_high={vdd / 2:.4f} rise_delay=1p fall_delay=1p",
-        f"ain [{' '.join(inputs)}] [{' '.join(f'{name}_d' for name in inputs)}] logic_in",
+        f"ain [{' '.join(analog_inputs)}] [{' '.join(f'{name}_d' for name in analog_inputs)}] logic_in",
         f".model zq_model d_cosim simulation=\"{library}\" delay={LOGIC_DELAY:.3e}",
         "* The Verilator shim puts the first node of each list on the vector's top bit.",
         f"alogic [{' '.join(f'{name}_d' for name in inputs)}] [{' '.join(f'{name}_d' for name in reversed(OUTPUTS))}]"
@@ -91,7 +152,7 @@ def calibration_deck(env):
         f"aout [{' '.join(f'{name}_d' for name in OUTPUTS)}] [{analog}] logic_out",
     ]
     for name in LIVE:
-        lines.append(f"xbuf_{name} {name}_a 0 0 vdd vdd {name} sky130_fd_sc_hd__buf_2")
+        lines.append(f"xbuf_{name} {name}_a vss vss vdd vdd {name} sky130_fd_sc_hd__buf_2")
     probes = " ".join(f"v({name})" for name in OUTPUTS[len(LIVE):])
     lines += [
         "",
@@ -99,8 +160,9 @@ def calibration_deck(env):
         f"rstop done done_late {STOP_DELAY_OHM:.0f}",
         "cstop done_late 0 1p",
         "",
-        f".save {probes} v(done_late) v(strobe) v(zq_en) v(zq_out)",
-        "* KLU and a 2 ns step ceiling halve the run. The strobe and clock edges still set the breakpoints.",
+        rail_nodeset(vdd),
+        f".save {probes} v(done_late) v(strobe) v(zq_en) v(zq_out) v(vm) v(vr1) v(vr2) v(vdd) v(vss)",
+        "* The strobe and the logic's outputs set the breakpoints, and a 2 ns step ceiling holds between them.",
         ".options klu",
         ".control",
         "set filetype=binary",
@@ -164,42 +226,77 @@ def decode_registers(registers):
     return codes, status
 
 
+def calibration_failure(status):
+    """Why a calibration failed, or None when it ended with done alone and no end bit."""
+    missing = [name for name in STATUS if name not in status]
+    if missing:
+        raise ValueError(f"no status bit {', '.join(missing)}")
+    raised = [name for name in STATUS if name != "done" and status[name]]
+    if status["done"] and not raised:
+        return None
+    return "done " + ("set" if status["done"] else "not set") + (", " + ", ".join(raised) if raised else "")
+
+
 # IMPEDANCE DECK
-def gate_nets(codes, active):
-    nets = []
-    for group in STACK_GROUPS:
-        leg = group.rsplit("_", 1)[0]  # load switches are never active here
-        on_level, off_level = ("vss", "vdd") if leg in PMOS_GROUPS else ("vdd", "vss")
-        for bit in range(5):
-            on = group in active and (bit == 0 or codes[leg] >> (bit - 1) & 1)
-            nets.append(on_level if on else off_level)
-    return nets
+def level_pins(level):
+    """The leg groups of a level that drive its lane's pins, by pin side (p or n). Load switches hold no pin."""
+    _, groups = LEVELS[level]
+    return {group[-1]: group for group in groups if group.rsplit("_", 1)[0] in LEGS}
 
 
 def impedance_deck(env, codes):
     vdd = env["vdd"]
-    lines = [f"* mobstak output impedance at the calibrated codes, {env['name']}", f".include {env['header']}",
-             f".include {env['netlist']}", "", "* RAILS",
-             f"vdd vdd 0 {vdd}", f"vvm vm 0 {vdd / 2:.6f}", f"vvr1 vr1 0 {vdd / 3:.6f}", f"vvr2 vr2 0 {vdd / 6:.6f}",
-             "vvss vss 0 0", "", "* ONE LEVEL PER LANE IN EACH INSTANCE"]
-    probes = []
-    for index, pins in enumerate(INSTANCES):
-        for pin in PINS:
-            group = pins.get(pin)
-            if group is None:
-                lines.append(f"v{pin}_{index} {pin}_{index} 0 {vdd / 2:.6f}")
-                continue
-            _, _, rail_share, share = LEGS[group.rsplit("_", 1)[0]]
-            lines.append(f"v{pin}_{index} {pin}_{index} 0 dc {share * vdd:.6f} ac 1")
-            probes.append((group, f"v{pin}_{index}", abs(share - rail_share) * vdd))
-        lines.append(f"x{index} vdd vm vr1 vr2 vss " + " ".join(f"{pin}_{index}" for pin in PINS))
-        lines.append("+ " + " ".join(gate_nets(codes, set(pins.values()))) + " stack")
-    lines += ["", ".control", "op"]
-    for group, source, drop in probes:
-        lines += [f"let ohms = {drop:.6f} / abs(i({source}))", f"echo r {group} $&ohms"]
-    lines.append("ac lin 1 1k 1k")
-    for group, source, _ in probes:
-        lines += [f"let ohms = 1 / mag(i({source}))", f"echo z {group} $&ohms"]
+    lines = [f"* mobstak output impedance at the calibrated codes on the IP's rails, {env['name']}",
+             f".include {env['header']}", f".include {env['netlist']}", f".include {ROOT / 'spice/regulators.sp'}",
+             f".include {ROOT / 'benches/channel.sp'}"]
+    single, differential, nodesets = [], [], []
+    for level, (lane, groups) in LEVELS.items():
+        tag = f"_{level}"
+        other = "txp" if lane == "txn" else "txn"
+        lines += ["", f"* LEVEL {level.upper()}", *rail_lines(vdd, tag)]
+        lines += stack_lines(tag, groups + STATIC[other], codes, [f"{pin}{tag}" for pin in PINS])
+        lines.append(f"rfar_{other}{tag} {other}_p{tag} {other}_n{tag} {FAR_END_OHM:.4g}")
+        lines.append(f"xpads{tag} {lane}_p{tag} {lane}_n{tag} pads")
+        for side, group in sorted(level_pins(level).items()):
+            pin = f"{lane}_{side}{tag}"
+            leg = group.rsplit("_", 1)[0]
+            _, rail, _, share = LEGS[leg]
+            lines += [f"cw_{pin} {pin} vss{tag} 30f", f"v{pin} {pin} 0 dc {share * vdd:.6f} ac 0"]
+            single.append((group, side, f"v{pin}", pin, f"{rail}{tag}"))
+        differential.append((level, f"v{lane}_p{tag}", f"v{lane}_n{tag}"))
+        for rail in ("vr1", "vr2"):
+            lines.append(f"i{rail}{tag} 0 {rail}{tag} ac 0")
+        nodesets.append(rail_nodeset(vdd, tag))
+
+    lines += ["", *nodesets, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    for group, _, source, pin, rail in single:
+        lines += [f"let ohms = abs(v({pin}) - v({rail})) / abs(i({source}))", f"echo r {group} $&ohms"]
+
+    # 1 kHz, one side of every tested lane at a time
+    for side in ("p", "n"):
+        lines += [f"alter @{source}[acmag] = {int(entry_side == side)}" for _, entry_side, source, _, _ in single]
+        lines.append("ac lin 1 1k 1k")
+        for group, entry_side, source, _, _ in single:
+            if entry_side == side:
+                lines += [f"let ohms = 1 / mag(i({source}))", f"echo z {group} $&ohms"]
+    lines += [f"alter @{source}[acmag] = 0.5" for _, _, source, _, _ in single]
+    lines += [f"alter @{source}[acphase] = 180" for _, side, source, _, _ in single if side == "n"]
+
+    # differential sweeps, both lanes' pins held by their sources
+    currents = " ".join(f"d_{level}" for level, _, _ in differential)
+    for name, sweep in (("band", "dec 40 1e6 1e9"), ("named", "lin 20 50e6 1e9")):
+        lines.append(f"ac {sweep}")
+        lines += [f"let d_{level} = (i({negative}) - i({positive})) / 2" for level, positive, negative in differential]
+        lines.append(f"wrdata {name}.txt {currents}")
+    lines += [f"alter @{source}[acmag] = 0" for _, _, source, _, _ in single]
+
+    # regulator output impedance, one ampere into each rail
+    for rail in ("vr1", "vr2"):
+        pam = [level for level in LEVELS if level.startswith("pam")]
+        lines += [f"alter @i{rail}_{level}[acmag] = 1" for level in pam]
+        lines.append("ac dec 40 1e6 1e9")
+        lines.append(f"wrdata {rail}.txt " + " ".join(f"v({rail}_{level})" for level in pam))
+        lines += [f"alter @i{rail}_{level}[acmag] = 0" for level in pam]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -210,8 +307,11 @@ def read_impedances(text, kind="z"):
     for line in text.splitlines():
         words = line.split()
         if len(words) == 3 and words[0] == kind:
-            table[words[1]] = float(words[2])
-    expected = {group for pins in INSTANCES for group in pins.values()}
+            value = float(words[2])
+            if not np.isfinite(value) or value <= 0:
+                raise ValueError(f"impedance of {words[1]} is {words[2]}")
+            table[words[1]] = value
+    expected = {group for level in LEVELS for group in level_pins(level).values()}
     if set(table) != expected:
         raise ValueError(f"impedance log lacks {', '.join(sorted(expected - set(table)))}")
     return table
@@ -222,7 +322,63 @@ def worst_error_pct(table):
     if not table:
         raise ValueError("no impedance to judge")
     errors = [100 * (ohms / TARGET_OHM - 1) for ohms in table.values()]
+    if not all(np.isfinite(errors)):
+        raise ValueError("an impedance is not finite")
     return max(errors, key=abs)
+
+
+# RETURN LOSS
+def read_sweep(text, names):
+    """Frequencies and one complex vector per name from a wrdata table with a single scale column."""
+    rows = [line.split() for line in text.splitlines() if line.strip()]
+    if not rows:
+        raise ValueError("the sweep table is empty")
+    header, rows = rows[0], rows[1:]
+    expected = ["frequency"] + [name for name in names for _ in range(2)]
+    if header != expected:
+        raise ValueError(f"the sweep table's columns are {' '.join(header)}, expected {' '.join(expected)}")
+    try:
+        values = np.array([[float(word) for word in row] for row in rows])
+    except ValueError as error:
+        raise ValueError(f"the sweep table holds a value that is not a number: {error}") from None
+    if values.ndim != 2 or values.shape[1] != 2 * len(names) + 1 or len(values) < 2:
+        raise ValueError("the sweep table has rows of the wrong length or too few rows")
+    if not np.isfinite(values).all() or np.any(np.diff(values[:, 0]) <= 0):
+        raise ValueError("the sweep table holds a value that is not finite or a frequency out of order")
+    vectors = {name: values[:, 1 + 2 * k] + 1j * values[:, 2 + 2 * k] for k, name in enumerate(names)}
+    return values[:, 0], vectors
+
+
+def return_loss_db(impedance, reference=REFERENCE_OHM):
+    """Return loss of an impedance against the reference, in dB (positive, larger is better)."""
+    impedance = np.asarray(impedance, dtype=complex)
+    if not np.isfinite(impedance).all():
+        raise ValueError("an impedance is not finite")
+    reflection = np.abs((impedance - reference) / (impedance + reference))
+    return -20 * np.log10(np.maximum(reflection, 1e-12))
+
+
+def return_loss_figures(band, named, band_frequency, named_frequency):
+    """Worst return loss over the band and at the named frequencies, from differential currents of 1 V."""
+    low, high = LOW_BAND
+    inside = (band_frequency >= low * (1 - 1e-9)) & (band_frequency <= high * (1 + 1e-9))
+    if band_frequency[0] > low * (1 + 1e-9) or band_frequency[-1] < high * (1 - 1e-9):
+        raise ValueError("the sweep does not cover the band")
+    figures = {"worst": float(min(return_loss_db(1 / band[inside]).min(), return_loss_db(1 / named).min()))}
+    for frequency in NAMED_FREQUENCIES:
+        index = np.flatnonzero(np.isclose(named_frequency, frequency, rtol=1e-6))
+        if len(index) != 1:
+            raise ValueError(f"the named sweep has no point at {frequency:.3g} Hz")
+        figures[f"{frequency / 1e6:.0f}mhz"] = float(return_loss_db(1 / named[index[0]]))
+    return figures
+
+
+def peak_impedance(frequency, voltages):
+    """Largest magnitude over the vectors, in ohm for one ampere in, and its frequency."""
+    if not voltages:
+        raise ValueError("no rail to judge")
+    peaks = [(float(np.abs(values).max()), float(frequency[np.argmax(np.abs(values))])) for values in voltages]
+    return max(peaks)
 
 
 # BENCH
@@ -239,6 +395,7 @@ def zq():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
+    (folder / "pattern.txt").write_text(clock_pattern())
     _, cpu_calibration = run(folder, "calibration", calibration_deck(env))
     try:
         raw = rawfile.read(folder / "calibration.raw")
@@ -248,12 +405,25 @@ def zq():
     except (ValueError, KeyError) as error:
         sys.exit(f"bench zq: {error}, see {folder / 'calibration.log'}")
     codes, status = decode_registers(registers)
+    failure = calibration_failure(status)
+    if failure:
+        sys.exit(f"bench zq: calibration failed ({failure}), codes {codes}, see {folder / 'calibration.log'}")
 
     log, cpu_impedance = run(folder, "impedance", impedance_deck(env, codes))
     try:
         table = read_impedances(log)
         large_signal = read_impedances(log, "r")
-    except ValueError as error:
+        differential = [f"d_{level}" for level in LEVELS]
+        band_frequency, band = read_sweep((folder / "band.txt").read_text(), differential)
+        named_frequency, named = read_sweep((folder / "named.txt").read_text(), differential)
+        rail_peaks = {}
+        for rail in ("vr1", "vr2"):
+            names = [f"v({rail}_{level})" for level in LEVELS if level.startswith("pam")]
+            frequency, voltages = read_sweep((folder / f"{rail}.txt").read_text(), names)
+            rail_peaks[rail] = peak_impedance(frequency, list(voltages.values()))
+        return_loss = {level: return_loss_figures(band[f"d_{level}"], named[f"d_{level}"], band_frequency,
+                                                  named_frequency) for level in LEVELS}
+    except (ValueError, OSError) as error:
         sys.exit(f"bench zq: {error}, see {folder / 'impedance.log'}")
 
     worst = worst_error_pct(table)
@@ -266,6 +436,12 @@ def zq():
     figures["powered_after_done"] = int(powered_at_end)
     figures.update({f"z_{group}_ohm": ohms for group, ohms in sorted(table.items())})
     figures.update({f"vi_{group}_ohm": ohms for group, ohms in sorted(large_signal.items())})
+    for level, values in return_loss.items():
+        figures.update({f"return_loss_{level}_{name}_db": value for name, value in values.items()})
+    figures["return_loss_worst_db"] = min(values["worst"] for values in return_loss.values())
+    for rail, (ohms, frequency) in rail_peaks.items():
+        figures[f"{rail}_peak_ohm"] = ohms
+        figures[f"{rail}_peak_mhz"] = frequency / 1e6
     figures["cpu_s"] = cpu_calibration + cpu_impedance
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

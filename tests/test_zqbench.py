@@ -136,7 +136,7 @@ def impedance_log(ohms):
 
 
 def all_groups(value):
-    return {group: value for pins in zqbench.INSTANCES for group in pins.values()}
+    return {group: value for level in zqbench.LEVELS for group in zqbench.level_pins(level).values()}
 
 
 def test_every_level_of_every_pin_is_measured():
@@ -173,19 +173,163 @@ def test_impedance_log_is_read_and_a_missing_level_fails():
         zqbench.worst_error_pct({})
 
 
-def test_gates_follow_the_code_of_their_own_leg_only():
+def test_parked_stack_gates_follow_their_own_codes_on_the_die_rails():
     codes = {"nrz_up": 5, "nrz_dn": 10, "hsd_up": 1, "hsd_dn": 2, "lsd_src": 3, "lsd_snk": 4}
-    nets = zqbench.gate_nets(codes, {"nrz_up_p", "hsd_dn_n"})
-    groups = zqbench.STACK_GROUPS
+    lines = zqbench.stack_lines("_t", ["nrz_up_p", "hsd_dn_n", "s2"], codes, ["a", "b", "c", "d"])
+    assert lines[0] == "xstack_t vdd_t vm_t vr1_t vr2_t vss_t a b c d"
+    nets = lines[1].split()[1:-1]
+    groups = legs.STACK_GROUPS
     assert len(nets) == 5 * len(groups)
-    nrz_up_p = nets[5 * groups.index("nrz_up_p"):][:5]
-    assert nrz_up_p == ["vss", "vss", "vdd", "vss", "vdd"]  # PMOS: base and bits 0 and 2 low
-    hsd_dn_n = nets[5 * groups.index("hsd_dn_n"):][:5]
-    assert hsd_dn_n == ["vdd", "vss", "vdd", "vss", "vss"]  # NMOS: base and bit 1 high
-    nrz_dn_p = nets[5 * groups.index("nrz_dn_p"):][:5]
-    assert nrz_dn_p == ["vdd" if "nrz_dn" in legs.PMOS_GROUPS else "vss"] * 5
-    s2 = nets[5 * groups.index("s2"):][:5]
-    assert s2 == ["vss"] * 5
+    assert nets[5 * groups.index("nrz_up_p"):][:5] == ["vss_t", "vss_t", "vdd_t", "vss_t", "vdd_t"]  # PMOS, code 5
+    assert nets[5 * groups.index("hsd_dn_n"):][:5] == ["vdd_t", "vss_t", "vdd_t", "vss_t", "vss_t"]  # code 2
+    assert nets[5 * groups.index("s2"):][:5] == ["vdd_t", "vss_t", "vdd_t", "vss_t", "vss_t"]  # hsd_dn's code
+    assert nets[5 * groups.index("nrz_dn_p"):][:5] == ["vss_t"] * 5
+
+
+def test_each_level_holds_its_own_pins():
+    pins = {level: zqbench.level_pins(level) for level in zqbench.LEVELS}
+    assert pins["nrz_1"] == {"p": "nrz_up_p", "n": "nrz_dn_n"}
+    assert pins["pam_m1"] == {"p": "lsd_snk_p", "n": "lsd_src_n"}
+    assert pins["pam_p3"] == {"p": "hsd_up_p", "n": "hsd_dn_n"}
+
+
+# CLOCK AND ADDRESS PATTERN
+def test_pattern_clocks_and_counts_the_address():
+    rows = [line.split() for line in zqbench.clock_pattern(stop=200e-9, period=8e-9, slot=16e-9).splitlines()]
+    times = [float(row[0]) for row in rows]
+    assert times[:3] == pytest.approx([0, 4e-9, 8e-9])
+    assert [row[1] for row in rows[:4]] == ["1s", "0s", "1s", "0s"]
+    by_time = {round(float(row[0]) * 1e9): "".join(word[0] for word in row[2:]) for row in rows}
+    assert by_time[0] == "0000" and by_time[12] == "0000"
+    assert by_time[16] == "0001" and by_time[32] == "0010" and by_time[48] == "0011"
+    assert by_time[192] == "1100"
+    assert times[-1] >= 200e-9
+
+
+def test_pattern_needs_the_address_on_a_clock_edge():
+    with pytest.raises(ValueError):
+        zqbench.clock_pattern(stop=100e-9, period=8e-9, slot=15e-9)
+    with pytest.raises(ValueError):
+        zqbench.clock_pattern(stop=0, period=8e-9, slot=16e-9)
+
+
+# CALIBRATION STATUS
+def status_bits(**raised):
+    status = {name: 0 for name in zqbench.STATUS}
+    status.update(raised)
+    return status
+
+
+def test_only_done_alone_is_a_good_calibration():
+    assert zqbench.calibration_failure(status_bits(done=1)) is None
+    for name in zqbench.STATUS[1:]:
+        reason = zqbench.calibration_failure(status_bits(done=1, **{name: 1}))
+        assert reason is not None and name in reason
+    assert "not set" in zqbench.calibration_failure(status_bits())
+    assert "timeout" in zqbench.calibration_failure(status_bits(timeout=1))
+
+
+def test_a_status_without_every_bit_fails():
+    status = status_bits(done=1)
+    del status["end_lsd_snk"]
+    with pytest.raises(ValueError, match="end_lsd_snk"):
+        zqbench.calibration_failure(status)
+
+
+# RETURN LOSS
+def sweep_text(frequency, vectors):
+    names = list(vectors)
+    header = "frequency " + " ".join(f"{name} {name}" for name in names)
+    rows = []
+    for k, f in enumerate(frequency):
+        rows.append(f"{f:.8e} " + " ".join(f"{vectors[name][k].real:.8e} {vectors[name][k].imag:.8e}"
+                                           for name in names))
+    return "\n".join([header] + rows) + "\n"
+
+
+def test_sweep_table_is_read_back():
+    frequency = np.array([1e6, 2e6, 4e6])
+    vectors = {"d_a": np.array([1 + 2j, 3 - 4j, 0.5j]), "d_b": np.array([-1, 2, 3 + 0j])}
+    read_frequency, read = zqbench.read_sweep(sweep_text(frequency, vectors), list(vectors))
+    assert np.allclose(read_frequency, frequency)
+    assert np.allclose(read["d_a"], vectors["d_a"]) and np.allclose(read["d_b"], vectors["d_b"])
+
+
+def test_a_garbled_sweep_table_fails():
+    frequency = np.array([1e6, 2e6, 4e6])
+    vectors = {"d_a": np.array([1 + 2j, 3 - 4j, 0.5j])}
+    text = sweep_text(frequency, vectors)
+    with pytest.raises(ValueError, match="columns"):
+        zqbench.read_sweep(text, ["d_b"])
+    with pytest.raises(ValueError):
+        zqbench.read_sweep(text.replace("3.00000000e+00", "nan"), ["d_a"])
+    with pytest.raises(ValueError):
+        zqbench.read_sweep(text.replace("3.00000000e+00", "x"), ["d_a"])
+    with pytest.raises(ValueError):
+        zqbench.read_sweep(text.rsplit("\n", 2)[0] + " 1.0\n", ["d_a"])
+    with pytest.raises(ValueError, match="empty"):
+        zqbench.read_sweep("", ["d_a"])
+
+
+def test_return_loss_of_known_impedances():
+    assert zqbench.return_loss_db(100.0) > 200
+    assert zqbench.return_loss_db(300.0) == pytest.approx(6.0206, abs=1e-3)    # reflection 0.5
+    assert zqbench.return_loss_db(100 / 3) == pytest.approx(6.0206, abs=1e-3)  # -0.5
+    assert zqbench.return_loss_db(100 + 100j) == pytest.approx(-20 * np.log10(abs(100j / (200 + 100j))))
+    with pytest.raises(ValueError):
+        zqbench.return_loss_db(np.nan)
+
+
+def named_and_band(impedance):
+    band_frequency = np.logspace(6, 9, 121)
+    named_frequency = np.linspace(50e6, 1e9, 20)
+    return (1 / impedance(band_frequency), 1 / impedance(named_frequency), band_frequency, named_frequency)
+
+
+def test_return_loss_figures_take_the_worst_and_the_named_points():
+    # 100 ohm except a dip to 300 ohm (6 dB) near 4 MHz, and 150 ohm (14 dB) at 1 GHz
+    def impedance(f):
+        return 100 + 200 * np.exp(-np.log(f / 4e6) ** 2 / 0.01) + 50 * (f >= 0.99e9)
+    figures = zqbench.return_loss_figures(*named_and_band(impedance))
+    assert figures["worst"] == pytest.approx(6.0206, abs=0.05)
+    assert figures["1000mhz"] == pytest.approx(13.979, abs=1e-3)
+    assert figures["50mhz"] > 100 and figures["100mhz"] > 100
+
+    # the worst point may sit on the named sweep only
+    def impedance(f):
+        return 100 + 200 * np.isclose(f, 150e6)
+    figures = zqbench.return_loss_figures(*named_and_band(impedance))
+    assert figures["worst"] == pytest.approx(6.0206, abs=1e-3)
+
+
+def test_return_loss_needs_the_whole_band_and_the_named_points():
+    band, named, band_frequency, named_frequency = named_and_band(lambda f: 100 + 0 * f)
+    with pytest.raises(ValueError, match="band"):
+        zqbench.return_loss_figures(band[5:], named, band_frequency[5:], named_frequency)
+    with pytest.raises(ValueError, match="5e\\+07"):
+        zqbench.return_loss_figures(band, named[2:], band_frequency, named_frequency[2:])
+
+
+def test_rail_peak_picks_the_largest_either_way():
+    frequency = np.array([1e6, 4e6, 10e6])
+    low = np.array([5, 20, 8]) * (1 + 0j)
+    high = np.array([6, 9, 45j])
+    assert zqbench.peak_impedance(frequency, [low, high]) == (45.0, 10e6)
+    assert zqbench.peak_impedance(frequency, [high, low]) == (45.0, 10e6)
+    with pytest.raises(ValueError):
+        zqbench.peak_impedance(frequency, [])
+
+
+def test_a_non_finite_or_negative_impedance_is_refused():
+    table = all_groups(50.0)
+    text = impedance_log(table)
+    with pytest.raises(ValueError, match="nan"):
+        zqbench.read_impedances(text.replace("z hsd_up_p 50", "z hsd_up_p nan"))
+    with pytest.raises(ValueError):
+        zqbench.read_impedances(text.replace("z hsd_up_p 50", "z hsd_up_p -50"))
+    table["nrz_dn_p"] = float("nan")
+    with pytest.raises(ValueError):
+        zqbench.worst_error_pct(table)
 
 
 def test_small_signal_and_large_signal_lines_are_kept_apart():
