@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from mobstak import measure, prbs
+from mobstak import measure, prbs, zqcells
 from mobstak.sim import ROOT, SPICEINIT, run_ngspice
 
 UI = 500e-12
@@ -14,13 +14,15 @@ TAPS = 64  # pulse length in UI
 PRE_CURSOR_UI = 2
 LEG_ORDER = ("nrz_up", "nrz_dn", "hsd_up", "hsd_dn", "lsd_src", "lsd_snk")
 RAILS = ("vm", "vr1", "vr2")
+STATUS_BITS = ("done", "busy", "ref_low", "ref_high", "timeout")  # zq_status from bit 0, zq_end follows LEG_ORDER
 COMPARED = 508  # four PRBS7 periods per lane
 LANE_COMPARED = 127  # symbols per lane that bench lane compares
 LANE_FIRST_INDEX = 5  # PRBS7 symbol that opens bench lane's window at ss_hot, counted from the reset
 
-# CALIBRATION ASSUMPTIONS
-# The reference check's window and the comparator's offset stand for the transistor circuits until bench zq
-# measures them: plus and minus 15% of the 1.125 mA nominal zq current, and a 2 sigma offset of 1.5 mV.
+# CALIBRATION ASSUMPTIONS OF THE NOMINAL SET
+# The logic bench runs at no corner, so its reference window, shorted pin current and comparator offset are
+# assumed: plus and minus 15% of the 1.125 mA nominal zq current, 5 mA, and a 2 sigma offset of 1.5 mV. At a
+# corner they are measured on zq_bias and the comparator (mobstak.zqcells).
 ZQ_WINDOW = 0.15
 ZQ_SHORT_AMP = 5e-3
 COMPARATOR_OFFSET = 3e-3
@@ -50,6 +52,10 @@ class Parameters:
     sample_step: int
     symbol_loads: dict = None  # PAM4 symbol -> (VM, VR1, VR2) load in A, from the stack's DC deck
     charges: dict = None  # rail -> (C per PAM4 transition by (from, to), C per NRZ edge by new bit)
+    zq_low_amp: float = None  # zq current below which the reference check flags ref_low
+    zq_high_amp: float = None
+    zq_short_amp: float = None  # zq current of a shorted pin
+    comparator_offset: float = None  # V, added to the comparator's input before its decision
 
 
 # PULSE
@@ -140,21 +146,25 @@ def nominal_parameters(pulse, vdd=1.8):
     for leg in LEG_ORDER:
         for code in range(16):
             legs[leg, code] = 1 / (0.02 * (1 + 0.042 * (code - 7)))
+    nominal_zq = vdd / 8 / 200
     return Parameters(vdd=vdd, legs=legs, channel_series=4.82, rail_dc=(vdd / 2, vdd / 3, vdd / 6),
                       rail_ohm=(2.0, 2.0, 2.0), rail_tau=(1e-9, 1e-9, 1e-9), rail_loop_tau=(100e-9, 100e-9, 100e-9),
-                      pulse=np.stack([pulse, pulse]), sample_step=STEPS // 2)
+                      pulse=np.stack([pulse, pulse]), sample_step=STEPS // 2,
+                      zq_low_amp=nominal_zq * (1 - ZQ_WINDOW), zq_high_amp=nominal_zq * (1 + ZQ_WINDOW),
+                      zq_short_amp=ZQ_SHORT_AMP, comparator_offset=COMPARATOR_OFFSET)
 
 
 # PARAMETER FILE
 def write_parameters(path, parameters):
-    vdd = parameters.vdd
-    nominal_zq = vdd / 8 / 200
-    lines = [f"vdd 0 0 {vdd:.9g}", f"channel_series 0 0 {parameters.channel_series:.9g}",
+    calibration = {name: getattr(parameters, name)
+                   for name in ("zq_low_amp", "zq_high_amp", "zq_short_amp", "comparator_offset")}
+    missing = [name for name, value in calibration.items() if value is None or not math.isfinite(value)]
+    if missing:
+        raise ModelError(f"the model's parameters hold no {', '.join(missing)}")
+    lines = [f"vdd 0 0 {parameters.vdd:.9g}", f"channel_series 0 0 {parameters.channel_series:.9g}",
              f"steps 0 0 {STEPS}", f"taps 0 0 {np.shape(parameters.pulse)[1]}",
-             f"sample_step 0 0 {parameters.sample_step}",
-             f"zq_low_amp 0 0 {nominal_zq * (1 - ZQ_WINDOW):.9g}",
-             f"zq_high_amp 0 0 {nominal_zq * (1 + ZQ_WINDOW):.9g}",
-             f"zq_short_amp 0 0 {ZQ_SHORT_AMP:.9g}", f"comparator_offset 0 0 {COMPARATOR_OFFSET:.9g}"]
+             f"sample_step 0 0 {parameters.sample_step}"]
+    lines += [f"{name} 0 0 {value:.9g}" for name, value in calibration.items()]
     rails = zip(parameters.rail_dc, parameters.rail_ohm, parameters.rail_tau, parameters.rail_loop_tau)
     for index, (dc, ohm, tau, loop_tau) in enumerate(rails):
         lines += [f"rail_dc {index} 0 {dc:.9g}", f"rail_ohm {index} 0 {ohm:.9g}", f"rail_tau {index} 0 {tau:.9g}",
@@ -412,10 +422,23 @@ def corner_parameters(env, table, response):
     from mobstak import channel
 
     rail_dc, rail_ohm, rail_tau, rail_loop_tau = regulator_parameters(env)
+    try:
+        offset, low_amp, high_amp, short_amp = zqcells.measure(env)
+    except ValueError as error:
+        raise ModelError(f"calibration circuits at {env['name']}: {error}, see {env['folder'] / 'model_zq'}") from None
     table_of_channel = pulse_table(response.normalized, channel.TIME_STEP)
     return Parameters(vdd=env["vdd"], legs=table, channel_series=100 / response.step - 200,
                       rail_dc=rail_dc, rail_ohm=rail_ohm, rail_tau=rail_tau, rail_loop_tau=rail_loop_tau,
-                      pulse=np.stack([table_of_channel, table_of_channel]), sample_step=STEPS // 2)
+                      pulse=np.stack([table_of_channel, table_of_channel]), sample_step=STEPS // 2,
+                      zq_low_amp=low_amp, zq_high_amp=high_amp, zq_short_amp=short_amp, comparator_offset=offset)
+
+
+def calibration_figures(parameters):
+    """The calibration circuits' constants that the model ran with, in bench blocks' units."""
+    return {"model_cmp_offset_mv": 1e3 * parameters.comparator_offset,
+            "model_zq_low_ma": 1e3 * parameters.zq_low_amp,
+            "model_zq_high_ma": 1e3 * parameters.zq_high_amp,
+            "model_zq_short_ma": 1e3 * parameters.zq_short_amp}
 
 
 def run_corner(folder, parameters, normalized, time_step, at_codes=None):
@@ -432,6 +455,7 @@ def run_corner(folder, parameters, normalized, time_step, at_codes=None):
     write_parameters(folder / "model_params.txt", parameters)
     binary = compile_model(folder, "tb_model", ["model/tb_model.sv"])
     figures = _checked_run(folder, binary)
+    check_calibration(figures["zq_status"], figures["zq_end"])
     pulses = {"nrz": normalized, "pam": normalized}
     if at_codes is not None:
         codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}
@@ -439,6 +463,7 @@ def run_corner(folder, parameters, normalized, time_step, at_codes=None):
         write_parameters(folder / "model_params.txt", parameters)
         first = figures
         figures = _checked_run(folder, binary)
+        check_calibration(figures["zq_status"], figures["zq_end"])
         if any(figures[f"code_{leg}"] != first[f"code_{leg}"] for leg in LEG_ORDER):
             raise ModelError("the codes found with the stack's figures differ from the first run's")
         figures.update(stack_figures)
@@ -466,11 +491,24 @@ def write_pulse(path, pulse, levels, time_step):
 
 def _checked_run(folder, binary):
     figures = run_model(folder, binary, ["wave"])
-    needed = ["zq_status", "assertion_failures", "wave_start_s"] + [f"code_{leg}" for leg in LEG_ORDER]
+    needed = ["zq_status", "zq_end", "assertion_failures", "wave_start_s"] + [f"code_{leg}" for leg in LEG_ORDER]
     missing = [name for name in needed if name not in figures]
     if missing:
         raise ModelError(f"the model printed no {', '.join(missing)}")
     return figures
+
+
+def check_calibration(status, end):
+    """Raise ModelError unless the calibration ended with done alone and no search at a code end."""
+    if not all(math.isfinite(value) and value >= 0 and value == int(value) for value in (status, end)):
+        raise ModelError(f"zq_status = {status} and zq_end = {end} are not register values")
+    status, end = int(status), int(end)
+    if status == 1 and end == 0:
+        return
+    raised = [name for bit, name in enumerate(STATUS_BITS) if status >> bit & 1]
+    ended = [leg for bit, leg in enumerate(LEG_ORDER) if end >> bit & 1]
+    raise ModelError(f"the calibration on the model failed: zq_status = {status} ({', '.join(raised) or 'no bit'}), "
+                     f"zq_end = {end} ({', '.join(ended) or 'no bit'})")
 
 
 def stack_symbol_loads(env, symbol_currents):
@@ -539,6 +577,7 @@ def calibrate(env, table=None, response=None):
     # the stack's own symbol currents set the droop, and its pre-drivers and wiring the pulses
     figures = run_corner(env["folder"] / "model", parameters, response.normalized, channel.TIME_STEP,
                          stack_at_codes(env, response))
+    figures.update(calibration_figures(parameters))
     codes = {leg: int(figures[f"code_{leg}"]) for leg in LEG_ORDER}
     return codes, figures
 
@@ -551,6 +590,7 @@ def model_figures(env, table, response):
     names = ["model_nrz_eye_height_mv", "model_pam4_eye_height_mv", "model_nrz_eye_width_ui",
              "model_pam4_eye_width_ui", "model_rlm", "model_ber_log10", "model_bit_errors",
              "model_pulse_fit_nrz_mv", "model_pulse_fit_pam_mv"] + [f"model_charge_fit_{rail}_ua" for rail in RAILS]
+    names += ["model_cmp_offset_mv", "model_zq_low_ma", "model_zq_high_ma", "model_zq_short_ma"]
     result = {name: figures[name] for name in names}
     result.update({f"model_code_{leg}": code for leg, code in codes.items()})
     result["model_zq_status"] = figures["zq_status"]

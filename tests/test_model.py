@@ -287,6 +287,65 @@ def test_parameter_file_needs_a_pulse_for_each_lane(tmp_path):
         model.write_parameters(tmp_path / "params.txt", parameters)
 
 
+def test_parameter_file_carries_the_calibration_constants_given(tmp_path):
+    table = np.zeros((model.TAPS, model.STEPS))
+    table[model.PRE_CURSOR_UI] = 1.0
+    parameters = model.nominal_parameters(table)
+    model.write_parameters(tmp_path / "nominal.txt", parameters)
+    words = {line.split()[0]: float(line.split()[3]) for line in (tmp_path / "nominal.txt").read_text().splitlines()}
+    assert words["zq_low_amp"] == pytest.approx(0.85 * 1.125e-3)
+    assert words["zq_high_amp"] == pytest.approx(1.15 * 1.125e-3)
+    assert words["zq_short_amp"] == pytest.approx(5e-3)
+    assert words["comparator_offset"] == pytest.approx(3e-3)
+
+    parameters.zq_low_amp, parameters.zq_high_amp, parameters.zq_short_amp = 0.96e-3, 1.33e-3, 5.49e-3
+    parameters.comparator_offset = -0.4e-3
+    model.write_parameters(tmp_path / "measured.txt", parameters)
+    words = {line.split()[0]: float(line.split()[3]) for line in (tmp_path / "measured.txt").read_text().splitlines()}
+    assert (words["zq_low_amp"], words["zq_high_amp"]) == pytest.approx((0.96e-3, 1.33e-3))
+    assert (words["zq_short_amp"], words["comparator_offset"]) == pytest.approx((5.49e-3, -0.4e-3))
+    assert model.calibration_figures(parameters) == pytest.approx(
+        {"model_cmp_offset_mv": -0.4, "model_zq_low_ma": 0.96, "model_zq_high_ma": 1.33, "model_zq_short_ma": 5.49})
+
+    for name in ("zq_low_amp", "comparator_offset"):
+        setattr(parameters, name, None)
+        with pytest.raises(model.ModelError):
+            model.write_parameters(tmp_path / "missing.txt", parameters)
+        setattr(parameters, name, float("nan"))
+        with pytest.raises(model.ModelError):
+            model.write_parameters(tmp_path / "missing.txt", parameters)
+        setattr(parameters, name, 1e-3)
+
+
+# CALIBRATION RESULT
+def test_calibration_with_done_alone_passes():
+    model.check_calibration(1, 0)
+    model.check_calibration(1.0, 0.0)
+
+
+@pytest.mark.parametrize("status, named", [(3, "busy"), (5, "ref_low"), (9, "ref_high"), (17, "timeout"),
+                                           (0, "no bit"), (4, "ref_low"), (2, "busy"), (16, "timeout")])
+def test_calibration_with_a_flag_or_without_done_fails(status, named):
+    with pytest.raises(model.ModelError) as error:
+        model.check_calibration(status, 0)
+    assert f"zq_status = {status} " in str(error.value) and named in str(error.value)
+    assert "zq_end = 0 " in str(error.value)
+
+
+@pytest.mark.parametrize("bit", range(6))
+def test_calibration_with_a_search_at_a_code_end_fails(bit):
+    with pytest.raises(model.ModelError) as error:
+        model.check_calibration(1, 1 << bit)
+    assert f"zq_end = {1 << bit} ({model.LEG_ORDER[bit]})" in str(error.value)
+    assert "zq_status = 1 (done)" in str(error.value)
+
+
+def test_calibration_status_that_is_no_register_value_fails():
+    for status, end in ((1.5, 0), (1, float("nan")), (-1, 0), (1, -2), (float("inf"), 0)):
+        with pytest.raises(model.ModelError):
+            model.check_calibration(status, end)
+
+
 # THE MODEL ITSELF
 # A pulse that is one whole UI of height 1 puts each symbol's DC level at the far end, so the eyes are known.
 
@@ -320,6 +379,16 @@ def test_model_far_end_carries_the_dc_levels(model_run):
     smallest = min(2 * pam_levels[2], pam_levels[3] - pam_levels[2])
     assert figures["model_pam4_eye_height_mv"] == pytest.approx(1e3 * smallest, abs=0.5)
     assert figures["model_bit_errors"] == 0
+
+
+def test_model_with_a_flagged_reference_fails_the_calibration(model_run):
+    folder, binary, parameters, _ = model_run
+    flagged = model.Parameters(**vars(parameters))
+    flagged.zq_low_amp = 1.2e-3  # above the 1.125 mA of the bench's 200 ohm
+    model.write_parameters(folder / "flagged.txt", flagged)
+    figures = model.run_model(folder, binary, ["params=flagged.txt"])
+    with pytest.raises(model.ModelError, match="ref_low"):
+        model.check_calibration(figures["zq_status"], figures["zq_end"])
 
 
 def test_model_fails_on_a_garbled_parameter_file(model_run):

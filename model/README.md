@@ -56,12 +56,29 @@ measured there too (below).
 The replicas and the comparator are modelled as the calibration design has them. The mirrored zq current,
 VDD/8 over the zq resistor (a third of it for the LSD legs), flows through four times the selected leg's
 resistance, and the drop is compared with a quarter of that leg's own rails. A drop above the tap means the
-leg is above 50 ohm. The comparator adds a fixed offset of +3 mV (2 sigma of the 1.5 mV budget), swaps its
-inputs when zq_swap is high, decides 300 ps after zq_strobe rises and clears zq_out and zq_ready when it
-falls. The reference check compares the zq current with a window of 0.85 to 1.15 times 1.125 mA, and a
-shorted pin is limited to 5 mA. These window and offset values are the model's own. On transistors the window is
-set in zq_bias from iref (row `zq_pin_check`), and the comparator's offset sigma is 0.9 to 1.3 mV (rows
-`comparator_offset*`), so the model's fixed +3 mV stands for a sample two to three sigma out.
+leg is above 50 ohm. The comparator adds its input offset to the signal, swaps its inputs when zq_swap is
+high, decides 300 ps after zq_strobe rises and clears zq_out and zq_ready when it falls. The reference check
+compares the zq current with a low and a high limit, and a shorted pin is limited to its own current.
+
+At a corner these four constants are measured on the transistors before the model runs (`mobstak.zqcells`),
+in two short decks with the corner's header and the run's own sample:
+
+- The window deck sweeps the zq resistor from 100 to 400 ohm under zq_bias, with the replica feeds at their
+  trip voltages. The limits are the currents, as VDD/8 over the resistor, at which zq_sense crosses zq_low
+  and zq_high. The shorted pin current is the pin current into 1 ohm.
+- The comparator deck finds the trip of inp - inn by bisection at VDD/4 common mode, as tb_comparator does,
+  and the offset is that trip with its sign turned, because the model decides on signal + offset > 0.
+
+Without mismatch the trip stays within 12 uV over the taps' common-mode range (VDD/8 to 7 VDD/8) at tt and
+ss_hot, so one offset serves every selection. Bench blocks prints the constants as `model_cmp_offset_mv`, `model_zq_low_ma`,
+`model_zq_high_ma` and `model_zq_short_ma`.
+
+The logic bench runs at no corner and keeps assumed values: a window of 0.85 to 1.15 times 1.125 mA, 5 mA
+for a shorted pin and +3 mV of offset, a sample two to three sigma out.
+
+A calibration that ends with anything other than done alone in zq_status, or with any zq_end bit set, fails
+`mobstak.model.calibrate` with both registers in the message, so bench blocks and bench lane stop there and
+never judge the lanes at the reset codes.
 
 ## Parameters
 
@@ -78,7 +95,7 @@ zero (`+params=FILE` names another). Every line is `key index code value`.
 | rail_dc | operating point of the three regulators with S1's 1.5 mA from VR1 to VR2 |
 | rail_ohm, rail_tau | peak output impedance from a 1 kHz to 2 GHz AC sweep, and that impedance over the one at 2 GHz times 2 pi 2 GHz |
 | rail_loop_tau | 1 / (2 pi f), with f the frequency below the peak where the impedance has fallen to 1/sqrt(2) of it |
-| zq_low_amp, zq_high_amp, zq_short_amp, comparator_offset | the calibration assumptions above |
+| zq_low_amp, zq_high_amp, zq_short_amp, comparator_offset | zq_bias and the comparator at the corner (`mobstak.zqcells`) |
 
 The logic bench runs at no corner. Its legs are ideal conductances with 50 ohm at code 7 and an LSB of 4.2%,
 its rails sit at VDD/2, VDD/3 and VDD/6 with 2 ohm and 1 ns, and both lanes take the channel model's own
