@@ -346,11 +346,11 @@ Findings on the extracted lane
      - Nothing judged whether calibration succeeded. The sequencer restores code 8 after a flag or a time-out, and
        code 8 reads 46.8 to 47.9 ohm at tt, so a calibration that timed out read about 6.4% and passed.
      - high
-     - Bench zq exits with its status printed unless calibration ends with done alone and no end bit, at every
-       corner and sample where it runs, and the model's calibration raises on the same condition, so bench
-       blocks and bench lane stop too.
-     - Rows ``impedance`` and ``impedance_typical`` (the bench fails), fault ``step_timeout_short`` on
-       ``impedance_typical``, tests of the status decision.
+     - Bench zq counts the flags of a calibration that does not end with done alone and no end bit, at every
+       corner and sample where it runs. The model's calibration counts them the same way, bench blocks then gives
+       no model eye for that corner, and bench lane stops.
+     - Rows ``calibration_status``, ``calibration_status_typical`` and ``model_calibration_status``, fault
+       ``step_timeout_short`` on ``calibration_status_typical``, tests of the status decision.
    * - X2
      - The impedance leaves 10% when the die warms after calibration (9.8 to 12.4% at 85 C after calibration cold).
      - high
@@ -360,9 +360,10 @@ Findings on the extracted lane
      - Bench zq drove VM, VR1 and VR2 from ideal sources and measured at 1 kHz only.
      - high
      - The calibration deck and the impedance deck hold the package supply, ladder, bias, the three regulators and
-       the decoupling as the transmitter connects them, with the parked lanes on the calibration's rails. The
-       impedance deck prints each level's differential return loss from 1 MHz to 1 GHz and VR1's and VR2's peak
-       output impedance.
+       the decoupling as the transmitter connects them. The parked lanes load the calibration's rails through
+       resistors of each conducting path's V/I from an operating point of the extracted stack on the same rails.
+       The impedance deck holds the extracted stack and prints each level's differential return loss from 1 MHz
+       to 1 GHz and VR1's and VR2's peak output impedance.
      - Rows ``impedance`` and ``impedance_typical`` on the IP's rails. The return loss and the peaks are printed
        with no row yet.
    * - X4

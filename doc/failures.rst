@@ -265,8 +265,9 @@ Calibration bench on ideal rails and blind to a failed calibration
    Bench ``zq`` drove VM, VR1 and VR2 from sources at their targets and judged only the impedance, while the
    sequencer restores code 8 after a flag or a time-out and code 8 reads 46.8 to 47.9 ohm at tt, so a calibration
    that timed out passed. Both decks now hold the package supply, ladder, bias, the three regulators and the
-   decoupling, with both lanes parked on the calibration's rails, and the bench stops with the status printed unless
-   calibration ends with done alone and no end bit. On the real rails the codes at ss_hot moved by one step on four
+   decoupling, with both lanes parked on the calibration's rails, and rows on the calibration's status count every
+   flag. A first version stopped the bench instead, but a bench that stops gives its rows no value, which the
+   sign-off's fault check does not count as a catch, so the planted time-out slipped through. On the real rails the codes at ss_hot moved by one step on four
    leg types (10/12/12/10/12/12 against 10/11/11/10/11/11), and tt's error went from 1.49 to 2.37%. The first deck
    took 372 CPU seconds at tt against 75 before, because each clock and address edge of the bench's pulse sources
    set a cluster of small time steps (21,016 time points) in a matrix four times larger. A digital clock and
@@ -274,6 +275,11 @@ Calibration bench on ideal rails and blind to a failed calibration
    looser tolerances, one that ended early with wrong codes. We did not find why, so they were dropped. The clock
    and the register address now come from a d_source pattern of timed events, which cut the deck to 11,754 time
    points and the bench to 163 CPU seconds at tt with the same codes and status as the deck with pulse sources.
+   In a whole sign-off run the thirteen runs of bench ``zq`` still took 4,474 CPU seconds (240 to 551 each) against
+   about 1,300 before, and ``.ci/run`` took 2771 s. The parked stack alone doubled the calibration deck (136
+   against 66 s at tt), so it now stands as a resistor for each conducting path, of its own V/I from an operating
+   point of the extracted stack on the same rails. A relative tolerance of 0.2%, which halves the lane's steps,
+   cut the deck's time points by 56% but moved four codes at tt, so it was not taken.
 
 Comparator standby read at its metastable point
    The first off-current operating point read 82 uA, because the comparator's output latch rested at its metastable

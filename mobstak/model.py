@@ -1,5 +1,6 @@
 import math
 import subprocess
+import sys
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -498,17 +499,34 @@ def _checked_run(folder, binary):
     return figures
 
 
-def check_calibration(status, end):
-    """Raise ModelError unless the calibration ended with done alone and no search at a code end."""
+class CalibrationError(ModelError):
+    """A calibration on the model that did not end with done alone and no search at a code end."""
+
+    def __init__(self, message, status, end, flags):
+        super().__init__(message)
+        self.status, self.end, self.flags = status, end, flags
+
+
+def calibration_flags(status, end):
+    """Raised status bits other than done, a missing done and the searches that ended at a code end."""
     if not all(math.isfinite(value) and value >= 0 and value == int(value) for value in (status, end)):
         raise ModelError(f"zq_status = {status} and zq_end = {end} are not register values")
     status, end = int(status), int(end)
-    if status == 1 and end == 0:
-        return
-    raised = [name for bit, name in enumerate(STATUS_BITS) if status >> bit & 1]
+    raised = [name for bit, name in enumerate(STATUS_BITS) if bit and status >> bit & 1]
+    raised += [] if status & 1 else ["done missing"]
     ended = [leg for bit, leg in enumerate(LEG_ORDER) if end >> bit & 1]
-    raise ModelError(f"the calibration on the model failed: zq_status = {status} ({', '.join(raised) or 'no bit'}), "
-                     f"zq_end = {end} ({', '.join(ended) or 'no bit'})")
+    if status >> len(STATUS_BITS) or end >> len(LEG_ORDER):
+        raise ModelError(f"zq_status = {status} and zq_end = {end} hold bits that no register has")
+    return raised, ended
+
+
+def check_calibration(status, end):
+    """Raise CalibrationError unless the calibration ended with done alone and no search at a code end."""
+    raised, ended = calibration_flags(status, end)
+    if raised or ended:
+        raise CalibrationError(f"the calibration on the model failed: zq_status = {int(status)} "
+                               f"({', '.join(raised) or 'done alone'}), zq_end = {int(end)} "
+                               f"({', '.join(ended) or 'no bit'})", int(status), int(end), len(raised) + len(ended))
 
 
 def stack_symbol_loads(env, symbol_currents):
@@ -583,8 +601,13 @@ def calibrate(env, table=None, response=None):
 
 
 def model_figures(env, table, response):
-    """Bench blocks' figures of the model, each named model_*."""
-    codes, figures = calibrate(env, table, response)
+    """Bench blocks' figures of the model, each named model_*. A failed calibration gives only its flags, so no eye
+    or RLM is judged at codes that it left."""
+    try:
+        codes, figures = calibrate(env, table, response)
+    except CalibrationError as error:
+        print(f"bench blocks: {error}", file=sys.stderr)
+        return {"model_calibration_flags": error.flags, "model_zq_status": error.status, "model_zq_end": error.end}
     if figures["assertion_failures"] > 0:
         raise ModelError(f"{int(figures['assertion_failures'])} model assertions failed, see {env['folder'] / 'model'}")
     names = ["model_nrz_eye_height_mv", "model_pam4_eye_height_mv", "model_nrz_eye_width_ui",
@@ -595,4 +618,5 @@ def model_figures(env, table, response):
     result.update({f"model_code_{leg}": code for leg, code in codes.items()})
     result["model_zq_status"] = figures["zq_status"]
     result["model_zq_end"] = figures["zq_end"]
+    result["model_calibration_flags"] = 0
     return result

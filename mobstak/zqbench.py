@@ -80,6 +80,56 @@ def stack_lines(tag, on_groups, codes, pins):
 
 
 
+# PARKED LANES
+# Conducting paths of the parked stack (NRZ 1, PAM4 +3), each between two nets of the calibration deck.
+PARKED_PATHS = {"nrz_up": ("vdd", "txn_p"), "nrz_dn": ("txn_n", "vm"), "hsd_up": ("vm", "txp_p"),
+                "hsd_dn": ("txp_n", "vss"), "s1": ("vr1", "vr2")}
+
+
+def parked_deck(env):
+    """Operating point of the parked stack at the reset codes on the transmitter's rails."""
+    vdd = env["vdd"]
+    lines = [f"* mobstak parked stack on its own rails, {env['name']}", f".include {env['header']}",
+             f".include {env['netlist']}", f".include {ROOT / 'spice/regulators.sp'}", "", *rail_lines(vdd),
+             "vprobe_vr1 vr1 vr1_stack 0", "vprobe_vr2 vr2 vr2_stack 0"]
+    stack = stack_lines("", PARK_GROUPS, {leg: 8 for leg in LEG_ORDER}, PINS)
+    stack[0] = stack[0].replace(" vr1 vr2 ", " vr1_stack vr2_stack ")
+    lines += stack + [f"rfar_nrz txn_p txn_n {FAR_END_OHM:.4g}", f"rfar_pam txp_p txp_n {FAR_END_OHM:.4g}",
+                      rail_nodeset(vdd), ".options klu", ".control", "op"]
+    nets = sorted({net for path in PARKED_PATHS.values() for net in path})
+    lines += [f"echo park_v {net} $&v({net})" for net in nets]
+    lines += ["echo park_i vr1 $&i(vprobe_vr1)", "echo park_i vr2 $&i(vprobe_vr2)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def parked_resistors(text):
+    """Each parked path's V/I in ohm from the parked deck's log."""
+    volts, amps = {}, {}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 3 and words[0] in ("park_v", "park_i"):
+            value = float(words[2])
+            if not np.isfinite(value):
+                raise ValueError(f"parked stack: {line}")
+            (volts if words[0] == "park_v" else amps)[words[1]] = value
+    needed = {net for path in PARKED_PATHS.values() for net in path}
+    if set(volts) != needed or set(amps) != {"vr1", "vr2"}:
+        raise ValueError("parked stack: the log lacks a voltage or the S1 current")
+    lane = {"txn": (volts["txn_p"] - volts["txn_n"]) / FAR_END_OHM,
+            "txp": (volts["txp_p"] - volts["txp_n"]) / FAR_END_OHM}
+    currents = {"nrz_up": lane["txn"], "nrz_dn": lane["txn"], "hsd_up": lane["txp"], "hsd_dn": lane["txp"],
+                "s1": amps["vr1"]}
+    if abs(amps["vr1"] + amps["vr2"]) > 0.01 * abs(amps["vr1"]):
+        raise ValueError("parked stack: S1's current from VR1 does not return to VR2")
+    resistors = {}
+    for name, (high, low) in PARKED_PATHS.items():
+        drop, current = volts[high] - volts[low], currents[name]
+        if not drop > 0 or not current > 0:
+            raise ValueError(f"parked stack: {name} carries {current:.3g} A across {drop:.3g} V")
+        resistors[name] = drop / current
+    return resistors
+
+
 # CALIBRATION DECK
 def clock_pattern(stop=STOP_TIME, period=CLOCK_PERIOD, slot=SLOT):
     """d_source lines of clk and addr3 to addr0: clk high for the first half of each period from 0, and the
@@ -96,7 +146,7 @@ def clock_pattern(stop=STOP_TIME, period=CLOCK_PERIOD, slot=SLOT):
     return "\n".join(rows) + "\n"
 
 
-def calibration_deck(env):
+def calibration_deck(env, parked):
     vdd = env["vdd"]
     library = ROOT / "build/logic/zq_cosim.so"
     if not library.exists():
@@ -117,8 +167,10 @@ def calibration_deck(env):
         "biref vdd zq_iref i = 10u * tanh(v(vdd, zq_iref) / 0.05)",
         "",
         "* PARKED LANES",
-        "* Both lanes send their park symbols at the reset codes into their far ends' DC resistance.",
-        *stack_lines("", PARK_GROUPS, {leg: 8 for leg in LEG_ORDER}, [f"{pin}" for pin in PINS]),
+        "* Both lanes send their park symbols at the reset codes into their far ends' DC resistance. The stack is static",
+        "* while calibration runs, so each conducting path stands as a resistor of its own V/I, from the operating",
+        "* point of the extracted stack on the same rails.",
+        *[f"rpark_{name} {a} {b} {parked[name]:.6g}" for name, (a, b) in PARKED_PATHS.items()],
         f"rfar_nrz txn_p txn_n {FAR_END_OHM:.4g}",
         f"rfar_pam txp_p txp_n {FAR_END_OHM:.4g}",
         "",
@@ -226,15 +278,13 @@ def decode_registers(registers):
     return codes, status
 
 
-def calibration_failure(status):
-    """Why a calibration failed, or None when it ended with done alone and no end bit."""
+def calibration_flags(status):
+    """What makes a calibration a failed one: a missing done, any other status bit and every end bit."""
     missing = [name for name in STATUS if name not in status]
     if missing:
         raise ValueError(f"no status bit {', '.join(missing)}")
-    raised = [name for name in STATUS if name != "done" and status[name]]
-    if status["done"] and not raised:
-        return None
-    return "done " + ("set" if status["done"] else "not set") + (", " + ", ".join(raised) if raised else "")
+    flags = [] if status["done"] else ["done missing"]
+    return flags + [name for name in STATUS if name != "done" and status[name]]
 
 
 # IMPEDANCE DECK
@@ -395,8 +445,13 @@ def zq():
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
 
+    log, cpu_parked = run(folder, "parked", parked_deck(env))
+    try:
+        parked = parked_resistors(log)
+    except ValueError as error:
+        sys.exit(f"bench zq: {error}, see {folder / 'parked.log'}")
     (folder / "pattern.txt").write_text(clock_pattern())
-    _, cpu_calibration = run(folder, "calibration", calibration_deck(env))
+    _, cpu_calibration = run(folder, "calibration", calibration_deck(env, parked))
     try:
         raw = rawfile.read(folder / "calibration.raw")
         data = {name[2:-1]: values for name, values in raw.items() if name.startswith("v(")}
@@ -405,9 +460,9 @@ def zq():
     except (ValueError, KeyError) as error:
         sys.exit(f"bench zq: {error}, see {folder / 'calibration.log'}")
     codes, status = decode_registers(registers)
-    failure = calibration_failure(status)
-    if failure:
-        sys.exit(f"bench zq: calibration failed ({failure}), codes {codes}, see {folder / 'calibration.log'}")
+    flags = calibration_flags(status)
+    if flags:
+        print(f"bench zq: calibration failed ({', '.join(flags)}), codes {codes}", file=sys.stderr)
 
     log, cpu_impedance = run(folder, "impedance", impedance_deck(env, codes))
     try:
@@ -430,6 +485,7 @@ def zq():
     figures = {"impedance_error_pct": abs(worst), "impedance_error_signed_pct": worst,
                "vi_error_signed_pct": worst_error_pct(large_signal)}
     figures.update({f"code_{leg}": codes[leg] for leg in LEG_ORDER})
+    figures["calibration_flags"] = len(flags)
     figures.update(status)
     figures["calibration_us"] = 1e6 * (finish - RESET_RELEASE)
     figures["wake_us"] = 1e6 * wake
@@ -442,7 +498,8 @@ def zq():
     for rail, (ohms, frequency) in rail_peaks.items():
         figures[f"{rail}_peak_ohm"] = ohms
         figures[f"{rail}_peak_mhz"] = frequency / 1e6
-    figures["cpu_s"] = cpu_calibration + cpu_impedance
+    figures.update({f"parked_{name}_ohm": ohms for name, ohms in parked.items()})
+    figures["cpu_s"] = cpu_parked + cpu_calibration + cpu_impedance
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

@@ -324,7 +324,7 @@ def test_calibration_with_done_alone_passes():
 
 
 @pytest.mark.parametrize("status, named", [(3, "busy"), (5, "ref_low"), (9, "ref_high"), (17, "timeout"),
-                                           (0, "no bit"), (4, "ref_low"), (2, "busy"), (16, "timeout")])
+                                           (0, "done missing"), (4, "ref_low"), (2, "busy"), (16, "timeout")])
 def test_calibration_with_a_flag_or_without_done_fails(status, named):
     with pytest.raises(model.ModelError) as error:
         model.check_calibration(status, 0)
@@ -337,11 +337,20 @@ def test_calibration_with_a_search_at_a_code_end_fails(bit):
     with pytest.raises(model.ModelError) as error:
         model.check_calibration(1, 1 << bit)
     assert f"zq_end = {1 << bit} ({model.LEG_ORDER[bit]})" in str(error.value)
-    assert "zq_status = 1 (done)" in str(error.value)
+    assert "zq_status = 1 (done alone)" in str(error.value)
+
+
+def test_calibration_flags_are_counted():
+    assert model.calibration_flags(1, 0) == ([], [])
+    assert model.calibration_flags(0, 0) == (["done missing"], [])
+    assert model.calibration_flags(1 | 4 | 16, 0b100001) == (["ref_low", "timeout"], ["nrz_up", "lsd_snk"])
+    with pytest.raises(model.CalibrationError) as error:
+        model.check_calibration(1 | 16, 0b10)
+    assert error.value.flags == 2 and error.value.status == 17 and error.value.end == 2
 
 
 def test_calibration_status_that_is_no_register_value_fails():
-    for status, end in ((1.5, 0), (1, float("nan")), (-1, 0), (1, -2), (float("inf"), 0)):
+    for status, end in ((1.5, 0), (1, float("nan")), (-1, 0), (1, -2), (float("inf"), 0), (32, 0), (1, 64)):
         with pytest.raises(model.ModelError):
             model.check_calibration(status, end)
 

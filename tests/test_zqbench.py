@@ -221,19 +221,58 @@ def status_bits(**raised):
 
 
 def test_only_done_alone_is_a_good_calibration():
-    assert zqbench.calibration_failure(status_bits(done=1)) is None
+    assert zqbench.calibration_flags(status_bits(done=1)) == []
     for name in zqbench.STATUS[1:]:
-        reason = zqbench.calibration_failure(status_bits(done=1, **{name: 1}))
-        assert reason is not None and name in reason
-    assert "not set" in zqbench.calibration_failure(status_bits())
-    assert "timeout" in zqbench.calibration_failure(status_bits(timeout=1))
+        assert zqbench.calibration_flags(status_bits(done=1, **{name: 1})) == [name]
+    assert zqbench.calibration_flags(status_bits()) == ["done missing"]
+    assert zqbench.calibration_flags(status_bits(timeout=1, end_lsd_snk=1)) == ["done missing", "timeout",
+                                                                                 "end_lsd_snk"]
 
 
 def test_a_status_without_every_bit_fails():
     status = status_bits(done=1)
     del status["end_lsd_snk"]
     with pytest.raises(ValueError, match="end_lsd_snk"):
-        zqbench.calibration_failure(status)
+        zqbench.calibration_flags(status)
+
+
+# PARKED LANES
+def parked_log(volts, vr1_amps, vr2_amps=None):
+    lines = [f"park_v {net} {value:.9g}" for net, value in volts.items()]
+    lines += [f"park_i vr1 {vr1_amps:.9g}", f"park_i vr2 {-vr1_amps if vr2_amps is None else vr2_amps:.9g}"]
+    return "noise\n" + "\n".join(lines) + "\n"
+
+
+def parked_volts():
+    # NRZ: 50 and 60 ohm legs around the far end, PAM4: 45 and 55 ohm
+    nrz = 0.9 / (50 + 60 + zqbench.FAR_END_OHM)
+    pam = 0.9 / (45 + 55 + zqbench.FAR_END_OHM)
+    return {"vdd": 1.8, "vm": 0.9, "vr1": 0.6, "vr2": 0.3, "vss": 0.0,
+            "txn_p": 1.8 - 50 * nrz, "txn_n": 0.9 + 60 * nrz, "txp_p": 0.9 - 45 * pam, "txp_n": 55 * pam}
+
+
+def test_parked_paths_give_their_own_resistance():
+    resistors = zqbench.parked_resistors(parked_log(parked_volts(), 3e-3))
+    assert resistors["nrz_up"] == pytest.approx(50) and resistors["nrz_dn"] == pytest.approx(60)
+    assert resistors["hsd_up"] == pytest.approx(45) and resistors["hsd_dn"] == pytest.approx(55)
+    assert resistors["s1"] == pytest.approx(100)
+
+
+def test_a_garbled_parked_log_fails():
+    volts = parked_volts()
+    with pytest.raises(ValueError, match="return"):
+        zqbench.parked_resistors(parked_log(volts, 3e-3, vr2_amps=-2e-3))
+    with pytest.raises(ValueError, match="s1"):
+        zqbench.parked_resistors(parked_log(volts, -3e-3))
+    volts["txn_p"], volts["txn_n"] = volts["txn_n"], volts["txn_p"]
+    with pytest.raises(ValueError, match="nrz"):
+        zqbench.parked_resistors(parked_log(volts, 3e-3))
+    volts = parked_volts()
+    del volts["vm"]
+    with pytest.raises(ValueError, match="lacks"):
+        zqbench.parked_resistors(parked_log(volts, 3e-3))
+    with pytest.raises(ValueError):
+        zqbench.parked_resistors(parked_log(parked_volts(), float("nan")))
 
 
 # RETURN LOSS

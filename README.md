@@ -187,9 +187,9 @@ step is decided twice with the comparator inputs swapped, and the code is the ce
 decisions disagree. The reference is checked first against a window scaled from iref, and a failed check, a step
 that never decides or the overall time-out restores the reset codes. zq_bias and the replicas are powered only
 while the sequencer is busy, which first waits 256 word clocks for them to settle. A calibration that does not end
-with done alone and no end bit is a failed calibration: bench `zq` stops with the status printed, and the model's
-calibration raises an error, so bench `blocks` and bench `lane` never judge a lane at codes that a failed
-calibration left.
+with done alone and no end bit is a failed calibration. Bench `zq` counts its flags for rows `calibration_status`
+and `calibration_status_typical`, bench `blocks` counts the model's for row `model_calibration_status` and gives no
+model eye for that corner, and bench `lane` stops, so no lane is judged at codes that a failed calibration left.
 
 The real-number model (`model/`, see its README) wraps the real logic and maps each symbol to driver levels from the
 legs' resistance against code, the regulators' droop and each lane's pulse response. Its parameters come from
