@@ -191,10 +191,27 @@ module tb_logic;
     end
   endtask
 
+  task automatic read_codes(output logic [5:0][3:0] codes);
+    logic [7:0] code;
+    for (int leg = 0; leg < 6; leg++) begin
+      read_register(CODE + 4'(leg), code);
+      codes[leg] = code[3:0];
+    end
+  endtask
+
+  function automatic string codes_text(input logic [5:0][3:0] codes);
+    return $sformatf("%0d %0d %0d %0d %0d %0d", codes[0], codes[1], codes[2], codes[3], codes[4], codes[5]);
+  endfunction
+
+  // A failed reference check or a time-out writes no codes, so the lanes resume on the codes they had. Those
+  // must differ from the reset codes, or a run that restored them would pass.
   task automatic failing_calibration(input real resistor, input logic [1:0] fault, input logic [7:0] flag,
-                                     input logic [5:0] ends, input string what);
+                                     input string what);
     logic [7:0] status, end_bits;
+    logic [5:0][3:0] held, found;
     int cycles;
+    read_codes(held);
+    check_that(held != {6{4'd8}}, {what, ": codes other than the reset codes before the run"});
     zq_ohm = resistor;
     comparator_fault = fault;
     calibrate(status, cycles);
@@ -203,9 +220,24 @@ module tb_logic;
     check_that(cycles <= OVERALL_TIMEOUT, $sformatf("%0s: ends within the overall time-out (%0d cycles)", what, cycles));
     check_that((status & (REF_LOW | REF_HIGH | TIMEOUT)) == flag,
            $sformatf("%0s: status %02h carries exactly flag %02h", what, status, flag));
-    check_that(end_bits[5:0] == ends, $sformatf("%0s: end bits %02h", what, end_bits));
-    expect_codes(4'd8, 4'd8, {what, ": reset codes"});
+    check_that(end_bits == 0, $sformatf("%0s: end bits %02h", what, end_bits));
+    read_codes(found);
+    check_that(found == held, $sformatf("%0s: codes %0s kept, read %0s", what, codes_text(held), codes_text(found)));
     zq_ohm = 200.0;
+    comparator_fault = 2'd0;
+  endtask
+
+  // A stuck comparator ends every search at an end, and the centre of the whole range, code 8, is written.
+  task automatic stuck_comparator(input logic [1:0] fault, input string what);
+    logic [7:0] status, end_bits;
+    int cycles;
+    comparator_fault = fault;
+    calibrate(status, cycles);
+    read_register(ZQ_END, end_bits);
+    check_that(status == DONE, $sformatf("%0s: status %02h is done alone", what, status));
+    check_that(cycles <= OVERALL_TIMEOUT, $sformatf("%0s: ends within the overall time-out (%0d cycles)", what, cycles));
+    check_that(end_bits == 8'h3f, $sformatf("%0s: end bits %02h", what, end_bits));
+    expect_codes(4'd8, 4'd8, what);
     comparator_fault = 2'd0;
   endtask
 
@@ -218,6 +250,66 @@ module tb_logic;
     check_that(end_bits == 0, {what, ": no search at an end"});
     expect_codes(4'd6, 4'd8, what);
   endtask
+
+  // WORD BOUNDARIES
+  // A word leaves the logic as two clk_ser cycles, the first launched with clk_word low. PRBS7 never holds
+  // eight equal NRZ bits, so a cycle of NRZ park symbols is always a parked one.
+  logic        watching = 1'b0;
+  logic        was_parked = 1'b0;
+  logic        lock_lost = 1'b0;
+  int          park_starts = 0, resumes = 0, split_words = 0, lanes_apart = 0;
+  int          code_changes = 0, exposed_changes = 0;
+  logic [23:0] codes_seen;
+
+  function automatic logic lanes_parked();
+    return model.nrz === 8'hff && model.pam_msb === 8'hff && model.pam_lsb === 8'h00;
+  endfunction
+
+  function automatic logic [23:0] code_lines();
+    return {model.code_lsd_snk, model.code_lsd_src, model.code_hsd_dn, model.code_hsd_up, model.code_nrz_dn,
+            model.code_nrz_up};
+  endfunction
+
+  always @(posedge model.clk_ser) begin
+    logic second_half, nrz_parked;
+    second_half = clk_word;
+    #100;
+    if (watching) begin
+      nrz_parked = model.nrz === 8'hff;
+      lanes_apart += int'(nrz_parked != (model.pam_msb === 8'hff && model.pam_lsb === 8'h00));
+      if (nrz_parked != was_parked) begin
+        if (nrz_parked)
+          park_starts++;
+        else
+          resumes++;
+        split_words += int'(second_half);
+      end
+      was_parked = nrz_parked;
+    end
+  end
+
+  // The codes change on a clk_word edge, so the cycles launched 2 ns before and 2 ns after it must be parked,
+  // with the calibration still busy.
+  always @(negedge clk_word)
+    codes_seen = code_lines();
+
+  always @(posedge clk_word)
+    if (watching) begin
+      #1000;
+      if (code_lines() != codes_seen) begin
+        code_changes++;
+        if (model.zq_en !== 1'b1 || !lanes_parked())
+          exposed_changes++;
+        @(posedge model.clk_ser);
+        #100;
+        if (!lanes_parked())
+          exposed_changes++;
+      end
+    end
+
+  always @(posedge rx_word_clock)
+    if (watching && !nrz_locked && !pam_locked)
+      lock_lost = 1'b1;
 
   // USER WORDS
   // Every word is recorded as sent, and the received symbols are matched against that record at the one
@@ -340,6 +432,47 @@ module tb_logic;
     repeat (4) @(posedge rx_word_clock);
     check_that(nrz_errors == 3, $sformatf("one flipped NRZ bit counted as 3 misses, counted %0d", nrz_errors));
 
+    // recalibration in the middle of PRBS7 on both lanes, from codes one step above the calibrated ones
+    begin
+      logic [5:0][3:0] calibrated, found;
+      int cycles, waited, nrz_before, pam_before;
+      read_codes(calibrated);
+      for (int leg = 0; leg < 6; leg++)
+        write_register(CODE + 4'(leg), {4'd0, calibrated[leg] + 4'd1});
+      words(8);
+      clear_checkers(1'b1, 1'b1);
+      expect_clean_run(1'b1, 1'b1, 16, "PRBS7 on codes one step up");
+
+      watching = 1'b1;
+      calibrate(status, cycles);
+      read_codes(found);
+      check_that(status == DONE, $sformatf("recalibration in service: status %02h", status));
+      check_that(found == calibrated, $sformatf("recalibration in service: codes %0s, calibrated after reset %0s",
+                                                codes_text(found), codes_text(calibrated)));
+
+      waited = 0;
+      while (!(nrz_locked && pam_locked) && waited < 64) begin
+        @(posedge rx_word_clock);
+        waited++;
+      end
+      check_that(nrz_locked && pam_locked, "recalibration in service: checkers lock again");
+      nrz_before = nrz_errors;
+      pam_before = pam_errors;
+      repeat (RUN_WORDS) @(posedge rx_word_clock);
+      watching = 1'b0;
+      check_that(nrz_locked && pam_locked && nrz_errors == nrz_before && pam_errors == pam_before,
+                 $sformatf("recalibration in service: %0d NRZ and %0d PAM4 errors after the lanes resume",
+                           nrz_errors - nrz_before, pam_errors - pam_before));
+      check_that(lock_lost, "recalibration in service: both checkers lose lock while the lanes are parked");
+      check_that(park_starts == 1 && resumes == 1,
+                 $sformatf("recalibration in service: lanes park %0d times and resume %0d times", park_starts, resumes));
+      check_that(split_words == 0, $sformatf("recalibration in service: %0d parks or resumes inside a word", split_words));
+      check_that(lanes_apart == 0, $sformatf("recalibration in service: lanes apart in %0d cycles", lanes_apart));
+      check_that(code_changes == 1 && exposed_changes == 0,
+                 $sformatf("recalibration in service: %0d code changes, %0d with a lane running or idle",
+                           code_changes, exposed_changes));
+    end
+
     // PRBS31 on both lanes while running, a long run
     write_register(MODE, 8'h33);
     nrz_check_prbs31 = 1'b1;
@@ -381,14 +514,14 @@ module tb_logic;
     user_word_run();
     write_register(MODE, 8'h03);
 
-    // calibration that cannot succeed, each followed by a good one
-    failing_calibration(1e12, 2'd0, REF_LOW, 6'h00, "zq resistor open");
-    good_calibration("recalibration after the open resistor");
-    failing_calibration(0.0, 2'd0, REF_HIGH, 6'h00, "zq resistor shorted");
-    failing_calibration(260.0, 2'd0, REF_LOW, 6'h00, "zq resistor 260 ohm");
-    failing_calibration(200.0, 2'd2, 8'h00, 6'h3f, "comparator stuck at 1");
-    failing_calibration(200.0, 2'd1, 8'h00, 6'h3f, "comparator stuck at 0");
-    failing_calibration(200.0, 2'd3, TIMEOUT, 6'h00, "comparator never ready");
+    // a good calibration, then calibrations that fail and keep its codes
+    good_calibration("calibration before the failures");
+    failing_calibration(1e12, 2'd0, REF_LOW, "zq resistor open");
+    failing_calibration(200.0, 2'd3, TIMEOUT, "comparator never ready");
+    failing_calibration(0.0, 2'd0, REF_HIGH, "zq resistor shorted");
+    failing_calibration(260.0, 2'd0, REF_LOW, "zq resistor 260 ohm");
+    stuck_comparator(2'd2, "comparator stuck at 1");
+    stuck_comparator(2'd1, "comparator stuck at 0");
     good_calibration("recalibration after the failures");
 
     // the lanes run again after calibration

@@ -36,7 +36,7 @@ module zq_seq #(
   localparam logic [2:0] CHECK_LOW  = 3'd6;
   localparam logic [2:0] CHECK_HIGH = 3'd7;
 
-  typedef enum logic [2:0] {IDLE, WAKE, SETTLE, STROBE, SAMPLE, FINISH} step_t;
+  typedef enum logic [2:0] {IDLE, WAKE, SETTLE, STROBE, SAMPLE, WRITE, FINISH} step_t;
   typedef enum logic [1:0] {FIRST, DOWN, UP} search_t;
 
   step_t                  step;
@@ -257,11 +257,11 @@ module zq_seq #(
 
               CHECK_HIGH: begin
                 ref_high <= votes == 2'd2;
-                if (ref_low || votes == 2'd2) begin
-                  step        <= FINISH;
-                  codes_out   <= {6{RESET_CODE}};
-                  codes_write <= 1'b1;
-                end else begin
+
+                // A flagged reference ends the run without a write, so the codes stay as they were.
+                if (ref_low || votes == 2'd2)
+                  step <= FINISH;
+                else begin
                   zq_sel     <= '0;
                   zq_code    <= codes_in[0];
                   start_code <= codes_in[0];
@@ -285,7 +285,7 @@ module zq_seq #(
                   zq_end[zq_sel]    <= next_low == 5'd0 || next_high == 5'd16;
 
                   if (zq_sel == LAST_LEG) begin
-                    step        <= FINISH;
+                    step        <= WRITE;
                     codes_write <= 1'b1;
                   end else begin
                     zq_sel     <= zq_sel + 3'd1;
@@ -302,7 +302,10 @@ module zq_seq #(
           end
         end
 
-        // Busy falls as the registers take the codes, so a read that sees done also sees them.
+        // The registers take the codes one clock before busy falls, so the lanes are still parked when the
+        // codes change, and a read that sees done also sees them.
+        WRITE: step <= FINISH;
+
         FINISH: begin
           step <= IDLE;
           busy <= 1'b0;
@@ -313,17 +316,18 @@ module zq_seq #(
       endcase
 
       // TIME-OUTS
-      // Either time-out restores the reset codes and ends at once, whatever the step. The overall
-      // count stops two short, so done rises within OVERALL_TIMEOUT clocks of the start.
-      if (busy && step != FINISH && ((step == SETTLE && wait_count == WAIT_WIDTH'(WAIT_LIMIT - 1))
-                   || (step == STROBE && !ready && wait_count == WAIT_WIDTH'(STEP_TIMEOUT - 1))
-                   || total_count == TOTAL_WIDTH'(OVERALL_TIMEOUT - 2))) begin
+      // Either time-out ends the calibration at once and writes no codes, so the lanes resume on the codes
+      // they had. An overall time-out on the clock of the last decision also cancels that decision's write.
+      // The overall count stops two short, so done rises within OVERALL_TIMEOUT clocks of the start.
+      if (busy && step != WRITE && step != FINISH
+          && ((step == SETTLE && wait_count == WAIT_WIDTH'(WAIT_LIMIT - 1))
+              || (step == STROBE && !ready && wait_count == WAIT_WIDTH'(STEP_TIMEOUT - 1))
+              || total_count == TOTAL_WIDTH'(OVERALL_TIMEOUT - 2))) begin
         step        <= FINISH;
         timeout     <= 1'b1;
         zq_strobe   <= 1'b0;
         zq_end      <= '0;
-        codes_out   <= {6{RESET_CODE}};
-        codes_write <= 1'b1;
+        codes_write <= 1'b0;
       end
     end
   end

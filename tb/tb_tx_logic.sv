@@ -523,6 +523,57 @@ module tb_tx_logic;
       lane_powered_cycles++;
   end
 
+  // WORD BOUNDARIES OF THE CALIBRATING LOGIC
+  // A word leaves as two clk_ser cycles, the first launched with clk_word low. PRBS7 never holds eight equal
+  // NRZ bits, so a cycle of NRZ park symbols is always a parked cycle.
+  bit watching = 1'b0;
+  bit was_parked = 1'b0;
+  int park_starts = 0;
+  int resumes = 0;
+  int split_words = 0;
+  int lanes_apart = 0;
+  int code_changes = 0;
+  int exposed_changes = 0;
+
+  function automatic bit product_parked();
+    return product_nrz === 8'hff && product_msb === 8'hff && product_lsb === 8'h00;
+  endfunction
+
+  always @(negedge clk_ser)
+    if (watching) begin
+      bit nrz_parked;
+      bit pam_parked;
+      nrz_parked = product_nrz === 8'hff;
+      pam_parked = product_msb === 8'hff && product_lsb === 8'h00;
+      lanes_apart += nrz_parked != pam_parked;
+      if (nrz_parked != was_parked) begin
+        if (nrz_parked)
+          park_starts++;
+        else
+          resumes++;
+        split_words += word_level;
+      end
+      was_parked = nrz_parked;
+    end
+
+  // The codes change on a clk_word edge, so the cycles launched 2 ns before and 2 ns after it must be parked,
+  // with busy still high.
+  always @(posedge clk_word)
+    if (watching) begin
+      logic [5:0][3:0] codes_before;
+      codes_before = product_codes;
+      #1;
+      if (product_codes != codes_before) begin
+        code_changes++;
+        if (product_zq_en !== 1'b1 || !product_parked())
+          exposed_changes++;
+        @(posedge clk_ser);
+        #1;
+        if (!product_parked())
+          exposed_changes++;
+      end
+    end
+
   task automatic wait_calibration(output logic [7:0] status, output int waited);
     waited = 0;
     do begin
@@ -773,6 +824,49 @@ module tb_tx_logic;
       check("lanes run prbs7 after calibration",
             product_nrz_locked && product_pam_locked && product_nrz_errors == 0 && product_pam_errors == 0);
 
+      // RECALIBRATION IN SERVICE
+      // Codes one step off the calibrated ones, so that the recalibration must change them.
+      begin
+        logic [5:0][3:0] calibrated;
+        int nrz_errors_after;
+        int pam_errors_after;
+
+        calibrated = product_codes;
+        for (int k = 0; k < 6; k++)
+          product_write(ADDR_CODE + 4'(k), 8'(calibrated[k] + 4'd1));
+        repeat (10) @(posedge clk_ser);
+        check("lanes run prbs7 on the codes written",
+              product_nrz_locked && product_pam_locked && product_nrz_errors == 0 && product_pam_errors == 0);
+
+        watching = 1'b1;
+        was_parked = 1'b0;
+        product_write(ADDR_ZQ_CTRL, 8'h01);
+        wait_calibration(status, waited);
+        check($sformatf("recalibration in service: status %02h", status), status == 8'h01);
+        check("recalibration in service: calibrated codes again", product_codes == calibrated);
+
+        waited = 0;
+        while (!(product_nrz_locked && product_pam_locked) && waited < 100) begin
+          @(posedge clk_ser);
+          waited++;
+        end
+        check("recalibration in service: checkers lock again", product_nrz_locked && product_pam_locked);
+        nrz_errors_after = product_nrz_errors;
+        pam_errors_after = product_pam_errors;
+        repeat (60) @(posedge clk_ser);
+        watching = 1'b0;
+        check("recalibration in service: no errors after the lanes resume",
+              product_nrz_locked && product_pam_locked && product_nrz_errors == nrz_errors_after
+              && product_pam_errors == pam_errors_after);
+        check($sformatf("recalibration in service: lanes park %0d times and resume %0d times", park_starts, resumes),
+              park_starts == 1 && resumes == 1);
+        check($sformatf("recalibration in service: %0d parks or resumes inside a word", split_words),
+              split_words == 0);
+        check($sformatf("recalibration in service: lanes apart in %0d cycles", lanes_apart), lanes_apart == 0);
+        check($sformatf("recalibration in service: %0d code changes, %0d with a lane running", code_changes,
+                        exposed_changes), code_changes == 1 && exposed_changes == 0);
+      end
+
       // Code writes are dropped while busy and taken after.
       product_write(ADDR_ZQ_CTRL, 8'h03);
       product_write(ADDR_CODE, 8'h02);
@@ -791,7 +885,7 @@ module tb_tx_logic;
       wait_calibration(status, waited);
       product_read(ADDR_ZQ_END, value);
       check($sformatf("stuck comparator status %02h end %02h", status, value), status == 8'h01 && value == 8'h3f);
-      check("stuck comparator leaves the reset codes", product_codes == {6{4'd8}});
+      check("stuck comparator writes code 8, the centre of the whole range", product_codes == {6{4'd8}});
 
       comparator.mode = 0;
       comparator.low_error = 4.0;
@@ -800,13 +894,14 @@ module tb_tx_logic;
       wait_calibration(status, waited);
       product_read(ADDR_ZQ_END, value);
       check($sformatf("open reference status %02h", status), status == 8'h05 && value == 8'h00);
-      check("open reference restores the reset codes", product_codes == {6{4'd8}});
+      check("open reference keeps the codes", product_codes == {4'd11, {5{4'd8}}});
 
       comparator.low_error = -5.0;
       comparator.high_error = 4.0;
       product_write(ADDR_ZQ_CTRL, 8'h01);
       wait_calibration(status, waited);
       check($sformatf("shorted reference status %02h", status), status == 8'h09);
+      check("shorted reference keeps the codes", product_codes == {4'd11, {5{4'd8}}});
 
       comparator.high_error = -5.0;
       comparator.mode = 3;
@@ -814,7 +909,7 @@ module tb_tx_logic;
       product_write(ADDR_ZQ_CTRL, 8'h01);
       wait_calibration(status, waited);
       check($sformatf("no ready status %02h", status), status == 8'h11);
-      check("no ready restores the reset codes", product_codes == {6{4'd8}});
+      check("no ready keeps the codes", product_codes == {4'd11, 4'd8, 4'd8, 4'd8, 4'd3, 4'd8});
       check("strobe low after the time-out", !product_strobe);
       check("powered down after the time-out", product_zq_en === 1'b0);
 

@@ -49,6 +49,7 @@ module zq_harness #(
 
   // MONITOR
   int       decisions = 0;
+  int       writes = 0;
   int       violations = 0;
   realtime  last_change = 0.0;
   realtime  woke_at = 0.0;
@@ -66,6 +67,17 @@ module zq_harness #(
 
   always @(posedge zq_en)
     woke_at = $realtime;
+
+  // The codes must change while busy, so that the lanes are still parked.
+  always @(posedge clk)
+    if (codes_write) begin
+      writes++;
+      #1;
+      if (!busy) begin
+        violations++;
+        $display("FAIL %m: codes taken with busy low at %0t", $realtime);
+      end
+    end
 
   // The calibration circuits are powered from the start to done, and never while idle.
   always @(negedge clk)
@@ -109,6 +121,7 @@ module zq_harness #(
   // Runs one calibration and returns the clock cycles from start to done.
   task automatic run(output int cycles);
     decisions = 0;
+    writes = 0;
     @(negedge clk);
     start = 1'b1;
     started_at = cycle;
@@ -131,6 +144,39 @@ module tb_zq_seq;
 
   zq_harness #(.OVERALL_TIMEOUT(OVERALL)) main (.clk (clk), .rst_n (rst_n));
   zq_harness #(.OVERALL_TIMEOUT(SHORT_OVERALL)) short_run (.clk (clk), .rst_n (rst_n));
+
+  // TIME-OUT AROUND THE LAST DECISION
+  // A full run from codes 8 decides for the last time on its 673rd clock, so these overall time-outs fall
+  // on either side of that decision and of the clock on which its codes are taken.
+  localparam int EDGE_FIRST = 671;
+  localparam int EDGE_RUNS = 6;
+
+  event            edge_start;
+  int              edge_finished = 0;
+  int              edge_cycles [EDGE_RUNS];
+  int              edge_writes [EDGE_RUNS];
+  int              edge_violations [EDGE_RUNS];
+  bit              edge_timed_out [EDGE_RUNS];
+  logic [5:0][3:0] edge_codes [EDGE_RUNS];
+
+  for (genvar n = 0; n < EDGE_RUNS; n++) begin : edge_run
+    zq_harness #(.OVERALL_TIMEOUT(EDGE_FIRST + n)) harness (.clk (clk), .rst_n (rst_n));
+
+    initial begin
+      int cycles;
+      @(edge_start);
+      harness.codes = {6{4'd8}};
+      harness.comparator.set_trips(6.4, 9.3, 3.7, 12.2, 7.6, 10.1);
+      harness.comparator.offset = 0.25;
+      harness.run(cycles);
+      edge_cycles[n] = cycles;
+      edge_writes[n] = harness.writes;
+      edge_violations[n] = harness.violations;
+      edge_timed_out[n] = harness.timeout;
+      edge_codes[n] = harness.codes;
+      edge_finished++;
+    end
+  end
 
   int passed = 0;
   int failed = 0;
@@ -198,11 +244,13 @@ module tb_zq_seq;
     main.comparator.answered = 0;
   endtask
 
-  // Checks the status, the written codes and the end of one finished run.
+  // Checks the status, the written codes and the end of one finished run. A failed reference check or a
+  // time-out writes nothing, and every other run writes its codes once.
   task automatic check_result(input string name, input logic [5:0][3:0] codes, input bit low, input bit high,
                               input bit timed_out, input logic [5:0] ends, input int cycles, input int limit);
     $display("%s: %0d decisions in %0d cycles", name, main.decisions, cycles);
     check({name, ": done and idle"}, main.done && !main.busy && !main.zq_strobe);
+    check({name, $sformatf(": %0d code writes", main.writes)}, main.writes == (low || high || timed_out ? 0 : 1));
     check({name, ": powered down"}, !main.zq_en);
     check({name, $sformatf(": codes %s, expected %s", codes_text(main.codes), codes_text(codes))},
           main.codes == codes);
@@ -287,10 +335,12 @@ module tb_zq_seq;
     end
 
     // NO READY
+    // A time-out keeps the codes that the run started from.
     main.codes = {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2};
     set_main(0.25, 3);
     main.run(cycles);
-    check_result("no ready", {6{4'd8}}, 0, 0, 1, '0, cycles, main.WAKE_CYCLES + 4 + 16 + 4);
+    check_result("no ready", {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2}, 0, 0, 1, '0, cycles,
+                 main.WAKE_CYCLES + 4 + 16 + 4);
     check("no ready: one decision tried", main.decisions == 1);
 
     // Ready stops after eight decisions, inside the search of the first leg type.
@@ -298,22 +348,32 @@ module tb_zq_seq;
     set_main(0.25, 0);
     main.comparator.ready_limit = 8;
     main.run(cycles);
-    check_result("ready stops", {6{4'd8}}, 0, 0, 1, '0, cycles, OVERALL);
+    check_result("ready stops", {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2}, 0, 0, 1, '0, cycles, OVERALL);
     check("ready stops: on the ninth decision", main.decisions == 9);
+
+    // Ready stops in the search of the third leg type, after two codes were found.
+    main.codes = {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2};
+    set_main(0.25, 0);
+    main.comparator.ready_limit = 30;
+    main.run(cycles);
+    check_result("ready stops in the third leg", {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2}, 0, 0, 1, '0, cycles,
+                 OVERALL);
+    check($sformatf("ready stops in the third leg: %0d decisions", main.decisions),
+          main.decisions == 31 && main.zq_sel == 3'd2);
 
     // REFERENCE CHECK
     main.codes = {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2};
     set_main(0.25, 0);
     main.comparator.low_error = 4.0;
     main.run(cycles);
-    check_result("reference low", {6{4'd8}}, 1, 0, 0, '0, cycles, OVERALL);
+    check_result("reference low", {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2}, 1, 0, 0, '0, cycles, OVERALL);
     check("reference low: only the reference decided", main.decisions == 4);
 
     main.codes = {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2};
     set_main(-0.3, 0);
     main.comparator.high_error = 4.0;
     main.run(cycles);
-    check_result("reference high", {6{4'd8}}, 0, 1, 0, '0, cycles, OVERALL);
+    check_result("reference high", {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2}, 0, 1, 0, '0, cycles, OVERALL);
     check("reference high: only the reference decided", main.decisions == 4);
 
     // A current inside the offset band of a limit is not flagged.
@@ -330,7 +390,7 @@ module tb_zq_seq;
     main.codes = {6{4'd8}};
     set_main(0.25, 0);
     main.comparator.decide_ns = 80.0;
-    short_run.codes = {6{4'd8}};
+    short_run.codes = {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2};
     short_run.comparator.set_trips(trips[0], trips[1], trips[2], trips[3], trips[4], trips[5]);
     short_run.comparator.offset = 0.25;
     short_run.comparator.decide_ns = 80.0;
@@ -340,10 +400,36 @@ module tb_zq_seq;
     join
     check_result("slow comparator", expected, 0, 0, 0, '0, cycles, OVERALL);
     check("slow comparator: longer than the short time-out", cycles > SHORT_OVERALL);
-    check("overall time-out: flag and reset codes",
-          short_run.done && short_run.timeout && !short_run.busy && short_run.codes == {6{4'd8}});
+    check("overall time-out: flag and the codes it started from",
+          short_run.done && short_run.timeout && !short_run.busy && short_run.writes == 0
+          && short_run.codes == {4'd3, 4'd12, 4'd5, 4'd10, 4'd7, 4'd2});
     check($sformatf("overall time-out: %0d cycles within %0d", short_cycles, SHORT_OVERALL),
           short_cycles <= SHORT_OVERALL + 2);
+
+    // A run that times out writes nothing, even on the clock of its last decision, and one that does not
+    // writes its codes once. Both end within the overall time-out.
+    trips = '{6.4, 9.3, 3.7, 12.2, 7.6, 10.1};
+    expect_from_trips(0.25);
+    -> edge_start;
+    wait (edge_finished == EDGE_RUNS);
+    begin
+      int timed_out;
+      timed_out = 0;
+      for (int n = 0; n < EDGE_RUNS; n++) begin
+        string name;
+        name = $sformatf("overall time-out %0d", EDGE_FIRST + n);
+        $display("%s: timeout %b, %0d writes, %0d cycles", name, edge_timed_out[n], edge_writes[n], edge_cycles[n]);
+        timed_out += edge_timed_out[n];
+        if (edge_timed_out[n])
+          check({name, ": nothing written"}, edge_writes[n] == 0 && edge_codes[n] == {6{4'd8}});
+        else
+          check({name, ": codes written once"}, edge_writes[n] == 1 && edge_codes[n] == expected);
+        check({name, ": done in time"}, edge_cycles[n] <= EDGE_FIRST + n + 1);
+        check({name, ": protocol"}, edge_violations[n] == 0);
+      end
+      check($sformatf("overall time-out around the last decision: %0d of %0d timed out", timed_out, EDGE_RUNS),
+            timed_out == 3);
+    end
 
     // RESET DURING CALIBRATION
     main.codes = {6{4'd8}};

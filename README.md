@@ -184,9 +184,15 @@ conducting, so the other lane keeps VM, and the stack turns off only when both l
 Calibration takes the six leg types in turn. The mirrored zq current (a third of it for the LSD legs) flows through
 the quarter-scale replica of the leg, whose node is compared with a quarter tap across the leg's own rails. Every
 step is decided twice with the comparator inputs swapped, and the code is the centre of the band where the two
-decisions disagree. The reference is checked first against a window scaled from iref, and a failed check, a step
-that never decides or the overall time-out restores the reset codes. zq_bias and the replicas are powered only
-while the sequencer is busy, which first waits 256 word clocks for them to settle.
+decisions disagree. The reference is checked first against a window scaled from iref. A failed check, a step that
+never decides or the overall time-out writes no codes and only sets its status bit, so the lanes keep the codes
+they had, and the reset codes come from reset alone. A search that ends at code 0 or 15 keeps that code, the nearest
+the leg can reach, and flags it in zq_end. zq_bias and the replicas are powered only while the sequencer is busy,
+which first waits 256 word clocks for them to settle.
+
+A recalibration can run in service, started by software through zq_ctrl while the lanes send data. Both lanes park
+on a word boundary, the registers take the new codes one word clock before busy falls while the lanes are still
+parked, and the lanes resume on a word boundary.
 
 The real-number model (`model/`, see its README) wraps the real logic and maps each symbol to driver levels from the
 legs' resistance against code, the regulators' droop and each lane's pulse response. Its parameters come from

@@ -150,14 +150,24 @@ reset test (row logic_reset).
 | reset | zq_en low |
 | calibration after reset | done alone, codes 6 to 8 |
 | PRBS7 both lanes, then one flipped NRZ decision | no errors, then exactly 3 misses counted |
+| recalibration in PRBS7 on both lanes, from codes one step up | done alone, the codes calibrated after reset, see below |
 | PRBS31 both lanes while running, 64000 symbols per lane | lock and no errors |
 | NRZ disabled, then PAM4 disabled | parked lane on its park symbol, the other without errors |
 | both lanes disabled, then enabled | stack_en low and far ends at zero, then lock and no errors |
 | user words on both lanes | every symbol equal to the word sent |
-| zq resistor open, shorted, 260 ohm | ref_low, ref_high, ref_low, reset codes, within the overall time-out |
-| comparator stuck at 1, stuck at 0 | every zq_end bit set, codes 8, within the overall time-out |
-| comparator never ready | timeout, reset codes |
+| calibration before the failures | done alone, codes 6 to 8 |
+| zq resistor open, comparator never ready | ref_low, timeout, codes kept, within the overall time-out |
+| zq resistor shorted, 260 ohm | ref_high, ref_low, codes kept, within the overall time-out |
+| comparator stuck at 1, stuck at 0 | every zq_end bit set, codes 8 written, within the overall time-out |
 | recalibration after the failures | done alone, codes 6 to 8, then PRBS7 without errors |
+
+A failed calibration must keep codes other than the reset codes, so that a run which restored them would fail.
+The recalibration in service is watched at the logic's symbol lines, where a word leaves as two clk_ser cycles and
+the first is launched with clk_word low:
+
+- both lanes park once and resume once, in the same cycles, each time on the first cycle of a word
+- the codes change once, with zq_en still high and the cycles launched 2 ns before and after that clk_word edge parked
+- both checkers lose lock while the lanes are parked, lock again by themselves and count no error over 64 words
 
 Every calibration in the table, the failing ones included, must hold zq_en high for more than the wake-up
 and drop it by the time done is read.
