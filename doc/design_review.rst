@@ -390,8 +390,9 @@ Findings on the extracted lane
    * - X8
      - tb_stack takes dV/dI only at each leg's nominal code with a one-sided step.
      - medium
-     - Not built yet.
-     - Not covered yet.
+     - tb_stack steps every leg's pin 1 mV up and 1 mV down from its service point at codes 0, 8 and 15. It prints
+       the worst deviation from V/I in magnitude and with its sign, with the leg and code where it occurs.
+     - Row ``leg_linearity`` of ``signoff/stack.toml`` on bench ``tb_stack``.
    * - X9
      - The model calibrated on a fixed reference window, short current and comparator offset at every corner.
      - low

@@ -160,7 +160,7 @@ corners, and the layout fault (a met2 bar that shorts two resistor groups, which
    * - Wiring capacitance of a gate
      - 5.3 fF to 95.9 fF, 20.4 fF median
    * - tb_stack at tt, r_small_vs_vi_pct
-     - 0.90%, as on the schematic (limit 3%)
+     - 0.91% (hsd_up at code 15), as on the schematic (limit 3%)
 
 Magic extracts one device per finger, 2572 transistor lines (2520 fingers and 52 dummy fingers) against 75 in the
 schematic, and it writes no diffusion squares (``nrd``, ``nrs``), which the kit's models use for the source and
