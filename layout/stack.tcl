@@ -32,14 +32,16 @@ set bands {
     {{nrz_up_p} * {nrz_up_n}}
     {{nrz_dn_n *}}
     {{hsd_dn_p *}}
-    {{hsd_up_p lsd_src_p} * {hsd_up_n lsd_src_n}}
-    {{s1_snk} {lsd_snk_p} * {lsd_snk_n} {s1_src}}
+    {{hsd_up_p} * {lsd_src_p}}
+    {{hsd_up_n} * {lsd_src_n}}
+    {{lsd_snk_p} * {lsd_snk_n}}
+    {{s1_src} * {s1_snk}}
     {{s2} *}
     {{hsd_dn_n *}}
 }
 if {[info exists env(STACK_BANDS)]} {set bands $env(STACK_BANDS)}
 # buses in the trunk from left to right, each pin on the side of its blocks
-set globals {txp_p txn_p vdd vm vr1 vss vr2 s1_mid txn_n txp_n}
+set globals {txp_p txn_p vdd vm txp_n vr1 vss vr2 s1_mid txn_n}
 
 # Gate contacts on one side need a finger pitch of 0.54 um. The generator's own 0.48 um pitch
 # alternates them top and bottom, which would leave the drains no way out.
@@ -47,8 +49,8 @@ set pitch 0.54
 set res_pitch 1.48
 set column 1.6      ;# met4 columns of the well ties
 set column_pitch 2.0
-set strap 1.2       ;# met4 straps from rails to feeders, 5 mA through 2 or more via4 cuts
-set strap_pitch 5.0
+set strap_pitch 5.0 ;# met4 straps from rails to feeders, 1.9 um or more, 12 mA
+set strap_space 0.6
 
 # Widths for 6 mA on every output and rail path, from the kit's average current limits at Tj = 90 C
 # (met1 and met2 2.8 mA/um, met3 and met4 6.8 mA/um, met5 10.17 mA/um, and per cut mcon 0.36, via 0.29,
@@ -59,9 +61,9 @@ set stub 0.9        ;# drain stubs on met2 and met4, 2.5 mA, 4 cuts of via2 or v
 set track 1.0       ;# drain channel on met3, 6.8 mA for the 3.3 mA of the base
 set track_pitch 1.4
 set gate_track 0.4  ;# gate on met2, whose charge reverses at every edge, so no average limit applies
-set feeder 7.0      ;# met5 feeders of pins, 71 mA, while those of sources fill the room under the rails
+set feeder 10.0     ;# met5 feeders of pins, 10 um or more, 101 mA
 set ring_feeder 1.6 ;# met5 feeders of well ties, which carry no current
-set bus 6.0         ;# met4 buses in the trunk, 41 mA
+set bus 2.0         ;# met4 buses in the trunk, 13 mA, fed at every band
 
 # SHAPES
 set ox 0
@@ -182,7 +184,8 @@ proc centroid {counts} {
 # channel, the resistor row and the pin rail. Returns width, height and the met4 columns to the feeders.
 proc block {legs {gap 0}} {
     global leg pitch res_pitch column column_pitch rail drain_rail stub track track_pitch gate_track \
-        strap strap_pitch
+        strap_pitch strap_space
+    set legs [lsearch -all -inline -not -exact $legs "*"]
     set type [lindex $leg([lindex $legs 0]) 0]
     set pin [lindex $leg([lindex $legs 0]) 5]
     set body [lindex $leg([lindex $legs 0]) 7]
@@ -289,10 +292,12 @@ proc block {legs {gap 0}} {
     set gate_stubs {}
     set drain_stubs {}
     set gap_x -1
+    set finger_x {}
     foreach g $fingers {
         lassign $g name k nf source w
         set x0 [expr {$x_row + $slot * $pitch}]
         if {$name eq "gap"} {
+            lappend finger_x {}
             set gap_x $x0
             incr slot [expr {$nf + 2}]
             continue
@@ -306,6 +311,7 @@ proc block {legs {gap 0}} {
         set xg1 [expr {$x0 + ($nf - 0.5) * $pitch}]
         rect m1 [expr {$xg0 - 0.145}] [expr {$gy - 0.115}] [expr {$xg1 + 0.145}] [expr {$gy + 0.115}]
         set rail_y [expr {$ys + [lsearch $sources $source] * ($rail + 0.3)}]
+        lappend finger_x [list $x0 [expr {$x0 + $nf * $pitch}] $top $rail_y]
         for {set i 0} {$i <= $nf} {incr i} {
             set x [expr {$x0 + $i * $pitch}]
             if {$name eq "dummy" || $i % 2 == 0} {
@@ -424,6 +430,16 @@ proc block {legs {gap 0}} {
         }
     }
 
+    # each group's finger and resistor spans, for the metal estimate
+    set groups {}
+    foreach g $columns fx $finger_x xs $res_x {
+        lassign $g name k n
+        if {$name in {dummy gap}} continue
+        lassign $fx f1 f2 top rail_y
+        lappend groups [list $name $k $n $f1 $f2 [expr {[lindex $xs 0] - 0.45}] [expr {[lindex $xs end] + 0.45}] \
+            $top $rail_y]
+    }
+
     # resistor groups down to the drain channel on met4
     foreach s $res_stubs {
         lassign $s t x
@@ -453,8 +469,10 @@ proc block {legs {gap 0}} {
     }
 
     # Source rails and the pin rail run on met2 and met3, each strapped on met4 every 5 um. The straps of a
-    # second source rail sit half way between those of the first.
+    # second source rail sit half way between those of the first, and each rail's straps fill its share of the
+    # pitch, which shortens every leg's path to its feeder.
     set taps {}
+    set strap [expr {$strap_pitch / [llength $sources] - $strap_space}]
     foreach n $sources {
         set i [lsearch $sources $n]
         set y [expr {$ys + $i * ($rail + 0.3)}]
@@ -475,6 +493,7 @@ proc block {legs {gap 0}} {
     rect m2 $res_left $y1 $res_right $y2
     rect m3 $res_left $y1 $res_right $y2
     rect via2 [expr {$res_left + 0.1}] [expr {$y1 + 0.1}] [expr {$res_right - 0.1}] [expr {$y2 - 0.1}]
+    set strap [expr {$strap_pitch - $strap_space}]
     for {set x [expr {$res_left + 0.5}]} {$x + $strap < $res_right} {set x [expr {$x + $strap_pitch}]} {
         if {$gap_x >= 0 && $x + $strap > $gap_x - 0.5 && $x < $gap_x + $gap_slots * $pitch + 0.5} continue
         rect m4 $x $y1 [expr {$x + $strap}] $y2
@@ -494,7 +513,39 @@ proc block {legs {gap 0}} {
         lappend taps [list $n ring $xc [expr {$xc + $column}] $y [expr {$y + 0.6}] $y]
         incr i
     }
-    return [list [expr {$x_tap + $i * $column_pitch + 1.0}] [expr {$ytop + 1.0}] $taps $gap_x]
+    return [list [expr {$x_tap + $i * $column_pitch + 1.0}] [expr {$ytop + 1.0}] $taps $gap_x $groups]
+}
+
+# the feeder that a strap lands on: its own kind on its net, else any other on that net
+proc tap_feeder {feeders n role} {
+    foreach choice [list $role source pin ring] {
+        set i 0
+        foreach g $feeders {
+            if {[lindex $g 0] eq $n && [lindex $g 1] eq $choice} {return $i}
+            incr i
+        }
+    }
+    return -1
+}
+
+# each feeder runs from its outermost strap to its bus
+proc feeder_spans {taps feeders} {
+    global x_bus globals bus
+    set spans {}
+    foreach g $feeders {
+        set xb [expr {$x_bus + [lsearch $globals [lindex $g 0]] * ($bus + 0.4)}]
+        lappend spans [list $xb [expr {$xb + $bus}]]
+    }
+    foreach t $taps {
+        lassign $t n role x1 x2
+        set i [tap_feeder $feeders $n $role]
+        if {$i < 0} continue
+        lassign [lindex $spans $i] a b
+        lset spans $i [list [expr {min($a, $x1)}] [expr {max($b, $x2)}]]
+    }
+    set result {}
+    foreach s $spans {lappend result [list [expr {[lindex $s 0] - 0.4}] [expr {[lindex $s 1] + 0.4}]]}
+    return $result
 }
 
 # CELL
@@ -511,8 +562,7 @@ foreach band $bands {
     foreach legs $band {
         if {$legs eq "*"} continue
         set split [expr {"*" in $legs}]
-        set names [lsearch -all -inline -not -exact $legs "*"]
-        lassign [block $names [expr {$split ? $trunk : 0}]] w h taps gap_x
+        lassign [block $legs [expr {$split ? $trunk : 0}]] w h taps gap_x
         dict set widths $legs [list $w $gap_x]
     }
 }
@@ -558,13 +608,20 @@ foreach band $bands {
         set oy $y
         set split [expr {"*" in $legs}]
         set names [lsearch -all -inline -not -exact $legs "*"]
-        lassign [block $names [expr {$split ? $trunk : 0}]] w h block_taps
+        lassign [block $legs [expr {$split ? $trunk : 0}]] w h block_taps gap_x groups
         foreach t $block_taps {
             lassign $t n role x1 x2 y1 y2 limit
             lappend taps [list $n $role [expr {$x + $x1}] [expr {$x + $x2}] [expr {$y + $y1}] [expr {$y + $y2}] \
                 [expr {$y + $limit}]]
         }
         puts "block $names: x [grid $x] to [grid [expr {$x + $w}]], y [grid $y] to [grid [expr {$y + $h}]]"
+        foreach g $groups {
+            lassign $g name k n f1 f2 r1 r2 finger_top rail_y
+            puts "group $name $k: band [expr {[llength $band_list] + 1}], $n units,\
+                source [lindex $leg($name) 6] x [grid [expr {$x + $f1}]] to [grid [expr {$x + $f2}]],\
+                pin [lindex $leg($name) 5] x [grid [expr {$x + $r1}]] to [grid [expr {$x + $r2}]],\
+                fingers up to [grid [expr {$y + $finger_top}]], source rail at [grid [expr {$y + $rail_y}]]"
+        }
         set top [expr {max($top, $y + $h)}]
     }
 
@@ -585,19 +642,36 @@ foreach band $bands {
             lappend ties $n
         }
     }
+    # Source feeders on either side of the trunk stand side by side, each up to the highest rail's top. Those
+    # that overlap share the room under the rails.
     set feeders {}
     set order [lsort -stride 2 -index 1 -real $sources]
-    set width 12.0
-    set i 0
-    foreach {n limit} $order {
-        set width [expr {min($width, ($limit - $y - 0.5 - 1.6 * $i) / ($i + 1))}]
-        incr i
+    set tentative {}
+    foreach {n limit} $order {lappend tentative [list $n source 0 0]}
+    set spans [feeder_spans $taps $tentative]
+    set apart 1
+    foreach a $spans {
+        foreach b $spans {
+            if {$a ne $b && [lindex $a 0] < [lindex $b 1] + 1.6 && [lindex $b 0] < [lindex $a 1] + 1.6} {set apart 0}
+        }
     }
-    if {$width < 3.0} {error "no room for the source feeders of the band at $y"}
     set fy [expr {$y + 0.5}]
-    foreach {n limit} $order {
-        lappend feeders [list $n source $fy [expr {$fy + $width}]]
-        set fy [expr {$fy + $width + 1.6}]
+    if {$apart} {
+        set top_limit [lindex $order end]
+        foreach {n limit} $order {lappend feeders [list $n source $fy $top_limit]}
+        set fy [expr {$top_limit + 1.6}]
+    } else {
+        set width 12.0
+        set i 0
+        foreach {n limit} $order {
+            set width [expr {min($width, ($limit - $y - 0.5 - 1.6 * $i) / ($i + 1))}]
+            incr i
+        }
+        if {$width < 3.0} {error "no room for the source feeders of the band at $y"}
+        foreach {n limit} $order {
+            lappend feeders [list $n source $fy [expr {$fy + $width}]]
+            set fy [expr {$fy + $width + 1.6}]
+        }
     }
     foreach n $ties {
         lappend feeders [list $n ring $fy [expr {$fy + $ring_feeder}]]
@@ -616,6 +690,52 @@ foreach band $bands {
         lappend feeders [list $n pin $fy [expr {$fy + $feeder}]]
         incr i
     }
+
+    # The free metal5 between the source and pin feeders goes a third to the top source feeders, with the ring
+    # feeders moved up over them, and the rest to the narrower pin feeders. A pin feeder grows down to the
+    # nearest feeder under its span, so pins on either side of the trunk share the room. Straps still end at
+    # their limits.
+    set low [expr {$y + 0.5}]
+    set high $band_top
+    foreach f $feeders {
+        lassign $f n role fy1 fy2
+        if {$role eq "pin"} {set high [expr {min($high, $fy1)}]} else {set low [expr {max($low, $fy2)}]}
+    }
+    set grow [expr {max(0, ($high - $low - 1.6) / 3)}]
+    set source_top 0
+    foreach f $feeders {
+        if {[lindex $f 1] eq "source"} {set source_top [expr {max($source_top, [lindex $f 3])}]}
+    }
+    set i 0
+    foreach f $feeders {
+        lassign $f n role fy1 fy2
+        if {$role eq "ring" || ($role eq "source" && $fy2 == $source_top)} {
+            lset feeders $i 3 [expr {$fy2 + $grow}]
+            if {$role eq "ring"} {lset feeders $i 2 [expr {$fy1 + $grow}]}
+        }
+        incr i
+    }
+    set spans [feeder_spans $taps $feeders]
+    set pin_order {}
+    set i 0
+    foreach f $feeders {
+        if {[lindex $f 1] eq "pin"} {lappend pin_order [list $i [lindex $f 2]]}
+        incr i
+    }
+    foreach entry [lsort -index 1 -real -decreasing $pin_order] {
+        set i [lindex $entry 0]
+        lassign [lindex $feeders $i] n role fy1 fy2
+        lassign [lindex $spans $i] x1 x2
+        set floor [expr {$y + 0.5}]
+        set j 0
+        foreach g $feeders s $spans {
+            if {$j != $i && [lindex $g 3] <= $fy1 + 1e-6 && [lindex $s 0] < $x2 + 1.6 && $x1 < [lindex $s 1] + 1.6} {
+                set floor [expr {max($floor, [lindex $g 3] + 1.6)}]
+            }
+            incr j
+        }
+        lset feeders $i 2 $floor
+    }
     lappend band_list [list $taps $feeders]
     set y [expr {$band_top + 1.5}]
 }
@@ -624,52 +744,64 @@ foreach band $bands {
 set ox 0
 set oy 0
 set bus_span {}
+set band_number 0
 foreach b $band_list {
     lassign $b taps feeders
-    set x_min {}
-    set x_max {}
+    incr band_number
     foreach t $taps {
-        lassign $t n role x1 x2 y1 y2
-        set f {}
-        foreach choice [list $role source pin ring] {
-            foreach g $feeders {
-                if {[lindex $g 0] eq $n && [lindex $g 1] eq $choice} {set f $g; break}
-            }
-            if {$f ne ""} break
-        }
+        lassign $t n role x1 x2 y1 y2 limit
+        set f [lindex $feeders [tap_feeder $feeders $n $role]]
         lassign $f fn frole fy1 fy2
-        rect m4 $x1 [expr {min($y1, $fy1)}] $x2 [expr {max($y2, $fy2)}]
-        rect via4 $x1 $fy1 $x2 $fy2
-        if {![dict exists $x_min "$n $frole"] || [dict get $x_min "$n $frole"] > $x1} {dict set x_min "$n $frole" $x1}
-        if {![dict exists $x_max "$n $frole"] || [dict get $x_max "$n $frole"] < $x2} {dict set x_max "$n $frole" $x2}
+        set a [expr {min($y1, $fy1)}]
+        set b [expr {max($y2, $fy2)}]
+        if {$role eq "source"} {
+            set fy2 [expr {min($fy2, $limit)}]
+            set b [expr {max($y2, $fy2)}]
+        } elseif {$role eq "pin"} {
+            set fy1 [expr {max($fy1, $limit)}]
+            set a [expr {min($y1, $fy1)}]
+        }
+        rect m4 $x1 $a $x2 $b
+        # cuts 0.31 um inside the feeder's edges
+        set v1 [expr {max($fy1, [lindex $f 2] + 0.12)}]
+        set v2 [expr {min($fy2, [lindex $f 3] - 0.12)}]
+        rect via4 $x1 $v1 $x2 $v2
+        if {$role ne "ring"} {
+            puts "strap $n $role: band $band_number, x [grid $x1] to [grid $x2], rail y [grid $y1] to [grid $y2],\
+                via4 y [grid $v1] to [grid $v2]"
+        }
     }
-    foreach f $feeders {
+    foreach f $feeders s [feeder_spans $taps $feeders] {
         lassign $f n role fy1 fy2
+        lassign $s x1 x2
         set xb [expr {$x_bus + [lsearch $globals $n] * ($bus + 0.4)}]
-        set x1 [expr {min([dict get $x_min "$n $role"], $xb) - 0.4}]
-        set x2 [expr {max([dict get $x_max "$n $role"], $xb + $bus) + 0.4}]
         rect m5 $x1 $fy1 $x2 $fy2
-        puts "feeder $n $role: x [grid $x1] to [grid $x2], bus at [grid $xb], y [grid $fy1] to [grid $fy2]"
-        rect via4 $xb $fy1 [expr {$xb + $bus}] $fy2
+        puts "feeder $n $role: band $band_number, x [grid $x1] to [grid $x2], bus at [grid $xb],\
+            y [grid $fy1] to [grid $fy2]"
+        rect via4 $xb [expr {$fy1 + 0.12}] [expr {$xb + $bus}] [expr {$fy2 - 0.12}]
+        # A port on every feeder over its bus, so that the level above feeds each band where it meets the trunk.
+        # The bus only joins the bands.
+        if {$n ne "s1_mid"} {
+            port_label $n m5 $xb $fy1 [expr {$xb + $bus}] $fy2
+            puts "port $n: y [grid $fy1] to [grid $fy2]"
+        }
         if {![dict exists $bus_span $n]} {dict set bus_span $n [list $fy1 $fy2]}
         lassign [dict get $bus_span $n] a c
         dict set bus_span $n [list [expr {min($a, $fy1)}] [expr {max($c, $fy2)}]]
     }
 }
 
-# the ports sit half way along their buses
+# s1_mid joins the two halves of S1 and is no port
 foreach n $globals {
     if {![dict exists $bus_span $n]} continue
     lassign [dict get $bus_span $n] a c
     set xb [expr {$x_bus + [lsearch $globals $n] * ($bus + 0.4)}]
     rect m4 $xb $a [expr {$xb + $bus}] $c
-    set middle [expr {($a + $c) / 2}]
-    puts "bus $n: x [grid $xb], y [grid $a] to [grid $c], port at [grid $middle]"
+    puts "bus $n: x [grid $xb] to [grid [expr {$xb + $bus}]], y [grid $a] to [grid $c]"
     if {$n eq "s1_mid"} {
+        set middle [expr {($a + $c) / 2}]
         place_box $xb [expr {$middle - 0.5}] [expr {$xb + $bus}] [expr {$middle + 0.5}]
         label $n c m4
-    } else {
-        port_label $n m4 $xb [expr {$middle - 0.5}] [expr {$xb + $bus}] [expr {$middle + 0.5}]
     }
 }
 
