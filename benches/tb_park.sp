@@ -1,5 +1,6 @@
 parked lane against a switched-off lane
 .include spice/regulators.sp
+.include spice/stack_metal.sp
 
 * SUPPLIES AND STATIC GATES
 vdd vdd 0 {vdd}
@@ -27,7 +28,7 @@ xstack_parked vdd vm_parked vr1_parked vr2_parked vss txn_p_parked txn_n_parked 
 + h1 h1 h1 h1 nmos_off h2 h2 h2 h2 nmos_off
 + outer outer outer outer nmos_off outer outer outer outer nmos_off
 + inner inner inner inner nmos_off
-+ stack
++ stack_metal
 xregulators_parked iref_parked vss vss vdd vm_parked vr1_parked vr2_parked vdd vss regulators
 iref_parked vdd iref_parked 10u
 rload_nrz_parked txn_p_parked txn_n_parked 100
@@ -43,7 +44,7 @@ xstack_off vdd vm_off vr1_off vr2_off vss txn_p_off txn_n_off txp_p_off txp_n_of
 + h1 h1 h1 h1 nmos_off h2 h2 h2 h2 nmos_off
 + outer outer outer outer nmos_off outer outer outer outer nmos_off
 + inner inner inner inner nmos_off
-+ stack
++ stack_metal
 xregulators_off iref_off vss vss vdd vm_off vr1_off vr2_off vdd vss regulators
 iref_off vdd iref_off 10u
 rload_nrz_off txn_p_off txn_n_off 100

@@ -1,4 +1,5 @@
 pre-drivers into the stack
+.include spice/stack_metal.sp
 * SUPPLIES
 vdd vdd 0 {vdd}
 vddp vddp 0 {vdd}
@@ -114,7 +115,7 @@ xs vdd vm vr1 vr2 0 txn_p txn_n txp_p txp_n
 + lsd_src_n_g0 lsd_src_n_g1 lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4
 + s1_src_g0 s1_src_g1 s1_src_g2 s1_src_g3 s1_src_g4 s1_snk_g0 s1_snk_g1 s1_snk_g2 s1_snk_g3 s1_snk_g4
 + s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
-+ stack
++ stack_metal
 
 .csparam vh={vdd/2}
 .csparam v20={vdd*0.2}

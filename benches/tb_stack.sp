@@ -1,4 +1,5 @@
 stack leg resistance and static levels
+.include spice/stack_metal.sp
 * RAILS
 vdd vdd 0 {vdd}
 vvm vm 0 {vdd/2}
@@ -122,7 +123,7 @@ xm vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n
 + lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4
 + s1_src_g0 s1_src_g1 s1_src_g2 s1_src_g3 s1_src_g4 s1_snk_g0 s1_snk_g1 s1_snk_g2 s1_snk_g3 s1_snk_g4
 + s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
-+ stack
++ stack_metal
 
 * BOTH LANES INTO THE FAR END'S 100 OHM AND THE CHANNEL'S 4.82 OHM OF COPPER
 rtn txnps txnns 104.82
@@ -137,7 +138,7 @@ xs vdds vms vr1s vr2s vss txnps txnns txps txns
 + lsd_src_n_g2 lsd_src_n_g3 lsd_src_n_g4 lsd_snk_n_g0 lsd_snk_n_g1 lsd_snk_n_g2 lsd_snk_n_g3 lsd_snk_n_g4
 + s1_src_g0 s1_src_g1 s1_src_g2 s1_src_g3 s1_src_g4 s1_snk_g0 s1_snk_g1 s1_snk_g2 s1_snk_g3 s1_snk_g4
 + s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
-+ stack
++ stack_metal
 
 .control
 * Every result vector is declared before the first op and written by index, because
@@ -191,25 +192,25 @@ while k < 16
   op
   let vleg = abs(v(txn_p)-v(vdd))
   let r_nrz_up[$&k] = vleg/abs(i(vf_txn_p))
-  let s_nrz_up[$&k] = 1-abs(v(vdd)-v(xm.nrz_up_p_m0))/vleg
+  let s_nrz_up[$&k] = 1-abs(v(vdd)-v(xm.xstack.nrz_up_p_m0))/vleg
   let vleg = abs(v(txn_n)-v(vm))
   let r_nrz_dn[$&k] = vleg/abs(i(vf_txn_n))
-  let s_nrz_dn[$&k] = 1-abs(v(vm)-v(xm.nrz_dn_n_m0))/vleg
+  let s_nrz_dn[$&k] = 1-abs(v(vm)-v(xm.xstack.nrz_dn_n_m0))/vleg
   let vleg = abs(v(txp_p)-v(vm))
   let r_hsd_up[$&k] = vleg/abs(i(vf_txp_p))
-  let s_hsd_up[$&k] = 1-abs(v(vm)-v(xm.hsd_up_p_m0))/vleg
+  let s_hsd_up[$&k] = 1-abs(v(vm)-v(xm.xstack.hsd_up_p_m0))/vleg
   let vleg = abs(v(txp_n)-v(vss))
   let r_hsd_dn[$&k] = vleg/abs(i(vf_txp_n))
-  let s_hsd_dn[$&k] = 1-abs(v(vss)-v(xm.hsd_dn_n_m0))/vleg
+  let s_hsd_dn[$&k] = 1-abs(v(vss)-v(xm.xstack.hsd_dn_n_m0))/vleg
   alterparam cfg = 2
   reset
   op
   let vleg = abs(v(txp_p)-v(vr1))
   let r_lsd_src[$&k] = vleg/abs(i(vf_txp_p))
-  let s_lsd_src[$&k] = 1-abs(v(vr1)-v(xm.lsd_src_p_m0))/vleg
+  let s_lsd_src[$&k] = 1-abs(v(vr1)-v(xm.xstack.lsd_src_p_m0))/vleg
   let vleg = abs(v(txp_n)-v(vr2))
   let r_lsd_snk[$&k] = vleg/abs(i(vf_txp_n))
-  let s_lsd_snk[$&k] = 1-abs(v(vr2)-v(xm.lsd_snk_n_m0))/vleg
+  let s_lsd_snk[$&k] = 1-abs(v(vr2)-v(xm.xstack.lsd_snk_n_m0))/vleg
   let k = k + 1
 end
 

@@ -78,7 +78,8 @@ def deck(env, codes, rail_dc, nrz, pam):
     period = 2 * UI
     lines = [f"* final stage, pre-drivers, stack and channels at {env['name']}",
              f".include {env['header']}", f".include {env['netlist']}",
-             f".include {ROOT / 'benches/channel.sp'}", f".include {ROOT / 'spice/driver.sp'}",
+             f".include {ROOT / 'benches/channel.sp'}", f".include {ROOT / 'spice/stack_metal.sp'}",
+             f".include {ROOT / 'spice/driver.sp'}",
              "", "* RAILS", f"vvdd vdd 0 {vdd}", "vvss vss 0 0",
              f"vvm vm 0 {vm:.6f}", f"vvr1 vr1 0 {vr1:.6f}", f"vvr2 vr2 0 {vr2:.6f}",
              "", "* FINAL STAGE CLOCK, FALLING AT EACH SYMBOL PAIR",

@@ -21,8 +21,8 @@ MIDPOINT_CODE = 4
 # the ff and the ss figure, and the tt figure is the routed logic's own at the typical Liberty corner.
 LOGIC_DELAY_NS = {"tt": 1.0, "ss": 2.2, "ff": 0.4}
 
-SPICE_LEVELS = ["spice/clocks.sp", "spice/ser_nrz.sp", "spice/ser_pam.sp", "spice/driver.sp",
-                "spice/regulators.sp", "spice/tx.sp"]
+SPICE_LEVELS = ["spice/clocks.sp", "spice/ser_nrz.sp", "spice/ser_pam.sp", "spice/stack_metal.sp",
+                "spice/driver.sp", "spice/regulators.sp", "spice/tx.sp"]
 
 
 def code_nets():

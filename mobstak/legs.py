@@ -1,7 +1,7 @@
 import math
 import sys
 
-from mobstak.sim import SPICEINIT, run_ngspice
+from mobstak.sim import ROOT, SPICEINIT, run_ngspice
 
 # LEG RESISTANCE AGAINST CODE
 # Each leg is held at its service point: rail and pin as shares of VDD, the pin at its level at tt.
@@ -38,12 +38,13 @@ def gate_nets(on_groups, codes):
 
 
 def stack_instance(tag, rails, pins, gates):
-    return [f"x{tag} " + " ".join(rails) + " " + " ".join(pins), "+ " + " ".join(gates) + " stack"]
+    return [f"x{tag} " + " ".join(rails) + " " + " ".join(pins), "+ " + " ".join(gates) + " stack_metal"]
 
 
 def deck_head(env, title):
     vdd = env["vdd"]
     return [f"* {title} at {env['name']}", f".include {env['header']}", f".include {env['netlist']}",
+            f".include {ROOT / 'spice/stack_metal.sp'}",
             f"vgon_n on_n 0 {vdd}", "vgoff_n off_n 0 0", "vgon_p on_p 0 0", f"vgoff_p off_p 0 {vdd}"]
 
 

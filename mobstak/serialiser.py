@@ -6,7 +6,8 @@ from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
 STOP = 44e-9
 SETTLED = 28e-9
-SPICE_LEVELS = ["spice/clocks.sp", "spice/ser_nrz.sp", "spice/ser_pam.sp", "spice/driver.sp"]
+SPICE_LEVELS = ["spice/clocks.sp", "spice/ser_nrz.sp", "spice/ser_pam.sp", "spice/stack_metal.sp",
+                "spice/driver.sp"]
 PINS = [f"nrz{k}" for k in range(8)] + [f"msb{k}" for k in range(8)] + [f"lsb{k}" for k in range(8)]
 LINES = ["h3", "h2", "h1", "h0", "s1", "s2"]
 

@@ -76,7 +76,7 @@ def stack_lines(tag, on_groups, codes, pins):
     level = {"on_n": f"vdd{tag}", "off_n": f"vss{tag}", "on_p": f"vss{tag}", "off_p": f"vdd{tag}"}
     gates = [level[net] for net in stack_gate_nets(on_groups, group_codes)]
     rails = " ".join(f"{rail}{tag}" for rail in ("vdd", "vm", "vr1", "vr2", "vss"))
-    return [f"xstack{tag} {rails} {' '.join(pins)}", "+ " + " ".join(gates) + " stack"]
+    return [f"xstack{tag} {rails} {' '.join(pins)}", "+ " + " ".join(gates) + " stack_metal"]
 
 
 
@@ -110,6 +110,7 @@ def calibration_deck(env):
         f".include {env['netlist']}",
         f".include {ROOT / 'build/lib/sc_hd.spice'}",
         f".include {ROOT / 'spice/regulators.sp'}",
+        f".include {ROOT / 'spice/stack_metal.sp'}",
         "",
         "* SUPPLY, REGULATORS AND DECOUPLING",
         *rail_lines(vdd),
@@ -248,7 +249,7 @@ def impedance_deck(env, codes):
     vdd = env["vdd"]
     lines = [f"* mobstak output impedance at the calibrated codes on the IP's rails, {env['name']}",
              f".include {env['header']}", f".include {env['netlist']}", f".include {ROOT / 'spice/regulators.sp'}",
-             f".include {ROOT / 'benches/channel.sp'}"]
+             f".include {ROOT / 'spice/stack_metal.sp'}", f".include {ROOT / 'benches/channel.sp'}"]
     single, differential, nodesets = [], [], []
     for level, (lane, groups) in LEVELS.items():
         tag = f"_{level}"

@@ -45,6 +45,6 @@ xstack vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n
 + s1_src_g0 s1_src_g1 s1_src_g2 s1_src_g3 s1_src_g4
 + s1_snk_g0 s1_snk_g1 s1_snk_g2 s1_snk_g3 s1_snk_g4
 + s2_g0 s2_g1 s2_g2 s2_g3 s2_g4
-+ stack
++ stack_metal
 
 .ends driver
