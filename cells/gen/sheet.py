@@ -5,6 +5,7 @@ PINS = {
     'pfet': [('S', 20, -30), ('G', -20, 0), ('D', 20, 30), ('B', 20, 0)],
     'res': [('P', 0, -30), ('M', 0, 30), ('B', -20, 0)],
     'cap': [('c0', 0, -30), ('c1', 0, 30)],
+    'metal': [('P', 0, -30), ('M', 0, 30)],
 }
 SYM = {'nfet': 'sky130_fd_pr/nfet_01v8.sym', 'pfet': 'sky130_fd_pr/pfet_01v8.sym',
        'cap': 'sky130_fd_pr/cap_mim_m3_1.sym'}
@@ -70,6 +71,9 @@ class Sheet:
             width = ' W=%s' % params['W'] if 'W' in params else ''
             prop = 'name=%s%s L=%s model=%s spiceprefix=X mult=%d' % (name, width, params['L'], model, params.get('mult', 1))
             sym = 'sky130_fd_pr/%s.sym' % model
+        elif kind == 'metal':
+            prop = 'name=%s W=%s L=%s model=%s mult=1' % (name, params['W'], params['L'], params['model'])
+            sym = 'sky130_fd_pr/%s.sym' % params['model']
         else:
             prop = 'name=%s model=cap_mim_m3_1 W=%s L=%s MF=%d spiceprefix=X' % (name, params['W'], params['L'], params.get('MF', 1))
             sym = SYM[kind]

@@ -21,6 +21,18 @@ REPLICAS = [
 ]
 DIVIDERS = [('vdd', 'vm', 'tap_a'), ('vm', 'vss', 'tap_b'), ('vr1', 'vr2', 'tap_c')]
 
+# Squares of each metal between a leg and its ports, mean of its p and n legs, from layout/metal.py --spice. Each
+# cut counts in the metal above it.
+METAL = {
+    'nrz_up': {'m5': 4.62, 'm4': 0.48, 'm3': 1.02, 'm1': 0.16},
+    'nrz_dn': {'m5': 3.02, 'm4': 0.29, 'm3': 0.74, 'm1': 0.11},
+    'hsd_up': {'m5': 5.49, 'm4': 0.50, 'm3': 1.09, 'm1': 0.33},
+    'hsd_dn': {'m5': 3.40, 'm4': 0.28, 'm3': 0.74, 'm1': 0.05},
+    'lsd_src': {'m5': 4.35, 'm4': 0.62, 'm3': 1.39, 'm1': 0.61},
+    'lsd_snk': {'m5': 3.96, 'm4': 0.60, 'm3': 1.33, 'm1': 0.28},
+}
+LAYER = {'m1': 'met1 finger straps', 'm3': 'met2 and met3 rails', 'm4': 'met4 straps', 'm5': 'met5 feeders'}
+
 s = Sheet('cells/gen/zq_replica.py', columns=8)
 nodes = ['rep_' + leg for leg, _, _ in REPLICAS]
 s.ports([('in', 'sel%d' % k) for k in range(3)] + [('in', 'code%d' % k) for k in range(4)] + [('in', 'zq_en')] +
@@ -59,10 +71,17 @@ for leg, _, _ in REPLICAS:
     if body == 'pin':
         body = node
     on = 'vdd' if kind == 'nfet' else 'vss'
-    source = rail if end == 'rail' else node
+    port = rail if end == 'rail' else node
+    source = leg + '_metal'
     far = node if end == 'rail' else rail
     s.caption('%s replica: switch W=%gu nf=%d, four res_high_po W=1u L=%gu in series, base mult %d'
-              % (leg, width / 4, max(1, fingers // 4), length, base))
+              % (leg, width / 4, max(1, fingers // 4), length, base),
+              'The leg\'s metal four times over, between its switches and %s' % port)
+    chain = [port] + ['%s_metal%s' % (leg, layer[1]) for layer in list(METAL[leg])[:-1]] + [source]
+    for index, (layer, squares) in enumerate(METAL[leg].items()):
+        s.place('metal', s.name('RM'), [chain[index], chain[index + 1]],
+                {'model': 'res_generic_' + layer, 'W': 10, 'L': round(40 * squares, 2)},
+                '%s, 4 x %g squares' % (LAYER[layer], squares))
     for k in range(5):
         mult = base if k == 0 else WEIGHT[k - 1]
         gate = on if k == 0 else 'code%d_%s' % (k - 1, 'p' if kind == 'nfet' else 'n')
