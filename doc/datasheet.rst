@@ -541,26 +541,30 @@ figures below come from the layout: Magic extraction of ``build/layout/stack.gds
      - Drawn stack
      - Estimate it replaced
    * - Area
-     - 118,198 um2 (343 by 344 um)
+     - 113,315 um2 (267 by 424 um)
      -
    * - Wiring capacitance, txn_p and txn_n
-     - 195 fF, 193 fF
+     - 257 fF, 240 fF
      - none
    * - Wiring capacitance, txp_p and txp_n
-     - 480 fF, 450 fF
+     - 599 fF, 607 fF
      - none
    * - Wiring capacitance of the 75 gate nets
-     - 5.3 to 95.9 fF, 20.4 fF median, 2.05 pF in all
+     - 5.6 to 92.3 fF, 15.6 fF median, 1.83 pF in all
      - 10 fF each, 0.75 pF in all
    * - Capacitance on VM, VR1 and VR2
-     - 2.90 pF, 0.76 pF, 0.31 pF
+     - 2.60 pF, 0.43 pF, 0.33 pF
+     - none
+   * - Metal between each leg and its port
+     - 0.14 to 0.24 ohm (0.27 to 0.49%), by hand
      - none
 
-About 140 fF of each PAM4 pin's capacitance is the junction of the isolated p-well on the pin (under hsd_up and
-lsd_src) to its deep n-well. The 30 fF on each pin for the routing to the pads stays an estimate, because the pads
+About 150 fF of each PAM4 pin's capacitance is the junction of the isolated p-wells on the pin (under hsd_up and
+under lsd_src) to their deep n-wells. The 30 fF on each pin for the routing to the pads stays an estimate, because the pads
 are not drawn. DRC (Magic's full rules and the kit's KLayout deck) and LVS (netgen) are clean in
 ``signoff run signoff/stack.toml``. Antenna and density rules were not run, and wire resistance was not extracted.
-The rails and buses add an estimated 0.4 to 1.1% to each leg's resistance, by hand from the sheet resistances.
+Every bench holds the estimated metal on the stack's pins (``spice/stack_metal.sp``), and every replica its leg's
+metal four times over.
 
 Changes from the 28 nm original
 -------------------------------

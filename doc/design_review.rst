@@ -318,7 +318,7 @@ Findings during the layout
        leg, which the capacitance-only extraction would not show.
      - high
      - met2 and met3 rails strapped every 5 um to met5 feeders, resistors over their own switch groups, buses in a
-       middle trunk. Estimated 0.4 to 1.1% per leg, by hand.
+       middle trunk, since then a port at every band. Estimated 0.27 to 0.49% per leg to its port, by hand.
      - Not covered by a run: wire resistance is not extracted.
    * - K3
      - On the extracted stack the PAM4 eye at tt falls from 152 to 131 mV and source and sink ripple rise from 15 to
@@ -368,8 +368,9 @@ Findings on the extracted lane
    * - X4
      - The stack's metal resistance is in no bench and no replica.
      - medium
-     - Not built yet.
-     - Not covered yet.
+     - ``spice/stack_metal.sp`` puts each pin's share of the estimated metal on the stack in every bench, and each
+       replica of ``zq_replica`` holds its leg's metal four times over. S1 and S2 carry none.
+     - Benches ``zq`` and ``blocks``, on the estimate by hand of ``layout/metal.py``.
    * - X5
      - S1 and S2 copy exactly 100 ohm at the far end, so a 90 or 110 ohm receiver moves the symbol currents.
      - medium

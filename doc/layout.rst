@@ -36,13 +36,14 @@ would leave the drains no way out of the row. We pass ``min_effl 0.245`` and ``m
 0.54 um pitch with every gate contact at the bottom and every source and drain strap leaving at the top.
 
 S1 and S2 use the same block with their resistors in series in each column, joined head to head on met1.
-hsd_up and lsd_src of one pin share one block, so they sit in one isolated p-well on that pin.
 
 Floorplan
 ---------
 
-One met4 bus per net runs up a trunk in the middle of the cell. Blocks stand left and right of it, and the four
-long legs are split around it after segment 1. The bands, from the bottom up:
+One met4 bus per net runs up a trunk in the middle of the cell. Every feeder that meets its own bus there carries a
+port label of its net on met5, so the level above feeds each band where it meets the trunk and the bus only joins
+the bands. The labels of one net make one port in the extraction and in LVS. Blocks stand left and right of the trunk, and the four long legs are split around it after segment 1.
+The bands, from the bottom up:
 
 .. list-table::
    :header-rows: 1
@@ -63,25 +64,34 @@ long legs are split around it after segment 1. The bands, from the bottom up:
      - hsd_dn_p, split
      - hsd_dn_p, split
    * - 5
-     - hsd_up_p with lsd_src_p
-     - hsd_up_n with lsd_src_n
+     - hsd_up_p
+     - lsd_src_p
    * - 6
-     - s1_snk, lsd_snk_p
-     - lsd_snk_n, s1_src
+     - hsd_up_n
+     - lsd_src_n
    * - 7
+     - lsd_snk_p
+     - lsd_snk_n
+   * - 8
+     - s1_src
+     - s1_snk
+   * - 9
      - S2
      -
-   * - 8
+   * - 10
      - hsd_dn_n, split
      - hsd_dn_n, split
 
-The two lsd_snk legs face each other across the trunk with the halves of S1 outside them, and S2 stands
-between the LSD legs and hsd_dn_n.
+Every block stands next to the trunk, so no leg's current crosses another leg's block. The buses run from left to
+right in the order txp_p, txn_p, vdd, vm, txp_n, vr1, vss, vr2, s1_mid, txn_n. txp_n sits near the middle,
+because hsd_up_n reaches it from the left and the other legs on txp_n from the right. A net fed from the left
+(vm in bands 5 and 6, vr1 in band 8) has its bus at least one bus left of the net fed from the right in the same
+band, so that their source feeders stand side by side.
 
 - Every switch row has a closed tap ring: a p-tap on VSS on the substrate, an n-tap on VDD around the PMOS, and a
   p-tap on the body net inside each isolated p-well.
-- Each isolated p-well (VM under nrz_dn, txp_p or txp_n under hsd_up and lsd_src, s1_mid under s1_src) sits in
-  its own deep n-well, closed by an n-well ring with an n-tap on VDD. The ring overlaps the deep n-well by 1.2 um
+- Each isolated p-well (VM under nrz_dn, txp_p or txp_n under hsd_up and under lsd_src, s1_mid under s1_src) sits
+  in its own deep n-well, closed by an n-well ring with an n-tap on VDD. The ring overlaps the deep n-well by 1.2 um
   inside and 0.6 um outside.
 - VSS is the only substrate tie. Every resistor sits on the substrate, so its body is VSS as in the schematic.
 
@@ -103,14 +113,14 @@ service current.
      - met2 and met3, 2.2 um, strapped every 5 um
      - 21 mA
    * - Straps to the feeders
-     - met4, 1.2 um, at least 2 via4 cuts
-     - 5 mA each
+     - met4, 4.4 um, at least 3 via4 cuts
+     - 7.4 mA each
    * - Source feeders, pin feeders
-     - met5, up to 12 um under the source rails, 7 um over the pin rails
-     - 71 mA or more
+     - met5, from the band's foot past the source rails, 10 um or more over the pin rails
+     - 101 mA or more
    * - Buses in the trunk
-     - met4, 6 um
-     - 41 mA
+     - met4, 2 um, a port at every feeder
+     - 13 mA
    * - Drain rail of half a segment
      - met2, 0.8 um, 2 vias per drain strap
      - 2.2 mA (half the base carries 1.7 mA)
@@ -127,13 +137,143 @@ service current.
 The gate tracks are 0.4 um of met2 with one via at each group. The gate charge reverses at every edge, so the
 average limits do not bind there.
 
-A 50 ohm leg has no room for metal resistance, so the rails, feeders and buses are sized for it as well. From
-the sheet resistances (met2 0.125, met3 and met4 0.047, met5 0.029 ohm per square) and the cut counts, each leg
-adds an estimated 0.19 to 0.54 ohm (0.4% to 1.1%) between its devices and its two buses. The split long legs are
-the lowest and the shared hsd_up and lsd_src blocks the highest. The buses then add up to 1.2 ohm between a
-band and the port label in the middle of the trunk, so the top level must feed each bus along its length or
-near the bands that it serves. Magic's resistance extraction takes every via array as a single cut and gives
+A 50 ohm leg has no room for metal resistance, so the rails, straps and feeders are sized for it as well. Each
+leg's metal is estimated by hand, that is from the sheet resistances (met2 0.125, met3 and met4 0.047, met5 0.029 ohm
+per square) and the cut counts (4.5 ohm per via, 3.41 ohm per via2 and via3, 0.38 ohm per via4), not by
+extraction. ``layout/metal.py`` does the arithmetic on the geometry that ``make layout`` writes to
+``build/layout/stack.log``:
+
+- at code 8, each finger group's and resistor group's current spreads evenly over its span and goes to the straps
+  within 2.5 um;
+- each strap adds its via3 cuts, the met4 from its rail to its via4 cuts and those cuts;
+- the current then runs along the met5 feeder to the port over its bus;
+- each side's figure is the power-equivalent series resistance, so the source and pin sides add.
+
+The figure counts from the cuts into the rails (via1 under the source straps and on the resistor heads) to the
+port. The met1 straps from the fingers to the source rail are listed apart, and the metal between a leg's switches
+and its resistors is not counted. Magic's resistance extraction takes every via array as a single cut and gives
 about 6 ohm per via stack, so it was not used for these figures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leg
+     - Before, to the buses (ohm)
+     - Before, to the port (ohm)
+     - Now, to the port (ohm)
+     - Now, share of 50 ohm
+     - met1 finger straps (ohm)
+   * - nrz_up_p
+     - 0.52
+     - 1.32
+     - 0.191
+     - 0.38%
+     - 0.021
+   * - nrz_up_n
+     - 0.53
+     - 1.35
+     - 0.218
+     - 0.44%
+     - 0.021
+   * - nrz_dn_p
+     - 0.36
+     - 1.71
+     - 0.136
+     - 0.27%
+     - 0.013
+   * - nrz_dn_n
+     - 0.36
+     - 1.09
+     - 0.136
+     - 0.27%
+     - 0.013
+   * - hsd_up_p
+     - 0.87
+     - 0.93
+     - 0.225
+     - 0.45%
+     - 0.041
+   * - hsd_up_n
+     - 0.54
+     - 1.10
+     - 0.244
+     - 0.49%
+     - 0.041
+   * - hsd_dn_p
+     - 0.38
+     - 1.56
+     - 0.147
+     - 0.29%
+     - 0.007
+   * - hsd_dn_n
+     - 0.38
+     - 1.70
+     - 0.147
+     - 0.29%
+     - 0.007
+   * - lsd_src_p
+     - 0.51
+     - 0.79
+     - 0.230
+     - 0.46%
+     - 0.076
+   * - lsd_src_n
+     - 0.96
+     - 1.74
+     - 0.211
+     - 0.42%
+     - 0.076
+   * - lsd_snk_p
+     - 0.62
+     - 1.04
+     - 0.206
+     - 0.41%
+     - 0.036
+   * - lsd_snk_n
+     - 0.47
+     - 0.68
+     - 0.206
+     - 0.41%
+     - 0.036
+   * - s1_src
+     - 1.06
+     - 1.29
+     - 0.296
+     - 0.59%
+     - 0.133
+   * - s1_snk
+     - 1.32
+     - 1.32
+     - 0.215
+     - 0.43%
+     - 0.067
+   * - S2
+     - 0.60
+     - 2.17
+     - 0.194
+     - 0.39%
+     - 0.025
+
+Every figure in this table is an estimate by hand. The earlier layout had one port per net in the middle of its
+bus, so a band's current ran along the bus to it, and its figures to the buses come out higher by this method than
+the 0.19 to 0.54 ohm that this note gave for it before. Every leg now stays within 0.25 ohm (0.5% of 50 ohm):
+
+- a port on every feeder over its bus, so no current runs along a bus;
+- buses of 2 um instead of 6 um, which narrows the trunk from 66 um to 26 um;
+- hsd_up and lsd_src on either side of the trunk instead of in one block, and every block next to the trunk;
+- straps of 4.4 um instead of 1.2 um;
+- feeders grown into the free met5 of each band, a third of it for the source feeders and the rest for the pin
+  feeders of at least 10 um.
+
+``spice/stack_metal.sp`` holds ``stack`` with the metal on its four pins, and every bench that holds the
+transmitter's stack instantiates it, while LVS still compares ``stack`` itself. A pin carries one conducting leg at
+a time while a rail carries several, so each pin holds both sides of its legs' metal, met1 straps included, at the
+mean of the legs on that pin (0.18 ohm on txn_p, 0.19 ohm on txn_n, 0.24 ohm on txp_p and txp_n). A leg's own
+figure differs from its pin's by up to 0.09 ohm (hsd_dn on the txp pins). Each replica in ``zq_replica`` holds its
+leg type's metal four times over, the mean of its p and n legs, between its rail and its switches. S1 and S2 have
+no pin, so their metal is in no bench. The cuts, a quarter to 40% of each figure, are written as squares of the
+metal above them. At the high resistance corner they therefore rise by that metal's 11 to 16% and not by the kit's 1.9
+to 2.6 times for cuts, so the benches read the metal low there by up to about 0.1 ohm per leg.
 
 Results
 -------
@@ -152,34 +292,36 @@ corners, and the layout fault (a met2 bar that shorts two resistor groups, which
    * - LVS, netgen against ``build/sch/stack.spice``
      - 175 devices and 84 ports match
    * - Area (``stack.area_um2``)
-     - 118,198 um2, 343.2 um by 344.4 um
+     - 113,315 um2, 267.2 um by 424.1 um
    * - Wiring capacitance of txn_p, txn_n
-     - 195 fF, 193 fF
+     - 257 fF, 240 fF
    * - Wiring capacitance of txp_p, txp_n
-     - 480 fF, 450 fF, of which 142 fF is each p-well against its deep n-well
+     - 599 fF, 607 fF, of which 160 fF and 150 fF are the p-wells against their deep n-wells
    * - Wiring capacitance of a gate
-     - 5.3 fF to 95.9 fF, 20.4 fF median
+     - 5.6 fF to 92.3 fF, 15.6 fF median
    * - tb_stack at tt, r_small_vs_vi_pct
-     - 0.90%, as on the schematic (limit 3%)
+     - 0.89% with the metal on the pins, 0.90% on the stack alone (limit 3%)
 
 Magic extracts one device per finger, 2572 transistor lines (2520 fingers and 52 dummy fingers) against 75 in the
 schematic, and it writes no diffusion squares (``nrd``, ``nrs``), which the kit's models use for the source and
 drain resistance. With Magic's netlist as it stands, ``tb_stack`` takes 17 minutes instead of 17 s, and the code 8
 leg resistances read 0.25 to 2.42% below the schematic's. The netlist that every bench simulates is therefore
 ``build/layout/stack.spice``, which ``make layout`` writes with ``layout/extract.tcl``: the same flat extraction
-with ``ext2spice merge conservative``, which leaves one line per finger size (84 transistor lines and the 688
+with ``ext2spice merge conservative``, which leaves one line per finger size (84 transistor lines and the 692
 resistors, which Magic does not merge), and with ``nrd`` and ``nrs`` of 0.29 um over each finger's width as in the
-schematic. signoff checks that it matches the schematic and holds the capacitance that Magic finds. ``tb_stack`` on
-it gives the schematic's leg resistances to six digits.
+schematic. signoff checks that it matches the schematic and holds the capacitance that Magic finds. Without its
+metal it gives the schematic's leg resistances, to the five digits that tb_stack prints.
 
-The largest gate loads are the base segments of nrz_dn and hsd_dn (95 and 77 fF), most of it the field poly of
+The largest gate loads are the base segments of nrz_dn and hsd_dn (92 and 75 fF), most of it the field poly of
 their many short fingers against the well under them. The isolated p-wells of hsd_up and lsd_src are on the pin,
-so their junction to the deep n-well loads each PAM4 pin with about 140 fF that the schematic does not hold.
+so their junction to the deep n-well loads each PAM4 pin with about 150 fF that the schematic does not hold. The
+wider feeders and straps added about 60 fF to each NRZ pin and 120 to 160 fF to each PAM4 pin.
 
 Not done
 --------
 
 - Antenna and density rules were not run.
 - Wire resistance was not extracted (capacitance only). The series resistance above is estimated by hand.
+- The metal between a leg's switches and its resistors is not estimated, and the metal of S1 and S2 is in no bench.
 - The resistor rows have no guard ring of their own.
-- Area was not optimised. S2 stands alone in one band, and the trunk is 66 um wide.
+- Area was not optimised. S2 stands alone in one band.

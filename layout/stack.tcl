@@ -181,7 +181,8 @@ proc centroid {counts} {
 
 # BLOCK
 # Gate tracks at the bottom, the switch row in its ring and well, source rails, drain rails, the drain
-# channel, the resistor row and the pin rail. Returns width, height and the met4 columns to the feeders.
+# channel, the resistor row and the pin rail. Returns width, height, the met4 columns to the feeders, the place of
+# the gap and the spans of each group of fingers and resistors.
 proc block {legs {gap 0}} {
     global leg pitch res_pitch column column_pitch rail drain_rail stub track track_pitch gate_track \
         strap_pitch strap_space
@@ -550,8 +551,9 @@ proc feeder_spans {taps feeders} {
 
 # CELL
 # One met4 bus per net runs up a trunk in the middle of the cell. Blocks stand left and right of it, and the
-# long legs are split around it. Each band's nets run on met5 feeders to the trunk. Source feeders lie under
-# the source rails and pin feeders over the pin rails, so that every met4 strap runs clear of the drain channel.
+# long legs are split around it. Each band's nets run on met5 feeders to the trunk. Source straps land on
+# their feeders under the source rails and pin straps over the pin rails, so that every met4 strap runs clear of
+# the drain channel, while the feeders themselves may reach over it.
 set trunk [expr {[llength $globals] * ($bus + 0.4) + 2.0}]
 
 # a dry run in a scratch cell gives each block's width and the place of its gap
