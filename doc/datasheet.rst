@@ -560,11 +560,11 @@ figures below come from the layout: Magic extraction of ``build/layout/stack.gds
      - none
 
 About 150 fF of each PAM4 pin's capacitance is the junction of the isolated p-wells on the pin (under hsd_up and
-under lsd_src) to their deep n-wells. The 30 fF on each pin for the routing to the pads stays an estimate, because the pads
-are not drawn. DRC (Magic's full rules and the kit's KLayout deck) and LVS (netgen) are clean in
+under lsd_src) to their deep n-wells. The 30 fF on each pin for the routing to the pads stays an estimate, because
+the pads are not drawn. DRC (Magic's full rules and the kit's KLayout deck) and LVS (netgen) are clean in
 ``signoff run signoff/stack.toml``. Antenna and density rules were not run, and wire resistance was not extracted.
-Every bench holds the estimated metal on the stack's pins (``spice/stack_metal.sp``), and every replica its leg's
-metal four times over.
+Every bench holds the estimated metal on the stack's pins (``spice/stack_metal.sp``), and every replica its
+leg's metal four times over.
 
 Changes from the 28 nm original
 -------------------------------

@@ -439,6 +439,17 @@ PAM4 eye and model agreement on the drawn stack
    the inner levels and a correlation of 0.45 with the transistors' VR1 - VR2. The deck adds about 50 CPU s to every blocks and lane run at ss_hot with ideal lines, and
    about 77 s with the final stage's cells.
 
+PAM4 pins slowed by a lumped diffusion area in the extraction
+   Magic lumps the diffusion of a source net that no finger claims onto one device of that net, whatever well that
+   device stands in. When hsd_up and lsd_src moved into blocks of their own, the VM lump (945 um2 on a line of four
+   devices) left an nrz_dn dummy in the VM well for an hsd_up dummy in the txp_n p-well. The junction slowed the
+   PAM4 pins' edges at the near end from 10.3 to 6.9 V/ns, and bench ``blocks`` at tt gave a model PAM4 eye of
+   38.7 mV against 123.6 mV before. ``layout/extract.tcl`` now gives a terminal whose area exceeds twice the
+   device's width the figures of its other terminal. That also removes the VR1 lump (189 um2 on a line of two) that
+   the earlier layout had on an lsd_src dummy in the txp_p p-well, and the VR2 lump (182 um2 on a line of twelve)
+   on an lsd_snk dummy on the substrate. On the earlier layout the fix alone moves the model PAM4 eye at tt from
+   123.6 to 129.6 mV.
+
 Logic flow
 ----------
 

@@ -40,10 +40,10 @@ S1 and S2 use the same block with their resistors in series in each column, join
 Floorplan
 ---------
 
-One met4 bus per net runs up a trunk in the middle of the cell. Every feeder that meets its own bus there carries a
-port label of its net on met5, so the level above feeds each band where it meets the trunk and the bus only joins
-the bands. The labels of one net make one port in the extraction and in LVS. Blocks stand left and right of the trunk, and the four long legs are split around it after segment 1.
-The bands, from the bottom up:
+One met4 bus per net runs up a trunk in the middle of the cell. Every feeder that meets its own bus there
+carries a port label of its net on met5, so the level above feeds each band where it meets the trunk and the bus
+only joins the bands. The labels of one net make one port in the extraction and in LVS. Blocks stand left and
+right of the trunk, and the four long legs are split around it after segment 1. The bands, from the bottom up:
 
 .. list-table::
    :header-rows: 1
@@ -256,7 +256,8 @@ about 6 ohm per via stack, so it was not used for these figures.
 
 Every figure in this table is an estimate by hand. The earlier layout had one port per net in the middle of its
 bus, so a band's current ran along the bus to it, and its figures to the buses come out higher by this method than
-the 0.19 to 0.54 ohm that this note gave for it before. Every leg now stays within 0.25 ohm (0.5% of 50 ohm):
+the 0.19 to 0.54 ohm that this note gave for it before. Every leg now stays within 0.25 ohm (0.5% of 50 ohm),
+through these changes:
 
 - a port on every feeder over its bus, so no current runs along a bus;
 - buses of 2 um instead of 6 um, which narrows the trunk from 66 um to 26 um;
@@ -272,8 +273,8 @@ mean of the legs on that pin (0.18 ohm on txn_p, 0.19 ohm on txn_n, 0.24 ohm on 
 figure differs from its pin's by up to 0.09 ohm (hsd_dn on the txp pins). Each replica in ``zq_replica`` holds its
 leg type's metal four times over, the mean of its p and n legs, between its rail and its switches. S1 and S2 have
 no pin, so their metal is in no bench. The cuts, a quarter to 40% of each figure, are written as squares of the
-metal above them. At the high resistance corner they therefore rise by that metal's 11 to 16% and not by the kit's 1.9
-to 2.6 times for cuts, so the benches read the metal low there by up to about 0.1 ohm per leg.
+metal above them. At the high resistance corner they therefore rise by that metal's 11 to 16% and not by the
+kit's 1.9 to 2.6 times for cuts, so the benches read the metal low there by up to about 0.1 ohm per leg.
 
 Results
 -------
@@ -309,8 +310,10 @@ leg resistances read 0.25 to 2.42% below the schematic's. The netlist that every
 ``build/layout/stack.spice``, which ``make layout`` writes with ``layout/extract.tcl``: the same flat extraction
 with ``ext2spice merge conservative``, which leaves one line per finger size (84 transistor lines and the 692
 resistors, which Magic does not merge), and with ``nrd`` and ``nrs`` of 0.29 um over each finger's width as in the
-schematic. signoff checks that it matches the schematic and holds the capacitance that Magic finds. Without its
-metal it gives the schematic's leg resistances, to the five digits that tb_stack prints.
+schematic. Magic also lumps the diffusion of a source net that no finger claims onto one device of that net, in
+whatever well that device stands, so a terminal area above twice the device's width takes the figures of its
+other terminal. signoff checks that the netlist matches the schematic and holds the capacitance that Magic finds.
+Without its metal it gives the schematic's leg resistances, to the five digits that tb_stack prints.
 
 The largest gate loads are the base segments of nrz_dn and hsd_dn (92 and 75 fF), most of it the field poly of
 their many short fingers against the well under them. The isolated p-wells of hsd_up and lsd_src are on the pin,
