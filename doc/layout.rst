@@ -266,6 +266,8 @@ through these changes:
 - feeders grown into the free met5 of each band, a third of it for the source feeders and the rest for the pin
   feeders of at least 10 um.
 
+The load switches stay within 0.30 ohm, the most on s1_src, whose far end reaches s1_mid across the trunk.
+
 ``spice/stack_metal.sp`` holds ``stack`` with the metal on its four pins, and every bench that holds the
 transmitter's stack instantiates it, while LVS still compares ``stack`` itself. A pin carries one conducting leg at
 a time while a rail carries several, so each pin holds both sides of its legs' metal, met1 straps included, at the
