@@ -79,7 +79,6 @@ def stack_lines(tag, on_groups, codes, pins):
     return [f"xstack{tag} {rails} {' '.join(pins)}", "+ " + " ".join(gates) + " stack_metal"]
 
 
-
 # PARKED LANES
 # Conducting paths of the parked stack (NRZ 1, PAM4 +3), each between two nets of the calibration deck.
 PARKED_PATHS = {"nrz_up": ("vdd", "txn_p"), "nrz_dn": ("txn_n", "vm"), "hsd_up": ("vm", "txp_p"),
@@ -90,7 +89,8 @@ def parked_deck(env):
     """Operating point of the parked stack at the reset codes on the transmitter's rails."""
     vdd = env["vdd"]
     lines = [f"* mobstak parked stack on its own rails, {env['name']}", f".include {env['header']}",
-             f".include {env['netlist']}", f".include {ROOT / 'spice/regulators.sp'}", "", *rail_lines(vdd),
+             f".include {env['netlist']}", f".include {ROOT / 'spice/regulators.sp'}",
+             f".include {ROOT / 'spice/stack_metal.sp'}", "", *rail_lines(vdd),
              "vprobe_vr1 vr1 vr1_stack 0", "vprobe_vr2 vr2 vr2_stack 0"]
     stack = stack_lines("", PARK_GROUPS, {leg: 8 for leg in LEG_ORDER}, PINS)
     stack[0] = stack[0].replace(" vr1 vr2 ", " vr1_stack vr2_stack ")
@@ -160,7 +160,6 @@ def calibration_deck(env, parked):
         f".include {env['netlist']}",
         f".include {ROOT / 'build/lib/sc_hd.spice'}",
         f".include {ROOT / 'spice/regulators.sp'}",
-        f".include {ROOT / 'spice/stack_metal.sp'}",
         "",
         "* SUPPLY, REGULATORS AND DECOUPLING",
         *rail_lines(vdd),
