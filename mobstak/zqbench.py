@@ -1,4 +1,5 @@
 import sys
+from pathlib import Path
 
 import numpy as np
 
@@ -49,6 +50,11 @@ PINS = ["txn_p", "txn_n", "txp_p", "txp_n"]
 LOW_BAND = (1e6, 1e9)
 NAMED_FREQUENCIES = (50e6, 100e6, 1e9)
 REFERENCE_OHM = 100.0
+
+# TEMPERATURE
+# Calibration holds while the die stays within 30 C of the temperature it ran at.
+TEMPERATURE_SHIFT = 30
+TEMPERATURE_RANGE = (-20, 85)
 
 
 def rail_lines(vdd, tag=""):
@@ -244,7 +250,7 @@ def level_pins(level):
     return {group[-1]: group for group in groups if group.rsplit("_", 1)[0] in LEGS}
 
 
-def impedance_deck(env, codes):
+def impedance_deck(env, codes, temperatures=()):
     vdd = env["vdd"]
     lines = [f"* mobstak output impedance at the calibrated codes on the IP's rails, {env['name']}",
              f".include {env['header']}", f".include {env['netlist']}", f".include {ROOT / 'spice/regulators.sp'}",
@@ -272,13 +278,7 @@ def impedance_deck(env, codes):
     for group, _, source, pin, rail in single:
         lines += [f"let ohms = abs(v({pin}) - v({rail})) / abs(i({source}))", f"echo r {group} $&ohms"]
 
-    # 1 kHz, one side of every tested lane at a time
-    for side in ("p", "n"):
-        lines += [f"alter @{source}[acmag] = {int(entry_side == side)}" for _, entry_side, source, _, _ in single]
-        lines.append("ac lin 1 1k 1k")
-        for group, entry_side, source, _, _ in single:
-            if entry_side == side:
-                lines += [f"let ohms = 1 / mag(i({source}))", f"echo z {group} $&ohms"]
+    lines += one_side_runs(single, "z")
     lines += [f"alter @{source}[acmag] = 0.5" for _, _, source, _, _ in single]
     lines += [f"alter @{source}[acphase] = 180" for _, side, source, _, _ in single if side == "n"]
 
@@ -297,8 +297,26 @@ def impedance_deck(env, codes):
         lines.append("ac dec 40 1e6 1e9")
         lines.append(f"wrdata {rail}.txt " + " ".join(f"v({rail}_{level})" for level in pam))
         lines += [f"alter @i{rail}_{level}[acmag] = 0" for level in pam]
+
+    # the same codes with the die warmer or colder
+    lines += [f"alter @{source}[acphase] = 0" for _, side, source, _, _ in single if side == "n"]
+    for temperature in temperatures:
+        lines += [f"option temp={temperature:g}", "op"]
+        lines += one_side_runs(single, f"zt {temperature:g}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def one_side_runs(single, tag):
+    """1 kHz runs with one side of every tested lane driven at a time, each group's impedance echoed after tag."""
+    lines = []
+    for side in ("p", "n"):
+        lines += [f"alter @{source}[acmag] = {int(entry_side == side)}" for _, entry_side, source, _, _ in single]
+        lines.append("ac lin 1 1k 1k")
+        for group, entry_side, source, _, _ in single:
+            if entry_side == side:
+                lines += [f"let ohms = 1 / mag(i({source}))", f"echo {tag} {group} $&ohms"]
+    return lines
 
 
 def read_impedances(text, kind="z"):
@@ -315,6 +333,42 @@ def read_impedances(text, kind="z"):
     if set(table) != expected:
         raise ValueError(f"impedance log lacks {', '.join(sorted(expected - set(table)))}")
     return table
+
+
+def read_shifted_impedances(text, temperatures):
+    """Small-signal impedances by temperature and leg group, from the lines that the deck echoes after its own
+    temperature's runs."""
+    tables = {temperature: {} for temperature in temperatures}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) == 4 and words[0] == "zt":
+            temperature, value = float(words[1]), float(words[3])
+            if temperature not in tables:
+                raise ValueError(f"impedance at {words[1]} C, which the deck was not asked for")
+            if not np.isfinite(value) or value <= 0:
+                raise ValueError(f"impedance of {words[2]} at {words[1]} C is {words[3]}")
+            tables[temperature][words[2]] = value
+    expected = {group for level in LEVELS for group in level_pins(level).values()}
+    for temperature, table in tables.items():
+        if set(table) != expected:
+            raise ValueError(f"impedance log lacks {', '.join(sorted(expected - set(table)))} at {temperature:g} C")
+    return tables
+
+
+def shifted_temperatures(temperature, shift=TEMPERATURE_SHIFT, low=TEMPERATURE_RANGE[0], high=TEMPERATURE_RANGE[1]):
+    """Temperatures shift away from the calibration's, inside the operating range."""
+    shifted = [value for value in (temperature - shift, temperature + shift) if low <= value <= high]
+    if not shifted:
+        raise ValueError(f"no temperature {shift:g} C from {temperature:g} C lies inside {low:g} to {high:g} C")
+    return shifted
+
+
+def header_temperature(text):
+    """The temperature that the corner's header sets with .temp."""
+    values = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".temp")]
+    if len(values) != 1:
+        raise ValueError(f"the corner's header sets .temp {len(values)} times")
+    return float(values[0])
 
 
 def worst_error_pct(table):
@@ -409,10 +463,15 @@ def zq():
     if failure:
         sys.exit(f"bench zq: calibration failed ({failure}), codes {codes}, see {folder / 'calibration.log'}")
 
-    log, cpu_impedance = run(folder, "impedance", impedance_deck(env, codes))
+    try:
+        temperatures = shifted_temperatures(header_temperature(Path(env["header"]).read_text()))
+    except (ValueError, OSError) as error:
+        sys.exit(f"bench zq: {error}")
+    log, cpu_impedance = run(folder, "impedance", impedance_deck(env, codes, temperatures))
     try:
         table = read_impedances(log)
         large_signal = read_impedances(log, "r")
+        shifted = read_shifted_impedances(log, temperatures)
         differential = [f"d_{level}" for level in LEVELS]
         band_frequency, band = read_sweep((folder / "band.txt").read_text(), differential)
         named_frequency, named = read_sweep((folder / "named.txt").read_text(), differential)
@@ -430,6 +489,12 @@ def zq():
     figures = {"impedance_error_pct": abs(worst), "impedance_error_signed_pct": worst,
                "vi_error_signed_pct": worst_error_pct(large_signal)}
     figures.update({f"code_{leg}": codes[leg] for leg in LEG_ORDER})
+    shifted_worst = {temperature: worst_error_pct(values) for temperature, values in shifted.items()}
+    worst_shifted = max(shifted_worst.values(), key=abs)
+    figures.update({"impedance_shifted_error_pct": abs(worst_shifted),
+                    "impedance_shifted_error_signed_pct": worst_shifted})
+    for temperature, value in shifted_worst.items():
+        figures[f"impedance_error_at_{temperature:g}c_signed_pct".replace("-", "minus_")] = value
     figures.update(status)
     figures["calibration_us"] = 1e6 * (finish - RESET_RELEASE)
     figures["wake_us"] = 1e6 * wake

@@ -338,3 +338,50 @@ def test_small_signal_and_large_signal_lines_are_kept_apart():
     text = impedance_log(small) + impedance_log(large).replace("z ", "r ")
     assert zqbench.read_impedances(text)["hsd_dn_p"] == pytest.approx(50.0)
     assert zqbench.read_impedances(text, "r")["hsd_dn_p"] == pytest.approx(52.0)
+
+
+# TEMPERATURE
+def test_shifted_temperatures_stay_inside_the_range():
+    assert zqbench.shifted_temperatures(25) == [-5, 55]
+    assert zqbench.shifted_temperatures(85) == [55]
+    assert zqbench.shifted_temperatures(-20) == [10]
+    assert zqbench.shifted_temperatures(60) == [30]
+    with pytest.raises(ValueError):
+        zqbench.shifted_temperatures(25, shift=200)
+
+
+def test_header_temperature_is_read_once():
+    assert zqbench.header_temperature("* tt\n.param x=1\n.temp -20\n") == -20
+    with pytest.raises(ValueError):
+        zqbench.header_temperature("* no temperature\n")
+    with pytest.raises(ValueError):
+        zqbench.header_temperature(".temp 25\n.temp 85\n")
+
+
+def shifted_log(tables):
+    return "".join(f"zt {temperature:g} {group} {value:.6g}\n" for temperature, table in tables.items()
+                   for group, value in table.items())
+
+
+def test_shifted_impedances_are_read_by_temperature():
+    cold, warm = all_groups(48.0), all_groups(53.0)
+    warm["lsd_src_p"] = 56.0
+    text = impedance_log(all_groups(50.0)) + shifted_log({-5: cold, 55: warm})
+    tables = zqbench.read_shifted_impedances(text, [-5, 55])
+    assert tables[55]["lsd_src_p"] == pytest.approx(56.0) and tables[-5]["nrz_up_p"] == pytest.approx(48.0)
+    assert zqbench.read_impedances(text)["lsd_src_p"] == pytest.approx(50.0)
+    assert zqbench.worst_error_pct(tables[55]) == pytest.approx(12.0)
+
+
+def test_a_missing_or_unasked_temperature_fails():
+    cold = all_groups(48.0)
+    text = shifted_log({-5: cold})
+    with pytest.raises(ValueError, match="55"):
+        zqbench.read_shifted_impedances(text, [-5, 55])
+    with pytest.raises(ValueError, match="not asked"):
+        zqbench.read_shifted_impedances(shifted_log({-5: cold, 10: cold}), [-5])
+    del cold["hsd_dn_n"]
+    with pytest.raises(ValueError, match="hsd_dn_n"):
+        zqbench.read_shifted_impedances(shifted_log({-5: cold}), [-5])
+    with pytest.raises(ValueError):
+        zqbench.read_shifted_impedances(shifted_log({-5: all_groups(float("nan"))}), [-5])
