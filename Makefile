@@ -10,7 +10,7 @@ ZQ_RTL := rtl/zq_cosim.v rtl/regs.sv rtl/zq_seq.sv
 NO_LATCHES := select -assert-none t:$$dlatch t:$$adlatch t:$$dlatchsr t:$$_DLATCH_* t:$$_DLATCHSR_*
 GENERATED := ladder bias onehot stack vreg_mid latch_mux:latch_mux latch_mux:mux_final predrv:predrv_p predrv:predrv_n vreg:vreg_src vreg:vreg_snk comparator zq_bias zq_replica
 
-.PHONY: all deps sch logic kitcells test test-python test-logic logic-reset logic-synth test-generated lint lane lane-corners corners check clean
+.PHONY: all deps sch logic kitcells test test-python test-logic logic-reset logic-synth test-generated lint lane lane-corners corners check clean impedance-temperature
 
 all: deps sch logic kitcells layout
 
@@ -111,6 +111,12 @@ lane: all
 lane-corners: all
 	signoff sim signoff/mobstak.toml lane --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 2 \
 	  | tee build/lane-corners.log
+
+# IMPEDANCE OVER TEMPERATURE
+# Each locked corner's calibrated codes, measured from -20 to 85 C in steps of 15 C.
+impedance-temperature: all
+	signoff sim corners/temperature.toml zq_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 \
+	  --out build/signoff/temperature | tee build/impedance-temperature.log
 
 # CROSSED CORNERS
 # Each block's shortest bench, once at each crossed corner. Add a bench by appending it to CORNER_BENCHES.

@@ -55,6 +55,7 @@ REFERENCE_OHM = 100.0
 # Calibration holds while the die stays within 30 C of the temperature it ran at.
 TEMPERATURE_SHIFT = 30
 TEMPERATURE_RANGE = (-20, 85)
+SWEEP = range(-20, 86, 15)  # make impedance-temperature
 
 
 def rail_lines(vdd, tag=""):
@@ -413,6 +414,16 @@ def shifted_temperatures(temperature, shift=TEMPERATURE_SHIFT, low=TEMPERATURE_R
     return shifted
 
 
+def drift_per_degree(table, temperature, shifted):
+    """Largest change of a level's impedance per degree over the measured range, in percent of its own value."""
+    temperatures = sorted(list(shifted) + [temperature])
+    if len(temperatures) < 2:
+        raise ValueError("drift needs two temperatures")
+    tables = {**shifted, temperature: table}
+    low, high = temperatures[0], temperatures[-1]
+    return max(100 * (tables[high][group] - tables[low][group]) / table[group] / (high - low) for group in table)
+
+
 def header_temperature(text):
     """The temperature that the corner's header sets with .temp."""
     values = [line.split()[1] for line in text.splitlines() if line.lower().startswith(".temp")]
@@ -493,7 +504,7 @@ def run(folder, name, text):
     return deck.with_suffix(".log").read_text(), cpu
 
 
-def zq():
+def zq(sweep=False):
     env = corner()
     folder = env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
@@ -519,9 +530,12 @@ def zq():
         print(f"bench zq: calibration failed ({', '.join(flags)}), codes {codes}", file=sys.stderr)
 
     try:
-        temperatures = shifted_temperatures(header_temperature(Path(env["header"]).read_text()))
+        own = header_temperature(Path(env["header"]).read_text())
+        temperatures = shifted_temperatures(own)
     except (ValueError, OSError) as error:
         sys.exit(f"bench zq: {error}")
+    if sweep:
+        temperatures = [temperature for temperature in SWEEP if temperature != own]
     log, cpu_impedance = run(folder, "impedance", impedance_deck(env, codes, temperatures))
     try:
         table = read_impedances(log)
@@ -551,6 +565,8 @@ def zq():
                     "impedance_shifted_error_signed_pct": worst_shifted})
     for temperature, value in shifted_worst.items():
         figures[f"impedance_error_at_{temperature:g}c_signed_pct".replace("-", "minus_")] = value
+    if sweep:
+        figures["impedance_drift_pct_per_c"] = drift_per_degree(table, own, shifted)
     figures.update(status)
     figures["calibration_us"] = 1e6 * (finish - RESET_RELEASE)
     figures["wake_us"] = 1e6 * wake
@@ -570,4 +586,6 @@ def zq():
 
 
 if __name__ == "__main__":
-    zq()
+    if sys.argv[1:] not in ([], ["sweep"]):
+        sys.exit("usage: python3 -m mobstak.zqbench [sweep]")
+    zq(sweep=sys.argv[1:] == ["sweep"])

@@ -424,3 +424,14 @@ def test_a_missing_or_unasked_temperature_fails():
         zqbench.read_shifted_impedances(shifted_log({-5: cold}), [-5])
     with pytest.raises(ValueError):
         zqbench.read_shifted_impedances(shifted_log({-5: all_groups(float("nan"))}), [-5])
+
+
+def test_drift_per_degree_takes_the_steepest_level():
+    own = all_groups(50.0)
+    cold, hot = all_groups(49.0), all_groups(52.0)
+    hot["lsd_snk_n"] = 54.0
+    assert zqbench.drift_per_degree(own, 25, {-20: cold, 85: hot}) == pytest.approx(100 * 5 / 50 / 105)
+    assert zqbench.drift_per_degree(own, 85, {-20: cold, 25: all_groups(50.5)}) == pytest.approx(
+        100 * 1 / 50 / 105)
+    with pytest.raises(ValueError):
+        zqbench.drift_per_degree(own, 25, {})
