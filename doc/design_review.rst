@@ -354,8 +354,10 @@ Findings on the extracted lane
    * - X2
      - The impedance leaves 10% when the die warms after calibration (9.8 to 12.4% at 85 C after calibration cold).
      - high
-     - Not built yet.
-     - Not covered yet.
+     - Bench zq measures every level again 30 C from the calibration temperature with the same codes, and the
+       datasheet asks for a recalibration after every 30 C change, which the logic can run in service.
+       ``make impedance-temperature`` records the codes of each corner from -20 to 85 C.
+     - Row ``impedance_drift`` at every corner and mismatch sample.
    * - X3
      - Bench zq drove VM, VR1 and VR2 from ideal sources and measured at 1 kHz only.
      - high
@@ -414,8 +416,9 @@ Findings on the extracted lane
    * - X12
      - No single calibration holds the whole temperature range, because the legs drift one way.
      - high
-     - Not built yet.
-     - Not covered yet.
+     - The rule is a recalibration after every 30 C change, with the drift per degree of each corner in the
+       datasheet.
+     - Row ``impedance_drift``, ``make impedance-temperature``.
    * - X13
      - Calibration in service loads vreg_mid with the replica's current on top of the parked lanes' imbalance.
      - medium
@@ -430,8 +433,11 @@ Findings on the extracted lane
    * - X15
      - A failed recalibration restores the reset codes over good ones.
      - medium
-     - Not built yet.
-     - Not covered yet.
+     - A calibration that fails its reference check or times out writes no codes and only sets its status, so the
+       lanes resume on the codes they had. A recalibration in service parks both lanes on a word boundary and
+       changes the codes while they are parked.
+     - Row ``logic_bench``: a recalibration in the middle of PRBS7 on both lanes, and a good calibration followed
+       by an open reference, a time-out, a short and 260 ohm, each with the codes unchanged and flagged.
    * - X16
      - RLM was budgeted without the split between leg types.
      - medium
