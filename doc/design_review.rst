@@ -136,7 +136,7 @@ Second review
      - high
      - The check becomes a window on the mirrored zq current, with limits scaled from iref.
      - Rows ``zq_pin_check`` (200 ohm, open, short and 260 ohm, each at least 5 mV from the limit it must pass or
-       fail) and ``logic_bench`` (each failing reference ends with its flag and the reset codes).
+       fail) and ``logic_bench`` (each failing reference ends with its flag and leaves the codes as they were).
    * - R2-4
      - A 3-sigma comparator offset of 9 mV pushes the LSD search past code 15 at ss, leaving the leg 10% low.
      - medium
