@@ -325,7 +325,12 @@ def impedance_deck(env, codes, temperatures=()):
             lines.append(f"i{rail}{tag} 0 {rail}{tag} ac 0")
         nodesets.append(rail_nodeset(vdd, tag))
 
-    lines += ["", *nodesets, ".options klu", ".control", "set wr_singlescale", "set wr_vecnames", "op"]
+    # Only the vectors that the runs read are kept, because six transmitters' every node take gigabytes.
+    saved = {f"i({source})" for _, _, source, _, _ in single}
+    saved |= {f"v({pin})" for _, _, _, pin, _ in single} | {f"v({rail})" for _, _, _, _, rail in single}
+    saved |= {f"v({rail}_{level})" for level in LEVELS for rail in ("vr1", "vr2")}
+    lines += ["", *nodesets, f".save {' '.join(sorted(saved))}", ".options klu", ".control", "set wr_singlescale",
+              "set wr_vecnames", "op"]
     for group, _, source, pin, rail in single:
         lines += [f"let ohms = abs(v({pin}) - v({rail})) / abs(i({source}))", f"echo r {group} $&ohms"]
 
