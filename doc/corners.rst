@@ -262,3 +262,77 @@ What failed
   ff_hot_passives_high, mostly through the replicas' minimum-length select gates and leg switches, which is within
   its row. The bench lane was not run at the crossed corners, because a lane run costs about a quarter of an hour of
   CPU, so the lane's own rows (eyes, ripple, die supply) are not known there.
+
+Impedance over temperature
+--------------------------
+
+Calibration runs at the die's temperature, and the legs drift upwards as the die warms. ``make
+impedance-temperature`` calibrates once at each locked corner's own temperature (bench ``zq_sweep`` of
+``corners/temperature.toml``, the same decks as bench ``zq``) and measures every level again with the same codes,
+process and supply from -20 to 85 C. The table gives the largest error from 50 ohm over the twelve levels, with its
+sign, from one run of each corner on the tree of commit dd2851e, ss_cold and ff_cold on its parent, whose impedance deck
+kept every vector (schematic with the extracted stack and its estimated metal, IP's own rails, no mismatch sample). The figure at the corner's own temperature is the calibration's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Calibrated at
+     - Codes
+     - -20 C
+     - -5 C
+     - 10 C
+     - 25 C
+     - 40 C
+     - 55 C
+     - 70 C
+     - 85 C
+     - Drift
+   * - tt, 25 C
+     - 7/7/7/7/7/7
+     - -4.09
+     - -3.40
+     - -2.67
+     - -1.90
+     - +1.65
+     - +2.59
+     - +3.56
+     - +4.55
+     - 0.062 %/C
+   * - ss_hot, 85 C
+     - 10/12/12/11/12/12
+     - -7.54
+     - -6.75
+     - -5.94
+     - -5.11
+     - -4.26
+     - -3.38
+     - -2.48
+     - +2.94
+     - 0.060 %/C
+   * - ss_cold, -20 C
+     - 9/11/11/9/10/10
+     - +3.30
+     - +3.72
+     - +4.15
+     - +4.62
+     - +5.10
+     - +5.62
+     - +6.16
+     - +6.72
+     - 0.064 %/C
+   * - ff_cold, -20 C
+     - 4/3/3/3/3/4
+     - -3.91
+     - -2.95
+     - -1.98
+     - +3.04
+     - +4.51
+     - +5.91
+     - +7.25
+     - +8.55
+     - 0.097 %/C
+
+Codes are nrz_up, nrz_dn, hsd_up, hsd_dn, lsd_src and lsd_snk. Drift is the largest change of one level's
+impedance per degree over the range, in percent of its calibrated value. Without mismatch every corner stays within
+10% over the whole range, but the worst sample and the 30 C rule are judged in CI by row ``impedance_drift``, and
+the datasheet asks for a recalibration after every 30 C change.

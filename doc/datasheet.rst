@@ -87,13 +87,46 @@ Registers
      - 0
 
 A disabled lane parks on a constant symbol (NRZ 1, PAM4 +3) with its legs conducting. The stack is off only when
-both lanes are disabled. Both lanes are parked while calibration runs.
+both lanes are disabled. Both lanes are parked while calibration runs. Software can start a calibration in service
+through zq_ctrl: both lanes park on a word boundary, the codes change while they are parked, and the lanes resume on
+a word boundary. A calibration that fails its reference check or times out writes no codes and only sets its status,
+so the lanes resume on the codes they had. A search that ends at code 0 or 15 keeps that code and flags it.
 
 zq_bias, the replicas and the comparator are powered only while a calibration runs (zq_status busy). A calibration
-begins with a wake-up of 256 word clocks (2.05 us) and takes 4.7 to 8.1 us in all (bench ``zq``). While idle they
+begins with a wake-up of 256 word clocks (2.05 us) and takes 4.8 to 7.8 us in all (bench ``zq``). While idle they
 draw 0.8 to 34 nA at the locked corners, against 4.8 to 5.3 mA while calibrating (bench ``tb_zq_bias``), and the
 comparator 1.4 to 9.6 nA (bench ``tb_comparator``). The source of iref must saturate at VDD when zq_bias opens its
 input, as a mirror output does.
+
+The legs' impedance rises with the die's temperature at fixed codes, so calibration holds near the temperature it ran
+at. Recalibrate after every 30 C change of die temperature. Within 30 C of the calibration, every level stays within
+6.43% of 50 ohm at every corner and mismatch sample (row ``impedance_drift``). The drift per degree at each locked
+corner, from ``make impedance-temperature`` (largest change of one level, in percent of its calibrated value, no
+mismatch):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Calibrated at
+     - Drift
+     - Worst error from -20 to 85 C
+   * - tt
+     - 25 C
+     - 0.062 %/C
+     - +4.55% at 85 C
+   * - ss_hot
+     - 85 C
+     - 0.060 %/C
+     - -7.54% at -20 C
+   * - ss_cold
+     - -20 C
+     - 0.064 %/C
+     - +6.72% at 85 C
+   * - ff_cold
+     - -20 C
+     - 0.097 %/C
+     - +8.55% at 85 C
 
 Operating conditions
 --------------------
@@ -130,13 +163,13 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit bef9e6d (the
+The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit 4df52e1 (the
 README's results table). Every bench that holds the output stack simulates its extracted netlist, and the other blocks
 are schematics with estimated wire loads. The lane runs at the codes that the logic found on the model at each corner.
 Rows whose figure starts with "model" come from the real-number model with parameters from block simulations in the
 same run. Energy at tt is 8.14 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
-impedance after calibration on transistors is within 6.9% of 50 ohm on every level at every corner and mismatch
-sample (bench ``zq``). Every row below is met. The model's eyes agree with the transistors' within 6.0 to 12.9% on
+impedance after calibration on transistors is within 5.2% of 50 ohm on every level at every corner and mismatch
+sample (bench ``zq``). Every row below is met. The model's eyes agree with the transistors' within 6.3 to 11.5% on
 the drawn stack, because the model takes each lane's pulse and the charge of every transition from a block deck of
 the final stage, the pre-drivers and the extracted stack (the channel's ideal-source pulse gave 24.0 to 41.3%, see
 the design failure notes).
@@ -160,87 +193,87 @@ the design failure notes).
      - schematic, extracted stack
    * - NRZ eye height at the far-end termination, differential
      - >= 280 mV
-     - 627
-     - 586
-     - 582
-     - 654
+     - 625
+     - 589
+     - 581
+     - 663
      - schematic, extracted stack
    * - NRZ eye width at the far-end termination
      - >= 0.6 UI
-     - 0.938
-     - 0.906
+     - 0.930
+     - 0.898
      - 0.883
      - 0.945
      - schematic, extracted stack
    * - Smallest PAM4 eye height at the far-end termination, differential
      - >= 40 mV
-     - 131
-     - 100
-     - 106
-     - 127
+     - 135
+     - 109
+     - 110
+     - 133
      - schematic, extracted stack
    * - Smallest PAM4 eye width at the far-end termination
      - >= 0.3 UI
-     - 0.539
-     - 0.508
-     - 0.508
-     - 0.547
+     - 0.555
+     - 0.531
+     - 0.523
+     - 0.562
      - schematic, extracted stack
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
-     - 0.929
-     - 0.918
-     - 0.932
-     - 0.940
+     - 0.942
+     - 0.933
+     - 0.925
+     - 0.954
      - schematic, extracted stack
    * - Midpoint regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 15.2
      - 15.4
+     - 15.6
      - 12.9
-     - 14.8
+     - 15.0
      - schematic, extracted stack
    * - Source regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 22.2
-     - 22.6
-     - 21.2
-     - 21.9
+     - 22.0
+     - 22.8
+     - 20.8
+     - 21.7
      - schematic, extracted stack
    * - Sink regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 23.0
-     - 24.7
-     - 21.7
-     - 22.2
+     - 22.1
+     - 23.4
+     - 20.8
+     - 21.8
      - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
-     - -0.152
-     - -0.245
-     - -0.888
-     - 0.293
+     - -0.0652
+     - 0.0223
+     - -0.769
+     - 0.381
      - schematic, extracted stack
    * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
      - <= 50 mV
-     - 41.6
-     - 46.5
+     - 41.7
+     - 47.0
      - 42.2
-     - 37.6
+     - 38.0
      - schematic, extracted stack
    * - Largest difference of model and transistor eye heights, as a share of the transistor figure
      - <= 20 %
-     - 9.17
-     - 13.7
-     - 9.09
-     - 6.66
+     - 8.47
+     - 11.5
+     - 9.76
+     - 6.31
      - model and transistors, extracted stack
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
      - >= 25 %
      - 76.5
      - 47.0
      - 46.4
-     - 91.2
+     - 91.1
      - schematic, extracted stack
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
      - >= 25 %
@@ -251,52 +284,52 @@ the design failure notes).
      - schematic, extracted stack
    * - Settling margin of the final stage's inputs before its capturing edge, share of its 1 ns period
      - >= 25 %
-     - 47.8
+     - 48.0
      - 46.7
      - 45.0
-     - 49.0
+     - 49.1
      - schematic, extracted stack
    * - NRZ eye height estimated by the model
      - >= 280 mV
-     - 628
-     - 592
-     - 589
-     - 648
+     - 626
+     - 596
+     - 587
+     - 654
      - model, from blocks with the extracted stack
    * - Smallest PAM4 eye height estimated by the model
      - >= 40 mV
-     - 124
-     - 114
-     - 116
-     - 135
+     - 130
+     - 122
+     - 121
+     - 141
      - model, from blocks with the extracted stack
    * - PAM4 level-separation mismatch ratio estimated by the model
      - >= 0.9
-     - 0.922
-     - 0.915
-     - 0.929
-     - 0.930
+     - 0.933
+     - 0.926
+     - 0.920
+     - 0.942
      - model, from blocks with the extracted stack
    * - Worst difference of a leg's small-signal resistance from its V/I at codes 0, 8 and 15, every leg type
      - <= 3 %
-     - 0.907
-     - 0.659
-     - 1.46
-     - 0.852
+     - 0.903
+     - 0.668
+     - 1.45
+     - 0.845
      - schematic, extracted stack
    * - Largest difference of the current sourced by vreg_mid between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.2 mA
-     - 0.0764
-     - 0.0326
-     - 0.0435
-     - 0.0654
+     - 0.0698
+     - 0.0502
+     - 0.0138
+     - 0.0701
      - schematic, extracted stack
    * - Largest difference of the current drawn from VR1 or VR2 between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.1 mA
-     - 0.00364
-     - 0.00588
-     - 0.0137
-     - 0.00927
+     - 0.00698
+     - 0.00146
+     - 0.0159
+     - 0.0117
      - schematic, extracted stack
    * - VR1 less its reference with 2 mA drawn from vreg_src
      - -5 to 5 mV
@@ -328,10 +361,10 @@ the design failure notes).
      - schematic
    * - Mean of VM less VDD/2 with the NRZ lane parked and the PAM4 lane running
      - -30 to 30 mV
-     - 2.05
-     - 1.21
-     - 2.51
-     - 2.96
+     - 2.07
+     - 1.24
+     - 2.48
+     - 2.97
      - schematic, extracted stack
    * - Current of zq_bias and the replicas from every supply, rail and node source, zq_en low
      - <= 2000 nA
@@ -420,19 +453,35 @@ occurred, from the same run.
      - schematic, extracted stack
    * - Largest output impedance error from 50 ohm on every level, after calibration, comparator offset included
      - <= 10 %
-     - 6.86 (ss_cold sample 1)
+     - 5.12 (ff_cold sample 2)
      - schematic, extracted stack
+   * - Largest output impedance error from 50 ohm on every level 30 C from the calibration temperature, same codes
+     - <= 10 %
+     - 6.43 (ff_cold sample 2)
+     - schematic, extracted stack
+   * - Calibrations on transistors that raised a status or end bit or did not end with done, mismatch samples
+     - <= 0 flags
+     - 0 (every sample)
+     - schematic, extracted stack
+   * - Calibration on transistors that raised a status or end bit or did not end with done, typical corner, no mismatch
+     - <= 0 flags
+     - 0 (tt)
+     - schematic, extracted stack
+   * - Calibration on the model that raised a status or end bit or did not end with done
+     - <= 0 flags
+     - 0 (every corner)
+     - model, from blocks with the extracted stack
    * - Largest output impedance error from 50 ohm on every level after calibration, typical corner, no mismatch
      - <= 10 %
-     - 1.49 (tt)
+     - 1.90 (tt)
      - schematic, extracted stack
    * - PAM4 level-separation mismatch ratio after impedance calibration, mismatch samples
      - >= 0.9
-     - 0.924 (tt sample 1)
+     - 0.938 (tt sample 1)
      - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7, mismatch samples
      - -30 to 30 mV
-     - -1.67 (tt sample 2)
+     - 1.01 (tt sample 2)
      - schematic, extracted stack
    * - Comparator input offset at 0.45 V common mode (LSD trip), swap 0, one sigma
      - <= 1.5 mV
@@ -605,7 +654,7 @@ Known limits
 ------------
 
 The open design items are listed in ``signoff/pending`` and described in the design failure notes. The lane's own
-simulation takes 12.9 to 15.6 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 1895 s against
+simulation takes 11.1 to 12.6 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 1785 s, within
 the 30 minutes aimed at.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
 loads. The logic routes through the stock flow without a violation and meets setup and hold at the kit's slow and

@@ -206,9 +206,9 @@ Lane run time (open)
    35 ns unchanged, so the circuit's own edges and the sources' breakpoints set the step, not the truncation error.
    Device bypass (``.options bypass=1``) saved 14% of the CPU time over the first 35 ns of the tt deck, but moved
    the far end by up to 6.8 mV (0.7 mV rms), so it was not taken. The lane's own ngspice runs now take
-   771 to 938 CPU seconds on the extracted stack (827 s at tt with seven lanes side by side on 8 cores, in the run
+   665 to 759 CPU seconds on the extracted stack (708 s at tt with seven lanes side by side on 8 cores, in the run
    that the README's results table names), against the 8 minutes planned, and that clean-clone ``.ci/run`` took
-   1895 s of wall time on 8 cores against the 30 minutes aimed at. The first PRBS symbol
+   1785 s of wall time on 8 cores, within the 30 minutes aimed at. The first PRBS symbol
    reached the far end 33 to 36 UI after the start, so the compared window started at 40 UI; since the logic
    crosses between its clocks in 6 ns (see the note on the logic's timing) it arrives at 41 to 44 UI, and the
    window starts at 48 UI, which adds 8 UI to the 169 that each lane simulated. A fifth attempt tried solver options again on the first 35 ns of the tt deck, one at a
@@ -276,10 +276,24 @@ Calibration bench on ideal rails and blind to a failed calibration
    and the register address now come from a d_source pattern of timed events, which cut the deck to 11,754 time
    points and the bench to 163 CPU seconds at tt with the same codes and status as the deck with pulse sources.
    In a whole sign-off run the thirteen runs of bench ``zq`` still took 4,474 CPU seconds (240 to 551 each) against
-   about 1,300 before, and ``.ci/run`` took 2771 s. The parked stack alone doubled the calibration deck (136
+   about 1,300 before, and ``.ci/run`` took 2771 s (commit 8ee0c5f). The parked stack alone doubled the calibration deck (136
    against 66 s at tt), so it now stands as a resistor for each conducting path, of its own V/I from an operating
    point of the extracted stack on the same rails. A relative tolerance of 0.2%, which halves the lane's steps,
-   cut the deck's time points by 56% but moved four codes at tt, so it was not taken.
+   cut the deck's time points by 56% but moved four codes at tt, so it was not taken. With the resistors the thirteen
+   runs took 2,509 CPU seconds (161 to 264 each) on commit 4df52e1.
+
+Impedance deck out of memory
+   The first impedance deck on the IP's rails held six transmitters and kept every node's vector of every analysis,
+   about 2.3 GB, and with seven lanes of 2.4 GB each beside it the machine's 24 GB ran out and lanes were killed. It
+   now keeps only the currents and voltages that its runs read (about 1.1 GB for the bench's largest process).
+
+Calibrated band and temperature
+   With ideal rails the calibrated errors of every level, corner and sample lay from -5.1 to +6.9% around a mean of
+   +0.8% (whole sign-off run on commit bef9e6d), and the largest error of each run was positive in 12 of 13 runs. On
+   the IP's own rails they lay from -3.6 to +4.1% around -0.3% (commit 8ee0c5f), and with the stack's metal from
+   -4.8 to +5.1% around +0.1% (commit 4df52e1), so no term of the calibration was changed to centre the band. Over -20 to 85 C
+   the legs drift by 0.060 to 0.097% per degree at fixed codes (``make impedance-temperature``), and every level
+   stays within 6.43% of 50 ohm 30 C from its calibration (row ``impedance_drift``).
 
 Comparator standby read at its metastable point
    The first off-current operating point read 82 uA, because the comparator's output latch rested at its metastable

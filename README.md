@@ -24,7 +24,7 @@ lane around the real logic finds the codes that the transistor lane runs with.
 ## Results
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/mobstak.toml` inside the clean-clone
-`.ci/run` of 2026-12-21 on commit bef9e6d. The output stack is drawn, and every bench that holds it simulates its
+`.ci/run` of 2026-12-21 on commit 4df52e1. The output stack is drawn, and every bench that holds it simulates its
 extracted netlist (capacitance only, `doc/layout.rst`). The other blocks are schematics with estimated wire loads.
 The source column says whether a figure comes from the transistors (schematic, with the extracted stack where the
 bench holds it), from the real-number model (whose parameters come from block simulations at the same corner in the
@@ -40,38 +40,38 @@ from the schematic stack.
 | prbs_corners | <= 0 bits | 0 | 0 (tt) | schematic, extracted stack | met |
 | nrz_symbols | >= 127 symbols | 127 | 127 (tt) | schematic, extracted stack | met |
 | pam4_symbols | >= 127 symbols | 127 | 127 (tt) | schematic, extracted stack | met |
-| nrz_eye_height | >= 280 mV | 627 | 582 (ss_cold) | schematic, extracted stack | met |
-| nrz_eye_width | >= 0.6 UI | 0.938 | 0.883 (ss_cold) | schematic, extracted stack | met |
-| pam4_eye_height | >= 40 mV | 131 | 100 (ss_hot) | schematic, extracted stack | met |
-| pam4_eye_width | >= 0.3 UI | 0.539 | 0.508 (ss_hot) | schematic, extracted stack | met |
-| rlm | >= 0.9 | 0.929 | 0.918 (ss_hot) | schematic, extracted stack | met |
-| rlm_mismatch | >= 0.9 |  | 0.923 (tt sample 1) | schematic, extracted stack | met |
-| rlm_stretch | >= 0.96 | 0.930 | 0.919 (ss_hot) | schematic, extracted stack | stretch, printed only |
-| vm_ripple | <= 25 mV | 15.2 | 15.4 (ss_hot) | schematic, extracted stack | met |
-| source_ripple | <= 25 mV | 22.2 | 22.6 (ss_hot) | schematic, extracted stack | met |
-| sink_ripple | <= 25 mV | 23.0 | 24.7 (ss_hot) | schematic, extracted stack | met |
-| vm_mean | -30 to 30 mV | -0.152 | -0.888 (ss_cold) | schematic, extracted stack | met |
-| vm_mean_mismatch | -30 to 30 mV |  | -1.68 (tt sample 2) | schematic, extracted stack | met |
+| nrz_eye_height | >= 280 mV | 625 | 581 (ss_cold) | schematic, extracted stack | met |
+| nrz_eye_width | >= 0.6 UI | 0.930 | 0.883 (ss_cold) | schematic, extracted stack | met |
+| pam4_eye_height | >= 40 mV | 135 | 109 (ss_hot) | schematic, extracted stack | met |
+| pam4_eye_width | >= 0.3 UI | 0.555 | 0.523 (ss_cold) | schematic, extracted stack | met |
+| rlm | >= 0.9 | 0.943 | 0.924 (ss_cold) | schematic, extracted stack | met |
+| rlm_mismatch | >= 0.9 |  | 0.938 (tt sample 1) | schematic, extracted stack | met |
+| rlm_stretch | >= 0.96 | 0.943 | 0.924 (ss_cold) | schematic, extracted stack | stretch, printed only |
+| vm_ripple | <= 25 mV | 15.4 | 15.6 (ss_hot) | schematic, extracted stack | met |
+| source_ripple | <= 25 mV | 22.0 | 22.8 (ss_hot) | schematic, extracted stack | met |
+| sink_ripple | <= 25 mV | 22.1 | 23.4 (ss_hot) | schematic, extracted stack | met |
+| vm_mean | -30 to 30 mV | -0.0650 | -0.769 (ss_cold) | schematic, extracted stack | met |
+| vm_mean_mismatch | -30 to 30 mV |  | 1.01 (tt sample 2) | schematic, extracted stack | met |
 | energy | <= 22 pJ/bit | 8.14 | 8.14 (tt) | schematic, extracted stack | met |
-| model_agreement | <= 20 % | 9.17 | 13.7 (ss_hot) | model and transistors, extracted stack | met |
-| impedance | <= 10 % |  | 6.86 (ss_cold sample 1) | schematic, extracted stack | met |
+| model_agreement | <= 20 % | 8.60 | 11.5 (ss_hot) | model and transistors, extracted stack | met |
+| impedance | <= 10 % |  | 5.12 (ff_cold sample 2) | schematic, extracted stack | met |
 | channel_loss | 2.85 to 3.15 dB | 3.00 | 3.00 (tt) | channel model | met |
-| model_nrz_eye_height | >= 280 mV | 628 | 589 (ss_cold) | model, from blocks with the extracted stack | met |
-| model_pam4_eye_height | >= 40 mV | 124 | 114 (ss_hot) | model, from blocks with the extracted stack | met |
-| model_rlm | >= 0.9 | 0.922 | 0.915 (ss_hot) | model, from blocks with the extracted stack | met |
+| model_nrz_eye_height | >= 280 mV | 626 | 587 (ss_cold) | model, from blocks with the extracted stack | met |
+| model_pam4_eye_height | >= 40 mV | 130 | 121 (ss_cold) | model, from blocks with the extracted stack | met |
+| model_rlm | >= 0.9 | 0.933 | 0.920 (ss_cold) | model, from blocks with the extracted stack | met |
 | model_ber_stretch | <= -12 | -50.6 | -44.0 (ss_cold) | model, from blocks with the extracted stack | stretch, printed only |
 | logic_bench | <= 0 checks | 0 | 0 (tt) | RTL and model | met |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | RTL | met |
-| setup_slack | >= 0 ns | | 0.09 (slow Liberty) | routed logic, slow and fast Liberty | met |
-| hold_slack | >= 0 ns | | 0.08 (slow Liberty) | routed logic, slow and fast Liberty | met |
+| setup_slack | >= 0 ns | | 0.08 (slow Liberty) | routed logic, slow and fast Liberty | met |
+| hold_slack | >= 0 ns | | 0.13 (slow and fast Liberty) | routed logic, slow and fast Liberty | met |
 | route_violations | <= 0 violations | | 0 | routed logic | met |
-| parked_vm_offset | -30 to 30 mV | 2.05 | 2.96 (ff_cold) | schematic, extracted stack | met |
+| parked_vm_offset | -30 to 30 mV | 2.07 | 2.97 (ff_cold) | schematic, extracted stack | met |
 | settle_84 | >= 25 % | 76.5 | 46.4 (ss_cold) | schematic, extracted stack | met |
 | settle_42 | >= 25 % | 40.4 | 36.8 (ss_cold) | schematic, extracted stack | met |
-| settle_final | >= 25 % | 47.8 | 45.0 (ss_cold) | schematic, extracted stack | met |
-| leg_linearity | <= 3 % | 0.907 | 1.46 (ss_cold) | schematic, extracted stack | met |
-| vm_current_step | <= 0.2 mA | 0.0764 | 0.0764 (tt) | schematic, extracted stack | met |
-| source_sink_current_step | <= 0.1 mA | 0.00364 | 0.0137 (ss_cold) | schematic, extracted stack | met |
+| settle_final | >= 25 % | 48.0 | 45.0 (ss_cold) | schematic, extracted stack | met |
+| leg_linearity | <= 3 % | 0.903 | 1.45 (ss_cold) | schematic, extracted stack | met |
+| vm_current_step | <= 0.2 mA | 0.0698 | 0.0701 (ff_cold) | schematic, extracted stack | met |
+| source_sink_current_step | <= 0.1 mA | 0.00698 | 0.0159 (ss_cold) | schematic, extracted stack | met |
 | vr1_error_2ma | -5 to 5 mV | 0.0728 | -1.12 (ss_cold) | schematic | met |
 | vr1_phase_margin | >= 45 deg | 71.1 | 70.7 (ff_cold) | schematic | met |
 | supply_q | <= 2 | 1.25 | 1.45 (ff_cold) | schematic | met |
@@ -86,14 +86,19 @@ from the schematic stack.
 | zq_wake | <= 2048 ns | 981 | 1007 (ff_cold) | schematic | met |
 | stack_off_gate | <= 50 mV | 0.00821 | 0.00938 (ff_cold) | schematic, extracted stack | met |
 | vm_handoff | <= 30 mV | 16.0 | 17.5 (ss_hot) | schematic | met |
-| die_supply_ripple | <= 50 mV | 41.6 | 46.5 (ss_hot) | schematic, extracted stack | met |
-| impedance_typical | <= 10 % | 1.49 | 1.49 (tt) | schematic, extracted stack | met |
+| die_supply_ripple | <= 50 mV | 41.7 | 47.0 (ss_hot) | schematic, extracted stack | met |
+| impedance_typical | <= 10 % | 1.90 | 1.90 (tt) | schematic, extracted stack | met |
+| calibration_status | <= 0 flags | | 0 (every sample) | schematic, extracted stack | met |
+| calibration_status_typical | <= 0 flags | 0 | 0 (tt) | schematic, extracted stack | met |
+| model_calibration_status | <= 0 flags | 0 | 0 (every corner) | model, from blocks with the extracted stack | met |
+| impedance_drift | <= 10 % | | 6.43 (ff_cold sample 2) | schematic, extracted stack | met |
 
-The three [[fault]] entries of `signoff/mobstak.toml` (a miscounted ladder tap on bench `blocks`, a swapped replica
-tap on bench `zq`, and a sequencer that ignores the low reference flag on bench `logic`) were each caught in the same
-run. The layout's capacitance, most of it on the legs' inner nodes, takes about 21 mV off the transistors' PAM4 eye
+The four [[fault]] entries of `signoff/mobstak.toml` (a miscounted ladder tap, caught by the model's calibration
+status on bench `blocks`, a swapped replica tap on bench `zq`, a sequencer step time-out shorter than the comparator's
+decision, caught by the calibration status on bench `zq`, and a sequencer that ignores the low reference flag on
+bench `logic`) were each caught in the same run. The layout's capacitance, most of it on the legs' inner nodes, takes about 21 mV off the transistors' PAM4 eye
 at tt. The model now takes each lane's pulse and the charge of every transition from a block deck of the final
-stage, the pre-drivers and the extracted stack, so row `model_agreement` reads 6.0 to 12.9% (it read 24 to 41% with
+stage, the pre-drivers and the extracted stack, so row `model_agreement` reads 6.3 to 11.5% (it read 24 to 41% with
 the channel's ideal-source pulse, see the design failure notes).
 
 The stack's own configuration, `signoff run signoff/stack.toml` in the same `.ci/run`, ended SIGNOFF PASS:
@@ -102,12 +107,12 @@ The stack's own configuration, `signoff run signoff/stack.toml` in the same `.ci
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no error |
 | LVS, netgen against the schematic | match, 175 devices and 84 ports |
-| leg_linearity (own row, tb_stack, <= 3 %) | 0.901 tt, 0.648 ss_hot, 1.45 ss_cold, 0.845 ff_cold |
-| area | 118,198 um2 |
+| leg_linearity (own row, tb_stack, codes 0, 8 and 15 both ways, <= 3 %) | 0.902 tt, 0.649 ss_hot, 1.45 ss_cold, 0.847 ff_cold |
+| area | 113,315 um2 |
 | layout fault (a met2 bar that shorts two resistor groups) | caught by LVS |
 
 The smallest PAM4 eye on the schematic stack was 152 mV at tt and 134 mV at ss_hot, so no corner was below 80 mV and
-no post-cursor tap was added before layout. On the drawn stack it is 131 mV at tt and 100 mV at ss_hot. The channel
+no post-cursor tap was added before layout. On the drawn stack it is 135 mV at tt and 109 mV at ss_hot. The channel
 loses 3.00 dB at 1 GHz. The numpy budget (`make budget`) gives 10.6 pJ/bit, an upper bound because it counts every
 pre-driver device as switching each UI, against 8.14 pJ/bit measured on the lane at tt.
 
@@ -122,6 +127,33 @@ made by `python3 -m mobstak.training` on the model. The channel plots (`doc/img/
 (`doc/img/stack_layout.png`) is made by `make layout-plot`, and the model's bathtub at ss_hot (`doc/img/bathtub.png`)
 by `make bathtub`.
 
+Calibration codes (nrz_up, nrz_dn, hsd_up, hsd_dn, lsd_src and lsd_snk) from the same run. The model calibrates
+with the comparator's offset and the reference window that bench `blocks` measures at its own corner (offset within
+0.004 mV without mismatch, window 0.947 to 0.964 mA and 1.311 to 1.335 mA against the 1.125 mA of the 200 ohm
+reference). Bench `zq` runs the real sequencer on the transistor replicas, comparator and regulators, nominal at tt
+and with three mismatch samples at every corner. A one-off DC deck of zq_bias and zq_replica, not kept, put the
+model's replica signal up to 1.4 mV above the transistor replica's on the LSD legs and 4 to 5 mV above on the others
+at tt and ss_hot, so the two can differ by a step.
+
+| corner | model (bench `blocks`, lane runs at these) | bench `zq` |
+|---|---|---|
+| tt | 7/7/7/7/7/8 | nominal 7/7/7/7/7/7; samples 7/7/7/6/7/7, 7/7/7/6/7/7, 7/7/7/6/7/8 |
+| ss_hot | 11/12/12/11/12/12 | samples 10/12/12/10/12/11, 10/11/12/10/12/12, 10/11/12/10/11/12 |
+| ss_cold | 10/11/12/9/10/10 | samples 9/11/12/9/10/10, 9/11/11/9/10/10, 9/11/12/9/10/11 |
+| ff_cold | 4/3/3/3/3/4 | samples 4/3/3/3/3/3, 4/2/2/3/3/4, 4/2/3/3/3/4 |
+
+Impedance over temperature. Calibration holds at the temperature it ran at, and the legs' impedance rises with
+temperature by 0.060 to 0.097% per degree at the locked corners (`make impedance-temperature`, see
+doc/corners.rst). Row `impedance_drift` measures every level again 30 C from the calibration temperature with the
+same codes, and the worst of every corner and sample is 6.43% (ff_cold sample 2). The datasheet therefore asks for
+a recalibration after every 30 C change of die temperature, which software can start in service. On the IP's own
+rails and with the stack's metal counted, the calibrated errors of every level, corner and sample in the run above
+lie from -4.8 to +5.1% around a mean of +0.1%, so the calibrated band is centred on 50 ohm.
+
+Every bench holds the stack's metal as estimated by hand from the layout (`layout/metal.py`, doc/layout.rst): 0.14
+to 0.24 ohm between each leg and its port, after the buses were fed at the bands that they serve, against 0.68 to
+1.74 ohm by the same method before. The replicas hold their legs' metal four times over, so calibration corrects it.
+
 Notes on the measurements:
 
 - Ripple and VM's mean are taken against the die's own VSS, which the regulators hold their outputs against.
@@ -132,13 +164,14 @@ Notes on the measurements:
   (vreg_mid's fixed 2.8 mA sink among them), 4.7 mA in the stack, 2.5 mA in the clocks and 0.8 mA in the
   serialisers.
 - The logic's outputs reach the 8:4 stage through a routed clock-to-output budget of 1.0 ns at tt, 2.2 ns at ss and
-  0.4 ns at ff, which the flow constrains (see doc/flow.rst). In bench `flow` the routed logic reaches 1.98 to
-  2.01 ns at the kit's slow Liberty corner and 0.58 ns at its fast one, and 0.92 to 1.03 ns at the typical one.
-- The lane's own ngspice runs take 771 to 938 CPU seconds in the run above (827 s at tt, seven lanes side by side on
-  8 cores), of which the start state takes 21 to 36 s at tt, 24 s at ss_hot and 71 to 79 s at the cold corners. The
+  0.4 ns at ff, which the flow constrains (see doc/flow.rst). In bench `flow` on commit 2f04c14 the routed logic
+  reached 1.98 to 2.01 ns at the kit's slow Liberty corner and 0.58 ns at its fast one, and 0.92 to 1.03 ns at the
+  typical one.
+- The lane's own ngspice runs take 665 to 759 CPU seconds in the run above (708 s at tt, seven lanes side by side on
+  8 cores), of which the start state takes 22 to 27 s at tt, 19 s at ss_hot and 52 to 60 s at the cold corners. The
   calibration on the model and its block decks run before them and are not counted there (the deck of the final
   stage, pre-drivers and stack alone takes about 77 CPU seconds at ss_hot). The plan's 8 minutes are not met (see
-  `signoff/pending` and the design failure notes). That `.ci/run` took 1895 s of wall time on 8 cores, against the
+  `signoff/pending` and the design failure notes). That `.ci/run` took 1785 s of wall time on 8 cores, within the
   30 minutes aimed at, and `.ci/run` prints its own wall time at the end.
 
 ## Design
