@@ -5,9 +5,9 @@ from sheet import Sheet
 # switch type, switch W, nf, resistor L (W 1), base mult, rail, switch end, n-well or body
 LEG = {
     'nrz_up': ('pfet', 16, 4, 1.89, 18, 'vdd', 'rail', 'vdd'),
-    'nrz_dn': ('nfet', 48, 12, 2.39, 18, 'vm', 'rail', 'vm'),
+    'nrz_dn': ('nfet', 48, 8, 2.39, 18, 'vm', 'rail', 'vm'),
     'hsd_up': ('nfet', 20, 4, 1.74, 16, 'vm', 'rail', 'pin'),
-    'hsd_dn': ('nfet', 12, 12, 2.33, 18, 'vss', 'rail', 'vss'),
+    'hsd_dn': ('nfet', 12, 4, 2.33, 18, 'vss', 'rail', 'vss'),
     'lsd_src': ('nfet', 9, 2, 1.99, 17, 'vr1', 'rail', 'pin'),
     'lsd_snk': ('nfet', 8, 2, 2.24, 18, 'vr2', 'rail', 'vss'),
 }
@@ -15,7 +15,7 @@ REASON = {
     'nrz_up': 'resistor 80% of the leg, switch Vds 5% of its overdrive at ss_cold',
     'nrz_dn': 'NMOS with source and isolated p-well on vm, so the pin never moves its Vgs; resistor 90% at ss_cold',
     'hsd_up': 'switch on vm, resistor on the pin; isolated p-well on the pin cancels the source movement to 1%',
-    'hsd_dn': 'resistor 93% of the leg, 1u fingers so that S2 and the quarter replica use whole fingers',
+    'hsd_dn': 'resistor 93% of the leg, 3u fingers so that S2 and the quarter replica use one whole finger',
     'lsd_src': 'switch on vr1, resistor on the pin, isolated p-well on the pin shared with hsd_up',
     'lsd_snk': 'resistor 89% of the leg, Vds 1% of overdrive at ss_cold',
 }
@@ -31,7 +31,7 @@ LOAD = {
                'isolated p-well on s1_mid'),
     's1_snk': ('vr2', 's1_mid', 4, 1, (2.24, 2.42), 18, 'vss',
                'lsd_snk unit with half its switch and two resistors, the second for the other half of the far end'),
-    's2': ('vss', 'vm', 3, 3, (2.33, 2.33, 2.33, 2.69), 18, 'vss',
+    's2': ('vss', 'vm', 3, 1, (2.33, 2.33, 2.33, 2.69), 18, 'vss',
            'hsd_dn unit with a quarter of its switch and four resistors, for hsd_up, hsd_dn and the far end'),
 }
 LOAD_NOTE = {
