@@ -118,6 +118,14 @@ impedance-temperature: all
 	signoff sim corners/temperature.toml zq_sweep --corner tt,ss_hot,ss_cold,ff_cold --samples 0 -j 2 \
 	  --out build/signoff/temperature | tee build/impedance-temperature.log
 
+# RETURN LOSS PLOT
+# Every level's return loss from bench zq at tt, with the mask of rows return_loss_low and return_loss_high.
+.PHONY: return-loss-plot
+
+return-loss-plot: all
+	signoff sim signoff/mobstak.toml zq --corner tt --samples 0 --out build/return_loss
+	$(PYTHON) -m mobstak.return_loss_plot build/return_loss/spec/zq/tt --corner tt
+
 # CROSSED CORNERS
 # Each block's shortest bench, once at each crossed corner. Add a bench by appending it to CORNER_BENCHES.
 # Runs are independent, so make -j2 corners runs two at once.

@@ -366,8 +366,9 @@ Findings on the extracted lane
        resistors of each conducting path's V/I from an operating point of the extracted stack on the same rails.
        The impedance deck holds the extracted stack and prints each level's differential return loss from 1 MHz
        to 1 GHz and VR1's and VR2's peak output impedance.
-     - Rows ``impedance`` and ``impedance_typical`` on the IP's rails. The return loss and the peaks are printed
-       with no row yet.
+     - Rows ``impedance`` and ``impedance_typical`` on the IP's rails, and rows ``return_loss_low`` and
+       ``return_loss_high`` for every level's return loss below and above 500 MHz. The peaks are printed with no
+       row yet.
    * - X4
      - The stack's metal resistance is in no bench and no replica.
      - medium

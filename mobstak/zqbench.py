@@ -47,9 +47,12 @@ LEVELS = {
 }
 STATIC = {"txn": ["nrz_up_p", "nrz_dn_n"], "txp": SYMBOLS["+3"].split()}
 PINS = ["txn_p", "txn_n", "txp_p", "txp_n"]
-LOW_BAND = (1e6, 1e9)
-NAMED_FREQUENCIES = (50e6, 100e6, 1e9)
 REFERENCE_OHM = 100.0
+
+# DIFFERENTIAL SWEEPS
+# The linear sweep adds points every 50 MHz, so every band edge is a point of the sweeps.
+DIFFERENTIAL_SWEEPS = {"band": ("dec 40", 1e6, 1e9), "named": ("lin 20", 50e6, 1e9)}  # table, sweep, start, stop
+RETURN_LOSS_BANDS = {"low": (1e6, 500e6), "high": (500e6, 1e9)}
 
 # TEMPERATURE
 # Calibration holds while the die stays within 30 C of the temperature it ran at.
@@ -340,8 +343,8 @@ def impedance_deck(env, codes, temperatures=()):
 
     # differential sweeps, both lanes' pins held by their sources
     currents = " ".join(f"d_{level}" for level, _, _ in differential)
-    for name, sweep in (("band", "dec 40 1e6 1e9"), ("named", "lin 20 50e6 1e9")):
-        lines.append(f"ac {sweep}")
+    for name, (sweep, start, stop) in DIFFERENTIAL_SWEEPS.items():
+        lines.append(f"ac {sweep} {start:g} {stop:g}")
         lines += [f"let d_{level} = (i({negative}) - i({positive})) / 2" for level, positive, negative in differential]
         lines.append(f"wrdata {name}.txt {currents}")
     lines += [f"alter @{source}[acmag] = 0" for _, _, source, _, _ in single]
@@ -478,19 +481,62 @@ def return_loss_db(impedance, reference=REFERENCE_OHM):
     return -20 * np.log10(np.maximum(reflection, 1e-12))
 
 
-def return_loss_figures(band, named, band_frequency, named_frequency):
-    """Worst return loss over the band and at the named frequencies, from differential currents of 1 V."""
-    low, high = LOW_BAND
-    inside = (band_frequency >= low * (1 - 1e-9)) & (band_frequency <= high * (1 + 1e-9))
-    if band_frequency[0] > low * (1 + 1e-9) or band_frequency[-1] < high * (1 - 1e-9):
-        raise ValueError("the sweep does not cover the band")
-    figures = {"worst": float(min(return_loss_db(1 / band[inside]).min(), return_loss_db(1 / named).min()))}
-    for frequency in NAMED_FREQUENCIES:
-        index = np.flatnonzero(np.isclose(named_frequency, frequency, rtol=1e-6))
-        if len(index) != 1:
-            raise ValueError(f"the named sweep has no point at {frequency:.3g} Hz")
-        figures[f"{frequency / 1e6:.0f}mhz"] = float(return_loss_db(1 / named[index[0]]))
+def sweep_span(frequency, start, stop):
+    """Refuses a sweep whose first or last point is not at start or stop."""
+    if len(frequency) < 2 or not (np.isclose(frequency[0], start, rtol=1e-6)
+                                  and np.isclose(frequency[-1], stop, rtol=1e-6)):
+        raise ValueError(f"the sweep runs from {frequency[0]:.6g} to {frequency[-1]:.6g} Hz, "
+                         f"not from {start:.6g} to {stop:.6g} Hz")
+
+
+def merged_sweeps(tables, names, sweeps=DIFFERENTIAL_SWEEPS):
+    """Points of every sweep table, by table name, in one frequency order, each checked against its span."""
+    frequencies, vectors = [], {name: [] for name in names}
+    for table, (_, start, stop) in sweeps.items():
+        frequency, values = read_sweep(tables[table], names)
+        sweep_span(frequency, start, stop)
+        frequencies.append(frequency)
+        for name in names:
+            vectors[name].append(values[name])
+    frequency = np.concatenate(frequencies)
+    order = np.argsort(frequency, kind="stable")
+    return frequency[order], {name: np.concatenate(parts)[order] for name, parts in vectors.items()}
+
+
+def band_return_loss(frequency, current, bands=RETURN_LOSS_BANDS):
+    """Worst return loss and its frequency in each band, both edges included, from differential currents of 1 V."""
+    frequency = np.asarray(frequency, dtype=float)
+    current = np.asarray(current, dtype=complex)
+    if frequency.shape != current.shape or not np.isfinite(frequency).all():
+        raise ValueError("the frequencies and currents do not match or a frequency is not finite")
+    if not np.isfinite(current).all() or np.any(current == 0):
+        raise ValueError("a differential current is zero or not finite")
+    loss = return_loss_db(1 / current)
+    figures = {}
+    for name, (low, high) in bands.items():
+        for edge in (low, high):
+            if not np.isclose(frequency, edge, rtol=1e-6).any():
+                raise ValueError(f"the sweeps hold no point at {edge:.6g} Hz, an edge of the {name} band")
+        inside = np.flatnonzero((frequency >= low * (1 - 1e-6)) & (frequency <= high * (1 + 1e-6)))
+        worst = inside[np.argmin(loss[inside])]
+        figures[name] = (float(loss[worst]), float(frequency[worst]))
     return figures
+
+
+def read_return_loss(tables, levels=LEVELS):
+    """Each level's worst return loss and its frequency per band, from the differential sweep tables."""
+    names = [f"d_{level}" for level in levels]
+    frequency, currents = merged_sweeps(tables, names)
+    return {level: band_return_loss(frequency, currents[f"d_{level}"]) for level in levels}
+
+
+def worst_of_levels(return_loss):
+    """The level with the lowest return loss in each band, with that loss and its frequency."""
+    if not return_loss:
+        raise ValueError("no level to judge")
+    bands = next(iter(return_loss.values())).keys()
+    return {band: min(((values[band][0], values[band][1], level) for level, values in return_loss.items()))
+            for band in bands}
 
 
 def peak_impedance(frequency, voltages):
@@ -546,16 +592,12 @@ def zq(sweep=False):
         table = read_impedances(log)
         large_signal = read_impedances(log, "r")
         shifted = read_shifted_impedances(log, temperatures)
-        differential = [f"d_{level}" for level in LEVELS]
-        band_frequency, band = read_sweep((folder / "band.txt").read_text(), differential)
-        named_frequency, named = read_sweep((folder / "named.txt").read_text(), differential)
+        return_loss = read_return_loss({table: (folder / f"{table}.txt").read_text() for table in DIFFERENTIAL_SWEEPS})
         rail_peaks = {}
         for rail in ("vr1", "vr2"):
             names = [f"v({rail}_{level})" for level in LEVELS if level.startswith("pam")]
             frequency, voltages = read_sweep((folder / f"{rail}.txt").read_text(), names)
             rail_peaks[rail] = peak_impedance(frequency, list(voltages.values()))
-        return_loss = {level: return_loss_figures(band[f"d_{level}"], named[f"d_{level}"], band_frequency,
-                                                  named_frequency) for level in LEVELS}
     except (ValueError, OSError) as error:
         sys.exit(f"bench zq: {error}, see {folder / 'impedance.log'}")
 
@@ -579,8 +621,10 @@ def zq(sweep=False):
     figures.update({f"z_{group}_ohm": ohms for group, ohms in sorted(table.items())})
     figures.update({f"vi_{group}_ohm": ohms for group, ohms in sorted(large_signal.items())})
     for level, values in return_loss.items():
-        figures.update({f"return_loss_{level}_{name}_db": value for name, value in values.items()})
-    figures["return_loss_worst_db"] = min(values["worst"] for values in return_loss.values())
+        for band, (loss, frequency) in values.items():
+            figures[f"return_loss_{level}_{band}_db"] = loss
+            figures[f"return_loss_{level}_{band}_mhz"] = frequency / 1e6
+    figures.update({f"return_loss_{band}_db": loss for band, (loss, _, _) in worst_of_levels(return_loss).items()})
     for rail, (ohms, frequency) in rail_peaks.items():
         figures[f"{rail}_peak_ohm"] = ohms
         figures[f"{rail}_peak_mhz"] = frequency / 1e6

@@ -319,34 +319,124 @@ def test_return_loss_of_known_impedances():
         zqbench.return_loss_db(np.nan)
 
 
-def named_and_band(impedance):
-    band_frequency = np.logspace(6, 9, 121)
-    named_frequency = np.linspace(50e6, 1e9, 20)
-    return (1 / impedance(band_frequency), 1 / impedance(named_frequency), band_frequency, named_frequency)
+BAND = np.logspace(6, 9, 121)
+NAMED = np.linspace(50e6, 1e9, 20)
 
 
-def test_return_loss_figures_take_the_worst_and_the_named_points():
-    # 100 ohm except a dip to 300 ohm (6 dB) near 4 MHz, and 150 ohm (14 dB) at 1 GHz
+def sweep_tables(impedances, band=BAND, named=NAMED):
+    """band.txt and named.txt as the impedance deck writes them, from each level's impedance against frequency."""
+    return {table: sweep_text(frequency, {f"d_{level}": 1 / impedance(frequency) + 0j
+                                          for level, impedance in impedances.items()})
+            for table, frequency in (("band", band), ("named", named))}
+
+
+def parallel_capacitance(capacitance):
+    return lambda f: 100 / (1 + 2j * np.pi * f * 100 * capacitance)
+
+
+def parallel_capacitance_loss(f, capacitance):
+    # Gamma = -jx / (2 + jx) with x = 2 pi f 100 C
+    x = 2 * np.pi * f * 100 * capacitance
+    return -20 * np.log10(x / np.sqrt(4 + x ** 2))
+
+
+def resistive(ohms):
+    return lambda f: ohms + 0 * f
+
+
+def test_parallel_capacitance_is_worst_at_each_band_top():
+    figures = zqbench.read_return_loss(sweep_tables({"nrz_1": parallel_capacitance(1e-12)}), ["nrz_1"])["nrz_1"]
+    assert figures["low"] == pytest.approx((parallel_capacitance_loss(500e6, 1e-12), 500e6), rel=1e-6)
+    assert figures["high"] == pytest.approx((parallel_capacitance_loss(1e9, 1e-12), 1e9), rel=1e-6)
+    assert figures["low"][0] == pytest.approx(16.183, abs=1e-3)
+    assert figures["high"][0] == pytest.approx(10.466, abs=1e-3)
+
+
+def test_resistive_mismatch_reads_the_same_in_both_bands():
+    figures = zqbench.read_return_loss(sweep_tables({"pam_m3": resistive(150.0)}), ["pam_m3"])["pam_m3"]
+    assert figures["low"][0] == pytest.approx(13.979, abs=1e-3)   # reflection 0.2
+    assert figures["high"][0] == pytest.approx(13.979, abs=1e-3)
+
+
+def test_worst_level_is_picked_in_either_order():
+    flat, capacitive = resistive(150.0), parallel_capacitance(1e-12)
+    for impedances in ({"nrz_1": flat, "pam_p1": capacitive}, {"pam_p1": capacitive, "nrz_1": flat}):
+        return_loss = zqbench.read_return_loss(sweep_tables(impedances), list(impedances))
+        worst = zqbench.worst_of_levels(return_loss)
+        assert worst["low"][0] == pytest.approx(13.979, abs=1e-3) and worst["low"][2] == "nrz_1"
+        assert worst["high"] == pytest.approx((10.466, 1e9, "pam_p1"), abs=1e-3)
+
+    for impedances in ({"nrz_0": parallel_capacitance(1e-12), "pam_m1": parallel_capacitance(2e-12)},
+                       {"pam_m1": parallel_capacitance(2e-12), "nrz_0": parallel_capacitance(1e-12)}):
+        worst = zqbench.worst_of_levels(zqbench.read_return_loss(sweep_tables(impedances), list(impedances)))
+        assert worst["low"] == pytest.approx((10.466, 500e6, "pam_m1"), abs=1e-3)
+        assert worst["high"] == pytest.approx((5.481, 1e9, "pam_m1"), abs=1e-3)
+    with pytest.raises(ValueError):
+        zqbench.worst_of_levels({})
+
+
+def test_band_figures_do_not_depend_on_the_grid():
+    edges = np.array([1e6, 500e6, 1e9])
+    step = 3 / 120
+    grids = {"sweeps": np.concatenate([BAND, NAMED]),
+             "shifted": np.concatenate([np.logspace(6 + step / 2, 9 - step / 2, 120), edges]),
+             "denser": np.concatenate([np.logspace(6, 9, 481), np.linspace(50e6, 1e9, 96)])}
+    impedance = parallel_capacitance(1.5e-12)
+    for name, frequency in grids.items():
+        figures = zqbench.band_return_loss(frequency, 1 / impedance(frequency))
+        assert figures["low"] == pytest.approx((parallel_capacitance_loss(500e6, 1.5e-12), 500e6), rel=1e-9), name
+        assert figures["high"] == pytest.approx((parallel_capacitance_loss(1e9, 1.5e-12), 1e9), rel=1e-9), name
+
+
+def test_a_dip_between_grid_points_reads_no_worse_than_the_grid_allows():
+    frequency = np.concatenate([BAND, NAMED])
+    low, high = BAND[40], BAND[41]  # 10 MHz and the next point up
+    centre = np.sqrt(low * high)
+
     def impedance(f):
-        return 100 + 200 * np.exp(-np.log(f / 4e6) ** 2 / 0.01) + 50 * (f >= 0.99e9)
-    figures = zqbench.return_loss_figures(*named_and_band(impedance))
-    assert figures["worst"] == pytest.approx(6.0206, abs=0.05)
-    assert figures["1000mhz"] == pytest.approx(13.979, abs=1e-3)
-    assert figures["50mhz"] > 100 and figures["100mhz"] > 100
-
-    # the worst point may sit on the named sweep only
-    def impedance(f):
-        return 100 + 200 * np.isclose(f, 150e6)
-    figures = zqbench.return_loss_figures(*named_and_band(impedance))
-    assert figures["worst"] == pytest.approx(6.0206, abs=1e-3)
+        return 100 + 200 * np.exp(-(np.log(f / centre) / 0.03) ** 2)  # 300 ohm (6.02 dB) at the centre only
+    loss = zqbench.return_loss_db(impedance(frequency))
+    figures = zqbench.band_return_loss(frequency, 1 / impedance(frequency))
+    assert figures["low"][0] == pytest.approx(loss[frequency <= 500e6].min(), rel=1e-12)
+    assert figures["low"][0] > zqbench.return_loss_db(300.0) + 3
+    assert figures["low"][1] == pytest.approx(low, rel=1e-9) or figures["low"][1] == pytest.approx(high, rel=1e-9)
+    assert figures["high"][0] > 60
 
 
-def test_return_loss_needs_the_whole_band_and_the_named_points():
-    band, named, band_frequency, named_frequency = named_and_band(lambda f: 100 + 0 * f)
-    with pytest.raises(ValueError, match="band"):
-        zqbench.return_loss_figures(band[5:], named, band_frequency[5:], named_frequency)
-    with pytest.raises(ValueError, match="5e\\+07"):
-        zqbench.return_loss_figures(band, named[2:], band_frequency, named_frequency[2:])
+def test_the_deeper_of_two_dips_is_taken_in_either_order():
+    frequency = np.concatenate([BAND, NAMED])
+    for deep, shallow in ((BAND[20], BAND[80]), (BAND[80], BAND[20])):
+        def impedance(f):
+            return 100 + 200 * np.isclose(f, deep) + 50 * np.isclose(f, shallow)
+        figures = zqbench.band_return_loss(frequency, 1 / impedance(frequency))
+        assert figures["low"] == pytest.approx((6.0206, deep), rel=1e-4)
+
+
+def test_return_loss_refuses_short_sweeps_and_bad_tables():
+    impedances = {"nrz_1": resistive(100.0)}
+    with pytest.raises(ValueError, match="runs from"):
+        zqbench.read_return_loss(sweep_tables(impedances, band=BAND[:-3]), ["nrz_1"])
+    with pytest.raises(ValueError, match="runs from"):
+        zqbench.read_return_loss(sweep_tables(impedances, band=BAND[2:]), ["nrz_1"])
+    with pytest.raises(ValueError, match="runs from"):
+        zqbench.read_return_loss(sweep_tables(impedances, named=NAMED[:-1]), ["nrz_1"])
+    without_edge = np.concatenate([BAND, NAMED[NAMED != 500e6]])
+    with pytest.raises(ValueError, match="5e\\+08"):
+        zqbench.band_return_loss(without_edge, 1 / resistive(100.0)(without_edge))
+
+    tables = sweep_tables(impedances)
+    with pytest.raises(ValueError, match="columns"):
+        zqbench.read_return_loss(tables, ["nrz_0"])
+    garbled = dict(tables, named=tables["named"].replace("1.00000000e-02", "1.0000000oe-02", 1))
+    with pytest.raises(ValueError, match="not a number"):
+        zqbench.read_return_loss(garbled, ["nrz_1"])
+    nan = dict(tables, band=tables["band"].replace("1.00000000e-02", "nan", 1))
+    with pytest.raises(ValueError, match="not finite"):
+        zqbench.read_return_loss(nan, ["nrz_1"])
+    with pytest.raises(ValueError, match="not finite"):
+        zqbench.band_return_loss(BAND, np.where(BAND == BAND[7], np.nan, 0.01))
+    with pytest.raises(ValueError, match="zero"):
+        zqbench.band_return_loss(BAND, np.where(BAND == BAND[7], 0, 0.01))
 
 
 def test_rail_peak_picks_the_largest_either_way():

@@ -256,6 +256,7 @@ packages of `requirements.txt` itself.
 | `make budget` | the numpy power and swing budget |
 | `make logic-bench` | the self-checking logic bench around the model and the reset test |
 | `make bathtub` | bench blocks at ss_hot and the model's BER against sampling phase, to `doc/img/bathtub.png` |
+| `make return-loss-plot` | bench zq at tt and every level's return loss against frequency, to `doc/img/return_loss.png` |
 | `make flow` | the logic through the kit's stock OpenROAD flow into `build/flow`, about 10 minutes on two cores |
 
 One bench at one corner runs with `signoff sim signoff/mobstak.toml BENCH --corner tt`.
