@@ -14,11 +14,11 @@ array set leg {
     hsd_up_n  {nfet 5   4  16 {1.74} txp_n vm txp_n}
     hsd_dn_p  {nfet 3   4  18 {2.33} txp_p vss vss}
     hsd_dn_n  {nfet 3   4  18 {2.33} txp_n vss vss}
-    lsd_src_p {nfet 4.5 2  17 {1.99} txp_p vr1 txp_p}
-    lsd_src_n {nfet 4.5 2  17 {1.99} txp_n vr1 txp_n}
+    lsd_src_p {nfet 4.5 2  17 {1.99} txp_p vr1 vr1}
+    lsd_src_n {nfet 4.5 2  17 {1.99} txp_n vr1 vr1}
     lsd_snk_p {nfet 4   2  18 {2.24} txp_p vr2 vss}
     lsd_snk_n {nfet 4   2  18 {2.24} txp_n vr2 vss}
-    s1_src    {nfet 4.5 1  17 {2.16 1.99} s1_mid vr1 s1_mid}
+    s1_src    {nfet 4.5 1  17 {2.16 1.99} s1_mid vr1 vr1}
     s1_snk    {nfet 4   1  18 {2.42 2.24} s1_mid vr2 vss}
     s2        {nfet 3   1  18 {2.69 2.33 2.33 2.33} vm vss vss}
 }

@@ -8,7 +8,7 @@ LEG = {
     'nrz_dn': ('nfet', 48, 8, 2.39, 18, 'vm', 'rail', 'vm'),
     'hsd_up': ('nfet', 20, 4, 1.74, 16, 'vm', 'rail', 'pin'),
     'hsd_dn': ('nfet', 12, 4, 2.33, 18, 'vss', 'rail', 'vss'),
-    'lsd_src': ('nfet', 9, 2, 1.99, 17, 'vr1', 'rail', 'pin'),
+    'lsd_src': ('nfet', 9, 2, 1.99, 17, 'vr1', 'rail', 'vr1'),
     'lsd_snk': ('nfet', 8, 2, 2.24, 18, 'vr2', 'rail', 'vss'),
 }
 REASON = {
@@ -16,7 +16,7 @@ REASON = {
     'nrz_dn': 'NMOS with source and isolated p-well on vm, so the pin never moves its Vgs; resistor 90% at ss_cold',
     'hsd_up': 'switch on vm, resistor on the pin; isolated p-well on the pin cancels the source movement to 1%',
     'hsd_dn': 'resistor 93% of the leg, 3u fingers so that S2 and the quarter replica use one whole finger',
-    'lsd_src': 'switch on vr1, resistor on the pin, isolated p-well on the pin shared with hsd_up',
+    'lsd_src': 'switch on vr1, resistor on the pin; isolated p-well on vr1 keeps its junction off the pin, small-signal within 0.2% of V/I',
     'lsd_snk': 'resistor 89% of the leg, Vds 1% of overdrive at ss_cold',
 }
 GROUPS = ['nrz_up_p', 'nrz_dn_p', 'nrz_up_n', 'nrz_dn_n',
@@ -26,9 +26,9 @@ WEIGHT = [None, 1, 2, 4, 8]
 
 # switch rail, far end, switch W, nf, resistor lengths in series (W 1), base mult, body, reason
 LOAD = {
-    's1_src': ('vr1', 's1_mid', 4.5, 1, (1.99, 2.16), 17, 's1_mid',
+    's1_src': ('vr1', 's1_mid', 4.5, 1, (1.99, 2.16), 17, 'vr1',
                'lsd_src unit with half its switch and two resistors, the second for half the far end; '
-               'isolated p-well on s1_mid'),
+               'isolated p-well on vr1 as in lsd_src'),
     's1_snk': ('vr2', 's1_mid', 4, 1, (2.24, 2.42), 18, 'vss',
                'lsd_snk unit with half its switch and two resistors, the second for the other half of the far end'),
     's2': ('vss', 'vm', 3, 1, (2.33, 2.33, 2.33, 2.69), 18, 'vss',
