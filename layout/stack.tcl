@@ -180,8 +180,8 @@ proc centroid {counts} {
 }
 
 # BLOCK
-# Gate tracks at the bottom, the switch row in its ring and well, source rails, drain rails, the drain
-# channel, the resistor row and the pin rail. Returns width, height, the met4 columns to the feeders, the place of
+# Gate tracks at the bottom, the switch row in its ring and well, the drain rails just over the fingers, the
+# source rail, the drain channel, the resistor row and the pin rail. Returns width, height, the met4 columns to the feeders, the place of
 # the gap and the spans of each group of fingers and resistors.
 proc block {legs {gap 0}} {
     global leg pitch res_pitch column column_pitch rail drain_rail stub track track_pitch gate_track \
@@ -212,12 +212,15 @@ proc block {legs {gap 0}} {
     }
     set outside [dict get {sub 0 nwell 0.18 dnw 2.2} $well]
     set ntracks [expr {5 * [llength $legs]}]
+    if {[llength $sources] != 1} {error "block $legs has more than one source rail"}
 
     # rows
     set yb [expr {0.4 + $ntracks * 0.8 + 0.3 + 1.1 + $outside}]
-    set ys [expr {$yb + $wmax + 0.82 + $outside + 0.3}]
-    set yd [expr {$ys + [llength $sources] * ($rail + 0.3)}]
-    set yc [expr {$yd + $drain_rail + 0.5}]
+    # The drain rails sit just over the fingers, so the drain straps stay short, and the source straps pass under
+    # them on met1 to the source rail.
+    set yd [expr {$yb + $wmax + 0.25}]
+    set ys [expr {$yd + $drain_rail + 0.5}]
+    set yc [expr {$ys + $rail + 0.5}]
     set yr [expr {$yc + ($ntracks - 1) * $track_pitch + $track + 1.2}]
 
     # finger groups and resistor columns, with a dummy at each end
@@ -294,6 +297,7 @@ proc block {legs {gap 0}} {
     set drain_stubs {}
     set gap_x -1
     set finger_x {}
+    set source_x {}
     foreach g $fingers {
         lassign $g name k nf source w
         set x0 [expr {$x_row + $slot * $pitch}]
@@ -317,7 +321,7 @@ proc block {legs {gap 0}} {
             set x [expr {$x0 + $i * $pitch}]
             if {$name eq "dummy" || $i % 2 == 0} {
                 rect m1 [expr {$x - 0.13}] [expr {$top - 0.1}] [expr {$x + 0.13}] [expr {$rail_y + $rail}]
-                rect via1 [expr {$x - 0.13}] [expr {$rail_y + 0.1}] [expr {$x + 0.13}] [expr {$rail_y + $rail - 0.1}]
+                lappend source_x $x
             } else {
                 rect m1 [expr {$x - 0.13}] [expr {$top - 0.1}] [expr {$x + 0.13}] [expr {$yd + $drain_rail}]
                 rect via1 [expr {$x - 0.13}] [expr {$yd + 0.1}] [expr {$x + 0.13}] [expr {$yd + $drain_rail - 0.1}]
@@ -479,9 +483,21 @@ proc block {legs {gap 0}} {
         set y [expr {$ys + $i * ($rail + 0.3)}]
         set x1 [expr {$x_row - 0.13}]
         set x2 [expr {$x_row + $row_width + 0.13}]
-        rect m2 $x1 $y $x2 [expr {$y + $rail}]
+        rect m1 $x1 $y $x2 [expr {$y + $rail}]
         rect m3 $x1 $y $x2 [expr {$y + $rail}]
-        rect via2 [expr {$x1 + 0.1}] [expr {$y + 0.1}] [expr {$x2 - 0.1}] [expr {$y + $rail - 0.1}]
+        # met2 islands join the bar to met3 wherever no drain stub passes
+        set last -1e9
+        foreach x [lsort -real $source_x] {
+            set clear [expr {$x - $last > 1.0}]
+            foreach s $drain_stubs {
+                if {abs($x - [lindex $s 1]) < 0.9} {set clear 0}
+            }
+            if {!$clear} continue
+            set last $x
+            rect m2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$y + $rail}]
+            rect via1 [expr {$x - 0.13}] [expr {$y + 0.1}] [expr {$x + 0.13}] [expr {$y + $rail - 0.1}]
+            rect via2 [expr {$x - 0.2}] [expr {$y + 0.1}] [expr {$x + 0.2}] [expr {$y + $rail - 0.1}]
+        }
         for {set x [expr {$x1 + 0.5 + $i * $strap_pitch / 2}]} {$x + $strap < $x2} {set x [expr {$x + $strap_pitch}]} {
             if {$gap_x >= 0 && $x + $strap > $gap_x - 0.5 && $x < $gap_x + $gap_slots * $pitch + 0.5} continue
             rect m4 $x $y [expr {$x + $strap}] [expr {$y + $rail}]

@@ -38,26 +38,26 @@ xstack vdd vm vr1 vr2 vss txn_p_legs txn_n_legs txp_p_legs txp_n_legs
 + stack
 
 * TXN_P
-rtxn_p_m5 txn_p txn_p_m5 sky130_fd_pr__res_generic_m5 w=10 l=31.70  $ met5 feeders, 3.17 squares
+rtxn_p_m5 txn_p txn_p_m5 sky130_fd_pr__res_generic_m5 w=10 l=32.80  $ met5 feeders, 3.28 squares
 rtxn_p_m4 txn_p_m5 txn_p_m4 sky130_fd_pr__res_generic_m4 w=10 l=4.30  $ met4 straps, via3 and via4 cuts, 0.43 squares
 rtxn_p_m3 txn_p_m4 txn_p_m3 sky130_fd_pr__res_generic_m3 w=10 l=9.20  $ met2 and met3 rails, via1 and via2 cuts, 0.92 squares
-rtxn_p_m1 txn_p_m3 txn_p_legs sky130_fd_pr__res_generic_m1 w=10 l=1.60  $ met1 finger straps, 0.16 squares
+rtxn_p_m1 txn_p_m3 txn_p_legs sky130_fd_pr__res_generic_m1 w=10 l=1.40  $ met1 finger straps, 0.14 squares
 
 * TXN_N
-rtxn_n_m5 txn_n txn_n_m5 sky130_fd_pr__res_generic_m5 w=10 l=36.70  $ met5 feeders, 3.67 squares
+rtxn_n_m5 txn_n txn_n_m5 sky130_fd_pr__res_generic_m5 w=10 l=38.20  $ met5 feeders, 3.82 squares
 rtxn_n_m4 txn_n_m5 txn_n_m4 sky130_fd_pr__res_generic_m4 w=10 l=4.00  $ met4 straps, via3 and via4 cuts, 0.40 squares
 rtxn_n_m3 txn_n_m4 txn_n_m3 sky130_fd_pr__res_generic_m3 w=10 l=9.20  $ met2 and met3 rails, via1 and via2 cuts, 0.92 squares
-rtxn_n_m1 txn_n_m3 txn_n_legs sky130_fd_pr__res_generic_m1 w=10 l=1.60  $ met1 finger straps, 0.16 squares
+rtxn_n_m1 txn_n_m3 txn_n_legs sky130_fd_pr__res_generic_m1 w=10 l=1.40  $ met1 finger straps, 0.14 squares
 
 * TXP_P
-rtxp_p_m5 txp_p txp_p_m5 sky130_fd_pr__res_generic_m5 w=10 l=38.60  $ met5 feeders, 3.86 squares
+rtxp_p_m5 txp_p txp_p_m5 sky130_fd_pr__res_generic_m5 w=10 l=40.70  $ met5 feeders, 4.07 squares
 rtxp_p_m4 txp_p_m5 txp_p_m4 sky130_fd_pr__res_generic_m4 w=10 l=5.40  $ met4 straps, via3 and via4 cuts, 0.54 squares
 rtxp_p_m3 txp_p_m4 txp_p_m3 sky130_fd_pr__res_generic_m3 w=10 l=12.10  $ met2 and met3 rails, via1 and via2 cuts, 1.21 squares
-rtxp_p_m1 txp_p_m3 txp_p_legs sky130_fd_pr__res_generic_m1 w=10 l=3.40  $ met1 finger straps, 0.34 squares
+rtxp_p_m1 txp_p_m3 txp_p_legs sky130_fd_pr__res_generic_m1 w=10 l=2.70  $ met1 finger straps, 0.27 squares
 
 * TXP_N
-rtxp_n_m5 txp_n txp_n_m5 sky130_fd_pr__res_generic_m5 w=10 l=38.90  $ met5 feeders, 3.89 squares
-rtxp_n_m4 txp_n_m5 txp_n_m4 sky130_fd_pr__res_generic_m4 w=10 l=5.30  $ met4 straps, via3 and via4 cuts, 0.53 squares
+rtxp_n_m5 txp_n txp_n_m5 sky130_fd_pr__res_generic_m5 w=10 l=41.20  $ met5 feeders, 4.12 squares
+rtxp_n_m4 txp_n_m5 txp_n_m4 sky130_fd_pr__res_generic_m4 w=10 l=5.20  $ met4 straps, via3 and via4 cuts, 0.52 squares
 rtxp_n_m3 txp_n_m4 txp_n_m3 sky130_fd_pr__res_generic_m3 w=10 l=12.10  $ met2 and met3 rails, via1 and via2 cuts, 1.21 squares
-rtxp_n_m1 txp_n_m3 txp_n_legs sky130_fd_pr__res_generic_m1 w=10 l=3.40  $ met1 finger straps, 0.34 squares
+rtxp_n_m1 txp_n_m3 txp_n_legs sky130_fd_pr__res_generic_m1 w=10 l=2.70  $ met1 finger straps, 0.27 squares
 .ends stack_metal

@@ -24,12 +24,12 @@ DIVIDERS = [('vdd', 'vm', 'tap_a'), ('vm', 'vss', 'tap_b'), ('vr1', 'vr2', 'tap_
 # Squares of each metal between a leg and its ports, mean of its p and n legs, from layout/metal.py --spice. Each
 # cut counts in the metal above it.
 METAL = {
-    'nrz_up': {'m5': 4.62, 'm4': 0.48, 'm3': 1.02, 'm1': 0.16},
-    'nrz_dn': {'m5': 2.22, 'm4': 0.35, 'm3': 0.82, 'm1': 0.16},
-    'hsd_up': {'m5': 5.49, 'm4': 0.50, 'm3': 1.09, 'm1': 0.33},
-    'hsd_dn': {'m5': 1.70, 'm4': 0.43, 'm3': 1.01, 'm1': 0.15},
-    'lsd_src': {'m5': 4.35, 'm4': 0.62, 'm3': 1.39, 'm1': 0.61},
-    'lsd_snk': {'m5': 3.96, 'm4': 0.60, 'm3': 1.33, 'm1': 0.28},
+    'nrz_up': {'m5': 4.71, 'm4': 0.48, 'm3': 1.02, 'm1': 0.18},
+    'nrz_dn': {'m5': 2.39, 'm4': 0.34, 'm3': 0.82, 'm1': 0.09},
+    'hsd_up': {'m5': 5.93, 'm4': 0.49, 'm3': 1.09, 'm1': 0.20},
+    'hsd_dn': {'m5': 1.74, 'm4': 0.43, 'm3': 1.01, 'm1': 0.18},
+    'lsd_src': {'m5': 4.69, 'm4': 0.60, 'm3': 1.39, 'm1': 0.36},
+    'lsd_snk': {'m5': 4.02, 'm4': 0.60, 'm3': 1.33, 'm1': 0.34},
 }
 LAYER = {'m1': 'met1 finger straps', 'm3': 'met2 and met3 rails', 'm4': 'met4 straps', 'm5': 'met5 feeders'}
 
