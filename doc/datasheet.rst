@@ -590,26 +590,27 @@ figures below come from the layout: Magic extraction of ``build/layout/stack.gds
      - Drawn stack
      - Estimate it replaced
    * - Area
-     - 113,315 um2 (267 by 424 um)
+     - 88,594 um2 (213 by 416 um)
      -
    * - Wiring capacitance, txn_p and txn_n
-     - 257 fF, 240 fF
+     - 216 fF, 196 fF
      - none
    * - Wiring capacitance, txp_p and txp_n
-     - 599 fF, 607 fF
+     - 429 fF, 441 fF
      - none
    * - Wiring capacitance of the 75 gate nets
-     - 5.6 to 92.3 fF, 15.6 fF median, 1.83 pF in all
+     - 5.6 to 72.8 fF, 15.0 fF median, 1.40 pF in all
      - 10 fF each, 0.75 pF in all
    * - Capacitance on VM, VR1 and VR2
-     - 2.60 pF, 0.43 pF, 0.33 pF
+     - 1.99 pF, 0.52 pF, 0.32 pF
      - none
    * - Metal between each leg and its port
-     - 0.14 to 0.24 ohm (0.27 to 0.49%), by hand
+     - 0.12 to 0.26 ohm (0.24 to 0.51%), by hand
      - none
 
-About 150 fF of each PAM4 pin's capacitance is the junction of the isolated p-wells on the pin (under hsd_up and
-under lsd_src) to their deep n-wells. The 30 fF on each pin for the routing to the pads stays an estimate, because
+About 140 fF of each PAM4 pin's capacitance comes with hsd_up's isolated p-well, which is on the pin: its junctions
+to the deep n-well and to the switches' VM diffusion. The LSD source legs have their p-well on VR1. The largest inner node of a PAM4 leg (between switch and
+resistor) carries 91 fF of wiring, hsd_up's base, and the largest of an NRZ leg 213 fF, nrz_dn's base. The 30 fF on each pin for the routing to the pads stays an estimate, because
 the pads are not drawn. DRC (Magic's full rules and the kit's KLayout deck) and LVS (netgen) are clean in
 ``signoff run signoff/stack.toml``. Antenna and density rules were not run, and wire resistance was not extracted.
 Every bench holds the estimated metal on the stack's pins (``spice/stack_metal.sp``), and every replica its
@@ -633,8 +634,8 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
   more of the leg, and calibrates them against a 200 ohm reference resistor. The large resistor share keeps the
   impedance inside range over corners, because SKY130's switches are weak and vary widely, and the switch on the rail
   keeps the small-signal impedance within 1.5% of V/I. The NRZ pull-down is an NMOS with its source and isolated
-  p-well on VM, because a PMOS there has only VDD/2 of gate drive at ss_cold. The HSD up and LSD source NMOS have their
-  isolated p-wells on the pin.
+  p-well on VM, because a PMOS there has only VDD/2 of gate drive at ss_cold. The HSD up NMOS has its isolated p-well
+  on the pin and the LSD source NMOS on VR1.
 - Regulator compensation. VM's regulator is one PMOS source loop with a series lag network on its gate, working
   against a fixed 2.8 mA sink mirrored from the bias, on 100 pF of MIM over 340 pF of MOS capacitance. A class-AB
   output with floating control needs two stacked PMOS gate voltages, which do not fit 1.71 V, and two separate loops

@@ -470,6 +470,19 @@ PAM4 pins slowed by a lumped diffusion area in the extraction
    on an lsd_snk dummy on the substrate. On the earlier layout the fix alone moves the model PAM4 eye at tt from
    123.6 to 129.6 mV.
 
+Source islands on the dummy fingers
+   The first source bar under the redrawn drain rails had a met2 island at every source strap. A dummy's straps
+   stand one finger pitch (0.54 um) apart, so the islands of each dummy touched: 60 met2 spacing errors in the
+   kit's KLayout deck and 1560 in Magic's. The islands now stand at least 1 um apart and 0.9 um clear of every
+   drain stub.
+
+HSD up well off the pin
+   Moving the isolated p-well of hsd_up from the pin to VR1 would take 138 fF off each PAM4 pin (299 fF left on
+   txp_p in the extraction), but with its body fixed the switch's threshold follows the pin's movement and tb_stack
+   read hsd_up's small-signal resistance 2.2% under its V/I at tt, 4.1% at ss_hot and 7.0% at ss_cold, against 3%
+   for row ``leg_linearity``. The well stays on the pin. The same move passes on lsd_src (0.13 to 0.15%), whose
+   switch carries less of its leg and runs at lower current, so only the LSD source legs and S1 moved to VR1.
+
 Logic flow
 ----------
 

@@ -20,7 +20,8 @@ Every leg is one block, drawn from the bottom up:
 
 - the five gate tracks on met2, labelled with the gate ports at the block's left edge;
 - the switch row, one generator device per group of fingers, with all gate contacts at the bottom and its tap ring;
-- the source rail, then one drain rail per group;
+- one drain rail per group on met2, just over the fingers;
+- the source rail, a met1 bar under a met3 rail;
 - the drain channel, five met3 tracks, one per segment, labelled with the schematic's drain net names;
 - the resistor row, one column per unit, switch end at the bottom;
 - the pin rail over the resistors' far ends.
@@ -30,6 +31,11 @@ every segment's centroid is the row's. Each resistor group stands over its own f
 only joins the two halves and carries almost no current. A dummy of two fingers, gate tied to its source, ends
 each switch row, and a shorted dummy resistor column hung on the pin rail ends each resistor row. Drains reach
 their track on met2 from below and the resistors on met4 from above, so the two sides never cross.
+
+The drain straps end at the drain rails, 0.25 um over the fingers, so each drain net carries little met1. The
+source straps pass under the drain rails on met1 and end in the source bar, whose met2 islands join it to the met3
+rail wherever no drain stub passes. The drain stubs rise on met2 between the islands, over the bar and under the
+met3 rail. A block has a single source rail.
 
 The generator's own finger pitch (0.48 um at L = 0.15 um) alternates the gate contacts top and bottom, which
 would leave the drains no way out of the row. We pass ``min_effl 0.245`` and ``min_allc 0``, which gives a
@@ -90,7 +96,7 @@ band, so that their source feeders stand side by side.
 
 - Every switch row has a closed tap ring: a p-tap on VSS on the substrate, an n-tap on VDD around the PMOS, and a
   p-tap on the body net inside each isolated p-well.
-- Each isolated p-well (VM under nrz_dn, txp_p or txp_n under hsd_up and under lsd_src, s1_mid under s1_src) sits
+- Each isolated p-well (VM under nrz_dn, txp_p or txp_n under hsd_up, VR1 under lsd_src and under s1_src) sits
   in its own deep n-well, closed by an n-well ring with an n-tap on VDD. The ring overlaps the deep n-well by 1.2 um
   inside and 0.6 um outside.
 - VSS is the only substrate tie. Every resistor sits on the substrate, so its body is VSS as in the schematic.
@@ -166,97 +172,97 @@ about 6 ohm per via stack, so it was not used for these figures.
    * - nrz_up_p
      - 0.52
      - 1.32
-     - 0.191
-     - 0.38%
-     - 0.021
+     - 0.193
+     - 0.39%
+     - 0.023
    * - nrz_up_n
      - 0.53
      - 1.35
-     - 0.218
+     - 0.221
      - 0.44%
-     - 0.021
+     - 0.023
    * - nrz_dn_p
      - 0.36
      - 1.71
-     - 0.136
-     - 0.27%
-     - 0.013
+     - 0.124
+     - 0.25%
+     - 0.012
    * - nrz_dn_n
      - 0.36
      - 1.09
-     - 0.136
-     - 0.27%
-     - 0.013
+     - 0.124
+     - 0.25%
+     - 0.012
    * - hsd_up_p
      - 0.87
      - 0.93
-     - 0.225
-     - 0.45%
-     - 0.041
+     - 0.237
+     - 0.47%
+     - 0.025
    * - hsd_up_n
      - 0.54
      - 1.10
-     - 0.244
-     - 0.49%
-     - 0.041
+     - 0.256
+     - 0.51%
+     - 0.025
    * - hsd_dn_p
      - 0.38
      - 1.56
-     - 0.147
-     - 0.29%
-     - 0.007
+     - 0.118
+     - 0.24%
+     - 0.023
    * - hsd_dn_n
      - 0.38
      - 1.70
-     - 0.147
-     - 0.29%
-     - 0.007
+     - 0.118
+     - 0.24%
+     - 0.023
    * - lsd_src_p
      - 0.51
      - 0.79
-     - 0.230
-     - 0.46%
-     - 0.076
+     - 0.240
+     - 0.48%
+     - 0.046
    * - lsd_src_n
      - 0.96
      - 1.74
-     - 0.211
-     - 0.42%
-     - 0.076
+     - 0.220
+     - 0.44%
+     - 0.046
    * - lsd_snk_p
      - 0.62
      - 1.04
      - 0.206
      - 0.41%
-     - 0.036
+     - 0.042
    * - lsd_snk_n
      - 0.47
      - 0.68
-     - 0.206
-     - 0.41%
-     - 0.036
+     - 0.209
+     - 0.42%
+     - 0.042
    * - s1_src
      - 1.06
      - 1.29
-     - 0.296
-     - 0.59%
-     - 0.133
+     - 0.309
+     - 0.62%
+     - 0.080
    * - s1_snk
      - 1.32
      - 1.32
-     - 0.215
-     - 0.43%
-     - 0.067
+     - 0.224
+     - 0.45%
+     - 0.080
    * - S2
      - 0.60
      - 2.17
-     - 0.194
-     - 0.39%
-     - 0.025
+     - 0.225
+     - 0.45%
+     - 0.080
 
 Every figure in this table is an estimate by hand. The earlier layout had one port per net in the middle of its
 bus, so a band's current ran along the bus to it, and its figures to the buses come out higher by this method than
-the 0.19 to 0.54 ohm that this note gave for it before. Every leg now stays within 0.25 ohm (0.5% of 50 ohm),
+the 0.19 to 0.54 ohm that this note gave for it before. Every leg now stays within 0.26 ohm (0.51% of 50 ohm),
 through these changes:
 
 - a port on every feeder over its bus, so no current runs along a bus;
@@ -266,13 +272,13 @@ through these changes:
 - feeders grown into the free met5 of each band, a third of it for the source feeders and the rest for the pin
   feeders of at least 10 um.
 
-The load switches stay within 0.30 ohm, the most on s1_src, whose far end reaches s1_mid across the trunk.
+The load switches stay within 0.31 ohm, the most on s1_src, whose far end reaches s1_mid across the trunk.
 
 ``spice/stack_metal.sp`` holds ``stack`` with the metal on its four pins, and every bench that holds the
 transmitter's stack instantiates it, while LVS still compares ``stack`` itself. A pin carries one conducting leg at
 a time while a rail carries several, so each pin holds both sides of its legs' metal, met1 straps included, at the
-mean of the legs on that pin (0.18 ohm on txn_p, 0.19 ohm on txn_n, 0.24 ohm on txp_p and txp_n). A leg's own
-figure differs from its pin's by up to 0.09 ohm (hsd_dn on the txp pins). Each replica in ``zq_replica`` holds its
+mean of the legs on that pin (0.18 ohm on txn_p, 0.19 ohm on txn_n, 0.23 ohm on txp_p and txp_n). A leg's own
+figure differs from its pin's by up to 0.12 ohm (hsd_dn on the txp pins). Each replica in ``zq_replica`` holds its
 leg type's metal four times over, the mean of its p and n legs, between its rail and its switches. S1 and S2 have
 no pin, so their metal is in no bench. The cuts, a quarter to 40% of each figure, are written as squares of the
 metal above them. At the high resistance corner they therefore rise by that metal's 11 to 16% and not by the
@@ -283,7 +289,8 @@ Results
 
 ``signoff run signoff/stack.toml`` checks the layout: DRC in Magic's full rules and the kit's KLayout deck, LVS by
 netgen against ``build/sch/stack.spice``, the extraction, row ``leg_linearity`` on ``tb_stack`` at the four locked
-corners, and the layout fault (a met2 bar that shorts two resistor groups, which LVS must catch).
+corners, and the layout fault (a met2 bar that shorts two resistor groups, which LVS must catch). The figures
+below come from that run on commit 7bf8d99, which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -295,15 +302,77 @@ corners, and the layout fault (a met2 bar that shorts two resistor groups, which
    * - LVS, netgen against ``build/sch/stack.spice``
      - 175 devices and 84 ports match
    * - Area (``stack.area_um2``)
-     - 113,315 um2, 267.2 um by 424.1 um
-   * - Wiring capacitance of txn_p, txn_n
-     - 257 fF, 240 fF
-   * - Wiring capacitance of txp_p, txp_n
-     - 599 fF, 607 fF, of which 160 fF and 150 fF are the p-wells against their deep n-wells
-   * - Wiring capacitance of a gate
-     - 5.6 fF to 92.3 fF, 15.6 fF median
-   * - tb_stack at tt, r_small_vs_vi_pct
-     - 0.89% with the metal on the pins, 0.90% on the stack alone, worst over codes 0, 8 and 15 (limit 3%)
+     - 88,594 um2, 212.9 um by 416.2 um (113,315 um2 before the redraw)
+   * - Wiring capacitance, all nets (``stack.wiring_fF``)
+     - 7450 fF
+   * - tb_stack, r_small_vs_vi_pct with the metal on the pins
+     - 0.90% tt, 0.65% ss_hot, 1.06% ss_cold, 0.85% ff_cold, worst over codes 0, 8 and 15 (limit 3%)
+   * - Layout fault
+     - caught by LVS
+
+Capacitance
+-----------
+
+The PAM4 legs' inner nodes (the drains between switch and resistor) and the pins carry most of the wiring
+capacitance that the channel sees. The table gives each net's total from the extraction (Magic's capacitance to
+the substrate and to every other net), before the redraw (commit 5d84c9d) and now (commit 7bf8d99). Each
+figure was read from ``build/layout/stack.spice`` of that commit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - Now (fF)
+   * - txp_p, txp_n
+     - 599, 607
+     - 429, 441
+   * - txn_p, txn_n
+     - 257, 240
+     - 216, 196
+   * - hsd_up base (hsd_up_p_m0), the largest PAM4 inner node now
+     - 120
+     - 91
+   * - hsd_dn base (hsd_dn_p_m0), the largest PAM4 inner node before
+     - 190
+     - 84
+   * - hsd_dn segment 4 (hsd_dn_p_m4)
+     - 123
+     - 56
+   * - lsd_src base, lsd_snk base
+     - 72, 62
+     - 57, 54
+   * - nrz_dn base, nrz_up base
+     - 340, 109
+     - 213, 91
+   * - s1_mid
+     - 150
+     - 89
+   * - a gate, smallest to largest (median)
+     - 5.6 to 92.3 (15.6)
+     - 5.6 to 72.8 (15.0)
+
+Three changes made the difference:
+
+- The HSD pull-down has 3 um fingers (4 per unit) instead of 1 um (12 per unit), S2 and its quarter replica one
+  finger of 3 um, and the NRZ pull-down 6 um fingers (8 per unit) instead of 4 um (12 per unit). Fewer fingers
+  carry fewer drain straps and shorter rows.
+- The drain rails moved from above the source rail to just over the fingers, which shortened every drain strap by
+  3.4 um on the substrate, 3.6 um in the n-wells and 5.6 um in the isolated p-wells.
+- The LSD source legs and S1 have their isolated p-wells on VR1 instead of the pin. With the switch's drain on VR1
+  the well is a few tens of millivolts from its source when the leg conducts. When it does not, the pin can pull
+  the leg's inner nodes down to VDD/8, and their junctions to the well are forward biased by up to 0.39 V. In
+  tb_stack at ss_hot, with the HSD up wells on VR1 as well, VR1 sourced 2.3 uA more than VR2 sank. tb_stack on
+  the extracted netlist with the bodies moved to VR1 (one run a corner, not kept) read lsd_src 0.13 and 0.15% from
+  its V/I at ss_cold and ss_hot, against 0.32 and 0.29% with the well on the pin.
+
+The HSD up legs keep their p-well on the pin, and it is now most of what is left on a PAM4 pin: the same
+extraction with that well on VR1 gives 299 fF on txp_p, 138 fF less. With the well on VR1, tb_stack (one run each,
+not kept) read hsd_up -2.2% from its V/I at tt, -4.1% at ss_hot and -7.0% at ss_cold, because a fixed body lets the
+pin's movement reach the switch's threshold. That misses row ``leg_linearity``, so the well stays on the pin, and
+the PAM4 pins end 11% and 8% below 480 fF, short of the third that was aimed at. Narrower pin feeders (6 um) and
+straps (2 um) would take another 35 to 40 fF off each PAM4 pin, but they raise the hsd_up legs' metal from 0.24 to
+0.29 to 0.32 ohm, so they were left as they were.
 
 Magic extracts one device per finger, 2572 transistor lines (2520 fingers and 52 dummy fingers) against 75 in the
 schematic, and it writes no diffusion squares (``nrd``, ``nrs``), which the kit's models use for the source and
@@ -317,10 +386,9 @@ whatever well that device stands, so a terminal area above twice the device's wi
 other terminal. signoff checks that the netlist matches the schematic and holds the capacitance that Magic finds.
 Without its metal it gives the schematic's leg resistances, to the five digits that tb_stack prints.
 
-The largest gate loads are the base segments of nrz_dn and hsd_dn (92 and 75 fF), most of it the field poly of
-their many short fingers against the well under them. The isolated p-wells of hsd_up and lsd_src are on the pin,
-so their junction to the deep n-well loads each PAM4 pin with about 150 fF that the schematic does not hold. The
-wider feeders and straps added about 60 fF to each NRZ pin and 120 to 160 fF to each PAM4 pin.
+The largest gate load is the base segment of nrz_dn (73 fF), most of it the field poly of its fingers against the
+well under them. The isolated p-wells of hsd_up are on the pin, so their junction to the deep n-well loads each
+PAM4 pin with about 100 fF that the schematic does not hold.
 
 Not done
 --------
