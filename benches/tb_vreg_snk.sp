@@ -14,10 +14,17 @@ rsrc_load vdd ib_src 10k
 iload 0 vr2 1.5m
 iplus 0 vr2 pulse(0 0.5m 10n 20p 20p 80p 1n)
 iminus 0 vr2 pulse(0 -0.5m 10.5n 20p 20p 80p 1n)
-iprobe 0 vr2 dc 0 ac 1
+iprobe 0 vr2 dc 0 ac 0
 cw_vr2 vr2 0 5f
 
-xdut ref vr2 ib vdd_dut 0 vreg_snk
+xdut ref vr2 sense ib vdd_dut 0 vreg_snk
+
+* LOOP BREAK
+* Shorted everywhere but in the loop-gain sweep, where the inductor opens the loop and vinject drives the sense
+* input through the capacitor.
+lbreak vr2 sense 1p
+cinject sense inject 1a
+vinject inject 0 dc 0 ac 0
 
 .control
 * OFFSET AGAINST LOAD
@@ -33,6 +40,34 @@ alter iload dc=2m
 op
 let vr2_offset_high_load_mv = (v(vr2) - v(ref)) * 1000
 print vr2_offset_high_load_mv
+
+* LOOP GAIN
+alter lbreak = 1k
+alter cinject = 1m
+alter vinject ac = 1
+set margins = ( )
+foreach load 0.25m 1.5m 2m
+  alter iload dc=$load
+  ac dec 20 100 1g
+  let loop_gain = -v(vr2) / v(sense)
+  let loop_magnitude = mag(loop_gain)
+  let loop_phase = 180 + cph(loop_gain) * 180 / pi
+  meas ac crossover when loop_magnitude=1 fall=1 > /dev/null
+  meas ac margin find loop_phase when loop_magnitude=1 fall=1 > /dev/null
+  echo load $load crossover $&crossover margin $&margin
+  set margins = ( $margins $&margin )
+end
+let vr2_phase_margin_deg = 180
+foreach margin $margins
+  if $margin < vr2_phase_margin_deg
+    let vr2_phase_margin_deg = $margin
+  end
+end
+print vr2_phase_margin_deg
+alter lbreak = 1p
+alter cinject = 1a
+alter vinject ac = 0
+alter iprobe ac = 1
 
 * OUTPUT IMPEDANCE
 alter iload dc=1.5m

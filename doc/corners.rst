@@ -39,9 +39,10 @@ per bench and corner, nominal devices (no mismatch sample). The locked corners s
 Results
 -------
 
-Every bench below was run through ``make corners`` on the tree of 2026-12-20 just before the source and sink
-regulators' output decoupling doubled, which is the only later change to the circuits. ``tb_vreg_src`` and
-``tb_vreg_snk`` were run again with ``signoff sim corners/crossed.toml`` after it.
+Every bench below was run through ``make corners`` on the tree of 2026-12-20, before the source and sink
+regulators' output decoupling doubled and before they gained their fast paths, which are the only later changes to
+the circuits. ``tb_vreg_src`` and ``tb_vreg_snk`` were run again with ``signoff sim corners/crossed.toml`` after
+both.
 
 .. list-table::
    :header-rows: 1
@@ -140,11 +141,25 @@ regulators' output decoupling doubled, which is the only later change to the cir
      - 20
    * - ``tb_vreg_snk``
      - VR2 offset at 1.5 mA (mV)
-     - 0.54
-     - 0.26
-     - 0.65
-     - 1.00
+     - 0.72
+     - 0.46
+     - 0.81
+     - 1.18
      - 
+   * - ``tb_vreg_snk``
+     - vreg_snk phase margin (deg)
+     - 69.6
+     - 68.3
+     - 62.5
+     - 68.4
+     - min 45 (row vr2_phase_margin)
+   * - ``tb_vreg_snk``
+     - VR2 peak output impedance, 1 kHz to 10 GHz (ohm)
+     - 19.6
+     - 17.4
+     - 11.2
+     - 12.6
+     - 20
    * - ``tb_vreg_src``
      - VR1 error at 2 mA (mV)
      - 0.37
@@ -154,11 +169,18 @@ regulators' output decoupling doubled, which is the only later change to the cir
      - -5 to 5 (row vr1_error_2ma)
    * - ``tb_vreg_src``
      - vreg_src phase margin (deg)
-     - 67.6
-     - 72.5
-     - 70.8
-     - 72.5
+     - 112.8
+     - 110.1
+     - 90.2
+     - 106.9
      - min 45
+   * - ``tb_vreg_src``
+     - VR1 peak output impedance, 1 kHz to 10 GHz (ohm)
+     - 17.4
+     - 17.0
+     - 10.7
+     - 12.7
+     - 20
    * - ``tb_vreg_mid``
      - VM error through a 1 mA load swap (mV)
      - 20.1

@@ -122,6 +122,42 @@ Source and sink amplifiers
    and negative phase margin. A single-stage symmetrical amplifier with Miller compensation across the pass device
    gives 73 to 83 degrees and under 1.5 mV of offset.
 
+Output impedance of vreg_src and vreg_snk
+   Above the loops' 1.3 MHz crossover each regulator's output rested on 1/gm of its pass device until the 100 pF of
+   decoupling took over near 30 MHz. Bench ``tb_vreg_src`` read a peak of 47.4 ohm at tt and 53.1 ohm at ss_hot,
+   ``tb_vreg_snk`` 45.0 and 50.3 ohm, and bench ``zq`` gave the inner levels 10.0 dB of return loss at 4 MHz at tt.
+   A loop that integrates peaks at 1/gm whatever its crossover, because the gate then moves in quadrature with the
+   output, so a faster or less compensated loop alone does not lower it. Each regulator now has a fast path beside
+   its amplifier. A 40 uA PMOS pair compares the sense input with the reference, a half-scale NMOS mirror and a
+   resistor load give it a flat gain of 2.6 (vreg_src) or 3.9 (vreg_snk) to about 300 MHz, and a 40 uA PMOS
+   follower drives the pass gate through the 9 pF capacitor. That capacitor keeps the pair's DC and offset off the
+   gate and stays the slow loop's integrator. vreg_snk lost its Miller capacitor, its pass device went from W 300u
+   to W 150u to lighten the follower's load, and it gained a sense input, tied to VR2 in the regulators' netlist,
+   so that its bench breaks the loop as ``tb_vreg_src`` does. Both paths read the sense input, so the margin is that
+   of the whole loop. The MOS decoupling under each output's MIM grew from 58 to 124 pF in the same footprint, which
+   holds the fast crossover to about 100 MHz. The peak is now 9.9 to 14.1 ohm (vreg_src) and 10.1 to 14.7 ohm
+   (vreg_snk) at the locked corners, with at least 83.8 and 58.0 degrees over 0.25 to 2 mA (rows
+   ``vr1_phase_margin`` and ``vr2_phase_margin``), and bench ``zq`` gives 13.0 and 13.8 ohm at tt and 18.8 dB of
+   inner-level return loss at 4 MHz. Each regulator draws 78 uA more from VDD. At ss_hot_passives_low the low
+   resistor corner lowers the fast gain, and vreg_snk reads 19.6 ohm.
+
+Fast path, first versions
+   - A pair whose load resistor drove the coupling capacitor directly saw the pass gate and the amplifier's output
+     devices, about 0.26 pF, so its pole sat near 100 MHz with only 6 kohm of load. The deck of bench
+     ``tb_vreg_src`` on trial netlists gave 22.7 to 26.8 ohm at tt, and 19.8 ohm needed about 180 pF of
+     decoupling.
+   - A resistor load alone has to carry half the tail, and the follower's headroom allows about 0.5 V across it at
+     ss_cold. A 31 kohm load, which the sink's gain needed, put 0.65 V there and the follower's current source in
+     triode at ss_cold. The half-scale mirror adds half the other side's signal and takes half the DC off the
+     resistor, so the same gain needs two thirds of the resistance and a third of the drop.
+   - At L 0.35 um the source regulator's pair needed 0.99 V of source-gate voltage at ss_cold with its inputs at
+     VDD/3 and left its tail in triode. L 0.18 um lowers the threshold enough.
+   - With the original 100 pF on each output the sink's fast loop crossed over near 150 MHz at ss_cold and kept
+     39.6 degrees there.
+   - A wider sink pass device for more gm loaded the follower. From W 600u to W 900u the margin fell by 5 to 8
+     degrees and the peak did not fall, while W 200u instead of W 300u gained 5 to 9 degrees for about 1 ohm of
+     peak, which a larger load resistor won back.
+
 Channel, logic and benches
 --------------------------
 

@@ -5,7 +5,7 @@ xbias iref ib_mid ib_src ib_snk vdd vss bias
 
 xmid ref_mid vm ib_mid vdd vss vreg_mid
 xsrc ref_src vm vr1 vr1 ib_src vdd vss vreg_src
-xsnk ref_snk vr2 ib_snk vdd vss vreg_snk
+xsnk ref_snk vr2 vr2 ib_snk vdd vss vreg_snk
 
 * wire load estimates
 cw_ref_mid ref_mid vss 20f

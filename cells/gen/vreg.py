@@ -11,14 +11,22 @@ CELLS = {
         'pair': (21, 'one finger more than M4 takes out the 3 mV systematic offset of the output stage',
                  'W 200u L 0.35u: 1.0 mV sigma pair, short L keeps the tail out of triode at ss_cold'),
         'mirror': (64, 4, 'W 64u L 4u: about 0.1 V overdrive, so M10 saturates with the gate at 1.5 V'),
+        'fast': (8, 0.18, 'W 80u L 0.18u: 0.37 mS at 20 uA, short L keeps its tail in saturation at ss_cold '
+                 'with the inputs at VDD/3'),
+        'load': (14, 'about 15 kohm: fast gain 2.6 with its pole near 400 MHz, 0.24 V at tt'),
+        'pass': (20, 'W 200u follower from VM, body on its source in deep n-well: '
+                 'gate at 1.41 V for 2 mA at ss_cold'),
     },
     'vreg_snk': {
-        'ports': [('in', 'ref'), ('out', 'vr2'), ('io', 'ib'), ('io', 'vdd'), ('io', 'vss')],
+        'ports': [('in', 'ref'), ('out', 'vr2'), ('in', 'sense'), ('io', 'ib'), ('io', 'vdd'), ('io', 'vss')],
         'out': 'vr2',
-        'feedback': 'vr2',
+        'feedback': 'sense',
         'pair': (20, 'W 200u L 0.35u: 1.0 mV sigma pair, short L keeps the tail out of triode at ss_cold',
                  'matched to M3'),
         'mirror': (24, 4, 'W 24u L 4u: drain near the pass gate, cancels systematic offset'),
+        'fast': (4, 0.25, 'W 40u L 0.25u: small drain capacitance on the fast node, inputs at VDD/6 leave headroom'),
+        'load': (21, 'about 22 kohm: fast gain 3.9 with its pole near 370 MHz, 0.3 V at tt'),
+        'pass': (15, 'W 150u: gate at 0.86 V for 2 mA at ss_cold, a light load for the follower'),
     },
 }
 
@@ -49,25 +57,40 @@ width, length, reason = size['mirror']
 s.fet('pfet', 'mirror', 'mirror', 'vdd', width, reason, length=length, name='M9')
 s.fet('pfet', 'gate', 'mirror', 'vdd', width, 'matched to M9', length=length, name='M10')
 
+# The fast pair drives the pass gate through the follower and C1 with a flat gain of 2.6 to 3.9, from where the
+# slow loop runs out of gain near 1 MHz to where C2 and M12 take over. C1 blocks its DC, so its offset never
+# reaches the output.
+s.section('FAST PATH')
+fast_mult, fast_length, fast_note = size['fast']
+s.fet('pfet', 'fast_tail', 'ib', 'vdd', 8, 'W 32u L 1u: 40 uA tail, four times M2', length=1, mult=4, name='M13')
+s.fet('pfet', 'fast', inputs[0], 'fast_tail', 10, fast_note, length=fast_length, mult=fast_mult,
+      body='fast_tail', name='M14')
+s.fet('pfet', 'fast_diode', inputs[1], 'fast_tail', 10, 'matched to M14', length=fast_length, mult=fast_mult,
+      body='fast_tail', name='M15')
+s.fet('nfet', 'fast_diode', 'fast_diode', 'vss', 2, 'W 4u L 0.5u: little capacitance, mirror pole above 200 MHz',
+      length=0.5, mult=2, name='M16')
+s.fet('nfet', 'fast', 'fast_diode', 'vss', 2,
+      'half of M16: adds half the other side, leaves R2 a quarter of the tail', length=0.5, name='M17')
+load_length, load_note = size['load']
+s.place('res', 'R2', ['fast', 'vss', 'vss'], {'model': 'res_high_po_0p35', 'L': load_length}, load_note)
+s.fet('pfet', 'vss', 'fast', 'buffer', 10, 'W 20u: follower pole near 300 MHz on C1 and the pass gate',
+      mult=2, body='buffer', name='M18')
+s.fet('pfet', 'buffer', 'ib', 'vdd', 8, 'W 32u L 1u: 40 uA for the follower', length=1, mult=4, name='M19')
+
 s.section('PASS DEVICE')
+pass_mult, pass_note = size['pass']
 if cell == 'vreg_src':
-    s.fet('nfet', 'vm', 'gate', 'vr1', 10,
-          'W 200u follower from VM, body on its source in deep n-well: gate at 1.41 V for 2 mA at ss_cold',
-          fingers=2, mult=20, body='vr1', name='M11')
+    s.fet('nfet', 'vm', 'gate', 'vr1', 10, pass_note, fingers=2, mult=pass_mult, body='vr1', name='M11')
     s.place('res', 'R1', ['vr1', 'vss', 'vss'], {'model': 'res_high_po_0p35', 'L': 6},
             'about 80 uA bleed keeps the follower conducting with no load')
 else:
-    s.fet('nfet', 'vr2', 'gate', 'vss', 10, 'W 300u: gate near 0.75 V at 2 mA, close to the mirror nodes',
-          fingers=2, mult=30, name='M11')
+    s.fet('nfet', 'vr2', 'gate', 'vss', 10, pass_note, fingers=2, mult=pass_mult, name='M11')
 
 s.section('COMPENSATION AND DECAP')
-if cell == 'vreg_src':
-    s.place('cap', 'C1', ['gate', 'vss'], {'W': 30, 'L': 30, 'MF': 5},
-            '9 pF on the gate: 1.3 MHz crossover, 74 deg margin over the follower pole')
-else:
-    s.place('cap', 'C1', ['gate', out], {'W': 30, 'L': 30, 'MF': 5}, '9 pF Miller: 1 MHz crossover, 75 deg margin')
+s.place('cap', 'C1', ['gate', 'buffer'], {'W': 30, 'L': 30, 'MF': 5},
+        '9 pF: integrator of the slow loop, 1.3 MHz unity gain, and coupling of the fast path')
 s.place('cap', 'C2', [out, 'vss'], {'W': 30, 'L': 30, 'MF': 24},
-        '44 pF MIM over M12: above the 1 MHz crossover the output caps carry each transition\'s charge')
-s.fet('pfet', 'vss', out, 'vss', 10, '58 pF in accumulation: n-well on vss, gate on the output',
-      length=10, mult=84, body='vss', name='M12')
+        '44 pF MIM over M12: with M12 it holds the fast crossover to about 100 MHz')
+s.fet('pfet', 'vss', out, 'vss', 10, '124 pF in accumulation under C2: n-well on vss, gate on the output',
+      length=10, mult=180, body='vss', name='M12')
 s.write(sys.argv[1])
