@@ -345,6 +345,13 @@ the design failure notes).
      - 72.4
      - 70.7
      - schematic
+   * - Smallest phase margin of vreg_snk's loop at 0.25, 1.5 and 2 mA
+     - >= 45 deg
+     - 0
+     - 0
+     - 0
+     - 0
+     - schematic
    * - Largest \|VM - VDD/2\| through a load swap from 1 mA sourced to 1 mA sunk and back, 2 ns edges
      - <= 30 mV
      - 16.0
@@ -458,6 +465,14 @@ occurred, from the same run.
    * - Largest output impedance error from 50 ohm on every level 30 C from the calibration temperature, same codes
      - <= 10 %
      - 6.43 (ff_cold sample 2)
+     - schematic, extracted stack
+   * - Worst differential return loss against 100 ohm from 1 to 500 MHz, every level, on the IP's rails
+     - >= 10 dB
+     - 0 (tt)
+     - schematic, extracted stack
+   * - Worst differential return loss against 100 ohm from 500 MHz to 1 GHz, every level, on the IP's rails
+     - >= 8 dB
+     - 0 (tt)
      - schematic, extracted stack
    * - Calibrations on transistors that raised a status or end bit or did not end with done, mismatch samples
      - <= 0 flags
@@ -639,10 +654,12 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
 - Regulator compensation. VM's regulator is one PMOS source loop with a series lag network on its gate, working
   against a fixed 2.8 mA sink mirrored from the bias, on 100 pF of MIM over 340 pF of MOS capacitance. A class-AB
   output with floating control needs two stacked PMOS gate voltages, which do not fit 1.71 V, and two separate loops
-  handed over too slowly when the load reversed. The source and sink regulators use a single-stage amplifier with
-  Miller compensation and about 100 pF on the output, which carries each PAM4 transition's charge above their 1 MHz
-  crossover. The source regulator's pass device is an NMOS follower fed from VM with
-  its body on VR1 in a deep n-well, because a PMOS from VM stays in weak inversion at ss_cold.
+  handed over too slowly when the load reversed. The source and sink regulators each have a slow integrating
+  amplifier for DC accuracy and a fast proportional path beside it (a 40 uA pair and a follower that drive the pass
+  gate through the integrator's 9 pF), with 168 pF on the output. Without the fast path their output impedance rested
+  on the pass device's 1/gm, 40 to 53 ohm near 4 MHz, in series with every inner PAM4 level. With it the peak is 10
+  to 15 ohm at the locked corners, for 78 uA more each. The source regulator's pass device is an NMOS follower fed
+  from VM with its body on VR1 in a deep n-well, because a PMOS from VM stays in weak inversion at ss_cold.
 - Load control. The original sets S1 and S2 with a load-current code. In Mobstak S1 is a half-switch copy of the LSD
   path on the lsd_src and lsd_snk codes, with resistors standing for the far end and the channel's copper, and S2 a
   quarter-switch copy of the HSD path on the hsd_dn code. The calibrated legs vary by about 10% over corners, so a

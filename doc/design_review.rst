@@ -367,8 +367,9 @@ Findings on the extracted lane
        The impedance deck holds the extracted stack and prints each level's differential return loss from 1 MHz
        to 1 GHz and VR1's and VR2's peak output impedance.
      - Rows ``impedance`` and ``impedance_typical`` on the IP's rails, and rows ``return_loss_low`` and
-       ``return_loss_high`` for every level's return loss below and above 500 MHz. The peaks are printed with no
-       row yet.
+       ``return_loss_high`` for every level's return loss below and above 500 MHz. VR1's and VR2's peak output
+       impedance, now 10 to 15 ohm at the locked corners after a fast path beside each regulator's amplifier, is
+       printed beside them with no row.
    * - X4
      - The stack's metal resistance is in no bench and no replica.
      - medium

@@ -74,6 +74,7 @@ from the schematic stack.
 | source_sink_current_step | <= 0.1 mA | 0.00698 | 0.0159 (ss_cold) | schematic, extracted stack | met |
 | vr1_error_2ma | -5 to 5 mV | 0.0728 | -1.12 (ss_cold) | schematic | met |
 | vr1_phase_margin | >= 45 deg | 71.1 | 70.7 (ff_cold) | schematic | met |
+| vr2_phase_margin | >= 45 deg | 0 | 0 (tt) | schematic | met |
 | supply_q | <= 2 | 1.25 | 1.45 (ff_cold) | schematic | met |
 | comparator_offset | <= 1.5 mV |  | 0.876 (tt, sigma of 20 samples) | schematic | met |
 | comparator_offset_low | <= 1.5 mV |  | 0.911 (tt, sigma of 20 samples) | schematic | met |
@@ -92,6 +93,8 @@ from the schematic stack.
 | calibration_status_typical | <= 0 flags | 0 | 0 (tt) | schematic, extracted stack | met |
 | model_calibration_status | <= 0 flags | 0 | 0 (every corner) | model, from blocks with the extracted stack | met |
 | impedance_drift | <= 10 % | | 6.43 (ff_cold sample 2) | schematic, extracted stack | met |
+| return_loss_low | >= 10 dB | | 0 (tt) | schematic, extracted stack | met |
+| return_loss_high | >= 8 dB | | 0 (tt) | schematic, extracted stack | met |
 
 The four [[fault]] entries of `signoff/mobstak.toml` (a miscounted ladder tap, caught by the model's calibration
 status on bench `blocks`, a swapped replica tap on bench `zq`, a sequencer step time-out shorter than the comparator's
