@@ -532,6 +532,16 @@ The eyes are bench ``lane`` at ss_hot, the slow corner with the smallest PAM4 ey
 (schematic with the extracted stack), folded at 128 points per UI in a window centred on the eye over the 127
 compared symbols.
 
+.. image:: img/return_loss.png
+   :alt: differential return loss of every level against frequency at tt
+
+The return loss is bench ``zq`` at tt in the run of the tables above (schematic with the extracted stack and the
+IP's own rails), each level's differential impedance at the calibrated codes with the other lane on a static symbol,
+against 100 ohm (``python3 -m mobstak.return_loss_plot`` on the run's folder). The mask of rows
+``return_loss_low`` and ``return_loss_high`` (10 dB to 500 MHz, 8 dB to 1 GHz) has the shape of the usual
+transmitter masks at half and whole Nyquist and is claimed as no standard's. The inner PAM4 levels are the lowest
+towards 1 GHz, where the off HSD legs' inner nodes load both pins.
+
 .. image:: img/bathtub.png
    :alt: bathtub of the model's BER estimate at ss_hot
 
@@ -611,21 +621,21 @@ figures below come from the layout: Magic extraction of ``build/layout/stack.gds
      - 216 fF, 196 fF
      - none
    * - Wiring capacitance, txp_p and txp_n
-     - 429 fF, 441 fF
+     - 281 fF, 291 fF
      - none
    * - Wiring capacitance of the 75 gate nets
      - 5.6 to 72.8 fF, 15.0 fF median, 1.40 pF in all
      - 10 fF each, 0.75 pF in all
    * - Capacitance on VM, VR1 and VR2
-     - 1.99 pF, 0.52 pF, 0.32 pF
+     - 1.98 pF, 0.80 pF, 0.32 pF
      - none
    * - Metal between each leg and its port
-     - 0.12 to 0.26 ohm (0.24 to 0.51%), by hand
+     - 0.12 to 0.28 ohm (0.24 to 0.56%), by hand
      - none
 
-About 140 fF of each PAM4 pin's capacitance comes with hsd_up's isolated p-well, which is on the pin: its junctions
-to the deep n-well and to the switches' VM diffusion. The LSD source legs have their p-well on VR1. The largest inner node of a PAM4 leg (between switch and
-resistor) carries 91 fF of wiring, hsd_up's base, and the largest of an NRZ leg 213 fF, nrz_dn's base. The 30 fF on each pin for the routing to the pads stays an estimate, because
+The HSD up and LSD source legs have their isolated p-wells on VR1, so no well junction loads a pin. The largest inner
+node of a PAM4 leg (between switch and resistor) carries 90 fF of wiring, hsd_up's base, and the largest of an NRZ
+leg 213 fF, nrz_dn's base. The 30 fF on each pin for the routing to the pads stays an estimate, because
 the pads are not drawn. DRC (Magic's full rules and the kit's KLayout deck) and LVS (netgen) are clean in
 ``signoff run signoff/stack.toml``. Antenna and density rules were not run, and wire resistance was not extracted.
 Every bench holds the estimated metal on the stack's pins (``spice/stack_metal.sp``), and every replica its
@@ -648,9 +658,10 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
   1, 2, 4 and 8, each a switch on the rail side in series with a res_high_po resistor on the pin side that takes 75% or
   more of the leg, and calibrates them against a 200 ohm reference resistor. The large resistor share keeps the
   impedance inside range over corners, because SKY130's switches are weak and vary widely, and the switch on the rail
-  keeps the small-signal impedance within 1.5% of V/I. The NRZ pull-down is an NMOS with its source and isolated
-  p-well on VM, because a PMOS there has only VDD/2 of gate drive at ss_cold. The HSD up NMOS has its isolated p-well
-  on the pin and the LSD source NMOS on VR1.
+  keeps the small-signal impedance within 2% of V/I. The NRZ pull-down is an NMOS with its source and isolated
+  p-well on VM, because a PMOS there has only VDD/2 of gate drive at ss_cold. The HSD up and LSD source NMOS have
+  their isolated p-wells on VR1, which keeps the well junctions off the pins, and the HSD up switch is a
+  low-threshold device, whose larger overdrive keeps its small-signal impedance within 2% of V/I with a fixed body.
 - Regulator compensation. VM's regulator is one PMOS source loop with a series lag network on its gate, working
   against a fixed 2.8 mA sink mirrored from the bias, on 100 pF of MIM over 340 pF of MOS capacitance. A class-AB
   output with floating control needs two stacked PMOS gate voltages, which do not fit 1.71 V, and two separate loops

@@ -513,11 +513,14 @@ Source islands on the dummy fingers
    drain stub.
 
 HSD up well off the pin
-   Moving the isolated p-well of hsd_up from the pin to VR1 would take 138 fF off each PAM4 pin (299 fF left on
-   txp_p in the extraction), but with its body fixed the switch's threshold follows the pin's movement and tb_stack
-   read hsd_up's small-signal resistance 2.2% under its V/I at tt, 4.1% at ss_hot and 7.0% at ss_cold, against 3%
-   for row ``leg_linearity``. The well stays on the pin. The same move passes on lsd_src (0.13 to 0.15%), whose
-   switch carries less of its leg and runs at lower current, so only the LSD source legs and S1 moved to VR1.
+   Moving the isolated p-well of hsd_up from the pin to VR1 takes 138 fF off each PAM4 pin, but with a standard
+   switch and its body fixed the pin's movement reaches the switch's threshold. tb_stack read hsd_up's small-signal
+   resistance 2.2% under its V/I at tt, 4.1% at ss_hot and 7.0% at ss_cold, against 3% for row
+   ``leg_linearity``. The same move passes on lsd_src (0.13 to 0.15%), whose switch carries less of its leg and
+   runs at lower current. hsd_up now has a low-threshold switch (nfet_01v8_lvt) in its VR1 well, whose larger
+   overdrive makes the same body movement matter less: 0.60% at tt, 1.51% at ss_hot, 1.79% at ss_cold and 0.44% at
+   ff_cold. The stronger switch lowered code 0 at ff_cold from 57.6 to 55.8 ohm, so the resistor grew from 1.74 to
+   1.81 um (56.5 ohm).
 
 Logic flow
 ----------

@@ -96,7 +96,7 @@ band, so that their source feeders stand side by side.
 
 - Every switch row has a closed tap ring: a p-tap on VSS on the substrate, an n-tap on VDD around the PMOS, and a
   p-tap on the body net inside each isolated p-well.
-- Each isolated p-well (VM under nrz_dn, txp_p or txp_n under hsd_up, VR1 under lsd_src and under s1_src) sits
+- Each isolated p-well (VM under nrz_dn, VR1 under hsd_up, lsd_src and s1_src) sits
   in its own deep n-well, closed by an n-well ring with an n-tap on VDD. The ring overlaps the deep n-well by 1.2 um
   inside and 0.6 um outside.
 - VSS is the only substrate tie. Every resistor sits on the substrate, so its body is VSS as in the schematic.
@@ -315,8 +315,8 @@ Capacitance
 
 The PAM4 legs' inner nodes (the drains between switch and resistor) and the pins carry most of the wiring
 capacitance that the channel sees. The table gives each net's total from the extraction (Magic's capacitance to
-the substrate and to every other net), before the redraw (commit 5d84c9d) and now (commit 7bf8d99). Each
-figure was read from ``build/layout/stack.spice`` of that commit.
+the substrate and to every other net), before the redraw (commit 5d84c9d) and now (commit COMMIT). Each figure was
+read from ``build/layout/stack.spice`` of that commit.
 
 .. list-table::
    :header-rows: 1
@@ -326,13 +326,13 @@ figure was read from ``build/layout/stack.spice`` of that commit.
      - Now (fF)
    * - txp_p, txp_n
      - 599, 607
-     - 429, 441
+     - 281, 291
    * - txn_p, txn_n
      - 257, 240
      - 216, 196
    * - hsd_up base (hsd_up_p_m0), the largest PAM4 inner node now
      - 120
-     - 91
+     - 90
    * - hsd_dn base (hsd_dn_p_m0), the largest PAM4 inner node before
      - 190
      - 84
@@ -352,27 +352,31 @@ figure was read from ``build/layout/stack.spice`` of that commit.
      - 5.6 to 92.3 (15.6)
      - 5.6 to 72.8 (15.0)
 
-Three changes made the difference:
+Four changes made the difference:
 
 - The HSD pull-down has 3 um fingers (4 per unit) instead of 1 um (12 per unit), S2 and its quarter replica one
   finger of 3 um, and the NRZ pull-down 6 um fingers (8 per unit) instead of 4 um (12 per unit). Fewer fingers
   carry fewer drain straps and shorter rows.
 - The drain rails moved from above the source rail to just over the fingers, which shortened every drain strap by
   3.4 um on the substrate, 3.6 um in the n-wells and 5.6 um in the isolated p-wells.
-- The LSD source legs and S1 have their isolated p-wells on VR1 instead of the pin. With the switch's drain on VR1
-  the well is a few tens of millivolts from its source when the leg conducts. When it does not, the pin can pull
-  the leg's inner nodes down to VDD/8, and their junctions to the well are forward biased by up to 0.39 V. In
-  tb_stack at ss_hot, with the HSD up wells on VR1 as well, VR1 sourced 2.3 uA more than VR2 sank. tb_stack on
-  the extracted netlist with the bodies moved to VR1 (one run a corner, not kept) read lsd_src 0.13 and 0.15% from
-  its V/I at ss_cold and ss_hot, against 0.32 and 0.29% with the well on the pin.
+- The LSD source legs and S1 have their isolated p-wells on VR1 instead of the pin. The switch's drain is on VR1,
+  so the well is a few tens of millivolts from the source while the leg conducts.
+- The HSD up legs have their isolated p-wells on VR1 as well, with low-threshold switches (nfet_01v8_lvt) and
+  resistors of 1.81 um instead of 1.74 um. The p-well of hsd_up was the largest item left on a PAM4 pin, 138 fF.
+  With a fixed body the pin's movement reaches the switch's threshold, so with the standard switch the leg read
+  7.0% from its V/I at ss_cold (see the design failure notes). The low-threshold switch has more overdrive, so the
+  same movement costs less, and tb_stack reads 1.79% at ss_cold. The longer resistor gives back what the stronger
+  switch took from the weakest code at ff_cold (56.5 ohm at code 0).
 
-The HSD up legs keep their p-well on the pin, and it is now most of what is left on a PAM4 pin: the same
-extraction with that well on VR1 gives 299 fF on txp_p, 138 fF less. With the well on VR1, tb_stack (one run each,
-not kept) read hsd_up -2.2% from its V/I at tt, -4.1% at ss_hot and -7.0% at ss_cold, because a fixed body lets the
-pin's movement reach the switch's threshold. That misses row ``leg_linearity``, so the well stays on the pin, and
-the PAM4 pins end 11% and 8% below 480 fF, short of the third that was aimed at. Narrower pin feeders (6 um) and
-straps (2 um) would take another 35 to 40 fF off each PAM4 pin, but they raise the hsd_up legs' metal from 0.24 to
-0.29 to 0.32 ohm, so they were left as they were.
+While a leg conducts no inner node is far from VR1, but a leg that does not conduct follows its pin, which can pull
+the inner nodes down to VDD/8. Their junctions to the VR1 well are then forward biased by up to 0.39 V. In tb_stack
+at ss_hot VR1 sources 2.1 uA more than VR2 sinks, against the 1.6 mA that they carry.
+
+The PAM4 pins end 41% and 39% below 480 fF, the figure that the redraw set out from, and the largest PAM4 inner node
+53% below its 188 fF. Narrower pin feeders (6 um) and straps (2 um) would take another 35 to 40 fF off each PAM4
+pin, but they raise the hsd_up legs' metal by about 0.05 ohm, so they were left as they were. Each band that holds
+an HSD up block now also carries a met5 feeder of its own for the VR1 well tie, so that no VR1 source feeder crosses
+the trunk. Its room comes from the band's other feeders, which puts hsd_up_n's metal at 0.28 ohm.
 
 Magic extracts one device per finger, 2572 transistor lines (2520 fingers and 52 dummy fingers) against 75 in the
 schematic, and it writes no diffusion squares (``nrd``, ``nrs``), which the kit's models use for the source and
@@ -387,8 +391,7 @@ other terminal. signoff checks that the netlist matches the schematic and holds 
 Without its metal it gives the schematic's leg resistances, to the five digits that tb_stack prints.
 
 The largest gate load is the base segment of nrz_dn (73 fF), most of it the field poly of its fingers against the
-well under them. The isolated p-wells of hsd_up are on the pin, so their junction to the deep n-well loads each
-PAM4 pin with about 100 fF that the schematic does not hold.
+well under them.
 
 Not done
 --------

@@ -2,12 +2,13 @@ import math
 
 PINS = {
     'nfet': [('D', 20, -30), ('G', -20, 0), ('S', 20, 30), ('B', 20, 0)],
+    'nfet_lvt': [('D', 20, -30), ('G', -20, 0), ('S', 20, 30), ('B', 20, 0)],
     'pfet': [('S', 20, -30), ('G', -20, 0), ('D', 20, 30), ('B', 20, 0)],
     'res': [('P', 0, -30), ('M', 0, 30), ('B', -20, 0)],
     'cap': [('c0', 0, -30), ('c1', 0, 30)],
     'metal': [('P', 0, -30), ('M', 0, 30)],
 }
-SYM = {'nfet': 'sky130_fd_pr/nfet_01v8.sym', 'pfet': 'sky130_fd_pr/pfet_01v8.sym',
+SYM = {'nfet': 'sky130_fd_pr/nfet_01v8.sym', 'nfet_lvt': 'sky130_fd_pr/nfet_01v8_lvt.sym', 'pfet': 'sky130_fd_pr/pfet_01v8.sym',
        'cap': 'sky130_fd_pr/cap_mim_m3_1.sym'}
 
 
@@ -61,10 +62,11 @@ class Sheet:
         self.col += 1
         if self.col == self.ncol:
             self.new_row()
-        if kind == 'nfet' or kind == 'pfet':
+        if kind in ('nfet', 'nfet_lvt', 'pfet'):
             w, l, mult = params['W'], params['L'], params.get('mult', 1)
             nf = params.get('nf', 1)
-            prop = 'name=%s W=%s L=%s nf=%d mult=%d model=%s_01v8 spiceprefix=X' % (name, w, l, nf, mult, kind)
+            model = kind.replace('fet', 'fet_01v8')
+            prop = 'name=%s W=%s L=%s nf=%d mult=%d model=%s spiceprefix=X' % (name, w, l, nf, mult, model)
             sym = SYM[kind]
         elif kind == 'res':
             model = params['model']
@@ -86,12 +88,12 @@ class Sheet:
     # TRANSISTORS
     def fet(self, kind, drain, gate, source, width, note=None, length=0.15, fingers=None, mult=1, body=None, name=None):
         if body is None:
-            body = 'vss' if kind == 'nfet' else 'vdd'
+            body = 'vdd' if kind == 'pfet' else 'vss'
         if fingers is None:
             fingers = 1
             if self.finger_width:
                 fingers = max(1, math.ceil(width / self.finger_width - 1e-9))
-        nets = [drain, gate, source, body] if kind == 'nfet' else [source, gate, drain, body]
+        nets = [source, gate, drain, body] if kind == 'pfet' else [drain, gate, source, body]
         params = {'W': width, 'L': length, 'nf': fingers, 'mult': mult}
         self.place(kind, name or self.name('M'), nets, params, note)
 

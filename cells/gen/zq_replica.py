@@ -26,9 +26,9 @@ DIVIDERS = [('vdd', 'vm', 'tap_a'), ('vm', 'vss', 'tap_b'), ('vr1', 'vr2', 'tap_
 METAL = {
     'nrz_up': {'m5': 4.71, 'm4': 0.48, 'm3': 1.02, 'm1': 0.18},
     'nrz_dn': {'m5': 2.39, 'm4': 0.34, 'm3': 0.82, 'm1': 0.09},
-    'hsd_up': {'m5': 5.93, 'm4': 0.49, 'm3': 1.09, 'm1': 0.20},
+    'hsd_up': {'m5': 6.69, 'm4': 0.49, 'm3': 1.09, 'm1': 0.20},
     'hsd_dn': {'m5': 1.74, 'm4': 0.43, 'm3': 1.01, 'm1': 0.18},
-    'lsd_src': {'m5': 4.69, 'm4': 0.60, 'm3': 1.39, 'm1': 0.36},
+    'lsd_src': {'m5': 5.32, 'm4': 0.60, 'm3': 1.39, 'm1': 0.36},
     'lsd_snk': {'m5': 4.02, 'm4': 0.60, 'm3': 1.33, 'm1': 0.34},
 }
 LAYER = {'m1': 'met1 finger straps', 'm3': 'met2 and met3 rails', 'm4': 'met4 straps', 'm5': 'met5 feeders'}
@@ -54,7 +54,7 @@ def unit(kind, width, fingers, length, mult, gate, source, far, body, mid, note)
     chain = [mid, mid + '_r1', mid + '_r2', mid + '_r3', far]
     for index in range(4):
         top, bottom = chain[index], chain[index + 1]
-        if kind == 'nfet':
+        if kind != 'pfet':
             top, bottom = bottom, top
         s.place('res', s.name('R'), [top, bottom, 'vss'], {'model': 'res_high_po', 'W': 1, 'L': length, 'mult': mult})
 
@@ -70,7 +70,7 @@ for leg, _, _ in REPLICAS:
     node = 'rep_' + leg
     if body == 'pin':
         body = node
-    on = 'vdd' if kind == 'nfet' else 'vss'
+    on = 'vss' if kind == 'pfet' else 'vdd'
     port = rail if end == 'rail' else node
     source = leg + '_metal'
     far = node if end == 'rail' else rail
@@ -84,7 +84,7 @@ for leg, _, _ in REPLICAS:
                 '%s, 4 x %g squares' % (LAYER[layer], squares))
     for k in range(5):
         mult = base if k == 0 else WEIGHT[k - 1]
-        gate = on if k == 0 else 'code%d_%s' % (k - 1, 'p' if kind == 'nfet' else 'n')
+        gate = on if k == 0 else 'code%d_%s' % (k - 1, 'n' if kind == 'pfet' else 'p')
         note = 'always on, mult %d' % mult if k == 0 else 'code bit %d, mult %d' % (k - 1, mult)
         unit(kind, width, fingers, length, mult, gate, source, far, body, '%s_m%d' % (leg, k), note)
     half = '%s_half' % leg
