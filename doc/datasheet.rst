@@ -163,13 +163,14 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit 4df52e1 (the
+The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit d0c05c3 (the
 README's results table). Every bench that holds the output stack simulates its extracted netlist, and the other blocks
 are schematics with estimated wire loads. The lane runs at the codes that the logic found on the model at each corner.
 Rows whose figure starts with "model" come from the real-number model with parameters from block simulations in the
-same run. Energy at tt is 8.14 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
-impedance after calibration on transistors is within 5.2% of 50 ohm on every level at every corner and mismatch
-sample (bench ``zq``). Every row below is met. The model's eyes agree with the transistors' within 6.3 to 11.5% on
+same run. Energy at tt is 8.13 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
+impedance after calibration on transistors is within 4.7% of 50 ohm on every level at every corner and mismatch
+sample (bench ``zq``), and every level's differential return loss is at least 15.4 dB from 1 to 500 MHz and 10.6 dB
+from 500 MHz to 1 GHz. Every row below is met. The model's eyes agree with the transistors' within 4.5 to 6.8% on
 the drawn stack, because the model takes each lane's pulse and the charge of every transition from a block deck of
 the final stage, the pre-drivers and the extracted stack (the channel's ideal-source pulse gave 24.0 to 41.3%, see
 the design failure notes).
@@ -193,92 +194,92 @@ the design failure notes).
      - schematic, extracted stack
    * - NRZ eye height at the far-end termination, differential
      - >= 280 mV
-     - 625
-     - 589
-     - 581
-     - 663
+     - 635
+     - 595
+     - 595
+     - 672
      - schematic, extracted stack
    * - NRZ eye width at the far-end termination
      - >= 0.6 UI
-     - 0.930
-     - 0.898
-     - 0.883
-     - 0.945
+     - 0.938
+     - 0.906
+     - 0.891
+     - 0.953
      - schematic, extracted stack
    * - Smallest PAM4 eye height at the far-end termination, differential
      - >= 40 mV
-     - 135
-     - 109
-     - 110
-     - 133
+     - 146
+     - 127
+     - 126
+     - 146
      - schematic, extracted stack
    * - Smallest PAM4 eye width at the far-end termination
      - >= 0.3 UI
-     - 0.555
-     - 0.531
-     - 0.523
-     - 0.562
+     - 0.617
+     - 0.586
+     - 0.586
+     - 0.633
      - schematic, extracted stack
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
-     - 0.942
-     - 0.933
-     - 0.925
-     - 0.954
+     - 0.957
+     - 0.948
+     - 0.937
+     - 0.956
      - schematic, extracted stack
    * - Midpoint regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 15.4
-     - 15.6
+     - 13.7
+     - 15.5
      - 12.9
-     - 15.0
+     - 13.4
      - schematic, extracted stack
    * - Source regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 22.0
-     - 22.8
-     - 20.8
-     - 21.7
+     - 12.8
+     - 14.0
+     - 13.3
+     - 12.5
      - schematic, extracted stack
    * - Sink regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 22.1
-     - 23.4
-     - 20.8
-     - 21.8
+     - 11.7
+     - 12.9
+     - 11.0
+     - 11.8
      - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
-     - -0.0652
-     - 0.0223
-     - -0.769
-     - 0.381
+     - -0.283
+     - -0.477
+     - -0.944
+     - 0.270
      - schematic, extracted stack
    * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
      - <= 50 mV
-     - 41.7
-     - 47.0
-     - 42.2
-     - 38.0
+     - 40.9
+     - 45.8
+     - 41.5
+     - 37.4
      - schematic, extracted stack
    * - Largest difference of model and transistor eye heights, as a share of the transistor figure
      - <= 20 %
-     - 8.47
-     - 11.5
-     - 9.76
-     - 6.31
+     - 4.72
+     - 6.79
+     - 5.14
+     - 4.54
      - model and transistors, extracted stack
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
      - >= 25 %
      - 76.5
-     - 47.0
-     - 46.4
-     - 91.1
+     - 46.8
+     - 46.5
+     - 91.2
      - schematic, extracted stack
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
      - >= 25 %
      - 40.4
-     - 37.4
+     - 37.5
      - 36.8
      - 42.5
      - schematic, extracted stack
@@ -286,50 +287,50 @@ the design failure notes).
      - >= 25 %
      - 48.0
      - 46.7
-     - 45.0
+     - 44.8
      - 49.1
      - schematic, extracted stack
    * - NRZ eye height estimated by the model
      - >= 280 mV
-     - 626
-     - 596
-     - 587
-     - 654
+     - 634
+     - 601
+     - 600
+     - 663
      - model, from blocks with the extracted stack
    * - Smallest PAM4 eye height estimated by the model
      - >= 40 mV
-     - 130
-     - 122
-     - 121
-     - 141
+     - 144
+     - 136
+     - 132
+     - 153
      - model, from blocks with the extracted stack
    * - PAM4 level-separation mismatch ratio estimated by the model
      - >= 0.9
-     - 0.933
-     - 0.926
-     - 0.920
-     - 0.942
+     - 0.949
+     - 0.946
+     - 0.936
+     - 0.949
      - model, from blocks with the extracted stack
    * - Worst difference of a leg's small-signal resistance from its V/I at codes 0, 8 and 15, every leg type
      - <= 3 %
-     - 0.903
-     - 0.668
-     - 1.45
-     - 0.845
+     - 0.598
+     - 1.52
+     - 1.79
+     - 0.441
      - schematic, extracted stack
    * - Largest difference of the current sourced by vreg_mid between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.2 mA
-     - 0.0698
-     - 0.0502
-     - 0.0138
-     - 0.0701
+     - 0.0535
+     - 0.0135
+     - 0.0369
+     - 0.0568
      - schematic, extracted stack
    * - Largest difference of the current drawn from VR1 or VR2 between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.1 mA
-     - 0.00698
-     - 0.00146
-     - 0.0159
-     - 0.0117
+     - 0.0103
+     - 0.00434
+     - 0.00669
+     - 0.0135
      - schematic, extracted stack
    * - VR1 less its reference with 2 mA drawn from vreg_src
      - -5 to 5 mV
@@ -340,17 +341,17 @@ the design failure notes).
      - schematic
    * - Smallest phase margin of vreg_src's loop at 0.25, 1.5 and 2 mA
      - >= 45 deg
-     - 71.1
-     - 70.8
-     - 72.4
-     - 70.7
+     - 99.9
+     - 94.2
+     - 83.8
+     - 115
      - schematic
    * - Smallest phase margin of vreg_snk's loop at 0.25, 1.5 and 2 mA
      - >= 45 deg
-     - 0
-     - 0
-     - 0
-     - 0
+     - 66.3
+     - 61.1
+     - 58.0
+     - 72.5
      - schematic
    * - Largest \|VM - VDD/2\| through a load swap from 1 mA sourced to 1 mA sunk and back, 2 ns edges
      - <= 30 mV
@@ -368,16 +369,16 @@ the design failure notes).
      - schematic
    * - Mean of VM less VDD/2 with the NRZ lane parked and the PAM4 lane running
      - -30 to 30 mV
-     - 2.07
-     - 1.24
-     - 2.48
-     - 2.97
+     - 1.60
+     - 0.594
+     - 1.30
+     - 2.95
      - schematic, extracted stack
    * - Current of zq_bias and the replicas from every supply, rail and node source, zq_en low
      - <= 2000 nA
      - 10.4
      - 33.7
-     - 0.785
+     - 0.779
      - 10.5
      - schematic
    * - Differential insertion loss of package and trace at 1 GHz
@@ -456,23 +457,23 @@ occurred, from the same run.
      - Source
    * - Energy per aggregate bit at 6 Gb/s, serialisers, regulators and clock buffers included
      - <= 22 pJ/bit
-     - 8.14 (tt)
+     - 8.13 (tt)
      - schematic, extracted stack
    * - Largest output impedance error from 50 ohm on every level, after calibration, comparator offset included
      - <= 10 %
-     - 5.12 (ff_cold sample 2)
+     - 4.68 (ff_cold sample 1)
      - schematic, extracted stack
    * - Largest output impedance error from 50 ohm on every level 30 C from the calibration temperature, same codes
      - <= 10 %
-     - 6.43 (ff_cold sample 2)
+     - 5.10 (tt sample 2)
      - schematic, extracted stack
    * - Worst differential return loss against 100 ohm from 1 to 500 MHz, every level, on the IP's rails
      - >= 10 dB
-     - 0 (tt)
+     - 15.4 (ss_hot sample 3)
      - schematic, extracted stack
    * - Worst differential return loss against 100 ohm from 500 MHz to 1 GHz, every level, on the IP's rails
      - >= 8 dB
-     - 0 (tt)
+     - 10.6 (ss_hot sample 3)
      - schematic, extracted stack
    * - Calibrations on transistors that raised a status or end bit or did not end with done, mismatch samples
      - <= 0 flags
@@ -488,15 +489,15 @@ occurred, from the same run.
      - model, from blocks with the extracted stack
    * - Largest output impedance error from 50 ohm on every level after calibration, typical corner, no mismatch
      - <= 10 %
-     - 1.90 (tt)
+     - 3.04 (tt)
      - schematic, extracted stack
    * - PAM4 level-separation mismatch ratio after impedance calibration, mismatch samples
      - >= 0.9
-     - 0.938 (tt sample 1)
+     - 0.912 (tt sample 2)
      - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7, mismatch samples
      - -30 to 30 mV
-     - 1.01 (tt sample 2)
+     - -1.00 (tt sample 2)
      - schematic, extracted stack
    * - Comparator input offset at 0.45 V common mode (LSD trip), swap 0, one sigma
      - <= 1.5 mV
@@ -548,23 +549,25 @@ towards 1 GHz, where the off HSD legs' inner nodes load both pins.
 The bathtub is the model's BER estimate at ss_hot against the sampling phase, with 2 mV rms of Gaussian noise and
 10 ps rms of Gaussian jitter, from each lane's pulse at the calibrated codes (``make bathtub``, which runs bench
 ``blocks`` at ss_hot and ``python3 -m mobstak.bathtub`` on its model folder). It is an estimate, not a count: the
-transistor lane compares 381 bits per corner. The estimate is open over 0.69 UI at 1e-12 on NRZ and 0.23 UI on
-PAM4.
+transistor lane compares 381 bits per corner. The estimate is open over 0.70 UI at 1e-12 on NRZ and 0.31 UI on
+PAM4, from bench ``blocks`` at ss_hot in the run of the tables above.
 
 .. image:: img/training_trace.png
    :alt: calibration codes against step on the model at ff_cold
 
 The training trace is the calibration that the real sequencer runs on the model at ff_cold (``python3 -m
-mobstak.training``), codes against decision.
+mobstak.training`` on the model parameters of bench ``blocks`` at ff_cold in the run of the tables above), codes
+against decision.
 
 Energy
 ------
 
-The lane takes 8.14 pJ per aggregate bit at tt (48.8 mW from 1.8 V over the compared window, run of the tables above,
+The lane takes 8.13 pJ per aggregate bit at tt (48.8 mW from 1.8 V over the compared window, run of the tables above,
 schematic with the extracted stack). The numpy budget (``make budget``) counts every device of the netlists as
 switching once per UI at its own load, so it is an upper bound for the pre-drivers. The measured column comes from a
-copy of the lane deck at tt with an ammeter on each block's supply, run before S1 became a copy of the LSD path; it
-is not part of the sign-off run.
+copy of the lane deck at tt with an ammeter on each block's supply, run before S1 became a copy of the LSD path and
+before the fast paths of vreg_src and vreg_snk, which add 157 uA at tt (their benches' quiescent current); it is not
+part of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -592,7 +595,7 @@ is not part of the sign-off run.
      - 46.8
    * - Whole lane, sign-off run
      -
-     - 48.8 (8.14 pJ/bit)
+     - 48.8 (8.13 pJ/bit)
 
 The regulators measure far above their budget because the budget counts the ladder, the bias and the amplifiers at
 ten times their mirrored bias, while vreg_mid's class-A stage sinks a fixed 2.8 mA. The pre-drivers measure about
@@ -683,8 +686,9 @@ Known limits
 ------------
 
 The open design items are listed in ``signoff/pending`` and described in the design failure notes. The lane's own
-simulation takes 11.1 to 12.6 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 1785 s, within
-the 30 minutes aimed at.
+simulation takes 19.7 to 24.3 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 3990 s, over
+the 30 minutes aimed at, on a machine where the stack before the redraw also took about 1.6 times its earlier CPU
+time.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
 loads. The logic routes through the stock flow without a violation and meets setup and hold at the kit's slow and
 fast Liberty corners, but the flow's own LVS does not work as installed, so the logic's layout has had no LVS or

@@ -162,7 +162,9 @@ Review of the first lane
        at ss_cold whatever their resistor share.
      - high
      - Every switch sits on its rail with the resistor on the pin. nrz_dn is an NMOS with source and isolated p-well
-       on VM. hsd_up and lsd_src have their isolated p-well on the pin, which cancels the remaining movement.
+       on VM. hsd_up and lsd_src first had their isolated p-well on the pin, which cancels the remaining movement.
+       To keep the wells' junctions off the pins, both wells are now on VR1 and hsd_up has a low-threshold switch,
+       whose larger overdrive keeps the error within 2% with a fixed body.
      - Row ``leg_linearity`` on bench ``blocks`` (worst dV/dI against V/I at codes 0, 8 and 15, every leg type),
        row ``impedance``.
    * - L2

@@ -241,10 +241,11 @@ Lane run time (open)
    instead of 20 gave no further gain. A truncation tolerance of 20 instead of 7 left every time point of the first
    35 ns unchanged, so the circuit's own edges and the sources' breakpoints set the step, not the truncation error.
    Device bypass (``.options bypass=1``) saved 14% of the CPU time over the first 35 ns of the tt deck, but moved
-   the far end by up to 6.8 mV (0.7 mV rms), so it was not taken. The lane's own ngspice runs now take
-   665 to 759 CPU seconds on the extracted stack (708 s at tt with seven lanes side by side on 8 cores, in the run
-   that the README's results table names), against the 8 minutes planned, and that clean-clone ``.ci/run`` took
-   1785 s of wall time on 8 cores, within the 30 minutes aimed at. The first PRBS symbol
+   the far end by up to 6.8 mV (0.7 mV rms), so it was not taken. The lane's own ngspice runs took 665 to 759 CPU
+   seconds on the extracted stack in the clean-clone run on commit 4df52e1 (708 s at tt with seven lanes side by
+   side on 8 cores), against the 8 minutes planned, and that ``.ci/run`` took 1785 s of wall time. In the run that
+   the README's results table names they take 1184 to 1460 CPU seconds and ``.ci/run`` 3990 s, on a machine where
+   the stack before the redraw (commit 5f2daf9) took 1137 CPU seconds at tt. The first PRBS symbol
    reached the far end 33 to 36 UI after the start, so the compared window started at 40 UI; since the logic
    crosses between its clocks in 6 ns (see the note on the logic's timing) it arrives at 41 to 44 UI, and the
    window starts at 48 UI, which adds 8 UI to the 169 that each lane simulated. A fifth attempt tried solver options again on the first 35 ns of the tt deck, one at a

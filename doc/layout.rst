@@ -290,7 +290,8 @@ Results
 ``signoff run signoff/stack.toml`` checks the layout: DRC in Magic's full rules and the kit's KLayout deck, LVS by
 netgen against ``build/sch/stack.spice``, the extraction, row ``leg_linearity`` on ``tb_stack`` at the four locked
 corners, and the layout fault (a met2 bar that shorts two resistor groups, which LVS must catch). The figures
-below come from that run on commit 7bf8d99, which ended SIGNOFF PASS.
+below come from that run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit d0c05c3, which ended SIGNOFF
+PASS.
 
 .. list-table::
    :header-rows: 1
@@ -304,9 +305,9 @@ below come from that run on commit 7bf8d99, which ended SIGNOFF PASS.
    * - Area (``stack.area_um2``)
      - 88,594 um2, 212.9 um by 416.2 um (113,315 um2 before the redraw)
    * - Wiring capacitance, all nets (``stack.wiring_fF``)
-     - 7450 fF
+     - 7433 fF
    * - tb_stack, r_small_vs_vi_pct with the metal on the pins
-     - 0.90% tt, 0.65% ss_hot, 1.06% ss_cold, 0.85% ff_cold, worst over codes 0, 8 and 15 (limit 3%)
+     - 0.60% tt, 1.51% ss_hot, 1.79% ss_cold, 0.44% ff_cold, worst over codes 0, 8 and 15 (limit 3%)
    * - Layout fault
      - caught by LVS
 
@@ -315,7 +316,7 @@ Capacitance
 
 The PAM4 legs' inner nodes (the drains between switch and resistor) and the pins carry most of the wiring
 capacitance that the channel sees. The table gives each net's total from the extraction (Magic's capacitance to
-the substrate and to every other net), before the redraw (commit 5d84c9d) and now (commit COMMIT). Each figure was
+the substrate and to every other net), before the redraw (commit 5d84c9d) and now (commit d0c05c3). Each figure was
 read from ``build/layout/stack.spice`` of that commit.
 
 .. list-table::
