@@ -124,7 +124,8 @@ The stack was redrawn for less capacitance on the legs' inner nodes and on the p
 and NRZ pull-downs have wider fingers, the drain rails sit just over the fingers, and the HSD up and LSD source legs
 have their isolated p-wells on VR1 instead of the pin, the HSD up legs with low-threshold switches. VR1 and VR2
 each gained a fast path beside the regulator's amplifier, which takes their output impedance peak from 40 to 53 ohm
-to 10 to 15 ohm at the locked corners (block benches `tb_vreg_src` and `tb_vreg_snk`). The table compares the stack
+to 9.9 to 14.7 ohm at the locked corners (block benches `tb_vreg_src` and `tb_vreg_snk` in the run above, and in
+`signoff sim` of the same benches on commit 5d84c9d before). The table compares the stack
 before (the lane figures from the clean-clone run on commit 4df52e1, the return loss from `signoff sim` of bench
 `zq` on commit 5f2daf9, which holds that stack with the band figures) with the run above (ss_hot now: the worst of its three mismatch samples for the return loss and the peaks, which bench zq runs there only with mismatch). Every figure comes from
 the transistors with the extracted stack, except the wiring, which comes from the extraction itself.
