@@ -369,12 +369,13 @@ Four changes made the difference:
   same movement costs less, and tb_stack reads 1.79% at ss_cold. The longer resistor gives back what the stronger
   switch took from the weakest code at ff_cold (56.5 ohm at code 0).
 
-While a leg conducts no inner node is far from VR1, but a leg that does not conduct follows its pin, which can pull
-the inner nodes down to VDD/8. Their junctions to the VR1 well are then forward biased by up to 0.39 V. In tb_stack
+While a leg conducts, its inner nodes sit above VR1 (hsd_up) or at most a few tens of millivolts below it (lsd_src),
+but a leg that does not conduct follows its pin, which can pull the inner nodes down to VDD/8. Their junctions to
+the VR1 well are then forward biased by up to 0.39 V. In tb_stack
 at ss_hot VR1 sources 2.1 uA more than VR2 sinks, against the 1.6 mA that they carry.
 
 The PAM4 pins end 41% and 39% below 480 fF, the figure that the redraw set out from, and the largest PAM4 inner node
-53% below its 188 fF. Narrower pin feeders (6 um) and straps (2 um) would take another 35 to 40 fF off each PAM4
+52% below its 188 fF. Narrower pin feeders (6 um) and straps (2 um) would take another 35 to 40 fF off each PAM4
 pin, but they raise the hsd_up legs' metal by about 0.05 ohm, so they were left as they were. Each band that holds
 an HSD up block now also carries a met5 feeder of its own for the VR1 well tie, so that no VR1 source feeder crosses
 the trunk. Its room comes from the band's other feeders, which puts hsd_up_n's metal at 0.28 ohm.

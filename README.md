@@ -144,8 +144,8 @@ the transistors with the extracted stack, except the wiring, which comes from th
 | largest PAM4 inner node (fF) | 190 (hsd_dn base) | 90 (hsd_up base) | | |
 
 Before the redraw the inner PAM4 levels dipped to 10.0 dB near 4 MHz, where VR1's and VR2's output impedance sits
-in series with the LSD legs, and every PAM4 level fell below 8 dB towards 1 GHz, where the off legs' inner nodes
-and the pins' wiring load the pins. Rows `return_loss_low` and `return_loss_high` now hold every level at every
+in series with the LSD legs, and every PAM4 level fell to 8.0 dB or less at 1 GHz at tt or ss_hot, where the off
+legs' inner nodes and the pins' wiring load the pins. Rows `return_loss_low` and `return_loss_high` now hold every level at every
 corner and mismatch sample with at least 5.4 dB and 2.6 dB to spare (15.4 dB and 10.6 dB, ss_hot sample 3).
 
 ![Return loss of every level at tt](doc/img/return_loss.png)
