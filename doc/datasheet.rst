@@ -543,6 +543,45 @@ against 100 ohm (``python3 -m mobstak.return_loss_plot`` on the run's folder). T
 transmitter masks at half and whole Nyquist and is claimed as no standard's. The inner PAM4 levels are the lowest
 towards 1 GHz, where the off HSD legs' inner nodes load both pins.
 
+The stack was redrawn for less capacitance and VR1 and VR2 gained a fast path (layout note, design failure notes).
+The table sets the run of the tables above beside the stack before: the lane figures from the clean-clone run on
+commit 4df52e1 and the return loss from ``signoff sim`` of bench ``zq`` on commit 5f2daf9 (ss_hot now is the worst
+of its three mismatch samples, because bench zq runs there only with mismatch).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt before
+     - tt now
+     - ss_hot before
+     - ss_hot now
+   * - Smallest PAM4 eye height (mV)
+     - 135
+     - 146
+     - 109
+     - 127
+   * - Source and sink ripple (mV)
+     - 22.0, 22.1
+     - 12.8, 11.7
+     - 22.8, 23.4
+     - 14.0, 12.9
+   * - Die supply ripple (mV)
+     - 41.7
+     - 40.9
+     - 47.0
+     - 45.8
+   * - Return loss 1 to 500 MHz, worst level (dB)
+     - 10.0
+     - 15.6
+     - 9.33
+     - 15.4
+   * - Return loss 500 MHz to 1 GHz, worst level (dB)
+     - 7.40
+     - 10.8
+     - 7.32
+     - 10.6
+
 .. image:: img/bathtub.png
    :alt: bathtub of the model's BER estimate at ss_hot
 
