@@ -181,8 +181,8 @@ proc centroid {counts} {
 
 # BLOCK
 # Gate tracks at the bottom, the switch row in its ring and well, the drain rails just over the fingers, the
-# source rail, the drain channel, the resistor row and the pin rail. Returns width, height, the met4 columns to the feeders, the place of
-# the gap and the spans of each group of fingers and resistors.
+# source rail, the drain channel, the resistor row and the pin rail. Returns width, height, the met4 columns to
+# the feeders, the place of the gap and the spans of each group of fingers and resistors.
 proc block {legs {gap 0}} {
     global leg pitch res_pitch column column_pitch rail drain_rail stub track track_pitch gate_track \
         strap_pitch strap_space
@@ -190,11 +190,10 @@ proc block {legs {gap 0}} {
     set type [lindex $leg([lindex $legs 0]) 0]
     set pin [lindex $leg([lindex $legs 0]) 5]
     set body [lindex $leg([lindex $legs 0]) 7]
-    set sources {}
+    set rail_net [lindex $leg([lindex $legs 0]) 6]
     set wmax 0
     foreach name $legs {
-        set source [lindex $leg($name) 6]
-        if {$source ni $sources} {lappend sources $source}
+        if {[lindex $leg($name) 6] ne $rail_net} {error "block $legs has more than one source rail"}
         set wmax [expr {max($wmax, [lindex $leg($name) 1])}]
     }
     if {$type eq "pfet"} {
@@ -212,7 +211,6 @@ proc block {legs {gap 0}} {
     }
     set outside [dict get {sub 0 nwell 0.18 dnw 2.2} $well]
     set ntracks [expr {5 * [llength $legs]}]
-    if {[llength $sources] != 1} {error "block $legs has more than one source rail"}
 
     # rows
     set yb [expr {0.4 + $ntracks * 0.8 + 0.3 + 1.1 + $outside}]
@@ -315,7 +313,7 @@ proc block {legs {gap 0}} {
         set xg0 [expr {$x0 + $pitch / 2}]
         set xg1 [expr {$x0 + ($nf - 0.5) * $pitch}]
         rect m1 [expr {$xg0 - 0.145}] [expr {$gy - 0.115}] [expr {$xg1 + 0.145}] [expr {$gy + 0.115}]
-        set rail_y [expr {$ys + [lsearch $sources $source] * ($rail + 0.3)}]
+        set rail_y $ys
         lappend finger_x [list $x0 [expr {$x0 + $nf * $pitch}] $top $rail_y]
         for {set i 0} {$i <= $nf} {incr i} {
             set x [expr {$x0 + $i * $pitch}]
@@ -473,37 +471,33 @@ proc block {legs {gap 0}} {
         label [lindex $legs [expr {$t / 5}]]_m[expr {$t % 5}] c m3
     }
 
-    # Source rails and the pin rail run on met2 and met3, each strapped on met4 every 5 um. The straps of a
-    # second source rail sit half way between those of the first, and each rail's straps fill its share of the
-    # pitch, which shortens every leg's path to its feeder.
+    # The source rail is a met1 bar under met3 and the pin rail met2 under met3, each strapped on met4 every 5 um.
     set taps {}
-    set strap [expr {$strap_pitch / [llength $sources] - $strap_space}]
-    foreach n $sources {
-        set i [lsearch $sources $n]
-        set y [expr {$ys + $i * ($rail + 0.3)}]
-        set x1 [expr {$x_row - 0.13}]
-        set x2 [expr {$x_row + $row_width + 0.13}]
-        rect m1 $x1 $y $x2 [expr {$y + $rail}]
-        rect m3 $x1 $y $x2 [expr {$y + $rail}]
-        # met2 islands join the bar to met3 wherever no drain stub passes
-        set last -1e9
-        foreach x [lsort -real $source_x] {
-            set clear [expr {$x - $last > 1.0}]
-            foreach s $drain_stubs {
-                if {abs($x - [lindex $s 1]) < 0.9} {set clear 0}
-            }
-            if {!$clear} continue
-            set last $x
-            rect m2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$y + $rail}]
-            rect via1 [expr {$x - 0.13}] [expr {$y + 0.1}] [expr {$x + 0.13}] [expr {$y + $rail - 0.1}]
-            rect via2 [expr {$x - 0.2}] [expr {$y + 0.1}] [expr {$x + 0.2}] [expr {$y + $rail - 0.1}]
+    set strap [expr {$strap_pitch - $strap_space}]
+    set n $rail_net
+    set y $ys
+    set x1 [expr {$x_row - 0.13}]
+    set x2 [expr {$x_row + $row_width + 0.13}]
+    rect m1 $x1 $y $x2 [expr {$y + $rail}]
+    rect m3 $x1 $y $x2 [expr {$y + $rail}]
+    # met2 islands join the bar to met3 wherever no drain stub passes
+    set last -1e9
+    foreach x [lsort -real $source_x] {
+        set clear [expr {$x - $last > 1.0}]
+        foreach s $drain_stubs {
+            if {abs($x - [lindex $s 1]) < 0.9} {set clear 0}
         }
-        for {set x [expr {$x1 + 0.5 + $i * $strap_pitch / 2}]} {$x + $strap < $x2} {set x [expr {$x + $strap_pitch}]} {
-            if {$gap_x >= 0 && $x + $strap > $gap_x - 0.5 && $x < $gap_x + $gap_slots * $pitch + 0.5} continue
-            rect m4 $x $y [expr {$x + $strap}] [expr {$y + $rail}]
-            rect via3 $x [expr {$y + 0.1}] [expr {$x + $strap}] [expr {$y + $rail - 0.1}]
-            lappend taps [list $n source $x [expr {$x + $strap}] $y [expr {$y + $rail}] [expr {$y + $rail}]]
-        }
+        if {!$clear} continue
+        set last $x
+        rect m2 [expr {$x - 0.25}] $y [expr {$x + 0.25}] [expr {$y + $rail}]
+        rect via1 [expr {$x - 0.13}] [expr {$y + 0.1}] [expr {$x + 0.13}] [expr {$y + $rail - 0.1}]
+        rect via2 [expr {$x - 0.2}] [expr {$y + 0.1}] [expr {$x + 0.2}] [expr {$y + $rail - 0.1}]
+    }
+    for {set x [expr {$x1 + 0.5}]} {$x + $strap < $x2} {set x [expr {$x + $strap_pitch}]} {
+        if {$gap_x >= 0 && $x + $strap > $gap_x - 0.5 && $x < $gap_x + $gap_slots * $pitch + 0.5} continue
+        rect m4 $x $y [expr {$x + $strap}] [expr {$y + $rail}]
+        rect via3 $x [expr {$y + 0.1}] [expr {$x + $strap}] [expr {$y + $rail - 0.1}]
+        lappend taps [list $n source $x [expr {$x + $strap}] $y [expr {$y + $rail}] [expr {$y + $rail}]]
     }
     set y1 [expr {$ytop - 2.13}]
     set y2 [expr {$ytop + 0.07}]
@@ -528,7 +522,7 @@ proc block {legs {gap 0}} {
         rect m2 [expr {$x - 0.23}] $y [expr {$xc + $column}] [expr {$y + 0.6}]
         stack_m2_m4 $xc $y [expr {$xc + $column}] [expr {$y + 0.6}]
         # a well on another block's source net takes a feeder of its own, so that no source feeder crosses the trunk
-        set role [expr {$n in $sources || $n in {vdd vss} ? "ring" : "tie"}]
+        set role [expr {$n in [list $rail_net vdd vss] ? "ring" : "tie"}]
         lappend taps [list $n $role $xc [expr {$xc + $column}] $y [expr {$y + 0.6}] $y]
         incr i
     }

@@ -2,7 +2,7 @@ import sys
 
 from sheet import Sheet
 
-# switch type, switch W, nf, resistor L (W 1), base mult, rail, switch end, n-well or body
+# switch type, switch W, nf, resistor L (W 1), base mult, rail, switch end, well or body
 LEG = {
     'nrz_up': ('pfet', 16, 4, 1.89, 18, 'vdd', 'rail', 'vdd'),
     'nrz_dn': ('nfet', 48, 8, 2.39, 18, 'vm', 'rail', 'vm'),
@@ -63,8 +63,6 @@ def draw():
         leg, side = group.rsplit('_', 1)
         kind, width, fingers, length, base, rail, end, body = LEG[leg]
         pin = PIN[('nrz' if leg.startswith('nrz') else 'pam', side)]
-        if body == 'pin':
-            body = pin
         s.caption('%s: switch W=%su nf=%d, res_high_po W=1u L=%su, base mult %d for 57 ohm at ff_cold, '
                   'code 15 under 45 ohm at ss' % (group, width, fingers, length, base), REASON[leg])
         for k in range(5):

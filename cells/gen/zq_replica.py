@@ -68,8 +68,6 @@ s.section('REPLICAS',
 for leg, _, _ in REPLICAS:
     kind, width, fingers, length, base, rail, end, body = LEG[leg]
     node = 'rep_' + leg
-    if body == 'pin':
-        body = node
     on = 'vss' if kind == 'pfet' else 'vdd'
     port = rail if end == 'rail' else node
     source = leg + '_metal'
