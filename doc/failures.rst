@@ -228,37 +228,30 @@ Package resonance on the die supplies
    drawn yet, so their rules are not checked.
 
 Lane run time (open)
-   The lane took about 36 CPU seconds per simulated nanosecond with ngspice's default matrix solver, and KLU runs it
-   about three times faster. Its operating point needed dynamic gmin stepping for about six CPU minutes. The lane
-   now solves two smaller decks first, the analog part's operating point with the serialiser outputs at the reset
-   symbol and a 2 ns settling run of the clocks and serialisers, and starts with uic from both, which brings the
-   operating point under one CPU minute at tt and to about two at the cold corners. That left about 30 CPU minutes,
-   because about 2900 BSIM4 devices were evaluated about five times per time point, with a quarter of the time points
-   rejected. A relative tolerance of 0.2% and a charge tolerance of 0.1 pC halve the time points: a 10 ns slice of
-   the tt deck took 73 CPU seconds against 152 on an idle machine, and the whole lane at tt moved by 2.7 mV rms at
-   the far end after a 3 ps shift, 3 mV on the PAM4 eye height and under 0.1 mV on the ripple rows. The PAM4 eye
-   width moved from 0.648 to 0.719 UI, so that figure is only good to about 0.07 UI. A 40 ps step limit
-   instead of 20 gave no further gain. A truncation tolerance of 20 instead of 7 left every time point of the first
-   35 ns unchanged, so the circuit's own edges and the sources' breakpoints set the step, not the truncation error.
-   Device bypass (``.options bypass=1``) saved 14% of the CPU time over the first 35 ns of the tt deck, but moved
-   the far end by up to 6.8 mV (0.7 mV rms), so it was not taken. The lane's own ngspice runs took 665 to 759 CPU
-   seconds on the extracted stack in the clean-clone run on commit 4df52e1 (708 s at tt with seven lanes side by
-   side on 8 cores), against the 8 minutes planned, and that ``.ci/run`` took 1785 s of wall time. In the run that
-   the README's results table names they take 1184 to 1460 CPU seconds and ``.ci/run`` 3990 s, on a machine where
-   the stack before the redraw (commit 5f2daf9) took 1137 CPU seconds at tt. The first PRBS symbol
-   reached the far end 33 to 36 UI after the start, so the compared window started at 40 UI; since the logic
-   crosses between its clocks in 6 ns (see the note on the logic's timing) it arrives at 41 to 44 UI, and the
-   window starts at 48 UI, which adds 8 UI to the 169 that each lane simulated. A fifth attempt tried solver options again on the first 35 ns of the tt deck, one at a
-   time, and judged them by Newton iterations, because two identical runs on the shared machine took 328 and 398 CPU
-   seconds. vntol of 1e-4 and 1e-5 saved 5.6 and 2.2% of the iterations and moved the NRZ far end by 3.1 and 3.0 mV.
-   abstol of 1e-9 and 1e-10 changed no step count. Gear integration took 24% more iterations and moved the far end
-   by up to 40 mV, and xmu below 0.5 saved up to 13% but moved it by 14 to 69 mV, because both damp the ringing of
-   the channels' ladders. itl4=20 gave the same run, so every rejected time point is a truncation-error rejection.
-   None was taken. Reading and expanding the 544,000-line netlist takes about 30 s of every run, and a deck of the
-   pre-drivers and stack without the channels still took 95% of the time points of the same deck with them, so the
-   channels do not set the step. The next step would be fewer devices in the lane's data path, for example a lighter
-   representation of the PAM4 serialiser's six lines (1160 devices), which the lane's data path on transistors does
-   not allow.
+   The lane is over the 8 CPU minutes planned. About 2900 BSIM4 devices are evaluated about five times per time
+   point, at about 100 time points per nanosecond, and that sets the time.
+
+   - Solver and start: the default solver took about 36 CPU seconds per simulated nanosecond and KLU about a third
+     of that. The operating point needed six CPU minutes of gmin stepping, so the lane now solves the analog
+     operating point and a 2 ns run of the clocks and serialisers first and starts from both with uic, which takes
+     the start to one or two CPU minutes.
+   - Tolerances: a relative tolerance of 0.2% and a charge tolerance of 0.1 pC halve the time points (73 against
+     152 CPU seconds on a 10 ns slice at tt). The far end moved by 2.7 mV rms after a 3 ps shift and the PAM4 eye
+     height by 3 mV, but the PAM4 eye width moved from 0.648 to 0.719 UI, so that figure is good to about 0.07 UI.
+   - Step limit: 40 ps instead of 20 gave nothing more. A truncation tolerance of 20 instead of 7 left every time
+     point of the first 35 ns unchanged.
+   - Device bypass saved 14% of the first 35 ns at tt but moved the far end by up to 6.8 mV, so it was not taken.
+   - Solver options one at a time, judged by Newton iterations because two equal runs took 328 and 398 CPU
+     seconds on the shared machine: vntol of 1e-4 saved 5.6% and moved the far end 3.1 mV, abstol changed no step,
+     Gear took 24% more iterations and moved the far end by up to 40 mV, and xmu below 0.5 saved up to 13% but
+     moved it by 14 to 69 mV because both damp the channel ladders' ringing. None was taken.
+
+   Reading and expanding the 544,000-line netlist takes about 30 s of each run, and a deck without the channels
+   still took 95% of the time points, so the channels do not set the step. The first PRBS symbol reaches the far end
+   41 to 44 UI after the start, so the compared window starts at 48 UI and each lane simulates 177 UI. The lane's own
+   runs took 665 to 759 CPU seconds in the clean-clone run on commit 4df52e1 (``.ci/run`` 1785 s) and 1184 to 1460
+   CPU seconds in the run that the README's results table names (``.ci/run`` 3990 s), on a machine where the stack
+   before the redraw took 1137 CPU seconds at tt.
 
 Serialiser settling at ss
    The 4:2 stage's inputs move one divider, one latch-mux and (on the PAM4 path) one one-hot delay after the edge
