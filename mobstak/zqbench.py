@@ -304,6 +304,10 @@ def level_pins(level):
     return {group[-1]: group for group in groups if group.rsplit("_", 1)[0] in LEGS}
 
 
+def pin_groups():
+    return {group for level in LEVELS for group in level_pins(level).values()}
+
+
 def impedance_deck(env, codes, temperatures=()):
     vdd = env["vdd"]
     lines = [f"* mobstak output impedance at the calibrated codes on the IP's rails, {env['name']}",
@@ -388,7 +392,7 @@ def read_impedances(text, kind="z"):
             if not np.isfinite(value) or value <= 0:
                 raise ValueError(f"impedance of {words[1]} is {words[2]}")
             table[words[1]] = value
-    expected = {group for level in LEVELS for group in level_pins(level).values()}
+    expected = pin_groups()
     if set(table) != expected:
         raise ValueError(f"impedance log lacks {', '.join(sorted(expected - set(table)))}")
     return table
@@ -407,7 +411,7 @@ def read_shifted_impedances(text, temperatures):
             if not np.isfinite(value) or value <= 0:
                 raise ValueError(f"impedance of {words[2]} at {words[1]} C is {words[3]}")
             tables[temperature][words[2]] = value
-    expected = {group for level in LEVELS for group in level_pins(level).values()}
+    expected = pin_groups()
     for temperature, table in tables.items():
         if set(table) != expected:
             raise ValueError(f"impedance log lacks {', '.join(sorted(expected - set(table)))} at {temperature:g} C")
@@ -444,10 +448,36 @@ def worst_error_pct(table):
     """Largest error from 50 ohm over the levels and pins, in percent, with its sign."""
     if not table:
         raise ValueError("no impedance to judge")
+    lacking, unknown = sorted(pin_groups() - set(table)), sorted(set(table) - pin_groups())
+    if lacking:
+        raise ValueError(f"no impedance of {', '.join(lacking)}")
+    if unknown:
+        raise ValueError(f"impedance of an unknown group {', '.join(unknown)}")
     errors = [100 * (ohms / TARGET_OHM - 1) for ohms in table.values()]
-    if not all(np.isfinite(errors)):
-        raise ValueError("an impedance is not finite")
+    if not all(np.isfinite(errors)) or min(table.values()) <= 0:
+        raise ValueError("an impedance is not finite and positive")
     return max(errors, key=abs)
+
+
+def impedance_figures(table, large_signal, shifted, own=None):
+    """Row figures of the calibrated levels from impedance tables by leg group: the worst error from 50 ohm as a
+    magnitude and with its sign, at the calibration temperature and at the shifted ones, and the worst V/I error.
+    With own, the calibration temperature, the steepest drift per degree is added."""
+    if not shifted:
+        raise ValueError("no impedance at a shifted temperature")
+    worst = worst_error_pct(table)
+    figures = {"impedance_error_pct": abs(worst), "impedance_error_signed_pct": worst,
+               "vi_error_signed_pct": worst_error_pct(large_signal)}
+
+    shifted_worst = {temperature: worst_error_pct(values) for temperature, values in shifted.items()}
+    worst_shifted = max(shifted_worst.values(), key=abs)
+    figures.update({"impedance_shifted_error_pct": abs(worst_shifted),
+                    "impedance_shifted_error_signed_pct": worst_shifted})
+    for temperature, value in shifted_worst.items():
+        figures[f"impedance_error_at_{temperature:g}c_signed_pct".replace("-", "minus_")] = value
+    if own is not None:
+        figures["impedance_drift_pct_per_c"] = drift_per_degree(table, own, shifted)
+    return figures
 
 
 # RETURN LOSS
@@ -601,19 +631,12 @@ def zq(sweep=False):
     except (ValueError, OSError) as error:
         sys.exit(f"bench zq: {error}, see {folder / 'impedance.log'}")
 
-    worst = worst_error_pct(table)
-    figures = {"impedance_error_pct": abs(worst), "impedance_error_signed_pct": worst,
-               "vi_error_signed_pct": worst_error_pct(large_signal)}
+    try:
+        figures = impedance_figures(table, large_signal, shifted, own if sweep else None)
+    except ValueError as error:
+        sys.exit(f"bench zq: {error}, see {folder / 'impedance.log'}")
     figures.update({f"code_{leg}": codes[leg] for leg in LEG_ORDER})
     figures["calibration_flags"] = len(flags)
-    shifted_worst = {temperature: worst_error_pct(values) for temperature, values in shifted.items()}
-    worst_shifted = max(shifted_worst.values(), key=abs)
-    figures.update({"impedance_shifted_error_pct": abs(worst_shifted),
-                    "impedance_shifted_error_signed_pct": worst_shifted})
-    for temperature, value in shifted_worst.items():
-        figures[f"impedance_error_at_{temperature:g}c_signed_pct".replace("-", "minus_")] = value
-    if sweep:
-        figures["impedance_drift_pct_per_c"] = drift_per_degree(table, own, shifted)
     figures.update(status)
     figures["calibration_us"] = 1e6 * (finish - RESET_RELEASE)
     figures["wake_us"] = 1e6 * wake

@@ -525,3 +525,62 @@ def test_drift_per_degree_takes_the_steepest_level():
         100 * 1 / 50 / 105)
     with pytest.raises(ValueError):
         zqbench.drift_per_degree(own, 25, {})
+
+
+# ROW FIGURES
+def with_errors(*errors):
+    """Every group at 50 ohm except the given (group, percent) pairs."""
+    table = all_groups(50.0)
+    table.update({group: 50.0 * (1 + percent / 100) for group, percent in errors})
+    return table
+
+
+def reordered(table):
+    return dict(reversed(list(table.items())))
+
+
+@pytest.mark.parametrize("low, high, worst", [(-12.0, 8.0, -12.0), (-8.0, 12.0, 12.0)])
+@pytest.mark.parametrize("order", [dict, reordered])
+def test_row_figures_take_the_largest_error_of_either_sign(low, high, worst, order):
+    table = with_errors(("hsd_up_p", low), ("lsd_snk_n", high))
+    large_signal = with_errors(("nrz_dn_n", low / 2), ("hsd_dn_p", high / 2))
+    shifted = {-5: with_errors(("lsd_src_n", low + 1)), 55: with_errors(("nrz_up_p", high - 1))}
+    figures = zqbench.impedance_figures(order(table), order(large_signal),
+                                        order({temperature: order(values) for temperature, values in shifted.items()}))
+    shifted_worst = worst - np.sign(worst)
+    assert figures == pytest.approx({
+        "impedance_error_pct": 12.0, "impedance_error_signed_pct": worst, "vi_error_signed_pct": worst / 2,
+        "impedance_shifted_error_pct": 11.0, "impedance_shifted_error_signed_pct": shifted_worst,
+        "impedance_error_at_minus_5c_signed_pct": low + 1, "impedance_error_at_55c_signed_pct": high - 1})
+
+
+def test_row_figures_add_the_drift_only_with_the_calibration_temperature():
+    table = all_groups(50.0)
+    shifted = {-5: all_groups(49.0), 55: with_errors(("hsd_dn_n", 6.0))}
+    assert "impedance_drift_pct_per_c" not in zqbench.impedance_figures(table, table, shifted)
+    figures = zqbench.impedance_figures(table, table, shifted, own=25)
+    assert figures["impedance_drift_pct_per_c"] == pytest.approx(100 * (53 - 49) / 50 / 60)
+
+
+def test_row_figures_refuse_non_finite_or_missing_levels():
+    good = all_groups(50.0)
+    shifted = {-5: all_groups(49.0), 55: all_groups(51.0)}
+    zqbench.impedance_figures(good, good, shifted)
+
+    for value in (float("nan"), float("inf"), -50.0, 0.0):
+        bad = {**good, "nrz_up_n": value}
+        for arguments in [(bad, good, shifted), (good, bad, shifted), (good, good, {**shifted, 55: bad})]:
+            with pytest.raises(ValueError):
+                zqbench.impedance_figures(*arguments)
+
+    lacking = dict(good)
+    del lacking["lsd_snk_p"]
+    unknown = {**good, "s1_p": 50.0}
+    for bad in (lacking, unknown, {}):
+        for arguments in [(bad, good, shifted), (good, bad, shifted), (good, good, {-5: good, 55: bad})]:
+            with pytest.raises(ValueError):
+                zqbench.impedance_figures(*arguments)
+    with pytest.raises(ValueError, match="lsd_snk_p"):
+        zqbench.impedance_figures(lacking, good, shifted)
+    with pytest.raises(ValueError):
+        zqbench.impedance_figures(good, good, {})
