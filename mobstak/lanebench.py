@@ -34,6 +34,9 @@ def code_nets():
 
 
 # STAGE PROBES
+CAPTURE_EDGE = "fall"  # latch_mux and mux_final close both input latches as ck falls
+
+
 def stage_probes():
     stages = {
         "settle_84": ("xtx.ck4s", 4e-9,
@@ -368,8 +371,8 @@ def stage_margin_pct(time, clock, signals, period, start, threshold):
     if not np.isfinite(time).all():
         raise ValueError("time holds NaN or infinite values")
     inside = (time >= start) & (time <= start + COMPARED * UI)
-    margin = measure.settling_margin(time[inside], [signal[inside] for signal in signals], clock[inside], "fall",
-                                     period, threshold)
+    margin = measure.settling_margin(time[inside], [signal[inside] for signal in signals], clock[inside],
+                                     CAPTURE_EDGE, period, threshold)
     return 100 * margin
 
 

@@ -1,7 +1,9 @@
+import sys
+
 import numpy as np
 
 from mobstak import measure, rawfile
-from mobstak.lanebench import LOGIC_DELAY_NS, RESET_RELEASE, code_nets, reset_state, stage_probes
+from mobstak.lanebench import CAPTURE_EDGE, LOGIC_DELAY_NS, RESET_RELEASE, code_nets, reset_state, stage_probes
 from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
 STOP = 44e-9
@@ -92,6 +94,8 @@ def serialiser_deck(env):
 def hold_margin(time, data_list, clock, edge, period, threshold):
     """Smallest time from a capturing clock edge to the next data crossing, as a share of period."""
     time, clock = measure._waveform(time, clock)
+    if edge not in ("rise", "fall"):
+        raise ValueError('edge must be "rise" or "fall"')
     if not period > 0:
         raise ValueError("period must be positive")
     if not len(data_list):
@@ -132,17 +136,28 @@ def duty_cycle(time, clock, threshold):
     return float((falls[:cycles] - rises[:cycles]).sum() / (rises[cycles] - rises[0]))
 
 
-def stage_figures(data, vdd):
-    time = data["time"]
+def margin_figures(time, data, vdd):
+    """Settling and hold margin of each stage over the whole run, in percent of its clock period, from waveforms
+    by probe name (v(net))."""
+    probes = stage_probes()
+    missing = sorted({f"v({net})" for clock, _, nets in probes.values() for net in [clock, *nets]} - set(data))
+    if missing:
+        raise ValueError(f"no waveform of {', '.join(missing)}")
     figures = {}
-
-    # settling, as bench lane measures it
-    for name, (clock, period, nets) in stage_probes().items():
+    for name, (clock, period, nets) in probes.items():
         signals = [data[f"v({net})"] for net in nets]
         figures[f"{name}_pct"] = 100 * measure.settling_margin(
-            time, signals, data[f"v({clock})"], "fall", period, vdd / 2)
+            time, signals, data[f"v({clock})"], CAPTURE_EDGE, period, vdd / 2)
         figures[name.replace("settle", "hold") + "_pct"] = 100 * hold_margin(
-            time, signals, data[f"v({clock})"], "fall", period, vdd / 2)
+            time, signals, data[f"v({clock})"], CAPTURE_EDGE, period, vdd / 2)
+    return figures
+
+
+def stage_figures(data, vdd):
+    time = data["time"]
+
+    # settling and hold, on the lane's probes and capturing edge
+    figures = margin_figures(time, data, vdd)
 
     # final-stage alignment after start-up
     window = time >= SETTLED
@@ -167,7 +182,10 @@ def serialiser():
     deck = folder / "serialiser.sp"
     deck.write_text(serialiser_deck(env))
     cpu = run_ngspice(deck)
-    figures = stage_figures(rawfile.read(folder / "serialiser.raw"), env["vdd"])
+    try:
+        figures = stage_figures(rawfile.read(folder / "serialiser.raw"), env["vdd"])
+    except ValueError as error:
+        sys.exit(f"bench serialiser: {error}, see {folder / 'serialiser.log'}")
     figures["cpu_s"] = cpu
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
