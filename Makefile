@@ -62,7 +62,8 @@ build/lib/sc_hd.spice: mobstak/kitcells.py
 # TESTS
 test: deps test-python test-logic logic-reset logic-synth test-generated lint
 
-test-python:
+# the device test reads every cell's netlist and the extracted stack
+test-python: sch layout
 	$(PYTHON) -m pytest -q tests
 
 test-logic:
