@@ -45,7 +45,7 @@ def cards(text):
             joined[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
             joined.append(line)
-    cleaned = [re.sub(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"", "''", card.split(" $")[0]) for card in joined]
+    cleaned = [re.sub(r"'[^']*'|\{[^}]*\}|\"[^\"]*\"", "''", re.split(r"\s\$", card)[0]) for card in joined]
     return [card.split() for card in cleaned if card.strip()]
 
 
