@@ -221,11 +221,60 @@ Package resonance on the die supplies
    not kept, put 80 of the 88 mV that the package and decoupling predict from the measured currents on the
    pre-drivers, whose current follows the PRBS7 transitions. The clock tree accounted for 3.4 mV and the stack for
    5.9. The ripple lay in the 100 to 400 MHz band around the resonance (66 mV) and in the pre-driver edges above
-   400 MHz (52 mV), with no start transient and only 5 mV below 40 MHz. The decap cell now has 720 MOS units
-   undamped and 1440 behind 1.2 ohm, with both MIM layers stacked over each bank, about 0.7 nF and 1.4 nF. Its MOS
-   area grew from 0.072 to 0.173 mm2. Bench ``tb_supply`` gives a Q of 1.10 to 1.45 over the locked and crossed
-   corners (row ``supply_q``), and the lane 35 to 43 mV (row ``die_supply_ripple``). The stacked MIM layers are not
-   drawn yet, so their rules are not checked.
+   400 MHz (52 mV), with no start transient and only 5 mV below 40 MHz. The decap cell then had 720 MOS units
+   undamped and 1440 behind 1.2 ohm, with two MIM layers stacked over each bank, about 0.7 nF and 1.4 nF. Its MOS
+   area grew from 0.072 to 0.173 mm2. Bench ``tb_supply`` gave a Q of 1.10 to 1.45 over the locked and crossed
+   corners (row ``supply_q``), and the lane 35 to 43 mV (row ``die_supply_ripple``). The next note replaces the
+   second MIM layer.
+
+Second MIM layer on the die decoupling
+   The banks above met the die supply ripple with 324 pF of cap_mim_m3_2 stacked over the cap_mim_m3_1 plates, 108 pF
+   on the undamped bank and 216 pF on the damped one. That layer needs a mask that the specification's devices
+   (nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1) do not, so it was taken out. Without it the die's supply
+   impedance seen through the package rose by 11 to 19% from 100 MHz up at tt, in an AC deck on the cell that is
+   not kept as a bench.
+
+   The 8 um gates were a second problem. The kit's BSIM4 cards are quasi-static, so every bench sees a MOS capacitor
+   without its channel resistance. A copy of the nfet_01v8 card with acnqsmod set gives a 10 x 8 um unit 326 ohm in
+   series at ss_hot (232 at tt), so the undamped bank's 0.45 ohm exceeded its 0.35 ohm of reactance at 1 GHz. For
+   the same charge that resistance falls with the square of the gate length.
+
+   The undamped bank now has 3600 units of 10 x 2 um under 80 cap_mim_m3_1 plates, about 0.72 nF at tt, and its RC
+   corner moved from 0.8 to about 12 GHz at ss_hot. The damped bank has 3600 units of 10 x 4 um under 160 plates,
+   about 1.43 nF, whose channel adds 0.05 ohm to R1 at ss_hot where 8 um gates of the same area would add 0.18. The
+   banks held 0.67 and 1.35 nF before, and R1 is unchanged. Every bank's MIM plates cover no more than its gate area.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Area
+        - Before
+        - Now
+      * - MOS gate area (mm2)
+        - 0.173
+        - 0.216
+      * - cap_mim_m3_1 plates (mm2)
+        - 0.162
+        - 0.216
+      * - Second MIM layer plates (mm2)
+        - 0.162
+        - none
+
+   The shorter gates need more contacted diffusion between fingers, so the drawn footprint grows more than the gate
+   area, to about 0.24 mm2 against 0.18 mm2 with 0.4 um of diffusion a finger. That is an estimate, because the cell
+   is not drawn.
+
+   In the AC deck the new cell's impedance lies 1.5 to 8% below the old one's from 80 MHz to 3 GHz at all four
+   locked corners, and up to 1.9% above it from 40 to 80 MHz, because the resonance moved 1.4 to 2.8% lower. With the
+   channel resistance of the acnqsmod copy in both cells the new one is 16 to 56% lower from 1 to 3 GHz, and up to
+   3.2% higher from 40 to 130 MHz, because the old 8 um bank's channel resistance had damped the resonance (peak
+   1.76 against 1.73 ohm at ss_hot). Bench ``tb_supply`` gives a peak of 1.76 to 1.88 ohm and a Q of 1.09 to 1.39
+   over the locked and crossed corners, against 1.81 to 1.99 ohm at the locked corners and a Q of 1.10 to 1.45
+   before. Bench ``lane`` at ss_hot gives 44.2 mV of die supply ripple against 45.8 in the run that the README's
+   results table names (row ``die_supply_ripple``, at most 50 mV). Its other figures stay where they were: PAM4 eye
+   127 mV, source and sink ripple 14.0 and 12.8 mV, VM ripple 15.5 mV. These benches ran with ``signoff sim`` on
+   commit ae45396, the lane on the schematic with the extracted stack. The lane was not run at the other corners,
+   where the impedance above 80 MHz fell by as much as at ss_hot or more.
 
 Lane run time (open)
    The lane took about 36 CPU seconds per simulated nanosecond with ngspice's default matrix solver, and KLU runs it
