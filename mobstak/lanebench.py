@@ -255,6 +255,8 @@ def lane_deck(env, stop, state, currents):
         "rck_n ck_n_source ck_n 50",
         "",
         "* LOGIC",
+        "* The lane starts from its settled state with the stack on (stack_en tied high in mobstak_tx), so its logic",
+        "* has no hold of stack_en and no wake after it.",
         f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
         f"xlogic clk_ser clk_word rst_n vss vss {' '.join(logic_pins())} vdd vss logic_bridge logic_delay={delay}",
         "",

@@ -29,11 +29,15 @@ def logic_bench(work):
 
 
 def reset_test():
-    """Unknown outputs after reset, from the logic's own Icarus test."""
+    """Unknown outputs after reset, from the logic's own Icarus test, which also holds stack_en low."""
     result = subprocess.run(["make", "-s", RESET_TARGET], cwd=ROOT, capture_output=True, text=True)
     figures = model.read_figures(result.stdout)
-    if "unknown_outputs" not in figures:
-        raise model.ModelError(f"make {RESET_TARGET} printed no unknown_outputs:\n{result.stdout}{result.stderr}")
+    for name in ("unknown_outputs", "stack_on_early"):
+        if name not in figures:
+            raise model.ModelError(f"make {RESET_TARGET} printed no {name}:\n{result.stdout}{result.stderr}")
+    if figures["stack_on_early"] != 0:
+        raise model.ModelError(f"make {RESET_TARGET}: stack_en high in reset or in the hold after it "
+                               f"{figures['stack_on_early']:g} times")
     if result.returncode != 0 and figures["unknown_outputs"] == 0:
         raise model.ModelError(f"make {RESET_TARGET} failed with no unknown output:\n{result.stderr}")
     return figures["unknown_outputs"]

@@ -7,6 +7,7 @@ module tb_logic;
   localparam int LONG_WORDS      = 4000;
   localparam int USER_WORDS      = 96;
   localparam int MAX_SYMBOLS     = 4096;
+  localparam int STACK_WAKE      = 256;   // words parked from each rise of stack_en
 
   localparam logic [3:0] MODE      = 4'd0;
   localparam logic [3:0] CODE      = 4'd3;
@@ -311,6 +312,38 @@ module tb_logic;
     if (watching && !nrz_locked && !pam_locked)
       lock_lost = 1'b1;
 
+  // STACK WAKE
+  // Words are counted by their takes from each rise of stack_en. Every cycle of the first STACK_WAKE takes must
+  // be parked on both lanes, and the first NRZ cycle off its park symbol is kept with its take and word half.
+  int   wake_rises = 0, wake_takes = -1, wake_unparked = 0, resume_take = -1;
+  logic resume_word_low = 1'b0, stack_before = 1'b0;
+
+  always @(posedge clk_word) begin
+    #1000;
+    if (model.stack_en === 1'b1 && !stack_before) begin
+      wake_rises++;
+      wake_takes = 0;
+      resume_take = -1;
+    end
+    stack_before = model.stack_en === 1'b1;
+  end
+
+  always @(posedge model.clk_ser) begin
+    logic word_low;
+    word_low = !clk_word;
+    #100;
+    if (wake_takes >= 0) begin
+      if (word_low)
+        wake_takes++;
+      if (wake_takes >= 1 && wake_takes <= STACK_WAKE && !lanes_parked())
+        wake_unparked++;
+      if (wake_takes >= 1 && resume_take < 0 && model.nrz !== 8'hff) begin
+        resume_take = wake_takes;
+        resume_word_low = word_low;
+      end
+    end
+  end
+
   // USER WORDS
   // Every word is recorded as sent, and the received symbols are matched against that record at the one
   // offset where the first 64 agree.
@@ -409,6 +442,7 @@ module tb_logic;
 
   initial begin
     #19000 check_that(model.zq_en === 1'b0, "calibration powered down in reset");
+    check_that(model.stack_en === 1'b0, "stack off in reset");
     #1000 rst_n = 1'b1;
 
     // calibration after reset release, then PRBS7 on both lanes
@@ -421,6 +455,9 @@ module tb_logic;
         waited++;
       end
       check_that(status == DONE, $sformatf("calibration after reset: status %02h", status));
+      check_that(wake_rises == 1 && wake_unparked == 0,
+                 $sformatf("calibration after reset: stack on %0d times, %0d cycles unparked inside its wake",
+                           wake_rises, wake_unparked));
       check_power(0, "calibration after reset");
       expect_codes(4'd6, 4'd8, "calibration after reset");
     end
@@ -505,6 +542,17 @@ module tb_logic;
     check_that(model.stack_en === 1'b0, "both lanes disabled: stack off");
     check_that(nrz_far < 1e-3 && nrz_far > -1e-3 && pam_far < 1e-3 && pam_far > -1e-3,
            "both lanes disabled: far ends at zero");
+
+    // NRZ alone turns the stack on, and both lanes stay parked through the wake
+    write_register(MODE, 8'h01);
+    check_that(model.stack_en === 1'b1, "NRZ enabled alone: stack on");
+    words(STACK_WAKE + 8);
+    check_that(wake_rises == 2 && wake_unparked == 0,
+               $sformatf("NRZ enabled alone: %0d cycles unparked inside the wake", wake_unparked));
+    check_that(resume_take == STACK_WAKE + 1 && resume_word_low,
+               $sformatf("NRZ enabled alone: resumes with word %0d after the wake, on a word boundary", resume_take));
+    clear_checkers(1'b1, 1'b0);
+    expect_clean_run(1'b1, 1'b0, RUN_WORDS, "NRZ enabled alone after the wake");
     write_register(MODE, 8'h03);
     words(8);
     clear_checkers(1'b1, 1'b1);

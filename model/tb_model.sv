@@ -17,7 +17,8 @@ module tb_model;
   int          words;
   logic [3:0]  held_nrz_up, held_nrz_dn, held_hsd_up, held_hsd_dn, held_lsd_src, held_lsd_snk;
 
-  tx_model model (
+  // Bench lane ties stack_en high, so this logic has neither the stack's hold nor its wake.
+  tx_model #(.STACK_HOLD(1'b0), .STACK_WAKE(0)) model (
     .rst_n, .nrz_word(16'h0), .pam_word(32'h0), .reg_addr, .reg_wdata, .reg_we, .reg_rdata, .clk_word,
     .zq_ohm, .comparator_fault(2'd0), .nrz_far, .pam_far, .sample_strobe, .pam_threshold, .assertion_failures
   );

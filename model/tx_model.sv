@@ -2,6 +2,8 @@
 `timescale 1ps/1fs
 
 module tx_model #(
+  parameter bit STACK_HOLD      = 1'b1,
+  parameter int STACK_WAKE      = 256,
   parameter int WAKE_CYCLES     = 256,
   parameter int SETTLE_CYCLES   = 4,
   parameter int STEP_TIMEOUT    = 16,
@@ -137,6 +139,8 @@ module tx_model #(
   logic       stack_en;
 
   tx_logic #(
+    .STACK_HOLD      (STACK_HOLD),
+    .STACK_WAKE      (STACK_WAKE),
     .WAKE_CYCLES     (WAKE_CYCLES),
     .SETTLE_CYCLES   (SETTLE_CYCLES),
     .STEP_TIMEOUT    (STEP_TIMEOUT),

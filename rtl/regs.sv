@@ -1,6 +1,7 @@
 // Register block of the transmitter on the word clock, with calibration control and status.
 module regs #(
-  parameter bit AUTO_CAL = 1'b1    // reset value of zq_ctrl.auto
+  parameter bit AUTO_CAL   = 1'b1,  // reset value of zq_ctrl.auto
+  parameter bit STACK_HOLD = 1'b1   // stack_en low through reset and HOLD_CYCLES after it
 ) (
   input  logic            clk,
   input  logic            rst_n,
@@ -44,7 +45,15 @@ module regs #(
   localparam logic [2:0] MID_RESET  = 3'd4;
   localparam logic [3:0] CODE_RESET = 4'd8;
 
+  // The serialiser latches have no reset, so the stack waits until the gearboxes' reset symbols have reached the
+  // final stage. The first symbol reaches the far end 41 to 44 UI after rst_n rises (at most 2.75 word clocks),
+  // so 8 word clocks from the word domain's release leave about three times that.
+  localparam int HOLD_CYCLES = STACK_HOLD ? 8 : 0;
+  localparam int HOLD_WIDTH  = $clog2(HOLD_CYCLES + 2);
+
   logic [5:0] mode;
+  logic [5:0] mode_next;
+  logic [HOLD_WIDTH-1:0] hold_left;   // word clocks before stack_en may rise
   logic       auto_cal;
   logic       after_reset;   // high on the first clock after reset release
   logic       unused_wdata;
@@ -54,12 +63,14 @@ module regs #(
   assign busy = cal_busy || cal_start;
 
   assign {pam_prbs31, nrz_prbs31, pam_user, nrz_user, pam_en, nrz_en} = mode;
+  assign mode_next = reg_we && reg_addr == ADDR_MODE ? reg_wdata[5:0] : mode;
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       mode        <= MODE_RESET;
-      stack_en    <= 1'b1;
+      stack_en    <= !STACK_HOLD;
+      hold_left   <= HOLD_WIDTH'(HOLD_CYCLES);
       load_code   <= LOAD_RESET;
       mid_code    <= MID_RESET;
       codes       <= {6{CODE_RESET}};
@@ -69,13 +80,15 @@ module regs #(
     end else begin
       after_reset <= 1'b0;
       cal_start   <= 1'b0;
+      mode        <= mode_next;
+
+      // STACK ENABLE
+      if (hold_left != '0)
+        hold_left <= hold_left - 1'b1;
+      stack_en <= hold_left == '0 && (mode_next[0] || mode_next[1]);
 
       if (reg_we) begin
         case (reg_addr)
-          ADDR_MODE: begin
-            mode     <= reg_wdata[5:0];
-            stack_en <= reg_wdata[0] || reg_wdata[1];
-          end
           ADDR_LOAD:     load_code <= reg_wdata[2:0];
           ADDR_MIDPOINT: mid_code  <= reg_wdata[2:0];
           ADDR_ZQ_CTRL: begin

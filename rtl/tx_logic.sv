@@ -3,6 +3,8 @@ module tx_logic #(
   parameter logic [30:0] SEED_NRZ        = '1,
   parameter logic [30:0] SEED_PAM        = '1,
   parameter bit          AUTO_CAL        = 1'b1,   // reset value of zq_ctrl.auto
+  parameter bit          STACK_HOLD      = 1'b1,   // stack_en low through reset and 8 word clocks after it
+  parameter int          STACK_WAKE      = 256,    // word clocks parked after each rise of stack_en
   parameter int          WAKE_CYCLES     = 256,
   parameter int          SETTLE_CYCLES   = 4,
   parameter int          STEP_TIMEOUT    = 16,
@@ -42,6 +44,8 @@ module tx_logic #(
   output logic [2:0]  mid_code,
   output logic        stack_en
 );
+  localparam int WAKE_WIDTH = $clog2(STACK_WAKE + 2);
+
   logic [1:0]      rst_ser_sync;
   logic            rst_ser_n;
   logic            rst_word_n;
@@ -52,6 +56,8 @@ module tx_logic #(
   logic            word_started;
   logic            park_nrz;
   logic            park_pam;
+  logic [WAKE_WIDTH-1:0] wake_left;
+  logic            waking;
 
   logic            nrz_en;
   logic            pam_en;
@@ -96,11 +102,10 @@ module tx_logic #(
   end
 
   // WORD PHASE
-  // clk_word rises 2 ns after every second clk_ser edge. ser_phase toggles on every clk_ser edge and clk_word
-  // samples it, so word_seen holds one value for good from the first clk_word edge after release: the value
-  // that ser_phase has between a clk_ser edge that leads a clk_word edge by 2 ns and the next one. That
-  // sample is a 2 ns path from clk_ser into clk_word. word_seen and word_started are plain samplers
-  // without reset, so they cannot lose a clk_word edge to reset recovery.
+  // clk_word samples ser_phase, a toggle on clk_ser, to find the clk_ser edges that lead a clk_word edge by 2 ns,
+  // so that sample is a 2 ns path from clk_ser into clk_word. word_seen and word_started have no reset, because
+  // reset recovery could cost them a clk_word edge, and both hold their value from the first clk_word edge after
+  // release.
   always_ff @(posedge clk_ser or negedge rst_ser_n) begin
     if (!rst_ser_n)
       ser_phase <= 1'b0;
@@ -114,14 +119,12 @@ module tx_logic #(
   end
 
   // WORD DOMAIN RELEASE
-  // The word domain is released on the first clk_ser edge that leads a clk_word edge by 6 ns, the first
-  // with ser_phase equal to word_seen once word_started is set, so the release is a 6 ns path into
-  // clk_word, timed as such, and the gearboxes take their first word, the one held through reset, on the
-  // next clk_ser edge. word_started and word_seen change only at the first clk_word edge after release,
-  // and either of them arriving late only moves the release to the next word: word_started late holds it
-  // off, and a late word_seen still holds its old value, which never equals ser_phase on the next edge.
-  // The registers and the sequencer take a twin of it as an asynchronous reset, so their outputs
-  // to the analog side are defined before the clocks run.
+  // The word domain is released on the first clk_ser edge after word_started with ser_phase equal to word_seen,
+  // which leads a clk_word edge by 6 ns, so the release is a 6 ns path into clk_word and the gearboxes take the
+  // word held through reset on the next clk_ser edge. A late word_started only holds the release off, and a late
+  // word_seen keeps its old value, which never equals ser_phase on the next edge, so either moves the release by
+  // one word. The registers and the sequencer take the twin as an asynchronous reset, so their outputs to the
+  // analog side are defined before the clocks run.
   always_ff @(posedge clk_ser or negedge rst_ser_n) begin
     if (!rst_ser_n) begin
       rst_word_n    <= 1'b0;
@@ -133,7 +136,7 @@ module tx_logic #(
   end
 
   // REGISTERS
-  regs #(.AUTO_CAL(AUTO_CAL)) registers (
+  regs #(.AUTO_CAL(AUTO_CAL), .STACK_HOLD(STACK_HOLD)) registers (
     .clk          (clk_word),
     .rst_n        (rst_control_n),
     .reg_addr     (reg_addr),
@@ -191,10 +194,24 @@ module tx_logic #(
     .zq_end      (cal_end)
   );
 
+  // STACK WAKE
+  // Both lanes park for STACK_WAKE words from each rise of stack_en, while VR1 and VR2 take up their load. The
+  // count reloads while stack_en is low, so the word taken 6 ns after the rise is already parked.
+  always_ff @(posedge clk_word or negedge rst_control_n) begin
+    if (!rst_control_n)
+      wake_left <= WAKE_WIDTH'(STACK_WAKE);
+    else if (!stack_en)
+      wake_left <= WAKE_WIDTH'(STACK_WAKE);
+    else if (wake_left != '0)
+      wake_left <= wake_left - 1'b1;
+  end
+
+  assign waking = wake_left != '0;
+
   // PARK
   // The requests are gates of clk_word registers, taken by the gearboxes with each word, 6 ns after their edge.
-  assign park_nrz = !nrz_en || cal_busy;
-  assign park_pam = !pam_en || cal_busy;
+  assign park_nrz = !nrz_en || cal_busy || waking;
+  assign park_pam = !pam_en || cal_busy || waking;
 
   // USER WORDS
   // Registered like the PRBS words, so both sources reach the gearbox with the same latency.

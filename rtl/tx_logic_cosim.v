@@ -23,10 +23,11 @@ module tx_logic_cosim (
   // PARK PINS
   // Each park pin clears its lane enable in the mode register, written on the next clk_word edge
   // whenever the mode read back differs.
-  // The lane's codes are static bench nets, so calibration is kept off after reset.
+  // The lane's codes are static bench nets, so calibration is kept off after reset. The lane starts from its
+  // settled operating point with the stack tied on, so stack_en has no hold and its rise no wake.
   assign lanes_on = ~din[4:3];
 
-  tx_logic #(.AUTO_CAL(1'b0)) lane_logic (
+  tx_logic #(.AUTO_CAL(1'b0), .STACK_HOLD(1'b0), .STACK_WAKE(0)) lane_logic (
     .clk_word     (din[1]),
     .clk_ser      (din[0]),
     .rst_n        (din[2]),

@@ -3,6 +3,7 @@
 module tb_reset;
   localparam int RUNS = 8;
   localparam int OUTPUT_BITS = 73;
+  localparam int STACK_HOLD_WORDS = 8;   // clk_word edges after the word domain's release with stack_en low
 
   logic        clk_ser = 1'b0;
   logic        clk_word = 1'b0;
@@ -117,6 +118,24 @@ module tb_reset;
         if (outputs[i] === 1'bx || outputs[i] === 1'bz)
           unknown[i] = 1'b1;
 
+  // STACK ENABLE
+  // stack_en must be low at every clk_ser edge in reset, and on the first STACK_HOLD_WORDS clk_word edges after
+  // the word domain's release, whatever the port writes.
+  bit resetting = 1'b0;
+  int released_edges = 0;
+  int stack_early = 0;
+
+  always @(negedge clk_ser or posedge clk_ser)
+    if (resetting && stack_en !== 1'b0)
+      stack_early++;
+
+  always @(posedge clk_word) begin
+    #0.5;
+    released_edges = dut.rst_control_n === 1'b1 ? released_edges + 1 : 0;
+    if (released_edges >= 1 && released_edges <= STACK_HOLD_WORDS && stack_en !== 1'b0)
+      stack_early++;
+  end
+
   initial begin
     int count;
 
@@ -127,8 +146,10 @@ module tb_reset;
       watching = 1'b0;
       #($urandom % 8000 * 0.001);
       rst_n = 1'b0;
+      #0.1 resetting = 1'b1;
       repeat (3 + $urandom % 8) @(posedge clk_word);
       #($urandom % 8000 * 0.001);
+      resetting = 1'b0;
       rst_n = 1'b1;
       watching = 1'b1;
       repeat (400 + $urandom % 400) @(posedge clk_word);
@@ -140,6 +161,7 @@ module tb_reset;
     if (count > 0)
       $display("unknown output bits %b", unknown);
     $display("unknown_outputs = %0d", count);
-    $finish_and_return(count > 0);
+    $display("stack_on_early = %0d", stack_early);
+    $finish_and_return(count > 0 || stack_early > 0);
   end
 endmodule

@@ -7,6 +7,8 @@ module tb_tx_logic;
   localparam int FIRST_START_EDGE = 4;                    // clk_ser edges after rst_n rises
   localparam int LAST_START_EDGE = 5;
   localparam int USER_LATENCY = 5;                        // clk_ser cycles, release 3 ns after clk_word
+  localparam int STACK_HOLD_WORDS = 8;                    // clk_word edges after release with stack_en low
+  localparam int STACK_WAKE_WORDS = 256;                  // words parked from each rise of stack_en
   localparam bit [0:15] PRBS7_FIRST = 16'b0000_0010_0000_1100;   // first 16 PRBS7 bits, in time order
 
   localparam logic [3:0] ADDR_MODE      = 4'd0;
@@ -48,8 +50,9 @@ module tb_tx_logic;
   int failed = 0;
 
   // LANE LOGIC
-  // Calibration is off after reset, as in the lane's cosimulation, and the comparator never answers.
-  tx_logic #(.AUTO_CAL(1'b0)) dut (
+  // Built as in the lane's cosimulation, without calibration after reset and without the stack's hold and wake.
+  // The comparator never answers.
+  tx_logic #(.AUTO_CAL(1'b0), .STACK_HOLD(1'b0), .STACK_WAKE(0)) dut (
     .clk_word     (clk_word),
     .clk_ser      (clk_ser),
     .rst_n        (rst_n),
@@ -607,6 +610,158 @@ module tb_tx_logic;
     .word (product_line), .locked (product_pam_locked), .errors (product_pam_errors)
   );
 
+  // POWER-UP LOGIC
+  // The product's stack hold and wake, with calibration off after reset, so only the wake parks the lanes.
+  logic        power_rst_n = 1'b0;
+  logic [3:0]  power_addr = '0;
+  logic [7:0]  power_wdata = '0;
+  logic        power_we = 1'b0;
+  logic [7:0]  power_rdata;
+  logic [7:0]  power_nrz;
+  logic [7:0]  power_msb;
+  logic [7:0]  power_lsb;
+  logic        power_stack_en;
+  logic [2:0]  power_zq_sel;
+  logic [3:0]  power_zq_code;
+  logic        power_zq_swap;
+  logic        power_zq_strobe;
+  logic        power_zq_en;
+  logic [5:0][3:0] power_codes;
+  logic [2:0]  power_load;
+  logic [2:0]  power_mid;
+
+  tx_logic #(.AUTO_CAL(1'b0)) power_up (
+    .clk_word     (clk_word),
+    .clk_ser      (clk_ser),
+    .rst_n        (power_rst_n),
+    .nrz_word     (nrz_word),
+    .pam_word     (pam_word),
+    .reg_addr     (power_addr),
+    .reg_wdata    (power_wdata),
+    .reg_we       (power_we),
+    .reg_rdata    (power_rdata),
+    .zq_sel       (power_zq_sel),
+    .zq_code      (power_zq_code),
+    .zq_swap      (power_zq_swap),
+    .zq_strobe    (power_zq_strobe),
+    .zq_en        (power_zq_en),
+    .zq_out       (1'b0),
+    .zq_ready     (1'b0),
+    .nrz          (power_nrz),
+    .pam_msb      (power_msb),
+    .pam_lsb      (power_lsb),
+    .code_nrz_up  (power_codes[0]),
+    .code_nrz_dn  (power_codes[1]),
+    .code_hsd_up  (power_codes[2]),
+    .code_hsd_dn  (power_codes[3]),
+    .code_lsd_src (power_codes[4]),
+    .code_lsd_snk (power_codes[5]),
+    .load_code    (power_load),
+    .mid_code     (power_mid),
+    .stack_en     (power_stack_en)
+  );
+
+  task automatic power_write(input logic [3:0] addr, input logic [7:0] data);
+    @(negedge clk_word);
+    power_addr = addr;
+    power_wdata = data;
+    power_we = 1'b1;
+    @(posedge clk_word);
+    #0.5;
+    power_we = 1'b0;
+  endtask
+
+  logic [15:0] power_line;
+  logic        power_clear = 1'b0;
+  logic        power_nrz_locked;
+  logic        power_pam_locked;
+  logic [31:0] power_nrz_errors;
+  logic [31:0] power_pam_errors;
+
+  always_comb
+    for (int k = 0; k < 8; k++) begin
+      power_line[2*k]   = power_msb[k];
+      power_line[2*k+1] = power_lsb[k];
+    end
+
+  prbs_check #(.SYMBOLS(8), .BITS(1)) power_nrz_check (
+    .clk (clk_ser), .rst_n (power_rst_n), .prbs31 (1'b0), .clear (power_clear),
+    .word (power_nrz), .locked (power_nrz_locked), .errors (power_nrz_errors)
+  );
+
+  prbs_check #(.SYMBOLS(8), .BITS(2)) power_pam_check (
+    .clk (clk_ser), .rst_n (power_rst_n), .prbs31 (1'b0), .clear (power_clear),
+    .word (power_line), .locked (power_pam_locked), .errors (power_pam_errors)
+  );
+
+  // STACK ENABLE AFTER RELEASE
+  // Word clock edges are counted from the word domain's release of each logic, and the edge on which stack_en
+  // rises is kept with the calibration's busy at that edge.
+  int  power_edges = 0;
+  int  power_rise_edge = -1;
+  int  power_stack_in_reset = 0;
+  bit  power_stack_before = 1'b0;
+  int  product_edges = 0;
+  int  product_rise_edge = -1;
+  bit  product_rise_busy = 1'b0;
+  bit  product_stack_before = 1'b0;
+
+  always @(posedge clk_word) begin
+    #0.5;
+    power_edges = power_up.rst_control_n === 1'b1 ? power_edges + 1 : 0;
+    if (power_stack_en && !power_stack_before && power_rise_edge < 0)
+      power_rise_edge = power_edges;
+    power_stack_before = power_stack_en;
+    product_edges = product.rst_control_n === 1'b1 ? product_edges + 1 : 0;
+    if (product_stack_en && !product_stack_before && product_rise_edge < 0) begin
+      product_rise_edge = product_edges;
+      product_rise_busy = product.cal_busy;
+    end
+    product_stack_before = product_stack_en;
+  end
+
+  always @(negedge clk_ser)
+    if (!power_rst_n && power_stack_en !== 1'b0)
+      power_stack_in_reset++;
+
+  // WAKE
+  // Words are counted by their takes from each rise of stack_en. Every cycle of the first STACK_WAKE_WORDS takes
+  // must be parked on both lanes, and the first NRZ cycle off its park symbol must open take STACK_WAKE_WORDS + 1,
+  // launched with clk_word low.
+  int  wake_rises = 0;
+  int  wake_takes = -1;
+  int  wake_unparked = 0;
+  int  resume_take = -1;
+  bit  resume_word_low = 1'b0;
+  bit  wake_stack_before = 1'b0;
+
+  always @(posedge clk_word) begin
+    #0.5;
+    if (power_stack_en && !wake_stack_before) begin
+      wake_rises++;
+      wake_takes = 0;
+      resume_take = -1;
+    end
+    wake_stack_before = power_stack_en;
+  end
+
+  always @(posedge clk_ser) begin
+    bit word_low;
+    word_low = !clk_word;
+    #0.5;
+    if (wake_takes >= 0) begin
+      if (word_low)
+        wake_takes++;
+      if (wake_takes >= 1 && wake_takes <= STACK_WAKE_WORDS
+          && !(power_nrz === 8'hff && power_msb === 8'hff && power_lsb === 8'h00))
+        wake_unparked++;
+      if (wake_takes >= 1 && resume_take < 0 && power_nrz !== 8'hff) begin
+        resume_take = wake_takes;
+        resume_word_low = word_low;
+      end
+    end
+  end
+
   initial begin
     int errors_before;
     logic [7:0] value;
@@ -629,7 +784,8 @@ module tb_tx_logic;
     // RESET VALUES
     check("codes 8 in reset", {code_nrz_up, code_nrz_dn, code_hsd_up, code_hsd_dn, code_lsd_src, code_lsd_snk}
                                == {6{4'd8}});
-    check("load code 5, midpoint code 4, stack on in reset", load_code == 3'd5 && mid_code == 3'd4 && stack_en);
+    check("load code 5, midpoint code 4 in reset", load_code == 3'd5 && mid_code == 3'd4);
+    check("stack off in reset", product_stack_en === 1'b0 && power_stack_en === 1'b0);
     check("comparator strobe low in reset", !zq_strobe);
     check("calibration powered down in reset", zq_en === 1'b0 && product_zq_en === 1'b0);
 
@@ -792,6 +948,50 @@ module tb_tx_logic;
       check("stack off only with both lanes disabled", off_cycles >= 40 && off_cycles <= 50);
     end
 
+    // STACK HOLD AND WAKE
+    // A mode write inside the hold must not raise stack_en early. After the wake that follows reset, the host
+    // disables both lanes and then enables the NRZ lane alone, which must wake the stack again.
+    begin
+      int rise_edge;
+      power_rst_n = 1'b1;
+      repeat (3) @(posedge clk_word);
+      power_write(ADDR_MODE, 8'h03);
+      check("stack off in reset", power_stack_in_reset == 0);
+      check("stack off after a mode write inside the hold", !power_stack_en);
+      repeat (STACK_WAKE_WORDS + 20) @(posedge clk_word);
+      check($sformatf("stack on from word clock %0d after release", power_rise_edge),
+            power_rise_edge == STACK_HOLD_WORDS + 1);
+      check($sformatf("wake after reset: %0d cycles unparked inside the wake", wake_unparked),
+            wake_rises == 1 && wake_unparked == 0);
+      check($sformatf("wake after reset: lanes resume with word %0d, on a word boundary", resume_take),
+            resume_take == STACK_WAKE_WORDS + 1 && resume_word_low);
+      @(posedge clk_ser);
+      #0.5 power_clear = 1'b1;
+      @(posedge clk_ser);
+      #0.5 power_clear = 1'b0;
+      repeat (60) @(posedge clk_ser);
+      check("wake after reset: lanes run prbs7 after it",
+            power_nrz_locked && power_pam_locked && power_nrz_errors == 0 && power_pam_errors == 0);
+
+      power_write(ADDR_MODE, 8'h00);
+      check("both lanes disabled: stack off", !power_stack_en);
+      repeat (20) @(posedge clk_word);
+      power_write(ADDR_MODE, 8'h01);
+      check("one lane enabled: stack on at once", power_stack_en);
+      repeat (STACK_WAKE_WORDS + 20) @(posedge clk_word);
+      check($sformatf("wake after a lane is enabled: %0d cycles unparked inside the wake", wake_unparked),
+            wake_rises == 2 && wake_unparked == 0);
+      check($sformatf("wake after a lane is enabled: nrz resumes with word %0d, on a word boundary", resume_take),
+            resume_take == STACK_WAKE_WORDS + 1 && resume_word_low);
+      @(posedge clk_ser);
+      #0.5 power_clear = 1'b1;
+      @(posedge clk_ser);
+      #0.5 power_clear = 1'b0;
+      repeat (60) @(posedge clk_ser);
+      check("wake after a lane is enabled: nrz runs prbs7, pam stays parked",
+            power_nrz_locked && power_nrz_errors == 0 && power_msb === 8'hff && power_lsb === 8'h00);
+    end
+
     // CALIBRATION AFTER RESET
     comparator.set_trips(6.4, 9.3, 3.7, 12.2, 7.6, 10.1);
     comparator.offset = 0.25;
@@ -812,7 +1012,8 @@ module tb_tx_logic;
       check("no search at an end", value == 8'h00);
       check($sformatf("lanes parked while busy, %0d cycles", parked_cycles),
             unparked_while_busy == 0 && parked_cycles > 300);
-      check("stack on while calibrating", product_stack_en);
+      check($sformatf("stack on from word clock %0d after release, while calibrating", product_rise_edge),
+            product_rise_edge == STACK_HOLD_WORDS + 1 && product_rise_busy && product_stack_en);
       check($sformatf("calibration powered for %0d cycles and down after it", powered_cycles),
             powered_cycles > product.WAKE_CYCLES && product_zq_en === 1'b0);
       repeat (20) @(posedge clk_ser);
