@@ -92,6 +92,13 @@ through zq_ctrl: both lanes park on a word boundary, the codes change while they
 a word boundary. A calibration that fails its reference check or times out writes no codes and only sets its status,
 so the lanes resume on the codes they had. A search that ends at code 0 or 15 keeps that code and flags it.
 
+The serialiser latches have no reset, so the stack stays off (stack_en low) through reset and for 8 word clocks
+after the logic leaves it, until the gearboxes' reset symbols have reached the final stage. A mode write in that
+time sets the lane enables, and stack_en follows them once the 8 clocks have passed. Whenever stack_en rises, after
+reset or when a lane is enabled with both lanes off, both lanes stay parked for a wake of 256 word clocks
+(2.048 us) while VR1 and VR2 take up their load, and then resume on a word boundary. After reset the wake falls
+inside the calibration that zq_ctrl [1] starts, which keeps both lanes parked for longer.
+
 zq_bias, the replicas and the comparator are powered only while a calibration runs (zq_status busy). A calibration
 begins with a wake-up of 256 word clocks (2.05 us) and takes 4.8 to 7.8 us in all (bench ``zq``). While idle they
 draw 0.8 to 34 nA at the locked corners, against 4.8 to 5.3 mA while calibrating (bench ``tb_zq_bias``), and the

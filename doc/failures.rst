@@ -204,6 +204,15 @@ Logic start-up
    first word, and the gearbox takes the word held through reset on the third edge. PRBS now leaves on the third
    250 MHz edge after reset for either phase of the word clock.
 
+Stack on before the serialisers held a symbol
+   stack_en reset to 1 and the serialiser latches have no reset, so at power-up with no clock the final stages could
+   hold d = db = 1 or h3 = h0 = 1, with both legs of a pin on, for as long as the clock was missing. The register
+   port that turns the stack off runs on that clock. Enabling a lane with both lanes off also put about 1.5 mA into
+   VR2 at once, and the inner levels were wrong for 1 to 2 us. stack_en now resets to 0 and rises 8 word clocks
+   after the word domain's release, once the reset symbols have reached the final stage, and both lanes stay parked
+   for 256 word clocks after every rise. The lane's cosimulation and the model that is compared with it keep the
+   stack on from reset without a wake, as the lane's settled start needs.
+
 NRZ eye width at ss and ff_cold
    The NRZ eye read 0.56 to 0.59 UI wide at ss_cold, ss_hot and ff_cold against 0.84 at tt. The eye was not that
    narrow. The measurement folded the waveform on 32 phases fixed from the start of the compared window and let the

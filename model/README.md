@@ -134,7 +134,8 @@ symbols from 40 UI, a few UI after PRBS7 has left its long run of the reset symb
 still holds the channel's slow tail of the reset run and the regulators' first response to the new mean load,
 and both close the PAM4 eyes (at ss_hot the tail alone takes about 14 mV from the smallest eye). `tb_model`
 therefore calibrates, holds the codes that calibration found, turns off the calibration after reset and
-resets the logic for 20 ns, as bench lane starts it. The model's figures are taken over the 127 symbols from
+resets the logic for 20 ns, as bench lane starts it. Its logic, like the lane's, keeps stack_en high through reset
+and has no wake after it, because bench lane starts from its settled state with the stack on. The model's figures are taken over the 127 symbols from
 PRBS7 symbol 5 counted from the seed (bench lane's window at ss_hot), and bench lane measures the model again
 from the symbol that opens its own window before it compares the two.
 
@@ -143,17 +144,18 @@ from the symbol that opens its own window before it compares the two.
 `tb_logic.sv` closes its loops through the model. A bench receiver samples each lane once per UI at the
 pulse's peak phase and feeds `prbs_check` or a comparison with the user words sent. Every check counts, and
 the bench prints `failures = N` (row logic_bench) beside `unknown_outputs = N` from the logic's own Icarus
-reset test (row logic_reset).
+reset test (row logic_reset). The bench stops with an error when the reset test finds stack_en high in reset or
+in the 8 word clocks after it.
 
 | case | expected |
 |---|---|
-| reset | zq_en low |
-| calibration after reset | done alone, codes 6 to 8 |
+| reset | zq_en and stack_en low |
+| calibration after reset | done alone, codes 6 to 8, both lanes parked through the stack's wake |
 | PRBS7 both lanes, then one flipped NRZ decision | no errors, then exactly 3 misses counted |
 | recalibration in PRBS7 on both lanes, from codes one step up | done alone, the codes calibrated after reset, see below |
 | PRBS31 both lanes while running, 64000 symbols per lane | lock and no errors |
 | NRZ disabled, then PAM4 disabled | parked lane on its park symbol, the other without errors |
-| both lanes disabled, then enabled | stack_en low and far ends at zero, then lock and no errors |
+| both lanes disabled, then NRZ enabled alone, then both | stack_en low and far ends at zero, then both lanes parked for the 256-word wake and NRZ resuming with the next word, then lock and no errors |
 | user words on both lanes | every symbol equal to the word sent |
 | calibration before the failures | done alone, codes 6 to 8 |
 | zq resistor open, comparator never ready | ref_low, timeout, codes kept, within the overall time-out |
