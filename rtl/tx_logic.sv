@@ -196,17 +196,20 @@ module tx_logic #(
 
   // STACK WAKE
   // Both lanes park for STACK_WAKE words from each rise of stack_en, while VR1 and VR2 take up their load. The
-  // count reloads while stack_en is low, so the word taken 6 ns after the rise is already parked.
+  // count reloads while stack_en is low, so the word taken 6 ns after the rise is already parked. waking is a
+  // register of its own, so the park request keeps the count's borrow chain off the 6 ns path into the gearboxes.
   always_ff @(posedge clk_word or negedge rst_control_n) begin
-    if (!rst_control_n)
+    if (!rst_control_n) begin
       wake_left <= WAKE_WIDTH'(STACK_WAKE);
-    else if (!stack_en)
+      waking    <= STACK_WAKE != 0;
+    end else if (!stack_en) begin
       wake_left <= WAKE_WIDTH'(STACK_WAKE);
-    else if (wake_left != '0)
+      waking    <= STACK_WAKE != 0;
+    end else if (wake_left != '0) begin
       wake_left <= wake_left - 1'b1;
+      waking    <= wake_left != WAKE_WIDTH'(1);
+    end
   end
-
-  assign waking = wake_left != '0;
 
   // PARK
   // The requests are gates of clk_word registers, taken by the gearboxes with each word, 6 ns after their edge.
