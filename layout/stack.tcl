@@ -10,8 +10,8 @@ array set leg {
     nrz_up_n  {pfet 4   4  18 {1.89} txn_n vdd vdd}
     nrz_dn_p  {nfet 6   8  18 {2.39} txn_p vm vm}
     nrz_dn_n  {nfet 6   8  18 {2.39} txn_n vm vm}
-    hsd_up_p  {nfet_lvt 5 4 16 {1.81} txp_p vm vr1}
-    hsd_up_n  {nfet_lvt 5 4 16 {1.81} txp_n vm vr1}
+    hsd_up_p  {nfet 5   4  16 {1.74} txp_p vm txp_p}
+    hsd_up_n  {nfet 5   4  16 {1.74} txp_n vm txp_n}
     hsd_dn_p  {nfet 3   4  18 {2.33} txp_p vss vss}
     hsd_dn_n  {nfet 3   4  18 {2.33} txp_n vss vss}
     lsd_src_p {nfet 4.5 2  17 {1.99} txp_p vr1 vr1}
@@ -134,7 +134,7 @@ proc fet_cell {type w nf} {
     global fet_top
     set name [string map {. p} "${type}_w${w}_nf${nf}"]
     if {[info exists fet_top($name)]} {return $name}
-    set generator sky130_fd_pr__[string map {fet fet_01v8} $type]
+    set generator sky130_fd_pr__${type}_01v8
     set params [dict merge [sky130::${generator}_defaults] \
         [list w $w l 0.15 nf $nf guard 0 topc 0 botc 1 min_allc 0 min_effl 0.245]]
     cellname create $name
@@ -521,9 +521,7 @@ proc block {legs {gap 0}} {
         rect via1 [expr {$x - 0.13}] $y [expr {$x + 0.13}] [expr {$y + 0.6}]
         rect m2 [expr {$x - 0.23}] $y [expr {$xc + $column}] [expr {$y + 0.6}]
         stack_m2_m4 $xc $y [expr {$xc + $column}] [expr {$y + 0.6}]
-        # a well on another block's source net takes a feeder of its own, so that no source feeder crosses the trunk
-        set role [expr {$n in [list $rail_net vdd vss] ? "ring" : "tie"}]
-        lappend taps [list $n $role $xc [expr {$xc + $column}] $y [expr {$y + 0.6}] $y]
+        lappend taps [list $n ring $xc [expr {$xc + $column}] $y [expr {$y + 0.6}] $y]
         incr i
     }
     return [list [expr {$x_tap + $i * $column_pitch + 1.0}] [expr {$ytop + 1.0}] $taps $gap_x $groups]
@@ -531,8 +529,7 @@ proc block {legs {gap 0}} {
 
 # the feeder that a strap lands on: its own kind on its net, else any other on that net
 proc tap_feeder {feeders n role} {
-    set choices [expr {$role eq "tie" ? {ring} : [list $role source pin ring]}]
-    foreach choice $choices {
+    foreach choice [list $role source pin ring] {
         set i 0
         foreach g $feeders {
             if {[lindex $g 0] eq $n && [lindex $g 1] eq $choice} {return $i}
@@ -653,7 +650,7 @@ foreach band $bands {
     set ties {}
     foreach t $taps {
         lassign $t n role
-        if {(($role eq "ring" && ![dict exists $sources $n] && ![dict exists $pins $n]) || $role eq "tie") && $n ni $ties} {
+        if {$role eq "ring" && ![dict exists $sources $n] && ![dict exists $pins $n] && $n ni $ties} {
             lappend ties $n
         }
     }
@@ -781,7 +778,7 @@ foreach b $band_list {
         set v1 [expr {max($fy1, [lindex $f 2] + 0.12)}]
         set v2 [expr {min($fy2, [lindex $f 3] - 0.12)}]
         rect via4 $x1 $v1 $x2 $v2
-        if {$role in {source pin}} {
+        if {$role ne "ring"} {
             puts "strap $n $role: band $band_number, x [grid $x1] to [grid $x2], rail y [grid $y1] to [grid $y2],\
                 via4 y [grid $v1] to [grid $v2]"
         }

@@ -50,13 +50,13 @@ rtxn_n_m3 txn_n_m4 txn_n_m3 sky130_fd_pr__res_generic_m3 w=10 l=9.20  $ met2 and
 rtxn_n_m1 txn_n_m3 txn_n_legs sky130_fd_pr__res_generic_m1 w=10 l=1.40  $ met1 finger straps, 0.14 squares
 
 * TXP_P
-rtxp_p_m5 txp_p txp_p_m5 sky130_fd_pr__res_generic_m5 w=10 l=44.20  $ met5 feeders, 4.42 squares
+rtxp_p_m5 txp_p txp_p_m5 sky130_fd_pr__res_generic_m5 w=10 l=40.70  $ met5 feeders, 4.07 squares
 rtxp_p_m4 txp_p_m5 txp_p_m4 sky130_fd_pr__res_generic_m4 w=10 l=5.40  $ met4 straps, via3 and via4 cuts, 0.54 squares
 rtxp_p_m3 txp_p_m4 txp_p_m3 sky130_fd_pr__res_generic_m3 w=10 l=12.10  $ met2 and met3 rails, via1 and via2 cuts, 1.21 squares
 rtxp_p_m1 txp_p_m3 txp_p_legs sky130_fd_pr__res_generic_m1 w=10 l=2.70  $ met1 finger straps, 0.27 squares
 
 * TXP_N
-rtxp_n_m5 txp_n txp_n_m5 sky130_fd_pr__res_generic_m5 w=10 l=44.70  $ met5 feeders, 4.47 squares
+rtxp_n_m5 txp_n txp_n_m5 sky130_fd_pr__res_generic_m5 w=10 l=41.20  $ met5 feeders, 4.12 squares
 rtxp_n_m4 txp_n_m5 txp_n_m4 sky130_fd_pr__res_generic_m4 w=10 l=5.20  $ met4 straps, via3 and via4 cuts, 0.52 squares
 rtxp_n_m3 txp_n_m4 txp_n_m3 sky130_fd_pr__res_generic_m3 w=10 l=12.10  $ met2 and met3 rails, via1 and via2 cuts, 1.21 squares
 rtxp_n_m1 txp_n_m3 txp_n_legs sky130_fd_pr__res_generic_m1 w=10 l=2.70  $ met1 finger straps, 0.27 squares

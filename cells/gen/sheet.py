@@ -2,13 +2,12 @@ import math
 
 PINS = {
     'nfet': [('D', 20, -30), ('G', -20, 0), ('S', 20, 30), ('B', 20, 0)],
-    'nfet_lvt': [('D', 20, -30), ('G', -20, 0), ('S', 20, 30), ('B', 20, 0)],
     'pfet': [('S', 20, -30), ('G', -20, 0), ('D', 20, 30), ('B', 20, 0)],
     'res': [('P', 0, -30), ('M', 0, 30), ('B', -20, 0)],
     'cap': [('c0', 0, -30), ('c1', 0, 30)],
     'metal': [('P', 0, -30), ('M', 0, 30)],
 }
-SYM = {'nfet': 'sky130_fd_pr/nfet_01v8.sym', 'nfet_lvt': 'sky130_fd_pr/nfet_01v8_lvt.sym', 'pfet': 'sky130_fd_pr/pfet_01v8.sym',
+SYM = {'nfet': 'sky130_fd_pr/nfet_01v8.sym', 'pfet': 'sky130_fd_pr/pfet_01v8.sym',
        'cap': 'sky130_fd_pr/cap_mim_m3_1.sym'}
 
 
@@ -62,11 +61,10 @@ class Sheet:
         self.col += 1
         if self.col == self.ncol:
             self.new_row()
-        if kind in ('nfet', 'nfet_lvt', 'pfet'):
+        if kind in ('nfet', 'pfet'):
             w, l, mult = params['W'], params['L'], params.get('mult', 1)
             nf = params.get('nf', 1)
-            model = kind.replace('fet', 'fet_01v8')
-            prop = 'name=%s W=%s L=%s nf=%d mult=%d model=%s spiceprefix=X' % (name, w, l, nf, mult, model)
+            prop = 'name=%s W=%s L=%s nf=%d mult=%d model=%s_01v8 spiceprefix=X' % (name, w, l, nf, mult, kind)
             sym = SYM[kind]
         elif kind == 'res':
             model = params['model']

@@ -6,7 +6,7 @@ from sheet import Sheet
 LEG = {
     'nrz_up': ('pfet', 16, 4, 1.89, 18, 'vdd', 'rail', 'vdd'),
     'nrz_dn': ('nfet', 48, 8, 2.39, 18, 'vm', 'rail', 'vm'),
-    'hsd_up': ('nfet_lvt', 20, 4, 1.81, 16, 'vm', 'rail', 'vr1'),
+    'hsd_up': ('nfet', 20, 4, 1.74, 16, 'vm', 'rail', 'pin'),
     'hsd_dn': ('nfet', 12, 4, 2.33, 18, 'vss', 'rail', 'vss'),
     'lsd_src': ('nfet', 9, 2, 1.99, 17, 'vr1', 'rail', 'vr1'),
     'lsd_snk': ('nfet', 8, 2, 2.24, 18, 'vr2', 'rail', 'vss'),
@@ -14,8 +14,8 @@ LEG = {
 REASON = {
     'nrz_up': 'resistor 80% of the leg, switch Vds 5% of its overdrive at ss_cold',
     'nrz_dn': 'NMOS with source and isolated p-well on vm, so the pin never moves its Vgs; resistor 90% at ss_cold',
-    'hsd_up': 'switch on vm, resistor on the pin; low-threshold switch in an isolated p-well on vr1, which keeps the '
-              'well off the pin and the small-signal resistance within 2% of V/I',
+    'hsd_up': 'switch on vm, resistor on the pin; isolated p-well on the pin, which moves the body with the source, '
+              'so the small-signal resistance stays within 1% of V/I with a standard switch',
     'hsd_dn': 'resistor 93% of the leg, 3u fingers so that S2 and the quarter replica use one whole finger',
     'lsd_src': 'switch on vr1, resistor on the pin; isolated p-well on vr1 keeps its junction off the pin, small-signal within 0.2% of V/I',
     'lsd_snk': 'resistor 89% of the leg, Vds 1% of overdrive at ss_cold',
@@ -63,6 +63,8 @@ def draw():
         leg, side = group.rsplit('_', 1)
         kind, width, fingers, length, base, rail, end, body = LEG[leg]
         pin = PIN[('nrz' if leg.startswith('nrz') else 'pam', side)]
+        if body == 'pin':
+            body = pin
         s.caption('%s: switch W=%su nf=%d, res_high_po W=1u L=%su, base mult %d for 57 ohm at ff_cold, '
                   'code 15 under 45 ohm at ss' % (group, width, fingers, length, base), REASON[leg])
         for k in range(5):

@@ -26,9 +26,9 @@ DIVIDERS = [('vdd', 'vm', 'tap_a'), ('vm', 'vss', 'tap_b'), ('vr1', 'vr2', 'tap_
 METAL = {
     'nrz_up': {'m5': 4.71, 'm4': 0.48, 'm3': 1.02, 'm1': 0.18},
     'nrz_dn': {'m5': 2.39, 'm4': 0.34, 'm3': 0.82, 'm1': 0.09},
-    'hsd_up': {'m5': 6.69, 'm4': 0.49, 'm3': 1.09, 'm1': 0.20},
+    'hsd_up': {'m5': 5.93, 'm4': 0.49, 'm3': 1.09, 'm1': 0.20},
     'hsd_dn': {'m5': 1.74, 'm4': 0.43, 'm3': 1.01, 'm1': 0.18},
-    'lsd_src': {'m5': 5.32, 'm4': 0.60, 'm3': 1.39, 'm1': 0.36},
+    'lsd_src': {'m5': 4.69, 'm4': 0.60, 'm3': 1.39, 'm1': 0.36},
     'lsd_snk': {'m5': 4.02, 'm4': 0.60, 'm3': 1.33, 'm1': 0.34},
 }
 LAYER = {'m1': 'met1 finger straps', 'm3': 'met2 and met3 rails', 'm4': 'met4 straps', 'm5': 'met5 feeders'}
@@ -68,6 +68,8 @@ s.section('REPLICAS',
 for leg, _, _ in REPLICAS:
     kind, width, fingers, length, base, rail, end, body = LEG[leg]
     node = 'rep_' + leg
+    if body == 'pin':
+        body = node
     on = 'vss' if kind == 'pfet' else 'vdd'
     port = rail if end == 'rail' else node
     source = leg + '_metal'
