@@ -518,10 +518,32 @@ HSD up well off the pin
    switch and its body fixed the pin's movement reaches the switch's threshold. tb_stack read hsd_up's small-signal
    resistance 2.2% under its V/I at tt, 4.1% at ss_hot and 7.0% at ss_cold, against 3% for row
    ``leg_linearity``. The same move passes on lsd_src (0.13 to 0.15%), whose switch carries less of its leg and
-   runs at lower current. hsd_up now has a low-threshold switch (nfet_01v8_lvt) in its VR1 well, whose larger
-   overdrive makes the same body movement matter less: 0.60% at tt, 1.51% at ss_hot, 1.79% at ss_cold and 0.44% at
-   ff_cold. The stronger switch lowered code 0 at ff_cold from 57.6 to 55.8 ohm, so the resistor grew from 1.74 to
-   1.81 um (56.5 ohm).
+   runs at lower current. A low-threshold switch (nfet_01v8_lvt) in the VR1 well then read 1.79% at ss_cold, but
+   the specification allows only nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, and a low-threshold device
+   takes a mask that the IP's users have not paid for.
+
+   A wider standard switch in the VR1 well was sized on the extracted stack with the switches' width and resistors'
+   length edited in the netlist (runs not kept). At ss_cold 1.9 times the width read 2.76%, 2.4 times 2.08%, 2.8
+   times 1.67% and 3.2 times 1.38%. We drew 48 um (8 fingers of 6 um, the NRZ pull-down's unit) with 1.95 um
+   resistors and ran it through ``signoff run signoff/stack.toml``, which passed: 0.46% at tt, 0.97% at ss_hot,
+   2.21% at ss_cold and 0.44% at ff_cold, code 0 at 57.0 ohm at ff_cold and code 15 at 41.8 ohm at ss_cold. The
+   row of 248 fingers pushed the cell to 279.8 um by 418.2 um (117,021 um2), and the extraction put 312 and 320 fF
+   on the PAM4 pins but 422 fF on the inner nodes of one HSD up leg, against 218 fF, each seen through its
+   segment's resistor. ``signoff sim`` of bench ``zq`` at tt gave 12.8 dB and 8.42 dB of return loss below and
+   above 500 MHz, and bench ``blocks`` at ss_cold a model PAM4 eye of 119.0 mV. Those two runs still had the pins'
+   and replicas' metal of the low-threshold layout, which is 0.01 ohm less on each PAM4 pin and 0.06 ohm less on an
+   HSD up leg than the estimate of the wider switch's layout.
+
+   The HSD up legs are now back on the standard switch of 20 um with 1.74 um resistors and their p-well on the
+   pin, as before the move. ``signoff run signoff/stack.toml`` on commit 528fc5b passed with hsd_up at 0.90% at tt,
+   0.65% at ss_hot, 0.59% at ss_cold and 0.85% at ff_cold (the row's worst at ss_cold, 1.06%, is nrz_dn), code 0
+   at 57.6 ohm at ff_cold and code 15 at 44.5 ohm at ss_hot. The pins carry 429 and 441 fF and one leg's inner
+   nodes 224 fF. ``signoff sim`` of bench ``zq`` on the same commit gave 14.2 and 9.31 dB of return loss at tt, 14.0
+   and 9.11 dB at ss_cold and 14.3 and 9.49 dB at ff_cold without mismatch, and 13.9 and 9.07 dB at ss_hot in the
+   worst of three mismatch samples (sample 3, impedance within 4.1%). Bench ``blocks`` gave a model PAM4 eye of
+   140.3 mV at tt and 129.9 mV at ss_cold, with 1.06% on ``leg_linearity``. Against the low-threshold layout in
+   the clean-clone CI run on commit d0c05c3 (15.6 and 10.8 dB at tt, 15.4 and 10.6 dB at ss_hot sample 3, 132 mV
+   at ss_cold) that is about 1.5 dB of return loss and 2 mV of eye, less than the wider switch gives up.
 
 Logic flow
 ----------

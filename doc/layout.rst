@@ -96,7 +96,7 @@ band, so that their source feeders stand side by side.
 
 - Every switch row has a closed tap ring: a p-tap on VSS on the substrate, an n-tap on VDD around the PMOS, and a
   p-tap on the body net inside each isolated p-well.
-- Each isolated p-well (VM under nrz_dn, VR1 under hsd_up, lsd_src and s1_src) sits
+- Each isolated p-well (VM under nrz_dn, txp_p or txp_n under hsd_up, VR1 under lsd_src and s1_src) sits
   in its own deep n-well, closed by an n-well ring with an n-tap on VDD. The ring overlaps the deep n-well by 1.2 um
   inside and 0.6 um outside.
 - VSS is the only substrate tie. Every resistor sits on the substrate, so its body is VSS as in the schematic.
@@ -290,8 +290,7 @@ Results
 ``signoff run signoff/stack.toml`` checks the layout: DRC in Magic's full rules and the kit's KLayout deck, LVS by
 netgen against ``build/sch/stack.spice``, the extraction, row ``leg_linearity`` on ``tb_stack`` at the four locked
 corners, and the layout fault (a met2 bar that shorts two resistor groups, which LVS must catch). The figures
-below come from that run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit d0c05c3, which ended SIGNOFF
-PASS.
+below come from ``signoff run -j 3 signoff/stack.toml`` on commit 528fc5b, which ended SIGNOFF PASS.
 
 .. list-table::
    :header-rows: 1
@@ -305,9 +304,9 @@ PASS.
    * - Area (``stack.area_um2``)
      - 88,594 um2, 212.9 um by 416.2 um (113,315 um2 before the redraw)
    * - Wiring capacitance, all nets (``stack.wiring_fF``)
-     - 7433 fF
+     - 7450 fF
    * - tb_stack, r_small_vs_vi_pct with the metal on the pins
-     - 0.60% tt, 1.51% ss_hot, 1.79% ss_cold, 0.44% ff_cold, worst over codes 0, 8 and 15 (limit 3%)
+     - 0.90% tt, 0.65% ss_hot, 1.06% ss_cold, 0.85% ff_cold, worst over codes 0, 8 and 15 (limit 3%)
    * - Layout fault
      - caught by LVS
 
@@ -316,7 +315,7 @@ Capacitance
 
 The PAM4 legs' inner nodes (the drains between switch and resistor) and the pins carry most of the wiring
 capacitance that the channel sees. The table gives each net's total from the extraction (Magic's capacitance to
-the substrate and to every other net), before the redraw (commit 5d84c9d) and now (commit d0c05c3). Each figure was
+the substrate and to every other net), before the redraw (commit 5d84c9d) and now (commit 528fc5b). Each figure was
 read from ``build/layout/stack.spice`` of that commit.
 
 .. list-table::
@@ -327,13 +326,13 @@ read from ``build/layout/stack.spice`` of that commit.
      - Now (fF)
    * - txp_p, txp_n
      - 599, 607
-     - 281, 291
+     - 429, 441
    * - txn_p, txn_n
      - 257, 240
      - 216, 196
    * - hsd_up base (hsd_up_p_m0), the largest PAM4 inner node now
      - 120
-     - 90
+     - 91
    * - hsd_dn base (hsd_dn_p_m0), the largest PAM4 inner node before
      - 190
      - 84
@@ -353,7 +352,7 @@ read from ``build/layout/stack.spice`` of that commit.
      - 5.6 to 92.3 (15.6)
      - 5.6 to 72.8 (15.0)
 
-Four changes made the difference:
+Three changes made the difference:
 
 - The HSD pull-down has 3 um fingers (4 per unit) instead of 1 um (12 per unit), S2 and its quarter replica one
   finger of 3 um, and the NRZ pull-down 6 um fingers (8 per unit) instead of 4 um (12 per unit). Fewer fingers
@@ -362,23 +361,29 @@ Four changes made the difference:
   3.4 um on the substrate, 3.6 um in the n-wells and 5.6 um in the isolated p-wells.
 - The LSD source legs and S1 have their isolated p-wells on VR1 instead of the pin. The switch's drain is on VR1,
   so the well is a few tens of millivolts from the source while the leg conducts.
-- The HSD up legs have their isolated p-wells on VR1 as well, with low-threshold switches (nfet_01v8_lvt) and
-  resistors of 1.81 um instead of 1.74 um. The p-well of hsd_up was the largest item left on a PAM4 pin, 138 fF.
-  With a fixed body the pin's movement reaches the switch's threshold, so with the standard switch the leg read
-  7.0% from its V/I at ss_cold (see the design failure notes). The low-threshold switch has more overdrive, so the
-  same movement costs less, and tb_stack reads 1.79% at ss_cold. The longer resistor gives back what the stronger
-  switch took from the weakest code at ff_cold (56.5 ohm at code 0).
 
-While a leg conducts, its inner nodes sit above VR1 (hsd_up) or at most a few tens of millivolts below it (lsd_src),
-but a leg that does not conduct follows its pin, which can pull the inner nodes down to VDD/8. Their junctions to
-the VR1 well are then forward biased by up to 0.39 V. In tb_stack
-at ss_hot VR1 sources 2.1 uA more than VR2 sinks, against the 1.6 mA that they carry.
+While an LSD source leg conducts, its inner nodes sit at most a few tens of millivolts below VR1, but a leg that
+does not conduct follows its pin, which can pull the inner nodes down to VDD/8. Their junctions to the VR1 well are
+then forward biased by up to 0.39 V. In tb_stack at ss_hot (the run above) VR1 sources 0.71 uA more than VR2 sinks
+in the outer symbols, against the 1.6 mA that they carry.
 
-The PAM4 pins end 41% and 39% below 480 fF, the figure that the redraw set out from, and the largest PAM4 inner node
+The HSD up legs keep their isolated p-wells on the pin, with a standard switch (nfet_01v8, 20 um in 4 fingers) and
+1.74 um resistors. That well is the largest item left on a PAM4 pin, about 138 fF of each pin's 429 and 441 fF. On
+VR1 its body would be fixed, and the pin's movement would reach the switch's threshold. Two ways of keeping a fixed
+body were drawn and extracted, and both cost more than the well (see the design failure notes):
+
+- A low-threshold switch (commit d0c05c3) held the leg within 1.79% of its V/I at ss_cold in tb_stack on its
+  extraction, but it is not among the specification's devices.
+- A standard switch of 48 um (8 fingers of 6 um) with 1.95 um resistors held it within 2.21% in tb_stack on its
+  extraction (``signoff run signoff/stack.toml`` on a layout that was not committed). Its row no longer fits
+  beside lsd_src, so the cell grew to 279.8 um by 418.2 um and the HSD up legs' metal to 0.33 and 0.35 ohm. The
+  pins lost the well but gained about 30 fF of wiring (312 and 320 fF), and the inner nodes of each HSD up leg grew
+  from 218 to 422 fF (184 fF on the base). The channel sees an inner node through its segment's resistor, about
+  60 ohm on the base, so up to 1 GHz it counts nearly as much as the pin's own wiring.
+
+The PAM4 pins end 11% and 8% below 480 fF, the figure that the redraw set out from, and the largest PAM4 inner node
 52% below its 188 fF. Narrower pin feeders (6 um) and straps (2 um) would take another 35 to 40 fF off each PAM4
-pin, but they raise the hsd_up legs' metal by about 0.05 ohm, so they were left as they were. Each band that holds
-an HSD up block now also carries a met5 feeder of its own for the VR1 well tie, so that no VR1 source feeder crosses
-the trunk. Its room comes from the band's other feeders, which puts hsd_up_n's metal at 0.28 ohm.
+pin, but they raise the hsd_up legs' metal by about 0.05 ohm, so they were left as they were.
 
 Magic extracts one device per finger, 2572 transistor lines (2520 fingers and 52 dummy fingers) against 75 in the
 schematic, and it writes no diffusion squares (``nrd``, ``nrs``), which the kit's models use for the source and
@@ -393,7 +398,8 @@ other terminal. signoff checks that the netlist matches the schematic and holds 
 Without its metal it gives the schematic's leg resistances, to the five digits that tb_stack prints.
 
 The largest gate load is the base segment of nrz_dn (73 fF), most of it the field poly of its fingers against the
-well under them.
+well under them. The isolated p-wells of hsd_up are on the pin, so their junction to the deep n-well loads each
+PAM4 pin with about 138 fF that the schematic does not hold.
 
 Not done
 --------
