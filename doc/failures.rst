@@ -538,9 +538,9 @@ HSD up well off the pin
    pin, as before the move. ``signoff run signoff/stack.toml`` on commit 528fc5b passed with hsd_up at 0.90% at tt,
    0.65% at ss_hot, 0.59% at ss_cold and 0.85% at ff_cold (the row's worst at ss_cold, 1.06%, is nrz_dn), code 0
    at 57.6 ohm at ff_cold and code 15 at 44.5 ohm at ss_hot. The pins carry 429 and 441 fF and one leg's inner
-   nodes 224 fF. ``signoff sim`` of bench ``zq`` on the same commit gave 14.2 and 9.31 dB of return loss at tt, 14.0
-   and 9.11 dB at ss_cold and 14.3 and 9.49 dB at ff_cold without mismatch, and 13.9 and 9.07 dB at ss_hot in the
-   worst of three mismatch samples (sample 3, impedance within 4.1%). Bench ``blocks`` gave a model PAM4 eye of
+   nodes 224 fF. ``signoff sim`` of bench ``zq`` with this extracted stack gave 14.2 and 9.31 dB of return loss at
+   tt, 14.0 and 9.11 dB at ss_cold and 14.3 and 9.49 dB at ff_cold without mismatch, and 13.9 and 9.07 dB at ss_hot
+   in the worst of three mismatch samples (sample 3, impedance within 4.1%). Bench ``blocks`` gave a model PAM4 eye of
    140.3 mV at tt and 129.9 mV at ss_cold, with 1.06% on ``leg_linearity``. Against the low-threshold layout in
    the clean-clone CI run on commit d0c05c3 (15.6 and 10.8 dB at tt, 15.4 and 10.6 dB at ss_hot sample 3, 132 mV
    at ss_cold) that is about 1.5 dB of return loss and 2 mV of eye, less than the wider switch gives up.
