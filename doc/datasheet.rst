@@ -97,7 +97,7 @@ after the logic leaves it, until the gearboxes' reset symbols have reached the f
 time sets the lane enables, and stack_en follows them once the 8 clocks have passed. Whenever stack_en rises, after
 reset or when a lane is enabled with both lanes off, both lanes stay parked for a wake of 256 word clocks
 (2.048 us) while VR1 and VR2 take up their load, and then resume on a word boundary. After reset the wake falls
-inside the calibration that zq_ctrl [1] starts, which keeps both lanes parked for longer.
+inside the calibration that starts by itself (zq_ctrl auto), which keeps both lanes parked for longer.
 
 zq_bias, the replicas and the comparator are powered only while a calibration runs (zq_status busy). A calibration
 begins with a wake-up of 256 word clocks (2.05 us) and takes 4.8 to 7.8 us in all (bench ``zq``). While idle they
@@ -708,9 +708,10 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
   more of the leg, and calibrates them against a 200 ohm reference resistor. The large resistor share keeps the
   impedance inside range over corners, because SKY130's switches are weak and vary widely, and the switch on the rail
   keeps the small-signal impedance within 2% of V/I. The NRZ pull-down is an NMOS with its source and isolated
-  p-well on VM, because a PMOS there has only VDD/2 of gate drive at ss_cold. The HSD up and LSD source NMOS have
-  their isolated p-wells on VR1, which keeps the well junctions off the pins, and the HSD up switch is a
-  low-threshold device, whose larger overdrive keeps its small-signal impedance within 2% of V/I with a fixed body.
+  p-well on VM, because a PMOS there has only VDD/2 of gate drive at ss_cold. The LSD source NMOS has its isolated p-well
+  on VR1, which keeps its junction off the pins. The HSD up NMOS has its isolated p-well on the pin, so the body
+  moves with the source and a standard switch keeps its small-signal impedance within 1% of V/I, at about 138 fF
+  more on each PAM4 pin than a well on VR1.
 - Regulator compensation. VM's regulator is one PMOS source loop with a series lag network on its gate, working
   against a fixed 2.8 mA sink mirrored from the bias, on 100 pF of MIM over 340 pF of MOS capacitance. A class-AB
   output with floating control needs two stacked PMOS gate voltages, which do not fit 1.71 V, and two separate loops
@@ -725,8 +726,10 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
   quarter-switch copy of the HSD path on the hsd_dn code. The calibrated legs vary by about 10% over corners, so a
   coarse code cannot follow them, while the copies follow whatever codes calibration finds. The current drawn from
   VM stays within 0.08 mA and from VR1 and VR2 within 0.014 mA between symbols at every locked and crossed corner.
-- Die supply. The die's decoupling is about 0.7 nF undamped and 1.4 nF behind 1.2 ohm of res_high_po, MOS with both
-  MIM layers above, which damps the package resonance to a Q of 1.1 to 1.45. Its MOS takes about 0.17 mm2.
+- Die supply. The die's decoupling is about 0.72 nF undamped (10 by 2 um nfet_01v8 under cap_mim_m3_1) and 1.43 nF
+  behind 1.2 ohm of res_high_po (10 by 4 um nfet_01v8 under cap_mim_m3_1), which damps the package resonance to a Q
+  of 1.09 to 1.39 over the locked and crossed corners (``signoff sim`` of bench ``tb_supply``). Its MOS gate area is
+  0.216 mm2 with as much MIM above, against 0.173 mm2 when a second MIM layer was stacked over the first.
 
 Known limits
 ------------
@@ -738,5 +741,5 @@ time.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
 loads. The logic routes through the stock flow without a violation and meets setup and hold at the kit's slow and
 fast Liberty corners, but the flow's own LVS does not work as installed, so the logic's layout has had no LVS or
-DRC beyond the router's own checks. The stacked MIM layers of the decoupling are not drawn, so their design rules
-are not checked.
+DRC beyond the router's own checks. The decoupling is not drawn, so its area is an estimate from its gate and
+plate areas.

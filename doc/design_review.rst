@@ -163,8 +163,8 @@ Review of the first lane
      - high
      - Every switch sits on its rail with the resistor on the pin. nrz_dn is an NMOS with source and isolated p-well
        on VM. hsd_up and lsd_src first had their isolated p-well on the pin, which cancels the remaining movement.
-       To keep the wells' junctions off the pins, both wells are now on VR1 and hsd_up has a low-threshold switch,
-       whose larger overdrive keeps the error within 2% with a fixed body.
+       lsd_src's well is now on VR1, which keeps its junction off the pins. hsd_up's well stays on the pin, because
+       a standard switch with a fixed body read 7.0% at ss_cold (see R0).
      - Row ``leg_linearity`` on bench ``blocks`` (worst dV/dI against V/I at codes 0, 8 and 15, every leg type),
        row ``impedance``.
    * - L2
@@ -190,8 +190,8 @@ Review of the first lane
        the die's VDD-VSS moved by 170 to 200 mV under PRBS7.
      - high
      - A damped bank behind res_high_po. After ammeters on every block showed the pre-drivers' PRBS7 current
-       carrying 80 of 88 mV, both banks grew to about 0.7 nF undamped and 1.4 nF behind 1.2 ohm, MOS with both MIM
-       layers above, Q 1.1 to 1.45.
+       carrying 80 of 88 mV, both banks grew to about 0.7 nF undamped and 1.4 nF behind 1.2 ohm. Since R0 they are MOS
+       with cap_mim_m3_1 above on shorter gates, Q 1.09 to 1.39.
      - Row ``supply_q`` on bench ``tb_supply``, row ``die_supply_ripple`` on bench ``lane``.
    * - L6
      - The 4:2 and final stages settled only 21% and 18% of their periods before capture at ss_cold.
@@ -450,5 +450,58 @@ Findings on the extracted lane
    * - X17
      - The load-current code reaches nothing since S1 and S2 became copies.
      - medium
+     - Not built yet.
+     - Not covered yet.
+
+Review of the calibrated, redrawn lane
+--------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 8 28 20
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R0
+     - The HSD up legs and their replicas used a low-threshold NMOS, and the decoupling stacked a second MIM layer.
+       Neither is among the specification's devices, and each needs a mask of its own.
+     - high
+     - hsd_up is a standard nfet_01v8 again with its isolated p-well on the pin. A 48 um switch in the VR1 well
+       was also built and gave 2.21% at ss_cold, but its inner nodes took the PAM4 pins from 281 to 312 fF and the
+       return loss above 500 MHz at tt from 10.8 to 8.42 dB, against 9.31 dB with the well on the pin (429 fF). The
+       decoupling takes its charge from MOS banks of shorter gates under cap_mim_m3_1 alone, with
+       0.216 mm2 of gate against 0.173 before.
+     - ``tests/test_devices.py`` reads every cell netlist, SPICE level and the extracted stack and rejects its
+       low-threshold and second-MIM cases. Rows ``leg_linearity``, ``return_loss_low``, ``return_loss_high``,
+       ``supply_q``, ``die_supply_ripple`` and the lane rows.
+   * - R1
+     - With both lanes off VR2 carried no current, so every stack enable started VR1 and VR2 far from their levels
+       and the inner levels were wrong for about a microsecond.
+     - medium
+     - VR2_FIX After every rise of stack_en both lanes stay parked for a wake of 256 word clocks and resume on a
+       word boundary.
+     - Row ``stack_wake`` from an operating point with the stack off, row ``logic_bench`` (no unparked word in the
+       wake), rows ``vr1_phase_margin`` and ``vr2_phase_margin`` with a load point near zero.
+   * - R2
+     - stack_en reset to 1 and the serialiser latches have no reset, so a power-up without a clock could hold both
+       legs of a pin on for as long as the clock was missing.
+     - medium
+     - stack_en resets to 0 and rises 8 word clocks after the word domain's release, once the reset symbols have
+       reached the final stage.
+     - The Icarus reset test (stack_en low through reset and the 8 clocks after it), row ``powerup_leg_current``
+       with the final latches at d = db = 1 and h3 = h0 = 1 and no clock.
+   * - R3
+     - Printing the signed worst impedance error as bench zq's figure, or taking the serialiser's settling on the
+       rising edge, passed every test.
+     - medium
+     - Both assemblies are functions with known-answer tests.
+     - ``tests/test_zqbench.py``, ``tests/test_serialiser.py``, and ``tests/test_slips.py``, which applies each slip
+       to a copy and requires the tests to fail.
+   * - R4
+     - The sign-off grew to about 360 CPU minutes, which a 2-core machine cannot run within CI's limit.
+     - high
      - Not built yet.
      - Not covered yet.
