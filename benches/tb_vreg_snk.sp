@@ -42,11 +42,14 @@ let vr2_offset_high_load_mv = (v(vr2) - v(ref)) * 1000
 print vr2_offset_high_load_mv
 
 * LOOP GAIN
+* A meas that fails after a new analysis leaves no vector, and the list then drops that load silently, so the
+* loads measured are counted and a short list stops the run.
 alter lbreak = 1k
 alter cinject = 1m
 alter vinject ac = 1
+set loads = ( 0 0.25m 1.5m 2m )
 set margins = ( )
-foreach load 0.25m 1.5m 2m
+foreach load $loads
   alter iload dc=$load
   ac dec 20 100 1g
   let loop_gain = -v(vr2) / v(sense)
@@ -56,6 +59,10 @@ foreach load 0.25m 1.5m 2m
   meas ac margin find loop_phase when loop_magnitude=1 fall=1 > /dev/null
   echo load $load crossover $&crossover margin $&margin
   set margins = ( $margins $&margin )
+end
+if $#margins < $#loads
+  echo error: phase margin measured at $#margins of $#loads loads
+  quit 1
 end
 let vr2_phase_margin_deg = 180
 foreach margin $margins

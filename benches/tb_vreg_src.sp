@@ -45,11 +45,14 @@ let gate_2ma = v(xdut.gate)
 print vr1_error_2ma_mv gate_2ma
 
 * LOOP GAIN
+* A meas that fails after a new analysis leaves no vector, and the list then drops that load silently, so the
+* loads measured are counted and a short list stops the run.
 alter lbreak = 1k
 alter cinject = 1m
 alter vinject ac = 1
+set loads = ( 0 0.25m 1.5m 2m )
 set margins = ( )
-foreach load 0.25m 1.5m 2m
+foreach load $loads
   alter iload dc=$load
   ac dec 20 100 1g
   let loop_gain = -v(vr1) / v(sense)
@@ -59,6 +62,10 @@ foreach load 0.25m 1.5m 2m
   meas ac margin find loop_phase when loop_magnitude=1 fall=1 > /dev/null
   echo load $load crossover $&crossover margin $&margin
   set margins = ( $margins $&margin )
+end
+if $#margins < $#loads
+  echo error: phase margin measured at $#margins of $#loads loads
+  quit 1
 end
 let vr1_phase_margin_deg = 180
 foreach margin $margins

@@ -85,6 +85,8 @@ if cell == 'vreg_src':
             'about 80 uA bleed keeps the follower conducting with no load')
 else:
     s.fet('nfet', 'vr2', 'gate', 'vss', 10, pass_note, fingers=2, mult=pass_mult, name='M11')
+    s.place('res', 'R1', ['vdd', 'vr2', 'vss'], {'model': 'res_high_po_0p35', 'L': 14},
+            'about 100 uA from VDD keeps the pass device conducting with the stack off')
 
 s.section('COMPENSATION AND DECAP')
 s.place('cap', 'C1', ['gate', 'buffer'], {'W': 30, 'L': 30, 'MF': 5},
