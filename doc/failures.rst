@@ -158,6 +158,17 @@ Fast path, first versions
      degrees and the peak did not fall, while W 200u instead of W 300u gained 5 to 9 degrees for about 1 ohm of
      peak, which a larger load resistor won back.
 
+VR2 with the stack off
+   vreg_snk had no current of its own, so with both lanes disabled its pass device went off and VR2 fell to the
+   leakage of the stack. Bench ``tb_powerup`` at tt read VR2 at 47 mV (253 mV below VDD/6) with stack_en low. When
+   the stack came on, the pass gate had to rise from 0 V to about 0.76 V, and only the 10 uA integrator could move
+   it (about 1.1 V/us into the 9 pF capacitor). Bench ``wake`` at tt on a copy of the netlist without the fix, not
+   kept, put VR2's one-period average 204 mV above VDD/6 at 100 ns and took 1657 ns to stay within 5 mV. vreg_snk
+   now takes about 100 uA from VDD into VR2 through res_high_po (L 14 um), so its pass device keeps conducting and
+   its gate only moves from about 0.64 to 0.76 V. ``tb_vreg_snk`` reads 101 uA more from VDD at tt (219 uA in all).
+   Bench ``wake`` now gives 955, 1162, 974 and 706 ns at tt, ss_hot, ss_cold and ff_cold (row ``stack_wake``),
+   with VR1 and VR2 at most 37 mV from their final levels in their one-period averages at tt.
+
 Channel, logic and benches
 --------------------------
 
@@ -411,6 +422,24 @@ Source and sink regulator ripple at ss
    (MIM over MOS in accumulation), with phase margin still 67.6 degrees or more at every locked and crossed corner
    (bench ``tb_vreg_src``), and the lane gives 15.3 and 17.0 mV at ss_hot, 14.8 and 15.4 at ss_cold, 14.6 and 14.8 at tt and 14.7 and 14.2 at
    ff_cold.
+
+Phase margin sweeps dropped a failed load
+   ``tb_vreg_src`` and ``tb_vreg_snk`` took each load's phase margin with ``meas`` in a loop and printed the
+   smallest. After a new analysis a failed ``meas`` leaves no vector, so the list of margins lost that load and the
+   row judged the others. Both benches now count the loads measured against the loads swept and quit with an error
+   when one is missing, so the row gets no figure. A copy of ``tb_vreg_snk`` whose sweep started at 30 MHz, not
+   kept, measured 2 of 4 loads and exited 1. Each sweep now includes a load of 0, where only the bleed (vreg_src)
+   or the standing current (vreg_snk) flows.
+
+Wake bench operating point and run time
+   The first deck of bench ``wake`` started from the operating point with no nodesets. At ss_hot, and at tt
+   before the nodesets on VM, VR1 and VR2, dynamic gmin stepping failed and true gmin stepping ended on a state
+   with every pre-driver half on and the die's VSS 43 mV above the board. The deck now has the die's VDD and VSS
+   as nodesets as well, and no nodeset on a pass gate. In 40 ns trial runs at tt, not kept, the transient took 25 to
+   33 Newton iterations per time point with the stack off against about 4 with it on, and the channels' RLGC
+   ladders set about 130 time points per symbol edge against 47 with their DC resistance alone. The symbols now
+   start with stack_en, each far end is the channel's DC resistance behind the near pads, and the symbols run at
+   50 MBd. A run at tt takes 147 CPU seconds.
 
 Model eye against the transistors
    The model's smallest PAM4 eye lay 23 to 25% above the transistors' at ss_hot and ss_cold. At ss_hot, comparing
