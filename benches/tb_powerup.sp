@@ -52,13 +52,13 @@ xterm_pam rxp_p rxp_n rx_term
 
 .nodeset v(vdd)={vdd} v(vss)=0
 .nodeset v(vm)={vdd/2} v(vr1)={vdd/3} v(vr2)={vdd/6}
-.options klu
+* KLU's operating point of the driver on these rails can end on a state with every pre-driver half on.
 .control
 op
 
 * STACK CURRENTS BY RAIL
-* Every conducting path through the stack ends on a rail other than VM, so the largest of the five rail currents
-* is at least as large as the largest current of any leg group or load switch.
+* Every conducting path through the stack ends on at least one rail other than VM, so a leg group or load switch
+* left on shows on VDD, VR1, VR2 or VSS.
 let stack_vdd_na = 1e9 * i(v.xdriver.vstack_vdd)
 let stack_vm_na = 1e9 * i(v.xdriver.vstack_vm)
 let stack_vr1_na = 1e9 * i(v.xdriver.vstack_vr1)

@@ -161,13 +161,13 @@ Fast path, first versions
 VR2 with the stack off
    vreg_snk had no current of its own, so with both lanes disabled its pass device went off and VR2 fell to the
    leakage of the stack. Bench ``tb_powerup`` at tt read VR2 at 47 mV (253 mV below VDD/6) with stack_en low. When
-   the stack came on, the pass gate had to rise from 0 V to about 0.76 V, and only the 10 uA integrator could move
+   the stack came on, the pass gate had to rise from 0 V to about 0.79 V, and only the 10 uA integrator could move
    it (about 1.1 V/us into the 9 pF capacitor). Bench ``wake`` at tt on a copy of the netlist without the fix, not
-   kept, put VR2's one-period average 204 mV above VDD/6 at 100 ns and took 1657 ns to stay within 5 mV. vreg_snk
+   kept, put VR2's one-period average 204 mV above VDD/6 at 106 ns and took 1647 ns to stay within 5 mV. vreg_snk
    now takes about 100 uA from VDD into VR2 through res_high_po (L 14 um), so its pass device keeps conducting and
-   its gate only moves from about 0.64 to 0.76 V. ``tb_vreg_snk`` reads 101 uA more from VDD at tt (219 uA in all).
-   Bench ``wake`` now gives 955, 1162, 974 and 706 ns at tt, ss_hot, ss_cold and ff_cold (row ``stack_wake``),
-   with VR1 and VR2 at most 37 mV from their final levels in their one-period averages at tt.
+   its gate only moves from 0.64 to 0.80 V. ``tb_vreg_snk`` reads 101 uA more from VDD at tt (219 uA in all).
+   Bench ``wake`` now gives 961, 1174, 983 and 768 ns at tt, ss_hot, ss_cold and ff_cold (row ``stack_wake``),
+   with VR2 the slowest rail at each, and VR1 and VR2 move by up to 44 mV in their one-period averages.
 
 Channel, logic and benches
 --------------------------
@@ -433,13 +433,24 @@ Phase margin sweeps dropped a failed load
 
 Wake bench operating point and run time
    The first deck of bench ``wake`` started from the operating point with no nodesets. At ss_hot, and at tt
-   before the nodesets on VM, VR1 and VR2, dynamic gmin stepping failed and true gmin stepping ended on a state
-   with every pre-driver half on and the die's VSS 43 mV above the board. The deck now has the die's VDD and VSS
-   as nodesets as well, and no nodeset on a pass gate. In 40 ns trial runs at tt, not kept, the transient took 25 to
+   before the nodesets on VM, VR1 and VR2, KLU's dynamic gmin stepping failed and true gmin stepping ended on a
+   state with every pre-driver half on and the die's VSS 43 mV above the board. Nodesets on the die's VDD and VSS
+   helped only with the lane's looser tolerances. The default solver finds the right state from the rail nodesets,
+   so the bench now solves the operating point in a deck of its own without KLU and gives the transient deck every
+   node of it but the two pass gates as nodesets. In 40 ns trial runs at tt, not kept, the transient took 25 to
    33 Newton iterations per time point with the stack off against about 4 with it on, and the channels' RLGC
    ladders set about 130 time points per symbol edge against 47 with their DC resistance alone. The symbols now
    start with stack_en, each far end is the channel's DC resistance behind the near pads, and the symbols run at
-   50 MBd. A run at tt takes 147 CPU seconds.
+   50 MBd.
+
+Wake bench tolerances
+   The first wake deck took the lane's reltol of 2e-3 and chgtol of 0.1 pC with a 2 ns step ceiling. In trial runs
+   at tt, not kept, VM's one-period average ended 0.1 mV, 10.2 mV and 6.3 mV below VDD/2 with ceilings of 2, 0.5
+   and 0.2 ns, still drifting at the end of the two finer runs, and VM's settling time read 0, 726 and 0 ns. VM
+   follows the midpoint reference, whose 400 kohm and 3.6 pF filter (1.44 us) sums a small charge from every edge,
+   so the error of each edge accumulates. With the default tolerances VM ended 1.7 and 2.0 mV above VDD/2 with
+   ceilings of 2 and 0.5 ns, and the wake read 957 and 946 ns (VR2 in both). The deck now keeps the default
+   tolerances with a 0.5 ns ceiling, which took fewer iterations than the 2 ns one.
 
 Model eye against the transistors
    The model's smallest PAM4 eye lay 23 to 25% above the transistors' at ss_hot and ss_cold. At ss_hot, comparing

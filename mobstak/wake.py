@@ -3,13 +3,15 @@ import sys
 import numpy as np
 
 from mobstak import rawfile
+from mobstak.lanebench import node_voltages
 from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 from mobstak.zqbench import FAR_END_OHM, rail_lines, rail_nodeset
 
 # SYMBOLS
 # The PAM4 lane repeats +3 -1 -3 +1, so every one-hot line and both load switches change, and outer and inner
-# symbols alternate. The NRZ lane alternates 1 and 0 on the same edges. The symbols run slower than in service,
-# because each edge costs the run about as much as a nanosecond of settling.
+# symbols alternate. The NRZ lane alternates 1 and 0 on the same edges. The symbols run at 50 MBd, because each edge
+# costs the run about 45 time points. The charge that each transition draws from VR1 and VR2 then adds little to
+# their mean load, which it raises in service.
 SYMBOL = 20e-9
 EDGE = 50e-12
 PATTERN = ["+3", "-1", "-3", "+1"]
@@ -20,7 +22,7 @@ PERIOD = len(PATTERN) * SYMBOL
 STACK_ON = PERIOD  # the symbols start with stack_en
 RUN = 2.6e-6  # after stack_en rises
 STEP = 10e-12
-MAX_STEP = 2e-9
+MAX_STEP = 0.5e-9
 
 # MEASUREMENT
 TOLERANCE = 5e-3
@@ -28,18 +30,18 @@ AVERAGE_PERIODS = 1  # moving average, centred on each instant
 FINAL_PERIODS = 6  # final level, from the end of the run
 GRID = 64  # instants per averaging window
 RAILS = ("vr1", "vr2", "vm")
+PASS_GATES = ("xregulators.xsrc.gate", "xregulators.xsnk.gate")
 
 # CODES
 # Each leg runs at the reset code 8 or at the corner's calibrated code from the model, whichever is higher and so
 # loads the rails more. The first wake after reset comes before calibration.
 RESET_CODE = 8
-CALIBRATED_CODES = {  # nrz_up, nrz_dn, hsd_up, hsd_dn, lsd_src, lsd_snk
+CALIBRATED_CODES = {  # nrz_up, nrz_dn, hsd_up, hsd_dn, lsd_src, lsd_snk, the driver's port order
     "tt": (7, 7, 6, 7, 7, 8),
     "ss_hot": (11, 11, 11, 11, 12, 12),
     "ss_cold": (10, 11, 10, 9, 10, 10),
     "ff_cold": (4, 3, 3, 3, 3, 4),
 }
-CODE_PREFIXES = ("zu", "zd", "hu", "hd", "ls", "lk")  # port order of the driver
 
 
 # SETTLING
@@ -154,13 +156,13 @@ def symbol_lines(vdd):
     return sources
 
 
-def deck(env):
+def deck(env, nodesets=None):
+    """The operating point with the stack off, or with nodesets from it the transient through the wake."""
     vdd = env["vdd"]
     codes = []
-    for prefix, code in zip(CODE_PREFIXES, leg_codes(env["name"])):
+    for code in leg_codes(env["name"]):
         codes += ["vdd" if code >> bit & 1 else "vss" for bit in range(4)]
     stop = STACK_ON + RUN
-    gates = " ".join(f"v(xregulators.{block}.gate)" for block in ("xsrc", "xsnk"))
     lines = [f"* mobstak stack wake at {env['name']}"]
     lines += [f".include {path}" for path in (env["header"], env["netlist"], ROOT / "benches/channel.sp",
                                                ROOT / "spice/stack_metal.sp", ROOT / "spice/driver.sp",
@@ -178,11 +180,22 @@ def deck(env):
         "* time points of every edge.",
         "xpad_nrz txn_p txn_n pads", f"rfar_nrz txn_p txn_n {FAR_END_OHM:.4g}",
         "xpad_pam txp_p txp_n pads", f"rfar_pam txp_p txp_n {FAR_END_OHM:.4g}",
-        "", "* Without the die's rails as nodesets the operating point can end on a state with every pre-driver",
-        "* half on, after dynamic gmin stepping fails.",
-        f".nodeset v(vdd)={vdd} v(vss)=0", rail_nodeset(vdd),
+    ]
+    if nodesets is None:
+        # KLU's operating point can end on a state with every pre-driver half on after dynamic gmin stepping
+        # fails, so the operating point is solved with the default solver first.
+        lines += ["", f".nodeset v(vdd)={vdd} v(vss)=0", rail_nodeset(vdd), ".options bypass=1",
+                  ".control", "set filetype=binary", "op", "write operating_point.raw", ".endc", ".end"]
+        return "\n".join(lines) + "\n"
+    names = sorted(name for name in nodesets if name not in PASS_GATES)
+    values = [f"v({name})={nodesets[name]:.6g}" for name in names]
+    lines += ["", "* STACK OFF, EVERY NODE BUT THE PASS GATES FROM THE OPERATING POINT"]
+    lines += [".nodeset " + " ".join(values[k:k + 6]) for k in range(0, len(values), 6)]
+    gates = " ".join(f"v({gate})" for gate in PASS_GATES)
+    lines += [
         f".save v(vm) v(vr1) v(vr2) v(vss) v(vdd) v(stack_en) {gates}",
-        ".options klu bypass=1 reltol=2e-3 chgtol=1e-13",
+        "* The lane's looser reltol and chgtol let the midpoint reference drift by up to 10 mV over the run.",
+        ".options klu bypass=1",
         f".tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         ".control", "set filetype=binary", "run", "rusage all", "write wake.raw", ".endc", ".end",
     ]
@@ -195,19 +208,24 @@ def wake():
     folder = env["folder"]
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    path = folder / "wake.sp"
     try:
-        path.write_text(deck(env))
+        (folder / "operating_point.sp").write_text(deck(env))
+        cpu = run_ngspice(folder / "operating_point.sp")
+        state = node_voltages(rawfile.read(folder / "operating_point.raw"))
+        missing = [name for name in RAILS + PASS_GATES if name not in state]
+        if missing:
+            raise ValueError(f"the operating point lacks {', '.join(missing)}")
+        (folder / "wake.sp").write_text(deck(env, state))
     except ValueError as error:
-        sys.exit(f"bench stack_wake: {error}")
-    cpu = run_ngspice(path)
+        sys.exit(f"bench wake: {error}, see {folder / 'operating_point.log'}")
+    cpu += run_ngspice(folder / "wake.sp")
     try:
         data = rawfile.read(folder / "wake.raw")
         time = data["time"]
         rails = {name: data[f"v({name})"] - data["v(vss)"] for name in RAILS}
         wake_s, times = wake_time(time, rails, STACK_ON, PERIOD)
     except (ValueError, KeyError) as error:
-        sys.exit(f"bench stack_wake: {error}, see {folder / 'wake.log'}")
+        sys.exit(f"bench wake: {error}, see {folder / 'wake.log'}")
 
     vdd = env["vdd"]
     before = time < STACK_ON

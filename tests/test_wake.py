@@ -25,7 +25,7 @@ def exponential(time, amplitude, tau=TAU, delay=0.0, final=FINAL):
 
 def expected(amplitude, tau=TAU, delay=0.0, tolerance=wake.TOLERANCE, end=STOP):
     # A centred average of exp(-t / tau) over a window w is exp(-t / tau) * sinh(x) / x with x = w / (2 tau). The
-    # final level keeps what is left of the exponential in the run's last ten periods.
+    # final level keeps what is left of the exponential in the run's final window.
     def factor(window):
         return np.sinh(window / (2 * tau)) / (window / (2 * tau))
 
