@@ -452,6 +452,14 @@ Wake bench tolerances
    ceilings of 2 and 0.5 ns, and the wake read 957 and 946 ns (VR2 in both). The deck now keeps the default
    tolerances with a 0.5 ns ceiling, which took fewer iterations than the 2 ns one.
 
+VM rises with the symbol rate after a wake (open)
+   Bench ``wake`` runs its symbols at 50 MBd. The same deck at tt with 200 MBd symbols, run once and not kept, took
+   546 CPU seconds and read 952 ns for VR1, 1065 ns for VR2 and 1393 ns for VM, which then ended 8.9 mV above
+   VDD/2 against 1.8 mV at 50 MBd. In the 50 MBd trial runs VM followed the midpoint reference, which rose by
+   2.3 mV over the run while the die's VDD less VSS moved by less than 1 mV. A trial deck of the ladder alone, whose
+   supply dipped by 40 mV for 2 ns every 5 ns, moved the reference only by half the drop of the supply's mean. The
+   cause is not found yet, and at 2 GBd the rise may be larger than the wake allows.
+
 Model eye against the transistors
    The model's smallest PAM4 eye lay 23 to 25% above the transistors' at ss_hot and ss_cold. At ss_hot, comparing
    with the lane's waveforms split the 30 mV as follows. About 14 mV came from the lane's window, which opens five
