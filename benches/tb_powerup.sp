@@ -30,11 +30,19 @@ vs1 s1 vss {vdd}
 vs2 s2 vss {vdd}
 vstack_en stack_en vss 0
 
+* AMMETERS
+* VM, VR1 and VR2 reach the stack alone. VDD and VSS also feed the pre-drivers, so their leakage counts too.
+vam_vdd vdd vdd_driver 0
+vam_vm vm vm_driver 0
+vam_vr1 vr1 vr1_driver 0
+vam_vr2 vr2 vr2_driver 0
+vam_vss vss_driver vss 0
+
 * DRIVER, EVERY CODE AT 15
 xdriver d db h3 h2 h1 h0 s1 s2
 + vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd
 + vdd vdd vdd vdd vdd vdd vdd vdd stack_en
-+ vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n driver
++ vdd_driver vm_driver vr1_driver vr2_driver vss_driver txn_p txn_n txp_p txp_n driver
 cw_txn_p txn_p vss 30f
 cw_txn_n txn_n vss 30f
 cw_txp_p txp_p vss 30f
@@ -56,14 +64,14 @@ xterm_pam rxp_p rxp_n rx_term
 .control
 op
 
-* STACK CURRENTS BY RAIL
+* DRIVER CURRENTS BY RAIL
 * Every conducting path through the stack ends on at least one rail other than VM, so a leg group or load switch
 * left on shows on VDD, VR1, VR2 or VSS.
-let stack_vdd_na = 1e9 * i(v.xdriver.vstack_vdd)
-let stack_vm_na = 1e9 * i(v.xdriver.vstack_vm)
-let stack_vr1_na = 1e9 * i(v.xdriver.vstack_vr1)
-let stack_vr2_na = 1e9 * i(v.xdriver.vstack_vr2)
-let stack_vss_na = -1e9 * i(v.xdriver.vstack_vss)
+let stack_vdd_na = 1e9 * i(vam_vdd)
+let stack_vm_na = 1e9 * i(vam_vm)
+let stack_vr1_na = 1e9 * i(vam_vr1)
+let stack_vr2_na = 1e9 * i(vam_vr2)
+let stack_vss_na = 1e9 * i(vam_vss)
 let rails = vector(5)
 let rails[0] = abs(stack_vdd_na)
 let rails[1] = abs(stack_vm_na)

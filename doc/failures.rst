@@ -222,7 +222,9 @@ Stack on before the serialisers held a symbol
    VR2 at once, and the inner levels were wrong for 1 to 2 us. stack_en now resets to 0 and rises 8 word clocks
    after the word domain's release, once the reset symbols have reached the final stage, and both lanes stay parked
    for 256 word clocks after every rise. The lane's cosimulation and the model that is compared with it keep the
-   stack on from reset without a wake, as the lane's settled start needs.
+   stack on from reset without a wake, as the lane's settled start needs. With every final-stage line high, no
+   clock and stack_en low, bench ``tb_powerup`` reads at most 0.44 uA at tt and 1.23 uA at ss_hot into the driver,
+   almost all of it the pre-drivers' leakage on VDD and VSS, against 30.6 mA with stack_en high in a copy of the deck.
 
 NRZ eye width at ss and ff_cold
    The NRZ eye read 0.56 to 0.59 UI wide at ss_cold, ss_hot and ff_cold against 0.84 at tt. The eye was not that

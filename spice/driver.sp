@@ -28,16 +28,8 @@ xpd_s1_src s1 ls0 ls1 ls2 ls3 stack_en s1_src_g0 s1_src_g1 s1_src_g2 s1_src_g3 s
 xpd_s1_snk s1 lk0 lk1 lk2 lk3 stack_en s1_snk_g0 s1_snk_g1 s1_snk_g2 s1_snk_g3 s1_snk_g4 vdd vss predrv_n
 xpd_s2 s2 hd0 hd1 hd2 hd3 stack_en s2_g0 s2_g1 s2_g2 s2_g3 s2_g4 vdd vss predrv_n
 
-* STACK RAILS
-* A zero-volt source on each rail lets a bench read the stack's own current apart from the pre-drivers'.
-vstack_vdd vdd stack_vdd 0
-vstack_vm vm stack_vm 0
-vstack_vr1 vr1 stack_vr1 0
-vstack_vr2 vr2 stack_vr2 0
-vstack_vss vss stack_vss 0
-
 * OUTPUT STAGE
-xstack stack_vdd stack_vm stack_vr1 stack_vr2 stack_vss txn_p txn_n txp_p txp_n
+xstack vdd vm vr1 vr2 vss txn_p txn_n txp_p txp_n
 + nrz_up_p_g0 nrz_up_p_g1 nrz_up_p_g2 nrz_up_p_g3 nrz_up_p_g4
 + nrz_dn_p_g0 nrz_dn_p_g1 nrz_dn_p_g2 nrz_dn_p_g3 nrz_dn_p_g4
 + nrz_up_n_g0 nrz_up_n_g1 nrz_up_n_g2 nrz_up_n_g3 nrz_up_n_g4
