@@ -481,7 +481,8 @@ Review of the calibrated, redrawn lane
      - With both lanes off VR2 carried no current, so every stack enable started VR1 and VR2 far from their levels
        and the inner levels were wrong for about a microsecond.
      - medium
-     - VR2_FIX After every rise of stack_en both lanes stay parked for a wake of 256 word clocks and resume on a
+     - vreg_snk keeps about 100 uA from VDD through res_high_po, so its pass device conducts with the stack off.
+       After every rise of stack_en both lanes stay parked for a wake of 256 word clocks and resume on a
        word boundary.
      - Row ``stack_wake`` from an operating point with the stack off, row ``logic_bench`` (no unparked word in the
        wake), rows ``vr1_phase_margin`` and ``vr2_phase_margin`` with a load point near zero.
@@ -505,3 +506,10 @@ Review of the calibrated, redrawn lane
      - high
      - Not built yet.
      - Not covered yet.
+   * - R5
+     - The phase-margin sweeps collected each load's margin in a list, so a load whose measure failed dropped out and
+       the row judged the others.
+     - low
+     - Both sweeps count the loads measured and end the deck with an error when one is missing, so the row gets no
+       figure. A load point with the standing current alone was added.
+     - Rows ``vr1_phase_margin`` and ``vr2_phase_margin`` at 0, 0.25, 1.5 and 2 mA.
