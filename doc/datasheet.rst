@@ -605,6 +605,51 @@ The training trace is the calibration that the real sequencer runs on the model 
 mobstak.training`` on the model parameters of bench ``blocks`` at ff_cold in the run of the tables above), codes
 against decision.
 
+Supply currents
+---------------
+
+Each lane's current is its rails' difference over two 50 ohm legs and the 100 ohm far end. The NRZ lane's current
+flows from VDD into VM, and the PAM4 lane takes it from VM to VSS, so vreg_mid only sources the LSD current that
+VR1's follower passes from VM. S1 and S2 copy the paths they stand in for, so every rail's current is the same for
+every PAM4 symbol. The measured column is bench ``blocks`` at tt in the run of the tables above, DC at the
+calibrated codes with the pins into 100 ohm and the channel's copper (schematic with the extracted stack).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Current
+     - Path
+     - Design
+     - Measured at tt
+   * - NRZ lane
+     - VDD to VM through the pins
+     - VDD/2 over 200 ohm, 4.5 mA
+     - DS_NRZ
+   * - PAM4 HSD path (outer symbols)
+     - VM to VSS through the pins
+     - VDD/2 over 200 ohm, 4.5 mA
+     -
+   * - S2 (inner symbols)
+     - VM to VSS, a copy of the whole HSD path
+     - 4.5 mA
+     -
+   * - PAM4 LSD path (inner symbols)
+     - VR1 to VR2 through the pins
+     - VDD/6 over 200 ohm, 1.5 mA
+     - DS_VR1
+   * - S1 (outer symbols)
+     - VR1 to VR2, a copy of the LSD path
+     - 1.5 mA
+     -
+   * - Sourced by vreg_mid
+     - VM, through VR1's follower into the LSD path or S1
+     - about 1.5 mA
+     - DS_VM
+   * - Standing currents
+     - VR1 to VSS (vreg_src) and VDD to VR2 (vreg_snk)
+     - about 80 and 100 uA
+     - 101 uA more in vreg_snk (``tb_vreg_snk`` at tt, 219 against 118 uA)
+
 Energy
 ------
 
@@ -612,8 +657,8 @@ The lane takes 8.13 pJ per aggregate bit at tt (48.8 mW from 1.8 V over the comp
 schematic with the extracted stack). The numpy budget (``make budget``) counts every device of the netlists as
 switching once per UI at its own load, so it is an upper bound for the pre-drivers. The measured column comes from a
 copy of the lane deck at tt with an ammeter on each block's supply, run before S1 became a copy of the LSD path and
-before the fast paths of vreg_src and vreg_snk, which add 157 uA at tt (their benches' quiescent current); it is not
-part of the sign-off run.
+before the fast paths of vreg_src and vreg_snk, which add 157 uA at tt (their benches' quiescent current), and before
+vreg_snk's standing current, which adds 101 uA; it is not part of the sign-off run.
 
 .. list-table::
    :header-rows: 1

@@ -505,6 +505,15 @@ Wake bench tolerances
    ceilings of 2 and 0.5 ns, and the wake read 957 and 946 ns (VR2 in both). The deck now keeps the default
    tolerances with a 0.5 ns ceiling, which took fewer iterations than the 2 ns one.
 
+Wake bench stalled without the driver's ammeters
+   The first wake bench read the stack's rails through zero-volt sources inside the driver's SPICE level. The
+   specification's devices hold no ideal source in a level of the IP, so they went, and in the clean-clone run on
+   commit 6ae5bae bench ``wake`` had not finished at any corner after its 30 minutes. With the driver on the rails
+   directly, KLU took about 30 Newton iterations a step with the stack off (49,683 iterations for the first 40 ns
+   at tt, 150 CPU seconds), and the default solver or a zero-volt source between each rail and the driver's port
+   each brought a 10 ns slice from 411 time points to 34. The bench now has those sources of its own, and takes 225
+   to 281 CPU seconds at the locked corners.
+
 VM rises with the symbol rate after a wake (open)
    Bench ``wake`` runs its symbols at 50 MBd. The same deck at tt with 200 MBd symbols, run once and not kept, took
    546 CPU seconds and read 952 ns for VR1, 1065 ns for VR2 and 1393 ns for VM, which then ended 8.9 mV above

@@ -243,6 +243,26 @@ The logic holds the register block (`regs`) and the calibration sequencer (`zq_s
 PRBS7 or PRBS31 as the mode register selects. A disabled lane parks on a constant symbol (NRZ 1, PAM4 +3) with its legs
 conducting, so the other lane keeps VM, and the stack turns off only when both lanes are disabled.
 
+The serialiser latches have no reset, so stack_en stays low through reset and for 8 word clocks after the logic's
+release, until the reset symbols have reached the final stage. Without a clock the stack stays off whatever the
+latches hold (row `powerup_leg_current`). Whenever stack_en rises, both lanes stay parked for a wake of 256 word
+clocks (2.048 us) while VR1 and VR2 take up their load, and resume on a word boundary (row `stack_wake`). VR1 and VR2
+each keep a standing current with the stack off, so the wake is long enough.
+
+Each lane's current is its rails' difference over two 50 ohm legs and the 100 ohm far end. S1 and S2 hold every
+rail's current the same for every PAM4 symbol, so vreg_mid only sources what the PAM4 lane draws beyond the NRZ
+lane's current, about the LSD current.
+
+| current | path | design | bench `blocks` at tt |
+|---|---|---|---|
+| NRZ lane | VDD to VM through the pins | VDD/2 over 200 ohm, 4.5 mA | NRZ_MA |
+| PAM4 HSD path (outer symbols) | VM to VSS through the pins | VDD/2 over 200 ohm, 4.5 mA | |
+| S2 (inner symbols) | VM to VSS, a copy of the whole HSD path | 4.5 mA | |
+| PAM4 LSD path (inner symbols) | VR1 to VR2 through the pins | VDD/6 over 200 ohm, 1.5 mA | VR1_MA |
+| S1 (outer symbols) | VR1 to VR2, a copy of the LSD path | 1.5 mA | |
+| sourced by vreg_mid | VM, through VR1's follower into the LSD path or S1 | about 1.5 mA | VM_MA |
+| standing currents | VR1 to VSS and VDD to VR2 | about 80 and 100 uA | |
+
 | address | register | contents | reset |
 |---|---|---|---|
 | 0 | mode | lane enables, user or PRBS data, PRBS7 or PRBS31, per lane | both lanes on, PRBS7 |
@@ -289,7 +309,7 @@ packages of `requirements.txt` itself.
 | `make lane` | builds everything, runs the lane at tt and writes `build/lane/results.md` and the eye plots |
 | `make check` | builds everything, runs the tests and the whole sign-off of every configuration in `signoff/` (`.ci/run` calls it) |
 | `make layout` | draws the output stack in Magic (`build/layout/stack.gds`) and writes its extracted netlist |
-| `make test` | the measurement, channel, model and logic tests, the reset test, lint, synthesis and the generated-schematic check |
+| `make test` | builds the netlists and the stack's layout, then the measurement, channel, model, device-list and logic tests, the reset test, lint, synthesis and the generated-schematic check |
 | `make lane-corners` | the lane at the four corners without mismatch samples, two at a time |
 | `make corners` | each block's shortest bench once at the four crossed corners (`corners/crossed.toml`), figures in `build/corners/` |
 | `make budget` | the numpy power and swing budget |
