@@ -506,9 +506,9 @@ Wake bench tolerances
    tolerances with a 0.5 ns ceiling, which took fewer iterations than the 2 ns one.
 
 Wake bench stalled without the driver's ammeters
-   The first wake bench read the stack's rails through zero-volt sources inside the driver's SPICE level. The
-   specification's devices hold no ideal source in a level of the IP, so they went, and in the clean-clone run on
-   commit 6ae5bae bench ``wake`` had not finished at any corner after its 30 minutes. With the driver on the rails
+   The first wake bench read the stack's rails through zero-volt sources inside the driver's SPICE level. An ideal
+   source has no place in a level of the IP, and the device-list test rejects one, so they were removed. In the
+   clean-clone run on commit 6ae5bae bench ``wake`` then had not finished at any corner after its 30 minutes. With the driver on the rails
    directly, KLU took about 30 Newton iterations a step with the stack off (49,683 iterations for the first 40 ns
    at tt, 150 CPU seconds), and the default solver or a zero-volt source between each rail and the driver's port
    each brought a 10 ns slice from 411 time points to 34. The bench now has those sources of its own, and takes 225

@@ -34,12 +34,13 @@ PASS_GATES = ("xregulators.xsrc.gate", "xregulators.xsnk.gate")
 
 # CODES
 # Each leg runs at the reset code 8 or at the corner's calibrated code from the model, whichever is higher and so
-# loads the rails more. The first wake after reset comes before calibration.
+# loads the rails more. The first wake after reset comes before calibration. The calibrated codes are those of the
+# lane in the sign-off run that the README's results table names, and must follow the stack.
 RESET_CODE = 8
 CALIBRATED_CODES = {  # nrz_up, nrz_dn, hsd_up, hsd_dn, lsd_src, lsd_snk, the driver's port order
-    "tt": (7, 7, 6, 7, 7, 8),
-    "ss_hot": (11, 11, 11, 11, 12, 12),
-    "ss_cold": (10, 11, 10, 9, 10, 10),
+    "tt": (7, 7, 7, 7, 7, 8),
+    "ss_hot": (11, 11, 12, 11, 12, 12),
+    "ss_cold": (10, 11, 12, 9, 10, 10),
     "ff_cold": (4, 3, 3, 3, 3, 4),
 }
 
