@@ -40,9 +40,11 @@ Results
 -------
 
 Every bench below was run through ``make corners`` on the tree of 2026-12-20, before the source and sink
-regulators' output decoupling doubled and before they gained their fast paths, which are the only later changes to
-the circuits. ``tb_vreg_src`` and ``tb_vreg_snk`` were run again with ``signoff sim corners/crossed.toml`` after
-both.
+regulators' output decoupling doubled and before they gained their fast paths. ``tb_vreg_src`` and ``tb_vreg_snk``
+were run again with ``signoff sim corners/crossed.toml`` after both. The later return of the HSD up legs to a
+standard switch, the decoupling without a second MIM layer and vreg_snk's standing current have not been run at
+these corners, except ``tb_supply`` on the new decoupling, whose Q reads 1.37, 1.09, 1.22 and 1.22 at
+ss_hot_passives_low, ff_hot_passives_high, ss_cold_high_supply and ff_cold_low_supply.
 
 .. list-table::
    :header-rows: 1

@@ -170,14 +170,14 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit d0c05c3 (the
+The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit 303cc31 (the
 README's results table). Every bench that holds the output stack simulates its extracted netlist, and the other blocks
 are schematics with estimated wire loads. The lane runs at the codes that the logic found on the model at each corner.
 Rows whose figure starts with "model" come from the real-number model with parameters from block simulations in the
-same run. Energy at tt is 8.13 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
+same run. Energy at tt is 8.17 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
 impedance after calibration on transistors is within 4.7% of 50 ohm on every level at every corner and mismatch
-sample (bench ``zq``), and every level's differential return loss is at least 15.4 dB from 1 to 500 MHz and 10.6 dB
-from 500 MHz to 1 GHz. Every row below is met. The model's eyes agree with the transistors' within 4.5 to 6.8% on
+sample (bench ``zq``), and every level's differential return loss is at least 13.9 dB from 1 to 500 MHz and 9.03 dB
+from 500 MHz to 1 GHz. Every row below is met. The model's eyes agree with the transistors' within 4.67 to 8.27% on
 the drawn stack, because the model takes each lane's pulse and the charge of every transition from a block deck of
 the final stage, the pre-drivers and the extracted stack (the channel's ideal-source pulse gave 24.0 to 41.3%, see
 the design failure notes).
@@ -211,76 +211,76 @@ the design failure notes).
      - 0.938
      - 0.906
      - 0.891
-     - 0.953
+     - 0.961
      - schematic, extracted stack
    * - Smallest PAM4 eye height at the far-end termination, differential
      - >= 40 mV
-     - 146
-     - 127
-     - 126
-     - 146
+     - 142
+     - 124
+     - 124
+     - 143
      - schematic, extracted stack
    * - Smallest PAM4 eye width at the far-end termination
      - >= 0.3 UI
-     - 0.617
-     - 0.586
-     - 0.586
-     - 0.633
+     - 0.578
+     - 0.555
+     - 0.562
+     - 0.602
      - schematic, extracted stack
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
-     - 0.957
-     - 0.948
-     - 0.937
-     - 0.956
+     - 0.965
+     - 0.940
+     - 0.930
+     - 0.964
      - schematic, extracted stack
    * - Midpoint regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 13.7
-     - 15.5
-     - 12.9
-     - 13.4
+     - 14.1
+     - 15.0
+     - 12.5
+     - 13.6
      - schematic, extracted stack
    * - Source regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 12.8
-     - 14.0
-     - 13.3
-     - 12.5
+     - 11.6
+     - 12.6
+     - 11.5
+     - 11.6
      - schematic, extracted stack
    * - Sink regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 11.7
-     - 12.9
-     - 11.0
-     - 11.8
+     - 11.1
+     - 12.4
+     - 10.4
+     - 11.2
      - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
-     - -0.283
-     - -0.477
-     - -0.944
-     - 0.270
+     - -0.246
+     - -0.393
+     - -0.892
+     - 0.245
      - schematic, extracted stack
    * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
      - <= 50 mV
-     - 40.9
-     - 45.8
-     - 41.5
-     - 37.4
+     - 38.6
+     - 44.2
+     - 40.3
+     - 35.2
      - schematic, extracted stack
    * - Largest difference of model and transistor eye heights, as a share of the transistor figure
      - <= 20 %
-     - 4.72
-     - 6.79
+     - 8.27
+     - 7.04
      - 5.14
-     - 4.54
+     - 4.67
      - model and transistors, extracted stack
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
      - >= 25 %
-     - 76.5
+     - 76.6
      - 46.8
-     - 46.5
+     - 46.4
      - 91.2
      - schematic, extracted stack
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
@@ -293,8 +293,8 @@ the design failure notes).
    * - Settling margin of the final stage's inputs before its capturing edge, share of its 1 ns period
      - >= 25 %
      - 48.0
-     - 46.7
-     - 44.8
+     - 46.8
+     - 45.0
      - 49.1
      - schematic, extracted stack
    * - NRZ eye height estimated by the model
@@ -306,38 +306,38 @@ the design failure notes).
      - model, from blocks with the extracted stack
    * - Smallest PAM4 eye height estimated by the model
      - >= 40 mV
-     - 144
-     - 136
-     - 132
-     - 153
+     - 140
+     - 133
+     - 130
+     - 150
      - model, from blocks with the extracted stack
    * - PAM4 level-separation mismatch ratio estimated by the model
      - >= 0.9
-     - 0.949
-     - 0.946
-     - 0.936
+     - 0.945
+     - 0.945
+     - 0.938
      - 0.949
      - model, from blocks with the extracted stack
    * - Worst difference of a leg's small-signal resistance from its V/I at codes 0, 8 and 15, every leg type
      - <= 3 %
-     - 0.598
-     - 1.52
-     - 1.79
-     - 0.441
+     - 0.896
+     - 0.658
+     - 1.06
+     - 0.848
      - schematic, extracted stack
    * - Largest difference of the current sourced by vreg_mid between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.2 mA
-     - 0.0535
-     - 0.0135
-     - 0.0369
-     - 0.0568
+     - 0.0587
+     - 0.0409
+     - 0.0510
+     - 0.0777
      - schematic, extracted stack
    * - Largest difference of the current drawn from VR1 or VR2 between PAM4 symbols, DC, pins into 100 ohm and the channel's copper
      - <= 0.1 mA
-     - 0.0103
-     - 0.00434
-     - 0.00669
-     - 0.0135
+     - 0.0102
+     - 0.00322
+     - 0.00656
+     - 0.0134
      - schematic, extracted stack
    * - VR1 less its reference with 2 mA drawn from vreg_src
      - -5 to 5 mV
@@ -346,19 +346,19 @@ the design failure notes).
      - -1.12
      - -0.0360
      - schematic
-   * - Smallest phase margin of vreg_src's loop at 0.25, 1.5 and 2 mA
+   * - Smallest phase margin of vreg_src's loop at 0 (bleed alone), 0.25, 1.5 and 2 mA
      - >= 45 deg
      - 99.9
      - 94.2
      - 83.8
-     - 115
+     - 114
      - schematic
-   * - Smallest phase margin of vreg_snk's loop at 0.25, 1.5 and 2 mA
+   * - Smallest phase margin of vreg_snk's loop at 0 (standing current alone), 0.25, 1.5 and 2 mA
      - >= 45 deg
-     - 66.3
-     - 61.1
-     - 58.0
-     - 72.5
+     - 65.6
+     - 60.4
+     - 57.3
+     - 71.9
      - schematic
    * - Largest \|VM - VDD/2\| through a load swap from 1 mA sourced to 1 mA sunk and back, 2 ns edges
      - <= 30 mV
@@ -369,23 +369,23 @@ the design failure notes).
      - schematic
    * - Quality factor of the die supply resonance, from its half-power bandwidth
      - <= 2
-     - 1.25
+     - 1.21
+     - 1.09
      - 1.10
-     - 1.12
-     - 1.45
+     - 1.39
      - schematic
    * - Mean of VM less VDD/2 with the NRZ lane parked and the PAM4 lane running
      - -30 to 30 mV
-     - 1.60
-     - 0.594
-     - 1.30
-     - 2.95
+     - 1.68
+     - 0.720
+     - 1.43
+     - 2.99
      - schematic, extracted stack
    * - Current of zq_bias and the replicas from every supply, rail and node source, zq_en low
      - <= 2000 nA
      - 10.4
      - 33.7
-     - 0.779
+     - 0.785
      - 10.5
      - schematic
    * - Differential insertion loss of package and trace at 1 GHz
@@ -397,17 +397,17 @@ the design failure notes).
      - channel model
    * - PAM4 level-separation mismatch ratio, stretch, printed only
      - >= 0.96
-     - 0.930
-     - 0.918
-     - 0.933
+     - 0.965
      - 0.940
+     - 0.930
+     - 0.964
      - schematic, extracted stack
    * - Model estimate of log10 BER at 2 mV rms noise and 10 ps rms jitter, stretch, printed only
      - <= -12
-     - -50.6
-     - -44.3
-     - -44.0
-     - -60.2
+     - -82.5
+     - -74.1
+     - -82.8
+     - -94.9
      - model, from blocks with the extracted stack
    * - Wrong or late (over 24 ns, three word clock cycles) decisions at 5 mV, both ends of the common-mode range, both swap states
      - <= 0 decisions
@@ -451,6 +451,20 @@ the design failure notes).
      - 0.00593
      - 0.00938
      - schematic, extracted stack
+   * - Largest current into the driver from VDD, VM, VR1, VR2 or VSS (pre-drivers on VDD and VSS too), stack_en low, no clock, every final-stage line high, codes 15
+     - <= 10000 nA
+     - 439
+     - 1233
+     - 1.58
+     - 504
+     - schematic, extracted stack
+   * - Time from stack_en rising until VR1, VR2 and VM stay within 5 mV of their final levels, one-period averages, PAM4 +3 -1 -3 +1 and NRZ 1 0 at 50 MBd
+     - <= 2050 ns
+     - 921
+     - 1136
+     - 965
+     - 800
+     - schematic, extracted stack
 
 Rows judged at one corner, over mismatch samples or as a statistic are below, each with its worst figure and where it
 occurred, from the same run.
@@ -464,27 +478,27 @@ occurred, from the same run.
      - Source
    * - Energy per aggregate bit at 6 Gb/s, serialisers, regulators and clock buffers included
      - <= 22 pJ/bit
-     - 8.13 (tt)
+     - 8.17 (tt)
      - schematic, extracted stack
    * - Largest output impedance error from 50 ohm on every level, after calibration, comparator offset included
      - <= 10 %
-     - 4.68 (ff_cold sample 1)
+     - 4.67 (tt sample 3)
      - schematic, extracted stack
    * - Largest output impedance error from 50 ohm on every level 30 C from the calibration temperature, same codes
      - <= 10 %
-     - 5.10 (tt sample 2)
+     - 5.85 (tt sample 3)
      - schematic, extracted stack
    * - Worst differential return loss against 100 ohm from 1 to 500 MHz, every level, on the IP's rails
      - >= 10 dB
-     - 15.4 (ss_hot sample 3)
+     - 13.9 (ss_cold sample 3)
      - schematic, extracted stack
    * - Worst differential return loss against 100 ohm from 500 MHz to 1 GHz, every level, on the IP's rails
      - >= 8 dB
-     - 10.6 (ss_hot sample 3)
+     - 9.03 (ss_cold sample 3)
      - schematic, extracted stack
    * - Calibrations on transistors that raised a status or end bit or did not end with done, mismatch samples
      - <= 0 flags
-     - 0 (every sample)
+     - 0 (tt sample 1)
      - schematic, extracted stack
    * - Calibration on transistors that raised a status or end bit or did not end with done, typical corner, no mismatch
      - <= 0 flags
@@ -492,19 +506,19 @@ occurred, from the same run.
      - schematic, extracted stack
    * - Calibration on the model that raised a status or end bit or did not end with done
      - <= 0 flags
-     - 0 (every corner)
+     - 0 (tt)
      - model, from blocks with the extracted stack
    * - Largest output impedance error from 50 ohm on every level after calibration, typical corner, no mismatch
      - <= 10 %
-     - 3.04 (tt)
+     - 3.08 (tt)
      - schematic, extracted stack
    * - PAM4 level-separation mismatch ratio after impedance calibration, mismatch samples
      - >= 0.9
-     - 0.912 (tt sample 2)
+     - 0.923 (tt sample 1)
      - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7, mismatch samples
      - -30 to 30 mV
-     - -1.00 (tt sample 2)
+     - -1.00 (tt sample 3)
      - schematic, extracted stack
    * - Comparator input offset at 0.45 V common mode (LSD trip), swap 0, one sigma
      - <= 1.5 mV
@@ -550,44 +564,35 @@ against 100 ohm (``python3 -m mobstak.return_loss_plot`` on the run's folder). T
 transmitter masks at half and whole Nyquist and is claimed as no standard's. The inner PAM4 levels are the lowest
 towards 1 GHz, where the off HSD legs' inner nodes load both pins.
 
-The stack was redrawn for less capacitance and VR1 and VR2 gained a fast path (layout note, design failure notes).
-The table sets the run of the tables above beside the stack before: the lane figures from the clean-clone run on
-commit 4df52e1 and the return loss from ``signoff sim`` of bench ``zq`` on commit 5f2daf9 (ss_hot now is the worst
-of its three mismatch samples, because bench zq runs there only with mismatch).
+The HSD up legs went back to a standard nfet_01v8 with the isolated p-well on the pin, and the decoupling to MOS and
+cap_mim_m3_1 alone (layout note, design failure notes). The table sets the run of the tables above beside the
+clean-clone run on commit d0c05c3, which held a low-threshold HSD up switch and a second MIM layer. The return loss is
+the worst level, corner and mismatch sample of each run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
-     - tt before
-     - tt now
-     - ss_hot before
-     - ss_hot now
-   * - Smallest PAM4 eye height (mV)
-     - 135
-     - 146
-     - 109
-     - 127
-   * - Source and sink ripple (mV)
-     - 22.0, 22.1
-     - 12.8, 11.7
-     - 22.8, 23.4
-     - 14.0, 12.9
-   * - Die supply ripple (mV)
-     - 41.7
-     - 40.9
-     - 47.0
+     - Before
+     - Now
+   * - Smallest PAM4 eye height, tt and ss_cold (mV)
+     - 146, 126
+     - 142, 124
+   * - RLM, tt and ss_cold
+     - 0.957, 0.937
+     - 0.965, 0.930
+   * - Return loss 1 to 500 MHz and 500 MHz to 1 GHz (dB)
+     - 15.4, 10.6
+     - 13.9, 9.03
+   * - Die supply ripple at ss_hot (mV)
      - 45.8
-   * - Return loss 1 to 500 MHz, worst level (dB)
-     - 10.0
-     - 15.6
-     - 9.33
-     - 15.4
-   * - Return loss 500 MHz to 1 GHz, worst level (dB)
-     - 7.40
-     - 10.8
-     - 7.32
-     - 10.6
+     - 44.2
+   * - leg_linearity at ss_cold (%)
+     - 1.79
+     - 1.06
+   * - Wiring on txp_p and txp_n, extraction (fF)
+     - 281, 291
+     - 429, 441
 
 .. image:: img/bathtub.png
    :alt: bathtub of the model's BER estimate at ss_hot
@@ -595,7 +600,7 @@ of its three mismatch samples, because bench zq runs there only with mismatch).
 The bathtub is the model's BER estimate at ss_hot against the sampling phase, with 2 mV rms of Gaussian noise and
 10 ps rms of Gaussian jitter, from each lane's pulse at the calibrated codes (``make bathtub``, which runs bench
 ``blocks`` at ss_hot and ``python3 -m mobstak.bathtub`` on its model folder). It is an estimate, not a count: the
-transistor lane compares 381 bits per corner. The estimate is open over 0.70 UI at 1e-12 on NRZ and 0.31 UI on
+transistor lane compares 381 bits per corner. The estimate is open over 0.70 UI at 1e-12 on NRZ and 0.28 UI on
 PAM4, from bench ``blocks`` at ss_hot in the run of the tables above.
 
 .. image:: img/training_trace.png
@@ -624,7 +629,7 @@ calibrated codes with the pins into 100 ohm and the channel's copper (schematic 
    * - NRZ lane
      - VDD to VM through the pins
      - VDD/2 over 200 ohm, 4.5 mA
-     - DS_NRZ
+     - 4.42 mA (the stack's 5.84 mA from VDD and VM less vreg_mid's share)
    * - PAM4 HSD path (outer symbols)
      - VM to VSS through the pins
      - VDD/2 over 200 ohm, 4.5 mA
@@ -636,7 +641,7 @@ calibrated codes with the pins into 100 ohm and the channel's copper (schematic 
    * - PAM4 LSD path (inner symbols)
      - VR1 to VR2 through the pins
      - VDD/6 over 200 ohm, 1.5 mA
-     - DS_VR1
+     - 1.47 to 1.48 mA from VR1 on every symbol, LSD path or S1
    * - S1 (outer symbols)
      - VR1 to VR2, a copy of the LSD path
      - 1.5 mA
@@ -644,7 +649,7 @@ calibrated codes with the pins into 100 ohm and the channel's copper (schematic 
    * - Sourced by vreg_mid
      - VM, through VR1's follower into the LSD path or S1
      - about 1.5 mA
-     - DS_VM
+     - 1.39 to 1.45 mA on every symbol
    * - Standing currents
      - VR1 to VSS (vreg_src) and VDD to VR2 (vreg_snk)
      - about 80 and 100 uA
@@ -653,7 +658,7 @@ calibrated codes with the pins into 100 ohm and the channel's copper (schematic 
 Energy
 ------
 
-The lane takes 8.13 pJ per aggregate bit at tt (48.8 mW from 1.8 V over the compared window, run of the tables above,
+The lane takes 8.17 pJ per aggregate bit at tt (49.0 mW from 1.8 V over the compared window, run of the tables above,
 schematic with the extracted stack). The numpy budget (``make budget``) counts every device of the netlists as
 switching once per UI at its own load, so it is an upper bound for the pre-drivers. The measured column comes from a
 copy of the lane deck at tt with an ammeter on each block's supply, run before S1 became a copy of the LSD path and
@@ -686,12 +691,12 @@ vreg_snk's standing current, which adds 101 uA; it is not part of the sign-off r
      - 46.8
    * - Whole lane, sign-off run
      -
-     - 48.8 (8.13 pJ/bit)
+     - 49.0 (8.17 pJ/bit)
 
 The regulators measure far above their budget because the budget counts the ladder, the bias and the amplifiers at
 ten times their mirrored bias, while vreg_mid's class-A stage sinks a fixed 2.8 mA. The pre-drivers measure about
 half their budget, because a PRBS7 line switches on about half of the UI. The blocks of the ammeter copy add up to
-2 mW less than the whole lane of the sign-off run, which also holds the logic's output buffers and the decoupling's
+2.2 mW less than the whole lane of the sign-off run, which also holds the logic's output buffers and the decoupling's
 leakage.
 
 Layout
@@ -715,21 +720,22 @@ figures below come from the layout: Magic extraction of ``build/layout/stack.gds
      - 216 fF, 196 fF
      - none
    * - Wiring capacitance, txp_p and txp_n
-     - 281 fF, 291 fF
+     - 429 fF, 441 fF
      - none
    * - Wiring capacitance of the 75 gate nets
      - 5.6 to 72.8 fF, 15.0 fF median, 1.40 pF in all
      - 10 fF each, 0.75 pF in all
    * - Capacitance on VM, VR1 and VR2
-     - 1.98 pF, 0.80 pF, 0.32 pF
+     - 1.99 pF, 0.52 pF, 0.32 pF
      - none
    * - Metal between each leg and its port
      - 0.12 to 0.28 ohm (0.24 to 0.56%), by hand
      - none
 
-The HSD up and LSD source legs have their isolated p-wells on VR1, so no well junction loads a pin. The largest inner
-node of a PAM4 leg (between switch and resistor) carries 90 fF of wiring, hsd_up's base, and the largest of an NRZ
-leg 213 fF, nrz_dn's base. The 30 fF on each pin for the routing to the pads stays an estimate, because
+The LSD source legs have their isolated p-wells on VR1, so their well junctions stay off the pins, while the HSD up
+legs' wells sit on the pins and take about 138 fF of each PAM4 pin's total. The largest inner node of a PAM4 leg
+(between switch and resistor) carries 91 fF of wiring, hsd_up's base, and the largest of an NRZ leg 213 fF,
+nrz_dn's base. The 30 fF on each pin for the routing to the pads stays an estimate, because
 the pads are not drawn. DRC (Magic's full rules and the kit's KLayout deck) and LVS (netgen) are clean in
 ``signoff run signoff/stack.toml``. Antenna and density rules were not run, and wire resistance was not extracted.
 Every bench holds the estimated metal on the stack's pins (``spice/stack_metal.sp``), and every replica its
@@ -765,7 +771,9 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
   gate through the integrator's 9 pF), with 168 pF on the output. Without the fast path their output impedance rested
   on the pass device's 1/gm, 40 to 53 ohm near 4 MHz, in series with every inner PAM4 level. With it the peak is 10
   to 15 ohm at the locked corners, for 78 uA more each. The source regulator's pass device is an NMOS follower fed
-  from VM with its body on VR1 in a deep n-well, because a PMOS from VM stays in weak inversion at ss_cold.
+  from VM with its body on VR1 in a deep n-well, because a PMOS from VM stays in weak inversion at ss_cold. With the
+  stack off, an 80 uA bleed keeps the follower on and about 100 uA from VDD keeps the sink regulator's pass device
+  on, so both take up their load within the 256-word wake after stack_en rises.
 - Load control. The original sets S1 and S2 with a load-current code. In Mobstak S1 is a half-switch copy of the LSD
   path on the lsd_src and lsd_snk codes, with resistors standing for the far end and the channel's copper, and S2 a
   quarter-switch copy of the HSD path on the hsd_dn code. The calibrated legs vary by about 10% over corners, so a
@@ -780,9 +788,8 @@ Known limits
 ------------
 
 The open design items are listed in ``signoff/pending`` and described in the design failure notes. The lane's own
-simulation takes 19.7 to 24.3 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 3990 s, over
-the 30 minutes aimed at, on a machine where the stack before the redraw also took about 1.6 times its earlier CPU
-time.
+simulation takes 11.1 to 12.9 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 1945 s, just
+over the 30 minutes aimed at. The stack wake is judged with symbols at 50 MBd, and a faster pattern is still open.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
 loads. The logic routes through the stock flow without a violation and meets setup and hold at the kit's slow and
 fast Liberty corners, but the flow's own LVS does not work as installed, so the logic's layout has had no LVS or

@@ -24,7 +24,7 @@ lane around the real logic finds the codes that the transistor lane runs with.
 ## Results
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/mobstak.toml` inside the clean-clone
-`.ci/run` of 2026-12-21 on commit d0c05c3. The output stack is drawn, and every bench that holds it simulates its
+`.ci/run` of 2026-12-21 on commit 303cc31. The output stack is drawn, and every bench that holds it simulates its
 extracted netlist (capacitance only, `doc/layout.rst`). The other blocks are schematics with estimated wire loads.
 The source column says whether a figure comes from the transistors (schematic, with the extracted stack where the
 bench holds it), from the real-number model (whose parameters come from block simulations at the same corner in the
@@ -42,40 +42,40 @@ from the schematic stack.
 | pam4_symbols | >= 127 symbols | 127 | 127 (tt) | schematic, extracted stack | met |
 | nrz_eye_height | >= 280 mV | 635 | 595 (ss_hot) | schematic, extracted stack | met |
 | nrz_eye_width | >= 0.6 UI | 0.938 | 0.891 (ss_cold) | schematic, extracted stack | met |
-| pam4_eye_height | >= 40 mV | 146 | 126 (ss_cold) | schematic, extracted stack | met |
-| pam4_eye_width | >= 0.3 UI | 0.617 | 0.586 (ss_hot) | schematic, extracted stack | met |
-| rlm | >= 0.9 | 0.957 | 0.937 (ss_cold) | schematic, extracted stack | met |
-| rlm_mismatch | >= 0.9 |  | 0.912 (tt sample 2) | schematic, extracted stack | met |
-| rlm_stretch | >= 0.96 | 0.957 | 0.937 (ss_cold) | schematic, extracted stack | stretch, printed only |
-| vm_ripple | <= 25 mV | 13.7 | 15.5 (ss_hot) | schematic, extracted stack | met |
-| source_ripple | <= 25 mV | 12.8 | 14.0 (ss_hot) | schematic, extracted stack | met |
-| sink_ripple | <= 25 mV | 11.7 | 12.9 (ss_hot) | schematic, extracted stack | met |
-| vm_mean | -30 to 30 mV | -0.283 | -0.944 (ss_cold) | schematic, extracted stack | met |
-| vm_mean_mismatch | -30 to 30 mV |  | -1.00 (tt sample 2) | schematic, extracted stack | met |
-| energy | <= 22 pJ/bit | 8.13 | 8.13 (tt) | schematic, extracted stack | met |
-| model_agreement | <= 20 % | 4.72 | 6.79 (ss_hot) | model and transistors, extracted stack | met |
-| impedance | <= 10 % |  | 4.68 (ff_cold sample 1) | schematic, extracted stack | met |
+| pam4_eye_height | >= 40 mV | 142 | 124 (ss_cold) | schematic, extracted stack | met |
+| pam4_eye_width | >= 0.3 UI | 0.578 | 0.555 (ss_hot) | schematic, extracted stack | met |
+| rlm | >= 0.9 | 0.965 | 0.930 (ss_cold) | schematic, extracted stack | met |
+| rlm_mismatch | >= 0.9 |  | 0.923 (tt sample 1) | schematic, extracted stack | met |
+| rlm_stretch | >= 0.96 | 0.965 | 0.930 (ss_cold) | schematic, extracted stack | stretch, printed only |
+| vm_ripple | <= 25 mV | 14.1 | 15.0 (ss_hot) | schematic, extracted stack | met |
+| source_ripple | <= 25 mV | 11.6 | 12.6 (ss_hot) | schematic, extracted stack | met |
+| sink_ripple | <= 25 mV | 11.1 | 12.4 (ss_hot) | schematic, extracted stack | met |
+| vm_mean | -30 to 30 mV | -0.246 | -0.892 (ss_cold) | schematic, extracted stack | met |
+| vm_mean_mismatch | -30 to 30 mV |  | -1.00 (tt sample 3) | schematic, extracted stack | met |
+| energy | <= 22 pJ/bit | 8.17 | 8.17 (tt) | schematic, extracted stack | met |
+| model_agreement | <= 20 % | 8.27 | 8.27 (tt) | model and transistors, extracted stack | met |
+| impedance | <= 10 % |  | 4.67 (tt sample 3) | schematic, extracted stack | met |
 | channel_loss | 2.85 to 3.15 dB | 3.00 | 3.00 (tt) | channel model | met |
 | model_nrz_eye_height | >= 280 mV | 634 | 600 (ss_cold) | model, from blocks with the extracted stack | met |
-| model_pam4_eye_height | >= 40 mV | 144 | 132 (ss_cold) | model, from blocks with the extracted stack | met |
-| model_rlm | >= 0.9 | 0.949 | 0.936 (ss_cold) | model, from blocks with the extracted stack | met |
-| model_ber_stretch | <= -12 | -89.6 | -76.3 (ss_hot) | model, from blocks with the extracted stack | stretch, printed only |
+| model_pam4_eye_height | >= 40 mV | 140 | 130 (ss_cold) | model, from blocks with the extracted stack | met |
+| model_rlm | >= 0.9 | 0.945 | 0.938 (ss_cold) | model, from blocks with the extracted stack | met |
+| model_ber_stretch | <= -12 | -82.5 | -74.1 (ss_hot) | model, from blocks with the extracted stack | stretch, printed only |
 | logic_bench | <= 0 checks | 0 | 0 (tt) | RTL and model | met |
 | logic_reset | <= 0 outputs | 0 | 0 (tt) | RTL | met |
-| setup_slack | >= 0 ns | | 0.08 (slow Liberty) | routed logic, slow and fast Liberty | met |
+| setup_slack | >= 0 ns | | 0.13 (slow Liberty) | routed logic, slow and fast Liberty | met |
 | hold_slack | >= 0 ns | | 0.13 (slow and fast Liberty) | routed logic, slow and fast Liberty | met |
 | route_violations | <= 0 violations | | 0 | routed logic | met |
-| parked_vm_offset | -30 to 30 mV | 1.60 | 2.95 (ff_cold) | schematic, extracted stack | met |
-| settle_84 | >= 25 % | 76.5 | 46.5 (ss_cold) | schematic, extracted stack | met |
+| parked_vm_offset | -30 to 30 mV | 1.68 | 2.99 (ff_cold) | schematic, extracted stack | met |
+| settle_84 | >= 25 % | 76.6 | 46.4 (ss_cold) | schematic, extracted stack | met |
 | settle_42 | >= 25 % | 40.4 | 36.8 (ss_cold) | schematic, extracted stack | met |
-| settle_final | >= 25 % | 48.0 | 44.8 (ss_cold) | schematic, extracted stack | met |
-| leg_linearity | <= 3 % | 0.598 | 1.79 (ss_cold) | schematic, extracted stack | met |
-| vm_current_step | <= 0.2 mA | 0.0535 | 0.0568 (ff_cold) | schematic, extracted stack | met |
-| source_sink_current_step | <= 0.1 mA | 0.0103 | 0.0135 (ff_cold) | schematic, extracted stack | met |
+| settle_final | >= 25 % | 48.0 | 45.0 (ss_cold) | schematic, extracted stack | met |
+| leg_linearity | <= 3 % | 0.896 | 1.06 (ss_cold) | schematic, extracted stack | met |
+| vm_current_step | <= 0.2 mA | 0.0587 | 0.0777 (ff_cold) | schematic, extracted stack | met |
+| source_sink_current_step | <= 0.1 mA | 0.0102 | 0.0134 (ff_cold) | schematic, extracted stack | met |
 | vr1_error_2ma | -5 to 5 mV | 0.0728 | -1.12 (ss_cold) | schematic | met |
 | vr1_phase_margin | >= 45 deg | 99.9 | 83.8 (ss_cold) | schematic | met |
-| vr2_phase_margin | >= 45 deg | 66.3 | 58.0 (ss_cold) | schematic | met |
-| supply_q | <= 2 | 1.25 | 1.45 (ff_cold) | schematic | met |
+| vr2_phase_margin | >= 45 deg | 65.6 | 57.3 (ss_cold) | schematic | met |
+| supply_q | <= 2 | 1.21 | 1.39 (ff_cold) | schematic | met |
 | comparator_offset | <= 1.5 mV |  | 0.876 (tt, sigma of 20 samples) | schematic | met |
 | comparator_offset_low | <= 1.5 mV |  | 0.911 (tt, sigma of 20 samples) | schematic | met |
 | comparator_offset_high | <= 1.5 mV |  | 1.33 (tt, sigma of 20 samples) | schematic | met |
@@ -86,22 +86,24 @@ from the schematic stack.
 | zq_off_levels | <= 0 lines | 0 | 0 (tt) | schematic | met |
 | zq_wake | <= 2048 ns | 981 | 1007 (ff_cold) | schematic | met |
 | stack_off_gate | <= 50 mV | 0.00821 | 0.00938 (ff_cold) | schematic, extracted stack | met |
+| powerup_leg_current | <= 10000 nA | 439 | 1233 (ss_hot) | schematic, extracted stack | met |
+| stack_wake | <= 2050 ns | 921 | 1136 (ss_hot) | schematic, extracted stack | met |
 | vm_handoff | <= 30 mV | 16.0 | 17.5 (ss_hot) | schematic | met |
-| die_supply_ripple | <= 50 mV | 40.9 | 45.8 (ss_hot) | schematic, extracted stack | met |
-| impedance_typical | <= 10 % | 3.04 | 3.04 (tt) | schematic, extracted stack | met |
+| die_supply_ripple | <= 50 mV | 38.6 | 44.2 (ss_hot) | schematic, extracted stack | met |
+| impedance_typical | <= 10 % | 3.08 | 3.08 (tt) | schematic, extracted stack | met |
 | calibration_status | <= 0 flags | | 0 (every sample) | schematic, extracted stack | met |
 | calibration_status_typical | <= 0 flags | 0 | 0 (tt) | schematic, extracted stack | met |
-| model_calibration_status | <= 0 flags | 0 | 0 (every corner) | model, from blocks with the extracted stack | met |
-| impedance_drift | <= 10 % |  | 5.10 (tt sample 2) | schematic, extracted stack | met |
-| return_loss_low | >= 10 dB |  | 15.4 (ss_hot sample 3) | schematic, extracted stack | met |
-| return_loss_high | >= 8 dB |  | 10.6 (ss_hot sample 3) | schematic, extracted stack | met |
+| model_calibration_status | <= 0 flags | 0 | 0 (tt) | model, from blocks with the extracted stack | met |
+| impedance_drift | <= 10 % |  | 5.85 (tt sample 3) | schematic, extracted stack | met |
+| return_loss_low | >= 10 dB |  | 13.9 (ss_cold sample 3) | schematic, extracted stack | met |
+| return_loss_high | >= 8 dB |  | 9.03 (ss_cold sample 3) | schematic, extracted stack | met |
 
 The four [[fault]] entries of `signoff/mobstak.toml` (a miscounted ladder tap, caught by the model's calibration
 status on bench `blocks`, a swapped replica tap on bench `zq`, a sequencer step time-out shorter than the comparator's
 decision, caught by the calibration status on bench `zq`, and a sequencer that ignores the low reference flag on
 bench `logic`) were each caught in the same run. The model takes each lane's pulse and the charge of every
 transition from a block deck of the final stage, the pre-drivers and the extracted stack, so row `model_agreement`
-reads 4.5 to 6.8% (it read 24 to 41% with the channel's ideal-source pulse, see the design failure notes).
+reads 4.67 to 8.27% (it read 24 to 41% with the channel's ideal-source pulse, see the design failure notes).
 
 The stack's own configuration, `signoff run signoff/stack.toml` in the same `.ci/run`, ended SIGNOFF PASS:
 
@@ -109,44 +111,37 @@ The stack's own configuration, `signoff run signoff/stack.toml` in the same `.ci
 |---|---|
 | DRC, Magic's full rules and the kit's KLayout deck | no error |
 | LVS, netgen against the schematic | match, 175 devices and 84 ports |
-| leg_linearity (own row, tb_stack, codes 0, 8 and 15 both ways, <= 3 %) | 0.597 tt, 1.51 ss_hot, 1.79 ss_cold, 0.444 ff_cold |
+| leg_linearity (own row, tb_stack, codes 0, 8 and 15 both ways, <= 3 %) | 0.902 tt, 0.649 ss_hot, 1.06 ss_cold, 0.847 ff_cold |
 | area | 88,594 um2 |
 | layout fault (a met2 bar that shorts two resistor groups) | caught by LVS |
 
 The smallest PAM4 eye on the schematic stack was 152 mV at tt and 134 mV at ss_hot, so no corner was below 80 mV and
-no post-cursor tap was added before layout. On the drawn stack it is 146 mV at tt and 127 mV at ss_hot. The channel
+no post-cursor tap was added before layout. On the drawn stack it is 142 mV at tt and 124 mV at ss_hot. The channel
 loses 3.00 dB at 1 GHz. The numpy budget (`make budget`) gives 10.6 pJ/bit, an upper bound because it counts every
-pre-driver device as switching each UI, against 8.13 pJ/bit measured on the lane at tt.
+pre-driver device as switching each UI, against 8.17 pJ/bit measured on the lane at tt.
 
-### Stack redrawn for less capacitance
+### The specification's devices
 
-The stack was redrawn for less capacitance on the legs' inner nodes and on the pins (`doc/layout.rst`). The HSD
-and NRZ pull-downs have wider fingers, the drain rails sit just over the fingers, and the HSD up and LSD source legs
-have their isolated p-wells on VR1 instead of the pin, the HSD up legs with low-threshold switches. VR1 and VR2
-each gained a fast path beside the regulator's amplifier, which takes their output impedance peak from 40 to 53 ohm
-to 9.9 to 14.7 ohm at the locked corners (block benches `tb_vreg_src` and `tb_vreg_snk` in the run above, and in
-`signoff sim` of the same benches on commit 5d84c9d before). The table compares the stack
-before (the lane figures from the clean-clone run on commit 4df52e1, the return loss from `signoff sim` of bench
-`zq` on commit 5f2daf9, which holds that stack with the band figures) with the run above (ss_hot now: the worst of its three mismatch samples for the return loss and the peaks, which bench zq runs there only with mismatch). Every figure comes from
-the transistors with the extracted stack, except the wiring, which comes from the extraction itself.
+The HSD up legs and their replicas are back on a standard nfet_01v8 with the isolated p-well on the pin, and the
+decoupling has MOS banks of shorter gates under cap_mim_m3_1 alone, where a low-threshold switch and a second MIM
+layer stood before. The well on the pin costs pin capacitance and return loss above 500 MHz. A 48 um switch in the
+VR1 well, the other way to hold `leg_linearity`, cost more of both (see the design failure notes). The table sets
+the run above beside the clean-clone run on commit d0c05c3, which held the low-threshold switch and the second MIM
+layer. Every figure comes from the transistors with the extracted stack, except the wiring (from the extraction) and
+the decoupling's gate area (from its schematic).
 
-| figure | tt before | tt now | ss_hot before | ss_hot now |
-|---|---|---|---|---|
-| smallest PAM4 eye height (mV) | 135 | 146 | 109 | 127 |
-| RLM | 0.943 | 0.957 | 0.933 | 0.948 |
-| source ripple (mV) | 22.0 | 12.8 | 22.8 | 14.0 |
-| sink ripple (mV) | 22.1 | 11.7 | 23.4 | 12.9 |
-| die supply ripple (mV) | 41.7 | 40.9 | 47.0 | 45.8 |
-| return loss, 1 to 500 MHz, worst level (dB) | 10.0 | 15.6 | 9.33 | 15.4 |
-| return loss, 500 MHz to 1 GHz, worst level (dB) | 7.40 | 10.8 | 7.32 | 10.6 |
-| VR1 and VR2 peak output impedance in bench zq (ohm) | 40.6, 38.6 | 12.9, 13.7 | 45.6, 43.2 | 14.5, 15.2 |
-| wiring on txp_p and txp_n (fF) | 599, 607 | 281, 291 | | |
-| largest PAM4 inner node (fF) | 190 (hsd_dn base) | 90 (hsd_up base) | | |
+| figure | before | now |
+|---|---|---|
+| smallest PAM4 eye height, tt and ss_cold (mV) | 146, 126 | 142, 124 |
+| RLM, tt and ss_cold | 0.957, 0.937 | 0.965, 0.930 |
+| worst return loss, 1 to 500 MHz and 500 MHz to 1 GHz (dB) | 15.4, 10.6 | 13.9, 9.03 |
+| die supply ripple, ss_hot (mV) | 45.8 | 44.2 |
+| leg_linearity, ss_cold (%) | 1.79 | 1.06 |
+| wiring on txp_p and txp_n (fF) | 281, 291 | 429, 441 |
+| decoupling's MOS gate area (mm2) | 0.173 | 0.216 |
 
-Before the redraw the inner PAM4 levels dipped to 10.0 dB near 4 MHz, where VR1's and VR2's output impedance sits
-in series with the LSD legs, and every PAM4 level fell to 8.0 dB or less at 1 GHz at tt or ss_hot, where the off
-legs' inner nodes and the pins' wiring load the pins. Rows `return_loss_low` and `return_loss_high` now hold every level at every
-corner and mismatch sample with at least 5.4 dB and 2.6 dB to spare (15.4 dB and 10.6 dB, ss_hot sample 3).
+Rows `return_loss_low` and `return_loss_high` hold every level at every corner and mismatch sample with 3.9 dB and
+1.0 dB to spare (13.9 dB and 9.03 dB, ss_cold sample 3).
 
 ![Return loss of every level at tt](doc/img/return_loss.png)
 
@@ -174,18 +169,18 @@ at tt and ss_hot, so the two can differ by a step.
 
 | corner | model (bench `blocks`, lane runs at these) | bench `zq` |
 |---|---|---|
-| tt | 7/7/6/7/7/8 | nominal 7/7/6/7/7/8; samples 7/7/6/7/7/7, 7/7/6/7/7/8, 7/6/6/6/7/7 |
-| ss_hot | 11/11/11/11/12/12 | samples 11/12/11/11/12/12, 11/12/11/11/12/12, 10/11/10/10/11/12 |
-| ss_cold | 10/11/10/9/10/10 | samples 10/11/9/9/10/10, 10/11/9/9/10/10, 9/10/9/8/9/10 |
-| ff_cold | 4/3/3/3/3/4 | samples 4/3/2/3/3/4, 4/3/2/3/3/4, 4/2/2/3/3/4 |
+| tt | 7/7/7/7/7/8 | nominal 7/7/7/7/7/8; samples 7/7/7/7/7/7, 7/7/7/7/7/8, 7/6/6/6/7/7 |
+| ss_hot | 11/11/12/11/12/12 | samples 11/12/12/11/12/12, 11/11/12/11/12/12, 10/11/11/10/11/11 |
+| ss_cold | 10/11/12/9/10/10 | samples 10/10/12/9/10/10, 9/11/12/9/10/10, 9/10/11/8/9/10 |
+| ff_cold | 4/3/3/3/3/4 | samples 4/3/3/3/3/4, 4/3/3/3/3/4, 4/2/2/3/3/4 |
 
 Impedance over temperature. Calibration holds at the temperature it ran at, and the legs' impedance rises with
 temperature by 0.060 to 0.097% per degree at the locked corners (`make impedance-temperature`, see
 doc/corners.rst). Row `impedance_drift` measures every level again 30 C from the calibration temperature with the
-same codes, and the worst of every corner and sample is 6.43% (ff_cold sample 2). The datasheet therefore asks for
+same codes, and the worst of every corner and sample is 5.85% (tt sample 3). The datasheet therefore asks for
 a recalibration after every 30 C change of die temperature, which software can start in service. On the IP's own
-rails and with the stack's metal counted, the calibrated errors of every level, corner and sample in the run above
-lie from -4.8 to +5.1% around a mean of +0.1%, so the calibrated band is centred on 50 ohm.
+rails and with the stack's metal counted, the calibrated errors of every leg group, corner and sample in the run
+above lie from -4.6 to +4.7% around a mean of -0.3%, so the calibrated band is centred on 50 ohm.
 
 Every bench holds the stack's metal as estimated by hand from the layout (`layout/metal.py`, doc/layout.rst): 0.14
 to 0.24 ohm between each leg and its port, after the buses were fed at the bands that they serve, against 0.68 to
@@ -204,14 +199,12 @@ Notes on the measurements:
   0.4 ns at ff, which the flow constrains (see doc/flow.rst). In bench `flow` on commit 2f04c14 the routed logic
   reached 1.98 to 2.01 ns at the kit's slow Liberty corner and 0.58 ns at its fast one, and 0.92 to 1.03 ns at the
   typical one.
-- The lane's own ngspice runs take 1184 to 1460 CPU seconds in the run above (1266 s at tt, seven lanes side by side
-  on 8 cores), of which the start state takes 32 to 53 s at tt, 42 s at ss_hot and 108 to 112 s at the cold corners.
-  The calibration on the model and its block decks run before them and are not counted there. The plan's 8 minutes
-  are not met (see `signoff/pending` and the design failure notes). That `.ci/run` took 3990 s of wall time on 8
-  cores, over the 30 minutes aimed at and within CI's 120 minutes, and `.ci/run` prints its own wall time at the
-  end. Most of the rise from the 708 s at tt and 1785 s of the clean-clone run on commit 4df52e1 is this machine's:
-  bench `lane` at tt on commit 5f2daf9, which holds the stack before the redraw, took 1137 CPU s here with little
-  else running, and bench `zq` at tt on commit 5d84c9d took 365 CPU s here against 161 to 264 s a run there.
+- The lane's own ngspice runs take 663 to 773 CPU seconds in the run above, seven lanes side by side on 8 cores, of
+  which the start state takes 16 to 58 s. The calibration on the model and its block decks run before them and are
+  not counted there. The plan's 8 minutes are not met (see `signoff/pending` and the design failure notes). Bench
+  `zq` takes 180 to 280 CPU seconds a run. That `.ci/run` took 1945 s of wall time on 8 cores, and `.ci/run` prints
+  its own wall time at the end. In the clean-clone run on commit d0c05c3 the lane took 1184 to
+  1460 CPU seconds and `.ci/run` 3990 s.
 
 ## Design
 
@@ -253,15 +246,15 @@ Each lane's current is its rails' difference over two 50 ohm legs and the 100 oh
 rail's current the same for every PAM4 symbol, so vreg_mid only sources what the PAM4 lane draws beyond the NRZ
 lane's current, about the LSD current.
 
-| current | path | design | bench `blocks` at tt |
+| current | path | design | bench `blocks` at tt in the results table's run (mA) |
 |---|---|---|---|
-| NRZ lane | VDD to VM through the pins | VDD/2 over 200 ohm, 4.5 mA | NRZ_MA |
+| NRZ lane | VDD to VM through the pins | VDD/2 over 200 ohm, 4.5 mA | 4.42 (the stack's 5.84 from VDD and VM less vreg_mid's share) |
 | PAM4 HSD path (outer symbols) | VM to VSS through the pins | VDD/2 over 200 ohm, 4.5 mA | |
 | S2 (inner symbols) | VM to VSS, a copy of the whole HSD path | 4.5 mA | |
-| PAM4 LSD path (inner symbols) | VR1 to VR2 through the pins | VDD/6 over 200 ohm, 1.5 mA | VR1_MA |
+| PAM4 LSD path (inner symbols) | VR1 to VR2 through the pins | VDD/6 over 200 ohm, 1.5 mA | 1.47 to 1.48 from VR1 on every symbol, LSD path or S1 |
 | S1 (outer symbols) | VR1 to VR2, a copy of the LSD path | 1.5 mA | |
-| sourced by vreg_mid | VM, through VR1's follower into the LSD path or S1 | about 1.5 mA | VM_MA |
-| standing currents | VR1 to VSS and VDD to VR2 | about 80 and 100 uA | |
+| sourced by vreg_mid | VM, through VR1's follower into the LSD path or S1 | about 1.5 mA | 1.39 to 1.45 on every symbol |
+| standing currents | VR1 to VSS and VDD to VR2 | about 80 and 100 uA | vreg_snk's adds 0.101 (bench `tb_vreg_snk`) |
 
 | address | register | contents | reset |
 |---|---|---|---|
