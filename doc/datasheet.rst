@@ -653,7 +653,8 @@ calibrated codes with the pins into 100 ohm and the channel's copper (schematic 
    * - Standing currents
      - VR1 to VSS (vreg_src) and VDD to VR2 (vreg_snk)
      - about 80 and 100 uA
-     - 101 uA more in vreg_snk (``tb_vreg_snk`` at tt, 219 against 118 uA)
+     - 101 uA more in vreg_snk (``tb_vreg_snk`` at tt, 219 uA in the run of the tables above against 118 uA in
+       ``signoff sim`` of the same bench on commit 0690eb3)
 
 Energy
 ------
@@ -781,7 +782,8 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
   VM stays within 0.08 mA and from VR1 and VR2 within 0.014 mA between symbols at every locked and crossed corner.
 - Die supply. The die's decoupling is about 0.72 nF undamped (10 by 2 um nfet_01v8 under cap_mim_m3_1) and 1.43 nF
   behind 1.2 ohm of res_high_po (10 by 4 um nfet_01v8 under cap_mim_m3_1), which damps the package resonance to a Q
-  of 1.09 to 1.39 over the locked and crossed corners (``signoff sim`` of bench ``tb_supply``). Its MOS gate area is
+  of 1.09 to 1.39 over the locked corners (run of the tables above) and the crossed corners (``signoff sim`` of
+  bench ``tb_supply`` on commit ae45396). Its MOS gate area is
   0.216 mm2 with as much MIM above, against 0.173 mm2 when a second MIM layer was stacked over the first.
 
 Known limits

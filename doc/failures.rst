@@ -166,8 +166,10 @@ VR2 with the stack off
    kept, put VR2's one-period average 204 mV above VDD/6 at 106 ns and took 1647 ns to stay within 5 mV. vreg_snk
    now takes about 100 uA from VDD into VR2 through res_high_po (L 14 um), so its pass device keeps conducting and
    its gate only moves from 0.64 to 0.80 V. ``tb_vreg_snk`` reads 101 uA more from VDD at tt (219 uA in all).
-   Bench ``wake`` now gives 961, 1174, 983 and 768 ns at tt, ss_hot, ss_cold and ff_cold (row ``stack_wake``),
-   with VR2 the slowest rail at each, and VR1 and VR2 move by up to 44 mV in their one-period averages.
+   Bench ``wake`` gave 961, 1174, 983 and 768 ns at tt, ss_hot, ss_cold and ff_cold in ``signoff sim`` on the
+   stack before the specification's devices, and 921, 1136, 965 and 800 ns in the clean-clone run on commit 303cc31
+   (row ``stack_wake``), with VR2 the slowest rail at each. VR1 and VR2 move by up to 44 mV in their one-period
+   averages.
 
 Channel, logic and benches
 --------------------------

@@ -254,7 +254,7 @@ lane's current, about the LSD current.
 | PAM4 LSD path (inner symbols) | VR1 to VR2 through the pins | VDD/6 over 200 ohm, 1.5 mA | 1.47 to 1.48 from VR1 on every symbol, LSD path or S1 |
 | S1 (outer symbols) | VR1 to VR2, a copy of the LSD path | 1.5 mA | |
 | sourced by vreg_mid | VM, through VR1's follower into the LSD path or S1 | about 1.5 mA | 1.39 to 1.45 on every symbol |
-| standing currents | VR1 to VSS and VDD to VR2 | about 80 and 100 uA | vreg_snk's adds 0.101 (bench `tb_vreg_snk`) |
+| standing currents | VR1 to VSS and VDD to VR2 | about 80 and 100 uA | vreg_snk's adds 0.101 (bench `tb_vreg_snk`, 0.219 in the results table's run against 0.118 in `signoff sim` on commit 0690eb3) |
 
 | address | register | contents | reset |
 |---|---|---|---|
