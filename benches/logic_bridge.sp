@@ -5,12 +5,31 @@
 + nrz0 nrz1 nrz2 nrz3 nrz4 nrz5 nrz6 nrz7
 + msb0 msb1 msb2 msb3 msb4 msb5 msb6 msb7
 + lsb0 lsb1 lsb2 lsb3 lsb4 lsb5 lsb6 lsb7
-+ vdd vss logic_delay=1n
++ vdd vss logic_delay=1n released=0
 
 * INPUT BRIDGES
 * Both clocks see the same bridge delay, so their 2 ns relation is kept.
 .model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
-ain [clk_ser clk_word rst_n park_nrz park_pam] [clk_ser_d clk_word_d rst_n_d park_nrz_d park_pam_d] logic_in
+ain [clk_ser clk_word rst_n park_nrz park_pam] [clk_ser_b clk_word_b rst_n_d park_nrz_d park_pam_d] logic_in
+
+* RELEASE PULSES
+* With released=1 the logic sees clock pulses of the bridge's own for the first 200 ps instead of the
+* transmitter's clocks. They follow the edge order of the reset path: clk_word while rst_n is still low, then
+* clk_ser, clk_ser, clk_word and clk_ser after rst_n rises at 30 ps, which releases the word domain. The bench must
+* hold rst_n low until 30 ps, keep both clocks low at 200 ps and have its first clk_ser edge lead a clk_word edge
+* by 2 ns, so that this edge takes the first word.
+vrelease_ser release_ser vss pwl(0 0 40p 0 41p {released*vdd} 45p {released*vdd} 46p 0 50p 0 51p {released*vdd}
++ 55p {released*vdd} 56p 0 70p 0 71p {released*vdd} 75p {released*vdd} 76p 0)
+vrelease_word release_word vss pwl(0 0 10p 0 11p {released*vdd} 15p {released*vdd} 16p 0 60p 0 61p {released*vdd}
++ 65p {released*vdd} 66p 0)
+vrelease_end release_end vss pwl(0 {(1-released)*vdd} 200p {(1-released)*vdd} 201p {vdd})
+arelease [release_ser release_word release_end] [release_ser_d release_word_d clocks_live] logic_in
+.model clock_and d_and rise_delay=1p fall_delay=1p
+.model clock_or d_or rise_delay=1p fall_delay=1p
+aand_ser [clk_ser_b clocks_live] clk_ser_live clock_and
+aand_word [clk_word_b clocks_live] clk_word_live clock_and
+aor_ser [clk_ser_live release_ser_d] clk_ser_d clock_or
+aor_word [clk_word_live release_word_d] clk_word_d clock_or
 
 * LOGIC
 * The d_cosim output delay stands for the routed logic's clock-to-output time. The Verilator shim puts the

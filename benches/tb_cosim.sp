@@ -55,6 +55,8 @@ cl_lsb7 lsb7 0 5f
 
 .csparam vhalf={vdd/2}
 .control
+* keeps the truncation tolerance that ngspice cuts to 1 for XSPICE devices
+set xtrtol=7
 set num_threads=1
 tran 10p 280n
 meas tran nrz6_first_rise_s when v(nrz6)=vhalf rise=1

@@ -1,4 +1,5 @@
 import sys
+import resource
 
 import numpy as np
 
@@ -6,11 +7,17 @@ from mobstak import legs, measure, model, prbs, rawfile
 from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
 UI = 500e-12
-PREAMBLE_UI = 48  # the first PRBS symbol reaches the far end 41 to 44 UI after reset
+PREAMBLE_UI = 22  # the first PRBS symbol reaches the far end 15 to 18 UI after the start
 COMPARED = 127
-RESET_RELEASE = 1e-9
+RESET_RELEASE = 30e-12  # inside the logic bridge's release pulses
+TERMINATION_OHM = 100
 STEP = 2e-12
 MAX_STEP = 20e-12  # the truncation error sets the step almost everywhere
+
+# BENCH CLOCK
+CLOCK_PERIOD = 1e-9
+CLOCK_RISE = 125e-12  # first rising crossing of ck_p
+CLOCK_EDGE = 50e-12  # full swing over this time at the slope of the crossing
 
 # CODES
 # Default impedance codes. Bench lane replaces them with those that the logic finds on the model.
@@ -71,6 +78,30 @@ def reset_cells():
     return cells
 
 
+# A divider powers up in any state, and the logic's release finds the word phase in any. The lane's dividers start
+# in the state that gives a first clk_ser rise soon after the bench clock's first edge and a clk_word rise 2 ns
+# after it, so that the first clk_ser edge can take the first word at every corner. Each divider's master and slave
+# nodes start where its clock's static level holds them (q is the divided clock, qb its complement).
+CLOCK_DIVIDERS = {  # instance: (q net, qb net, clock input high in the settling deck, q)
+    "xtx.xclocks.xdiv1": ("xtx.xclocks.ck2", "xtx.xclocks.ck2b", False, 0),
+    "xtx.xclocks.xdiv2": ("xtx.xclocks.ck4", "clk_ser", False, 1),
+    "xtx.xclocks.xdiv3": ("clk_word", "xtx.xclocks.ck8b", True, 0),
+}
+
+
+CLOCK_RECEIVER = {"xtx.xclocks.ck1": 0, "xtx.xclocks.ck1b": 1}  # ck_p low, ck_n high
+
+
+def divider_state(vdd):
+    conditions = [f"v({node})={vdd if level else 0}" for node, level in CLOCK_RECEIVER.items()]
+    for instance, (q_net, qb_net, clock_high, q) in CLOCK_DIVIDERS.items():
+        master = 1 - q if clock_high else q
+        levels = {q_net: q, qb_net: 1 - q, f"{instance}.m": master, f"{instance}.mn": 1 - master,
+                  f"{instance}.mnn": master, f"{instance}.s": q, f"{instance}.sn": 1 - q}
+        conditions += [f"v({node})={vdd if level else 0}" for node, level in levels.items()]
+    return [".ic " + " ".join(conditions[k:k + 7]) for k in range(0, len(conditions), 7)]
+
+
 def reset_state(vdd):
     conditions = []
     for instance, value in reset_cells():
@@ -83,8 +114,8 @@ def reset_state(vdd):
 # The whole lane's operating point takes minutes of dynamic gmin stepping. Two smaller decks are solved first
 # instead: the analog part's operating point with the serialiser outputs held at the reset symbol, then the clocks
 # and serialisers settling from their reset state on the die's DC supply. The lane starts from their node voltages
-# with uic, and the package inductors from the analog deck's supply current. The logic's buffers and the channels'
-# inductors start from zero and settle within 2 ns, long before the compared window.
+# with uic, the package inductors from the analog deck's supply current and the channels' inductors from its line
+# currents. The logic's buffers start from zero and settle within 2 ns, before the first word leaves the logic.
 DIGITAL_PART = ("xclocks", "xnrz", "xpam")  # instances of mobstak_tx that the analog deck leaves out
 FINAL_LINES = {"d": "xtx.xnrz.xfd", "db": "xtx.xnrz.xfdb", **{line: f"xtx.xpam.xf_{line}" for line in RESET_LINES}}
 SETTLE_TIME = 2e-9  # serialiser settling on a static clock
@@ -138,15 +169,20 @@ def supply_lines(vdd, currents=None):
     ]
 
 
-def channel_lines():
+def channel_lines(state=None):
+    """Both channels into their receivers, every channel inductor at the line current of state's far end."""
+    currents = {}
+    for far in ("rxn", "rxp"):
+        line = state[f"{far}_p"] - state[f"{far}_n"] if state else 0
+        currents[far] = f" idc_p={line / TERMINATION_OHM:.6g} idc_n={-line / TERMINATION_OHM:.6g}" if state else ""
     return [
         "* CHANNELS",
         "xpad_nrz_near txn_p txn_n pads",
-        "xchannel_nrz txn_p txn_n rxn_p rxn_n channel",
+        f"xchannel_nrz txn_p txn_n rxn_p rxn_n channel{currents['rxn']}",
         "xpad_nrz_far rxn_p rxn_n pads",
         "xterm_nrz rxn_p rxn_n rx_term",
         "xpad_pam_near txp_p txp_n pads",
-        "xchannel_pam txp_p txp_n rxp_p rxp_n channel",
+        f"xchannel_pam txp_p txp_n rxp_p rxp_n channel{currents['rxp']}",
         "xpad_pam_far rxp_p rxp_n pads",
         "xterm_pam rxp_p rxp_n rx_term",
     ]
@@ -154,6 +190,23 @@ def channel_lines():
 
 def logic_pins():
     return [f"nrz{k}" for k in range(8)] + [f"msb{k}" for k in range(8)] + [f"lsb{k}" for k in range(8)]
+
+
+def clock_lines(vdd):
+    """The bench's differential clock behind 50 ohm, a tanh of a sine that crosses and slews like a linear edge.
+
+    A PULSE source would put a breakpoint on each of its corners, and each one restarts the time step small.
+    """
+    omega = 2 * np.pi / CLOCK_PERIOD
+    gain = 2 / (omega * CLOCK_EDGE)
+    swing = f"tanh({gain:.6g}*sin({omega:.10g}*(time-{CLOCK_RISE:.6g})))"
+    return [
+        "* BENCH CLOCK, 50 OHM SOURCES",
+        f"bck_p ck_p_source 0 v={vdd / 2:.6g}*(1+{swing})",
+        f"bck_n ck_n_source 0 v={vdd / 2:.6g}*(1-{swing})",
+        "rck_p ck_p_source ck_p 50",
+        "rck_n ck_n_source ck_n 50",
+    ]
 
 
 def tx_line(subckt):
@@ -189,7 +242,7 @@ def digital_deck(env, die_vdd, die_vss):
               f"vdie_vdd vdd 0 {die_vdd:.6f}", f"vdie_vss vss 0 {die_vss:.6f}",
               "vck_p ck_p 0 0", f"vck_n ck_n 0 {vdd}"]
     lines += [f"vlogic_{pin} {pin} vss 0" for pin in logic_pins()]
-    lines += ["", *tx_line("mobstak_tx_digital"), "", *reset_state(vdd), "",
+    lines += ["", *tx_line("mobstak_tx_digital"), "", *reset_state(vdd), *divider_state(vdd), "",
               ".options klu", f".tran 10p {SETTLE_TIME:.3e} 0 20p uic", ".control", "set filetype=binary", "run",
               "write digital.raw", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -224,7 +277,8 @@ def start_state(env):
     state.update({node: digital[node] for node in ("clk_ser", "clk_word")})
     state.update({"ck_p": 0.0, "ck_p_source": 0.0, "ck_n": env["vdd"], "ck_n_source": env["vdd"]})
     currents = {name: float(analog_plot[f"i({name})"][0]) for name in PACKAGE_INDUCTORS}
-    missing = [node for node in ("xtx.vm", "xtx.vr1", "xtx.vr2", "vdd", "rxn_p", "xtx.d", "xtx.h0") if node not in state]
+    needed = ("xtx.vm", "xtx.vr1", "xtx.vr2", "vdd", "rxn_p", "rxn_n", "rxp_p", "rxp_n", "xtx.d", "xtx.h0")
+    missing = [node for node in needed if node not in state]
     if missing:
         sys.exit(f"start state lacks {', '.join(missing)}")
     return state, currents, cpu
@@ -251,22 +305,20 @@ def lane_deck(env, stop, state, currents):
         "",
         *supply_lines(vdd, currents),
         "",
-        "* BENCH CLOCK, 50 OHM SOURCES",
-        f"vck_p ck_p_source 0 pulse(0 {vdd} 100p 50p 50p 450p 1n)",
-        f"vck_n ck_n_source 0 pulse({vdd} 0 100p 50p 50p 450p 1n)",
-        "rck_p ck_p_source ck_p 50",
-        "rck_n ck_n_source ck_n 50",
+        *clock_lines(vdd),
         "",
         "* LOGIC",
         "* The lane starts from its settled state with the stack on (stack_en tied high in mobstak_tx), so its logic",
-        "* has no hold of stack_en and no wake after it.",
-        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
+        "* has no hold of stack_en and no wake after it. The bridge's release pulses take the logic through reset",
+        "* and the word domain's release, so the first clk_ser edge takes the first word.",
+        f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 1e-12} {vdd})",
         f"xlogic clk_ser clk_word rst_n vss vss {' '.join(logic_pins())} vdd vss logic_bridge logic_delay={delay}",
+        "+ released=1",
         "",
         "* TRANSMITTER",
         *tx_line("mobstak_tx"),
         "",
-        *channel_lines(),
+        *channel_lines(state),
         "",
         "* START STATE",
         *initial_conditions(state),
@@ -278,6 +330,9 @@ def lane_deck(env, stop, state, currents):
         f".tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e} uic",
         ".control",
         "set filetype=binary",
+        "* ngspice cuts the truncation tolerance to 1 for a deck with XSPICE devices, and the channels' ladders",
+        "* then set the step. The default of 7 holds every figure of the lane.",
+        "set xtrtol=7",
         "run",
         "rusage all",
         "write lane.raw",
@@ -297,6 +352,35 @@ def operating_point_cpu(log):
     if len(times) != 2:
         raise ValueError("the ngspice log holds no analysis times")
     return times["Total analysis time (seconds)"] - times["Transient analysis time"]
+
+
+STATISTICS = {"iterations": "Transient iterations", "time_points": "Accepted timepoints",
+              "rejected_points": "Rejected timepoints"}
+
+
+def transient_counts(log):
+    """Newton iterations, accepted and rejected time points of the transient, from the statistics of rusage."""
+    counts = {}
+    for line in log.splitlines():
+        key, equals, value = line.partition("=")
+        for name, label in STATISTICS.items():
+            if equals and key.strip() == label:
+                counts[name] = int(value)
+    missing = [label for name, label in STATISTICS.items() if name not in counts]
+    if missing:
+        raise ValueError(f"the ngspice log holds no {', '.join(missing)}")
+    return counts
+
+
+def cpu_seconds():
+    """CPU time of this process and of the runs it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def stage(text, cpu=None):
+    """One line on stderr as a stage of the bench starts or ends."""
+    print(f"lane: {text}" + ("" if cpu is None else f", {cpu:.0f} CPU s"), file=sys.stderr, flush=True)
 
 
 def differential(data, positive, negative):
@@ -394,16 +478,27 @@ def lane():
     (folder / ".spiceinit").write_text(SPICEINIT)
 
     # codes that the logic finds on the model at this corner
+    stage(f"impedance codes from the model's calibration at {env['name']}")
+    model_cpu = cpu_seconds()
     codes, model_result = model.calibrate(env)
+    stage("codes " + " ".join(f"{leg} {code}" for leg, code in codes.items()), cpu_seconds() - model_cpu)
     IMPEDANCE_CODES.update({legs.CODE_OF[leg]: code for leg, code in codes.items()})
 
     start = PREAMBLE_UI * UI
     stop = start + (COMPARED + 2) * UI
+    stage(f"start state at {env['name']}, analog operating point and 2 ns of clocks and serialisers")
     state, currents, start_cpu = start_state(env)
+    stage("start state done", start_cpu)
+    stage(f"transient of {1e9 * stop:.1f} ns, {COMPARED} symbols compared per lane from {1e9 * start:.1f} ns")
     deck = folder / "lane.sp"
     deck.write_text(lane_deck(env, stop, state, currents))
     cpu = run_ngspice(deck)
-    op_cpu = start_cpu + operating_point_cpu(deck.with_suffix(".log").read_text())
+    log = deck.with_suffix(".log").read_text()
+    op_cpu = start_cpu + operating_point_cpu(log)
+    counts = transient_counts(log)
+    stage(f"transient done, {counts['iterations']} iterations over {counts['time_points']} time points", cpu)
+    stage("measurement and the model's eyes")
+    measure_cpu = cpu_seconds()
     data = rawfile.read(folder / "lane.raw")
     time = data["time"]
 
@@ -436,6 +531,7 @@ def lane():
     figures.update(settling_figures(time, data, start, env["vdd"]))
 
     figures.update({f"code_{leg}": code for leg, code in codes.items()})
+    figures.update(counts)
     figures["cpu_s"] = start_cpu + cpu
     figures["op_cpu_s"] = op_cpu
     for name, value in figures.items():
@@ -443,6 +539,7 @@ def lane():
 
     measure.plot_eye(time, nrz, UI, start, COMPARED, folder / "eye_nrz.png", f"NRZ far end, {env['name']}")
     measure.plot_eye(time, pam, UI, start, COMPARED, folder / "eye_pam4.png", f"PAM4 far end, {env['name']}")
+    stage("measurement done", cpu_seconds() - measure_cpu)
 
 
 if __name__ == "__main__":

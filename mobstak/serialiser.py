@@ -3,10 +3,11 @@ import sys
 import numpy as np
 
 from mobstak import measure, rawfile
-from mobstak.lanebench import CAPTURE_EDGE, LOGIC_DELAY_NS, RESET_RELEASE, code_nets, reset_state, stage_probes
+from mobstak.lanebench import CAPTURE_EDGE, LOGIC_DELAY_NS, clock_lines, code_nets, reset_state, stage_probes
 from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
 STOP = 44e-9
+RESET_RELEASE = 1e-9
 SETTLED = 28e-9
 SPICE_LEVELS = ["spice/clocks.sp", "spice/ser_nrz.sp", "spice/ser_pam.sp", "spice/stack_metal.sp",
                 "spice/driver.sp"]
@@ -57,11 +58,7 @@ def serialiser_deck(env):
         f"vvr1 vr1 vss {vdd / 3:.6f}",
         f"vvr2 vr2 vss {vdd / 6:.6f}",
         "",
-        "* BENCH CLOCK, 50 OHM SOURCES",
-        f"vck_p ck_p_source 0 pulse(0 {vdd} 100p 50p 50p 450p 1n)",
-        f"vck_n ck_n_source 0 pulse({vdd} 0 100p 50p 50p 450p 1n)",
-        "rck_p ck_p_source ck_p 50",
-        "rck_n ck_n_source ck_n 50",
+        *clock_lines(vdd),
         "",
         "* LOGIC",
         f"vrst rst_n 0 pwl(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 100e-12} {vdd})",
@@ -82,6 +79,7 @@ def serialiser_deck(env):
         f".tran 2p {STOP:.4e} 0 5p",
         ".control",
         "set filetype=binary",
+        "set xtrtol=7",
         "run",
         "write serialiser.raw",
         ".endc",

@@ -9,13 +9,16 @@ module tb_cosim_start;
   logic        rst_n = 1'b0;
   logic        park_nrz = 1'b0;
   logic        park_pam = 1'b0;
+  logic        release_ser = 1'b0;
+  logic        release_word = 1'b0;
+  logic        clocks_live = 1'b1;
   logic [23:0] dout;
 
   int passed = 0;
   int failed = 0;
 
   tx_logic_cosim dut (
-    .din  ({park_pam, park_nrz, rst_n, clk_word, clk_ser}),
+    .din  ({park_pam, park_nrz, rst_n, clk_word & clocks_live | release_word, clk_ser & clocks_live | release_ser}),
     .dout (dout)
   );
 
@@ -72,7 +75,27 @@ module tb_cosim_start;
       reference[n] = history[n+7];
   end
 
-  // Release times of the lane bench (1 ns, before the first clock edge) and of the cosim bench (10 ns).
+  // RELEASE PULSES
+  // As the logic bridge gives them with released=1, in place of both clocks for the first 200 ps: clk_word under
+  // reset, rst_n rising at 30 ps, then clk_ser, clk_ser, clk_word and clk_ser.
+  task automatic release_pulses();
+    clocks_live = 1'b0;
+    #0.010 release_word = 1'b1;
+    #0.005 release_word = 1'b0;
+    #0.015 rst_n = 1'b1;
+    #0.010 release_ser = 1'b1;
+    #0.005 release_ser = 1'b0;
+    #0.005 release_ser = 1'b1;
+    #0.005 release_ser = 1'b0;
+    #0.005 release_word = 1'b1;
+    #0.005 release_word = 1'b0;
+    #0.005 release_ser = 1'b1;
+    #0.005 release_ser = 1'b0;
+    #0.125 clocks_live = 1'b1;
+  endtask
+
+  // Release times of the serialiser bench (1 ns, before the first clock edge) and of the cosim bench (10 ns), and
+  // the lane bench's release pulses (release_ns 0).
   task automatic run(input real release_ns, input real park_ns, input int last_start);
     int start;
     int park_cycle;
@@ -82,7 +105,10 @@ module tb_cosim_start;
     park_nrz = 1'b0;
     park_pam = 1'b0;
     fork
-      #(release_ns) rst_n = 1'b1;
+      if (release_ns > 0)
+        #(release_ns) rst_n = 1'b1;
+      else
+        release_pulses();
       #(park_ns) {park_nrz, park_pam} = 2'b11;
       record();
     join
@@ -117,6 +143,7 @@ module tb_cosim_start;
   initial begin
     run(10.0, 243.0, 6);
     run(1.0, 219.0, 4);
+    run(0.0, 171.0, 0);
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);
   end

@@ -188,13 +188,36 @@ def test_operating_point_cpu_from_the_statistics():
         lanebench.operating_point_cpu("Total analysis time (seconds) = 212.5\n")
 
 
+def test_transient_counts_from_the_statistics():
+    log = ("Total iterations = 41864\nTransient iterations = 41000\nTransient timepoints = 10534\n"
+           "Accepted timepoints = 8507\nRejected timepoints = 2027\n")
+    assert lanebench.transient_counts(log) == {"iterations": 41000, "time_points": 8507, "rejected_points": 2027}
+    with pytest.raises(ValueError, match="Rejected timepoints"):
+        lanebench.transient_counts("Transient iterations = 41000\nAccepted timepoints = 8507\n")
+    with pytest.raises(ValueError):
+        lanebench.transient_counts("Transient iterations = many\nAccepted timepoints = 8507\nRejected timepoints = 1\n")
+    with pytest.raises(ValueError):
+        lanebench.transient_counts("")
+
+
+LANE_STATE = {"xtx.vm": 0.9, "vdd": 1.799, "rxn_p": 1.12, "rxn_n": 1.56, "rxp_p": 0.68, "rxp_n": 0.23}
+
+
 def test_lane_deck_starts_from_the_state():
     env = {"name": "tt", "process": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
-    deck = lanebench.lane_deck(env, 80e-9, {"xtx.vm": 0.9, "vdd": 1.799}, {"lpkg_vdd": 0.02, "lpkg_vss": 0.021})
+    deck = lanebench.lane_deck(env, 80e-9, LANE_STATE, {"lpkg_vdd": 0.02, "lpkg_vss": 0.021})
     assert deck.startswith("* mobstak lane at tt\n")
-    assert ".ic v(vdd)=1.799 v(xtx.vm)=0.9" in deck
+    assert ".ic v(rxn_n)=1.56 v(rxn_p)=1.12 v(rxp_n)=0.23 v(rxp_p)=0.68 v(vdd)=1.799 v(xtx.vm)=0.9" in deck
     assert "lpkg_vdd vdd_pkg vdd 1n ic=0.02\n" in deck and "lpkg_vss vss_pkg 0 1n ic=0.021\n" in deck
     assert re.search(r"^\.tran \S+ 8\.0000e-08 0 \S+ uic$", deck, re.M)
+
+
+def test_lane_deck_starts_the_channels_at_their_line_currents():
+    env = {"name": "tt", "process": "tt", "vdd": 1.8, "header": "h.spice", "netlist": "n.spice"}
+    deck = lanebench.lane_deck(env, 80e-9, LANE_STATE, {"lpkg_vdd": 0.02, "lpkg_vss": 0.021})
+    assert "xchannel_nrz txn_p txn_n rxn_p rxn_n channel idc_p=-0.0044 idc_n=0.0044\n" in deck
+    assert "xchannel_pam txp_p txp_n rxp_p rxp_n channel idc_p=0.0045 idc_n=-0.0045\n" in deck
+    assert "released=1" in deck
 
 
 # FIGURES
