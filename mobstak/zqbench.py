@@ -15,6 +15,8 @@ CLOCK_PERIOD = 8e-9
 RESET_RELEASE = 200e-9
 STOP_TIME = 40e-6  # past the sequencer's overall time-out of 4096 cycles
 LOGIC_DELAY = 1e-9
+STEP_CEILING = 4e-9
+TRUNCATION_TOLERANCE = 2
 
 # REGISTER READ-BACK
 # After done the bench reads the registers as software would. The address counts up by one every two word clock
@@ -94,6 +96,10 @@ def stack_lines(tag, on_groups, codes, pins):
 PARKED_PATHS = {"nrz_up": ("vdd", "txn_p"), "nrz_dn": ("txn_n", "vm"), "hsd_up": ("vm", "txp_p"),
                 "hsd_dn": ("txp_n", "vss"), "s1": ("vr1", "vr2")}
 
+# The impedance deck's operating points start from the parked deck's pass gates, which every level shares to
+# within a few mV. Without them each of its operating points falls back on gmin stepping, about 1000 iterations.
+PASS_GATES = ["xmid.pg", "xsrc.gate", "xsnk.gate"]
+
 
 def parked_deck(env):
     """Operating point of the parked stack at the reset codes on the transmitter's rails."""
@@ -108,8 +114,30 @@ def parked_deck(env):
                       rail_nodeset(vdd), ".options klu", ".control", "op"]
     nets = sorted({net for path in PARKED_PATHS.values() for net in path})
     lines += [f"echo park_v {net} $&v({net})" for net in nets]
-    lines += ["echo park_i vr1 $&i(vprobe_vr1)", "echo park_i vr2 $&i(vprobe_vr2)", ".endc", ".end"]
+    lines += ["echo park_i vr1 $&i(vprobe_vr1)", "echo park_i vr2 $&i(vprobe_vr2)"]
+    lines += [f"echo pass_gate {node} $&v(xregulators.{node})" for node in PASS_GATES]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def pass_gates(text):
+    """Voltages of the regulators' pass gates by node, from the parked deck's log."""
+    gates = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] == ["pass_gate"]:
+            if len(words) != 3 or words[1] not in PASS_GATES or words[1] in gates:
+                raise ValueError(f"parked stack: {line}")
+            try:
+                gates[words[1]] = float(words[2])
+            except ValueError:
+                raise ValueError(f"parked stack: {line}") from None
+            if not np.isfinite(gates[words[1]]):
+                raise ValueError(f"parked stack: {line}")
+    missing = [node for node in PASS_GATES if node not in gates]
+    if missing:
+        raise ValueError(f"parked stack: the log lacks the pass gate {', '.join(missing)}")
+    return gates
 
 
 def parked_resistors(text):
@@ -224,17 +252,44 @@ def calibration_deck(env, parked):
         "",
         rail_nodeset(vdd),
         f".save {probes} v(done_late) v(strobe) v(zq_en) v(zq_out) v(vm) v(vr1) v(vr2) v(vdd) v(vss)",
-        "* The strobe and the logic's outputs set the breakpoints, and a 2 ns step ceiling holds between them.",
+        "* The strobe and the logic's outputs set the breakpoints, and a 4 ns step ceiling, half the clock period,",
+        "* holds between them.",
         ".options klu",
         ".control",
         "set filetype=binary",
+        "* XSPICE devices make ngspice cut trtol to 1, and 2 is the most that keeps every comparator decision of the",
+        "* tt run. At 7 the latch decided wrongly at 10 mV, and device bypass moved a decision, so it stays off.",
+        f"set xtrtol={TRUNCATION_TOLERANCE}",
         f"stop when v(done_late) gt {0.9 * vdd:.4f}",
-        f"tran 1n {STOP_TIME:.4e} 0 2n",
+        f"tran 1n {STOP_TIME:.4e} 0 {STEP_CEILING:.0e}",
         "write calibration.raw",
+        "rusage all",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def transient_effort(text):
+    """Newton iterations and time points of the one transient in a log, from its rusage lines."""
+    names = {"Transient iterations": "iterations", "Transient timepoints": "timepoints"}
+    found = {}
+    for line in text.splitlines():
+        label, equals, value = line.partition("=")
+        if equals and label.strip() in names:
+            key = names[label.strip()]
+            if key in found:
+                raise ValueError(f"the log gives {label.strip().lower()} twice")
+            try:
+                found[key] = int(value.strip())
+            except ValueError:
+                raise ValueError(f"unreadable rusage line: {line.strip()}") from None
+    missing = [label.lower() for label, key in names.items() if key not in found]
+    if missing:
+        raise ValueError(f"the log gives no {' or '.join(missing)}")
+    if min(found.values()) < 1:
+        raise ValueError("the log shows no transient step")
+    return found
 
 
 def read_registers(time, data, vdd):
@@ -308,7 +363,7 @@ def pin_groups():
     return {group for level in LEVELS for group in level_pins(level).values()}
 
 
-def impedance_deck(env, codes, temperatures=()):
+def impedance_deck(env, codes, gates, temperatures=()):
     vdd = env["vdd"]
     lines = [f"* mobstak output impedance at the calibrated codes on the IP's rails, {env['name']}",
              f".include {env['header']}", f".include {env['netlist']}", f".include {ROOT / 'spice/regulators.sp'}",
@@ -331,13 +386,17 @@ def impedance_deck(env, codes, temperatures=()):
         for rail in ("vr1", "vr2"):
             lines.append(f"i{rail}{tag} 0 {rail}{tag} ac 0")
         nodesets.append(rail_nodeset(vdd, tag))
+        gate_voltages = " ".join(f"v(xregulators{tag}.{node})={gates[node]:.6f}" for node in PASS_GATES)
+        nodesets.append(f".nodeset {gate_voltages}")
 
     # Only the vectors that the runs read are kept, because six transmitters' every node take gigabytes.
     saved = {f"i({source})" for _, _, source, _, _ in single}
     saved |= {f"v({pin})" for _, _, _, pin, _ in single} | {f"v({rail})" for _, _, _, _, rail in single}
     saved |= {f"v({rail}_{level})" for level in LEVELS for rail in ("vr1", "vr2")}
-    lines += ["", *nodesets, f".save {' '.join(sorted(saved))}", ".options klu", ".control", "set wr_singlescale",
-              "set wr_vecnames", "op"]
+    # From the pass gates of the calibration temperature the shifted ones take 110 to 130 iterations at tt, more
+    # than the direct attempt's default of 100.
+    lines += ["", *nodesets, f".save {' '.join(sorted(saved))}", ".options klu itl1=300", ".control",
+              "set wr_singlescale", "set wr_vecnames", "op"]
     for group, _, source, pin, rail in single:
         lines += [f"let ohms = abs(v({pin}) - v({rail})) / abs(i({source}))", f"echo r {group} $&ohms"]
 
@@ -361,10 +420,11 @@ def impedance_deck(env, codes, temperatures=()):
         lines.append(f"wrdata {rail}.txt " + " ".join(f"v({rail}_{level})" for level in pam))
         lines += [f"alter @i{rail}_{level}[acmag] = 0" for level in pam]
 
-    # the same codes with the die warmer or colder
+    # The same codes with the die warmer or colder. ngspice solves the operating point again for every ac, so the
+    # shifted temperatures need no op of their own.
     lines += [f"alter @{source}[acphase] = 0" for _, side, source, _, _ in single if side == "n"]
     for temperature in temperatures:
-        lines += [f"option temp={temperature:g}", "op"]
+        lines.append(f"option temp={temperature:g}")
         lines += one_side_runs(single, f"zt {temperature:g}")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -594,11 +654,13 @@ def zq(sweep=False):
     log, cpu_parked = run(folder, "parked", parked_deck(env))
     try:
         parked = parked_resistors(log)
+        gates = pass_gates(log)
     except ValueError as error:
         sys.exit(f"bench zq: {error}, see {folder / 'parked.log'}")
     (folder / "pattern.txt").write_text(clock_pattern())
-    _, cpu_calibration = run(folder, "calibration", calibration_deck(env, parked))
+    log, cpu_calibration = run(folder, "calibration", calibration_deck(env, parked))
     try:
+        effort = transient_effort(log)
         raw = rawfile.read(folder / "calibration.raw")
         data = {name[2:-1]: values for name, values in raw.items() if name.startswith("v(")}
         registers, finish = read_registers(raw["time"], data, env["vdd"])
@@ -617,7 +679,7 @@ def zq(sweep=False):
         sys.exit(f"bench zq: {error}")
     if sweep:
         temperatures = [temperature for temperature in SWEEP if temperature != own]
-    log, cpu_impedance = run(folder, "impedance", impedance_deck(env, codes, temperatures))
+    log, cpu_impedance = run(folder, "impedance", impedance_deck(env, codes, gates, temperatures))
     try:
         table = read_impedances(log)
         large_signal = read_impedances(log, "r")
@@ -652,6 +714,8 @@ def zq(sweep=False):
         figures[f"{rail}_peak_ohm"] = ohms
         figures[f"{rail}_peak_mhz"] = frequency / 1e6
     figures.update({f"parked_{name}_ohm": ohms for name, ohms in parked.items()})
+    figures["zq_calibration_iterations"] = effort["iterations"]
+    figures["zq_calibration_timepoints"] = effort["timepoints"]
     figures["cpu_s"] = cpu_parked + cpu_calibration + cpu_impedance
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -584,3 +584,56 @@ def test_row_figures_refuse_non_finite_or_missing_levels():
         zqbench.impedance_figures(lacking, good, shifted)
     with pytest.raises(ValueError):
         zqbench.impedance_figures(good, good, {})
+
+
+# CALIBRATION EFFORT
+RUSAGE = """Total iterations = 27519
+Transient iterations = 26858
+Circuit Equations = 3455
+Transient timepoints = 6648
+Accepted timepoints = 5869
+Rejected timepoints = 779
+"""
+
+
+def test_transient_effort_reads_the_rusage_lines():
+    assert zqbench.transient_effort("tran simulation interrupted\n" + RUSAGE) == {
+        "iterations": 26858, "timepoints": 6648}
+
+
+def test_transient_effort_refuses_a_missing_or_garbled_log():
+    with pytest.raises(ValueError, match="no transient iterations or transient timepoints"):
+        zqbench.transient_effort("Total iterations = 27519\n")
+    with pytest.raises(ValueError, match="no transient timepoints"):
+        zqbench.transient_effort(RUSAGE.replace("Transient timepoints", "Timepoints"))
+    with pytest.raises(ValueError, match="unreadable"):
+        zqbench.transient_effort(RUSAGE.replace("= 26858", "= 2.6e4"))
+    with pytest.raises(ValueError, match="twice"):
+        zqbench.transient_effort(RUSAGE + RUSAGE)
+    with pytest.raises(ValueError, match="no transient step"):
+        zqbench.transient_effort(RUSAGE.replace("= 6648", "= 0"))
+
+
+# PASS GATES OF THE PARKED DECK
+GATES_LOG = """park_i vr2 -0.00142
+pass_gate xmid.pg 0.818433
+pass_gate xsrc.gate 1.37678
+pass_gate xsnk.gate 0.79832
+"""
+
+
+def test_pass_gates_are_read_by_node():
+    assert zqbench.pass_gates(GATES_LOG) == {"xmid.pg": 0.818433, "xsrc.gate": 1.37678, "xsnk.gate": 0.79832}
+
+
+def test_pass_gates_refuse_a_missing_or_garbled_line():
+    with pytest.raises(ValueError, match="lacks the pass gate xsnk.gate"):
+        zqbench.pass_gates(GATES_LOG.replace("pass_gate xsnk.gate 0.79832\n", ""))
+    with pytest.raises(ValueError, match="parked stack"):
+        zqbench.pass_gates(GATES_LOG.replace("1.37678", "v(xregulators.xsrc.gate)"))
+    with pytest.raises(ValueError, match="parked stack"):
+        zqbench.pass_gates(GATES_LOG.replace("0.818433", "nan"))
+    with pytest.raises(ValueError, match="parked stack"):
+        zqbench.pass_gates(GATES_LOG + "pass_gate xmid.pg 0.9\n")
+    with pytest.raises(ValueError, match="parked stack"):
+        zqbench.pass_gates(GATES_LOG.replace("pass_gate xmid.pg 0.818433", "pass_gate xmid.pg"))
