@@ -390,6 +390,18 @@ Impedance deck out of memory
    about 2.3 GB, and with seven lanes of 2.4 GB each beside it the machine's 24 GB ran out and lanes were killed. It
    now keeps only the currents and voltages that its runs read (about 1.1 GB for the bench's largest process).
 
+Calibration deck tolerances that moved decisions
+   The XSPICE devices of the calibration deck make ngspice cut its truncation tolerance to 1, and at tt the deck
+   took 38,971 Newton iterations and 11,377 time points. Back at the default of 7 it took 28,085, but the
+   comparator's latch then decided wrongly at up to 10 mV of input, so lsd_src ended at code 12 and nrz_dn, hsd_dn
+   and lsd_snk one code off (8, 6 and 9 against 7, 7 and 8). At 3 the pair of decisions of lsd_snk at 0.4 to 0.6 mV of
+   input turned and left code 7. Device bypass, which skips a device whose voltages have hardly moved, moved hsd_dn to
+   code 6 on its own and took 7% more iterations, and with a tolerance of 7 it still moved two codes, so it was
+   not taken. The deck now runs at a tolerance of 2 with a 4 ns step ceiling, which takes all 38 decisions of the
+   tt run as before in 30,335 iterations. A decision within about 1 mV of a trip still depends on the tolerance, so
+   a code next to such a trip is good to one step. Figures from scratch copies of the deck on the schematic with
+   the extracted stack, at tt.
+
 Calibrated band and temperature
    With ideal rails the calibrated errors of every level, corner and sample lay from -5.1 to +6.9% around a mean of
    +0.8% (whole sign-off run on commit bef9e6d), and the largest error of each run was positive in 12 of 13 runs. On
