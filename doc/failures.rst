@@ -402,6 +402,20 @@ Calibration deck tolerances that moved decisions
    a code next to such a trip is good to one step. Figures from scratch copies of the deck on the schematic with
    the extracted stack, at tt.
 
+Impedance deck operating points
+   Every ac analysis of the impedance deck solves its operating point again from scratch, and at tt each of the
+   thirteen (an op and six ac runs at the calibration temperature, an op and two ac runs at each shifted one) fell
+   back on gmin stepping, about 1000 Newton iterations and 10 CPU seconds apiece, 145 CPU seconds for the deck. The
+   ops at the shifted temperatures are gone, because the ac runs after them solve their own. Node sets on the three
+   pass gates of each level, from the parked deck's operating point, let every operating point at tt converge
+   directly in 60 to 130 iterations with a first attempt of 300 instead of 100, and the deck took 54 CPU seconds
+   with every figure within 0.003%. The same node sets did not help everywhere. In one ss_hot mismatch sample two of
+   nine operating points converged directly, and at ss_hot without mismatch none did, even with 1000 iterations.
+   Node sets on all 34 nodes of the bias block and regulators converged in about 30 iterations at tt and at ss_hot
+   without mismatch, but in no operating point of either ss_hot mismatch sample, because each regulator instance
+   draws its own mismatch and the amplifiers' inner nodes then differ between the parked deck and the levels, so
+   only the pass gates were kept.
+
 Calibrated band and temperature
    With ideal rails the calibrated errors of every level, corner and sample lay from -5.1 to +6.9% around a mean of
    +0.8% (whole sign-off run on commit bef9e6d), and the largest error of each run was positive in 12 of 13 runs. On

@@ -97,7 +97,9 @@ PARKED_PATHS = {"nrz_up": ("vdd", "txn_p"), "nrz_dn": ("txn_n", "vm"), "hsd_up":
                 "hsd_dn": ("txp_n", "vss"), "s1": ("vr1", "vr2")}
 
 # The impedance deck's operating points start from the parked deck's pass gates, which every level shares to
-# within a few mV. Without them each of its operating points falls back on gmin stepping, about 1000 iterations.
+# within about 15 mV. Without them each of its operating points falls back on gmin stepping, about 1000 iterations.
+# With them every one converged directly at tt and in one ss_hot mismatch sample, but two of nine did in the other
+# and none at ss_hot without mismatch, where each then took 200 iterations more than before.
 PASS_GATES = ["xmid.pg", "xsrc.gate", "xsnk.gate"]
 
 
