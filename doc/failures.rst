@@ -398,9 +398,10 @@ Calibration deck tolerances that moved decisions
    input turned and left code 7. Device bypass, which skips a device whose voltages have hardly moved, moved hsd_dn to
    code 6 on its own and took 7% more iterations, and with a tolerance of 7 it still moved two codes, so it was
    not taken. The deck now runs at a tolerance of 2 with a 4 ns step ceiling, which takes all 38 decisions of the
-   tt run as before in 30,335 iterations. A decision within about 1 mV of a trip still depends on the tolerance, so
-   a code next to such a trip is good to one step. Figures from scratch copies of the deck on the schematic with
-   the extracted stack, at tt.
+   tt run as before in 30,335 iterations. A decision within a few mV of a trip still depends on the tolerance, so
+   a code next to such a trip is good to one step. In the second ss_hot mismatch sample nrz_dn now ends at code 12
+   against 11, from a decision at 2.4 mV of input that the deck at a tolerance of 1 took against the input's sign.
+   Figures from scratch copies of the deck on the schematic with the extracted stack.
 
 Impedance deck operating points
    Every ac analysis of the impedance deck solves its operating point again from scratch, and at tt each of the
@@ -408,9 +409,10 @@ Impedance deck operating points
    back on gmin stepping, about 1000 Newton iterations and 10 CPU seconds apiece, 145 CPU seconds for the deck. The
    ops at the shifted temperatures are gone, because the ac runs after them solve their own. Node sets on the three
    pass gates of each level, from the parked deck's operating point, let every operating point at tt converge
-   directly in 60 to 130 iterations with a first attempt of 300 instead of 100, and the deck took 54 CPU seconds
-   with every figure within 0.003%. The same node sets did not help everywhere. In one ss_hot mismatch sample two of
-   nine operating points converged directly, and at ss_hot without mismatch none did, even with 1000 iterations.
+   directly in 60 to 124 iterations with a first attempt of 300 instead of 100, and the deck took 54 CPU seconds
+   with every figure within 0.02%. The same node sets do not help everywhere. Every operating point of the first
+   ss_hot mismatch sample converged directly, two of nine of the second, and none at ss_hot without mismatch, even
+   with 1000 iterations, and each that falls back now costs 200 iterations more.
    Node sets on all 34 nodes of the bias block and regulators converged in about 30 iterations at tt and at ss_hot
    without mismatch, but in no operating point of either ss_hot mismatch sample, because each regulator instance
    draws its own mismatch and the amplifiers' inner nodes then differ between the parked deck and the levels, so
