@@ -105,7 +105,7 @@ lint:
 LANE_RUN := build/signoff/mobstak.sim.lane/spec/lane/tt
 lane: all
 	@echo "bench lane at tt without mismatch samples: the model's calibration, the start state, a transient of"
-	@echo "76.5 ns of the whole transmitter and both channels, then the measurement; about 8 CPU minutes on one core"
+	@echo "75.5 ns of the whole transmitter and both channels, then the measurement; about 8 CPU minutes on one core"
 	@echo "its stages appear in $(LANE_RUN)/command.log as they start and end"
 	signoff sim signoff/mobstak.toml lane --corner tt --samples 0 | tee build/lane.log
 	@grep '^lane: ' $(LANE_RUN)/command.log

@@ -504,8 +504,15 @@ Review of the calibrated, redrawn lane
    * - R4
      - The sign-off grew to about 360 CPU minutes, which a 2-core machine cannot run within CI's limit.
      - high
-     - Not built yet.
-     - Not covered yet.
+     - The lane and the serialiser run at the default truncation tolerance (``set xtrtol=7``) with a tanh-of-sine
+       bench clock, start after the word domain's release from stated divider and inductor states, and simulate
+       75.5 ns instead of 88.5. Bench zq calibrates at a tolerance of 2 with a 4 ns step ceiling, because 7 turned
+       the comparator's decisions, and its impedance deck starts each operating point from the parked deck's pass
+       gates. Device bypass is off, because it moved VM's mean by 5 mV.
+     - Rows ``lane_iterations`` (at most 20,000 at tt) and ``zq_calibration_iterations`` (at most 27,000 at tt,
+       open in ``signoff/pending`` at 30,335), bench lane's and bench zq's printed CPU seconds, the Icarus test of
+       the release pulses in ``tb/tb_cosim_start.sv``, the comparison runs in the README's run-time section and
+       ``.ci/run``'s wall time on 8 cores and held to 2.
    * - R5
      - The phase-margin sweeps collected each load's margin in a list, so a load whose measure failed dropped out and
        the row judged the others.

@@ -300,31 +300,39 @@ Second MIM layer on the die decoupling
    commit ae45396, the lane on the schematic with the extracted stack. The lane was not run at the other corners,
    where the impedance above 80 MHz fell by as much as at ss_hot or more.
 
-Lane run time (open)
-   The lane is over the 8 CPU minutes planned. About 2900 BSIM4 devices are evaluated about five times per time
-   point, at about 100 time points per nanosecond, and that sets the time.
+Lane run time
+   The lane was over the 8 CPU minutes planned. About 2900 BSIM4 devices are evaluated about five times per time
+   point, and the step and the simulated time set the rest.
 
    - Solver and start: the default solver took about 36 CPU seconds per simulated nanosecond and KLU about a third
-     of that. The operating point needed six CPU minutes of gmin stepping, so the lane now solves the analog
-     operating point and a 2 ns run of the clocks and serialisers first and starts from both with uic, which takes
-     the start to one or two CPU minutes.
+     of that. The operating point needed six CPU minutes of gmin stepping, so the lane solves the analog operating
+     point and a 2 ns run of the clocks and serialisers first and starts from both with uic.
    - Tolerances: a relative tolerance of 0.2% and a charge tolerance of 0.1 pC halve the time points (73 against
-     152 CPU seconds on a 10 ns slice at tt). The far end moved by 2.7 mV rms after a 3 ps shift and the PAM4 eye
-     height by 3 mV, but the PAM4 eye width moved from 0.648 to 0.719 UI, so that figure is good to about 0.07 UI.
-   - Step limit: 40 ps instead of 20 gave nothing more. A truncation tolerance of 20 instead of 7 left every time
-     point of the first 35 ns unchanged.
-   - Device bypass saved 14% of the first 35 ns at tt but moved the far end by up to 6.8 mV, so it was not taken.
-   - Solver options one at a time, judged by Newton iterations because two equal runs took 328 and 398 CPU
-     seconds on the shared machine: vntol of 1e-4 saved 5.6% and moved the far end 3.1 mV, abstol changed no step,
+     152 CPU seconds on a 10 ns slice at tt). The far end moved by 2.7 mV rms after a 3 ps shift.
+   - A truncation tolerance of 20 instead of 7 left every time point unchanged, because the XSPICE devices make
+     ngspice cut it to 1 whatever the deck sets. Only ``set xtrtol`` reaches it.
+   - Solver options one at a time: vntol of 1e-4 saved 5.6% and moved the far end 3.1 mV, abstol changed no step,
      Gear took 24% more iterations and moved the far end by up to 40 mV, and xmu below 0.5 saved up to 13% but
      moved it by 14 to 69 mV because both damp the channel ladders' ringing. None was taken.
+   - Device bypass saved 14% of the CPU time per iteration but moved VM's mean from -0.24 to +4.7 mV and the energy
+     per bit by 3.9% over the whole run at tt, because it skips the regulators' slowly moving amplifiers. It was
+     not taken.
 
-   Reading and expanding the 544,000-line netlist takes about 30 s of each run, and a deck without the channels
-   still took 95% of the time points, so the channels do not set the step. The first PRBS symbol reaches the far end
-   41 to 44 UI after the start, so the compared window starts at 48 UI and each lane simulates 177 UI. The lane's own
-   runs took 665 to 759 CPU seconds in the clean-clone run on commit 4df52e1 (``.ci/run`` 1785 s) and 1184 to 1460
-   CPU seconds in the run that the README's results table names (``.ci/run`` 3990 s), on a machine where the stack
-   before the redraw took 1137 CPU seconds at tt.
+   What was taken, on whole runs at tt with the deck otherwise unchanged: ``set xtrtol=7`` took the Newton
+   iterations from 41,864 to 25,752 and the rejected points from 2,027 to 42, because the step then sits at its
+   20 ps ceiling. A bench clock built from a tanh of a sine took them to 22,359, because each corner of the PULSE
+   clock was a breakpoint. Starting after the word domain's release took 13 ns of idle preamble off the 88.5 ns
+   run, and the lane at tt now takes 19,607 iterations over 75.5 ns. The README's run-time section gives the
+   figures of each step against the old settings and a reference run at tighter tolerances.
+
+Start after release at ss_cold
+   The first lane that started after the word domain's release did so at tt, where the dividers left their
+   2 ns settling run with clk_ser falling and clk_word rising. At ss_cold the same run left clk_ser high, so the
+   bridge's release pulses ended with a clk_ser edge the logic did not expect, no PRBS7 alignment was found and
+   381 symbols were in error. The dividers had started from 0 V and settled to a state of their own at each
+   corner (at ss_cold one divider output stood at 0.53 V after 2 ns). Every divider and the clock receiver's
+   outputs now start at a stated state that the settling run holds, and the four locked corners end it in the same
+   state. The first clk_ser rise then comes 0.5 to 0.7 ns after the start and takes the first word.
 
 Serialiser settling at ss
    The 4:2 stage's inputs move one divider, one latch-mux and (on the PAM4 path) one one-hot delay after the edge

@@ -7,7 +7,7 @@ from mobstak import legs, measure, model, prbs, rawfile
 from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
 
 UI = 500e-12
-PREAMBLE_UI = 22  # the first PRBS symbol reaches the far end 15 to 18 UI after the start
+PREAMBLE_UI = 22  # the first PRBS symbol reaches the far end 15 to 16 UI after the start
 COMPARED = 127
 RESET_RELEASE = 30e-12  # inside the logic bridge's release pulses
 TERMINATION_OHM = 100
@@ -330,8 +330,9 @@ def lane_deck(env, stop, state, currents):
         f".tran {STEP:.3e} {stop:.4e} 0 {MAX_STEP:.3e} uic",
         ".control",
         "set filetype=binary",
-        "* ngspice cuts the truncation tolerance to 1 for a deck with XSPICE devices, and the channels' ladders",
-        "* then set the step. The default of 7 holds every figure of the lane.",
+        "* ngspice cuts the truncation tolerance to 1 for a deck with XSPICE devices. Back at its default of 7 the",
+        "* step sits at the 20 ps ceiling, which halves the Newton iterations, and RLM reads about 0.006 below a",
+        "* run at 1 with the default tolerances.",
         "set xtrtol=7",
         "run",
         "rusage all",

@@ -199,12 +199,73 @@ Notes on the measurements:
   0.4 ns at ff, which the flow constrains (see doc/flow.rst). In bench `flow` on commit 2f04c14 the routed logic
   reached 1.98 to 2.01 ns at the kit's slow Liberty corner and 0.58 ns at its fast one, and 0.92 to 1.03 ns at the
   typical one.
-- The lane's own ngspice runs take 663 to 773 CPU seconds in the run above, seven lanes side by side on 8 cores, of
-  which the start state takes 16 to 58 s. The calibration on the model and its block decks run before them and are
-  not counted there. The plan's 8 minutes are not met (see `signoff/pending` and the design failure notes). Bench
-  `zq` takes 180 to 280 CPU seconds a run. That `.ci/run` took 1945 s of wall time on 8 cores, and `.ci/run` prints
-  its own wall time at the end. In the clean-clone run on commit d0c05c3 the lane took 1184 to
-  1460 CPU seconds and `.ci/run` 3990 s.
+- The lane and bench `zq` run times are in the run-time section below.
+
+### Run time
+
+Bench `lane` simulates 75.5 ns at each corner. The logic bridge takes the logic through its reset and the word
+domain's release in the first 80 ps, the first clk_ser edge takes the first word, and 127 symbols per lane are
+compared from 11 ns (22 UI). The start state fixes the state of every clock divider, the package inductors and
+every channel inductor, so the far end starts settled. The deck runs at ngspice's default truncation tolerance
+(`set xtrtol=7`, which ngspice otherwise cuts to 1 for a deck with XSPICE devices) with a 20 ps step ceiling, and
+its bench clock is a tanh of a sine, which crosses and slews like the 50 ps PULSE edges it replaces but has no
+breakpoints. Device bypass is off. Row `lane_iterations` holds the Newton iterations at tt to 20,000.
+
+The settings were compared on whole lane runs at tt, each a copy of the lane deck of the clean-clone run on
+commit 303cc31 with one change (88.5 ns with the old 48 UI preamble), on the schematic with the extracted stack.
+CPU seconds are ngspice's analysis time with two to eight runs side by side on the shared machine, so only the
+iterations compare exactly. The rms column is the far end's PAM4 difference from the reference run over the
+compared window, after the best time shift (given in brackets).
+
+| deck | iterations | time points | rejected | CPU s | NRZ eye mV | PAM4 eye mV | RLM | VM mean mV | energy pJ/bit | settle_final % | rms mV |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| before: tolerance cut to 1, PULSE clock | 41,864 | 8,507 | 2,027 | 592 | 635.0 | 141.9 | 0.963 | -0.24 | 8.17 | 48.0 | 2.3 (-3 ps) |
+| `xtrtol=7` | 25,752 | 5,487 | 42 | 434 | 631.6 | 147.7 | 0.955 | -0.26 | 8.18 | 47.6 | 6.6 (3 ps) |
+| `xtrtol=7`, sine clock | 22,359 | 4,527 | 28 | 376 | 631.2 | 147.3 | 0.955 | -0.26 | 8.19 | 47.9 | 6.9 (12 ps) |
+| `xtrtol=7`, bypass | 25,708 | 5,476 | 42 | 374 | 629.3 | 147.0 | 0.951 | +4.65 | 8.49 | 47.5 | 6.7 (3 ps) |
+| `xtrtol=7`, sine clock, bypass | 22,355 | 4,525 | 24 | 322 | 628.8 | 146.5 | 0.953 | +5.53 | 8.35 | 48.0 | 7.0 (12 ps) |
+| sine clock alone | 38,652 | 7,408 | 2,095 | 645 | 634.5 | 141.1 | 0.967 | -0.25 | 8.17 | 48.1 | 2.7 (4 ps) |
+| `xtrtol=7`, sine clock, 10 ps ceiling | 36,551 | 8,936 | 0 | 611 | 635.5 | 144.7 | 0.963 | -0.24 | 8.17 | 47.8 | 1.5 (2 ps) |
+| tolerance 1, default reltol and chgtol, PULSE clock | 74,204 | 14,977 | 5,314 | 1215 | 636.7 | 147.4 | 0.961 | -0.24 | 8.16 | 47.8 | 0.5 (-6 ps) |
+| reference: as above with the sine clock and a 10 ps ceiling | 69,250 | 13,945 | 4,773 | 1136 | 637.0 | 147.4 | 0.961 | -0.24 | 8.17 | 47.8 | 0 |
+| kept: `xtrtol=7`, sine clock, start after release, 75.5 ns | 19,607 | 3,991 | 24 | 358 | 630.8 | 147.0 | 0.955 | -0.26 | 8.18 | 47.9 | 6.9 (12 ps) |
+
+- With the default tolerance the step sits at its 20 ps ceiling almost everywhere (about 52 points per ns), so
+  the iterations halve. The far end then lies 6.6 to 6.9 mV rms from the reference and 12 ps later. The PAM4 eye
+  moves by +3.6% and RLM by -0.008 against the old deck, more than the 1% and 0.003 aimed at. The PAM4 eye rests
+  on one symbol of the upper eye and moves by several mV with any change of the step sequence: the old deck
+  itself read 3.7% below the reference. RLM reads 0.006 below the reference, and the same tolerance with a 10 ps
+  ceiling reads 0.963, so the 20 ps step sets that bias. A 10 ps ceiling would cost most of the gain, so it was
+  not kept, and RLM is read with that bias in mind.
+- Device bypass moves VM's mean by 5 mV and the energy by 2 to 4%, so it is off.
+- The start after release keeps the figures of the same settings within 0.3%, and the far end lies 1.6 mV rms
+  from the 88.5 ns run.
+
+At ss_cold the kept settings were run as a whole lane against the clean-clone run on 303cc31. With the old start
+the window began at the fifth PRBS7 symbol, and now it begins at the seventh at every corner, as it already did at
+tt. Judged on the same symbols the PAM4 eye reads 119.8 against 123.5 mV (-3.0%), RLM 0.938 against 0.930, the
+NRZ eye 596.2 against 595.1 mV, VM's mean -0.90 against -0.89 mV and the energy 7.734 against 7.735 pJ/bit, and
+the settling margins move by 0.4 points or less. On its own window the row reads 133.2 mV and RLM 0.946, because
+the first symbols no longer follow the reset symbols so closely.
+
+Bench `zq` runs its calibration deck at a truncation tolerance of 2 with a 4 ns step ceiling, starts the
+impedance deck's operating points from the parked deck's pass gates, and no longer solves an operating point that
+the ac sweeps after it solve again. On whole runs of the bench at tt against the clean-clone run on 3d35cd1, every
+code, status bit, parked resistor and return-loss figure is unchanged, the impedance errors move by 0.0004 points
+or less and the wake time by 0.08%.
+
+| calibration deck at tt | iterations | time points | rejected | codes |
+|---|---|---|---|---|
+| before: tolerance 1, 2 ns ceiling | 38,971 | 11,377 | 2,156 | as calibrated |
+| `xtrtol=7` | 28,085 | 7,102 | 874 | four codes moved |
+| `xtrtol=7`, bypass | 26,858 | 6,648 | 779 | two codes moved |
+| `xtrtol=3` | 29,685 | 7,687 | 1,145 | lsd_snk moved |
+| kept: `xtrtol=2`, 4 ns ceiling | 30,335 | 7,615 | 1,487 | as calibrated |
+
+At tolerance 7 the comparator's latch decided against its input at 3.6 to 10 mV, so row
+`zq_calibration_iterations` (at most 27,000) stays open in `signoff/pending`. The impedance deck went from 12,653
+iterations and 145 CPU s to 878 and 54 s at tt. At ss_hot without mismatch its operating points still fall back on
+gmin stepping.
 
 ## Design
 
