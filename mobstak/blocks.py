@@ -1,6 +1,6 @@
 from mobstak import legs, model
 from mobstak.lanebench import IMPEDANCE_CODES
-from mobstak.sim import corner
+from mobstak.sim import corner, cpu_seconds
 
 
 def blocks():
@@ -25,6 +25,7 @@ def blocks():
     # real-number model
     figures.update(model.model_figures(env, table, response))
 
+    figures["bench_cpu_s"] = cpu_seconds()
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

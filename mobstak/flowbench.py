@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from mobstak.sim import ROOT
+from mobstak.sim import ROOT, cpu_seconds
 
 CORNERS = ["slow", "fast"]
 CHECKS = ["setup", "hold"]
@@ -152,6 +152,7 @@ def main():
     print(f"area_um2 = {area:g}")
     print(f"utilization_pct = {utilization:g}")
     print(f"flow_seconds = {seconds:.0f}")
+    print(f"bench_cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

@@ -1,10 +1,9 @@
 import sys
-import resource
 
 import numpy as np
 
 from mobstak import legs, measure, model, prbs, rawfile
-from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
+from mobstak.sim import ROOT, SPICEINIT, corner, cpu_seconds, run_ngspice
 
 UI = 500e-12
 PREAMBLE_UI = 22  # the first PRBS symbol reaches the far end 15 to 16 UI after the start
@@ -371,12 +370,6 @@ def transient_counts(log):
     if missing:
         raise ValueError(f"the ngspice log holds no {', '.join(missing)}")
     return counts
-
-
-def cpu_seconds():
-    """CPU time of this process and of the runs it has waited for."""
-    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
-    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
 def stage(text, cpu=None):

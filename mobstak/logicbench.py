@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from mobstak import channel, model
-from mobstak.sim import ROOT
+from mobstak.sim import ROOT, cpu_seconds
 
 RESET_TARGET = "logic-reset"
 
@@ -59,6 +59,7 @@ def main():
     print(f"prbs31_symbols_per_lane = {figures.get('prbs31_symbols_per_lane', 0):g}")
     print(f"user_symbols_compared = {figures.get('user_symbols_compared', 0):g}")
     print(f"unknown_outputs = {unknown:g}")
+    print(f"bench_cpu_s = {cpu_seconds():.0f}")
 
 
 if __name__ == "__main__":

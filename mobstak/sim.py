@@ -14,6 +14,12 @@ set ngbehavior=hsa
 """
 
 
+def cpu_seconds():
+    """CPU time of this process and of the runs it has waited for."""
+    own, children = resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
 def corner():
     return {
         "name": os.environ["SIGNOFF_CORNER"],
