@@ -199,8 +199,9 @@ def deck(env, nodesets=None):
     gates = " ".join(f"v({gate})" for gate in PASS_GATES)
     lines += [
         f".save v(vm) v(vr1) v(vr2) v(vss) v(vdd) v(stack_en) {gates}",
-        "* The lane's looser reltol and chgtol let the midpoint reference drift by up to 10 mV over the run.",
-        ".options klu bypass=1",
+        "* The lane's looser reltol and chgtol let the midpoint reference drift by up to 10 mV over the run. Device",
+        "* bypass saved no iteration here and moved the rails' final levels by about 1 mV.",
+        ".options klu",
         f".tran {STEP:.3e} {stop:.6e} 0 {MAX_STEP:.3e}",
         ".control", "set filetype=binary", "run", "rusage all", "write wake.raw", ".endc", ".end",
     ]
