@@ -170,14 +170,14 @@ Operating conditions
 Measured figures
 ----------------
 
-The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-21 on commit 303cc31 (the
+The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-22 on commit abc9112 (the
 README's results table). Every bench that holds the output stack simulates its extracted netlist, and the other blocks
 are schematics with estimated wire loads. The lane runs at the codes that the logic found on the model at each corner.
 Rows whose figure starts with "model" come from the real-number model with parameters from block simulations in the
-same run. Energy at tt is 8.17 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
+same run. Energy at tt is 8.18 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
 impedance after calibration on transistors is within 4.7% of 50 ohm on every level at every corner and mismatch
-sample (bench ``zq``), and every level's differential return loss is at least 13.9 dB from 1 to 500 MHz and 9.03 dB
-from 500 MHz to 1 GHz. Every row below is met. The model's eyes agree with the transistors' within 4.67 to 8.27% on
+sample (bench ``zq``), and every level's differential return loss is at least 13.9 dB from 1 to 500 MHz and 9.07 dB
+from 500 MHz to 1 GHz. Every row below is met. The model's eyes agree with the transistors' within 3.58 to 10.1% on
 the drawn stack, because the model takes each lane's pulse and the charge of every transition from a block deck of
 the final stage, the pre-drivers and the extracted stack (the channel's ideal-source pulse gave 24.0 to 41.3%, see
 the design failure notes).
@@ -201,101 +201,101 @@ the design failure notes).
      - schematic, extracted stack
    * - NRZ eye height at the far-end termination, differential
      - >= 280 mV
-     - 635
-     - 595
-     - 595
-     - 672
+     - 631
+     - 596
+     - 596
+     - 665
      - schematic, extracted stack
    * - NRZ eye width at the far-end termination
      - >= 0.6 UI
-     - 0.938
-     - 0.906
-     - 0.891
-     - 0.961
+     - 0.945
+     - 0.922
+     - 0.898
+     - 0.953
      - schematic, extracted stack
    * - Smallest PAM4 eye height at the far-end termination, differential
      - >= 40 mV
-     - 142
-     - 124
-     - 124
-     - 143
+     - 147
+     - 133
+     - 133
+     - 156
      - schematic, extracted stack
    * - Smallest PAM4 eye width at the far-end termination
      - >= 0.3 UI
-     - 0.578
-     - 0.555
-     - 0.562
-     - 0.602
+     - 0.586
+     - 0.547
+     - 0.617
+     - 0.641
      - schematic, extracted stack
    * - PAM4 level-separation mismatch ratio after impedance calibration, no level trim
      - >= 0.9
-     - 0.965
-     - 0.940
-     - 0.930
-     - 0.964
+     - 0.955
+     - 0.957
+     - 0.946
+     - 0.962
      - schematic, extracted stack
    * - Midpoint regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 14.1
-     - 15.0
-     - 12.5
-     - 13.6
+     - 13.8
+     - 15.2
+     - 12.4
+     - 13.4
      - schematic, extracted stack
    * - Source regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 11.6
-     - 12.6
-     - 11.5
-     - 11.6
+     - 11.3
+     - 12.5
+     - 11.4
+     - 11.7
      - schematic, extracted stack
    * - Sink regulator ripple under PRBS7, peak to peak
      - <= 25 mV
-     - 11.1
+     - 10.9
      - 12.4
-     - 10.4
-     - 11.2
+     - 10.7
+     - 10.9
      - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7
      - -30 to 30 mV
-     - -0.246
-     - -0.393
-     - -0.892
-     - 0.245
+     - -0.261
+     - -0.438
+     - -0.913
+     - 0.179
      - schematic, extracted stack
    * - Peak-to-peak ripple of the die's VDD less its VSS under PRBS7, both lanes running
      - <= 50 mV
-     - 38.6
-     - 44.2
-     - 40.3
-     - 35.2
+     - 38.7
+     - 43.3
+     - 39.3
+     - 34.2
      - schematic, extracted stack
    * - Largest difference of model and transistor eye heights, as a share of the transistor figure
      - <= 20 %
-     - 8.27
-     - 7.04
-     - 5.14
-     - 4.67
+     - 4.51
+     - 9.15
+     - 10.1
+     - 3.58
      - model and transistors, extracted stack
    * - Settling margin of the 8:4 stage's inputs before its capturing edge, share of its 4 ns period
      - >= 25 %
-     - 76.6
+     - 76.3
      - 46.8
-     - 46.4
-     - 91.2
+     - 46.0
+     - 90.8
      - schematic, extracted stack
    * - Settling margin of the 4:2 stage's inputs before its capturing edge, share of its 2 ns period
      - >= 25 %
-     - 40.4
-     - 37.5
+     - 40.3
+     - 37.4
      - 36.8
-     - 42.5
+     - 42.4
      - schematic, extracted stack
    * - Settling margin of the final stage's inputs before its capturing edge, share of its 1 ns period
      - >= 25 %
-     - 48.0
+     - 47.9
      - 46.8
-     - 45.0
-     - 49.1
+     - 44.8
+     - 48.8
      - schematic, extracted stack
    * - NRZ eye height estimated by the model
      - >= 280 mV
@@ -397,10 +397,10 @@ the design failure notes).
      - channel model
    * - PAM4 level-separation mismatch ratio, stretch, printed only
      - >= 0.96
-     - 0.965
-     - 0.940
-     - 0.930
-     - 0.964
+     - 0.955
+     - 0.957
+     - 0.946
+     - 0.962
      - schematic, extracted stack
    * - Model estimate of log10 BER at 2 mV rms noise and 10 ps rms jitter, stretch, printed only
      - <= -12
@@ -460,10 +460,10 @@ the design failure notes).
      - schematic, extracted stack
    * - Time from stack_en rising until VR1, VR2 and VM stay within 5 mV of their final levels, one-period averages, PAM4 +3 -1 -3 +1 and NRZ 1 0 at 50 MBd
      - <= 2050 ns
-     - 921
-     - 1136
-     - 965
-     - 800
+     - 919
+     - 1141
+     - 960
+     - 701
      - schematic, extracted stack
 
 Rows judged at one corner, over mismatch samples or as a statistic are below, each with its worst figure and where it
@@ -478,7 +478,7 @@ occurred, from the same run.
      - Source
    * - Energy per aggregate bit at 6 Gb/s, serialisers, regulators and clock buffers included
      - <= 22 pJ/bit
-     - 8.17 (tt)
+     - 8.18 (tt)
      - schematic, extracted stack
    * - Largest output impedance error from 50 ohm on every level, after calibration, comparator offset included
      - <= 10 %
@@ -490,11 +490,11 @@ occurred, from the same run.
      - schematic, extracted stack
    * - Worst differential return loss against 100 ohm from 1 to 500 MHz, every level, on the IP's rails
      - >= 10 dB
-     - 13.9 (ss_cold sample 3)
+     - 13.9 (ss_hot sample 3)
      - schematic, extracted stack
    * - Worst differential return loss against 100 ohm from 500 MHz to 1 GHz, every level, on the IP's rails
      - >= 8 dB
-     - 9.03 (ss_cold sample 3)
+     - 9.07 (ss_hot sample 3)
      - schematic, extracted stack
    * - Calibrations on transistors that raised a status or end bit or did not end with done, mismatch samples
      - <= 0 flags
@@ -514,11 +514,11 @@ occurred, from the same run.
      - schematic, extracted stack
    * - PAM4 level-separation mismatch ratio after impedance calibration, mismatch samples
      - >= 0.9
-     - 0.923 (tt sample 1)
+     - 0.938 (tt sample 1)
      - schematic, extracted stack
    * - Mean of VM less VDD/2 under PRBS7, mismatch samples
      - -30 to 30 mV
-     - -1.00 (tt sample 3)
+     - -1.11 (tt sample 3)
      - schematic, extracted stack
    * - Comparator input offset at 0.45 V common mode (LSD trip), swap 0, one sigma
      - <= 1.5 mV
@@ -565,8 +565,8 @@ transmitter masks at half and whole Nyquist and is claimed as no standard's. The
 towards 1 GHz, where the off HSD legs' inner nodes load both pins.
 
 The HSD up legs went back to a standard nfet_01v8 with the isolated p-well on the pin, and the decoupling to MOS and
-cap_mim_m3_1 alone (layout note, design failure notes). The table sets the run of the tables above beside the
-clean-clone run on commit d0c05c3, which held a low-threshold HSD up switch and a second MIM layer. The return loss is
+cap_mim_m3_1 alone (layout note, design failure notes). The table sets the clean-clone run on commit 303cc31 beside
+the one on commit d0c05c3, which held a low-threshold HSD up switch and a second MIM layer. The return loss is
 the worst level, corner and mismatch sample of each run.
 
 .. list-table::
@@ -659,7 +659,7 @@ calibrated codes with the pins into 100 ohm and the channel's copper (schematic 
 Energy
 ------
 
-The lane takes 8.17 pJ per aggregate bit at tt (49.0 mW from 1.8 V over the compared window, run of the tables above,
+The lane takes 8.18 pJ per aggregate bit at tt (49.1 mW from 1.8 V over the compared window, run of the tables above,
 schematic with the extracted stack). The numpy budget (``make budget``) counts every device of the netlists as
 switching once per UI at its own load, so it is an upper bound for the pre-drivers. The measured column comes from a
 copy of the lane deck at tt with an ammeter on each block's supply, run before S1 became a copy of the LSD path and
@@ -692,12 +692,12 @@ vreg_snk's standing current, which adds 101 uA; it is not part of the sign-off r
      - 46.8
    * - Whole lane, sign-off run
      -
-     - 49.0 (8.17 pJ/bit)
+     - 49.1 (8.18 pJ/bit)
 
 The regulators measure far above their budget because the budget counts the ladder, the bias and the amplifiers at
 ten times their mirrored bias, while vreg_mid's class-A stage sinks a fixed 2.8 mA. The pre-drivers measure about
 half their budget, because a PRBS7 line switches on about half of the UI. The blocks of the ammeter copy add up to
-2.2 mW less than the whole lane of the sign-off run, which also holds the logic's output buffers and the decoupling's
+2.3 mW less than the whole lane of the sign-off run, which also holds the logic's output buffers and the decoupling's
 leakage.
 
 Layout
@@ -790,8 +790,10 @@ Known limits
 ------------
 
 The open design items are listed in ``signoff/pending`` and described in the design failure notes. The lane's own
-simulation takes 11.1 to 12.9 CPU minutes against the 8 planned, and the clean-clone ``.ci/run`` took 1945 s, just
-over the 30 minutes aimed at. The stack wake is judged with symbols at 50 MBd, and a faster pattern is still open.
+simulation takes 6 to 7 CPU minutes a corner, and the clean-clone ``.ci/run`` took 1739 s on 8 cores. Bench zq's
+calibration transient takes 30,335 Newton iterations at tt against the 27,000 aimed at, because each of three
+looser settings turned comparator decisions. The stack wake is judged with symbols at 50 MBd, and a faster pattern
+is still open.
 Only the output stack is drawn, so the other blocks' figures include no layout parasitics beyond the estimated wire
 loads. The logic routes through the stock flow without a violation and meets setup and hold at the kit's slow and
 fast Liberty corners, but the flow's own LVS does not work as installed, so the logic's layout has had no LVS or

@@ -24,11 +24,13 @@ lane around the real logic finds the codes that the transistor lane runs with.
 ## Results
 
 Every figure below comes from one whole sign-off run, `signoff run signoff/mobstak.toml` inside the clean-clone
-`.ci/run` of 2026-12-21 on commit 303cc31. The output stack is drawn, and every bench that holds it simulates its
+`.ci/run` of 2026-12-22 on commit abc9112. The output stack is drawn, and every bench that holds it simulates its
 extracted netlist (capacitance only, `doc/layout.rst`). The other blocks are schematics with estimated wire loads.
 The source column says whether a figure comes from the transistors (schematic, with the extracted stack where the
 bench holds it), from the real-number model (whose parameters come from block simulations at the same corner in the
-same run) or from the RTL. Rows marked pending stand in `signoff/pending` with their reasons. The lane ran 127
+same run) or from the RTL. Rows marked pending stand in `signoff/pending` with their reasons. Row
+`zq_calibration_iterations` is the one item that misses, so this configuration ended SIGNOFF OPEN (60 of 61 items,
+4 of 4 faults caught), and the stack's own configuration ended SIGNOFF PASS. The lane ran 127
 symbols per lane per corner (381 bits at each corner, both lanes at once) at the codes that the logic found on the
 model, and three mismatch samples at tt for the rows with samples. A short run proves no low error rate, so the
 model's BER is an estimate at 2 mV rms noise and 10 ps rms jitter. The crossed corners are in `doc/corners.rst`,
@@ -40,20 +42,20 @@ from the schematic stack.
 | prbs_corners | <= 0 bits | 0 | 0 (tt) | schematic, extracted stack | met |
 | nrz_symbols | >= 127 symbols | 127 | 127 (tt) | schematic, extracted stack | met |
 | pam4_symbols | >= 127 symbols | 127 | 127 (tt) | schematic, extracted stack | met |
-| nrz_eye_height | >= 280 mV | 635 | 595 (ss_hot) | schematic, extracted stack | met |
-| nrz_eye_width | >= 0.6 UI | 0.938 | 0.891 (ss_cold) | schematic, extracted stack | met |
-| pam4_eye_height | >= 40 mV | 142 | 124 (ss_cold) | schematic, extracted stack | met |
-| pam4_eye_width | >= 0.3 UI | 0.578 | 0.555 (ss_hot) | schematic, extracted stack | met |
-| rlm | >= 0.9 | 0.965 | 0.930 (ss_cold) | schematic, extracted stack | met |
-| rlm_mismatch | >= 0.9 |  | 0.923 (tt sample 1) | schematic, extracted stack | met |
-| rlm_stretch | >= 0.96 | 0.965 | 0.930 (ss_cold) | schematic, extracted stack | stretch, printed only |
-| vm_ripple | <= 25 mV | 14.1 | 15.0 (ss_hot) | schematic, extracted stack | met |
-| source_ripple | <= 25 mV | 11.6 | 12.6 (ss_hot) | schematic, extracted stack | met |
-| sink_ripple | <= 25 mV | 11.1 | 12.4 (ss_hot) | schematic, extracted stack | met |
-| vm_mean | -30 to 30 mV | -0.246 | -0.892 (ss_cold) | schematic, extracted stack | met |
-| vm_mean_mismatch | -30 to 30 mV |  | -1.00 (tt sample 3) | schematic, extracted stack | met |
-| energy | <= 22 pJ/bit | 8.17 | 8.17 (tt) | schematic, extracted stack | met |
-| model_agreement | <= 20 % | 8.27 | 8.27 (tt) | model and transistors, extracted stack | met |
+| nrz_eye_height | >= 280 mV | 631 | 596 (ss_hot) | schematic, extracted stack | met |
+| nrz_eye_width | >= 0.6 UI | 0.945 | 0.898 (ss_cold) | schematic, extracted stack | met |
+| pam4_eye_height | >= 40 mV | 147 | 133 (ss_cold) | schematic, extracted stack | met |
+| pam4_eye_width | >= 0.3 UI | 0.586 | 0.547 (ss_hot) | schematic, extracted stack | met |
+| rlm | >= 0.9 | 0.955 | 0.946 (ss_cold) | schematic, extracted stack | met |
+| rlm_mismatch | >= 0.9 |  | 0.938 (tt sample 1) | schematic, extracted stack | met |
+| rlm_stretch | >= 0.96 | 0.955 | 0.946 (ss_cold) | schematic, extracted stack | stretch, printed only |
+| vm_ripple | <= 25 mV | 13.8 | 15.2 (ss_hot) | schematic, extracted stack | met |
+| source_ripple | <= 25 mV | 11.3 | 12.5 (ss_hot) | schematic, extracted stack | met |
+| sink_ripple | <= 25 mV | 10.9 | 12.4 (ss_hot) | schematic, extracted stack | met |
+| vm_mean | -30 to 30 mV | -0.261 | -0.913 (ss_cold) | schematic, extracted stack | met |
+| vm_mean_mismatch | -30 to 30 mV |  | -1.11 (tt sample 3) | schematic, extracted stack | met |
+| energy | <= 22 pJ/bit | 8.18 | 8.18 (tt) | schematic, extracted stack | met |
+| model_agreement | <= 20 % | 4.51 | 10.1 (ss_cold) | model and transistors, extracted stack | met |
 | impedance | <= 10 % |  | 4.67 (tt sample 3) | schematic, extracted stack | met |
 | channel_loss | 2.85 to 3.15 dB | 3.00 | 3.00 (tt) | channel model | met |
 | model_nrz_eye_height | >= 280 mV | 634 | 600 (ss_cold) | model, from blocks with the extracted stack | met |
@@ -66,9 +68,9 @@ from the schematic stack.
 | hold_slack | >= 0 ns | | 0.13 (slow and fast Liberty) | routed logic, slow and fast Liberty | met |
 | route_violations | <= 0 violations | | 0 | routed logic | met |
 | parked_vm_offset | -30 to 30 mV | 1.68 | 2.99 (ff_cold) | schematic, extracted stack | met |
-| settle_84 | >= 25 % | 76.6 | 46.4 (ss_cold) | schematic, extracted stack | met |
-| settle_42 | >= 25 % | 40.4 | 36.8 (ss_cold) | schematic, extracted stack | met |
-| settle_final | >= 25 % | 48.0 | 45.0 (ss_cold) | schematic, extracted stack | met |
+| settle_84 | >= 25 % | 76.3 | 46.0 (ss_cold) | schematic, extracted stack | met |
+| settle_42 | >= 25 % | 40.3 | 36.8 (ss_cold) | schematic, extracted stack | met |
+| settle_final | >= 25 % | 47.9 | 44.8 (ss_cold) | schematic, extracted stack | met |
 | leg_linearity | <= 3 % | 0.896 | 1.06 (ss_cold) | schematic, extracted stack | met |
 | vm_current_step | <= 0.2 mA | 0.0587 | 0.0777 (ff_cold) | schematic, extracted stack | met |
 | source_sink_current_step | <= 0.1 mA | 0.0102 | 0.0134 (ff_cold) | schematic, extracted stack | met |
@@ -87,23 +89,25 @@ from the schematic stack.
 | zq_wake | <= 2048 ns | 981 | 1007 (ff_cold) | schematic | met |
 | stack_off_gate | <= 50 mV | 0.00821 | 0.00938 (ff_cold) | schematic, extracted stack | met |
 | powerup_leg_current | <= 10000 nA | 439 | 1233 (ss_hot) | schematic, extracted stack | met |
-| stack_wake | <= 2050 ns | 921 | 1136 (ss_hot) | schematic, extracted stack | met |
+| stack_wake | <= 2050 ns | 919 | 1141 (ss_hot) | schematic, extracted stack | met |
 | vm_handoff | <= 30 mV | 16.0 | 17.5 (ss_hot) | schematic | met |
-| die_supply_ripple | <= 50 mV | 38.6 | 44.2 (ss_hot) | schematic, extracted stack | met |
+| die_supply_ripple | <= 50 mV | 38.7 | 43.3 (ss_hot) | schematic, extracted stack | met |
 | impedance_typical | <= 10 % | 3.08 | 3.08 (tt) | schematic, extracted stack | met |
 | calibration_status | <= 0 flags | | 0 (every sample) | schematic, extracted stack | met |
 | calibration_status_typical | <= 0 flags | 0 | 0 (tt) | schematic, extracted stack | met |
 | model_calibration_status | <= 0 flags | 0 | 0 (tt) | model, from blocks with the extracted stack | met |
 | impedance_drift | <= 10 % |  | 5.85 (tt sample 3) | schematic, extracted stack | met |
-| return_loss_low | >= 10 dB |  | 13.9 (ss_cold sample 3) | schematic, extracted stack | met |
-| return_loss_high | >= 8 dB |  | 9.03 (ss_cold sample 3) | schematic, extracted stack | met |
+| return_loss_low | >= 10 dB |  | 13.9 (ss_hot sample 3) | schematic, extracted stack | met |
+| return_loss_high | >= 8 dB |  | 9.07 (ss_hot sample 3) | schematic, extracted stack | met |
+| lane_iterations (own) | <= 20000 | 19607 | 19607 (tt) | simulator statistics of bench lane | met |
+| zq_calibration_iterations (own) | <= 27000 | 30335 | 30335 (tt) | simulator statistics of bench zq | pending, three attempts recorded |
 
 The four [[fault]] entries of `signoff/mobstak.toml` (a miscounted ladder tap, caught by the model's calibration
 status on bench `blocks`, a swapped replica tap on bench `zq`, a sequencer step time-out shorter than the comparator's
 decision, caught by the calibration status on bench `zq`, and a sequencer that ignores the low reference flag on
 bench `logic`) were each caught in the same run. The model takes each lane's pulse and the charge of every
 transition from a block deck of the final stage, the pre-drivers and the extracted stack, so row `model_agreement`
-reads 4.67 to 8.27% (it read 24 to 41% with the channel's ideal-source pulse, see the design failure notes).
+reads 3.58 to 10.1% (it read 24 to 41% with the channel's ideal-source pulse, see the design failure notes).
 
 The stack's own configuration, `signoff run signoff/stack.toml` in the same `.ci/run`, ended SIGNOFF PASS:
 
@@ -116,9 +120,9 @@ The stack's own configuration, `signoff run signoff/stack.toml` in the same `.ci
 | layout fault (a met2 bar that shorts two resistor groups) | caught by LVS |
 
 The smallest PAM4 eye on the schematic stack was 152 mV at tt and 134 mV at ss_hot, so no corner was below 80 mV and
-no post-cursor tap was added before layout. On the drawn stack it is 142 mV at tt and 124 mV at ss_hot. The channel
+no post-cursor tap was added before layout. On the drawn stack it is 147 mV at tt and 133 mV at ss_hot. The channel
 loses 3.00 dB at 1 GHz. The numpy budget (`make budget`) gives 10.6 pJ/bit, an upper bound because it counts every
-pre-driver device as switching each UI, against 8.17 pJ/bit measured on the lane at tt.
+pre-driver device as switching each UI, against 8.18 pJ/bit measured on the lane at tt.
 
 ### The specification's devices
 
@@ -126,7 +130,7 @@ The HSD up legs and their replicas are back on a standard nfet_01v8 with the iso
 decoupling has MOS banks of shorter gates under cap_mim_m3_1 alone, where a low-threshold switch and a second MIM
 layer stood before. The well on the pin costs pin capacitance and return loss above 500 MHz. A 48 um switch in the
 VR1 well, the other way to hold `leg_linearity`, cost more of both (see the design failure notes). The table sets
-the run above beside the clean-clone run on commit d0c05c3, which held the low-threshold switch and the second MIM
+the clean-clone run on commit 303cc31 beside the one on commit d0c05c3, which held the low-threshold switch and the second MIM
 layer. Every figure comes from the transistors with the extracted stack, except the wiring (from the extraction) and
 the decoupling's gate area (from its schematic).
 
@@ -141,7 +145,7 @@ the decoupling's gate area (from its schematic).
 | decoupling's MOS gate area (mm2) | 0.173 | 0.216 |
 
 Rows `return_loss_low` and `return_loss_high` hold every level at every corner and mismatch sample with 3.9 dB and
-1.0 dB to spare (13.9 dB and 9.03 dB, ss_cold sample 3).
+1.1 dB to spare (13.9 dB and 9.07 dB, ss_hot sample 3).
 
 ![Return loss of every level at tt](doc/img/return_loss.png)
 
@@ -212,7 +216,7 @@ its bench clock is a tanh of a sine, which crosses and slews like the 50 ps PULS
 breakpoints. Device bypass is off. Row `lane_iterations` holds the Newton iterations at tt to 20,000.
 
 The settings were compared on whole lane runs at tt, each a copy of the lane deck of the clean-clone run on
-commit 303cc31 with one change (88.5 ns with the old 48 UI preamble), on the schematic with the extracted stack.
+commit 3d35cd1 with one change (88.5 ns with the old 48 UI preamble), on the schematic with the extracted stack.
 CPU seconds are ngspice's analysis time with two to eight runs side by side on the shared machine, so only the
 iterations compare exactly. The rms column is the far end's PAM4 difference from the reference run over the
 compared window, after the best time shift (given in brackets).
@@ -241,7 +245,7 @@ compared window, after the best time shift (given in brackets).
 - The start after release keeps the figures of the same settings within 0.3%, and the far end lies 1.6 mV rms
   from the 88.5 ns run.
 
-At ss_cold the kept settings were run as a whole lane against the clean-clone run on 303cc31. With the old start
+At ss_cold the kept settings were run as a whole lane against the clean-clone run on 3d35cd1. With the old start
 the window began at the fifth PRBS7 symbol, and now it begins at the seventh at every corner, as it already did at
 tt. Judged on the same symbols the PAM4 eye reads 119.8 against 123.5 mV (-3.0%), RLM 0.938 against 0.930, the
 NRZ eye 596.2 against 595.1 mV, VM's mean -0.90 against -0.89 mV and the energy 7.734 against 7.735 pJ/bit, and
@@ -263,9 +267,49 @@ or less and the wake time by 0.08%.
 | kept: `xtrtol=2`, 4 ns ceiling | 30,335 | 7,615 | 1,487 | as calibrated |
 
 At tolerance 7 the comparator's latch decided against its input at 3.6 to 10 mV, so row
-`zq_calibration_iterations` (at most 27,000) stays open in `signoff/pending`. The impedance deck went from 12,653
-iterations and 145 CPU s to 878 and 54 s at tt. At ss_hot without mismatch its operating points still fall back on
-gmin stepping.
+`zq_calibration_iterations` (at most 27,000) stays open in `signoff/pending` with the records of its attempts in
+`signoff/attempts`. The impedance deck went from 12,653 iterations and 145 CPU s to 878 and 54 s at tt. At ss_hot
+and ff_cold its operating points still fall back on gmin stepping.
+
+Bench `wake` ran with device bypass. On a whole run at tt without it (a copy of the wake deck of the clean-clone
+run on eeb81f4), `stack_wake` read 919.5 against 918.8 ns with 43,749 against 44,712 iterations, and the rails'
+final levels moved by about 1 mV, so its transient no longer uses bypass. Each wake run now takes about 20% more
+CPU time (277 to 336 s against 235 to 266 s in the run on 3d35cd1), because bypass had saved device evaluations.
+
+The whole sign-off in the clean-clone `.ci/run` on commit abc9112 took 1739 s of wall time on 8 cores (1945 s on
+303cc31, 3694 s on 0690eb3), of which `signoff run` on `signoff/mobstak.toml` took 1369 s for its rows and 282 s
+for its faults. The benches of that run took the times below. CPU seconds are those each bench
+prints: the lane counts its two start decks and its transient, and the calibration on the model that runs before
+them is given apart. The plain decks print no CPU time, so only their wall time is given, taken from the file times
+of each run folder with up to eight runs side by side.
+
+| bench | runs | CPU s per run | model calibration CPU s | wall s per run |
+|---|---|---|---|---|
+| lane | 7 | 352 to 420 | 129 to 179 | 509 to 630 |
+| zq | 13 | 109 to 332 |  | 109 to 354 |
+| wake | 4 | 277 to 336 |  | 305 to 362 |
+| blocks | 4 | 157 to 214 |  | 159 to 226 |
+| flow | 1 | 710 |  | 429 |
+| logic | 1 | 30 |  | 31 |
+| tb_comparator | 24 |  |  | 16 to 21 |
+| tb_park | 4 |  |  | 82 to 88 |
+| tb_predrv | 4 |  |  | 67 to 88 |
+| tb_powerup | 4 |  |  | 6 to 12 |
+| tb_supply | 4 |  |  | 0 to 1 |
+| tb_vreg_mid | 4 |  |  | 16 to 18 |
+| tb_vreg_src | 4 |  |  | 7 to 8 |
+| tb_vreg_snk | 4 |  |  | 8 |
+| tb_zq_bias | 4 |  |  | 9 to 12 |
+
+Bench `lane` at tt took 373 CPU s with 19,607 iterations, and the seven lanes 352 to 420 s (617 to 681 s in the run
+on 3d35cd1). Bench `zq` at tt took 109 CPU s (172 s before), but its 13 runs took about as long as before in all
+(2,522 against 2,539 CPU s). At ff_cold the calibration makes 84 comparator decisions against 38 at tt and takes
+78,000 to 85,000 iterations, and the impedance deck's operating points fall back on gmin stepping there and at
+ss_hot, so the ff_cold runs took 272 to 332 s against 238 to 249 s and the ss_hot runs 157 to 259 s against 175 to
+193 s. The tt and ss_cold runs took 109 to 168 s against 172 to 195 s. In four of the twelve mismatch samples one calibrated code ended one step from the run on 3d35cd1 (hsd_up
+11 against 12 in the first and second ss_cold samples, lsd_src 10 against 9 in the third, nrz_dn 12 against 11 in
+the second ss_hot sample), each from a decision within a few mV of its trip. Row `impedance` still reads 4.67% at
+worst (tt sample 3), and every status bit is clear.
 
 ## Design
 
