@@ -252,6 +252,11 @@ NRZ eye 596.2 against 595.1 mV, VM's mean -0.90 against -0.89 mV and the energy 
 the settling margins move by 0.4 points or less. On its own window the row reads 133.2 mV and RLM 0.946, because
 the first symbols no longer follow the reset symbols so closely.
 
+Bench `serialiser` (clocks, both serialiser trees and the pre-drivers, fed by the logic, not part of the sign-off)
+also runs at the default tolerance with the sine clock, under its own 5 ps step ceiling. With `signoff sim` at tt on
+commit be76fec against commit 344662a, its settling and hold margins moved by 0.04 points or less, the final stage's
+skew by 0.03 ps, ckf's duty cycle by 0.04 points and its power by 0.4%, and it took 626 against 639 CPU s.
+
 Bench `zq` runs its calibration deck at a truncation tolerance of 2 with a 4 ns step ceiling, starts the
 impedance deck's operating points from the parked deck's pass gates, and no longer solves an operating point that
 the ac sweeps after it solve again. On whole runs of the bench at tt against the clean-clone run on 3d35cd1, every
@@ -278,7 +283,9 @@ CPU time (277 to 336 s against 235 to 266 s in the run on 3d35cd1), because bypa
 
 The whole sign-off in the clean-clone `.ci/run` on commit abc9112 took 1739 s of wall time on 8 cores (1945 s on
 303cc31, 3694 s on 0690eb3), of which `signoff run` on `signoff/mobstak.toml` took 1369 s for its rows and 282 s
-for its faults. The benches of that run took the times below. CPU seconds are those each bench
+for its faults. Held to two cores (`taskset -c 0,1 bash .ci/run` in a clean clone of commit be76fec, which changes
+only documents and the text of the open items against abc9112) it took 5406 s, with every figure the same to four
+digits and the same verdicts. The benches of the 8-core run took the times below. CPU seconds are those each bench
 prints: the lane counts its two start decks and its transient, and the calibration on the model that runs before
 them is given apart. The plain decks print no CPU time, so only their wall time is given, taken from the file times
 of each run folder with up to eight runs side by side.
@@ -404,7 +411,7 @@ packages of `requirements.txt` itself.
 
 | command | what it does |
 |---|---|
-| `make lane` | builds everything, runs the lane at tt and writes `build/lane/results.md` and the eye plots |
+| `make lane` | builds everything, runs the lane at tt without mismatch samples (about 8 CPU minutes on one core, its stages with their CPU time at the end) and writes `build/lane/results.md` and the eye plots |
 | `make check` | builds everything, runs the tests and the whole sign-off of every configuration in `signoff/` (`.ci/run` calls it) |
 | `make layout` | draws the output stack in Magic (`build/layout/stack.gds`) and writes its extracted netlist |
 | `make test` | builds the netlists and the stack's layout, then the measurement, channel, model, device-list and logic tests, the reset test, lint, synthesis and the generated-schematic check |
