@@ -208,7 +208,7 @@ Notes on the measurements:
 ### Run time
 
 Bench `lane` simulates 75.5 ns at each corner. The logic bridge takes the logic through its reset and the word
-domain's release in the first 80 ps, the first clk_ser edge takes the first word, and 127 symbols per lane are
+domain's release in the first 200 ps, the first clk_ser edge takes the first word, and 127 symbols per lane are
 compared from 11 ns (22 UI). The start state fixes the state of every clock divider, the package inductors and
 every channel inductor, so the far end starts settled. The deck runs at ngspice's default truncation tolerance
 (`set xtrtol=7`, which ngspice otherwise cuts to 1 for a deck with XSPICE devices) with a 20 ps step ceiling, and
@@ -261,7 +261,7 @@ Bench `zq` runs its calibration deck at a truncation tolerance of 2 with a 4 ns 
 impedance deck's operating points from the parked deck's pass gates, and no longer solves an operating point that
 the ac sweeps after it solve again. On whole runs of the bench at tt against the clean-clone run on 3d35cd1, every
 code, status bit, parked resistor and return-loss figure is unchanged, the impedance errors move by 0.0004 points
-or less and the wake time by 0.08%.
+or less and the calibration's wake time by 0.08%.
 
 | calibration deck at tt | iterations | time points | rejected | codes |
 |---|---|---|---|---|
@@ -313,9 +313,10 @@ on 3d35cd1). Bench `zq` at tt took 109 CPU s (172 s before), but its 13 runs too
 (2,522 against 2,539 CPU s). At ff_cold the calibration makes 84 comparator decisions against 38 at tt and takes
 78,000 to 85,000 iterations, and the impedance deck's operating points fall back on gmin stepping there and at
 ss_hot, so the ff_cold runs took 272 to 332 s against 238 to 249 s and the ss_hot runs 157 to 259 s against 175 to
-193 s. The tt and ss_cold runs took 109 to 168 s against 172 to 195 s. In four of the twelve mismatch samples one calibrated code ended one step from the run on 3d35cd1 (hsd_up
-11 against 12 in the first and second ss_cold samples, lsd_src 10 against 9 in the third, nrz_dn 12 against 11 in
-the second ss_hot sample), each from a decision within a few mV of its trip. Row `impedance` still reads 4.67% at
+193 s. The tt and ss_cold runs took 109 to 168 s against 172 to 195 s. In four of the twelve mismatch samples one
+calibrated code ended one step from the run on 3d35cd1 (hsd_up 11 against 12 in the first and second ss_cold samples,
+lsd_src 10 against 9 in the third, nrz_dn 12 against 11 in the second ss_hot sample), each from a decision within a
+few mV of its trip. Row `impedance` still reads 4.67% at
 worst (tt sample 3), and every status bit is clear.
 
 ## Design
