@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 from mobstak import legs, measure, model, prbs, rawfile
-from mobstak.sim import ROOT, SPICEINIT, corner, cpu_seconds, run_ngspice
+from mobstak.sim import ROOT, SPICEINIT, corner, cpu_seconds, run_ngspice, rusage_counts
 
 UI = 500e-12
 PREAMBLE_UI = 22  # the first PRBS symbol reaches the far end 15 to 16 UI after the start
@@ -354,22 +354,10 @@ def operating_point_cpu(log):
     return times["Total analysis time (seconds)"] - times["Transient analysis time"]
 
 
-STATISTICS = {"iterations": "Transient iterations", "time_points": "Accepted timepoints",
-              "rejected_points": "Rejected timepoints"}
-
-
 def transient_counts(log):
     """Newton iterations, accepted and rejected time points of the transient, from the statistics of rusage."""
-    counts = {}
-    for line in log.splitlines():
-        key, equals, value = line.partition("=")
-        for name, label in STATISTICS.items():
-            if equals and key.strip() == label:
-                counts[name] = int(value)
-    missing = [label for name, label in STATISTICS.items() if name not in counts]
-    if missing:
-        raise ValueError(f"the ngspice log holds no {', '.join(missing)}")
-    return counts
+    return rusage_counts(log, {"Transient iterations": "iterations", "Accepted timepoints": "time_points",
+                               "Rejected timepoints": "rejected_points"}, may_be_zero={"rejected_points"})
 
 
 def stage(text, cpu=None):

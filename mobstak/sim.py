@@ -20,6 +20,30 @@ def cpu_seconds():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
+def rusage_counts(text, names, may_be_zero=()):
+    """Counts from the rusage lines of an ngspice log, by the name that names gives each label.
+
+    Every label must appear exactly once as a whole number of at least 1, or of 0 for a name in may_be_zero.
+    """
+    found = {}
+    for line in text.splitlines():
+        label, equals, value = line.partition("=")
+        if equals and label.strip() in names:
+            key = names[label.strip()]
+            if key in found:
+                raise ValueError(f"the log gives {label.strip().lower()} twice")
+            try:
+                found[key] = int(value.strip())
+            except ValueError:
+                raise ValueError(f"unreadable rusage line: {line.strip()}") from None
+    missing = [label.lower() for label, key in names.items() if key not in found]
+    if missing:
+        raise ValueError(f"the log gives no {' or '.join(missing)}")
+    if any(count < 1 for key, count in found.items() if key not in may_be_zero):
+        raise ValueError("the log shows no transient step")
+    return found
+
+
 def corner():
     return {
         "name": os.environ["SIGNOFF_CORNER"],

@@ -6,7 +6,7 @@ import numpy as np
 from mobstak import rawfile
 from mobstak.legs import CHANNEL_DC_OHM, CODE_KEYS, LEGS, SYMBOLS
 from mobstak.legs import gate_nets as stack_gate_nets
-from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice
+from mobstak.sim import ROOT, SPICEINIT, corner, run_ngspice, rusage_counts
 
 LEG_ORDER = ["nrz_up", "nrz_dn", "hsd_up", "hsd_dn", "lsd_src", "lsd_snk"]  # zq_sel order
 STATUS = ["done", "busy", "ref_low", "ref_high", "timeout"] + [f"end_{leg}" for leg in LEG_ORDER]
@@ -274,24 +274,7 @@ def calibration_deck(env, parked):
 
 def transient_effort(text):
     """Newton iterations and time points of the one transient in a log, from its rusage lines."""
-    names = {"Transient iterations": "iterations", "Transient timepoints": "timepoints"}
-    found = {}
-    for line in text.splitlines():
-        label, equals, value = line.partition("=")
-        if equals and label.strip() in names:
-            key = names[label.strip()]
-            if key in found:
-                raise ValueError(f"the log gives {label.strip().lower()} twice")
-            try:
-                found[key] = int(value.strip())
-            except ValueError:
-                raise ValueError(f"unreadable rusage line: {line.strip()}") from None
-    missing = [label.lower() for label, key in names.items() if key not in found]
-    if missing:
-        raise ValueError(f"the log gives no {' or '.join(missing)}")
-    if min(found.values()) < 1:
-        raise ValueError("the log shows no transient step")
-    return found
+    return rusage_counts(text, {"Transient iterations": "iterations", "Transient timepoints": "timepoints"})
 
 
 def read_registers(time, data, vdd):

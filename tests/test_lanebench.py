@@ -192,12 +192,16 @@ def test_transient_counts_from_the_statistics():
     log = ("Total iterations = 41864\nTransient iterations = 41000\nTransient timepoints = 10534\n"
            "Accepted timepoints = 8507\nRejected timepoints = 2027\n")
     assert lanebench.transient_counts(log) == {"iterations": 41000, "time_points": 8507, "rejected_points": 2027}
-    with pytest.raises(ValueError, match="Rejected timepoints"):
+    with pytest.raises(ValueError, match="rejected timepoints"):
         lanebench.transient_counts("Transient iterations = 41000\nAccepted timepoints = 8507\n")
     with pytest.raises(ValueError):
         lanebench.transient_counts("Transient iterations = many\nAccepted timepoints = 8507\nRejected timepoints = 1\n")
     with pytest.raises(ValueError):
         lanebench.transient_counts("")
+    none_rejected = log.replace("Rejected timepoints = 2027", "Rejected timepoints = 0")
+    assert lanebench.transient_counts(none_rejected)["rejected_points"] == 0
+    with pytest.raises(ValueError):
+        lanebench.transient_counts(log.replace("Accepted timepoints = 8507", "Accepted timepoints = 0"))
 
 
 LANE_STATE = {"xtx.vm": 0.9, "vdd": 1.799, "rxn_p": 1.12, "rxn_n": 1.56, "rxp_p": 0.68, "rxp_n": 0.23}
