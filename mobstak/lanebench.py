@@ -387,6 +387,32 @@ def eye_figures(time, nrz, pam, start, nrz_latency, pam_latency):
         "pam4_eye_height_mv": 1e3 * pam_eye.height,
         "pam4_eye_width_ui": pam_eye.width,
         "rlm": measure.rlm(measure.level_means(time, pam, UI, start, pam_sent, 4, pam_eye.phase)),
+        "rlm_linear_isi": measure.rlm(measure.linear_fit_levels(
+            np.interp(start + (np.arange(COMPARED) + pam_eye.phase) * UI, time, pam), pam_sent)),
+    }
+
+
+def dc_rlm(resistance, vm, vr1, vr2, series=TERMINATION_OHM + legs.CHANNEL_DC_OHM):
+    """RLM of the PAM4 lane's DC levels, from the legs' V/I at their codes and the rails' means."""
+    if not all(value > 0 for value in (vm, vr1 - vr2, *resistance.values())):
+        raise ValueError(f"dc RLM: rails {vm:.4g}, {vr1:.4g}, {vr2:.4g} V and legs {resistance} must be positive")
+    outer = vm / (resistance["hsd_up"] + resistance["hsd_dn"] + series)
+    inner = (vr1 - vr2) / (resistance["lsd_src"] + resistance["lsd_snk"] + series)
+    return measure.rlm([-outer, -inner, inner, outer])
+
+
+def rlm_split_figures(time, data, start, table, codes):
+    """The DC part of the RLM split: HSD and LSD legs against 50 ohm, VR1 - VR2 against VM / 3, and their RLM."""
+    stop = start + COMPARED * UI
+    die_vss = data["v(vss)"]
+    rails = {net: measure.mean_offset(time, data[f"v(xtx.{net})"] - die_vss, start, stop, 0)
+             for net in ("vm", "vr1", "vr2")}
+    resistance = {leg: table[leg, codes[leg]] for leg in ("hsd_up", "hsd_dn", "lsd_src", "lsd_snk")}
+    return {
+        "hsd_leg_error_pct": 100 * ((resistance["hsd_up"] + resistance["hsd_dn"]) / 100 - 1),
+        "lsd_leg_error_pct": 100 * ((resistance["lsd_src"] + resistance["lsd_snk"]) / 100 - 1),
+        "inner_rail_error_pct": 100 * (3 * (rails["vr1"] - rails["vr2"]) / rails["vm"] - 1),
+        "rlm_dc": dc_rlm(resistance, rails["vm"], rails["vr1"], rails["vr2"]),
     }
 
 
@@ -462,7 +488,8 @@ def lane():
     # codes that the logic finds on the model at this corner
     stage(f"impedance codes from the model's calibration at {env['name']}")
     model_cpu = cpu_seconds()
-    codes, model_result = model.calibrate(env)
+    table = legs.leg_resistance(env)
+    codes, model_result = model.calibrate(env, table)
     stage("codes " + " ".join(f"{leg} {code}" for leg, code in codes.items()), cpu_seconds() - model_cpu)
     IMPEDANCE_CODES.update({legs.CODE_OF[leg]: code for leg, code in codes.items()})
 
@@ -510,6 +537,7 @@ def lane():
         figures["model_pam4_eye_height_mv"] = model_pam
 
     figures.update(supply_figures(time, data, start, env["vdd"]))
+    figures.update(rlm_split_figures(time, data, start, table, codes))
     figures.update(settling_figures(time, data, start, env["vdd"]))
 
     figures.update({f"code_{leg}": code for leg, code in codes.items()})

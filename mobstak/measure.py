@@ -105,6 +105,28 @@ def rlm(means):
     return float(min(3 * es1, 3 * es2, 2 - 3 * es1, 2 - 3 * es2))
 
 
+def linear_fit_levels(samples, symbols, taps=(-2, 7)):
+    """Level means of the least-squares fit sum h_j s[n - j] + c to one sample per symbol, lowest level first.
+
+    The symbols are one whole period of a periodic pattern, so their neighbours wrap around. The fit keeps each
+    level's share of the pattern's linear ISI and leaves out every departure from equally spaced levels.
+    """
+    samples = _array(samples, "samples")
+    symbols = np.asarray(symbols, dtype=float)
+    first, last = taps
+    if symbols.shape != samples.shape or not np.isfinite(symbols).all():
+        raise ValueError("one finite symbol per sample is needed")
+    if not first <= 0 <= last or len(samples) <= 2 * (last - first + 2):
+        raise ValueError("the taps must include the cursor and be far fewer than the symbols")
+    columns = [np.roll(symbols, shift) for shift in range(first, last + 1)]
+    design = np.column_stack(columns + [np.ones(len(samples))])
+    if np.linalg.matrix_rank(design) < design.shape[1]:
+        raise ValueError("the symbols do not determine every tap")
+    weights, *_ = np.linalg.lstsq(design, samples, rcond=None)
+    fit = design @ weights
+    return np.array([fit[symbols == level].mean() for level in np.unique(symbols)])
+
+
 def _profile(table, symbols, alphabet):
     rows = []
     for lower, upper in zip(alphabet[:-1], alphabet[1:]):

@@ -4,7 +4,7 @@ import numpy as np
 
 import pytest
 
-from mobstak import lanebench, legs, prbs, sim
+from mobstak import lanebench, legs, measure, prbs, sim
 
 
 def test_code_nets_put_bit_zero_first():
@@ -273,6 +273,71 @@ def test_eye_figures_of_ideal_far_ends():
     # the symbols compared must be the ones sent, so a latency off by one closes both eyes
     wrong = lanebench.eye_figures(time, nrz, pam, START, 6, 41)
     assert wrong["nrz_eye_height_mv"] < 0 and wrong["pam4_eye_height_mv"] < 0
+
+
+def test_linear_isi_rlm_of_a_lossy_far_end():
+    # A post-cursor of a tenth on ideal levels: the measured means keep the PRBS7 pattern's own share of the ISI,
+    # and so does the linear fit, where the DC levels are exact.
+    symbols = prbs.prbs7_pam4_levels(127).astype(float)
+    lossy = dict(enumerate(0.15 * (symbols + 0.1 * np.roll(symbols, 1))))
+    time, nrz = sent_waveform(prbs.prbs7_bits(127), 5, {0: -0.45, 1: 0.45})
+    pam_time, pam = sent_waveform(np.arange(127), 40, lossy)
+    assert np.array_equal(time, pam_time)
+    figures = lanebench.eye_figures(time, nrz, pam, START, 5, 40)
+    previous = np.roll(symbols, 1)
+    means = [0.15 * (level + 0.1 * previous[symbols == level].mean()) for level in (-3, -1, 1, 3)]
+    assert figures["rlm"] == pytest.approx(measure.rlm(means), abs=1e-9)
+    assert figures["rlm"] < 0.995
+    assert figures["rlm_linear_isi"] == pytest.approx(figures["rlm"], abs=1e-9)
+
+    # a level out of line is left out of the fit
+    bent = dict(enumerate(0.15 * symbols + 0.006 * (symbols == 1)))
+    figures = lanebench.eye_figures(time, nrz, sent_waveform(np.arange(127), 40, bent)[1], START, 5, 40)
+    assert figures["rlm"] == pytest.approx(2 - (0.156 - 0) / 0.15, abs=1e-9)
+    assert figures["rlm_linear_isi"] > 0.99
+
+
+# DC PART OF THE RLM SPLIT
+
+def test_dc_rlm_of_matched_legs_and_exact_rails():
+    legs_50 = {"hsd_up": 50, "hsd_dn": 50, "lsd_src": 50, "lsd_snk": 50}
+    assert lanebench.dc_rlm(legs_50, 0.9, 0.6, 0.3, series=100) == pytest.approx(1.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("hsd, lsd, expected", [(55, 45, 17 / 19), (45, 55, 19 / 21)])
+def test_dc_rlm_of_split_legs(hsd, lsd, expected):
+    # HSD legs 10% off one way and LSD legs the other, into 100 ohm, as the RLM tests of the level means
+    resistance = {"hsd_up": hsd, "hsd_dn": hsd, "lsd_src": lsd, "lsd_snk": lsd}
+    assert lanebench.dc_rlm(resistance, 0.9, 0.6, 0.3, series=100) == pytest.approx(expected, abs=1e-12)
+
+
+def test_dc_rlm_follows_the_inner_rails():
+    legs_50 = {"hsd_up": 50, "hsd_dn": 50, "lsd_src": 50, "lsd_snk": 50}
+    assert lanebench.dc_rlm(legs_50, 0.9, 0.597, 0.3, series=100) == pytest.approx(0.99, abs=1e-12)
+    assert lanebench.dc_rlm(legs_50, 0.9, 0.603, 0.3, series=100) == pytest.approx(0.99, abs=1e-12)
+    with pytest.raises(ValueError):
+        lanebench.dc_rlm(legs_50, 0.9, 0.3, 0.3, series=100)
+    with pytest.raises(ValueError):
+        lanebench.dc_rlm({**legs_50, "lsd_snk": float("nan")}, 0.9, 0.6, 0.3, series=100)
+
+
+def test_rlm_split_reads_the_codes_and_the_rails_against_the_die_vss():
+    time = grid(0.3, step=50e-12)
+    die_vss = 0.02 * np.sin(2 * np.pi * time / 5e-9)
+    data = {"v(vss)": die_vss, "v(xtx.vm)": die_vss + 0.9, "v(xtx.vr1)": die_vss + 0.597,
+            "v(xtx.vr2)": die_vss + 0.3}
+    table = {(leg, code): 50 + code for leg in legs.LEGS for code in range(16)}
+    codes = {"hsd_up": 1, "hsd_dn": 3, "lsd_src": 0, "lsd_snk": 0, "nrz_up": 9, "nrz_dn": 9}
+    figures = lanebench.rlm_split_figures(time, data, START, table, codes)
+    assert figures["hsd_leg_error_pct"] == pytest.approx(4, abs=1e-9)
+    assert figures["lsd_leg_error_pct"] == pytest.approx(0, abs=1e-9)
+    assert figures["inner_rail_error_pct"] == pytest.approx(-1, abs=1e-9)
+    series = lanebench.TERMINATION_OHM + legs.CHANNEL_DC_OHM
+    ratio = 0.99 * (104 + series) / (100 + series)
+    assert figures["rlm_dc"] == pytest.approx(2 - ratio, abs=1e-9)
+    with pytest.raises(KeyError):
+        lanebench.rlm_split_figures(time, {key: data[key] for key in data if key != "v(xtx.vr2)"}, START, table,
+                                    codes)
 
 
 # MODEL AGREEMENT

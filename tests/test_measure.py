@@ -470,3 +470,36 @@ def test_plot_eye(tmp_path):
     assert 1000 < len(data) < 100_000
     with pytest.raises(ValueError):
         measure.plot_eye(time, volts, UI, 1e-6, 10, tmp_path / "none.png", "empty")
+
+
+# LINEAR FIT OF THE LEVELS
+
+def test_linear_fit_recovers_levels_with_pattern_isi():
+    symbols = prbs.prbs7_pam4_levels(127).astype(float)
+    samples = 0.15 * symbols + 0.02 * np.roll(symbols, 1) - 0.005 * np.roll(symbols, -1) + 0.01
+    previous, following = np.roll(symbols, 1), np.roll(symbols, -1)
+    expected = [0.15 * level + 0.02 * previous[symbols == level].mean()
+                - 0.005 * following[symbols == level].mean() + 0.01 for level in (-3, -1, 1, 3)]
+    assert measure.linear_fit_levels(samples, symbols) == pytest.approx(expected, abs=1e-12)
+
+
+def test_linear_fit_leaves_out_a_bent_level():
+    symbols = prbs.prbs7_pam4_levels(127).astype(float)
+    for level, shift in ((1, 0.004), (-1, -0.004)):
+        samples = 0.15 * symbols + shift * (symbols == level)
+        means = [samples[symbols == each].mean() for each in (-3, -1, 1, 3)]
+        assert measure.rlm(means) == pytest.approx(1 - 3 * 0.004 / 0.45, abs=1e-12)
+        assert measure.rlm(measure.linear_fit_levels(samples, symbols)) > 0.995
+
+
+@pytest.mark.parametrize("samples, symbols, taps", [
+    ([float("nan")] + [0.0] * 126, None, (-2, 7)),
+    ([0.0] * 126, None, (-2, 7)),
+    (None, None, (1, 7)),
+    (None, None, (-80, 80)),
+])
+def test_linear_fit_fails_on_bad_input(samples, symbols, taps):
+    pattern = prbs.prbs7_pam4_levels(127).astype(float)
+    samples = 0.15 * pattern if samples is None else samples
+    with pytest.raises(ValueError):
+        measure.linear_fit_levels(samples, pattern if symbols is None else symbols, taps)
