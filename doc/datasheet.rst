@@ -23,7 +23,10 @@ Pins
      - 1 GHz differential clock, full swing
    * - iref
      - in
-     - 10 uA bias reference current
+     - 10 uA reference current of the bias that feeds the regulators
+   * - zq_iref
+     - in
+     - 10 uA reference current of zq_bias, from a source of its own, not shared with iref
    * - txn_p, txn_n
      - out
      - NRZ lane, 50 ohm per pin, levels near 1.575 V and 1.125 V
@@ -86,24 +89,31 @@ Registers
      - [5:0] the search of that leg type ended at code 0 or 15 without crossing
      - 0
 
-A disabled lane parks on a constant symbol (NRZ 1, PAM4 +3) with its legs conducting. The stack is off only when
-both lanes are disabled. Both lanes are parked while calibration runs. Software can start a calibration in service
-through zq_ctrl: both lanes park on a word boundary, the codes change while they are parked, and the lanes resume on
-a word boundary. A calibration that fails its reference check or times out writes no codes and only sets its status,
-so the lanes resume on the codes they had. A search that ends at code 0 or 15 keeps that code and flags it.
+A disabled lane parks on a constant symbol (NRZ 1, PAM4 +3) with its legs conducting. Both lanes are parked while
+calibration runs. Software can start a calibration in service through zq_ctrl: both lanes park on a word boundary,
+the codes change while they are parked, and the lanes resume on a word boundary. A calibration that fails its
+reference check or times out writes no codes and only sets its status, so the lanes resume on the codes they had. A
+search that ends at code 0 or 15 keeps that code and flags it.
 
-The serialiser latches have no reset, so the stack stays off (stack_en low) through reset and for 8 word clocks
-after the logic leaves it, until the gearboxes' reset symbols have reached the final stage. A mode write in that
-time sets the lane enables, and stack_en follows them once the 8 clocks have passed. Whenever stack_en rises, after
-reset or when a lane is enabled with both lanes off, both lanes stay parked for a wake of 256 word clocks
-(2.048 us) while VR1 and VR2 take up their load, and then resume on a word boundary. After reset the wake falls
-inside the calibration that starts by itself (zq_ctrl auto), which keeps both lanes parked for longer.
+The logic's stack_en output is low through reset and for 8 word clocks after the logic leaves it, until the
+gearboxes' reset symbols have reached the final stage, and then high while either lane is enabled. A mode write in
+those 8 clocks sets the lane enables, and stack_en follows them once the clocks have passed. Whenever the logic's
+stack_en rises, after reset or when a lane is enabled with both lanes off, both lanes stay parked for 256 word
+clocks (2.048 us) and then resume on a word boundary. After reset that park falls inside the calibration that starts
+by itself (zq_ctrl auto), which keeps both lanes parked for longer.
+
+In mobstak_tx the driver's stack_en is tied to vdd, so the stack conducts whenever VDD is up and the logic's
+stack_en output is not connected. Without a clock the serialiser latches can turn a pin's up and down legs on
+together, and with both lanes disabled the parked legs still draw their current. Row ``powerup_leg_current`` is the
+driver alone with stack_en driven low, and row ``stack_wake`` the driver alone with stack_en driven from low to
+high.
 
 zq_bias, the replicas and the comparator are powered only while a calibration runs (zq_status busy). A calibration
 begins with a wake-up of 256 word clocks (2.05 us) and takes 4.8 to 7.8 us in all (bench ``zq``). While idle they
 draw 0.8 to 34 nA at the locked corners, against 4.8 to 5.3 mA while calibrating (bench ``tb_zq_bias``), and the
-comparator 1.4 to 9.6 nA (bench ``tb_comparator``). The source of iref must saturate at VDD when zq_bias opens its
-input, as a mirror output does.
+comparator 1.4 to 9.6 nA (bench ``tb_comparator``). zq_bias takes a 10 uA reference of its own (pin zq_iref), not
+shared with iref, from a source that saturates at VDD when zq_bias opens its input, as a mirror output does. Sharing
+iref with the bias fails the calibration's reference check.
 
 The legs' impedance rises with the die's temperature at fixed codes, so calibration holds near the temperature it ran
 at. Recalibrate after every 30 C change of die temperature. Within 30 C of the calibration, every level stays within
@@ -171,10 +181,12 @@ Measured figures
 ----------------
 
 The table gives the whole sign-off run inside the clean-clone ``.ci/run`` of 2026-12-22 on commit abc9112 (the
-README's results table). Every bench that holds the output stack simulates its extracted netlist, and the other blocks
-are schematics with estimated wire loads. The lane runs at the codes that the logic found on the model at each corner.
-Rows whose figure starts with "model" come from the real-number model with parameters from block simulations in the
-same run. Energy at tt is 8.18 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
+README's results table). Every bench that holds the output stack simulates its extracted netlist, and the other
+blocks are schematics with estimated wire loads. The lane runs at the codes that the logic found on the model at
+each corner. Rows whose figure starts with "model" come from the real-number model with parameters from block
+simulations in the same run. Eye width is the span of sampling phases over which some threshold still separates the
+two levels, the eye's widest opening. At the threshold midway between the two levels the outer PAM4 eyes are
+narrower. Energy at tt is 8.18 pJ per aggregate bit, with zero bit errors at every corner over 381 bits. Output
 impedance after calibration on transistors is within 4.7% of 50 ohm on every level at every corner and mismatch
 sample (bench ``zq``), and every level's differential return loss is at least 13.9 dB from 1 to 500 MHz and 9.07 dB
 from 500 MHz to 1 GHz. Every row below is met. The model's eyes agree with the transistors' within 3.58 to 10.1% on
@@ -451,14 +463,14 @@ the design failure notes).
      - 0.00593
      - 0.00938
      - schematic, extracted stack
-   * - Largest current into the driver from VDD, VM, VR1, VR2 or VSS (pre-drivers on VDD and VSS too), stack_en low, no clock, every final-stage line high, codes 15
+   * - Largest current into the driver alone, not mobstak_tx, from VDD, VM, VR1, VR2 or VSS (pre-drivers on VDD and VSS too), its stack_en driven low, no clock, every final-stage line high, codes 15
      - <= 10000 nA
      - 439
      - 1233
      - 1.58
      - 504
      - schematic, extracted stack
-   * - Time from stack_en rising until VR1, VR2 and VM stay within 5 mV of their final levels, one-period averages, PAM4 +3 -1 -3 +1 and NRZ 1 0 at 50 MBd
+   * - Time from the driver's stack_en rising, the driver alone, until VR1, VR2 and VM stay within 5 mV of their final levels, one-period averages, PAM4 +3 -1 -3 +1 and NRZ 1 0 at 50 MBd
      - <= 2050 ns
      - 919
      - 1141
@@ -773,8 +785,8 @@ recycling (journal volume 6, 2018) to SKY130. These changes were made and why:
   on the pass device's 1/gm, 40 to 53 ohm near 4 MHz, in series with every inner PAM4 level. With it the peak is 10
   to 15 ohm at the locked corners, for 78 uA more each. The source regulator's pass device is an NMOS follower fed
   from VM with its body on VR1 in a deep n-well, because a PMOS from VM stays in weak inversion at ss_cold. With the
-  stack off, an 80 uA bleed keeps the follower on and about 100 uA from VDD keeps the sink regulator's pass device
-  on, so both take up their load within the 256-word wake after stack_en rises.
+  driver's stack_en low, an 80 uA bleed keeps the follower on and about 100 uA from VDD keeps the sink regulator's
+  pass device on, so both take up their load within 256 word clocks after it rises (row ``stack_wake``).
 - Load control. The original sets S1 and S2 with a load-current code. In Mobstak S1 is a half-switch copy of the LSD
   path on the lsd_src and lsd_snk codes, with resistors standing for the far end and the channel's copper, and S2 a
   quarter-switch copy of the HSD path on the hsd_dn code. The calibrated legs vary by about 10% over corners, so a

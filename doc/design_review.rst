@@ -520,3 +520,9 @@ Review of the calibrated, redrawn lane
      - Both sweeps count the loads measured and end the deck with an error when one is missing, so the row gets no
        figure. A load point with the standing current alone was added.
      - Rows ``vr1_phase_margin`` and ``vr2_phase_margin`` at 0, 0.25, 1.5 and 2 mA.
+   * - R6
+     - mobstak_tx ties the driver's stack_en to vdd, so the logic's stack_en reaches nothing and the stack conducts
+       whenever VDD is up.
+     - high
+     - Not built yet. The README and datasheet say so.
+     - Not covered yet.

@@ -221,12 +221,15 @@ Stack on before the serialisers held a symbol
    stack_en reset to 1 and the serialiser latches have no reset, so at power-up with no clock the final stages could
    hold d = db = 1 or h3 = h0 = 1, with both legs of a pin on, for as long as the clock was missing. The register
    port that turns the stack off runs on that clock. Enabling a lane with both lanes off also put about 1.5 mA into
-   VR2 at once, and the inner levels were wrong for 1 to 2 us. stack_en now resets to 0 and rises 8 word clocks
-   after the word domain's release, once the reset symbols have reached the final stage, and both lanes stay parked
-   for 256 word clocks after every rise. The lane's cosimulation and the model that is compared with it keep the
-   stack on from reset without a wake, as the lane's settled start needs. With every final-stage line high, no
+   VR2 at once, and the inner levels were wrong for 1 to 2 us. The logic's stack_en now resets to 0 and rises 8 word
+   clocks after the word domain's release, once the reset symbols have reached the final stage, and both lanes stay
+   parked for 256 word clocks after every rise. The lane's cosimulation and the model that is compared with it keep
+   the stack on from reset without a wake, as the lane's settled start needs. With every final-stage line high, no
    clock and stack_en low, bench ``tb_powerup`` reads at most 0.44 uA at tt and 1.23 uA at ss_hot into the driver,
-   almost all of it the pre-drivers' leakage on VDD and VSS, against 30.6 mA with stack_en high in a copy of the deck.
+   almost all of it the pre-drivers' leakage on VDD and VSS, against 30.6 mA with stack_en high in a copy of the
+   deck. The fix acts only where the driver's stack_en is driven. mobstak_tx ties it to vdd and leaves the logic's
+   output unconnected, so in the transmitter a stopped clock can still hold both legs of a pin on. That stays open,
+   and the README and datasheet say so.
 
 NRZ eye width at ss and ff_cold
    The NRZ eye read 0.56 to 0.59 UI wide at ss_cold, ss_hot and ff_cold against 0.84 at tt. The eye was not that
@@ -371,6 +374,14 @@ Calibration awake all the time
    20 nA/um at ff and 85 C against 3 pA/um at 0.25 um, so every PMOS switch and pull-up is 0.25 um long. Bench
    ``tb_zq_bias`` gives 0.8 to 34 nA at the locked corners and 1.7 uA at ff_hot_passives_high (row
    ``zq_off_current``).
+
+zq_bias's reference shared with the bias
+   zq_bias and the bias each take their 10 uA into a mirror's diode, so one 10 uA source feeding both is split
+   between them. The pin check scales its window from zq_bias's share, and zq_high stands at 1.35 mA of pin current
+   for a full 10 uA, so with less than about 8.3 uA the 1.125 mA of the 200 ohm reference lies above it. The check
+   then flags reference high, the calibration writes no codes and the lanes stay at the reset codes. Every bench
+   gives zq_bias a source of its own, so none met the shared case. The datasheet's pin table now names that
+   reference (zq_iref), and the README and datasheet say that it must not be shared with iref.
 
 Calibration bench on ideal rails and blind to a failed calibration
    Bench ``zq`` drove VM, VR1 and VR2 from sources at their targets and judged only the impedance, while the

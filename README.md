@@ -17,7 +17,7 @@ lane around the real logic finds the codes that the transistor lane runs with.
          -> predrv_n x11 -> NMOS HSD and LSD legs, S1, S2, VM..VSS -> txp_p, txp_n
  ck_p, ck_n 1G -> ck_rx -> div2 -> div2 -> div2 (clk_word 125M), delayed 4:2 and final stage clocks, one ckbuf each
  ladder (res_high_po) -> vreg_mid (VM), vreg_src (VR1 = VDD/3), vreg_snk (VR2 = VDD/6)      iref -> bias
- zq pin (200R) -> zq_bias (VDD/8, mirrored current, pin check) -> zq_replica (six leg types, quarter taps)
+ zq pin (200R), zq_iref -> zq_bias (VDD/8, mirrored current, pin check) -> zq_replica (six leg types, quarter taps)
          -> comparator (swap) -> zq_seq -> regs -> impedance codes of every leg, S1, S2 and the replicas
 ```
 
@@ -29,12 +29,13 @@ extracted netlist (capacitance only, `doc/layout.rst`). The other blocks are sch
 The source column says whether a figure comes from the transistors (schematic, with the extracted stack where the
 bench holds it), from the real-number model (whose parameters come from block simulations at the same corner in the
 same run) or from the RTL. Rows marked pending stand in `signoff/pending` with their reasons. Row
-`zq_calibration_iterations` is the one item that misses, so this configuration ended SIGNOFF OPEN (60 of 61 items,
-4 of 4 faults caught), and the stack's own configuration ended SIGNOFF PASS. The lane ran 127
-symbols per lane per corner (381 bits at each corner, both lanes at once) at the codes that the logic found on the
-model, and three mismatch samples at tt for the rows with samples. A short run proves no low error rate, so the
-model's BER is an estimate at 2 mV rms noise and 10 ps rms jitter. The crossed corners are in `doc/corners.rst`,
-from the schematic stack.
+`zq_calibration_iterations` is the one item that misses, so this configuration ended SIGNOFF OPEN (60 of 61 items, 4
+of 4 faults caught), and the stack's own configuration ended SIGNOFF PASS. The lane ran 127 symbols per lane per
+corner (381 bits at each corner, both lanes at once) at the codes that the logic found on the model, and three
+mismatch samples at tt for the rows with samples. A short run proves no low error rate, so the model's BER is an
+estimate at 2 mV rms noise and 10 ps rms jitter. Eye width is the span of sampling phases over which some threshold
+still separates the two levels, the eye's widest opening. At the threshold midway between the two levels the outer
+PAM4 eyes are narrower. The crossed corners are in `doc/corners.rst`, from the schematic stack.
 
 | row | limit | tt | worst (where) | source | status |
 |---|---|---|---|---|---|
@@ -88,8 +89,8 @@ from the schematic stack.
 | zq_off_levels | <= 0 lines | 0 | 0 (tt) | schematic | met |
 | zq_wake | <= 2048 ns | 981 | 1007 (ff_cold) | schematic | met |
 | stack_off_gate | <= 50 mV | 0.00821 | 0.00938 (ff_cold) | schematic, extracted stack | met |
-| powerup_leg_current | <= 10000 nA | 439 | 1233 (ss_hot) | schematic, extracted stack | met |
-| stack_wake | <= 2050 ns | 919 | 1141 (ss_hot) | schematic, extracted stack | met |
+| powerup_leg_current | <= 10000 nA | 439 | 1233 (ss_hot) | schematic, extracted stack, driver alone | met |
+| stack_wake | <= 2050 ns | 919 | 1141 (ss_hot) | schematic, extracted stack, driver alone | met |
 | vm_handoff | <= 30 mV | 16.0 | 17.5 (ss_hot) | schematic | met |
 | die_supply_ripple | <= 50 mV | 38.7 | 43.3 (ss_hot) | schematic, extracted stack | met |
 | impedance_typical | <= 10 % | 3.08 | 3.08 (tt) | schematic, extracted stack | met |
@@ -347,13 +348,16 @@ estimated wire loads as named capacitors. The output stack is drawn by `layout/s
 
 The logic holds the register block (`regs`) and the calibration sequencer (`zq_seq`). Each lane sends user words or
 PRBS7 or PRBS31 as the mode register selects. A disabled lane parks on a constant symbol (NRZ 1, PAM4 +3) with its legs
-conducting, so the other lane keeps VM, and the stack turns off only when both lanes are disabled.
+conducting, so the other lane keeps VM.
 
-The serialiser latches have no reset, so stack_en stays low through reset and for 8 word clocks after the logic's
-release, until the reset symbols have reached the final stage. Without a clock the stack stays off whatever the
-latches hold (row `powerup_leg_current`). Whenever stack_en rises, both lanes stay parked for a wake of 256 word
-clocks (2.048 us) while VR1 and VR2 take up their load, and resume on a word boundary (row `stack_wake`). VR1 and VR2
-each keep a standing current with the stack off, so the wake is long enough.
+The logic's stack_en output stays low through reset and for 8 word clocks after the logic's release, until the
+reset symbols have reached the final stage, and is then high while either lane is enabled. Whenever it rises, both
+lanes stay parked for 256 word clocks (2.048 us) and resume on a word boundary. In `mobstak_tx` the driver's
+stack_en is tied to vdd, so the stack conducts whenever VDD is up and the logic's stack_en output is not connected.
+Without a clock the serialiser latches can turn a pin's up and down legs on together, and with both lanes disabled
+the parked legs still draw their current. Row `powerup_leg_current` is the driver alone with stack_en driven low.
+Row `stack_wake` is the driver alone with stack_en driven from low to high, where VR1 and VR2 take up their load
+within the 256-word park because each keeps a standing current with the stack off.
 
 Each lane's current is its rails' difference over two 50 ohm legs and the 100 ohm far end. S1 and S2 hold every
 rail's current the same for every PAM4 symbol, so vreg_mid only sources what the PAM4 lane draws beyond the NRZ
@@ -382,14 +386,15 @@ lane's current, about the LSD current.
 Calibration takes the six leg types in turn. The mirrored zq current (a third of it for the LSD legs) flows through
 the quarter-scale replica of the leg, whose node is compared with a quarter tap across the leg's own rails. Every
 step is decided twice with the comparator inputs swapped, and the code is the centre of the band where the two
-decisions disagree. The reference is checked first against a window scaled from iref. A failed check, a step that
-never decides or the overall time-out writes no codes and only sets its status bit, so the lanes keep the codes
-they had, and the reset codes come from reset alone. A search that ends at code 0 or 15 keeps that code, the nearest
-the leg can reach, and flags it in zq_end. zq_bias and the replicas are powered only while the sequencer is busy,
-which first waits 256 word clocks for them to settle. A calibration that does not end with done alone and no end
-bit is a failed calibration. Bench `zq` counts its flags for rows `calibration_status` and
-`calibration_status_typical`, bench `blocks` counts the model's for row `model_calibration_status` and gives no
-model eye for that corner, and bench `lane` stops, so no lane is judged at codes that a failed calibration left.
+decisions disagree. The reference is checked first against a window scaled from zq_iref, zq_bias's own 10 uA
+reference, which must not be shared with iref. A failed check, a step that never decides or the overall time-out
+writes no codes and only sets its status bit, so the lanes keep the codes they had, and the reset codes come from
+reset alone. A search that ends at code 0 or 15 keeps that code, the nearest the leg can reach, and flags it in
+zq_end. zq_bias and the replicas are powered only while the sequencer is busy, which first waits 256 word clocks for
+them to settle. A calibration that does not end with done alone and no end bit is a failed calibration. Bench `zq`
+counts its flags for rows `calibration_status` and `calibration_status_typical`, bench `blocks` counts the model's
+for row `model_calibration_status` and gives no model eye for that corner, and bench `lane` stops, so no lane is
+judged at codes that a failed calibration left.
 
 A recalibration can run in service, started by software through zq_ctrl while the lanes send data. Both lanes park
 on a word boundary, the registers take the new codes one word clock before busy falls while the lanes are still

@@ -46,7 +46,8 @@ at ss_hot). Each rail therefore moves towards its DC value less its peak output 
 departure from the load that its loop has settled to, and that settled load follows the load with the loop's
 time constant. The loops start settled to the first symbol that the stack conducts. S1 carries the LSD current
 and S2 the HSD current at the codes and the rails' DC values, as the stack's copies of those paths do. The
-midpoint code moves VM by VDD/96 per step. When stack_en is low every level and load is zero.
+midpoint code moves VM by VDD/96 per step. The model takes the logic's stack_en as the driver's, and when it is
+low every level and load is zero. In mobstak_tx the driver's stack_en is tied to vdd instead.
 
 A lane that leaves a constant symbol for PRBS7 changes the mean load of VR1 and VR2 by the difference between
 the outer and the inner load, so for the first few hundred nanoseconds VR1 - VR2 sits below its DC value by
