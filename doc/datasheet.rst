@@ -111,9 +111,8 @@ high.
 zq_bias, the replicas and the comparator are powered only while a calibration runs (zq_status busy). A calibration
 begins with a wake-up of 256 word clocks (2.05 us) and takes 4.8 to 7.8 us in all (bench ``zq``). While idle they
 draw 0.8 to 34 nA at the locked corners, against 4.8 to 5.3 mA while calibrating (bench ``tb_zq_bias``), and the
-comparator 1.4 to 9.6 nA (bench ``tb_comparator``). zq_bias takes a 10 uA reference of its own (pin zq_iref), not
-shared with iref, from a source that saturates at VDD when zq_bias opens its input, as a mirror output does. Sharing
-iref with the bias fails the calibration's reference check.
+comparator 1.4 to 9.6 nA (bench ``tb_comparator``). The source of zq_iref must saturate at VDD when zq_bias opens
+its input, as a mirror output does. Sharing iref with the bias fails the calibration's reference check.
 
 The legs' impedance rises with the die's temperature at fixed codes, so calibration holds near the temperature it ran
 at. Recalibrate after every 30 C change of die temperature. Within 30 C of the calibration, every level stays within

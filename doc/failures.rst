@@ -377,11 +377,12 @@ Calibration awake all the time
 
 zq_bias's reference shared with the bias
    zq_bias and the bias each take their 10 uA into a mirror's diode, so one 10 uA source feeding both is split
-   between them. The pin check scales its window from zq_bias's share, and zq_high stands at 1.35 mA of pin current
-   for a full 10 uA, so with less than about 8.3 uA the 1.125 mA of the 200 ohm reference lies above it. The check
-   then flags reference high, the calibration writes no codes and the lanes stay at the reset codes. Every bench
-   gives zq_bias a source of its own, so none met the shared case. The datasheet's pin table now names that
-   reference (zq_iref), and the README and datasheet say that it must not be shared with iref.
+   between them. The pin check scales its window from zq_bias's share. By the schematic's ratios zq_high stands at
+   1.35 mA of pin current for a full 10 uA, so with less than about 8.3 uA the 1.125 mA of the 200 ohm reference
+   lies above it. No simulation of the shared source is kept. The check then flags reference high, the calibration
+   writes no codes and the lanes stay at the reset codes. Every bench gives zq_bias a source of its own, so none met
+   the shared case. The datasheet's pin table now names that reference (zq_iref), and the README and datasheet say
+   that it must not be shared with iref.
 
 Calibration bench on ideal rails and blind to a failed calibration
    Bench ``zq`` drove VM, VR1 and VR2 from sources at their targets and judged only the impedance, while the
